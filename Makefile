@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/adc.toml
+
+CELLS := bootstrap_switch coarse_quantizer cdac_side reservoir strongarm
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
+
+include rtl/Makefile.cosim
+
+.PHONY: all netlists unit budget typ corners mc reltol test clean
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem, and parallel runs need the in-memory undo
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/$< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+
+unit:
+	@for test in $(UNIT_TESTS); do tclsh $$test || exit 1; done
+
+budget: netlists
+	tclsh tools/budget.tcl
+
+# one corner of the whole converter, then its table of levels
+typ corners: all
+	@for corner in $(if $(filter typ,$@),typ,slow fast); do \
+	  signoff sim $(CONFIG) convert --corner $$corner | tee build/convert_$$corner.txt || exit 1; \
+	  cat build/signoff/adc.sim.convert/spec/convert/$$corner/command.log | sed -n '/^level /,/^vres_spread_mv/p'; \
+	done
+
+# mismatch: the dac bench on its 20 seeds and the converter on two
+mc: all
+	signoff sim $(CONFIG) dac_dnl --corner typ --samples 20 | tee build/mc_dac_dnl.txt
+	signoff sim $(CONFIG) convert --corner typ --samples 2 | tee build/mc_convert.txt
+
+# the converter at half the bench's reltol, against its own reltol
+reltol: all
+	BEDQUELL_RELTOL=5e-5 signoff sim $(CONFIG) convert --corner typ | tee build/reltol_half.txt
+
+test: all unit
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+# convert bench: trim at this corner, then the 16 levels with the trimmed tables
+source [file join [file dirname [info script]] .. tools trim_table.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF} {
+    if {![info exists env($name)]} { puts stderr "$name is not set"; exit 2 }
+}
+set dir $env(SIGNOFF_DIR)
+set reltol [expr {[info exists env(BEDQUELL_RELTOL)] ? $env(BEDQUELL_RELTOL) : "1e-4"}]
+set options "method=gear reltol=$reltol"
+
+if {[catch {trim::run $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $options} result]} {
+    puts stderr "trim failed: $result"
+    exit 1
+}
+lassign $result pass_dir entries gains cleared predicted
+set records [trim::read_pass [file join $pass_dir conversions.txt]]
+
+# reservoir after apply, trimmed and untrimmed
+set applied [lmap r $records { dict get $r vres_apply }]
+set untrimmed [lmap r $cleared { dict get $r vres_apply }]
+
+# codes against the input levels in volts
+set levels [lmap x [lrange [deck::levels] $deck::warmup end] { expr {$x * $deck::lsb} }]
+set codes [lmap r $records { expr {int(round([dict get $r dout]))} }]
+
+# fractional codes from the residue after the last fine step
+set fractional {}
+foreach r $records {
+    set c [expr {int(round([dict get $r coarse]))}]
+    set fine_n [expr {int(round([dict get $r fine_n]))}]
+    set decisions [lmap b {6 5 4 3 2 1 0} { expr {($fine_n >> $b) & 1} }]
+    set unit [expr {([dict get $r residue_before] - [dict get $r residue_after]) * ([lindex $decisions end] ? 1 : -1)}]
+    if {$unit <= 0} { puts stderr "last fine step moved the top plates the wrong way: $r"; exit 1 }
+    set entry [lindex $gains $c]
+    lappend fractional [measure::fractional_code $c $decisions [expr {[dict get $r residue_after] / $unit}] $entry]
+}
+
+# supplies over the measured conversions
+set file [open [file join $pass_dir supply.txt]]
+lassign [read $file] idd_ua iref_ua
+close $file
+set power [expr {$env(SIGNOFF_VDD) * $idd_ua + $env(SIGNOFF_VREF) * $iref_ua}]
+
+puts "aux entries: $entries"
+puts "fine-gain entries: $gains"
+puts "level  input_mv  code  fractional  coarse  vres_apply_mv  vres_end_mv"
+foreach x $levels r $records code $codes frac $fractional {
+    puts [format "%5d %9.2f %5d %11.3f %7d %14.3f %12.3f" [lsearch $levels $x] [expr {$x * 1e3}] $code $frac \
+        [expr {int(round([dict get $r coarse]))}] [expr {($env(SIGNOFF_VREF) + [dict get $r vres_apply]) * 1e3}] \
+        [expr {($env(SIGNOFF_VREF) + [dict get $r vres_end]) * 1e3}]]
+}
+puts [format "vres_spread_mv = %.4f" [expr {1e3 * [measure::spread $applied]}]]
+puts [format "vres_spread_untrimmed_mv = %.4f" [expr {1e3 * [measure::spread $untrimmed]}]]
+puts [format "vres_spread_predicted_mv = %.4f" [expr {1e3 * $predicted}]]
+puts [format "code_error_lsb = %.3f" [measure::code_error $levels $codes]]
+puts [format "levels_converted = %d" [measure::levels_converted $levels $codes]]
+puts [format "span_vpp = %.4f" [measure::span $levels $codes]]
+puts [format "p_analog_uw = %.2f" $power]
+set k 0
+foreach frac $fractional {
+    puts [format "level_%02d_fractional_code = %.3f" $k $frac]
+    incr k
+}

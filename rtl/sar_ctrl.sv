@@ -1,0 +1,230 @@
+module sar_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        cmp_p,
+  input  logic        cmp_n,
+  input  logic        ccmp_p,
+  input  logic        ccmp_n,
+  input  logic        cfg_we,
+  input  logic [4:0]  cfg_addr,
+  input  logic [7:0]  cfg_data,
+  output logic        track,
+  output logic        rechg,
+  output logic        range_hiz,
+  output logic        cclk,
+  output logic [5:0]  csw,
+  output logic        clk_cmp,
+  output logic [14:0] seg_p,
+  output logic [14:0] seg_n,
+  output logic [6:0]  fine_p,
+  output logic [6:0]  fine_n,
+  output logic [6:0]  aux,
+  output logic [9:0]  dout,
+  output logic        valid
+);
+
+  localparam logic [4:0] LAST_CYCLE = 5'd19;
+  localparam logic [4:0] RESET_CYCLE = 5'd18;
+
+  logic [4:0] count;
+
+  logic       hiz_rise;
+  logic       hiz_fall;
+  logic       coarse_enable;
+  logic       fine_enable;
+
+  logic [2:0] coarse_bits;
+  logic [3:0] code;
+  logic [7:0] fine_bits;
+  logic       result_ready;
+
+  logic [6:0] aux_shadow [16];
+  logic [5:0] gain_shadow [16];
+  logic [6:0] aux_active [16];
+  logic [5:0] gain_active [16];
+
+  wire decision = cmp_p & ~cmp_n;
+  wire coarse_decision = ccmp_p & ~ccmp_n;
+  wire [3:0] code_next = {coarse_bits, coarse_decision};
+
+  // frame counter
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      count <= RESET_CYCLE;
+    else if (count == LAST_CYCLE)
+      count <= 5'd0;
+    else
+      count <= count + 5'd1;
+  end
+
+  // table writes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 16; i++) begin
+        aux_shadow[i] <= '0;
+        gain_shadow[i] <= '0;
+      end
+    end else if (cfg_we) begin
+      if (cfg_addr[4])
+        gain_shadow[cfg_addr[3:0]] <= cfg_data[5:0];
+      else
+        aux_shadow[cfg_addr[3:0]] <= cfg_data[6:0];
+    end
+  end
+
+  // active tables follow the shadows at the sample edge only
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 16; i++) begin
+        aux_active[i] <= '0;
+        gain_active[i] <= '0;
+      end
+    end else if (count == 5'd3) begin
+      for (int i = 0; i < 16; i++) begin
+        aux_active[i] <= aux_shadow[i];
+        gain_active[i] <= gain_shadow[i];
+      end
+    end
+  end
+
+  // track, recharge and comparator clock enables
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      track <= 1'b1;
+      rechg <= 1'b1;
+      hiz_rise <= 1'b1;
+      coarse_enable <= 1'b0;
+      fine_enable <= 1'b0;
+    end else begin
+      case (count)
+        5'd3: begin
+          track <= 1'b0;
+          rechg <= 1'b0;
+          hiz_rise <= 1'b0;
+          coarse_enable <= 1'b1;
+        end
+        5'd7:  coarse_enable <= 1'b0;
+        5'd9:  fine_enable <= 1'b1;
+        5'd17: begin
+          track <= 1'b1;
+          rechg <= 1'b1;
+          hiz_rise <= 1'b1;
+          fine_enable <= 1'b0;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // range_hiz falls half a cycle after the sample edge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      hiz_fall <= 1'b1;
+    else
+      hiz_fall <= hiz_rise;
+  end
+
+  assign range_hiz = hiz_rise | hiz_fall;
+
+  // comparator clocks, high in the second half of each enabled cycle
+  assign cclk = coarse_enable & ~clk;
+  assign clk_cmp = fine_enable & ~clk;
+
+  // coarse search and apply
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      coarse_bits <= '0;
+      code <= '0;
+      csw <= '0;
+      seg_p <= '0;
+      seg_n <= '0;
+      aux <= '0;
+    end else begin
+      case (count)
+        5'd4: begin
+          coarse_bits[2] <= coarse_decision;
+          if (coarse_decision) csw[5] <= 1'b1;
+          else csw[2] <= 1'b1;
+        end
+        5'd5: begin
+          coarse_bits[1] <= coarse_decision;
+          if (coarse_decision) csw[4] <= 1'b1;
+          else csw[1] <= 1'b1;
+        end
+        5'd6: begin
+          coarse_bits[0] <= coarse_decision;
+          if (coarse_decision) csw[3] <= 1'b1;
+          else csw[0] <= 1'b1;
+        end
+        5'd7: begin
+          code <= code_next;
+          for (int i = 0; i < 15; i++) begin
+            seg_n[i] <= (i < int'(code_next));
+            seg_p[i] <= (i + int'(code_next) < 15);
+          end
+          aux <= aux_active[code_next];
+        end
+        5'd17: begin
+          csw <= '0;
+          seg_p <= '0;
+          seg_n <= '0;
+          aux <= '0;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // fine search, f1 in bit 7 and f8 in bit 0
+  wire [2:0] fine_slot = 3'(5'd17 - count);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fine_bits <= '0;
+      fine_p <= '0;
+      fine_n <= '0;
+    end else if (count >= 5'd10 && count <= 5'd17) begin
+      fine_bits[fine_slot] <= decision;
+      if (count == 5'd17) begin
+        fine_p <= '0;
+        fine_n <= '0;
+      end else if (decision) begin
+        fine_n[fine_slot - 3'd1] <= 1'b1;
+      end else begin
+        fine_p[fine_slot - 3'd1] <= 1'b1;
+      end
+    end
+  end
+
+  // output code with fine-gain correction
+  wire [6:0] fine_weight = {1'b0, fine_bits[7:4], fine_bits[2:1]} + {4'd0, fine_bits[3], 2'd0};
+  wire signed [9:0] fine_sum = $signed({1'b0, fine_weight, 2'b00}) + $signed({8'd0, fine_bits[0], 1'b0})
+                             - 10'sd135;
+  wire signed [5:0] gain = gain_active[code];
+  wire signed [23:0] corrected = (($signed({13'd0, code, 7'd0}) + 24'sd63 + 24'(fine_sum)) <<< 8)
+                               + 24'(fine_sum) * 24'(gain);
+  wire signed [23:0] rounded = (corrected + 24'sd256) >>> 9;
+  wire unused_data = cfg_data[7];
+
+  // the first frame after reset starts at cycle 18 with no conversion behind
+  // it, so valid and dout wait until one fine search has been completed
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      result_ready <= 1'b0;
+      dout <= '0;
+      valid <= 1'b0;
+    end else begin
+      if (count == 5'd17) result_ready <= 1'b1;
+      valid <= (count == 5'd18) && result_ready;
+      if (count == 5'd18 && result_ready) begin
+        if (rounded < 24'sd0)
+          dout <= '0;
+        else if (rounded > 24'sd1023)
+          dout <= 10'd1023;
+        else
+          dout <= rounded[9:0];
+      end
+    end
+  end
+
+endmodule

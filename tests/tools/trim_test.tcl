@@ -1,0 +1,77 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. .. tools trim_table.tcl]
+
+# a pass file whose drop follows a given curve of the imbalance, plus aux * step
+proc write_pass {path curve step entries} {
+    set file [open $path w]
+    for {set k 0} {$k < 18} {incr k} {
+        set c [expr {$k < 2 ? 7 : $k - 2}]
+        set d [trim::imbalance $c]
+        set drop [expr "$curve + [lindex $entries $c] * $step"]
+        puts $file [format "%d %g %d 0 0 0 -0.0002 %.9f -0.036 0 0" $k [expr {1e-7 * $k}] $c [expr {-0.0002 - $drop}]]
+    }
+    close $file
+    return $path
+}
+
+set dir [makeDirectory trim_cases]
+set step 0.00024
+set zeros [lrepeat 16 0]
+set known [lrepeat 16 64]
+# drop of 0.600 pC on 16 pF at mid-scale, 24.7 mV less at the ends
+set dip {0.0375 - 0.0247 * ($d / 480.0) ** 2}
+set bump {0.0128 + 0.0247 * ($d / 480.0) ** 2}
+
+proc solved {curve} {
+    global dir step zeros known
+    set cleared [trim::drops [trim::read_pass [write_pass $dir/a.txt $curve $step $zeros]]]
+    set loaded [trim::drops [trim::read_pass [write_pass $dir/b.txt $curve $step $known]]]
+    return [trim::solve $cleared $loaded 0.87]
+}
+
+test known_table {a dip of 24.7 mV needs about 103 steps at the ends and none mid-scale} -body {
+    lassign [solved $dip] entries gains spread
+    list [lindex $entries 0] [lindex $entries 15] [expr {min([lindex $entries 7], [lindex $entries 8])}] [expr {$spread < $step}]
+} -result {103 103 0 1}
+
+test known_gain {the end codes expand by 24.7 mV over 0.87 V} -body {
+    lassign [solved $dip] entries gains
+    list [lindex $gains 0] [lindex $gains 15] [lindex $gains 8]
+} -result {7 7 0}
+
+test flipped_curve {a bump is trimmed at mid-scale instead, with negative gains} -body {
+    lassign [solved $bump] entries gains spread
+    list [lindex $entries 0] [expr {[lindex $entries 7] > 95}] [lindex $gains 0] [expr {$spread < $step}]
+} -result {0 1 -7 1}
+
+test equalised {every trimmed drop lies within one step} -body {
+    lassign [solved $dip] entries
+    set drops [trim::drops [trim::read_pass [write_pass $dir/c.txt $dip $step $entries]]]
+    expr {[measure::spread [dict values $drops]] <= $step}
+} -result 1
+
+test adjust_by_one {a code one step off moves back by one, in either direction} -body {
+    set drops [dict create 0 0.0300 1 0.0300 2 0.0303 3 0.0297 4 0.0300]
+    lassign [trim::adjust {10 10 10 10 10} $drops [lrepeat 16 $step]] entries moved
+    list $entries $moved
+} -result {{10 10 9 11 10} 2}
+
+test missing_file {a missing simulation output fails} -body {
+    trim::read_pass $dir/absent.txt
+} -returnCodes error -match glob -result {*}
+
+test garbled_file {a garbled simulation output fails} -body {
+    trim::read_pass [file join [file dirname [info script]] .. cases conversions_garbled.txt]
+} -returnCodes error -match glob -result {garbled*}
+
+test short_file {a simulation that stopped early fails} -body {
+    set path [write_pass $dir/short.txt $dip $step $zeros]
+    set file [open $path]; set rows [lrange [split [string trim [read $file]] \n] 0 9]; close $file
+    set file [open $path w]; puts $file [join $rows \n]; close $file
+    trim::read_pass $path
+} -returnCodes error -match glob -result {*10 conversions*}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

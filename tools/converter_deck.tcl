@@ -1,0 +1,176 @@
+# whole-converter pass: deck, host writes, ngspice run and its per-conversion records
+namespace eval deck {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable conversions 18
+    variable warmup 2
+    # differential lsb of the design span of 1.876 vpp
+    variable lsb [expr {1.876 / 1024}]
+    # offsets from each bin centre in lsb: about 20 at the ends, none on a threshold
+    variable offsets {-20 18 -16 14 -12 10 -8 6 -6 8 -10 12 -14 16 -18 20}
+    variable period 100e-9
+    # reservoir readings are written as offsets from vref to keep their digits
+    variable vref ""
+    variable first_change 15e-9
+}
+
+# input level in lsb of each conversion; warm-up conversions sit in code 7
+proc deck::levels {} {
+    variable conversions
+    variable warmup
+    variable offsets
+    set result {}
+    for {set k 0} {$k < $conversions} {incr k} {
+        set c [expr {$k < $warmup ? 7 : $k - $warmup}]
+        lappend result [expr {64 * $c - 480 + [lindex $offsets $c] + 0.3}]
+    }
+    return $result
+}
+
+# input sources: each level is taken during the track window of its conversion
+proc deck::level_sources {} {
+    variable lsb
+    variable period
+    variable first_change
+    set points_p {}
+    set points_n {}
+    set k 0
+    foreach level [levels] {
+        set half [expr {$level * $lsb / 2}]
+        set start [expr {$k == 0 ? 0 : $first_change + $k * $period}]
+        set end [expr {$k == 0 ? 0 : $start + 100e-12}]
+        if {$k > 0} {
+            lappend points_p [format %.4g $start] "\{vcm+$previous\}"
+            lappend points_n [format %.4g $start] "\{vcm-$previous\}"
+        }
+        lappend points_p [format %.4g $end] "\{vcm+$half\}"
+        lappend points_n [format %.4g $end] "\{vcm-$half\}"
+        set previous $half
+        incr k
+    }
+    return "vlevel_p level_p 0 pwl([join $points_p])\nvlevel_n level_n 0 pwl([join $points_n])"
+}
+
+# host writes as a d_source vector: one write a cycle from 17.5 ns, set up on the falling edge
+proc deck::write_vector {path writes} {
+    set file [open $path w]
+    set time 0.0
+    puts $file "0 [join [lrepeat 14 0s]]"
+    set k 0
+    foreach {address data} $writes {
+        set bits [list 1s]
+        for {set b 4} {$b >= 0} {incr b -1} { lappend bits "[expr {($address >> $b) & 1}]s" }
+        for {set b 7} {$b >= 0} {incr b -1} { lappend bits "[expr {($data >> $b) & 1}]s" }
+        puts $file "[format %.4g [expr {17.5e-9 + 5e-9 * $k}]] [join $bits]"
+        incr k
+    }
+    puts $file "[format %.4g [expr {17.5e-9 + 5e-9 * $k}]] [join [lrepeat 14 0s]]"
+    close $file
+}
+
+# ngspice set-up with the kit's compiled models, one thread
+proc deck::write_spiceinit {dir} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set file [open [file join $dir .spiceinit] w]
+    puts $file "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} { puts $file "osdi $osdi/$model.osdi" }
+    close $file
+}
+
+# one pass in its own folder; writes is a flat list of address and data
+proc deck::write {dir header netlist writes options} {
+    variable root
+    variable conversions
+    variable period
+    variable vref
+    foreach name {SIGNOFF_VREF PDK_ROOT} {
+        if {![info exists ::env($name)]} { error "$name is not set" }
+    }
+    set vref $::env(SIGNOFF_VREF)
+    file mkdir $dir
+    write_spiceinit $dir
+    write_vector [file join $dir writes.vec] $writes
+
+    set file [open [file join $root benches converter.sp]]
+    set bench [read $file]
+    close $file
+    set stop [expr {40e-9 + $conversions * $period + 5e-9}]
+
+    set file [open [file join $dir converter.sp] w]
+    puts $file "converter pass\n.include $header\n.include $netlist\n.include $root/spice/adc_top.spice\n"
+    puts $file $bench
+    puts $file ".model sar d_cosim(simulation=\"$root/build/cosim/sar_ctrl_cosim.so\" delay=10p)"
+    puts $file [level_sources]
+    puts $file "a_cfg \[cfg_we cfg_addr4 cfg_addr3 cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0\] host"
+    puts $file ".model host d_source(input_file=\"writes.vec\")"
+    puts $file ".options $options"
+    puts $file ".tran 0.1n [format %.4g $stop] 0 1n uic"
+    puts $file [measurements]
+    puts $file ".end"
+    close $file
+}
+
+# per-conversion records: sample time, coarse code, fine decisions, code, reservoir
+# (as offsets from vref) at the sample, after apply and at the end, and the top-plate
+# difference before and after the last fine step
+proc deck::measurements {} {
+    variable conversions
+    variable vref
+    return [string map [list @N@ $conversions @VREF@ $vref] {.control
+save v(track) v(code) v(coarse) v(fine_n) v(fine_p) v(xadc.vres) v(xadc.top_p) v(xadc.top_n) i(vdd_src) i(vref_src)
+run
+let k = 0
+while k < @N@
+  let edge = k + 1
+  meas tran ts when v(track)=0.6 fall=$&edge
+  let t1 = ts + 4.5n
+  let t2 = ts + 29.8n
+  let t3 = ts + 69.8n
+  let t4 = ts + 62.4n
+  let t5 = ts + 67.4n
+  let t6 = ts + 80n
+  meas tran vs find v(xadc.vres) at=$&t1
+  meas tran va find v(xadc.vres) at=$&t2
+  meas tran ve find v(xadc.vres) at=$&t3
+  meas tran pb find v(xadc.top_p) at=$&t4
+  meas tran nb find v(xadc.top_n) at=$&t4
+  meas tran pa find v(xadc.top_p) at=$&t5
+  meas tran na find v(xadc.top_n) at=$&t5
+  meas tran cc find v(coarse) at=$&t5
+  meas tran fn find v(fine_n) at=$&t5
+  meas tran fp find v(fine_p) at=$&t5
+  meas tran dc find v(code) at=$&t6
+  let dvs = vs - @VREF@
+  let dva = va - @VREF@
+  let dve = ve - @VREF@
+  let rb = pb - nb
+  let ra = pa - na
+  echo "$&k $&ts $&cc $&fn $&fp $&dc $&dvs $&dva $&dve $&rb $&ra" >> conversions.txt
+  let k = k + 1
+end
+meas tran tfirst when v(track)=0.6 fall=3
+meas tran tlast when v(track)=0.6 fall=@N@
+meas tran idd avg i(vdd_src) from=$&tfirst to=$&tlast
+meas tran iref avg i(vref_src) from=$&tfirst to=$&tlast
+let idd_ua = -idd * 1e6
+let iref_ua = -iref * 1e6
+echo "$&idd_ua $&iref_ua" > supply.txt
+.endc}]
+}
+
+# run a written pass; the records must all be there
+proc deck::run {dir} {
+    file delete -force [file join $dir conversions.txt] [file join $dir supply.txt]
+    catch {exec sh -c "cd '$dir' && ngspice -b converter.sp > ngspice.log 2>&1"}
+    return [checked $dir]
+}
+
+# a finished pass: its records exist and its log shows no failure
+proc deck::checked {dir} {
+    if {![file exists [file join $dir conversions.txt]] || ![file exists [file join $dir supply.txt]]} {
+        error "converter pass in $dir wrote no records, see [file join $dir ngspice.log]"
+    }
+    if {[catch {exec grep -E "^Error|simulation interrupted|Transient solution failed|timestep too small" [file join $dir ngspice.log]} found] == 0} {
+        error "converter pass in $dir reports: $found"
+    }
+    return [file join $dir conversions.txt]
+}

@@ -1,0 +1,95 @@
+# unit counts and capacitances read from the xschem cell netlists
+namespace eval netlist {}
+
+# element lines with continuations joined, inside the first subcircuit
+proc netlist::read {path} {
+    set file [open $path]
+    set text [::read $file]
+    close $file
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {[string match {[xXcC]*} $line]} {
+            lappend lines $line
+        } elseif {[string match ".subckt*" $line]} {
+            lappend lines $line
+        }
+    }
+    set elements [lsearch -all -inline -not -glob $lines ".subckt*"]
+    if {[llength $elements] == 0} { error "no elements in $path" }
+    return $elements
+}
+
+# engineering value such as 1.155e-6, 20f or 0.5u
+proc netlist::value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> number suffix]} {
+        return [expr {$number * ($suffix eq "" ? 1 : [dict get $scale $suffix])}]
+    }
+    error "unreadable value '$text'"
+}
+
+proc netlist::parameter {element name} {
+    foreach word $element {
+        if {[regexp "^(?i)$name=(.+)$" $word -> text]} { return [value $text] }
+    }
+    error "no $name in '$element'"
+}
+
+proc netlist::mims {elements} {
+    return [lsearch -all -inline -glob $elements "* cap_cmim *"]
+}
+
+# unit cap_cmim instances with their top plate on net
+proc netlist::units_on {elements net} {
+    set count 0
+    foreach element [mims $elements] {
+        if {[lindex $element 1] eq $net} { incr count }
+    }
+    return $count
+}
+
+# units whose bottom plate has an input switch on the boosted gate
+proc netlist::range_units {elements} {
+    set bottoms {}
+    foreach element [lsearch -all -inline -glob $elements "* sg13_lv_nmos *"] {
+        if {[lindex $element 2] eq "gate"} { lappend bottoms [lindex $element 1] }
+    }
+    set count 0
+    foreach element [mims $elements] {
+        if {[lindex $element 1] eq "top" && [lindex $element 2] in $bottoms} { incr count }
+    }
+    return $count
+}
+
+# aux units: switched nets ba[...] to vss
+proc netlist::aux_units {elements} {
+    set count 0
+    foreach element [mims $elements] {
+        if {[string match {ba\[*} [lindex $element 1]] && [lindex $element 2] eq "vss"} { incr count }
+    }
+    return $count
+}
+
+# sum of cparasitic wire loads on net
+proc netlist::parasitic_on {elements net} {
+    set sum 0.0
+    foreach element [lsearch -all -inline -glob $elements "* cparasitic *"] {
+        if {$net in [lrange $element 1 2]} { set sum [expr {$sum + [parameter $element c]}] }
+    }
+    return $sum
+}
+
+# mim capacitance on net at an area capacitance per um2
+proc netlist::mim_capacitance {elements net area_cap} {
+    set sum 0.0
+    foreach element [mims $elements] {
+        if {$net in [lrange $element 1 2]} {
+            set w [expr {[parameter $element w] * 1e6}]
+            set l [expr {[parameter $element l] * 1e6}]
+            set sum [expr {$sum + $area_cap * $w * $l + 40e-18 * 2 * ($w + $l)}]
+        }
+    }
+    return $sum
+}

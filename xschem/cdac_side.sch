@@ -1,0 +1,251 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {segments: 15 x 32 units, thermometer; 12 to 14 are range capacitors} 0 -420 0 0 0.3 0.3 {}
+T {fine: 32r 16 8 4r 4 2 1 and a grounded dummy; aux: 64 to 1 units to vss} 0 -390 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cseg0[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -330 0 0 {name=lt0 lab=top}
+C {lab_pin.sym} 0 -270 0 0 {name=lb0 lab=bs[0]}
+C {sg13g2_pr/cap_cmim.sym} 60 -300 0 0 {name=Cseg1[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 -330 0 0 {name=lt1 lab=top}
+C {lab_pin.sym} 60 -270 0 0 {name=lb1 lab=bs[1]}
+C {sg13g2_pr/cap_cmim.sym} 120 -300 0 0 {name=Cseg2[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 0 {name=lt2 lab=top}
+C {lab_pin.sym} 120 -270 0 0 {name=lb2 lab=bs[2]}
+C {sg13g2_pr/cap_cmim.sym} 180 -300 0 0 {name=Cseg3[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 180 -330 0 0 {name=lt3 lab=top}
+C {lab_pin.sym} 180 -270 0 0 {name=lb3 lab=bs[3]}
+C {sg13g2_pr/cap_cmim.sym} 240 -300 0 0 {name=Cseg4[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -330 0 0 {name=lt4 lab=top}
+C {lab_pin.sym} 240 -270 0 0 {name=lb4 lab=bs[4]}
+C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=Cseg5[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -330 0 0 {name=lt5 lab=top}
+C {lab_pin.sym} 300 -270 0 0 {name=lb5 lab=bs[5]}
+C {sg13g2_pr/cap_cmim.sym} 360 -300 0 0 {name=Cseg6[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 -330 0 0 {name=lt6 lab=top}
+C {lab_pin.sym} 360 -270 0 0 {name=lb6 lab=bs[6]}
+C {sg13g2_pr/cap_cmim.sym} 420 -300 0 0 {name=Cseg7[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=lt7 lab=top}
+C {lab_pin.sym} 420 -270 0 0 {name=lb7 lab=bs[7]}
+C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=Cseg8[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -330 0 0 {name=lt8 lab=top}
+C {lab_pin.sym} 480 -270 0 0 {name=lb8 lab=bs[8]}
+C {sg13g2_pr/cap_cmim.sym} 540 -300 0 0 {name=Cseg9[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 540 -330 0 0 {name=lt9 lab=top}
+C {lab_pin.sym} 540 -270 0 0 {name=lb9 lab=bs[9]}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=Cseg10[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 0 {name=lt10 lab=top}
+C {lab_pin.sym} 600 -270 0 0 {name=lb10 lab=bs[10]}
+C {sg13g2_pr/cap_cmim.sym} 660 -300 0 0 {name=Cseg11[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 -330 0 0 {name=lt11 lab=top}
+C {lab_pin.sym} 660 -270 0 0 {name=lb11 lab=bs[11]}
+C {sg13g2_pr/cap_cmim.sym} 720 -300 0 0 {name=Cseg12[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 0 {name=lt12 lab=top}
+C {lab_pin.sym} 720 -270 0 0 {name=lb12 lab=bs[12]}
+C {sg13g2_pr/cap_cmim.sym} 780 -300 0 0 {name=Cseg13[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 -330 0 0 {name=lt13 lab=top}
+C {lab_pin.sym} 780 -270 0 0 {name=lb13 lab=bs[13]}
+C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=Cseg14[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 -330 0 0 {name=lt14 lab=top}
+C {lab_pin.sym} 840 -270 0 0 {name=lb14 lab=bs[14]}
+C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C32r[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -180 0 0 {name=ltf6 lab=top}
+C {lab_pin.sym} 0 -120 0 0 {name=lbf6 lab=bf[6]}
+C {sg13g2_pr/cap_cmim.sym} 60 -150 0 0 {name=C16[15:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 -180 0 0 {name=ltf5 lab=top}
+C {lab_pin.sym} 60 -120 0 0 {name=lbf5 lab=bf[5]}
+C {sg13g2_pr/cap_cmim.sym} 120 -150 0 0 {name=C8[7:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 120 -180 0 0 {name=ltf4 lab=top}
+C {lab_pin.sym} 120 -120 0 0 {name=lbf4 lab=bf[4]}
+C {sg13g2_pr/cap_cmim.sym} 180 -150 0 0 {name=C4r[3:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 180 -180 0 0 {name=ltf3 lab=top}
+C {lab_pin.sym} 180 -120 0 0 {name=lbf3 lab=bf[3]}
+C {sg13g2_pr/cap_cmim.sym} 240 -150 0 0 {name=C4[3:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -180 0 0 {name=ltf2 lab=top}
+C {lab_pin.sym} 240 -120 0 0 {name=lbf2 lab=bf[2]}
+C {sg13g2_pr/cap_cmim.sym} 300 -150 0 0 {name=C2[1:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -180 0 0 {name=ltf1 lab=top}
+C {lab_pin.sym} 300 -120 0 0 {name=lbf1 lab=bf[1]}
+C {sg13g2_pr/cap_cmim.sym} 360 -150 0 0 {name=C1 model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 -180 0 0 {name=ltf0 lab=top}
+C {lab_pin.sym} 360 -120 0 0 {name=lbf0 lab=bf[0]}
+C {sg13g2_pr/cap_cmim.sym} 420 -150 0 0 {name=Cdummy model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 0 {name=ltd lab=top}
+C {lab_pin.sym} 420 -120 0 0 {name=lbd lab=vss}
+T {dummy completes the binary array} 420 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=Caux64[63:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -180 0 0 {name=lta6 lab=ba[6]}
+C {lab_pin.sym} 600 -120 0 0 {name=lba6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 660 -150 0 0 {name=Caux32[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 -180 0 0 {name=lta5 lab=ba[5]}
+C {lab_pin.sym} 660 -120 0 0 {name=lba5 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 -150 0 0 {name=Caux16[15:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -180 0 0 {name=lta4 lab=ba[4]}
+C {lab_pin.sym} 720 -120 0 0 {name=lba4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 -150 0 0 {name=Caux8[7:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 -180 0 0 {name=lta3 lab=ba[3]}
+C {lab_pin.sym} 780 -120 0 0 {name=lba3 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 840 -150 0 0 {name=Caux4[3:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 -180 0 0 {name=lta2 lab=ba[2]}
+C {lab_pin.sym} 840 -120 0 0 {name=lba2 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=Caux2[1:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -180 0 0 {name=lta1 lab=ba[1]}
+C {lab_pin.sym} 900 -120 0 0 {name=lba1 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 960 -150 0 0 {name=Caux1 model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 -180 0 0 {name=lta0 lab=ba[0]}
+C {lab_pin.sym} 960 -120 0 0 {name=lba0 lab=vss}
+T {aux units match the main unit, so one step of both sides is about 4.4 fF} 600 -100 0 0 0.2 0.2 {}
+T {bottom-plate drivers, break-before-make by skewed input inverters} 0 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPn[25:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l_pn_s lab=vdda}
+C {lab_pin.sym} -20 150 0 0 {name=l_pn_g lab=seg[11:0],fine[6:0],aux[6:0]}
+C {lab_pin.sym} 20 180 0 1 {name=l_pn_d lab=dn[25:0]}
+C {lab_pin.sym} 20 150 0 1 {name=l_pn_b lab=vdda}
+T {weak: the output nmos turns on late} -60 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNn[25:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l_nn_d lab=dn[25:0]}
+C {lab_pin.sym} -20 250 0 0 {name=l_nn_g lab=seg[11:0],fine[6:0],aux[6:0]}
+C {lab_pin.sym} 20 280 0 1 {name=l_nn_s lab=vss}
+C {lab_pin.sym} 20 250 0 1 {name=l_nn_b lab=vss}
+T {strong: the output nmos turns off first} -60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MPp[25:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 120 0 1 {name=l_pp_s lab=vdda}
+C {lab_pin.sym} 180 150 0 0 {name=l_pp_g lab=seg[11:0],fine[6:0],aux[6:0]}
+C {lab_pin.sym} 220 180 0 1 {name=l_pp_d lab=dp[25:0]}
+C {lab_pin.sym} 220 150 0 1 {name=l_pp_b lab=vdda}
+T {strong: the output pmos turns off first} 140 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MNp[25:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 220 0 1 {name=l_np_d lab=dp[25:0]}
+C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[11:0],fine[6:0],aux[6:0]}
+C {lab_pin.sym} 220 280 0 1 {name=l_np_s lab=vss}
+C {lab_pin.sym} 220 250 0 1 {name=l_np_b lab=vss}
+T {weak: the output pmos turns on late} 140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[25:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 120 0 1 {name=l_po_s lab=vres}
+C {lab_pin.sym} 380 150 0 0 {name=l_po_g lab=dp[25:0]}
+C {lab_pin.sym} 420 180 0 1 {name=l_po_d lab=bs[11:0],bf[6:0],ba[6:0]}
+C {lab_pin.sym} 420 150 0 1 {name=l_po_b lab=vdda}
+T {settles 70 fF in 9 tau within 2.5 ns at slow} 340 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[25:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l_no_d lab=bs[11:0],bf[6:0],ba[6:0]}
+C {lab_pin.sym} 380 250 0 0 {name=l_no_g lab=dn[25:0]}
+C {lab_pin.sym} 420 280 0 1 {name=l_no_s lab=vss}
+C {lab_pin.sym} 420 250 0 1 {name=l_no_b lab=vss}
+T {pulls the bottom plate to ground during track} 340 300 0 0 0.2 0.2 {}
+T {range segments: drivers high impedance while range_hiz, input switch on the boosted gate} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPr1[2:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l_pr1_s lab=vdda}
+C {lab_pin.sym} -20 500 0 0 {name=l_pr1_g lab=range_hiz}
+C {lab_pin.sym} 20 530 0 1 {name=l_pr1_d lab=rx[2:0]}
+C {lab_pin.sym} 20 500 0 1 {name=l_pr1_b lab=vdda}
+T {series pair of the nor, weak for a late nmos turn-on} -60 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPr2[2:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l_pr2_s lab=rx[2:0]}
+C {lab_pin.sym} -20 600 0 0 {name=l_pr2_g lab=seg[14:12]}
+C {lab_pin.sym} 20 630 0 1 {name=l_pr2_d lab=rdn[2:0]}
+C {lab_pin.sym} 20 600 0 1 {name=l_pr2_b lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MNr1[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l_nr1_d lab=rdn[2:0]}
+C {lab_pin.sym} 180 500 0 0 {name=l_nr1_g lab=seg[14:12]}
+C {lab_pin.sym} 220 530 0 1 {name=l_nr1_s lab=vss}
+C {lab_pin.sym} 220 500 0 1 {name=l_nr1_b lab=vss}
+T {strong: the output nmos turns off first} 140 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNr2[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l_nr2_d lab=rdn[2:0]}
+C {lab_pin.sym} 180 600 0 0 {name=l_nr2_g lab=range_hiz}
+C {lab_pin.sym} 220 630 0 1 {name=l_nr2_s lab=vss}
+C {lab_pin.sym} 220 600 0 1 {name=l_nr2_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPrp[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l_prp_s lab=vdda}
+C {lab_pin.sym} 380 500 0 0 {name=l_prp_g lab=seg[14:12]}
+C {lab_pin.sym} 420 530 0 1 {name=l_prp_d lab=rdp[2:0]}
+C {lab_pin.sym} 420 500 0 1 {name=l_prp_b lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNrp[2:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l_nrp_d lab=rdp[2:0]}
+C {lab_pin.sym} 380 600 0 0 {name=l_nrp_g lab=seg[14:12]}
+C {lab_pin.sym} 420 630 0 1 {name=l_nrp_s lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=l_nrp_b lab=vss}
+T {same skew as the other drivers} 340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l_pro_s lab=vres}
+C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[2:0]}
+C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:12]}
+C {lab_pin.sym} 620 500 0 1 {name=l_pro_b lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l_nro_d lab=bs[14:12]}
+C {lab_pin.sym} 580 600 0 0 {name=l_nro_g lab=rdn[2:0]}
+C {lab_pin.sym} 620 630 0 1 {name=l_nro_s lab=vss}
+C {lab_pin.sym} 620 600 0 1 {name=l_nro_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=MNsw[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 520 0 1 {name=l_nsw_d lab=bs[14:12]}
+C {lab_pin.sym} 780 550 0 0 {name=l_nsw_g lab=gate}
+C {lab_pin.sym} 820 580 0 1 {name=l_nsw_s lab=vin}
+C {lab_pin.sym} 820 550 0 1 {name=l_nsw_b lab=vss}
+T {about 1.3 kohm on 70 fF, near the top-plate switch time constant} 740 620 0 0 0.2 0.2 {}
+T {estimated wire loads: 0.1 fF a unit of bottom plate plus 0.5 fF of wire} 1000 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 -300 0 0 {name=Cwtop model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 -330 0 0 {name=l_Cwtop_a lab=top}
+C {lab_pin.sym} 1000 -270 0 0 {name=l_Cwtop_b lab=vss}
+T {top-plate bus across the array and to the comparator} 1040 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=Cwseg[14:0] model=cparasitic C=3.7f spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 0 {name=l_Cwseg[14:0]_a lab=bs[14:0]}
+C {lab_pin.sym} 1000 -170 0 0 {name=l_Cwseg[14:0]_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 -200 0 0 {name=Cwf6 model=cparasitic C=3.7f spiceprefix=X}
+C {lab_pin.sym} 1100 -230 0 0 {name=l_Cwf6_a lab=bf[6]}
+C {lab_pin.sym} 1100 -170 0 0 {name=l_Cwf6_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1150 -200 0 0 {name=Cwf5 model=cparasitic C=2.1f spiceprefix=X}
+C {lab_pin.sym} 1150 -230 0 0 {name=l_Cwf5_a lab=bf[5]}
+C {lab_pin.sym} 1150 -170 0 0 {name=l_Cwf5_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=Cwf4 model=cparasitic C=1.3f spiceprefix=X}
+C {lab_pin.sym} 1200 -230 0 0 {name=l_Cwf4_a lab=bf[4]}
+C {lab_pin.sym} 1200 -170 0 0 {name=l_Cwf4_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1250 -200 0 0 {name=Cwf32[1:0] model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} 1250 -230 0 0 {name=l_Cwf32[1:0]_a lab=bf[3:2]}
+C {lab_pin.sym} 1250 -170 0 0 {name=l_Cwf32[1:0]_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=Cwf1 model=cparasitic C=0.7f spiceprefix=X}
+C {lab_pin.sym} 1300 -230 0 0 {name=l_Cwf1_a lab=bf[1]}
+C {lab_pin.sym} 1300 -170 0 0 {name=l_Cwf1_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1350 -200 0 0 {name=Cwf0 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 1350 -230 0 0 {name=l_Cwf0_a lab=bf[0]}
+C {lab_pin.sym} 1350 -170 0 0 {name=l_Cwf0_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -100 0 0 {name=Cwa6 model=cparasitic C=6.9f spiceprefix=X}
+C {lab_pin.sym} 1000 -130 0 0 {name=l_Cwa6_a lab=ba[6]}
+C {lab_pin.sym} 1000 -70 0 0 {name=l_Cwa6_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1050 -100 0 0 {name=Cwa5 model=cparasitic C=3.7f spiceprefix=X}
+C {lab_pin.sym} 1050 -130 0 0 {name=l_Cwa5_a lab=ba[5]}
+C {lab_pin.sym} 1050 -70 0 0 {name=l_Cwa5_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 -100 0 0 {name=Cwa4 model=cparasitic C=2.1f spiceprefix=X}
+C {lab_pin.sym} 1100 -130 0 0 {name=l_Cwa4_a lab=ba[4]}
+C {lab_pin.sym} 1100 -70 0 0 {name=l_Cwa4_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1150 -100 0 0 {name=Cwa3 model=cparasitic C=1.3f spiceprefix=X}
+C {lab_pin.sym} 1150 -130 0 0 {name=l_Cwa3_a lab=ba[3]}
+C {lab_pin.sym} 1150 -70 0 0 {name=l_Cwa3_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 -100 0 0 {name=Cwa2 model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} 1200 -130 0 0 {name=l_Cwa2_a lab=ba[2]}
+C {lab_pin.sym} 1200 -70 0 0 {name=l_Cwa2_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1250 -100 0 0 {name=Cwa1 model=cparasitic C=0.7f spiceprefix=X}
+C {lab_pin.sym} 1250 -130 0 0 {name=l_Cwa1_a lab=ba[1]}
+C {lab_pin.sym} 1250 -70 0 0 {name=l_Cwa1_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 -100 0 0 {name=Cwa0 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 1300 -130 0 0 {name=l_Cwa0_a lab=ba[0]}
+C {lab_pin.sym} 1300 -70 0 0 {name=l_Cwa0_b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=Cwvres model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l_Cwvres_a lab=vres}
+C {lab_pin.sym} 1000 30 0 0 {name=l_Cwvres_b lab=vss}
+T {vres bus along the driver row} 1040 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cwgate model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l_Cwgate_a lab=gate}
+C {lab_pin.sym} 1100 30 0 0 {name=l_Cwgate_b lab=vss}
+C {iopin.sym} 1000 100 0 0 {name=p_top lab=top}
+C {ipin.sym} 1000 120 0 0 {name=p_vin lab=vin}
+C {ipin.sym} 1000 140 0 0 {name=p_gate lab=gate}
+C {iopin.sym} 1000 160 0 0 {name=p_vres lab=vres}
+C {ipin.sym} 1000 180 0 0 {name=p_seg lab=seg[14:0]}
+C {ipin.sym} 1000 200 0 0 {name=p_fine lab=fine[6:0]}
+C {ipin.sym} 1000 220 0 0 {name=p_aux lab=aux[6:0]}
+C {ipin.sym} 1000 240 0 0 {name=p_range_hiz lab=range_hiz}
+C {iopin.sym} 1000 260 0 0 {name=p_vdda lab=vdda}
+C {iopin.sym} 1000 280 0 0 {name=p_vss lab=vss}
