@@ -11,7 +11,9 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc reltol test clean
+.PHONY: all netlists unit budget typ corners mc reltol blocks test clean
+CORNER ?= typ
+BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -22,6 +24,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/$< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+
+# block benches by hand at one corner; their figures end up in build/blocks
+blocks: netlists
+	@mkdir -p build/blocks
+	tclsh tools/corner_header.tcl $(CORNER) > build/header.spice
+	@osdi=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi; \
+	  printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' $$osdi/psp103.osdi $$osdi/psp103_nqs.osdi $$osdi/r3_cmc.osdi $$osdi/mosvar.osdi > build/blocks/.spiceinit
+	@for block in $(BLOCKS); do \
+	  (cd build/blocks && ngspice -b ../../benches/blocks/$$block.sp > $$block.$(CORNER).log 2>&1) || exit 1; \
+	  echo "$$block at $(CORNER):"; grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' build/blocks/$$block.$(CORNER).log; \
+	done
 
 unit:
 	@for test in $(UNIT_TESTS); do tclsh $$test || exit 1; done

@@ -5,7 +5,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VRE
     if {![info exists env($name)]} { puts stderr "$name is not set"; exit 2 }
 }
 set dir $env(SIGNOFF_DIR)
-set reltol [expr {[info exists env(BEDQUELL_RELTOL)] ? $env(BEDQUELL_RELTOL) : "1e-4"}]
+set reltol [expr {[info exists env(BEDQUELL_RELTOL)] ? $env(BEDQUELL_RELTOL) : "1e-3"}]
 set options "method=gear reltol=$reltol"
 
 if {[catch {trim::run $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $options} result]} {

@@ -13,9 +13,11 @@ namespace eval budget {
     variable boltzmann 1.380649e-23
     # comparator input noise at the top plate, the block's .noise estimate
     variable comparator_noise 0.30e-3
-    # top-plate device load that no netlist count gives: comparator input pair,
-    # switch junctions and the coarse quantizer's probe, in farads
-    variable top_devices 12e-15
+    # top-plate device load that no netlist count gives: comparator input pair
+    # (about 30 fF in evaluation), switch junctions and the range switches, in farads
+    variable top_devices 40e-15
+    # the same for the coarse top plate: its switch and comparator input
+    variable coarse_top_devices 2e-15
     variable sine_amplitude 0.9
 }
 
@@ -76,7 +78,7 @@ proc budget::corner_figures {name} {
     set sndr_sum [expr {20 * log10($sine_rms / $total)}]
 
     # fine-search gain and reference drift
-    set gain [expr {$unit * 480.0**2 / (2 * $ct * $cr)}]
+    set gain [expr {(480.0 * $unit)**2 / (2 * $ct * $cr)}]
 
     # coarse thresholds against the main dac's
     set coarse [coarse_thresholds $name $area_cap $para $vres $lsb]
@@ -113,12 +115,13 @@ proc budget::apply_drop {model c aux} {
 proc budget::coarse_thresholds {name area_cap para vres lsb} {
     variable root
     variable vref
+    variable coarse_top_devices
     set coarse [netlist::read [file join $root build xschem coarse_quantizer.spice]]
-    lassign [netlist::coarse_side $coarse $area_cap $para] weight_cap sampled
+    lassign [netlist::coarse_side $coarse $area_cap $para $coarse_top_devices] weight_cap sampled
     set worst 0.0
     set outer 0.0
     for {set k 1} {$k <= 7} {incr k} {
-        set threshold [expr {$k * $weight_cap * $vref / $sampled * 2}]
+        set threshold [expr {$k * $weight_cap * $vref / $sampled}]
         set error [expr {($threshold - 64 * $k * $lsb) / $lsb}]
         if {abs($error) > abs($worst)} { set worst $error }
         if {$k == 7} { set outer $error }
@@ -139,10 +142,12 @@ proc budget::charge_sndr {model lsb sigma} {
     set step [expr {[apply_drop $model 0 1] - [apply_drop $model 0 0]}]
     set aux {}
     set gains {}
-    foreach drop $drops c [lseq 16] {
+    set c 0
+    foreach drop $drops {
         lappend aux [expr {int(round(($top - $drop) / $step))}]
         set d [expr {32.0 * (2 * $c - 15)}]
-        lappend gains [expr {int(round(256 * $unit * $d * $d / (2 * $ct * $cr)))}]
+        lappend gains [expr {int(round(256 * ($d * $unit)**2 / (2 * $ct * $cr)))}]
+        incr c
     }
 
     set count 4096

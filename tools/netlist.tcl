@@ -32,7 +32,7 @@ proc netlist::value {text} {
 
 proc netlist::parameter {element name} {
     foreach word $element {
-        if {[regexp "^(?i)$name=(.+)$" $word -> text]} { return [value $text] }
+        if {[regexp "(?i)^$name=(.+)$" $word -> text]} { return [value $text] }
     }
     error "no $name in '$element'"
 }
@@ -92,4 +92,34 @@ proc netlist::mim_capacitance {elements net area_cap} {
         }
     }
     return $sum
+}
+
+# coarse quantizer, p side: the smallest switched weight and the capacitance that
+# holds the input charge (top plate less its range capacitors), at a corner
+proc netlist::coarse_side {elements area_cap para devices} {
+    set range_bottoms {}
+    foreach element [lsearch -all -inline -glob $elements "* sg13_lv_nmos *"] {
+        if {[lindex $element 2] eq "gate_p" && [lindex $element 3] ne "top_p"} { lappend range_bottoms [lindex $element 3] }
+    }
+    set weights [dict create]
+    set total 0.0
+    set range 0.0
+    foreach element [mims $elements] {
+        if {[lindex $element 1] ne "top_p"} continue
+        set bottom [lindex $element 2]
+        set w [expr {[parameter $element w] * 1e6}]
+        set l [expr {[parameter $element l] * 1e6}]
+        set cap [expr {$area_cap * $w * $l + 40e-18 * 2 * ($w + $l)}]
+        set total [expr {$total + $cap}]
+        if {$bottom in $range_bottoms} {
+            set range [expr {$range + $cap}]
+        } elseif {$bottom ne "vss"} {
+            set sum [expr {[dict exists $weights $bottom] ? [dict get $weights $bottom] : 0.0}]
+            dict set weights $bottom [expr {$sum + $cap}]
+        }
+    }
+    if {[dict size $weights] != 3 || $range == 0} { error "coarse quantizer netlist has [dict size $weights] weights and range $range" }
+    set smallest [tcl::mathfunc::min {*}[dict values $weights]]
+    set sampled [expr {$total + $para * [parasitic_on $elements top_p] + $devices - $range}]
+    return [list $smallest $sampled]
 }

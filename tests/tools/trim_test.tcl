@@ -51,11 +51,40 @@ test equalised {every trimmed drop lies within one step} -body {
     expr {[measure::spread [dict values $drops]] <= $step}
 } -result 1
 
-test adjust_by_one {a code one step off moves back by one, in either direction} -body {
-    set drops [dict create 0 0.0300 1 0.0300 2 0.0303 3 0.0297 4 0.0300]
-    lassign [trim::adjust {10 10 10 10 10} $drops [lrepeat 16 $step]] entries moved
-    list $entries $moved
-} -result {{10 10 9 11 10} 2}
+test bit_weights {per-bit overheads are found from the known and check passes} -body {
+    # each set bit adds one step more than its binary weight
+    set weights [lmap b {0 1 2 3 4 5 6} { expr {((1 << $b) + 1) * $step} }]
+    set cleared [dict create]
+    set known [dict create]
+    set check [dict create]
+    set entries {}
+    for {set c 0} {$c < 16} {incr c} {
+        set entry [expr {(37 * $c + 5) % 120}]
+        lappend entries $entry
+        set sum 0.0
+        for {set b 0} {$b < 7} {incr b} { if {($entry >> $b) & 1} { set sum [expr {$sum + [lindex $weights $b]}] } }
+        dict set cleared $c [expr {0.03 + 0.0001 * $c}]
+        dict set known $c [expr {0.03 + 0.0001 * $c + [lindex $weights 6]}]
+        dict set check $c [expr {0.03 + 0.0001 * $c + $sum}]
+    }
+    set found [trim::fit_bits $cleared $known $check $entries]
+    set worst 0.0
+    foreach f $found w $weights { set worst [expr {max($worst, abs($f - $w) / $step)}] }
+    expr {$worst < 1e-6}
+} -result 1
+
+test resolve_overhead {with a step of overhead a bit, the resolved drops lie within one step} -body {
+    set weights [lmap b {0 1 2 3 4 5 6} { expr {((1 << $b) + 1) * $step} }]
+    set cleared [dict create]
+    for {set c 0} {$c < 16} {incr c} {
+        set d [trim::imbalance $c]
+        dict set cleared $c [expr {0.0375 - 0.0247 * ($d / 480.0) ** 2}]
+    }
+    lassign [trim::resolve $cleared $weights] entries spread
+    set steps [lmap e $entries { expr {$e + [llength [lsearch -all [split [format %b $e] ""] 1]]} }]
+    set extra [expr {[lindex $steps 0] - [lindex $steps 7]}]
+    list [expr {$spread < $step}] [expr {$extra >= 102 && $extra <= 104}]
+} -result {1 1}
 
 test missing_file {a missing simulation output fails} -body {
     trim::read_pass $dir/absent.txt

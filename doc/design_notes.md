@@ -1,0 +1,74 @@
+# Design notes
+
+Each entry is a failure met while building the converter, with its cause and the fix.
+
+## Circuits
+
+**Boost capacitor emptied at turn-off (bootstrap_switch).** The gate of the PMOS that passes the
+boosted plate to `gate` was pulled up through a device gated from `gate` itself, so it floated at the
+track edge and was coupled down to −0.37 V. The PMOS stayed on, the boost capacitor discharged and
+turn-off took 3.9 ns. A PMOS from `vdda` gated by the delayed track signal now pulls that gate up at
+the edge, and turn-off takes 0.3 to 0.5 ns.
+
+**Bottom plate below ground at turn-on (bootstrap_switch).** The bottom-plate reset released before
+the kick, so charging the gate dragged the floating capacitor down to −0.46 V. A 1 µm tie NMOS on
+the delayed track signal now connects `vin` to the bottom plate at the kick (−0.23 V at worst).
+
+**Gate-source stress at the fast corner (bootstrap_switch).** With a 2 µm tie device the bottom
+plate rose at high input before the gate did, and the recharge PMOS saw 1.58 V. The tie is 1 µm and
+the kick 2 µm, which gives 1.51 V.
+
+**On-resistance at the slow corner (bootstrap_switch).** A 20 µm square boost capacitor left 109 Ω
+at the slow corner. A 24 µm square gives 74 Ω.
+
+**Hysteresis in the main comparator (strongarm).** With the set-reset gates directly on the latch
+nodes, the load on those nodes changed with the held state, and two 0.15 mV decisions failed at the
+slow corner after a large opposite one. Buffer inverters between the latch nodes and a NOR latch
+removed it.
+
+**Slow, noisy first comparator (strongarm).** An 8 µm tail with a 4 µm pair discharged the
+integrating nodes in about 100 ps and left the latch near threshold: 1.39 ns at the slow corner and
+0.9 to 1.9 mV of noise. A 1.5 µm tail with a 20 µm pair and a stronger latch gives 1.30 ns and
+0.27 mV at the worst corner.
+
+**Coarse comparator common mode (coarse_quantizer).** At the slow corner an NMOS pair at 0.4 V
+carries almost no current and a PMOS pair at 0.8 V is off. The coarse comparator has a PMOS pair,
+and its range capacitors are about half of each top plate, so it works at 0.28 to 0.48 V.
+
+**Coarse gain (coarse_quantizer).** With one dummy square the outer threshold was 9 LSB low, because
+the top-plate parasitics came out near 5 fF rather than the 7 fF assumed. Two dummy squares bring
+it to 0.6 LSB in the block bench.
+
+## Logic and co-simulation
+
+**Wide ports in co-simulation.** ngspice's Verilator shim handles ports of up to 32 bits, so a single
+73-bit output vector did not compile. The wrapper has one input vector and three output vectors,
+which Verilator keeps in declaration order, and the build stops if that order changes.
+
+**Library name.** vlnggen takes its output name only from a `.v` source, so with SystemVerilog
+sources it writes a hidden `.so`, which the build renames.
+
+**`valid` right after reset.** The frame counter starts at 18, so the first edge looked like the end
+of a conversion. A flag set at the end of the first fine search now holds `dout` and `valid`.
+
+**Reset that never fired.** An asynchronous reset that starts low has no falling edge, and the logic
+kept its initial state. The benches start `rst_n` high and pull it low for 10 ns.
+
+## Benches and simulation
+
+**Bus names in XSPICE.** ngspice refuses node names with brackets in digital instance lists
+("Arrays of arrays not allowed"). The bench names its bus nets `seg_p_14` and so on; the cells keep
+xschem's bracketed names inside.
+
+**Operating point of the whole converter.** With the logic in co-simulation, gmin and source
+stepping both failed, which cost 30 s and left an undefined start. Every whole-converter run starts
+cold (`uic`) with the supplies ramped from 0 V in 1 ns, and the first two conversions are not
+measured.
+
+**Simulation time.** A `.tran` step of 10 or 20 ps limits the largest step to that value, which made
+the whole converter about eight times slower than a 0.1 ns step with a 1 ns largest step. The clock
+of the logic is a digital oscillator, so no analog edge is simulated for it.
+
+**Bench figures from `.meas` in the control block.** ngspice cannot use the results of deck-level
+`.meas` lines inside `.control`, and `>` inside `let` is taken as output redirection. The block
+benches measure with control-block `meas` and compare with `gt` and `lt`.
