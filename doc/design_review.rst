@@ -49,7 +49,8 @@ found later by reading the plan against the specification, and is kept in the sa
      - A span of 1024·C_u·V/(C_s + C_p) is 1.788 Vpp at the fast corner, so the 1.8 Vpp test sine
        clips.
      - blocks sndr, sfdr
-     - Three range capacitors per side set the span to 1.85 to 1.9 Vpp.
+     - Range capacitors per side (three segments and the 16-unit fine capacitor, whose bottom
+       plates sample nothing) set the span to 1.85 to 1.9 Vpp.
      - ``convert`` prints ``span_vpp``; ``make budget`` prints the span per corner.
    * - R6
      - ``vres`` read at the end of the conversion moves by 44 to 88 µV per LSB of fine code, so the

@@ -5,8 +5,8 @@ namespace eval deck {
     variable warmup 2
     # differential lsb of the design span of 1.876 vpp
     variable lsb [expr {1.876 / 1024}]
-    # offsets from each bin centre in lsb: about 20 at the ends, none on a threshold
-    variable offsets {-20 18 -16 14 -12 10 -8 6 -6 8 -10 12 -14 16 -18 20}
+    # offsets from each bin centre in lsb: about 20 inward at the ends, none on a threshold
+    variable offsets {20 -18 16 -14 12 -10 8 -6 6 -8 10 -12 14 -16 18 -20}
     variable period 100e-9
     # reservoir readings are written as offsets from vref to keep their digits
     variable vref ""

@@ -99,84 +99,84 @@ C {lab_pin.sym} 960 -180 0 0 {name=lta0 lab=ba[0]}
 C {lab_pin.sym} 960 -120 0 0 {name=lba0 lab=vss}
 T {aux units match the main unit, so one step of both sides is about 4.4 fF} 600 -100 0 0 0.2 0.2 {}
 T {bottom-plate drivers, break-before-make by skewed input inverters} 0 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPn[25:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPn[24:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l_pn_s lab=vdda}
-C {lab_pin.sym} -20 150 0 0 {name=l_pn_g lab=seg[11:0],fine[6:0],aux[6:0]}
-C {lab_pin.sym} 20 180 0 1 {name=l_pn_d lab=dn[25:0]}
+C {lab_pin.sym} -20 150 0 0 {name=l_pn_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0]}
+C {lab_pin.sym} 20 180 0 1 {name=l_pn_d lab=dn[24:0]}
 C {lab_pin.sym} 20 150 0 1 {name=l_pn_b lab=vdda}
 T {weak: the output nmos turns on late} -60 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNn[25:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l_nn_d lab=dn[25:0]}
-C {lab_pin.sym} -20 250 0 0 {name=l_nn_g lab=seg[11:0],fine[6:0],aux[6:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNn[24:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l_nn_d lab=dn[24:0]}
+C {lab_pin.sym} -20 250 0 0 {name=l_nn_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0]}
 C {lab_pin.sym} 20 280 0 1 {name=l_nn_s lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l_nn_b lab=vss}
 T {strong: the output nmos turns off first} -60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MPp[25:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MPp[24:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l_pp_s lab=vdda}
-C {lab_pin.sym} 180 150 0 0 {name=l_pp_g lab=seg[11:0],fine[6:0],aux[6:0]}
-C {lab_pin.sym} 220 180 0 1 {name=l_pp_d lab=dp[25:0]}
+C {lab_pin.sym} 180 150 0 0 {name=l_pp_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0]}
+C {lab_pin.sym} 220 180 0 1 {name=l_pp_d lab=dp[24:0]}
 C {lab_pin.sym} 220 150 0 1 {name=l_pp_b lab=vdda}
 T {strong: the output pmos turns off first} 140 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MNp[25:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 220 0 1 {name=l_np_d lab=dp[25:0]}
-C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[11:0],fine[6:0],aux[6:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MNp[24:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 220 0 1 {name=l_np_d lab=dp[24:0]}
+C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0]}
 C {lab_pin.sym} 220 280 0 1 {name=l_np_s lab=vss}
 C {lab_pin.sym} 220 250 0 1 {name=l_np_b lab=vss}
 T {weak: the output pmos turns on late} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[25:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[24:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l_po_s lab=vres}
-C {lab_pin.sym} 380 150 0 0 {name=l_po_g lab=dp[25:0]}
-C {lab_pin.sym} 420 180 0 1 {name=l_po_d lab=bs[11:0],bf[6:0],ba[6:0]}
+C {lab_pin.sym} 380 150 0 0 {name=l_po_g lab=dp[24:0]}
+C {lab_pin.sym} 420 180 0 1 {name=l_po_d lab=bs[11:0],bf[6],bf[4:0],ba[6:0]}
 C {lab_pin.sym} 420 150 0 1 {name=l_po_b lab=vdda}
 T {settles 70 fF in 9 tau within 2.5 ns at slow} 340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[25:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 220 0 1 {name=l_no_d lab=bs[11:0],bf[6:0],ba[6:0]}
-C {lab_pin.sym} 380 250 0 0 {name=l_no_g lab=dn[25:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[24:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l_no_d lab=bs[11:0],bf[6],bf[4:0],ba[6:0]}
+C {lab_pin.sym} 380 250 0 0 {name=l_no_g lab=dn[24:0]}
 C {lab_pin.sym} 420 280 0 1 {name=l_no_s lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l_no_b lab=vss}
 T {pulls the bottom plate to ground during track} 340 300 0 0 0.2 0.2 {}
-T {range segments: drivers high impedance while range_hiz, input switch on the boosted gate} 0 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPr1[2:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {range capacitors (segments 12 to 14 and the 16-unit fine capacitor): drivers high impedance while range_hiz, input switch on the boosted gate} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPr1[3:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l_pr1_s lab=vdda}
 C {lab_pin.sym} -20 500 0 0 {name=l_pr1_g lab=range_hiz}
-C {lab_pin.sym} 20 530 0 1 {name=l_pr1_d lab=rx[2:0]}
+C {lab_pin.sym} 20 530 0 1 {name=l_pr1_d lab=rx[3:0]}
 C {lab_pin.sym} 20 500 0 1 {name=l_pr1_b lab=vdda}
 T {series pair of the nor, weak for a late nmos turn-on} -60 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPr2[2:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l_pr2_s lab=rx[2:0]}
-C {lab_pin.sym} -20 600 0 0 {name=l_pr2_g lab=seg[14:12]}
-C {lab_pin.sym} 20 630 0 1 {name=l_pr2_d lab=rdn[2:0]}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPr2[3:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l_pr2_s lab=rx[3:0]}
+C {lab_pin.sym} -20 600 0 0 {name=l_pr2_g lab=seg[14:12],fine[5]}
+C {lab_pin.sym} 20 630 0 1 {name=l_pr2_d lab=rdn[3:0]}
 C {lab_pin.sym} 20 600 0 1 {name=l_pr2_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MNr1[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 470 0 1 {name=l_nr1_d lab=rdn[2:0]}
-C {lab_pin.sym} 180 500 0 0 {name=l_nr1_g lab=seg[14:12]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MNr1[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l_nr1_d lab=rdn[3:0]}
+C {lab_pin.sym} 180 500 0 0 {name=l_nr1_g lab=seg[14:12],fine[5]}
 C {lab_pin.sym} 220 530 0 1 {name=l_nr1_s lab=vss}
 C {lab_pin.sym} 220 500 0 1 {name=l_nr1_b lab=vss}
 T {strong: the output nmos turns off first} 140 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNr2[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l_nr2_d lab=rdn[2:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNr2[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l_nr2_d lab=rdn[3:0]}
 C {lab_pin.sym} 180 600 0 0 {name=l_nr2_g lab=range_hiz}
 C {lab_pin.sym} 220 630 0 1 {name=l_nr2_s lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l_nr2_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPrp[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPrp[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l_prp_s lab=vdda}
-C {lab_pin.sym} 380 500 0 0 {name=l_prp_g lab=seg[14:12]}
-C {lab_pin.sym} 420 530 0 1 {name=l_prp_d lab=rdp[2:0]}
+C {lab_pin.sym} 380 500 0 0 {name=l_prp_g lab=seg[14:12],fine[5]}
+C {lab_pin.sym} 420 530 0 1 {name=l_prp_d lab=rdp[3:0]}
 C {lab_pin.sym} 420 500 0 1 {name=l_prp_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNrp[2:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l_nrp_d lab=rdp[2:0]}
-C {lab_pin.sym} 380 600 0 0 {name=l_nrp_g lab=seg[14:12]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNrp[3:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l_nrp_d lab=rdp[3:0]}
+C {lab_pin.sym} 380 600 0 0 {name=l_nrp_g lab=seg[14:12],fine[5]}
 C {lab_pin.sym} 420 630 0 1 {name=l_nrp_s lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l_nrp_b lab=vss}
 T {same skew as the other drivers} 340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l_pro_s lab=vres}
-C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[2:0]}
-C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:12]}
+C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[3:0]}
+C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:12],bf[5]}
 C {lab_pin.sym} 620 500 0 1 {name=l_pro_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l_nro_d lab=bs[14:12]}
-C {lab_pin.sym} 580 600 0 0 {name=l_nro_g lab=rdn[2:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l_nro_d lab=bs[14:12],bf[5]}
+C {lab_pin.sym} 580 600 0 0 {name=l_nro_g lab=rdn[3:0]}
 C {lab_pin.sym} 620 630 0 1 {name=l_nro_s lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l_nro_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=MNsw[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -239,6 +239,12 @@ T {vres bus along the driver row} 1040 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cwgate model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l_Cwgate_a lab=gate}
 C {lab_pin.sym} 1100 30 0 0 {name=l_Cwgate_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 550 0 0 {name=MNsw16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 520 0 1 {name=l_nsw16_d lab=bf[5]}
+C {lab_pin.sym} 980 550 0 0 {name=l_nsw16_g lab=gate}
+C {lab_pin.sym} 1020 580 0 1 {name=l_nsw16_s lab=vin}
+C {lab_pin.sym} 1020 550 0 1 {name=l_nsw16_b lab=vss}
+T {the 16-unit capacitor samples as a range capacitor too: half the switch for half the capacitance} 940 620 0 0 0.2 0.2 {}
 C {iopin.sym} 1000 100 0 0 {name=p_top lab=top}
 C {ipin.sym} 1000 120 0 0 {name=p_vin lab=vin}
 C {ipin.sym} 1000 140 0 0 {name=p_gate lab=gate}

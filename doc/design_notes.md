@@ -39,6 +39,19 @@ and its range capacitors are about half of each top plate, so it works at 0.28 t
 the top-plate parasitics came out near 5 fF rather than the 7 fF assumed. Two dummy squares bring
 it to 0.6 LSB in the block bench.
 
+**Span below 1.85 Vpp (cdac_side).** With three range segments the trimmed converter spanned
+1.81 Vpp at the typical corner, because the reservoir sits about 43 mV below `vref` after apply
+(the budget had 33 mV) and the comparator loads each top plate with about 30 fF. The levels of the
+converter bench at ±0.92 V then clipped. The 16-unit fine capacitor now samples as a range
+capacitor too, which takes 35 fF out of the sampled capacitance, and the outer bench levels sit
+20 LSB inside their bins.
+
+**Aux bits cost more than their weight (cdac_side).** Each aux bit that is switched takes about
+0.36 mV more from the reservoir than its capacitor alone (gate-source charge of the driver's
+PMOS and junctions), so a table solved from one known aux code left the middle codes 0.7 mV
+above the others. The trim now fits the drop of every aux bit from its check pass and solves the
+entries again before the final pass.
+
 ## Logic and co-simulation
 
 **Wide ports in co-simulation.** ngspice's Verilator shim handles ports of up to 32 bits, so a single
