@@ -12,7 +12,7 @@ if {[catch {trim::run $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $options} 
     puts stderr "trim failed: $result"
     exit 1
 }
-lassign $result pass_dir entries gains cleared predicted
+lassign $result pass_dir entries gains cleared predicted overhead
 set records [trim::read_pass [file join $pass_dir conversions.txt]]
 
 # reservoir after apply, trimmed and untrimmed
@@ -42,6 +42,7 @@ close $file
 set power [expr {$env(SIGNOFF_VDD) * $idd_ua + $env(SIGNOFF_VREF) * $iref_ua}]
 
 puts "aux entries: $entries"
+puts "aux overhead: $overhead steps for each set bit"
 puts "fine-gain entries: $gains"
 puts "level  input_mv  code  fractional  coarse  vres_apply_mv  vres_end_mv"
 foreach x $levels r $records code $codes frac $fractional {

@@ -148,9 +148,9 @@ proc trim::write_sequence {path entries gains} {
 }
 
 # whole trim at one corner: two passes in parallel (tables cleared, aux_known on every
-# code), the solution, a check pass whose entries also give the aux dac's bit weights, the
-# solution again from those weights, and a last pass that the bench reports. Returns the
-# last pass's folder, the tables, the cleared pass's records and the predicted spread.
+# code), the solution, a check pass that gives the aux dac's overhead for each set bit,
+# the solution again with that overhead, and a last pass that the bench reports. Returns
+# the last pass's folder, the tables, the cleared pass's records and the predicted spread.
 proc trim::run {dir header netlist options} {
     variable aux_known
     set cleared_dir [file join $dir trim_cleared]
@@ -161,140 +161,95 @@ proc trim::run {dir header netlist options} {
     deck::write $known_dir $header $netlist $writes $options
     catch {exec sh -c "(cd '$cleared_dir' && ngspice -b converter.sp > ngspice.log 2>&1) & (cd '$known_dir' && ngspice -b converter.sp > ngspice.log 2>&1) & wait"}
     set cleared_records [read_pass [deck::checked $cleared_dir]]
-    set known_records [read_pass [deck::checked $known_dir]]
     set cleared [drops $cleared_records]
-    set known [drops $known_records]
+    set known [drops [read_pass [deck::checked $known_dir]]]
 
     set vres [expr {$deck::vref + [measure::mean [lmap r $cleared_records { dict get $r vres_apply }]]}]
     lassign [solve $cleared $known $vres] entries gains predicted
 
-    # check pass, then every entry solved again from the bit weights it shows
+    # check pass, then every entry solved again with the overhead it shows
     set check_dir [file join $dir trim_check]
     deck::write $check_dir $header $netlist [sequence_list $entries $gains] $options
     set check [drops [read_pass [deck::run $check_dir]]]
-    set weights [fit_bits $cleared $known $check $entries]
-    lassign [resolve $cleared $weights] entries predicted
+    set overhead [fit_overhead $cleared $known $check $entries]
+    lassign [resolve $cleared $known $overhead] entries predicted
 
     set final_dir [file join $dir trim_final]
     write_sequence [file join $dir host_writes.txt] $entries $gains
     deck::write $final_dir $header $netlist [sequence_list $entries $gains] $options
     deck::run $final_dir
-    return [list $final_dir $entries $gains $cleared_records $predicted]
+    return [list $final_dir $entries $gains $cleared_records $predicted $overhead]
 }
 
-# drop added by each aux bit, by least squares over the known and check passes,
-# where the drop each code adds over its cleared drop is the sum of its set bits
-proc trim::fit_bits {cleared known check entries} {
+proc trim::set_bits {entry} {
+    set count 0
+    for {set b 0} {$b < 7} {incr b} { incr count [expr {($entry >> $b) & 1}] }
+    return $count
+}
+
+# drop of code c with aux entry a: the known pass fixes each code's own aux step, and every
+# set bit adds overhead steps (driver charge) on top of its binary weight
+proc trim::aux_drop {cleared known overhead c entry} {
     variable aux_known
-    set rows {}
-    foreach {pass code_entries} [list $known [lrepeat 16 $aux_known] $check $entries] {
-        dict for {c drop} $pass {
-            if {![dict exists $cleared $c]} continue
-            set entry [lindex $code_entries $c]
-            set bits [lmap b {0 1 2 3 4 5 6} { expr {($entry >> $b) & 1} }]
-            lappend rows [list $bits [expr {$drop - [dict get $cleared $c]}]]
-        }
-    }
-
-    # normal equations; a bit that no entry sets keeps its binary share of the others
-    set used [lrepeat 7 0]
-    foreach row $rows {
-        for {set b 0} {$b < 7} {incr b} { if {[lindex $row 0 $b]} { lset used $b 1 } }
-    }
-    set normal [lrepeat 7 [lrepeat 7 0.0]]
-    set rhs [lrepeat 7 0.0]
-    foreach row $rows {
-        lassign $row bits value
-        for {set i 0} {$i < 7} {incr i} {
-            if {![lindex $bits $i]} continue
-            lset rhs $i [expr {[lindex $rhs $i] + $value}]
-            for {set j 0} {$j < 7} {incr j} {
-                if {[lindex $bits $j]} { lset normal $i $j [expr {[lindex $normal $i $j] + 1.0}] }
-            }
-        }
-    }
-    set known_index {}
-    for {set i 0} {$i < 7} {incr i} { if {[lindex $used $i]} { lappend known_index $i } }
-    if {6 ni $known_index} { error "the aux msb appears in no pass" }
-    set reduced {}
-    set reduced_rhs {}
-    foreach i $known_index {
-        lappend reduced [lmap j $known_index { lindex $normal $i $j }]
-        lappend reduced_rhs [lindex $rhs $i]
-    }
-    set solution [solve_linear $reduced $reduced_rhs]
-    set weights [lrepeat 7 ""]
-    foreach i $known_index value $solution { lset weights $i $value }
-    set msb [lindex $weights 6]
-    for {set i 0} {$i < 7} {incr i} {
-        if {[lindex $weights $i] eq ""} { lset weights $i [expr {$msb / (1 << (6 - $i))}] }
-    }
-    return $weights
+    set base [dict get $cleared $c]
+    set per_known [expr {[dict get $known $c] - $base}]
+    set steps [expr {$entry + $overhead * [set_bits $entry]}]
+    return [expr {$base + $per_known * $steps / ($aux_known + $overhead * [set_bits $aux_known])}]
 }
 
-# gaussian elimination with partial pivoting
-proc trim::solve_linear {matrix rhs} {
-    set n [llength $rhs]
-    for {set i 0} {$i < $n} {incr i} { lset matrix $i [concat [lindex $matrix $i] [lindex $rhs $i]] }
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} { set pivot $i }
-        }
-        if {abs([lindex $matrix $pivot $k]) < 1e-12} { error "aux bit weights cannot be separated" }
-        set row [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $k]
-        lset matrix $k $row
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
-            for {set j $k} {$j <= $n} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
-            }
-        }
-    }
-    set result [lrepeat $n 0.0]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $matrix $i $n]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}] }
-        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
-    }
-    return $result
-}
-
-# entries from bit weights: each code takes the entry nearest a common target, and
-# the target is placed for the least predicted spread
-proc trim::resolve {cleared weights} {
-    variable aux_max
-    set added {}
-    for {set a 0} {$a <= $aux_max} {incr a} {
-        set sum 0.0
-        for {set b 0} {$b < 7} {incr b} { if {($a >> $b) & 1} { set sum [expr {$sum + [lindex $weights $b]}] } }
-        lappend added $sum
-    }
-    set base [lmap c [lsort -integer [dict keys $cleared]] { dict get $cleared $c }]
-    if {[llength $base] != 16} { error "resolve needs all 16 coarse codes, got [llength $base]" }
-    set top [tcl::mathfunc::max {*}$base]
-    set step [expr {[lindex $weights 6] / 64.0}]
+# overhead in aux steps for each set bit, by least squares over the check pass
+proc trim::fit_overhead {cleared known check entries} {
     set best ""
-    for {set k 0} {$k <= 40} {incr k} {
-        set target [expr {$top + $k * $step / 10.0}]
+    for {set k 0} {$k <= 800} {incr k} {
+        set overhead [expr {$k * 0.01}]
+        set error 0.0
+        dict for {c drop} $check {
+            if {![dict exists $cleared $c] || ![dict exists $known $c]} continue
+            set error [expr {$error + ($drop - [aux_drop $cleared $known $overhead $c [lindex $entries $c]]) ** 2}]
+        }
+        if {$best eq "" || $error < [lindex $best 1]} { set best [list $overhead $error] }
+    }
+    return [lindex $best 0]
+}
+
+# entries from the overhead model: each code takes the entry nearest a common target,
+# and the target is placed for the least predicted spread
+proc trim::resolve {cleared known overhead} {
+    variable aux_max
+    set codes [lsort -integer [dict keys $cleared]]
+    if {[llength $codes] != 16 || [dict size $known] != 16} { error "resolve needs all 16 coarse codes in both passes" }
+    set tables {}
+    foreach c $codes { lappend tables [lmap e [lseq_aux] { aux_drop $cleared $known $overhead $c $e }] }
+    set top [tcl::mathfunc::max {*}[dict values $cleared]]
+    set step [expr {([tcl::mathfunc::max {*}[dict values $known]] - $top) / 64.0}]
+    set best ""
+    for {set k 0} {$k <= 60} {incr k} {
+        set target [expr {$top + $k * abs($step) / 10.0}]
         set entries {}
         set predicted {}
-        foreach a $base {
+        foreach table $tables {
             set choice 0
-            set error Inf
-            for {set e 0} {$e <= $aux_max} {incr e} {
-                set miss [expr {abs($a + [lindex $added $e] - $target)}]
-                if {$miss < $error} { set error $miss; set choice $e }
+            set miss Inf
+            set e 0
+            foreach drop $table {
+                if {abs($drop - $target) < $miss} { set miss [expr {abs($drop - $target)}]; set choice $e }
+                incr e
             }
             lappend entries $choice
-            lappend predicted [expr {$a + [lindex $added $choice]}]
+            lappend predicted [lindex $table $choice]
         }
         set spread [measure::spread $predicted]
         if {$best eq "" || $spread < [lindex $best 1]} { set best [list $entries $spread] }
     }
     if {[tcl::mathfunc::max {*}[lindex $best 0]] >= $aux_max} { error "aux range exhausted: [lindex $best 0]" }
     return $best
+}
+
+proc trim::lseq_aux {} {
+    variable aux_max
+    set result {}
+    for {set e 0} {$e <= $aux_max} {incr e} { lappend result $e }
+    return $result
 }
 
 # flat address and data list of the host writes

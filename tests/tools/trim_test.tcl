@@ -51,40 +51,37 @@ test equalised {every trimmed drop lies within one step} -body {
     expr {[measure::spread [dict values $drops]] <= $step}
 } -result 1
 
-test bit_weights {per-bit overheads are found from the known and check passes} -body {
-    # each set bit adds one step more than its binary weight
-    set weights [lmap b {0 1 2 3 4 5 6} { expr {((1 << $b) + 1) * $step} }]
-    set cleared [dict create]
-    set known [dict create]
-    set check [dict create]
-    set entries {}
-    for {set c 0} {$c < 16} {incr c} {
-        set entry [expr {(37 * $c + 5) % 120}]
-        lappend entries $entry
-        set sum 0.0
-        for {set b 0} {$b < 7} {incr b} { if {($entry >> $b) & 1} { set sum [expr {$sum + [lindex $weights $b]}] } }
-        dict set cleared $c [expr {0.03 + 0.0001 * $c}]
-        dict set known $c [expr {0.03 + 0.0001 * $c + [lindex $weights 6]}]
-        dict set check $c [expr {0.03 + 0.0001 * $c + $sum}]
-    }
-    set found [trim::fit_bits $cleared $known $check $entries]
-    set worst 0.0
-    foreach f $found w $weights { set worst [expr {max($worst, abs($f - $w) / $step)}] }
-    expr {$worst < 1e-6}
+# a drop model with a per-code aux step (1 % more per 480 units squared of imbalance)
+# and 1.9 steps of overhead for every set aux bit
+proc model_drop {c entry} {
+    global step dip
+    set d [trim::imbalance $c]
+    set code_step [expr {$step * (1 + 0.01 * ($d / 480.0) ** 2)}]
+    return [expr "$dip + $code_step * ($entry + 1.9 * [trim::set_bits $entry])"]
+}
+
+proc model_pass {entries} {
+    set result [dict create]
+    for {set c 0} {$c < 16} {incr c} { dict set result $c [model_drop $c [lindex $entries $c]] }
+    return $result
+}
+
+test overhead_found {the overhead of each set bit is found from a check pass} -body {
+    set entries [lmap c {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { expr {(37 * $c + 5) % 120} }]
+    set found [trim::fit_overhead [model_pass $zeros] [model_pass $known] [model_pass $entries] $entries]
+    expr {abs($found - 1.9) < 0.011}
 } -result 1
 
-test resolve_overhead {with a step of overhead a bit, the resolved drops lie within one step} -body {
-    set weights [lmap b {0 1 2 3 4 5 6} { expr {((1 << $b) + 1) * $step} }]
-    set cleared [dict create]
-    for {set c 0} {$c < 16} {incr c} {
-        set d [trim::imbalance $c]
-        dict set cleared $c [expr {0.0375 - 0.0247 * ($d / 480.0) ** 2}]
-    }
-    lassign [trim::resolve $cleared $weights] entries spread
-    set steps [lmap e $entries { expr {$e + [llength [lsearch -all [split [format %b $e] ""] 1]]} }]
-    set extra [expr {[lindex $steps 0] - [lindex $steps 7]}]
-    list [expr {$spread < $step}] [expr {$extra >= 102 && $extra <= 104}]
-} -result {1 1}
+test resolve_overhead {with that overhead the resolved drops lie within one and a half steps} -body {
+    lassign [trim::resolve [model_pass $zeros] [model_pass $known] 1.9] entries spread
+    set drops [dict values [model_pass $entries]]
+    list [expr {abs($spread - [measure::spread $drops]) < 1e-9}] [expr {$spread < 1.5 * $step}] [expr {[lindex $entries 0] < 103}]
+} -result {1 1 1}
+
+test resolve_ignoring_overhead {the same codes trimmed as if there were no overhead miss by several steps} -body {
+    lassign [trim::resolve [model_pass $zeros] [model_pass $known] 0.0] entries
+    expr {[measure::spread [dict values [model_pass $entries]]] > 3 * $step}
+} -result 1
 
 test missing_file {a missing simulation output fails} -body {
     trim::read_pass $dir/absent.txt

@@ -46,11 +46,13 @@ converter bench at ±0.92 V then clipped. The 16-unit fine capacitor now samples
 capacitor too, which takes 35 fF out of the sampled capacitance, and the outer bench levels sit
 20 LSB inside their bins.
 
-**Aux bits cost more than their weight (cdac_side).** Each aux bit that is switched takes about
-0.36 mV more from the reservoir than its capacitor alone (gate-source charge of the driver's
-PMOS and junctions), so a table solved from one known aux code left the middle codes 0.7 mV
-above the others. The trim now fits the drop of every aux bit from its check pass and solves the
-entries again before the final pass.
+**Aux bits cost more than their weight (cdac_side).** Each aux bit that is switched takes 1.4 to
+1.9 aux steps (0.35 to 0.45 mV) more from the reservoir than its capacitor alone, from the gate
+charge of its driver's PMOS and the junctions on the bottom plate, so a table solved from one known
+aux code left the middle codes 0.7 mV away from the others. A code's own aux step also changes by
+2.7 % with the load of the raised segments on the reservoir. The trim keeps each code's step from
+the known pass, fits the overhead of a set bit from its check pass and solves the entries again
+before the final pass (see the attempts on the reservoir spread).
 
 ## Logic and co-simulation
 
