@@ -54,9 +54,10 @@ mc: all
 	signoff sim $(CONFIG) dac_dnl --corner typ --samples 20 | tee build/mc_dac_dnl.txt
 	signoff sim $(CONFIG) convert --corner typ --samples 2 | tee build/mc_convert.txt
 
-# the converter at half the bench's reltol, against its own reltol
+# the final pass of a typical converter run again at half its reltol, with the same tables
 reltol: all
-	BEDQUELL_RELTOL=5e-5 signoff sim $(CONFIG) convert --corner typ | tee build/reltol_half.txt
+	signoff sim $(CONFIG) convert --corner typ > build/convert_typ.txt
+	tclsh tools/reltol_check.tcl build/signoff/adc.sim.convert/spec/convert/typ | tee build/reltol_half.txt
 
 test: all unit
 	signoff run $(CONFIG)

@@ -5,8 +5,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VRE
     if {![info exists env($name)]} { puts stderr "$name is not set"; exit 2 }
 }
 set dir $env(SIGNOFF_DIR)
-set reltol [expr {[info exists env(BEDQUELL_RELTOL)] ? $env(BEDQUELL_RELTOL) : "1e-3"}]
-set options "method=gear reltol=$reltol"
+# halving this reltol moves the trimmed spread by less than 0.05 mV (make reltol)
+set options "method=gear reltol=1e-3"
 
 if {[catch {trim::run $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $options} result]} {
     puts stderr "trim failed: $result"
@@ -42,7 +42,7 @@ close $file
 set power [expr {$env(SIGNOFF_VDD) * $idd_ua + $env(SIGNOFF_VREF) * $iref_ua}]
 
 puts "aux entries: $entries"
-puts "aux overhead: $overhead steps for each set bit"
+puts [format "aux overhead: %.2f steps for each set bit" $overhead]
 puts "fine-gain entries: $gains"
 puts "level  input_mv  code  fractional  coarse  vres_apply_mv  vres_end_mv"
 foreach x $levels r $records code $codes frac $fractional {

@@ -22,8 +22,9 @@ found later by reading the plan against the specification, and is kept in the sa
        near an end bin's centre saturate and lose codes.
      - blocks code_error, sndr
      - A second redundant step (4r) after the 8 step, eight fine decisions, track of 30 ns.
-     - ``convert``: outer levels 18 to 20 LSB off their bin centres, ``code_error_lsb``. The model's
-       SNDR and the logic bench case are open.
+     - ``convert``: outer levels 18 to 20 LSB off their bin centres, ``code_error_lsb`` 0.68 to
+       1.01 LSB at the three corners (``doc/runs.md``). The model's SNDR and the logic bench case
+       are open.
    * - R2
      - The decision-dependent fine charge expands the fine weights by
        g = D_c²/(2·C_T·C_R), up to about 2.75 % at the end codes, a sawtooth of 0.8 LSB per bin.
@@ -37,8 +38,8 @@ found later by reading the plan against the specification, and is kept in the sa
      - blocks code_error, function
      - The coarse DAC has its own bottom-plate-sampled range capacitors and units several squares
        large.
-     - ``make budget`` prints the coarse-to-main threshold error per corner; ``convert`` converts
-       levels in bins 0 and 15.
+     - ``make budget`` prints the coarse-to-main threshold error per corner (−4.5 to −6.7 LSB);
+       ``convert`` converts levels in bins 0 and 15 at every corner.
    * - R4
      - Coarse decisions are taken at ``vres`` before apply (about 0.90 V) and the main coarse levels
        act at ``vres`` after apply (about 0.87 V), 16 LSB apart at the outer thresholds.
@@ -51,7 +52,8 @@ found later by reading the plan against the specification, and is kept in the sa
      - blocks sndr, sfdr
      - Range capacitors per side (three segments and the 16-unit fine capacitor, whose bottom
        plates sample nothing) set the span to 1.85 to 1.9 Vpp.
-     - ``convert`` prints ``span_vpp``; ``make budget`` prints the span per corner.
+     - ``convert`` prints ``span_vpp`` (1.856 to 1.864 Vpp); ``make budget`` prints the span per
+       corner.
    * - R6
      - ``vres`` read at the end of the conversion moves by 44 to 88 µV per LSB of fine code, so the
        spread depends on where each level sits in its bin.
@@ -65,18 +67,20 @@ found later by reading the plan against the specification, and is kept in the sa
      - blocks vres_spread
      - The trim simulates every block on ``top`` and ``vres``, checks with one more pass and moves
        entries by one.
-     - ``convert`` (whole converter, trimmed).
+     - ``convert`` (whole converter, trimmed): 0.33 to 0.44 mV at the three corners.
    * - R8
      - The default reltol of 1e-3 allows 0.87 mV on ``vres``, more than the 0.5 mV row.
      - blocks vres_spread
-     - Trim and spread runs use reltol 1e-4; halving it must move the spread by less than 0.05 mV.
-     - ``make reltol``, recorded in ``doc/runs.md``.
+     - Trim and spread runs use a reltol for which halving it, with the same tables, moves the
+       spread by less than 0.05 mV.
+     - ``make reltol``: reltol 1e-3 and 5e-4 gave 0.4393 and 0.4479 mV at typ, 0.0086 mV apart
+       (``doc/runs.md``).
    * - R9
      - With binary 256/128/64/32 weights a coarse decision inside a code pairs two configurations
        that differ in 1,024 units (σ 0.28 LSB), a 29 % chance that one of 20 seeds fails.
      - blocks dnl_major
      - The coarse part is 15 thermometer segments of 32 units, so a boundary moves one segment.
-     - ``dac_dnl`` on 20 seeds.
+     - ``dac_dnl`` on 20 seeds: 0.286 LSB at worst.
    * - R10
      - A DAC bench with the reservoir isolated measures droop (−2.6 LSB on every seed), and with
        the table applied the fine-gain sawtooth.

@@ -30,7 +30,22 @@ signed per-code fine-gain entry corrects the expansion of the fine weights befor
 Figures come from the transistor-level converter (schematic netlists with estimated wire loads;
 the core is not drawn yet). Each names the run that made it.
 
-RESULTS_TABLE
+| figure | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| reservoir spread after apply, trimmed | at most 0.5 mV | 0.439 mV | 0.344 mV | 0.328 mV | `convert` |
+| reservoir spread after apply, tables cleared | printed beside it | 22.68 mV | 22.59 mV | 22.83 mV | `convert` |
+| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.01 LSB | 0.68 LSB | 0.99 LSB | `convert` |
+| levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | `convert` |
+| span of the 10-bit code | 1.85 to 1.9 Vpp (design) | 1.856 Vpp | 1.857 Vpp | 1.864 Vpp | `convert` |
+| analog and reference power | at most 300 µW at typ | 27.9 µW | 24.0 µW | 33.7 µW | `convert` |
+| conversions from a cold start until ready | at most 4 | 1 | 2 | 1 | `startup` |
+| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.286 LSB | | | `dac_dnl` |
+| SNDR, SFDR, model agreement, logic rows | | not built yet | | | listed in `signoff/pending` |
+
+All of these come from one `signoff run signoff/adc.toml` on commit 0700c94 (the run that
+`.ci/run` makes), with the schematic netlists of the cells; `doc/runs.md` gives the per-level
+table, the run times and the other recorded runs. That run ended SIGNOFF OPEN: every item that failed
+stands in `signoff/pending`.
 
 ## Commands
 
@@ -40,7 +55,16 @@ RESULTS_TABLE
 | `make test` | builds the netlists and the co-simulation library from source, runs the unit tests of the measurement code and then `signoff run signoff/adc.toml` |
 | `make budget` | prints the error budget at each corner from the unit counts in the netlists |
 | `make corners`, `make mc` | the converter at the slow and fast corners; the DAC bench on its 20 mismatch seeds and the converter on two |
-| `make reltol` | the converter at half the bench's reltol, for the accuracy of the spread |
+| `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
+
+## Netlists
+
+The cells are xschem schematics, netlisted by the build. Transistors are the kit's sg13_lv
+subcircuits, which derive drain and source junction areas and perimeters from w and ng when the
+netlist leaves them at zero, so every device carries the kit's pre-layout junction estimate. The
+nets that matter (top plates, bottom plates, `vres`, the boosted gates and the comparator nodes)
+carry estimated wire loads as the kit's `cparasitic`. Matched capacitors are separate 1.155 µm
+cap_cmim instances.
 
 ## Tools
 

@@ -28,4 +28,12 @@ in aux steps that every set bit adds (driver charge), from the check pass. On th
 this model predicted the final pass within 0.18 to 0.20 mV at the three corners and placed the
 predicted spread at 0.17 to 0.22 mV.
 
-ATTEMPT2_RESULT
+| corner | spread, mV | untrimmed, mV | predicted by the trim, mV |
+|---|---|---|---|
+| typ | 0.439 | 22.68 | 0.215 |
+| slow | 0.344 | 22.59 | 0.196 |
+| fast | 0.328 | 22.83 | 0.167 |
+
+Run: `signoff run signoff/adc.toml` by `.ci/run` on a clean clone of commit 0700c94, schematic
+netlists. The row is met at the three corners. The typical corner keeps 0.06 mV of margin, so the
+next change to the aux drivers or the trim must be checked against this table.
