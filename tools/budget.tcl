@@ -50,7 +50,7 @@ proc budget::corner_figures {name} {
     set cr [expr {[netlist::mim_capacitance $reservoir vres $area_cap] + $para * [netlist::parasitic_on $reservoir vres]}]
 
     # charge equations of the coarse step with the tables cleared
-    set model [dict create unit $unit ct $ct cs $cs cr $cr vref $vref]
+    set model [dict create unit $unit ct $ct cs $cs cr $cr vref $vref aux_unit [expr {$unit * $aux_units / 127.0}]]
     set drops {}
     for {set c 0} {$c < 16} {incr c} { lappend drops [apply_drop $model $c 0] }
     set untrimmed [expr {[tcl::mathfunc::max {*}$drops] - [tcl::mathfunc::min {*}$drops]}]
@@ -102,7 +102,7 @@ proc budget::apply_drop {model c aux} {
     dict with model {}
     set np [expr {32 * (15 - $c)}]
     set nn [expr {32 * $c}]
-    set caux [expr {2 * $aux * $unit}]
+    set caux [expr {2 * $aux * $aux_unit}]
     set before [expr {$cr * $vref}]
     # each top moves by n*unit*v/ct when its n units rise to v
     set gp [expr {$np * $unit * (1 - $np * $unit / $ct)}]
@@ -181,7 +181,7 @@ proc budget::convert {model x aux gains} {
     set c [expr {max(0, min(15, int(floor(($x / ($unit * $vref / $cs * 64)) + 8))))}]
 
     # apply: segments and aux in one step
-    lassign [switch_units $model $a_p $a_n $n_p $n_n $caux $v [expr {32.0 * (15 - $c)}] [expr {32.0 * $c}] [expr {2 * [lindex $aux $c] * $unit}]] n_p n_n caux v
+    lassign [switch_units $model $a_p $a_n $n_p $n_n $caux $v [expr {32.0 * (15 - $c)}] [expr {32.0 * $c}] [expr {2 * [lindex $aux $c] * $aux_unit}]] n_p n_n caux v
 
     # fine search
     set decisions {}

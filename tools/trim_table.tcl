@@ -136,7 +136,7 @@ proc trim::solve {cleared known vres} {
         set d [imbalance $c]
         lappend gains [expr {max(-32, min(31, int(round(256.0 * $beta * $d * $d / $vres))))}]
     }
-    return [list $entries $gains $spread $steps]
+    return [list $entries $gains $spread]
 }
 
 # host write sequence: one "address data" pair a line, aux entries then fine-gain entries
