@@ -87,3 +87,7 @@ of the logic is a digital oscillator, so no analog edge is simulated for it.
 **Bench figures from `.meas` in the control block.** ngspice cannot use the results of deck-level
 `.meas` lines inside `.control`, and `>` inside `let` is taken as output redirection. The block
 benches measure with control-block `meas` and compare with `gt` and `lt`.
+
+**One cell in the converter's netlist.** The command bench named only `cdac_side` as its cell, and
+the netlist that signoff hands to a command bench holds just the cells it names, so the first
+converter run had no comparator, switches or reservoir. The bench now names all five cells.
