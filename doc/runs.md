@@ -58,7 +58,9 @@ In the same run `startup` gave 1, 2 and 1 conversions to ready at typ, slow and 
 The same run took 2,779 s for the specification check on 8 cores, with the three corners of
 `convert`, `startup` and the 20 seeds of `dac_dnl` in parallel (up to 11 ngspice processes at once,
 each on one thread). The whole `.ci/run`, including the planted fault at three corners (482 s),
-took 54 minutes 49 seconds and ended SIGNOFF OPEN.
+took 54 minutes 49 seconds and ended SIGNOFF OPEN. The same `.ci/run` on a clean clone of commit
+ff7679b (a clean-up of the budget and the trim's return values) gave the same figures to the last
+printed digit, ended SIGNOFF OPEN, and took 47 minutes 44 seconds.
 
 | bench | typ | slow | fast |
 |---|---|---|---|
