@@ -23,7 +23,7 @@ namespace eval budget {
 
 # unit capacitance of a w x l cap_cmim in um at a corner's area capacitance
 proc budget::mim {area_cap w l} {
-    return [expr {$area_cap * $w * $l + 40e-18 * 2 * ($w + $l)}]
+    return [netlist::unit_cap $area_cap $w $l]
 }
 
 proc budget::corner_figures {name} {
@@ -152,12 +152,10 @@ proc budget::charge_sndr {model lsb sigma} {
 
     set count 4096
     set codes {}
-    set inputs {}
     for {set n 0} {$n < $count} {incr n} {
         set x [expr {0.9 * sin(2 * acos(-1) * 2007.0 * $n / $count)}]
         set noisy [expr {$x + $sigma * $lsb * [gauss]}]
         lappend codes [convert $model $noisy $aux $gains]
-        lappend inputs $n
     }
     return [sine_sndr $codes 2007.0 $count]
 }
@@ -225,7 +223,6 @@ proc budget::switch_units {model a_p a_n n_p n_n caux v up_p up_n add_aux} {
 
 # sndr by a least-squares sine fit at the known frequency
 proc budget::sine_sndr {codes cycles count} {
-    set sums [dict create ss 0.0 cc 0.0 sc 0.0 s 0.0 c 0.0 ys 0.0 yc 0.0 y 0.0]
     set rows {}
     for {set n 0} {$n < $count} {incr n} {
         set phase [expr {2 * acos(-1) * $cycles * $n / $count}]

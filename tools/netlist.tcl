@@ -37,6 +37,16 @@ proc netlist::parameter {element name} {
     error "no $name in '$element'"
 }
 
+# cap_cmim of w x l um: area capacitance plus the kit's 40 aF/um of edge
+proc netlist::unit_cap {area_cap w l} {
+    return [expr {$area_cap * $w * $l + 40e-18 * 2 * ($w + $l)}]
+}
+
+# capacitance of one cap_cmim element
+proc netlist::element_cap {element area_cap} {
+    return [unit_cap $area_cap [expr {[parameter $element w] * 1e6}] [expr {[parameter $element l] * 1e6}]]
+}
+
 proc netlist::mims {elements} {
     return [lsearch -all -inline -glob $elements "* cap_cmim *"]
 }
@@ -85,11 +95,7 @@ proc netlist::parasitic_on {elements net} {
 proc netlist::mim_capacitance {elements net area_cap} {
     set sum 0.0
     foreach element [mims $elements] {
-        if {$net in [lrange $element 1 2]} {
-            set w [expr {[parameter $element w] * 1e6}]
-            set l [expr {[parameter $element l] * 1e6}]
-            set sum [expr {$sum + $area_cap * $w * $l + 40e-18 * 2 * ($w + $l)}]
-        }
+        if {$net in [lrange $element 1 2]} { set sum [expr {$sum + [element_cap $element $area_cap]}] }
     }
     return $sum
 }
@@ -107,9 +113,7 @@ proc netlist::coarse_side {elements area_cap para devices} {
     foreach element [mims $elements] {
         if {[lindex $element 1] ne "top_p"} continue
         set bottom [lindex $element 2]
-        set w [expr {[parameter $element w] * 1e6}]
-        set l [expr {[parameter $element l] * 1e6}]
-        set cap [expr {$area_cap * $w * $l + 40e-18 * 2 * ($w + $l)}]
+        set cap [element_cap $element $area_cap]
         set total [expr {$total + $cap}]
         if {$bottom in $range_bottoms} {
             set range [expr {$range + $cap}]

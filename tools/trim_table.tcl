@@ -142,15 +142,15 @@ proc trim::solve {cleared known vres} {
 # host write sequence: one "address data" pair a line, aux entries then fine-gain entries
 proc trim::write_sequence {path entries gains} {
     set file [open $path w]
-    for {set c 0} {$c < 16} {incr c} { puts $file "$c [lindex $entries $c]" }
-    for {set c 0} {$c < 16} {incr c} { puts $file "[expr {16 + $c}] [expr {[lindex $gains $c] & 0x3f}]" }
+    foreach {address data} [sequence_list $entries $gains] { puts $file "$address $data" }
     close $file
 }
 
 # whole trim at one corner: two passes in parallel (tables cleared, aux_known on every
 # code), the solution, a check pass that gives the aux dac's overhead for each set bit,
 # the solution again with that overhead, and a last pass that the bench reports. Returns
-# the last pass's folder, the tables, the cleared pass's records and the predicted spread.
+# the last pass's folder, the tables, the cleared pass's records, the predicted spread and
+# the overhead.
 proc trim::run {dir header netlist options} {
     variable aux_known
     set cleared_dir [file join $dir trim_cleared]
@@ -165,7 +165,7 @@ proc trim::run {dir header netlist options} {
     set known [drops [read_pass [deck::checked $known_dir]]]
 
     set vres [expr {$deck::vref + [measure::mean [lmap r $cleared_records { dict get $r vres_apply }]]}]
-    lassign [solve $cleared $known $vres] entries gains predicted
+    lassign [solve $cleared $known $vres] entries gains
 
     # check pass, then every entry solved again with the overhead it shows
     set check_dir [file join $dir trim_check]
