@@ -49,10 +49,15 @@ typ corners: all
 	  cat build/signoff/adc.sim.convert/spec/convert/$$corner/command.log | sed -n '/^level /,/^vres_spread_mv/p'; \
 	done
 
-# mismatch: the dac bench on its 20 seeds and the converter on two
+# mismatch at typ: the dac bench and the main comparator on 20 seeds, the converter on two,
+# each trimmed on its own seed
+MC_RUNS := build/signoff/adc.sim
 mc: all
 	signoff sim $(CONFIG) dac_dnl --corner typ --samples 20 | tee build/mc_dac_dnl.txt
+	signoff sim $(CONFIG) comparator_offset --corner typ --samples 20 > build/mc_comparator.txt
+	tclsh tools/mc_summary.tcl $(MC_RUNS).comparator_offset/spec/comparator_offset offset_mv mV | tee -a build/mc_comparator.txt
 	signoff sim $(CONFIG) convert --corner typ --samples 2 | tee build/mc_convert.txt
+	tclsh tools/mc_summary.tcl $(MC_RUNS).convert/spec/convert vres_spread_mv mV | tee -a build/mc_convert.txt
 
 # the final pass of a typical converter run again at half its reltol, with the same tables
 reltol: all

@@ -12,7 +12,7 @@ if {[catch {trim::run $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $options} 
     puts stderr "trim failed: $result"
     exit 1
 }
-lassign $result pass_dir entries gains cleared predicted overhead
+lassign $result pass_dir entries gains cleared predicted predicted_spread misfit
 set records [trim::read_pass [file join $pass_dir conversions.txt]]
 
 # reservoir after apply, trimmed and untrimmed
@@ -23,8 +23,9 @@ set untrimmed [lmap r $cleared { dict get $r vres_apply }]
 set levels [lmap x [lrange [deck::levels] $deck::warmup end] { expr {$x * $deck::lsb} }]
 set codes [lmap r $records { expr {int(round([dict get $r dout]))} }]
 
-# fractional codes from the residue after the last fine step
+# fractional codes and the final residue, both in units of the last fine step
 set fractional {}
+set residues {}
 foreach r $records {
     set c [expr {int(round([dict get $r coarse]))}]
     set fine_n [expr {int(round([dict get $r fine_n]))}]
@@ -33,7 +34,13 @@ foreach r $records {
     if {$unit <= 0} { puts stderr "last fine step moved the top plates the wrong way: $r"; exit 1 }
     set entry [lindex $gains $c]
     lappend fractional [measure::fractional_code $c $decisions [expr {[dict get $r residue_after] / $unit}] $entry]
+    lappend residues [expr {[dict get $r residue_after] / $unit}]
 }
+
+# trim's prediction against the final pass, level by level
+set drops [lmap r $records { expr {[dict get $r vres_start] - [dict get $r vres_apply]} }]
+set expected [lmap r $records { lindex $predicted [expr {int(round([dict get $r coarse]))}] }]
+set prediction_error [measure::worst_difference $expected $drops]
 
 # supplies over the measured conversions
 set file [open [file join $pass_dir supply.txt]]
@@ -42,7 +49,6 @@ close $file
 set power [expr {$env(SIGNOFF_VDD) * $idd_ua + $env(SIGNOFF_VREF) * $iref_ua}]
 
 puts "aux entries: $entries"
-puts [format "aux overhead: %.2f steps for each set bit" $overhead]
 puts "fine-gain entries: $gains"
 puts "level  input_mv  code  fractional  coarse  vres_apply_mv  vres_end_mv"
 foreach x $levels r $records code $codes frac $fractional {
@@ -52,11 +58,14 @@ foreach x $levels r $records code $codes frac $fractional {
 }
 puts [format "vres_spread_mv = %.4f" [expr {1e3 * [measure::spread $applied]}]]
 puts [format "vres_spread_untrimmed_mv = %.4f" [expr {1e3 * [measure::spread $untrimmed]}]]
-puts [format "vres_spread_predicted_mv = %.4f" [expr {1e3 * $predicted}]]
+puts [format "vres_spread_predicted_mv = %.4f" [expr {1e3 * $predicted_spread}]]
+puts [format "trim_prediction_error_mv = %.4f" [expr {1e3 * $prediction_error}]]
+puts [format "trim_misfit_mv = %.4f" [expr {1e3 * $misfit}]]
 puts [format "code_error_lsb = %.3f" [measure::code_error $levels $codes]]
 puts [format "levels_converted = %d" [measure::levels_converted $levels $codes]]
 puts [format "span_vpp = %.4f" [measure::span $levels $codes]]
 puts [format "p_analog_uw = %.2f" $power]
+puts [format "final_residue_lsb = %.3f" [measure::largest_magnitude $residues]]
 set k 0
 foreach frac $fractional {
     puts [format "level_%02d_fractional_code = %.3f" $k $frac]

@@ -78,6 +78,7 @@ vfn0 fine_n[0] 0 pulse(0 {vdd} {tfirst+43*tstep} 100p 100p {tstep-100p} 1)
 
 .tran 0.1n 180n
 .control
+option reltol=1e-3
 save v(top_p) v(top_n) v(vres)
 run
 let groups = 44

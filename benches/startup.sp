@@ -15,30 +15,49 @@ a_cfg [idle idle idle idle idle idle idle idle idle idle idle idle idle idle]
 
 .tran 0.1n 0.645u 0 1n uic
 .control
-save v(track) v(xadc.vres)
+* the converter passes run at this reltol, and halving it moves vres by far less than 0.5 mV
+option reltol=1e-3
+save v(track) v(xadc.vres) v(code)
 run
 let conversions = 6
 let ends = vector(conversions)
+let codes = vector(conversions)
 let k = 0
 while k < conversions
   let edge = k + 1
   meas tran ts when v(track)=0.6 fall=$&edge
   let tend = ts + 69.8n
+  let tcode = ts + 80n
   meas tran ve find v(xadc.vres) at=$&tend
+  meas tran dc find v(code) at=$&tcode
   let ends[k] = ve
+  let codes[k] = dc
   let k = k + 1
 end
+
+* ready: vres within 0.5 mV and the code within 2 lsb of their last values, and that last
+* code near the level's own (-47 mV on the 1.876 vpp design span), so a converter that
+* never converts is never ready
 let steady = ends[conversions - 1]
-let ready = conversions
-let k = conversions - 1
-while k >= 0
-  if abs(ends[k] - steady) > 0.5m
-    break
+let steady_code = codes[conversions - 1]
+let expected_code = 511.5 - 0.047 / 1.876 * 1024
+let ready = conversions + 1
+if abs(steady_code - expected_code) le 8
+  let ready = conversions
+  let k = conversions - 1
+  while k >= 0
+    if abs(ends[k] - steady) gt 0.5m
+      break
+    end
+    if abs(codes[k] - steady_code) gt 2
+      break
+    end
+    let ready = k + 1
+    let k = k - 1
   end
-  let ready = k + 1
-  let k = k - 1
 end
-print ends
+print ends codes
+echo "steady_code = $&steady_code"
 echo "ready_conversions = $&ready"
 .endc
 .end

@@ -5,8 +5,10 @@ namespace eval deck {
     variable warmup 2
     # differential lsb of the design span of 1.876 vpp
     variable lsb [expr {1.876 / 1024}]
-    # offsets from each bin centre in lsb: about 20 inward at the ends, none on a threshold
-    variable offsets {20 -18 16 -14 12 -10 8 -6 6 -8 10 -12 14 -16 18 -20}
+    # offsets from each bin centre in lsb, none on a threshold; the outer levels are set apart
+    variable offsets {0 -18 16 -14 12 -10 8 -6 6 -8 10 -12 14 -16 18 0}
+    # outer levels 2 lsb of the 1.8 vpp full scale beyond it, so a short span fails the bench
+    variable outer [expr {0.9 + 2 * 1.8 / 1024}]
     variable period 100e-9
     # reservoir readings are written as offsets from vref to keep their digits
     variable vref ""
@@ -18,10 +20,16 @@ proc deck::levels {} {
     variable conversions
     variable warmup
     variable offsets
+    variable outer
+    variable lsb
     set result {}
     for {set k 0} {$k < $conversions} {incr k} {
         set c [expr {$k < $warmup ? 7 : $k - $warmup}]
-        lappend result [expr {64 * $c - 480 + [lindex $offsets $c] + 0.3}]
+        switch $c {
+            0 { lappend result [expr {-$outer / $lsb}] }
+            15 { lappend result [expr {$outer / $lsb}] }
+            default { lappend result [expr {64 * $c - 480 + [lindex $offsets $c] + 0.3}] }
+        }
     }
     return $result
 }
@@ -39,11 +47,11 @@ proc deck::level_sources {} {
         set start [expr {$k == 0 ? 0 : $first_change + $k * $period}]
         set end [expr {$k == 0 ? 0 : $start + 100e-12}]
         if {$k > 0} {
-            lappend points_p [format %.4g $start] "\{vcm+$previous\}"
-            lappend points_n [format %.4g $start] "\{vcm-$previous\}"
+            lappend points_p [format %.6e $start] "\{vcm+$previous\}"
+            lappend points_n [format %.6e $start] "\{vcm-$previous\}"
         }
-        lappend points_p [format %.4g $end] "\{vcm+$half\}"
-        lappend points_n [format %.4g $end] "\{vcm-$half\}"
+        lappend points_p [format %.6e $end] "\{vcm+$half\}"
+        lappend points_n [format %.6e $end] "\{vcm-$half\}"
         set previous $half
         incr k
     }
@@ -60,10 +68,10 @@ proc deck::write_vector {path writes} {
         set bits [list 1s]
         for {set b 4} {$b >= 0} {incr b -1} { lappend bits "[expr {($address >> $b) & 1}]s" }
         for {set b 7} {$b >= 0} {incr b -1} { lappend bits "[expr {($data >> $b) & 1}]s" }
-        puts $file "[format %.4g [expr {17.5e-9 + 5e-9 * $k}]] [join $bits]"
+        puts $file "[format %.6e [expr {17.5e-9 + 5e-9 * $k}]] [join $bits]"
         incr k
     }
-    puts $file "[format %.4g [expr {17.5e-9 + 5e-9 * $k}]] [join [lrepeat 14 0s]]"
+    puts $file "[format %.6e [expr {17.5e-9 + 5e-9 * $k}]] [join [lrepeat 14 0s]]"
     close $file
 }
 

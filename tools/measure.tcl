@@ -72,3 +72,19 @@ proc measure::mean {values} {
     if {[llength $values] == 0} { error "no values to average" }
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
+
+# largest absolute value
+proc measure::largest_magnitude {values} {
+    if {[llength $values] == 0} { error "no values to take the largest of" }
+    set worst 0.0
+    foreach value $values { set worst [expr {max($worst, abs($value))}] }
+    return $worst
+}
+
+# largest absolute difference of two lists taken pair by pair
+proc measure::worst_difference {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "differences need two lists of one length, got [llength $first] and [llength $second]"
+    }
+    return [largest_magnitude [lmap a $first b $second { expr {$a - $b} }]]
+}

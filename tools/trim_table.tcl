@@ -3,8 +3,10 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] converter_deck.tcl]
 
 namespace eval trim {
-    variable aux_known 64
     variable aux_max 127
+    # probe entries of the second pass, by coarse code: near the expected table, offset
+    # the other way in each mirror pair so that every aux bit toggles across the codes
+    variable probe {93 66 51 30 23 7 6 0 3 2 12 17 37 46 72 86}
 }
 
 # per-conversion records of one converter pass; the first two conversions are warm-up
@@ -44,187 +46,146 @@ proc trim::imbalance {c} {
 
 # drop = alpha + gamma * D - beta * D^2 over the codes present
 proc trim::fit_drop {drops} {
-    set n 0
-    foreach key {s0 s1 s2 s3 s4 t0 t1 t2} { set $key 0.0 }
+    set rows {}
+    set rhs {}
     dict for {code drop} $drops {
         set d [expr {[imbalance $code] / 480.0}]
-        set s0 [expr {$s0 + 1}]
-        set s1 [expr {$s1 + $d}]
-        set s2 [expr {$s2 + $d * $d}]
-        set s3 [expr {$s3 + $d ** 3}]
-        set s4 [expr {$s4 + $d ** 4}]
-        set t0 [expr {$t0 + $drop}]
-        set t1 [expr {$t1 + $drop * $d}]
-        set t2 [expr {$t2 + $drop * $d * $d}]
-        incr n
+        lappend rows [list 1.0 $d [expr {$d * $d}]]
+        lappend rhs $drop
     }
-    if {$n < 3} { error "charge curve needs three coarse codes, got $n" }
-    lassign [solve3 [list [list $s0 $s1 $s2] [list $s1 $s2 $s3] [list $s2 $s3 $s4]] [list $t0 $t1 $t2]] alpha gamma beta
+    if {[llength $rows] < 3} { error "charge curve needs three coarse codes, got [llength $rows]" }
+    lassign [least_squares $rows $rhs] alpha gamma beta
     return [list $alpha [expr {$gamma / 480.0}] [expr {-$beta / 480.0 / 480.0}]]
 }
 
-# three linear equations by cramer's rule
-proc trim::solve3 {matrix rhs} {
-    set det [det3 $matrix]
-    if {abs($det) < 1e-30} { error "charge curve fit is singular" }
-    set result {}
-    for {set column 0} {$column < 3} {incr column} {
-        set swapped $matrix
-        for {set row 0} {$row < 3} {incr row} { lset swapped $row $column [lindex $rhs $row] }
-        lappend result [expr {[det3 $swapped] / $det}]
+# least squares by the normal equations and gaussian elimination with partial pivoting
+proc trim::least_squares {rows rhs} {
+    set n [llength [lindex $rows 0]]
+    if {[llength $rows] < $n || [llength $rows] != [llength $rhs]} { error "least squares needs $n or more equations, got [llength $rows]" }
+    set matrix {}
+    for {set i 0} {$i < $n} {incr i} {
+        set line {}
+        for {set j 0} {$j < $n} {incr j} {
+            set sum 0.0
+            foreach row $rows { set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}] }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach row $rows value $rhs { set sum [expr {$sum + [lindex $row $i] * $value}] }
+        lappend line $sum
+        lappend matrix $line
+    }
+
+    # elimination
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} { set pivot $i }
+        }
+        set scale [expr {abs([lindex $matrix $k $k])}]
+        foreach line $matrix { set scale [expr {max($scale, abs([lindex $line $k]))}] }
+        if {abs([lindex $matrix $pivot $k]) <= 1e-12 * $scale || $scale == 0} { error "least squares is singular in unknown $k" }
+        set line [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $k]
+        lset matrix $k $line
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j <= $n} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+        }
+    }
+
+    # back substitution
+    set result [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $matrix $i $n]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}] }
+        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
     }
     return $result
 }
 
-proc trim::det3 {m} {
-    lassign $m r0 r1 r2
-    lassign $r0 a b c
-    lassign $r1 d e f
-    lassign $r2 g h i
-    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
-}
-
-# aux entries that equalise the drop, the fine-gain entries, and the predicted spread.
-# cleared and known are drops per code with the tables cleared and with aux_known on every code.
-proc trim::solve {cleared known vres} {
-    variable aux_known
-    variable aux_max
-    set fit [fit_drop $cleared]
-    lassign $fit alpha gamma beta
-
-    # per-code aux step, from the two passes; a code missing from a pass takes the fit
-    set steps {}
-    set base {}
+# fine-gain entries: the fine-weight expansion equals the drop each code lacks against mid-scale
+proc trim::gains {cleared vres} {
+    lassign [fit_drop $cleared] alpha gamma beta
+    set result {}
     for {set c 0} {$c < 16} {incr c} {
         set d [imbalance $c]
-        set modelled [expr {$alpha + $gamma * $d - $beta * $d * $d}]
-        set a [expr {[dict exists $cleared $c] ? [dict get $cleared $c] : $modelled}]
-        lappend base $a
-        if {[dict exists $known $c] && [dict exists $cleared $c]} {
-            lappend steps [expr {([dict get $known $c] - $a) / $aux_known}]
-        } else {
-            lappend steps ""
+        lappend result [expr {max(-32, min(31, int(round(256.0 * $beta * $d * $d / $vres))))}]
+    }
+    return $result
+}
+
+# Aux charge model. Charge on the reservoir at the end of apply gives
+#   (1 + kappa d^2) (drop - base) = (1 - drop / v0) * sum of cost_b over the set bits
+# with base the drop of the same code with the table cleared, d the imbalance over 480
+# units, v0 the reservoir at the sample, and cost_b the drop that bit b alone would give
+# on a reservoir at 0 V (its capacitor, bottom-plate wiring and driver charge). kappa is
+# the load of the raised segments on the reservoir, which is even in the imbalance.
+proc trim::aux_cost {entry costs} {
+    set sum 0.0
+    for {set b 0} {$b < 7} {incr b} {
+        if {($entry >> $b) & 1} { set sum [expr {$sum + [lindex $costs $b]}] }
+    }
+    return $sum
+}
+
+proc trim::predict {base kappa c v0 costs entry} {
+    set load [expr {1 + $kappa * ([imbalance $c] / 480.0) ** 2}]
+    set cost [aux_cost $entry $costs]
+    return [expr {($cost + $base * $load) / ($load + $cost / $v0)}]
+}
+
+# bit costs and kappa by least squares over the probe pass; every argument is a dict by
+# coarse code, entries a list by code. Returns the costs, kappa and the rms misfit in volts.
+proc trim::fit_aux {cleared probed v0 entries} {
+    set rows {}
+    set rhs {}
+    set codes {}
+    dict for {c drop} $probed {
+        if {![dict exists $cleared $c]} continue
+        set rise [expr {$drop - [dict get $cleared $c]}]
+        set row {}
+        for {set b 0} {$b < 7} {incr b} {
+            lappend row [expr {(([lindex $entries $c] >> $b) & 1) * (1 - $drop / [dict get $v0 $c])}]
         }
+        lappend row [expr {-$rise * ([imbalance $c] / 480.0) ** 2}]
+        lappend rows $row
+        lappend rhs $rise
+        lappend codes $c
     }
-    set measured [lsearch -all -inline -not -exact $steps ""]
-    if {[llength $measured] == 0} { error "no code appears in both trim passes" }
-    set mean_step [expr {[tcl::mathop::+ {*}$measured] / [llength $measured]}]
-    if {$mean_step <= 0} { error "aux code does not add to the drop: step $mean_step V" }
-    set steps [lmap s $steps { expr {$s eq "" ? $mean_step : $s} }]
-
-    # target drop at or above the largest, placed for the least rounding spread
-    set top [tcl::mathfunc::max {*}$base]
-    set best ""
-    for {set k 0} {$k <= 20} {incr k} {
-        set target [expr {$top + $k * $mean_step / 20.0}]
-        set entries {}
-        set predicted {}
-        foreach a $base s $steps {
-            set entry [expr {max(0, min($aux_max, int(round(($target - $a) / $s))))}]
-            lappend entries $entry
-            lappend predicted [expr {$a + $entry * $s}]
-        }
-        set spread [measure::spread $predicted]
-        if {$best eq "" || $spread < [lindex $best 1]} { set best [list $entries $spread] }
+    if {[llength $rows] < 12} { error "aux fit needs 12 or more codes in both passes, got [llength $rows]" }
+    set solution [least_squares $rows $rhs]
+    set costs [lrange $solution 0 6]
+    set kappa [lindex $solution 7]
+    set sum 0.0
+    foreach c $codes {
+        set miss [expr {[predict [dict get $cleared $c] $kappa $c [dict get $v0 $c] $costs [lindex $entries $c]] - [dict get $probed $c]}]
+        set sum [expr {$sum + $miss * $miss}]
     }
-    lassign $best entries spread
-    if {[tcl::mathfunc::max {*}$entries] >= $aux_max} { error "aux range exhausted: $entries" }
-
-    # fine-weight expansion equals the drop each code lacks against mid-scale
-    set gains {}
-    for {set c 0} {$c < 16} {incr c} {
-        set d [imbalance $c]
-        lappend gains [expr {max(-32, min(31, int(round(256.0 * $beta * $d * $d / $vres))))}]
+    foreach cost $costs b {0 1 2 3 4 5 6} {
+        if {$cost <= 0} { error "aux bit $b adds no drop in the probe pass: $cost V" }
     }
-    return [list $entries $gains $spread]
+    return [list $costs $kappa [expr {sqrt($sum / [llength $codes])}]]
 }
 
-# host write sequence: one "address data" pair a line, aux entries then fine-gain entries
-proc trim::write_sequence {path entries gains} {
-    set file [open $path w]
-    foreach {address data} [sequence_list $entries $gains] { puts $file "$address $data" }
-    close $file
-}
-
-# whole trim at one corner: two passes in parallel (tables cleared, aux_known on every
-# code), the solution, a check pass that gives the aux dac's overhead for each set bit,
-# the solution again with that overhead, and a last pass that the bench reports. Returns
-# the last pass's folder, the tables, the cleared pass's records, the predicted spread and
-# the overhead.
-proc trim::run {dir header netlist options} {
-    variable aux_known
-    set cleared_dir [file join $dir trim_cleared]
-    set known_dir [file join $dir trim_known]
-    set writes {}
-    for {set c 0} {$c < 16} {incr c} { lappend writes $c $aux_known }
-    deck::write $cleared_dir $header $netlist {} $options
-    deck::write $known_dir $header $netlist $writes $options
-    catch {exec sh -c "(cd '$cleared_dir' && ngspice -b converter.sp > ngspice.log 2>&1) & (cd '$known_dir' && ngspice -b converter.sp > ngspice.log 2>&1) & wait"}
-    set cleared_records [read_pass [deck::checked $cleared_dir]]
-    set cleared [drops $cleared_records]
-    set known [drops [read_pass [deck::checked $known_dir]]]
-
-    set vres [expr {$deck::vref + [measure::mean [lmap r $cleared_records { dict get $r vres_apply }]]}]
-    lassign [solve $cleared $known $vres] entries gains
-
-    # check pass, then every entry solved again with the overhead it shows
-    set check_dir [file join $dir trim_check]
-    deck::write $check_dir $header $netlist [sequence_list $entries $gains] $options
-    set check [drops [read_pass [deck::run $check_dir]]]
-    set overhead [fit_overhead $cleared $known $check $entries]
-    lassign [resolve $cleared $known $overhead] entries predicted
-
-    set final_dir [file join $dir trim_final]
-    write_sequence [file join $dir host_writes.txt] $entries $gains
-    deck::write $final_dir $header $netlist [sequence_list $entries $gains] $options
-    deck::run $final_dir
-    return [list $final_dir $entries $gains $cleared_records $predicted $overhead]
-}
-
-proc trim::set_bits {entry} {
-    set count 0
-    for {set b 0} {$b < 7} {incr b} { incr count [expr {($entry >> $b) & 1}] }
-    return $count
-}
-
-# drop of code c with aux entry a: the known pass fixes each code's own aux step, and every
-# set bit adds overhead steps (driver charge) on top of its binary weight
-proc trim::aux_drop {cleared known overhead c entry} {
-    variable aux_known
-    set base [dict get $cleared $c]
-    set per_known [expr {[dict get $known $c] - $base}]
-    set steps [expr {$entry + $overhead * [set_bits $entry]}]
-    return [expr {$base + $per_known * $steps / ($aux_known + $overhead * [set_bits $aux_known])}]
-}
-
-# overhead in aux steps for each set bit, by least squares over the check pass
-proc trim::fit_overhead {cleared known check entries} {
-    set best ""
-    for {set k 0} {$k <= 800} {incr k} {
-        set overhead [expr {$k * 0.01}]
-        set error 0.0
-        dict for {c drop} $check {
-            if {![dict exists $cleared $c] || ![dict exists $known $c]} continue
-            set error [expr {$error + ($drop - [aux_drop $cleared $known $overhead $c [lindex $entries $c]]) ** 2}]
-        }
-        if {$best eq "" || $error < [lindex $best 1]} { set best [list $overhead $error] }
-    }
-    return [lindex $best 0]
-}
-
-# entries from the overhead model: each code takes the entry nearest a common target,
-# and the target is placed for the least predicted spread
-proc trim::resolve {cleared known overhead} {
+# entries nearest one common target, placed for the least predicted spread.
+# Returns the entries, the predicted drop of each code and the predicted spread.
+proc trim::choose {cleared kappa v0 costs} {
     variable aux_max
-    set codes [lsort -integer [dict keys $cleared]]
-    if {[llength $codes] != 16 || [dict size $known] != 16} { error "resolve needs all 16 coarse codes in both passes" }
+    if {[dict size $cleared] != 16 || [dict size $v0] != 16} { error "the table needs all 16 coarse codes" }
     set tables {}
-    foreach c $codes { lappend tables [lmap e [lseq_aux] { aux_drop $cleared $known $overhead $c $e }] }
+    for {set c 0} {$c < 16} {incr c} {
+        set table {}
+        for {set e 0} {$e <= $aux_max} {incr e} { lappend table [predict [dict get $cleared $c] $kappa $c [dict get $v0 $c] $costs $e] }
+        lappend tables $table
+    }
     set top [tcl::mathfunc::max {*}[dict values $cleared]]
-    set step [expr {([tcl::mathfunc::max {*}[dict values $known]] - $top) / 64.0}]
+    set step [lindex $costs 0]
     set best ""
-    for {set k 0} {$k <= 60} {incr k} {
-        set target [expr {$top + $k * abs($step) / 10.0}]
+    for {set k 0} {$k <= 200} {incr k} {
+        set target [expr {$top + $k * $step / 20.0}]
         set entries {}
         set predicted {}
         foreach table $tables {
@@ -239,17 +200,54 @@ proc trim::resolve {cleared known overhead} {
             lappend predicted [lindex $table $choice]
         }
         set spread [measure::spread $predicted]
-        if {$best eq "" || $spread < [lindex $best 1]} { set best [list $entries $spread] }
+        if {$best eq "" || $spread < [lindex $best 2]} { set best [list $entries $predicted $spread] }
     }
     if {[tcl::mathfunc::max {*}[lindex $best 0]] >= $aux_max} { error "aux range exhausted: [lindex $best 0]" }
     return $best
 }
 
-proc trim::lseq_aux {} {
-    variable aux_max
-    set result {}
-    for {set e 0} {$e <= $aux_max} {incr e} { lappend result $e }
+# reservoir at the sample of each coarse code, in volts
+proc trim::sampled {records} {
+    set result [dict create]
+    foreach record $records {
+        dict set result [expr {int([dict get $record coarse])}] [expr {$deck::vref + [dict get $record vres_start]}]
+    }
     return $result
+}
+
+# host write sequence: one "address data" pair a line, aux entries then fine-gain entries
+proc trim::write_sequence {path entries gains} {
+    set file [open $path w]
+    foreach {address data} [sequence_list $entries $gains] { puts $file "$address $data" }
+    close $file
+}
+
+# whole trim at one corner: a pass with the tables cleared and a probe pass in parallel,
+# the aux model fitted and the entries chosen from it, then the final pass, which the bench
+# reports. Returns the final pass's folder, the tables, the cleared pass's records, the
+# predicted drop of each code, the predicted spread and the model's rms misfit.
+proc trim::run {dir header netlist options} {
+    variable probe
+    set cleared_dir [file join $dir trim_cleared]
+    set probe_dir [file join $dir trim_probe]
+    set writes {}
+    for {set c 0} {$c < 16} {incr c} { lappend writes $c [lindex $probe $c] }
+    deck::write $cleared_dir $header $netlist {} $options
+    deck::write $probe_dir $header $netlist $writes $options
+    catch {exec sh -c "(cd '$cleared_dir' && ngspice -b converter.sp > ngspice.log 2>&1) & (cd '$probe_dir' && ngspice -b converter.sp > ngspice.log 2>&1) & wait"}
+    set cleared_records [read_pass [deck::checked $cleared_dir]]
+    set probe_records [read_pass [deck::checked $probe_dir]]
+    set cleared [drops $cleared_records]
+    lassign [fit_aux $cleared [drops $probe_records] [sampled $probe_records] $probe] costs kappa misfit
+    lassign [choose $cleared $kappa [sampled $cleared_records] $costs] entries predicted spread
+
+    set vres [expr {$deck::vref + [measure::mean [lmap r $cleared_records { dict get $r vres_apply }]]}]
+    set gains [gains $cleared $vres]
+    set final_dir [file join $dir trim_final]
+    write_sequence [file join $dir host_writes.txt] $entries $gains
+    deck::write $final_dir $header $netlist [sequence_list $entries $gains] $options
+    deck::run $final_dir
+    return [list $final_dir $entries $gains $cleared_records $predicted $spread $misfit]
 }
 
 # flat address and data list of the host writes

@@ -64,6 +64,23 @@ test fit_short {one pair cannot be fitted} -body {
     measure::fit_line {0.1} {500}
 } -returnCodes error -match glob -result {fit needs*}
 
+test largest_magnitude_order {the largest magnitude is found whichever sign and place it has} -body {
+    list [format %.2f [measure::largest_magnitude {0.5 -1.75 1.25}]] [format %.2f [measure::largest_magnitude {1.25 0.5 -1.75}]] \
+        [format %.2f [measure::largest_magnitude {-0.25 2.5 1.0}]]
+} -result {1.75 1.75 2.50}
+
+test largest_magnitude_empty {no values fail} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {no values*}
+
+test worst_difference_order {the worst pair is found in either order and either sign} -body {
+    list [format %.3f [measure::worst_difference {1.0 2.0 3.0} {1.1 2.0 2.5}]] [format %.3f [measure::worst_difference {1.1 2.0 2.5} {1.0 2.0 3.0}]]
+} -result {0.500 0.500}
+
+test worst_difference_lengths {lists of unequal length fail} -body {
+    measure::worst_difference {1.0 2.0} {1.0}
+} -returnCodes error -match glob -result {differences need*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -2,13 +2,48 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [info script]] .. .. tools trim_table.tcl]
 
-# a pass file whose drop follows a given curve of the imbalance, plus aux * step
-proc write_pass {path curve step entries} {
+# reservoir of 16.7 pF at mid-scale, 2.6 % less at the end codes; each aux bit of both
+# sides is 2^b times 4.4 fF plus its wiring, and its driver takes 1.6 steps more
+set deck::vref 0.9
+set v0 0.8998
+set reservoir 16.7e-12
+set kappa_true -0.026
+set unit 4.4e-15
+set wiring {1.2e-15 1.4e-15 1.8e-15 2.6e-15 4.2e-15 7.4e-15 13.8e-15}
+set bit_caps {}
+set bit_charges {}
+for {set b 0} {$b < 7} {incr b} {
+    lappend bit_caps [expr {(1 << $b) * $unit + [lindex $wiring $b]}]
+    lappend bit_charges [expr {1.6 * $unit * $v0}]
+}
+set step [expr {$unit * $v0 / $reservoir}]
+
+# drop with the table cleared: 0.600 pC at mid-scale, 24.7 mV less at the ends
+proc base_drop {c} {
+    expr {0.0375 - 0.0247 * ([trim::imbalance $c] / 480.0) ** 2}
+}
+
+# charge on the reservoir at the end of apply, solved for the drop
+proc true_drop {c entry} {
+    global v0 reservoir kappa_true bit_caps bit_charges
+    set load [expr {$reservoir * (1 + $kappa_true * ([trim::imbalance $c] / 480.0) ** 2)}]
+    set caps 0.0
+    set charge 0.0
+    for {set b 0} {$b < 7} {incr b} {
+        if {($entry >> $b) & 1} {
+            set caps [expr {$caps + [lindex $bit_caps $b]}]
+            set charge [expr {$charge + [lindex $bit_caps $b] * $v0 + [lindex $bit_charges $b]}]
+        }
+    }
+    expr {($load * [base_drop $c] + $charge) / ($load + $caps)}
+}
+
+# a pass file of 18 conversions, the first two in code 7
+proc write_pass {path entries} {
     set file [open $path w]
     for {set k 0} {$k < 18} {incr k} {
         set c [expr {$k < 2 ? 7 : $k - 2}]
-        set d [trim::imbalance $c]
-        set drop [expr "$curve + [lindex $entries $c] * $step"]
+        set drop [true_drop $c [lindex $entries $c]]
         puts $file [format "%d %g %d 0 0 0 -0.0002 %.9f -0.036 0 0" $k [expr {1e-7 * $k}] $c [expr {-0.0002 - $drop}]]
     }
     close $file
@@ -16,72 +51,69 @@ proc write_pass {path curve step entries} {
 }
 
 set dir [makeDirectory trim_cases]
-set step 0.00024
 set zeros [lrepeat 16 0]
-set known [lrepeat 16 64]
-# drop of 0.600 pC on 16 pF at mid-scale, 24.7 mV less at the ends
-set dip {0.0375 - 0.0247 * ($d / 480.0) ** 2}
-set bump {0.0128 + 0.0247 * ($d / 480.0) ** 2}
+set cleared_records [trim::read_pass [write_pass $dir/cleared.txt $zeros]]
+set probe_records [trim::read_pass [write_pass $dir/probe.txt $trim::probe]]
+set cleared [trim::drops $cleared_records]
 
-proc solved {curve} {
-    global dir step zeros known
-    set cleared [trim::drops [trim::read_pass [write_pass $dir/a.txt $curve $step $zeros]]]
-    set loaded [trim::drops [trim::read_pass [write_pass $dir/b.txt $curve $step $known]]]
-    return [trim::solve $cleared $loaded 0.87]
+proc fitted {entries} {
+    global cleared dir
+    set records [trim::read_pass [write_pass $dir/fit.txt $entries]]
+    trim::fit_aux $cleared [trim::drops $records] [trim::sampled $records] $entries
 }
 
-test known_table {a dip of 24.7 mV needs about 103 steps at the ends and none mid-scale} -body {
-    lassign [solved $dip] entries gains spread
-    list [lindex $entries 0] [lindex $entries 15] [expr {min([lindex $entries 7], [lindex $entries 8])}] [expr {$spread < $step}]
-} -result {103 103 0 1}
+test least_squares_line {an exact line is found with its slope sign} -body {
+    lmap x [trim::least_squares {{1 0} {1 1} {1 2} {1 3}} {5 3 1 -1}] { format %.6f $x }
+} -result {5.000000 -2.000000}
 
-test known_gain {the end codes expand by 24.7 mV over 0.87 V} -body {
-    lassign [solved $dip] entries gains
+test fit_costs {bit costs within 0.15 step and the raised-segment load are found from the probe pass} -body {
+    global bit_caps bit_charges reservoir v0 step
+    lassign [fitted $trim::probe] costs kappa misfit
+    set worst 0.0
+    foreach cost $costs cap $bit_caps charge $bit_charges {
+        set truth [expr {($cap * $v0 + $charge) / $reservoir}]
+        set worst [expr {max($worst, abs($cost - $truth))}]
+    }
+    list [expr {$worst < 0.15 * $step}] [format %.3f $kappa] [expr {$misfit < 2e-6}]
+} -result {1 -0.026 1}
+
+test chosen_drops {the chosen entries equalise the true drops, as predicted} -body {
+    global kappa_true step
+    lassign [fitted $trim::probe] costs kappa
+    lassign [trim::choose $cleared $kappa [trim::sampled $cleared_records] $costs] entries predicted spread
+    set truths [lmap c {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { true_drop $c [lindex $entries $c] }]
+    set worst 0.0
+    foreach p $predicted t $truths { set worst [expr {max($worst, abs($p - $t))}] }
+    list [expr {$worst < 2e-5}] [expr {[measure::spread $truths] < $step}] [expr {[lindex $entries 0] > 90}] [expr {[lindex $entries 7] < 5}]
+} -result {1 1 1 1}
+
+test without_load {the same entries chosen without the raised-segment load miss by more than two steps} -body {
+    global step
+    lassign [fitted $trim::probe] costs
+    lassign [trim::choose $cleared 0.0 [trim::sampled $cleared_records] $costs] entries
+    expr {[measure::spread [lmap c {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { true_drop $c [lindex $entries $c] }]] > 2 * $step}
+} -result 1
+
+test flat_probe {a probe table in which no bit toggles cannot be fitted} -body {
+    fitted [lrepeat 16 64]
+} -returnCodes error -match glob -result {*singular*}
+
+test few_codes {a probe pass with fewer than 12 codes fails} -body {
+    set partial [dict create]
+    foreach c {0 1 2 3 4 5 6 7 8 9 10} { dict set partial $c [dict get $cleared $c] }
+    trim::fit_aux $cleared $partial [trim::sampled $cleared_records] $trim::probe
+} -returnCodes error -match glob -result {*12 or more*}
+
+test known_gain {the end codes expand by 24.7 mV over 0.87 V, mid-scale not at all} -body {
+    set gains [trim::gains $cleared 0.87]
     list [lindex $gains 0] [lindex $gains 15] [lindex $gains 8]
 } -result {7 7 0}
 
-test flipped_curve {a bump is trimmed at mid-scale instead, with negative gains} -body {
-    lassign [solved $bump] entries gains spread
-    list [lindex $entries 0] [expr {[lindex $entries 7] > 95}] [lindex $gains 0] [expr {$spread < $step}]
-} -result {0 1 -7 1}
-
-test equalised {every trimmed drop lies within one step} -body {
-    lassign [solved $dip] entries
-    set drops [trim::drops [trim::read_pass [write_pass $dir/c.txt $dip $step $entries]]]
-    expr {[measure::spread [dict values $drops]] <= $step}
-} -result 1
-
-# a drop model with a per-code aux step (1 % more per 480 units squared of imbalance)
-# and 1.9 steps of overhead for every set aux bit
-proc model_drop {c entry} {
-    global step dip
-    set d [trim::imbalance $c]
-    set code_step [expr {$step * (1 + 0.01 * ($d / 480.0) ** 2)}]
-    return [expr "$dip + $code_step * ($entry + 1.9 * [trim::set_bits $entry])"]
-}
-
-proc model_pass {entries} {
-    set result [dict create]
-    for {set c 0} {$c < 16} {incr c} { dict set result $c [model_drop $c [lindex $entries $c]] }
-    return $result
-}
-
-test overhead_found {the overhead of each set bit is found from a check pass} -body {
-    set entries [lmap c {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { expr {(37 * $c + 5) % 120} }]
-    set found [trim::fit_overhead [model_pass $zeros] [model_pass $known] [model_pass $entries] $entries]
-    expr {abs($found - 1.9) < 0.011}
-} -result 1
-
-test resolve_overhead {with that overhead the resolved drops lie within one and a half steps} -body {
-    lassign [trim::resolve [model_pass $zeros] [model_pass $known] 1.9] entries spread
-    set drops [dict values [model_pass $entries]]
-    list [expr {abs($spread - [measure::spread $drops]) < 1e-9}] [expr {$spread < 1.5 * $step}] [expr {[lindex $entries 0] < 103}]
-} -result {1 1 1}
-
-test resolve_ignoring_overhead {the same codes trimmed as if there were no overhead miss by several steps} -body {
-    lassign [trim::resolve [model_pass $zeros] [model_pass $known] 0.0] entries
-    expr {[measure::spread [dict values [model_pass $entries]]] > 3 * $step}
-} -result 1
+test flipped_gain {a bump instead of a dip gives negative gains} -body {
+    set bump [dict create]
+    dict for {c drop} $cleared { dict set bump $c [expr {0.05 - $drop}] }
+    lindex [trim::gains $bump 0.87] 0
+} -result -7
 
 test missing_file {a missing simulation output fails} -body {
     trim::read_pass $dir/absent.txt
@@ -92,7 +124,7 @@ test garbled_file {a garbled simulation output fails} -body {
 } -returnCodes error -match glob -result {garbled*}
 
 test short_file {a simulation that stopped early fails} -body {
-    set path [write_pass $dir/short.txt $dip $step $zeros]
+    set path [write_pass $dir/short.txt $zeros]
     set file [open $path]; set rows [lrange [split [string trim [read $file]] \n] 0 9]; close $file
     set file [open $path w]; puts $file [join $rows \n]; close $file
     trim::read_pass $path

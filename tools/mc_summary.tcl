@@ -1,0 +1,45 @@
+# per-sample values of one printed figure from a signoff sim folder, and their summary
+namespace eval mc {}
+
+# "name = value" lines of every sample's log (a deck's run.log or a command's command.log)
+# under folder, by sample folder name
+proc mc::collect {folder name} {
+    set result [dict create]
+    foreach log [lsort [glob -nocomplain -directory $folder -type f */run.log */command.log]] {
+        set file [open $log]
+        set text [read $file]
+        close $file
+        set values [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
+        if {[llength $values] == 0} { error "no $name in $log" }
+        set value [lindex $values end]
+        if {![string is double -strict $value]} { error "garbled $name in $log: '$value'" }
+        dict set result [file tail [file dirname $log]] $value
+    }
+    if {[dict size $result] == 0} { error "no sample logs under $folder" }
+    return $result
+}
+
+# mean, sigma and the value of largest magnitude with its sample
+proc mc::summary {values} {
+    set n [dict size $values]
+    set sum 0.0
+    set worst ""
+    dict for {sample value} $values {
+        set sum [expr {$sum + $value}]
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} { set worst [list $sample $value] }
+    }
+    set mean [expr {$sum / $n}]
+    set squares 0.0
+    dict for {sample value} $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+    set sigma [expr {$n > 1 ? sqrt($squares / ($n - 1)) : 0.0}]
+    return [list $mean $sigma {*}$worst]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "mc_summary.tcl"} {
+    lassign $argv folder name unit
+    if {[catch {mc::collect $folder $name} values]} { puts stderr $values; exit 1 }
+    dict for {sample value} $values { puts [format "%-20s %s = %.4f %s" $sample $name $value $unit] }
+    lassign [mc::summary $values] mean sigma sample worst
+    puts [format "%s over %d samples: mean %.4f, sigma %.4f, largest magnitude %.4f %s (%s)" \
+        $name [dict size $values] $mean $sigma $worst $unit $sample]
+}
