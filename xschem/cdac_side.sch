@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {segments: 15 x 32 units, thermometer; 12 to 14 are range capacitors} 0 -420 0 0 0.3 0.3 {}
-T {fine: 32r 16 8 4r 4 2 1 and a grounded dummy; aux: 64 to 1 units to vss} 0 -390 0 0 0.3 0.3 {}
+T {fine: 32r 16 8 4r 4 2 1 and a grounded dummy; aux: 64 to 1 units, vss on the top plate} 0 -390 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cseg0[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=lt0 lab=top}
 C {lab_pin.sym} 0 -270 0 0 {name=lb0 lab=bs[0]}
@@ -77,26 +77,26 @@ C {lab_pin.sym} 420 -180 0 0 {name=ltd lab=top}
 C {lab_pin.sym} 420 -120 0 0 {name=lbd lab=vss}
 T {dummy completes the binary array} 420 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=Caux64[63:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -180 0 0 {name=lta6 lab=ba[6]}
-C {lab_pin.sym} 600 -120 0 0 {name=lba6 lab=vss}
+C {lab_pin.sym} 600 -180 0 0 {name=lta6 lab=vss}
+C {lab_pin.sym} 600 -120 0 0 {name=lba6 lab=ba[6]}
 C {sg13g2_pr/cap_cmim.sym} 660 -150 0 0 {name=Caux32[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 660 -180 0 0 {name=lta5 lab=ba[5]}
-C {lab_pin.sym} 660 -120 0 0 {name=lba5 lab=vss}
+C {lab_pin.sym} 660 -180 0 0 {name=lta5 lab=vss}
+C {lab_pin.sym} 660 -120 0 0 {name=lba5 lab=ba[5]}
 C {sg13g2_pr/cap_cmim.sym} 720 -150 0 0 {name=Caux16[15:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -180 0 0 {name=lta4 lab=ba[4]}
-C {lab_pin.sym} 720 -120 0 0 {name=lba4 lab=vss}
+C {lab_pin.sym} 720 -180 0 0 {name=lta4 lab=vss}
+C {lab_pin.sym} 720 -120 0 0 {name=lba4 lab=ba[4]}
 C {sg13g2_pr/cap_cmim.sym} 780 -150 0 0 {name=Caux8[7:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 -180 0 0 {name=lta3 lab=ba[3]}
-C {lab_pin.sym} 780 -120 0 0 {name=lba3 lab=vss}
+C {lab_pin.sym} 780 -180 0 0 {name=lta3 lab=vss}
+C {lab_pin.sym} 780 -120 0 0 {name=lba3 lab=ba[3]}
 C {sg13g2_pr/cap_cmim.sym} 840 -150 0 0 {name=Caux4[3:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 -180 0 0 {name=lta2 lab=ba[2]}
-C {lab_pin.sym} 840 -120 0 0 {name=lba2 lab=vss}
+C {lab_pin.sym} 840 -180 0 0 {name=lta2 lab=vss}
+C {lab_pin.sym} 840 -120 0 0 {name=lba2 lab=ba[2]}
 C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=Caux2[1:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -180 0 0 {name=lta1 lab=ba[1]}
-C {lab_pin.sym} 900 -120 0 0 {name=lba1 lab=vss}
+C {lab_pin.sym} 900 -180 0 0 {name=lta1 lab=vss}
+C {lab_pin.sym} 900 -120 0 0 {name=lba1 lab=ba[1]}
 C {sg13g2_pr/cap_cmim.sym} 960 -150 0 0 {name=Caux1 model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 -180 0 0 {name=lta0 lab=ba[0]}
-C {lab_pin.sym} 960 -120 0 0 {name=lba0 lab=vss}
+C {lab_pin.sym} 960 -180 0 0 {name=lta0 lab=vss}
+C {lab_pin.sym} 960 -120 0 0 {name=lba0 lab=ba[0]}
 T {aux units match the main unit, so one step of both sides is about 4.4 fF} 600 -100 0 0 0.2 0.2 {}
 T {bottom-plate drivers, break-before-make by skewed input inverters} 0 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPn[24:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -185,60 +185,6 @@ C {lab_pin.sym} 780 550 0 0 {name=l_nsw_g lab=gate}
 C {lab_pin.sym} 820 580 0 1 {name=l_nsw_s lab=vin}
 C {lab_pin.sym} 820 550 0 1 {name=l_nsw_b lab=vss}
 T {about 1.3 kohm on 70 fF, near the top-plate switch time constant} 740 620 0 0 0.2 0.2 {}
-T {estimated wire loads: 0.1 fF a unit of bottom plate plus 0.5 fF of wire} 1000 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -300 0 0 {name=Cwtop model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 -330 0 0 {name=l_Cwtop_a lab=top}
-C {lab_pin.sym} 1000 -270 0 0 {name=l_Cwtop_b lab=vss}
-T {top-plate bus across the array and to the comparator} 1040 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=Cwseg[14:0] model=cparasitic C=3.7f spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 0 {name=l_Cwseg[14:0]_a lab=bs[14:0]}
-C {lab_pin.sym} 1000 -170 0 0 {name=l_Cwseg[14:0]_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -200 0 0 {name=Cwf6 model=cparasitic C=3.7f spiceprefix=X}
-C {lab_pin.sym} 1100 -230 0 0 {name=l_Cwf6_a lab=bf[6]}
-C {lab_pin.sym} 1100 -170 0 0 {name=l_Cwf6_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1150 -200 0 0 {name=Cwf5 model=cparasitic C=2.1f spiceprefix=X}
-C {lab_pin.sym} 1150 -230 0 0 {name=l_Cwf5_a lab=bf[5]}
-C {lab_pin.sym} 1150 -170 0 0 {name=l_Cwf5_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=Cwf4 model=cparasitic C=1.3f spiceprefix=X}
-C {lab_pin.sym} 1200 -230 0 0 {name=l_Cwf4_a lab=bf[4]}
-C {lab_pin.sym} 1200 -170 0 0 {name=l_Cwf4_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1250 -200 0 0 {name=Cwf32[1:0] model=cparasitic C=0.9f spiceprefix=X}
-C {lab_pin.sym} 1250 -230 0 0 {name=l_Cwf32[1:0]_a lab=bf[3:2]}
-C {lab_pin.sym} 1250 -170 0 0 {name=l_Cwf32[1:0]_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=Cwf1 model=cparasitic C=0.7f spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 0 {name=l_Cwf1_a lab=bf[1]}
-C {lab_pin.sym} 1300 -170 0 0 {name=l_Cwf1_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 -200 0 0 {name=Cwf0 model=cparasitic C=0.6f spiceprefix=X}
-C {lab_pin.sym} 1350 -230 0 0 {name=l_Cwf0_a lab=bf[0]}
-C {lab_pin.sym} 1350 -170 0 0 {name=l_Cwf0_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -100 0 0 {name=Cwa6 model=cparasitic C=6.9f spiceprefix=X}
-C {lab_pin.sym} 1000 -130 0 0 {name=l_Cwa6_a lab=ba[6]}
-C {lab_pin.sym} 1000 -70 0 0 {name=l_Cwa6_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 -100 0 0 {name=Cwa5 model=cparasitic C=3.7f spiceprefix=X}
-C {lab_pin.sym} 1050 -130 0 0 {name=l_Cwa5_a lab=ba[5]}
-C {lab_pin.sym} 1050 -70 0 0 {name=l_Cwa5_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -100 0 0 {name=Cwa4 model=cparasitic C=2.1f spiceprefix=X}
-C {lab_pin.sym} 1100 -130 0 0 {name=l_Cwa4_a lab=ba[4]}
-C {lab_pin.sym} 1100 -70 0 0 {name=l_Cwa4_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1150 -100 0 0 {name=Cwa3 model=cparasitic C=1.3f spiceprefix=X}
-C {lab_pin.sym} 1150 -130 0 0 {name=l_Cwa3_a lab=ba[3]}
-C {lab_pin.sym} 1150 -70 0 0 {name=l_Cwa3_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -100 0 0 {name=Cwa2 model=cparasitic C=0.9f spiceprefix=X}
-C {lab_pin.sym} 1200 -130 0 0 {name=l_Cwa2_a lab=ba[2]}
-C {lab_pin.sym} 1200 -70 0 0 {name=l_Cwa2_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1250 -100 0 0 {name=Cwa1 model=cparasitic C=0.7f spiceprefix=X}
-C {lab_pin.sym} 1250 -130 0 0 {name=l_Cwa1_a lab=ba[1]}
-C {lab_pin.sym} 1250 -70 0 0 {name=l_Cwa1_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -100 0 0 {name=Cwa0 model=cparasitic C=0.6f spiceprefix=X}
-C {lab_pin.sym} 1300 -130 0 0 {name=l_Cwa0_a lab=ba[0]}
-C {lab_pin.sym} 1300 -70 0 0 {name=l_Cwa0_b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=Cwvres model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l_Cwvres_a lab=vres}
-C {lab_pin.sym} 1000 30 0 0 {name=l_Cwvres_b lab=vss}
-T {vres bus along the driver row} 1040 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cwgate model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l_Cwgate_a lab=gate}
-C {lab_pin.sym} 1100 30 0 0 {name=l_Cwgate_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 550 0 0 {name=MNsw16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 520 0 1 {name=l_nsw16_d lab=bf[5]}
 C {lab_pin.sym} 980 550 0 0 {name=l_nsw16_g lab=gate}

@@ -1,0 +1,489 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cdac_side.tcl
+
+# driver sizes: device {w l} in um, as in the schematic
+array set size {
+    MPn  {0.15 0.5}   MNn  {0.5 0.13}
+    MPp  {0.5 0.13}   MNp  {0.15 0.5}
+    MPo  {1.0 0.13}   MNo  {0.5 0.13}
+    MPr1 {0.3 0.5}    MPr2 {0.3 0.5}
+    MNr1 {0.5 0.13}   MNr2 {0.5 0.13}
+    MNsw {1.0 0.13}   MNsw16 {0.5 0.13}
+}
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+drc off
+load cdac_side -silent
+box values 0 0 0 0
+
+# drawing on the 5 nm grid
+proc grid {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
+proc r {layer x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+proc sq {layer x y half} { r $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+proc pin {name layer x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    label $name c $layer
+    port make
+}
+
+# unit array geometry
+set pitch_x 3.36
+set pitch_y 2.64
+set rows 22
+set ring_gap 6.36
+set aux_gap 1.6
+set slot0 0.05
+set slot_pitch 0.42
+set slot_count 7
+set bus_pitch 0.51
+
+# columns: ring, three aux, 25 main, three aux, ring
+set columns 33
+set centre 16
+proc column_x {j} {
+    global pitch_x aux_gap array_x0
+    set x [expr {$array_x0 + $pitch_x * $j}]
+    if {$j >= 4} { set x [expr {$x + $aux_gap}] }
+    if {$j >= 29} { set x [expr {$x + $aux_gap}] }
+    return $x
+}
+proc column_kind {j} {
+    if {$j == 0 || $j == 32} { return ring }
+    if {$j <= 3 || $j >= 29} { return aux }
+    return main
+}
+
+# unit groups: name, bottom-plate net, count; main pairs fill the half plane from the centre column out
+set main_groups {
+    C2 bf1 2  C4 bf2 4  C4r bf3 4  C8 bf4 8  C16 bf5 16  C32r bf6 32
+    Cseg0 bs0 32  Cseg1 bs1 32  Cseg2 bs2 32  Cseg3 bs3 32  Cseg4 bs4 32
+    Cseg5 bs5 32  Cseg6 bs6 32  Cseg7 bs7 32  Cseg8 bs8 32  Cseg9 bs9 32
+    Cseg10 bs10 32  Cseg11 bs11 32  Cseg12 bs12 32  Cseg13 bs13 32  Cseg14 bs14 32
+}
+set aux_groups {Caux64 ba6 64  Caux32 ba5 32  Caux16 ba4 16  Caux8 ba3 8  Caux4 ba2 4  Caux2 ba1 2}
+
+# half-plane positions {column row}; the mirror of (j, i) is (32 - j, 21 - i)
+set main_half {}
+for {set i 0} {$i < $rows / 2} {incr i} { lappend main_half [list $centre $i] }
+for {set j [expr {$centre - 1}]} {$j >= 4} {incr j -1} {
+    for {set i 0} {$i < $rows} {incr i} { lappend main_half [list $j $i] }
+}
+set aux_half {}
+foreach j {3 2 1} {
+    for {set i 0} {$i < $rows} {incr i} { lappend aux_half [list $j $i] }
+}
+
+# placement table: unit(j,i) = bottom-plate net, or "spare" for a plate with no capacitor
+proc place_pairs {positions groups first_pair} {
+    global unit
+    set k 0
+    foreach {first second} $first_pair {
+        lassign [lindex $positions $k] j i
+        set unit($j,$i) $first
+        set unit([expr {32 - $j}],[expr {21 - $i}]) $second
+        incr k
+    }
+    foreach {name net count} $groups {
+        for {set n 0} {$n < $count / 2} {incr n} {
+            lassign [lindex $positions $k] j i
+            set unit($j,$i) $net
+            set unit([expr {32 - $j}],[expr {21 - $i}]) $net
+            incr k
+        }
+    }
+    return $k
+}
+set used [place_pairs $main_half $main_groups {bf0 vss}]
+foreach position [lrange $main_half $used end] {
+    lassign $position j i
+    set unit($j,$i) spare
+    set unit([expr {32 - $j}],[expr {21 - $i}]) spare
+}
+set used [place_pairs $aux_half $aux_groups {ba0 vss}]
+foreach position [lrange $aux_half $used end] {
+    lassign $position j i
+    set unit($j,$i) vss
+    set unit([expr {32 - $j}],[expr {21 - $i}]) vss
+}
+
+# bus block nets, bottom to top
+set bus_nets {vss}
+foreach prefix {bs bf ba} count {15 7 7} {
+    for {set k 0} {$k < $count} {incr k} { lappend bus_nets $prefix$k }
+}
+
+# ---------------------------------------------------------------- drivers
+# rows in y: ptap -0.9, n devices 0, poly contacts 0.5 to 2.05, p devices 2.8, ntap 3.8
+set y_n 0.0
+set y_p 2.8
+set y_rh 0.5
+set y_in 1.05
+set y_dn 1.55
+set y_dp 2.05
+set d_contact 0.47
+set bus_y0 6.0
+
+proc bus_y {net} {
+    global bus_nets bus_y0 bus_pitch
+    set k [lsearch -exact $bus_nets $net]
+    if {$k < 0} { error "no bus for $net" }
+    return [expr {$bus_y0 + $bus_pitch * $k}]
+}
+
+# one diffusion strip: contacts at the x in contacts, gates {x l} across it
+proc strip {kind yc w x0 x1 contacts gates} {
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    r $diff $x0 [expr {$yc - $w / 2}] $x1 [expr {$yc + $w / 2}]
+    foreach x $contacts {
+        if {$w < 0.3} {
+            r $diff [expr {max($x0, $x - 0.15)}] [expr {$yc - 0.15}] [expr {min($x1, $x + 0.15)}] [expr {$yc + 0.15}]
+        }
+        sq $cont $x $yc 0.08
+        r m1 [expr {$x - 0.11}] [expr {$yc - 0.16}] [expr {$x + 0.11}] [expr {$yc + 0.16}]
+    }
+    foreach gate $gates {
+        lassign $gate x l
+        r poly [expr {$x - $l / 2}] [expr {$yc - $w / 2 - 0.18}] [expr {$x + $l / 2}] [expr {$yc + $w / 2 + 0.18}]
+    }
+}
+
+# poly contact with its metal1 pad
+proc poly_contact {x y} {
+    sq poly $x $y 0.15
+    sq pc $x $y 0.08
+    sq m1 $x $y 0.16
+}
+
+# poly from a device edge to a contact, in the device's gate length
+proc poly_run {x l y0 y1} {
+    r poly [expr {$x - $l / 2}] [expr {min($y0, $y1)}] [expr {$x + $l / 2}] [expr {max($y0, $y1)}]
+}
+
+proc vline {layer x y0 y1 {half 0.11}} { r $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}] }
+proc hline {layer y x0 x1 {half 0.11}} { r $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}] }
+
+# source to a rail: n sources go down to vss, p sources up to the ntap row
+proc to_vss {x} { global y_n; vline m1 $x $y_n -0.7 }
+proc to_vdda {x} { global y_p; vline m1 $x $y_p 3.62 }
+
+# inverter column: gate at x, source left (mirror 0) or right (mirror 1); returns the drain x
+proc inverter {x pw pl nw nl mirror} {
+    global y_n y_p d_contact
+    set s [expr {$mirror ? $x + $d_contact : $x - $d_contact}]
+    set d [expr {$mirror ? $x - $d_contact : $x + $d_contact}]
+    set x0 [expr {$x - $d_contact - 0.15}]
+    set x1 [expr {$x + $d_contact + 0.15}]
+    strip p $y_p $pw $x0 $x1 [list $s $d] [list [list $x $pl]]
+    strip n $y_n $nw $x0 $x1 [list $s $d] [list [list $x $nl]]
+    to_vss $s
+    to_vdda $s
+    vline m1 $d $y_n $y_p
+    return $d
+}
+
+# output column: p source on vres, n source on vss, gates dp (upper) and dn (lower); returns the drain x
+proc output_stage {x pw pl nw nl} {
+    global y_n y_p y_dn y_dp d_contact
+    set s [expr {$x - $d_contact}]
+    set d [expr {$x + $d_contact}]
+    set x0 [expr {$x - $d_contact - 0.15}]
+    set x1 [expr {$x + $d_contact + 0.15}]
+    strip p $y_p $pw $x0 $x1 [list $s $d] [list [list $x $pl]]
+    strip n $y_n $nw $x0 $x1 [list $s $d] [list [list $x $nl]]
+    to_vss $s
+    vline m1 $s [expr {$y_p - 0.22}] [expr {$y_p + 0.22}]
+    sq via1 $s $y_p 0.1
+    poly_run $x $pl $y_dp [expr {$y_p - $pw / 2}]
+    poly_contact $x $y_dp
+    poly_run $x $nl [expr {$y_n + $nw / 2}] $y_dn
+    poly_contact $x $y_dn
+    return $d
+}
+
+# regular slice: inverter n, output stage, inverter p; input on metal3 down to its pin
+proc slice {x0 input net} {
+    global size y_n y_p y_in y_dn y_dp
+    set xa [expr {$x0 + 0.7}]
+    set xc [expr {$xa + 1.45}]
+    set xb [expr {$xc + 1.45}]
+    lassign $size(MPn) pnw pnl; lassign $size(MNn) nnw nnl
+    lassign $size(MPp) ppw ppl; lassign $size(MNp) npw npl
+    lassign $size(MPo) pow pol; lassign $size(MNo) now nol
+    set dn [inverter $xa $pnw $pnl $nnw $nnl 0]
+    set dp [inverter $xb $ppw $ppl $npw $npl 1]
+    set out [output_stage $xc $pow $pol $now $nol]
+    foreach x [list $xa $xb] pw [list $pnw $ppw] pl [list $pnl $ppl] nw [list $nnw $npw] nl [list $nnl $npl] {
+        poly_run $x $nl [expr {$y_n + $nw / 2}] $y_in
+        poly_run $x $pl $y_in [expr {$y_p - $pw / 2}]
+        poly_contact $x $y_in
+        sq via1 $x $y_in 0.1
+    }
+    hline m2 $y_in [expr {$xa - 0.15}] [expr {$xb + 0.15}] 0.15
+    hline m1 $y_dn $dn $xc
+    sq via1 $dp $y_dp 0.1
+    sq via1 $xc $y_dp 0.1
+    hline m2 $y_dp [expr {$xc - 0.15}] [expr {$dp + 0.15}] 0.15
+    input_pin $xc $input
+    riser $out $net
+    return [expr {$xb + 0.47 + 0.15}]
+}
+
+# range slice: nor of the input and range_hiz in place of inverter n
+proc range_slice {x0 input net} {
+    global size y_n y_p y_in y_dn y_dp y_rh
+    set x1 [expr {$x0 + 0.7}]
+    set x2 [expr {$x1 + 0.9}]
+    set xc [expr {$x2 + 0.47 + 0.15 + 0.21 + 0.15 + 0.47}]
+    set xb [expr {$xc + 1.45}]
+    lassign $size(MPr1) p1w p1l; lassign $size(MPr2) p2w p2l
+    lassign $size(MNr1) n1w n1l; lassign $size(MNr2) n2w n2l
+    lassign $size(MPp) ppw ppl; lassign $size(MNp) npw npl
+    lassign $size(MPo) pow pol; lassign $size(MNo) now nol
+    set left [expr {$x1 - 0.47}]
+    set middle [expr {($x1 + $x2) / 2}]
+    set right [expr {$x2 + 0.47}]
+    strip p $y_p $p1w [expr {$left - 0.15}] [expr {$right + 0.15}] [list $left $right] [list [list $x1 $p1l] [list $x2 $p2l]]
+    strip n $y_n $n1w [expr {$left - 0.15}] [expr {$right + 0.15}] [list $left $middle $right] [list [list $x1 $n2l] [list $x2 $n1l]]
+    to_vss $left
+    to_vss $right
+    to_vdda $left
+    vline m1 $right $y_p $y_dn
+    vline m1 $middle $y_n [expr {$y_dn + 0.11}]
+    poly_run $x1 $n2l [expr {$y_n + $n1w / 2}] $y_rh
+    poly_run $x1 $p1l $y_rh [expr {$y_p - $p1w / 2}]
+    poly_contact $x1 $y_rh
+    sq via1 $x1 $y_rh 0.1
+    poly_run $x2 $n1l [expr {$y_n + $n1w / 2}] $y_in
+    poly_run $x2 $p2l $y_in [expr {$y_p - $p1w / 2}]
+    poly_contact $x2 $y_in
+    sq via1 $x2 $y_in 0.1
+    set dp [inverter $xb $ppw $ppl $npw $npl 1]
+    set out [output_stage $xc $pow $pol $now $nol]
+    poly_run $xb $npl [expr {$y_n + $npw / 2}] $y_in
+    poly_run $xb $ppl $y_in [expr {$y_p - $ppw / 2}]
+    poly_contact $xb $y_in
+    sq via1 $xb $y_in 0.1
+    hline m2 $y_in [expr {$x2 - 0.15}] [expr {$xb + 0.15}] 0.15
+    hline m1 $y_dn $middle $xc
+    sq via1 $dp $y_dp 0.1
+    sq via1 $xc $y_dp 0.1
+    hline m2 $y_dp [expr {$xc - 0.15}] [expr {$dp + 0.15}] 0.15
+    input_pin $xc $input
+    riser $out $net
+    return [expr {$xb + 0.47 + 0.15}]
+}
+
+# input: via2 on the input track, metal3 down to a pin below the vss rail
+proc input_pin {x name} {
+    global y_in
+    sq via2 $x $y_in 0.1
+    vline m3 $x [expr {$y_in + 0.15}] -2.0
+    pin $name metal3 [expr {$x - 0.11}] -2.0 [expr {$x + 0.11}] -1.7
+}
+
+# driver output: metal1 up to its bus line
+set risers {}
+proc riser {x net} {
+    global risers y_n
+    set y [bus_y $net]
+    vline m1 $x $y_n [expr {$y + 0.15}]
+    sq via1 $x $y 0.1
+    lappend risers $x $net
+}
+
+# input switch on the boosted gate: source on vin, drain to the bus
+proc switch {x w l net} {
+    global y_n y_in
+    set yc [expr {$y_n + 0.25}]
+    set s [expr {$x - 0.47}]
+    set d [expr {$x + 0.47}]
+    strip n $yc $w [expr {$s - 0.15}] [expr {$d + 0.15}] [list $s $d] [list [list $x $l]]
+    poly_run $x $l [expr {$yc + $w / 2}] $y_in
+    poly_contact $x $y_in
+    sq via1 $x $y_in 0.1
+    vline m1 $s [expr {$yc - 0.22}] [expr {$yc + 0.22}]
+    sq via1 $s $yc 0.1
+    set y [bus_y $net]
+    vline m1 $d $yc [expr {$y + 0.15}]
+    sq via1 $d $y 0.1
+    global risers
+    lappend risers $d $net
+}
+
+# driver row
+set x 0.6
+set slice_inputs {}
+for {set k 0} {$k < 12} {incr k} { lappend slice_inputs seg\[$k\] bs$k }
+lappend slice_inputs fine\[6\] bf6
+for {set k 0} {$k < 5} {incr k} { lappend slice_inputs fine\[$k\] bf$k }
+for {set k 0} {$k < 7} {incr k} { lappend slice_inputs aux\[$k\] ba$k }
+foreach {input net} $slice_inputs {
+    set x [expr {[slice $x $input $net] + 0.3}]
+}
+set range_x0 $x
+foreach {input net} {seg[12] bs12 seg[13] bs13 seg[14] bs14 fine[5] bf5} {
+    set x [expr {[range_slice $x $input $net] + 0.3}]
+}
+set well_x1 $x
+hline m2 $y_rh [expr {$range_x0 + 0.4}] [expr {$x - 3.0}] 0.15
+pin range_hiz metal2 [expr {$range_x0 + 0.4}] [expr {$y_rh - 0.15}] [expr {$range_x0 + 0.7}] [expr {$y_rh + 0.15}]
+
+# switches
+set switch_x0 [expr {$x + 1.0}]
+set x [expr {$switch_x0 + 0.62}]
+foreach net {bs12 bs13 bs14} { switch $x {*}$size(MNsw) $net; set x [expr {$x + 1.8}] }
+switch $x {*}$size(MNsw16) bf5
+set switch_x1 [expr {$x + 0.62}]
+hline m2 $y_in $switch_x0 $switch_x1 0.15
+hline m2 0.25 $switch_x0 $switch_x1 0.15
+pin gate metal2 $switch_x0 [expr {$y_in - 0.15}] [expr {$switch_x0 + 0.3}] [expr {$y_in + 0.15}]
+pin vin metal2 $switch_x0 0.1 [expr {$switch_x0 + 0.3}] 0.4
+
+# wells, taps and rails
+set row_x1 [expr {$switch_x1 + 0.3}]
+r nwell -0.3 1.8 [expr {$well_x1 + 0.3}] 4.3
+r nsd 0 3.65 $well_x1 3.95
+r psd 0 -1.05 $row_x1 -0.75
+r m1 -1.0 -1.1 $row_x1 -0.7
+r m2 -0.3 3.62 $well_x1 3.98
+r m2 -0.3 2.6 $well_x1 3.0
+pin vdda metal2 -0.3 3.62 0.0 3.98
+pin vres metal2 -0.3 2.6 0.0 3.0
+pin vss metal1 -1.0 -1.1 -0.7 -0.7
+for {set t 0.3} {$t < $row_x1 - 0.3} {set t [expr {$t + 0.8}]} { sq psc $t -0.9 0.08 }
+
+# ntap contacts and metal1, kept clear of the output risers
+set blocked {}
+foreach {rx net} $risers { lappend blocked [list [expr {$rx - 0.4}] [expr {$rx + 0.4}]] }
+set t 0.25
+set piece_start 0.0
+while {$t < $well_x1 - 0.2} {
+    set clear 1
+    foreach span $blocked { if {$t + 0.25 > [lindex $span 0] && $t - 0.25 < [lindex $span 1]} { set clear 0 } }
+    if {$clear} {
+        sq nsc $t 3.8 0.08
+        r m1 [expr {$t - 0.25}] 3.62 [expr {$t + 0.25}] 3.98
+        sq via1 $t 3.8 0.1
+    }
+    set t [expr {$t + 0.5}]
+}
+
+# vss from the rail to its bus line
+vline m1 -0.6 -0.9 [expr {[bus_y vss] + 0.15}]
+sq via1 -0.6 [bus_y vss] 0.1
+
+# ---------------------------------------------------------------- array
+set array_x0 [expr {(-0.6 + $row_x1) / 2.0}]
+set array_x0 [expr {$array_x0 - 16.5 * $pitch_x - $aux_gap}]
+set y_a0 [expr {[bus_y [lindex $bus_nets end]] + 1.0}]
+proc row_y {i} {
+    global y_a0 ring_gap pitch_y
+    if {$i < 0} { return $y_a0 }
+    if {$i >= 22} { return [expr {$y_a0 + 2 * $ring_gap + 21 * $pitch_y}] }
+    return [expr {$y_a0 + $ring_gap + $pitch_y * $i}]
+}
+
+# unit cell relative to (column left, row centre): mim, plate, via4
+proc mim {xl yc} {
+    r mimcc [expr {$xl + 0.875}] [expr {$yc - 0.575}] [expr {$xl + 2.03}] [expr {$yc + 0.58}]
+}
+proc plate {xl yc} {
+    r m5 [expr {$xl + 0.275}] [expr {$yc - 1.175}] [expr {$xl + 3.1}] [expr {$yc + 1.18}]
+}
+proc slot_x {xl k} { global slot0 slot_pitch; return [expr {$xl + $slot0 + $slot_pitch * $k}] }
+
+# tracks per column, lowest slot first
+for {set j 0} {$j < $columns} {incr j} {
+    set xl [column_x $j]
+    set kind [column_kind $j]
+    set xm [expr {$xl + 1.455}]
+    if {$kind eq "main"} {
+        r m6 [expr {$xm - 0.82}] [expr {[row_y 0] - 0.82}] [expr {$xm + 0.82}] [expr {[row_y 21] + 0.82}]
+    } else {
+        r m6 [expr {$xm - 0.82}] [expr {[row_y -1] - 0.82}] [expr {$xm + 0.82}] [expr {[row_y 22] + 0.82}]
+    }
+    # ring units: plates joined into the vss frame
+    if {$kind eq "ring"} {
+        r m5 [expr {$xl + 0.275}] [expr {[row_y -1] - 1.175}] [expr {$xl + 3.1}] [expr {[row_y 22] + 1.18}]
+        for {set i 0} {$i < $rows} {incr i} { mim $xl [row_y $i] }
+        continue
+    }
+    set nets {}
+    for {set i 0} {$i < $rows} {incr i} { lappend nets [string map {spare vss} $unit($j,$i)] }
+    set nets [lsort -unique $nets]
+    if {[llength $nets] > $slot_count} { error "column $j needs [llength $nets] tracks" }
+    foreach net $nets {
+        set k [lsearch -exact $nets $net]
+        set sx [slot_x $xl $k]
+        set top_row -1
+        for {set i 0} {$i < $rows} {incr i} {
+            if {[string map {spare vss} $unit($j,$i)] eq $net} { set top_row $i }
+        }
+        set yb [bus_y $net]
+        r m3 $sx [expr {$yb - 0.15}] [expr {$sx + 0.21}] [expr {[row_y $top_row] + 0.15}]
+        sq via2 [expr {$sx + 0.105}] $yb 0.1
+        lappend bus_span($net) $sx [expr {$sx + 0.21}]
+    }
+    for {set i 0} {$i < $rows} {incr i} {
+        set yc [row_y $i]
+        set net $unit($j,$i)
+        plate $xl $yc
+        if {$net ne "spare"} { mim $xl $yc }
+        set net [string map {spare vss} $net]
+        set sx [slot_x $xl [lsearch -exact $nets $net]]
+        r m4 [expr {$sx - 0.05}] [expr {$yc - 0.15}] [expr {$xl + 3.09}] [expr {$yc + 0.15}]
+        sq via3 [expr {$sx + 0.105}] $yc 0.1
+        sq via4 [expr {$xl + 2.94}] $yc 0.1
+    }
+}
+
+# ring rows: vss frame on metal5 and TopMetal1; its tie to metal5 at the lower left corner
+set ring_x0 [column_x 0]
+set ring_x1 [column_x 32]
+foreach i {-1 22} {
+    set yc [row_y $i]
+    r m5 [expr {$ring_x0 + 0.275}] [expr {$yc - 1.175}] [expr {$ring_x1 + 3.1}] [expr {$yc + 1.18}]
+    r m6 [expr {$ring_x0 + 0.635}] [expr {$yc - 0.82}] [expr {$ring_x1 + 2.275}] [expr {$yc + 0.82}]
+    for {set j 0} {$j < $columns} {incr j} {
+        if {$i == -1 && $j == 0} continue
+        mim [column_x $j] $yc
+    }
+}
+set tie_x [expr {$ring_x0 + 1.455}]
+set tie_y [row_y -1]
+sq via5 $tie_x $tie_y 0.31
+sq via4 [expr {$ring_x0 + 2.94}] $tie_y 0.1
+r m4 [expr {$ring_x0 + $slot0 - 0.05}] [expr {$tie_y - 0.25}] [expr {$ring_x0 + 3.09}] [expr {$tie_y + 0.25}]
+sq via3 [expr {$ring_x0 + $slot0 + 0.105}] $tie_y 0.1
+r m3 [expr {$ring_x0 + $slot0}] [expr {[bus_y vss] - 0.15}] [expr {$ring_x0 + $slot0 + 0.21}] [expr {$tie_y + 0.15}]
+sq via2 [expr {$ring_x0 + $slot0 + 0.105}] [bus_y vss] 0.1
+lappend bus_span(vss) [expr {$ring_x0 + $slot0}] [expr {$ring_x0 + $slot0 + 0.21}]
+
+# top plate: main strips joined above the last row
+set top_y [expr {[row_y 21] + 0.82}]
+r m6 [expr {[column_x 4] + 0.635}] $top_y [expr {[column_x 28] + 2.275}] [expr {$top_y + 1.64}]
+pin top metal6 [expr {[column_x $centre] + 0.635}] $top_y [expr {[column_x $centre] + 2.275}] [expr {$top_y + 1.64}]
+
+# bus lines from the first to the last connection
+foreach {rx net} $risers { lappend bus_span($net) [expr {$rx - 0.11}] [expr {$rx + 0.11}] }
+lappend bus_span(vss) -0.71 -0.49
+foreach net $bus_nets {
+    set xs [lsort -real $bus_span($net)]
+    hline m2 [bus_y $net] [expr {[lindex $xs 0] - 0.05}] [expr {[lindex $xs end] + 0.05}] 0.15
+}
+
+# ---------------------------------------------------------------- output
+select top cell
+expand
+drc on
+drc check
+drc catchup
+puts "drc count: [drc list count total]"
+if {[info exists env(LAYOUT_DRC_WHY)]} { puts [drc listall why] }
+gds write $out_dir/cdac_side.gds
+save $out_dir/cdac_side.mag
+quit -noprompt
