@@ -11,7 +11,7 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc reltol blocks test clean
+.PHONY: all netlists unit budget typ corners mc reltol blocks test clean core extract
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 all: netlists cosim
@@ -58,6 +58,20 @@ mc: all
 reltol: all
 	signoff sim $(CONFIG) convert --corner typ > build/convert_typ.txt
 	tclsh tools/reltol_check.tcl build/signoff/adc.sim.convert/spec/convert/typ | tee build/reltol_half.txt
+
+# the drawn side of the main dac; Magic's own rule count must be zero
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+core: build/layout/cdac_side.gds
+
+build/layout/cdac_side.gds: layout/cdac_side.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_side.tcl > build/layout/magic.log 2>&1
+	@grep -qx 'drc count: 0' build/layout/magic.log || { grep -i 'drc count\|error' build/layout/magic.log; rm -f $@; exit 1; }
+
+# its extraction, then the side's weights simulated from it
+extract: core netlists
+	signoff extract signoff/cdac_side.toml cdac_side
+	signoff sim signoff/cdac_side.toml side_dnl --corner $(CORNER)
 
 test: all unit
 	signoff run $(CONFIG)

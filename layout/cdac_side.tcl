@@ -30,15 +30,16 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # unit array geometry
-set pitch_x 3.36
+set pitch_x 3.8
 set pitch_y 2.64
 set rows 22
 set ring_gap 6.36
+set strip_end 0.82
 set aux_gap 1.6
-set slot0 0.05
-set slot_pitch 0.42
-set slot_count 7
-set bus_pitch 0.51
+# metal3 track places in a column, under the plate
+set slot_places {0.15 0.57 0.99 1.41 1.83 2.25 2.67}
+set edge_extension 0.6
+set bus_pitch 1.0
 
 # columns: ring, three aux, 25 main, three aux, ring
 set columns 33
@@ -392,17 +393,20 @@ proc mim {xl yc} {
     r mimcc [expr {$xl + 0.875}] [expr {$yc - 0.575}] [expr {$xl + 2.03}] [expr {$yc + 0.58}]
 }
 proc plate {xl yc} {
-    r m5 [expr {$xl + 0.275}] [expr {$yc - 1.175}] [expr {$xl + 3.1}] [expr {$yc + 1.18}]
+    r m5 $xl [expr {$yc - 1.175}] [expr {$xl + 3.15}] [expr {$yc + 1.18}]
 }
-proc slot_x {xl k} { global slot0 slot_pitch; return [expr {$xl + $slot0 + $slot_pitch * $k}] }
 
-# tracks per column, lowest slot first
+# columns: top-plate strip, plates, capacitors and tracks
 for {set j 0} {$j < $columns} {incr j} {
     set xl [column_x $j]
     set kind [column_kind $j]
     set xm [expr {$xl + 1.455}]
     if {$kind eq "main"} {
-        r m6 [expr {$xm - 0.82}] [expr {[row_y 0] - 0.82}] [expr {$xm + 0.82}] [expr {[row_y 21] + 0.82}]
+        # the outer main strips reach further over their plates, for the fringe that a top-plate
+        # neighbour would give
+        set left [expr {$j == 4 ? $edge_extension : 0}]
+        set right [expr {$j == 28 ? $edge_extension : 0}]
+        r m6 [expr {$xm - 0.82 - $left}] [expr {[row_y 0] - $strip_end}] [expr {$xm + 0.82 + $right}] [expr {[row_y 21] + $strip_end}]
     } else {
         r m6 [expr {$xm - 0.82}] [expr {[row_y -1] - 0.82}] [expr {$xm + 0.82}] [expr {[row_y 22] + 0.82}]
     }
@@ -412,13 +416,21 @@ for {set j 0} {$j < $columns} {incr j} {
         for {set i 0} {$i < $rows} {incr i} { mim $xl [row_y $i] }
         continue
     }
-    set nets {}
-    for {set i 0} {$i < $rows} {incr i} { lappend nets [string map {spare vss} $unit($j,$i)] }
-    set nets [lsort -unique $nets]
-    if {[llength $nets] > $slot_count} { error "column $j needs [llength $nets] tracks" }
+    # nets in name order, spread over the places
+    array unset here
+    for {set i 0} {$i < $rows} {incr i} {
+        set net [string map {spare vss} $unit($j,$i)]
+        set here($net) [expr {[info exists here($net)] ? $here($net) + 1 : 1}]
+    }
+    set nets [lsort [array names here]]
+    set count [llength $nets]
+    if {$count > [llength $slot_places]} { error "column $j needs $count tracks" }
+    set k 0
     foreach net $nets {
-        set k [lsearch -exact $nets $net]
-        set sx [slot_x $xl $k]
+        set place [lindex $slot_places [expr {$count == 1 ? 3 : round($k * 6.0 / ($count - 1))}]]
+        incr k
+        set sx [expr {$xl + $place}]
+        set slot_of($net) $sx
         set top_row -1
         for {set i 0} {$i < $rows} {incr i} {
             if {[string map {spare vss} $unit($j,$i)] eq $net} { set top_row $i }
@@ -434,10 +446,10 @@ for {set j 0} {$j < $columns} {incr j} {
         plate $xl $yc
         if {$net ne "spare"} { mim $xl $yc }
         set net [string map {spare vss} $net]
-        set sx [slot_x $xl [lsearch -exact $nets $net]]
-        r m4 [expr {$sx - 0.05}] [expr {$yc - 0.15}] [expr {$xl + 3.09}] [expr {$yc + 0.15}]
+        set sx $slot_of($net)
+        r m4 [expr {min($sx - 0.05, $xl + 2.85)}] [expr {$yc - 0.15}] [expr {max($sx + 0.26, $xl + 3.15)}] [expr {$yc + 0.15}]
         sq via3 [expr {$sx + 0.105}] $yc 0.1
-        sq via4 [expr {$xl + 2.94}] $yc 0.1
+        sq via4 [expr {$xl + 3.0}] $yc 0.1
     }
 }
 
@@ -457,14 +469,14 @@ set tie_x [expr {$ring_x0 + 1.455}]
 set tie_y [row_y -1]
 sq via5 $tie_x $tie_y 0.31
 sq via4 [expr {$ring_x0 + 2.94}] $tie_y 0.1
-r m4 [expr {$ring_x0 + $slot0 - 0.05}] [expr {$tie_y - 0.25}] [expr {$ring_x0 + 3.09}] [expr {$tie_y + 0.25}]
-sq via3 [expr {$ring_x0 + $slot0 + 0.105}] $tie_y 0.1
-r m3 [expr {$ring_x0 + $slot0}] [expr {[bus_y vss] - 0.15}] [expr {$ring_x0 + $slot0 + 0.21}] [expr {$tie_y + 0.15}]
-sq via2 [expr {$ring_x0 + $slot0 + 0.105}] [bus_y vss] 0.1
-lappend bus_span(vss) [expr {$ring_x0 + $slot0}] [expr {$ring_x0 + $slot0 + 0.21}]
+r m4 [expr {$ring_x0 + 0.15 - 0.05}] [expr {$tie_y - 0.25}] [expr {$ring_x0 + 3.09}] [expr {$tie_y + 0.25}]
+sq via3 [expr {$ring_x0 + 0.15 + 0.105}] $tie_y 0.1
+r m3 [expr {$ring_x0 + 0.15}] [expr {[bus_y vss] - 0.15}] [expr {$ring_x0 + 0.15 + 0.21}] [expr {$tie_y + 0.15}]
+sq via2 [expr {$ring_x0 + 0.15 + 0.105}] [bus_y vss] 0.1
+lappend bus_span(vss) [expr {$ring_x0 + 0.15}] [expr {$ring_x0 + 0.15 + 0.21}]
 
 # top plate: main strips joined above the last row
-set top_y [expr {[row_y 21] + 0.82}]
+set top_y [expr {[row_y 21] + $strip_end}]
 r m6 [expr {[column_x 4] + 0.635}] $top_y [expr {[column_x 28] + 2.275}] [expr {$top_y + 1.64}]
 pin top metal6 [expr {[column_x $centre] + 0.635}] $top_y [expr {[column_x $centre] + 2.275}] [expr {$top_y + 1.64}]
 

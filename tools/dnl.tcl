@@ -42,6 +42,40 @@ proc dnl::read_weights {path} {
     return $weights
 }
 
+# read "index top vres" rows of one side; index -1 and 22 are the baselines
+proc dnl::read_side_weights {path} {
+    variable groups_per_side
+    set file [open $path]
+    set rows [split [string trim [read $file]] \n]
+    close $file
+    foreach row $rows {
+        if {[llength $row] != 3} { error "garbled row in $path: '$row'" }
+        foreach value $row {
+            # string is double takes nan and inf
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} { error "garbled value in $path: '$row'" }
+        }
+        lassign $row index top vres
+        set data([expr {int($index)}]) [list $top $vres]
+    }
+    for {set k -1} {$k <= $groups_per_side} {incr k} {
+        if {![info exists data($k)]} { error "row $k missing in $path" }
+    }
+    set first [lindex $data(-1) 0]
+    set last [lindex $data($groups_per_side) 0]
+    set weights {}
+    for {set k 0} {$k < $groups_per_side} {incr k} {
+        lassign $data($k) top vres
+        set share [expr {($k + 1.0) / ($groups_per_side + 1)}]
+        lappend weights [expr {($top - ($first + $share * ($last - $first))) / $vres}]
+    }
+    return $weights
+}
+
+# both sides of the converter drawn as this one side
+proc dnl::major_side {weights} {
+    return [major [concat $weights $weights]]
+}
+
 # split 44 weights into segment and fine lists of each side (fine listed bit 6 first)
 proc dnl::sides {weights} {
     variable groups_per_side
@@ -104,6 +138,11 @@ proc dnl::changed {first second} {
 
 if {[info exists argv0] && [file tail $argv0] eq "dnl.tcl"} {
     set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    set weights [dnl::read_weights [file join $dir dac_weights.txt]]
-    puts [format "dnl_major_lsb = %.4f" [dnl::major $weights]]
+    if {[lindex $argv 0] eq "side"} {
+        set weights [dnl::read_side_weights [file join $dir side_weights.txt]]
+        puts [format "dnl_major_lsb = %.4f" [dnl::major_side $weights]]
+    } else {
+        set weights [dnl::read_weights [file join $dir dac_weights.txt]]
+        puts [format "dnl_major_lsb = %.4f" [dnl::major $weights]]
+    }
 }

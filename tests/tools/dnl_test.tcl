@@ -70,6 +70,56 @@ test short_file {a bench output with a row missing fails} -body {
     dnl::read_weights $path
 } -returnCodes error -match glob -result {row 44 missing*}
 
+# synthetic side bench output: unit weight 1/571 of a 0.9 V vres
+proc write_side {path changes} {
+    set unit [expr {1.0 / 571}]
+    set units [concat [lrepeat 15 32] {32 16 8 4 4 2 1}]
+    foreach {group delta} $changes { lset units $group [expr {[lindex $units $group] + $delta}] }
+    set file [open $path w]
+    puts $file "-1 0.6 0.9"
+    for {set k 0} {$k < 22} {incr k} {
+        puts $file [format "%d %.9f 0.9" $k [expr {0.6 + 0.0001 * ($k + 1) + [lindex $units $k] * $unit * 0.9}]]
+    }
+    puts $file "22 0.6023 0.9"
+    close $file
+    return $path
+}
+
+test side_zero {a nominal side with a drifting baseline gives zero} -body {
+    expr {[dnl::major_side [dnl::read_side_weights [write_side $dir/side.txt {}]]] < 1e-4}
+} -result 1
+
+test side_both {a large first and last segment add at the first boundary on both sides} -body {
+    set value [dnl::major_side [dnl::read_side_weights [write_side $dir/side2.txt {0 1 14 1}]]]
+    expr {abs($value - 2.0) < 0.02}
+} -result 1
+
+test side_small {a small segment counts like a large one} -body {
+    set value [dnl::major_side [dnl::read_side_weights [write_side $dir/side3.txt {5 -1}]]]
+    expr {abs($value - 1.0) < 0.02}
+} -result 1
+
+test side_missing {a missing side output fails} -body {
+    dnl::read_side_weights $dir/absent_side.txt
+} -returnCodes error -match glob -result {*}
+
+test side_garbled {a side output in the two-side format fails} -body {
+    dnl::read_side_weights [file join [file dirname [info script]] .. cases dac_weights_garbled.txt]
+} -returnCodes error -match glob -result {garbled*}
+
+test side_short {a side output with its last baseline missing fails} -body {
+    set path [write_side $dir/side_short.txt {}]
+    set file [open $path]; set rows [lrange [split [string trim [read $file]] \n] 0 end-1]; close $file
+    set file [open $path w]; puts $file [join $rows \n]; close $file
+    dnl::read_side_weights $path
+} -returnCodes error -match glob -result {row 22 missing*}
+
+test side_nan {a side value that is not a number fails} -body {
+    set path [write_side $dir/side_nan.txt {}]
+    set file [open $path a]; puts $file "23 nan 0.9"; close $file
+    dnl::read_side_weights $path
+} -returnCodes error -match glob -result {garbled*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
