@@ -54,6 +54,24 @@ aux code left the middle codes 0.7 mV away from the others. A code's own aux ste
 the known pass, fits the overhead of a set bit from its check pass and solves the entries again
 before the final pass (see the attempts on the reservoir spread).
 
+## Layout
+
+**Bottom-plate loads of the first drawn array (cdac_side).** With the bus lines under the array at
+0.51 µm pitch and the metal3 tracks of a column at minimum pitch, the extracted bottom plates
+carried 80 to 110 fF besides their capacitors (`bs[0]` had 46 fF to `bs[1]` alone), and a segment's
+plate reached 0.78 V of 0.9 V 2.8 ns after its edge at the typical corner. Bus lines at 1 µm pitch,
+tracks spread over their column and a 3.8 µm column pitch bring the loads to 45 to 80 fF. The side
+bench reads its weights 7.8 ns after each edge, because its row is about the static weights, and the
+settling at the converter's own timing is left to the converter benches on the extracted side.
+
+**Top-plate coupling that depends on where a segment sits (cdac_side).** The first placement gave
+0.42 LSB of major-transition DNL on the extracted side with no mismatch. Tracks beside the plates
+were open to the top-plate strips above them, and the two outer main columns, next to the aux
+blocks, had no top-plate strip as a neighbour, so segment 14 coupled 0.9 fF less to the top plate
+than the others. The plates now cover every track place and the outer strips of the main block
+reach 0.6 µm further over their plates, which gives 0.14 LSB at the typical corner. A spread of
+0.3 fF remains between segments that fill one column and those that share two.
+
 ## Logic and co-simulation
 
 **Wide ports in co-simulation.** ngspice's Verilator shim handles ports of up to 32 bits, so a single
