@@ -117,15 +117,28 @@ foreach prefix {bs bf ba} count {15 7 7} {
 }
 
 # ---------------------------------------------------------------- drivers
-# rows in y: ptap -0.9, n devices 0, poly contacts 0.5 to 2.05, p devices 2.8, ntap 3.8
-set y_n 0.0
-set y_p 2.8
+# p devices grow up from p_bottom and n devices down from n_top, so a new size moves only the
+# tap rows; poly contacts sit between them at 0.5 to 2.05
+set p_bottom 2.3
+set n_top 0.25
 set y_rh 0.5
 set y_in 1.05
 set y_dn 1.55
 set y_dp 2.05
 set d_contact 0.47
-set bus_y0 6.0
+
+set p_top $p_bottom
+set n_bottom $n_top
+foreach device {MPn MPp MPo MPr1 MPr2} { set p_top [expr {max($p_top, $p_bottom + max([lindex $size($device) 0], 0.3))}] }
+foreach device {MNn MNp MNo MNr1 MNr2} { set n_bottom [expr {min($n_bottom, $n_top - max([lindex $size($device) 0], 0.3))}] }
+foreach device {MNsw MNsw16} {
+    set w [lindex $size($device) 0]
+    set n_bottom [expr {min($n_bottom, min(0.25, 0.75 - $w / 2) - $w / 2)}]
+}
+set ptap_y [expr {min(-0.9, $n_bottom - 0.65)}]
+set ntap_y [expr {max(3.8, $p_top + 0.5)}]
+set y_vres [expr {max(2.8, $p_bottom + max([lindex $size(MPo) 0], 0.3) / 2)}]
+set bus_y0 [expr {$ntap_y + 2.2}]
 
 proc bus_y {net} {
     global bus_nets bus_y0 bus_pitch
@@ -134,8 +147,11 @@ proc bus_y {net} {
     return [expr {$bus_y0 + $bus_pitch * $k}]
 }
 
-# one diffusion strip: contacts at the x in contacts, gates {x l} across it
-proc strip {kind yc w x0 x1 contacts gates} {
+# one diffusion strip: contacts at the x in contacts, gates {x l} across it; returns its centre
+proc strip {kind w x0 x1 contacts gates} {
+    global p_bottom n_top
+    set h [expr {max($w, 0.3)}]
+    set yc [expr {$kind eq "n" ? $n_top - $h / 2 : $p_bottom + $h / 2}]
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
     r $diff $x0 [expr {$yc - $w / 2}] $x1 [expr {$yc + $w / 2}]
@@ -150,6 +166,7 @@ proc strip {kind yc w x0 x1 contacts gates} {
         lassign $gate x l
         r poly [expr {$x - $l / 2}] [expr {$yc - $w / 2 - 0.18}] [expr {$x + $l / 2}] [expr {$yc + $w / 2 + 0.18}]
     }
+    return $yc
 }
 
 # poly contact with its metal1 pad
@@ -168,46 +185,47 @@ proc vline {layer x y0 y1 {half 0.11}} { r $layer [expr {$x - $half}] [expr {min
 proc hline {layer y x0 x1 {half 0.11}} { r $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}] }
 
 # source to a rail: n sources go down to vss, p sources up to the ntap row
-proc to_vss {x} { global y_n; vline m1 $x $y_n -0.7 }
-proc to_vdda {x} { global y_p; vline m1 $x $y_p 3.62 }
+proc to_vss {x y} { global ptap_y; vline m1 $x $y [expr {$ptap_y + 0.2}] }
+proc to_vdda {x y} { global ntap_y; vline m1 $x $y [expr {$ntap_y - 0.18}] }
 
 # inverter column: gate at x, source left (mirror 0) or right (mirror 1); returns the drain x
 proc inverter {x pw pl nw nl mirror} {
-    global y_n y_p d_contact
+    global d_contact
     set s [expr {$mirror ? $x + $d_contact : $x - $d_contact}]
     set d [expr {$mirror ? $x - $d_contact : $x + $d_contact}]
     set x0 [expr {$x - $d_contact - 0.15}]
     set x1 [expr {$x + $d_contact + 0.15}]
-    strip p $y_p $pw $x0 $x1 [list $s $d] [list [list $x $pl]]
-    strip n $y_n $nw $x0 $x1 [list $s $d] [list [list $x $nl]]
-    to_vss $s
-    to_vdda $s
-    vline m1 $d $y_n $y_p
+    set yp [strip p $pw $x0 $x1 [list $s $d] [list [list $x $pl]]]
+    set yn [strip n $nw $x0 $x1 [list $s $d] [list [list $x $nl]]]
+    to_vss $s $yn
+    to_vdda $s $yp
+    vline m1 $d $yn $yp
     return $d
 }
 
 # output column: p source on vres, n source on vss, gates dp (upper) and dn (lower); returns the drain x
 proc output_stage {x pw pl nw nl} {
-    global y_n y_p y_dn y_dp d_contact
+    global y_dn y_dp d_contact p_bottom n_top y_vres
     set s [expr {$x - $d_contact}]
     set d [expr {$x + $d_contact}]
     set x0 [expr {$x - $d_contact - 0.15}]
     set x1 [expr {$x + $d_contact + 0.15}]
-    strip p $y_p $pw $x0 $x1 [list $s $d] [list [list $x $pl]]
-    strip n $y_n $nw $x0 $x1 [list $s $d] [list [list $x $nl]]
-    to_vss $s
-    vline m1 $s [expr {$y_p - 0.22}] [expr {$y_p + 0.22}]
-    sq via1 $s $y_p 0.1
-    poly_run $x $pl $y_dp [expr {$y_p - $pw / 2}]
+    set yp [strip p $pw $x0 $x1 [list $s $d] [list [list $x $pl]]]
+    set yn [strip n $nw $x0 $x1 [list $s $d] [list [list $x $nl]]]
+    to_vss $s $yn
+    vline m1 $s [expr {min($yp, $y_vres) - 0.22}] [expr {max($yp, $y_vres) + 0.22}]
+    sq via1 $s $y_vres 0.1
+    poly_run $x $pl $y_dp $p_bottom
     poly_contact $x $y_dp
-    poly_run $x $nl [expr {$y_n + $nw / 2}] $y_dn
+    poly_run $x $nl $n_top $y_dn
     poly_contact $x $y_dn
+    vline m1 $d $yn $yp
     return $d
 }
 
 # regular slice: inverter n, output stage, inverter p; input on metal3 down to its pin
 proc slice {x0 input net} {
-    global size y_n y_p y_in y_dn y_dp
+    global size y_in y_dn y_dp p_bottom n_top
     set xa [expr {$x0 + 0.7}]
     set xc [expr {$xa + 1.45}]
     set xb [expr {$xc + 1.45}]
@@ -217,9 +235,9 @@ proc slice {x0 input net} {
     set dn [inverter $xa $pnw $pnl $nnw $nnl 0]
     set dp [inverter $xb $ppw $ppl $npw $npl 1]
     set out [output_stage $xc $pow $pol $now $nol]
-    foreach x [list $xa $xb] pw [list $pnw $ppw] pl [list $pnl $ppl] nw [list $nnw $npw] nl [list $nnl $npl] {
-        poly_run $x $nl [expr {$y_n + $nw / 2}] $y_in
-        poly_run $x $pl $y_in [expr {$y_p - $pw / 2}]
+    foreach x [list $xa $xb] pl [list $pnl $ppl] nl [list $nnl $npl] {
+        poly_run $x $nl $n_top $y_in
+        poly_run $x $pl $y_in $p_bottom
         poly_contact $x $y_in
         sq via1 $x $y_in 0.1
     }
@@ -235,7 +253,7 @@ proc slice {x0 input net} {
 
 # range slice: nor of the input and range_hiz in place of inverter n
 proc range_slice {x0 input net} {
-    global size y_n y_p y_in y_dn y_dp y_rh
+    global size y_in y_dn y_dp y_rh p_bottom n_top
     set x1 [expr {$x0 + 0.7}]
     set x2 [expr {$x1 + 0.9}]
     set xc [expr {$x2 + 0.47 + 0.15 + 0.21 + 0.15 + 0.47}]
@@ -247,25 +265,26 @@ proc range_slice {x0 input net} {
     set left [expr {$x1 - 0.47}]
     set middle [expr {($x1 + $x2) / 2}]
     set right [expr {$x2 + 0.47}]
-    strip p $y_p $p1w [expr {$left - 0.15}] [expr {$right + 0.15}] [list $left $right] [list [list $x1 $p1l] [list $x2 $p2l]]
-    strip n $y_n $n1w [expr {$left - 0.15}] [expr {$right + 0.15}] [list $left $middle $right] [list [list $x1 $n2l] [list $x2 $n1l]]
-    to_vss $left
-    to_vss $right
-    to_vdda $left
-    vline m1 $right $y_p $y_dn
-    vline m1 $middle $y_n [expr {$y_dn + 0.11}]
-    poly_run $x1 $n2l [expr {$y_n + $n1w / 2}] $y_rh
-    poly_run $x1 $p1l $y_rh [expr {$y_p - $p1w / 2}]
+    if {$p1w != $p2w || $n1w != $n2w} { error "the nor's series pair and its parallel pair each need one width" }
+    set yp [strip p $p1w [expr {$left - 0.15}] [expr {$right + 0.15}] [list $left $right] [list [list $x1 $p1l] [list $x2 $p2l]]]
+    set yn [strip n $n1w [expr {$left - 0.15}] [expr {$right + 0.15}] [list $left $middle $right] [list [list $x1 $n2l] [list $x2 $n1l]]]
+    to_vss $left $yn
+    to_vss $right $yn
+    to_vdda $left $yp
+    vline m1 $right $yp $y_dn
+    vline m1 $middle $yn [expr {$y_dn + 0.11}]
+    poly_run $x1 $n2l $n_top $y_rh
+    poly_run $x1 $p1l $y_rh $p_bottom
     poly_contact $x1 $y_rh
     sq via1 $x1 $y_rh 0.1
-    poly_run $x2 $n1l [expr {$y_n + $n1w / 2}] $y_in
-    poly_run $x2 $p2l $y_in [expr {$y_p - $p1w / 2}]
+    poly_run $x2 $n1l $n_top $y_in
+    poly_run $x2 $p2l $y_in $p_bottom
     poly_contact $x2 $y_in
     sq via1 $x2 $y_in 0.1
     set dp [inverter $xb $ppw $ppl $npw $npl 1]
     set out [output_stage $xc $pow $pol $now $nol]
-    poly_run $xb $npl [expr {$y_n + $npw / 2}] $y_in
-    poly_run $xb $ppl $y_in [expr {$y_p - $ppw / 2}]
+    poly_run $xb $npl $n_top $y_in
+    poly_run $xb $ppl $y_in $p_bottom
     poly_contact $xb $y_in
     sq via1 $xb $y_in 0.1
     hline m2 $y_in [expr {$x2 - 0.15}] [expr {$xb + 0.15}] 0.15
@@ -280,34 +299,44 @@ proc range_slice {x0 input net} {
 
 # input: via2 on the input track, metal3 down to a pin below the vss rail
 proc input_pin {x name} {
-    global y_in
+    global y_in ptap_y
+    set y [expr {$ptap_y - 1.1}]
     sq via2 $x $y_in 0.1
-    vline m3 $x [expr {$y_in + 0.15}] -2.0
-    pin $name metal3 [expr {$x - 0.11}] -2.0 [expr {$x + 0.11}] -1.7
+    vline m3 $x [expr {$y_in + 0.15}] $y
+    pin $name metal3 [expr {$x - 0.11}] $y [expr {$x + 0.11}] [expr {$y + 0.3}]
 }
 
 # driver output: metal1 up to its bus line
 set risers {}
 proc riser {x net} {
-    global risers y_n
+    global risers n_top size
     set y [bus_y $net]
-    vline m1 $x $y_n [expr {$y + 0.15}]
+    vline m1 $x [expr {$n_top - max([lindex $size(MNo) 0], 0.3) / 2}] [expr {$y + 0.15}]
     sq via1 $x $y 0.1
     lappend risers $x $net
 }
 
+# switches sit apart from the rows, centred at 0.25 up to 1 um wide
+proc switch_strip {yc w x0 x1 contacts gates} {
+    global n_top
+    set saved $n_top
+    set n_top [expr {$yc + $w / 2}]
+    strip n $w $x0 $x1 $contacts $gates
+    set n_top $saved
+}
+
 # input switch on the boosted gate: source on vin, drain to the bus
 proc switch {x w l net} {
-    global y_n y_in
-    set yc [expr {$y_n + 0.25}]
+    global y_in
+    set yc [expr {min(0.25, 0.75 - $w / 2)}]
     set s [expr {$x - 0.47}]
     set d [expr {$x + 0.47}]
-    strip n $yc $w [expr {$s - 0.15}] [expr {$d + 0.15}] [list $s $d] [list [list $x $l]]
+    switch_strip $yc $w [expr {$s - 0.15}] [expr {$d + 0.15}] [list $s $d] [list [list $x $l]]
     poly_run $x $l [expr {$yc + $w / 2}] $y_in
     poly_contact $x $y_in
     sq via1 $x $y_in 0.1
-    vline m1 $s [expr {$yc - 0.22}] [expr {$yc + 0.22}]
-    sq via1 $s $yc 0.1
+    vline m1 $s [expr {min($yc, 0.25) - 0.22}] [expr {max($yc, 0.25) + 0.22}]
+    sq via1 $s 0.25 0.1
     set y [bus_y $net]
     vline m1 $d $yc [expr {$y + 0.15}]
     sq via1 $d $y 0.1
@@ -346,16 +375,16 @@ pin vin metal2 $switch_x0 0.1 [expr {$switch_x0 + 0.3}] 0.4
 
 # wells, taps and rails
 set row_x1 [expr {$switch_x1 + 0.3}]
-r nwell -0.3 1.8 [expr {$well_x1 + 0.3}] 4.3
-r nsd 0 3.65 $well_x1 3.95
-r psd 0 -1.05 $row_x1 -0.75
-r m1 -1.0 -1.1 $row_x1 -0.7
-r m2 -0.3 3.62 $well_x1 3.98
-r m2 -0.3 2.6 $well_x1 3.0
-pin vdda metal2 -0.3 3.62 0.0 3.98
-pin vres metal2 -0.3 2.6 0.0 3.0
-pin vss metal1 -1.0 -1.1 -0.7 -0.7
-for {set t 0.3} {$t < $row_x1 - 0.3} {set t [expr {$t + 0.8}]} { sq psc $t -0.9 0.08 }
+r nwell -0.3 1.8 [expr {$well_x1 + 0.3}] [expr {$ntap_y + 0.5}]
+r nsd 0 [expr {$ntap_y - 0.15}] $well_x1 [expr {$ntap_y + 0.15}]
+r psd 0 [expr {$ptap_y - 0.15}] $row_x1 [expr {$ptap_y + 0.15}]
+r m1 -1.0 [expr {$ptap_y - 0.2}] $row_x1 [expr {$ptap_y + 0.2}]
+r m2 -0.3 [expr {$ntap_y - 0.18}] $well_x1 [expr {$ntap_y + 0.18}]
+r m2 -0.3 [expr {$y_vres - 0.2}] $well_x1 [expr {$y_vres + 0.2}]
+pin vdda metal2 -0.3 [expr {$ntap_y - 0.18}] 0.0 [expr {$ntap_y + 0.18}]
+pin vres metal2 -0.3 [expr {$y_vres - 0.2}] 0.0 [expr {$y_vres + 0.2}]
+pin vss metal1 -1.0 [expr {$ptap_y - 0.2}] -0.7 [expr {$ptap_y + 0.2}]
+for {set t 0.3} {$t < $row_x1 - 0.3} {set t [expr {$t + 0.8}]} { sq psc $t $ptap_y 0.08 }
 
 # ntap contacts and metal1, kept clear of the output risers
 set blocked {}
@@ -366,15 +395,15 @@ while {$t < $well_x1 - 0.2} {
     set clear 1
     foreach span $blocked { if {$t + 0.25 > [lindex $span 0] && $t - 0.25 < [lindex $span 1]} { set clear 0 } }
     if {$clear} {
-        sq nsc $t 3.8 0.08
-        r m1 [expr {$t - 0.25}] 3.62 [expr {$t + 0.25}] 3.98
-        sq via1 $t 3.8 0.1
+        sq nsc $t $ntap_y 0.08
+        r m1 [expr {$t - 0.25}] [expr {$ntap_y - 0.18}] [expr {$t + 0.25}] [expr {$ntap_y + 0.18}]
+        sq via1 $t $ntap_y 0.1
     }
     set t [expr {$t + 0.5}]
 }
 
 # vss from the rail to its bus line
-vline m1 -0.6 -0.9 [expr {[bus_y vss] + 0.15}]
+vline m1 -0.6 $ptap_y [expr {[bus_y vss] + 0.15}]
 sq via1 -0.6 [bus_y vss] 0.1
 
 # ---------------------------------------------------------------- array
