@@ -61,15 +61,21 @@ before the final pass (see the attempts on the reservoir spread).
 carried 80 to 110 fF besides their capacitors (`bs[0]` had 46 fF to `bs[1]` alone), and a segment's
 plate reached 0.78 V of 0.9 V 2.8 ns after its edge at the typical corner. Bus lines at 1 µm pitch,
 tracks spread over their column and a 3.8 µm column pitch bring the loads to 45 to 80 fF. The side
-bench reads its weights 7.8 ns after each edge, because its row is about the static weights, and the
-settling at the converter's own timing is left to the converter benches on the extracted side.
+bench reads its weights 7.8 ns after each edge, because its row is about the static weights. The
+DAC bench, which reads 2.8 ns after each edge, still gives 2.82 to 2.85 LSB on the extracted sides
+(`signoff sim signoff/adc.toml dac_dnl --corner typ --samples 2 -j 1`, commit 8cff517), against
+0.7 LSB allowed. With the output pair of the segment and fine drivers at twice its width in that
+run's netlist (2 µm PMOS, 1 µm NMOS), the first sample gives 0.20 LSB, so the drivers must be
+resized for the drawn loads. The driver rows of the layout grow from fixed edges, so such a size
+changes only the table at the top of the layout script.
 
 **Top-plate coupling that depends on where a segment sits (cdac_side).** The first placement gave
 0.42 LSB of major-transition DNL on the extracted side with no mismatch. Tracks beside the plates
 were open to the top-plate strips above them, and the two outer main columns, next to the aux
 blocks, had no top-plate strip as a neighbour, so segment 14 coupled 0.9 fF less to the top plate
 than the others. The plates now cover every track place and the outer strips of the main block
-reach 0.6 µm further over their plates, which gives 0.14 LSB at the typical corner. A spread of
+reach 0.6 µm further over their plates, which gives 0.14 LSB at the typical corner (`signoff sim
+signoff/cdac_side.toml side_dnl --corner typ`, commit bff6f74). A spread of
 0.3 fF remains between segments that fill one column and those that share two.
 
 ## Logic and co-simulation
