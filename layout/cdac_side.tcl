@@ -1,6 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cdac_side.tcl
 
-# driver sizes: device {w l} in um, as in the schematic
+# driver sizes: device {w l} in um, as in the schematic; the contacts of a slice leave room for l up to 0.5
 array set size {
     MPn  {0.15 0.5}   MNn  {0.5 0.13}
     MPp  {0.5 0.13}   MNp  {0.15 0.5}
@@ -8,6 +8,10 @@ array set size {
     MPr1 {0.3 0.5}    MPr2 {0.3 0.5}
     MNr1 {0.5 0.13}   MNr2 {0.5 0.13}
     MNsw {1.0 0.13}   MNsw16 {0.5 0.13}
+}
+
+foreach {device wl} [array get size] {
+    if {[lindex $wl 1] > 0.5} { error "$device: gate length [lindex $wl 1] does not fit the slice" }
 }
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -116,7 +120,7 @@ foreach prefix {bs bf ba} count {15 7 7} {
     for {set k 0} {$k < $count} {incr k} { lappend bus_nets $prefix$k }
 }
 
-# ---------------------------------------------------------------- drivers
+# drivers
 # p devices grow up from p_bottom and n devices down from n_top, so a new size moves only the
 # tap rows; poly contacts sit between them at 0.5 to 2.05
 set p_bottom 2.3
@@ -406,7 +410,7 @@ while {$t < $well_x1 - 0.2} {
 vline m1 -0.6 $ptap_y [expr {[bus_y vss] + 0.15}]
 sq via1 -0.6 [bus_y vss] 0.1
 
-# ---------------------------------------------------------------- array
+# array
 set array_x0 [expr {(-0.6 + $row_x1) / 2.0}]
 set array_x0 [expr {$array_x0 - 16.5 * $pitch_x - $aux_gap}]
 set y_a0 [expr {[bus_y [lindex $bus_nets end]] + 1.0}]
@@ -517,7 +521,7 @@ foreach net $bus_nets {
     hline m2 [bus_y $net] [expr {[lindex $xs 0] - 0.05}] [expr {[lindex $xs end] + 0.05}] 0.15
 }
 
-# ---------------------------------------------------------------- output
+# output
 select top cell
 expand
 drc on
