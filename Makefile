@@ -78,8 +78,13 @@ extract: core netlists
 	signoff extract signoff/cdac_side.toml cdac_side
 	signoff sim signoff/cdac_side.toml side_dnl --corner $(CORNER)
 
-test: all unit
-	signoff run $(CONFIG)
+# both configurations at once, so that the drawn side's checks hide under the converter's
+test: all unit core
+	@signoff run signoff/cdac_side.toml > build/cdac_side.signoff.txt 2>&1 & side=$$!; \
+	  signoff run $(CONFIG); converter=$$?; \
+	  wait $$side; drawn=$$?; \
+	  cat build/cdac_side.signoff.txt; \
+	  [ $$converter = 0 ] && [ $$drawn = 0 ]
 
 clean:
 	rm -rf build

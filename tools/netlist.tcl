@@ -73,13 +73,24 @@ proc netlist::range_units {elements} {
     return $count
 }
 
-# aux units: switched nets ba[...] to vss
+# aux units: switched nets ba[...] against vss, either plate on vss
 proc netlist::aux_units {elements} {
     set count 0
     foreach element [mims $elements] {
-        if {[string match {ba\[*} [lindex $element 1]] && [lindex $element 2] eq "vss"} { incr count }
+        set plates [lrange $element 1 2]
+        if {"vss" in $plates && [llength [lsearch -all -glob $plates {ba\[*}]] == 1} { incr count }
     }
     return $count
+}
+
+# wiring capacitance between net and every other net in an extracted netlist
+proc netlist::extracted_wiring {path net} {
+    set sum 0.0
+    foreach element [read $path] {
+        if {![string match {[cC]*} $element] || [llength $element] < 4} continue
+        if {$net in [lrange $element 1 2]} { set sum [expr {$sum + [value [lindex $element 3]]}] }
+    }
+    return $sum
 }
 
 # sum of cparasitic wire loads on net
