@@ -1,4 +1,4 @@
-strongarm: decision time, kickback, input load and noise estimate
+strongarm: decision time, kickback, input load, noise estimate and threshold on the dac sides
 
 .include ../../build/header.spice
 .include ../../build/xschem/strongarm.spice
@@ -121,5 +121,76 @@ let noise_uv = 1e6 * sqrt(noise1.sdens * noise1.sdens / (2 * tint))
 let tint_ps = tint * 1e12
 echo "integration_time_ps = $&tint_ps"
 echo "noise_estimate_uv_rms = $&noise_uv"
+
+* threshold on the converter's top plates at coarse codes 0 and 15, by bisection on the
+* top-plate difference; the kickback meets bottom plates on the real drivers and vres
+source ../../benches/blocks/strongarm_loaded.cir
+save v(outp0) v(outn0) v(outp15) v(outn15)
+
+* search state lives in the constant plot, because each run's plot is destroyed
+setplot const
+* top-plate common mode at the end of the fine search
+let top_cm = 0.87
+let span = 12m
+let low0 = -span
+let high0 = span
+let low15 = -span
+let high15 = span
+let k = 0
+let bad = 0
+while k lt 11
+  let mid0 = (low0 + high0) / 2
+  let mid15 = (low15 + high15) / 2
+  if k eq 0
+    let mid0 = -span
+    let mid15 = -span
+  end
+  if k eq 1
+    let mid0 = span
+    let mid15 = span
+  end
+  alter vtp0 dc = top_cm + mid0 / 2
+  alter vtn0 dc = top_cm - mid0 / 2
+  alter vtp15 dc = top_cm + mid15 / 2
+  alter vtn15 dc = top_cm - mid15 / 2
+  tran 10p 2.6n
+  meas tran up0 find v(outp0) at=2.6n
+  meas tran dn0 find v(outn0) at=2.6n
+  meas tran up15 find v(outp15) at=2.6n
+  meas tran dn15 find v(outn15) at=2.6n
+  let high_0 = up0 gt dn0
+  let high_15 = up15 gt dn15
+
+  * the ends of the search must decide each way
+  if k lt 2
+    if high_0 ne k
+      let bad = bad + 1
+    end
+    if high_15 ne k
+      let bad = bad + 1
+    end
+  else
+    if high_0
+      let high0 = mid0
+    else
+      let low0 = mid0
+    end
+    if high_15
+      let high15 = mid15
+    else
+      let low15 = mid15
+    end
+  end
+  destroy all
+  let k = k + 1
+end
+if bad eq 0
+  let threshold0 = 1e3 * (low0 + high0) / 2
+  let threshold15 = 1e3 * (low15 + high15) / 2
+  echo "threshold_code0_mv = $&threshold0"
+  echo "threshold_code15_mv = $&threshold15"
+else
+  echo "loaded threshold: the comparator does not decide both ways within 12 mV"
+end
 .endc
 .end
