@@ -123,13 +123,13 @@ C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0
 C {lab_pin.sym} 220 280 0 1 {name=l_np_s lab=vss}
 C {lab_pin.sym} 220 250 0 1 {name=l_np_b lab=vss}
 T {weak: the output pmos turns on late} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[24:0] l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[24:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l_po_s lab=vres}
 C {lab_pin.sym} 380 150 0 0 {name=l_po_g lab=dp[24:0]}
 C {lab_pin.sym} 420 180 0 1 {name=l_po_d lab=bs[11:0],bf[6],bf[4:0],ba[6:0]}
 C {lab_pin.sym} 420 150 0 1 {name=l_po_b lab=vdda}
 T {on resistance from vres equal to the ground driver, so the comparator kickback moves both top plates alike} 340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[24:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[24:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l_no_d lab=bs[11:0],bf[6],bf[4:0],ba[6:0]}
 C {lab_pin.sym} 380 250 0 0 {name=l_no_g lab=dn[24:0]}
 C {lab_pin.sym} 420 280 0 1 {name=l_no_s lab=vss}
@@ -170,12 +170,12 @@ C {lab_pin.sym} 420 630 0 1 {name=l_nrp_s lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l_nrp_b lab=vss}
 T {same skew as the other drivers} 340 650 0 0 0.2 0.2 {}
 T {as wide as the other vres drivers} 560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[3:0] l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[3:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l_pro_s lab=vres}
 C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[3:0]}
 C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:12],bf[5]}
 C {lab_pin.sym} 620 500 0 1 {name=l_pro_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l_nro_d lab=bs[14:12],bf[5]}
 C {lab_pin.sym} 580 600 0 0 {name=l_nro_g lab=rdn[3:0]}
 C {lab_pin.sym} 620 630 0 1 {name=l_nro_s lab=vss}
