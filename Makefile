@@ -11,7 +11,7 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc reltol blocks test clean
+.PHONY: all netlists unit budget typ corners mc reltol blocks crossed crossed-converter test clean
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 all: netlists cosim
@@ -35,6 +35,44 @@ blocks: netlists
 	  (cd build/blocks && ngspice -b ../../benches/blocks/$$block.sp > $$block.$(CORNER).log 2>&1) || exit 1; \
 	  echo "$$block at $(CORNER):"; grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' build/blocks/$$block.$(CORNER).log; \
 	done
+
+# crossings of the specification's ranges, each named process_vdd_temp_passives; run with make -j2 crossed
+CROSSINGS := ss_1.08_-40_wcs ss_1.32_-40_wcs ff_1.08_85_bcs ss_1.08_85_wcs ss_1.08_-40_bcs ff_1.32_85_wcs
+CROSSED_BLOCKS := $(BLOCKS) cdac_side
+CROSSED_RUNS := $(foreach crossing,$(CROSSINGS),$(CROSSED_BLOCKS:%=build/crossed/$(crossing)/%.log))
+
+crossed: $(CROSSED_RUNS)
+	@failed=0; for run in $(CROSSED_RUNS); do \
+	  echo "$$run:"; \
+	  if grep -q '^run failed' $$run; then failed=1; grep '^run failed' $$run; fi; \
+	  grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' $$run; \
+	done; exit $$failed
+
+# a failed run leaves its log and a "run failed" line, so that every crossing is recorded
+build/crossed/%.log: $(NETLISTS)
+	@mkdir -p $(@D)
+	@tclsh tools/corner_header.tcl $(subst _, ,$(notdir $(*D))) > $(@D)/header.spice
+	@osdi=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi; \
+	  printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' $$osdi/psp103.osdi $$osdi/psp103_nqs.osdi $$osdi/r3_cmc.osdi $$osdi/mosvar.osdi > $(@D)/.spiceinit
+	@if [ $(*F) = cdac_side ]; then \
+	  rm -f $(@D)/dac_weights.txt; \
+	  { echo 'dac_dnl at a crossing, one run without mismatch'; echo '.include header.spice'; \
+	    for cell in bootstrap_switch reservoir cdac_side strongarm; do echo ".include $(CURDIR)/build/xschem/$$cell.spice"; done; \
+	    echo '.option method=gear reltol=1e-4'; tail -n +2 benches/dac_dnl.sp; } > $(@D)/cdac_side.sp; \
+	else \
+	  sed -e 's#\.\./\.\./build/header\.spice#header.spice#' -e 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' \
+	    benches/blocks/$(*F).sp > $(@D)/$(*F).sp; \
+	fi
+	@cd $(@D) && { ngspice -b $(*F).sp > $(*F).run 2>&1 || echo "run failed: ngspice exit $$?" >> $(*F).run; }
+	@if [ $(*F) = cdac_side ]; then \
+	  (cd $(@D) && SIGNOFF_DIR=. tclsh $(CURDIR)/tools/dnl.tcl >> cdac_side.run 2>&1) || echo "run failed: dnl.tcl" >> $(@D)/cdac_side.run; \
+	fi
+	@mv $(@D)/$(*F).run $@
+	@echo "$(*F) at $(*D) done"
+
+# the whole converter at ss, 1.08 V, 85 C with wcs passives: about an hour of CPU, never part of crossed
+crossed-converter: all
+	signoff sim $(CONFIG) convert --corner slow --at temp=85 --out build/crossed/converter | tee build/crossed/converter.txt
 
 unit:
 	@for test in $(UNIT_TESTS); do tclsh $$test || exit 1; done

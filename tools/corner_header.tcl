@@ -1,17 +1,46 @@
 # model libraries, temperature and parameters of one corner, for hand-run block decks
+# usage: corner_header.tcl NAME, or corner_header.tcl PROCESS VDD TEMP PASSIVES for a crossing
 set corners {
     typ  {tt 1.2 27 typ}
     slow {ss 1.08 -40 wcs}
     fast {ff 1.32 85 bcs}
 }
-set name [lindex $argv 0]
-if {![dict exists $corners $name]} { puts stderr "unknown corner '$name'"; exit 2 }
-lassign [dict get $corners $name] process vdd temp passive
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-puts "* $name"
-puts ".lib $models/cornerMOSlv.lib mos_$process"
-puts ".lib $models/cornerMOShv.lib mos_$process"
-foreach {lib kind} {cornerRES.lib res cornerCAP.lib cap cornerHBT.lib hbt} { puts ".lib $models/$lib ${kind}_$passive" }
-puts ".lib $models/cornerDIO.lib dio_$process"
-puts ".temp $temp"
-puts ".param vdd=$vdd vref=0.9 vcm=0.6"
+
+proc crossing {process vdd temp passive} {
+    if {$process ni {tt ss ff sf fs}} { error "unknown process '$process'" }
+    if {$passive ni {typ wcs bcs}} { error "unknown passives '$passive'" }
+    foreach value [list $vdd $temp] {
+        if {![string is double -strict $value]} { error "not a number: '$value'" }
+    }
+    if {$vdd < 1.08 || $vdd > 1.32} { error "supply $vdd V outside 1.08 to 1.32 V" }
+    if {$temp < -40 || $temp > 85} { error "temperature $temp C outside -40 to 85 C" }
+    return [list $process $vdd $temp $passive]
+}
+
+proc header {name process vdd temp passive} {
+    global env
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set lines [list "* $name"]
+    lappend lines ".lib $models/cornerMOSlv.lib mos_$process"
+    lappend lines ".lib $models/cornerMOShv.lib mos_$process"
+    foreach {lib kind} {cornerRES.lib res cornerCAP.lib cap cornerHBT.lib hbt} { lappend lines ".lib $models/$lib ${kind}_$passive" }
+    lappend lines ".lib $models/cornerDIO.lib dio_$process"
+    lappend lines ".temp $temp"
+    lappend lines ".param vdd=$vdd vref=0.9 vcm=0.6"
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "corner_header.tcl"} {
+    if {[llength $argv] == 1} {
+        set name [lindex $argv 0]
+        if {![dict exists $corners $name]} { puts stderr "unknown corner '$name'"; exit 2 }
+        set setting [dict get $corners $name]
+    } elseif {[llength $argv] == 4} {
+        if {[catch {crossing {*}$argv} setting]} { puts stderr $setting; exit 2 }
+        set name [join $argv _]
+    } else {
+        puts stderr "usage: corner_header.tcl typ|slow|fast, or PROCESS VDD TEMP PASSIVES"
+        exit 2
+    }
+    puts [header $name {*}$setting]
+}
