@@ -1,4 +1,4 @@
-bootstrap_switch: on-resistance, tracking, turn-off, stress and hd3
+bootstrap_switch: on-resistance, tracking, turn-off, boosted nodes and hd3
 
 .include ../../build/header.spice
 .include ../../build/xschem/bootstrap_switch.spice
@@ -76,48 +76,16 @@ let turnoff_zero_ps = 1e12 * (gone_zero - edge)
 print turnoff_vt_ps
 print turnoff_zero_ps
 
-* device stress on the step bench
+* boosted nodes on the step bench; the switch_stress bench checks every terminal pair
 let g = v(gate_b)
 let bt = v(xb.boost_top)
 let bb = v(xb.boost_bottom)
 let pg = v(xb.pass_gate)
-let st = v(xb.stack)
-let tn = v(xb.track_n)
-let td = v(xb.track_d)
-let vi = v(vin_b)
-let vt = v(top_b)
 let vd = v(vdda)
-let pair1 = vecmax(abs(g-vt))
-let pair2 = vecmax(abs(g-vi))
-let pair3 = vecmax(abs(g-bb))
-let pair4 = vecmax(abs(pg-bt))
-let pair5 = vecmax(abs(pg-g))
-let pair6 = vecmax(abs(g-bt))
-let pair7 = vecmax(abs(g-vd))
-let pair8 = vecmax(abs(td-pg))
-let pair9 = vecmax(abs(td-bb))
-let pair10 = vecmax(abs(vd-st))
-let pair11 = vecmax(abs(tn-st))
-let pair12 = vecmax(abs(tn-bb))
-let pair13 = vecmax(abs(td-vd))
-compose gate_pairs values pair1 pair2 pair3 pair4 pair5 pair6 pair7 pair8 pair9 pair10 pair11 pair12 pair13
-let stress_gate_v = vecmax(gate_pairs)
-let span1 = vecmax(abs(g-st))
-let span2 = vecmax(abs(bt-vd))
-let span3 = vecmax(abs(pg-bb))
-let span4 = vecmax(abs(vi-bb))
-let span5 = vecmax(abs(vi-vt))
-let span6 = vecmax(abs(bt-g))
-let span7 = vecmax(abs(pg-vd))
-let span8 = vecmax(abs(st))
-compose drain_pairs values span1 span2 span3 span4 span5 span6 span7 span8
-let stress_drain_v = vecmax(drain_pairs)
 let boost_bottom_min_v = vecmin(bb)
 let boost_top_margin_v = vecmin(bt-vd)
 let pass_gate_margin_v = vecmax(pg-vd)
 let gate_max_v = vecmax(g)
-print stress_gate_v
-print stress_drain_v
 print boost_bottom_min_v
 print boost_top_margin_v
 print pass_gate_margin_v
