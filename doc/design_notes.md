@@ -7,19 +7,53 @@ Each entry is a failure met while building the converter, with its cause and the
 **Boost capacitor emptied at turn-off (bootstrap_switch).** The gate of the PMOS that passes the
 boosted plate to `gate` was pulled up through a device gated from `gate` itself, so it floated at the
 track edge and was coupled down to −0.37 V. The PMOS stayed on, the boost capacitor discharged and
-turn-off took 3.9 ns. A PMOS from `vdda` gated by the delayed track signal now pulls that gate up at
-the edge, and turn-off takes 0.3 to 0.5 ns.
+turn-off took 3.9 ns. A PMOS from `vdda` gated by the track signal now pulls that gate up at the
+edge, and turn-off takes 0.3 to 0.5 ns.
 
 **Bottom plate below ground at turn-on (bootstrap_switch).** The bottom-plate reset released before
 the kick, so charging the gate dragged the floating capacitor down to −0.46 V. A 1 µm tie NMOS on
-the delayed track signal now connects `vin` to the bottom plate at the kick (−0.23 V at worst).
+the delayed track signal then connected `vin` to the bottom plate at the kick (−0.23 V at worst),
+until the turn-on order was changed.
 
 **Gate-source stress at the fast corner (bootstrap_switch).** With a 2 µm tie device the bottom
-plate rose at high input before the gate did, and the recharge PMOS saw 1.58 V. The tie is 1 µm and
-the kick 2 µm, which gives 1.51 V.
+plate rose at high input before the gate did, and the recharge PMOS saw 1.58 V. A 1 µm tie and a
+2 µm kick gave 1.51 V, which was still above the supply (see the overstress at turn-on below).
 
 **On-resistance at the slow corner (bootstrap_switch).** A 20 µm square boost capacitor left 109 Ω
 at the slow corner. A 24 µm square gives 74 Ω.
+
+**Overstress at turn-on (bootstrap_switch).** The tie device and the kick were on the same delayed
+track signal, one stage after the bottom-plate reset released. The tie lifted the bottom plate to
+`vin` while `gate` was still low, so `boost_top` reached `vin` + `vdda` with XM5's gate at 0 V
+(1.51 V at fast), and the released bottom plate was dragged to −0.23 V, which put 1.38 V on XM8,
+XM10 and XM11 at typ. The kick (XM11, with XM10 as its pull-up) now runs on `track` itself, and the
+bottom-plate reset (XM6) is driven from `stack` through the inverter XM3 and XM4, so it holds the
+bottom plate at ground until the gate is up and releases it afterwards. XM7 then lifts the bottom
+plate, the tie is gone, and XM5 never sees more than the supply.
+
+**Kick current through the bottom plate (bootstrap_switch).** With the bottom plate held during the
+kick, a 4 µm XM9 charged the gate load in about 50 ps and the current through XM6 still pulled the
+bottom plate to −0.15 V. XM9 is 1 µm and XM11 0.3 µm, which spreads the kick over about 1 ns, and
+XM6 is 8 µm. The dip is 15 mV at fast.
+
+**Pass gate stuck below the input (bootstrap_switch).** XM11, gated from `track`, passes the bottom
+plate to `pass_gate` only up to about 0.8 V, so at high inputs XM9 saw `boost_top` less 0.8 V. XM8,
+gated from `gate`, now ties `pass_gate` to the bottom plate over the whole range.
+
+**Cascode overstress at turn-off (bootstrap_switch).** The discharge cascode XM12, gated from
+`vdda`, only conducts once its source is below `vdda` less a threshold, so at the track edge it had
+`gate` (2.08 V at typ) on its drain and 0.2 to 0.3 V on its source: 1.74 V drain to source at typ.
+Holding its source at `vdda` while tracking does not help, because the source must fall before it
+conducts. XM12 now has its gate on `boost_top`, so it works as a follower of `gate`, and a second
+cascode XM15 on `vdda` takes the rest, with XM16 holding `stack` at `vdda` while tracking. Neither
+sees more than 1.12 V at typ.
+
+**Edge bumps above the supply (bootstrap_switch).** At the 100 ps track edge the gate-drain
+capacitance of the inverters lifts their outputs above `vdda` or below ground before the other
+device takes over. On `stack` this was 85 mV at typ and 130 mV at slow; the 38 fF capacitor C4
+removes it, and C5 (20 fF on `track_n`) and C6 (10 fF from `pass_gate` to the bottom plate) reduce
+the others. The bump on `track_n` from the track edge itself is still 20 to 42 mV above the supply,
+which leaves the `switch_stress` row open.
 
 **Hysteresis in the main comparator (strongarm).** With the set-reset gates directly on the latch
 nodes, the load on those nodes changed with the held state, and two 0.15 mV decisions failed at the
