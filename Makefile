@@ -38,7 +38,7 @@ blocks: netlists
 
 # crossings of the specification's ranges, each named process_vdd_temp_passives; run with make -j2 crossed
 CROSSINGS := ss_1.08_-40_wcs ss_1.32_-40_wcs ff_1.08_85_bcs ss_1.08_85_wcs ss_1.08_-40_bcs ff_1.32_85_wcs
-CROSSED_BLOCKS := $(BLOCKS) cdac_side
+CROSSED_BLOCKS := $(BLOCKS) cdac_side switch_stress
 CROSSED_RUNS := $(foreach crossing,$(CROSSINGS),$(CROSSED_BLOCKS:%=build/crossed/$(crossing)/%.log))
 
 crossed: $(CROSSED_RUNS)
@@ -54,7 +54,11 @@ build/crossed/%.log: $(NETLISTS)
 	@tclsh tools/corner_header.tcl $(subst _, ,$(notdir $(*D))) > $(@D)/header.spice
 	@osdi=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi; \
 	  printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' $$osdi/psp103.osdi $$osdi/psp103_nqs.osdi $$osdi/r3_cmc.osdi $$osdi/mosvar.osdi > $(@D)/.spiceinit
-	@if [ $(*F) = cdac_side ]; then \
+	@if [ $(*F) = switch_stress ]; then \
+	  { echo 'switch_stress at a crossing'; echo '.include header.spice'; \
+	    echo ".include $(CURDIR)/build/xschem/bootstrap_switch.spice"; echo '.option method=gear reltol=1e-4'; \
+	    tail -n +2 benches/switch_stress.sp; } > $(@D)/run.sp; \
+	elif [ $(*F) = cdac_side ]; then \
 	  rm -f $(@D)/dac_weights.txt; \
 	  { echo 'dac_dnl at a crossing, one run without mismatch'; echo '.include header.spice'; \
 	    for cell in bootstrap_switch reservoir cdac_side strongarm; do echo ".include $(CURDIR)/build/xschem/$$cell.spice"; done; \
@@ -63,9 +67,13 @@ build/crossed/%.log: $(NETLISTS)
 	  sed -e 's#\.\./\.\./build/header\.spice#header.spice#' -e 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' \
 	    benches/blocks/$(*F).sp > $(@D)/$(*F).sp; \
 	fi
-	@cd $(@D) && { ngspice -b $(*F).sp > $(*F).run 2>&1 || echo "run failed: ngspice exit $$?" >> $(*F).run; }
+	@cd $(@D) && { ngspice -b $(if $(filter switch_stress,$(*F)),run,$(*F)).sp > $(*F).run 2>&1 || echo "run failed: ngspice exit $$?" >> $(*F).run; }
 	@if [ $(*F) = cdac_side ]; then \
 	  (cd $(@D) && SIGNOFF_DIR=. tclsh $(CURDIR)/tools/dnl.tcl >> cdac_side.run 2>&1) || echo "run failed: dnl.tcl" >> $(@D)/cdac_side.run; \
+	elif [ $(*F) = switch_stress ]; then \
+	  (cd $(@D) && SIGNOFF_DIR=. SIGNOFF_NETLIST=$(CURDIR)/build/xschem/bootstrap_switch.spice SIGNOFF_VDD=$(word 2,$(subst _, ,$(notdir $(*D)))) \
+	    tclsh $(CURDIR)/tools/stress.tcl bootstrap_switch switch_stress.raw vss >> switch_stress.run 2>&1) || echo "run failed: stress.tcl" >> $(@D)/switch_stress.run; \
+	  rm -f $(@D)/switch_stress.raw; \
 	fi
 	@mv $(@D)/$(*F).run $@
 	@echo "$(*F) at $(*D) done"
