@@ -82,12 +82,12 @@ C {lab_pin.sym} 940 520 0 0 {name=l46 lab=boost_top}
 C {lab_pin.sym} 980 550 0 1 {name=l47 lab=cascode}
 C {lab_pin.sym} 980 520 0 1 {name=l48 lab=vss}
 T {gate on boost_top keeps its drain-source near vt while gate falls} 900 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M15 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l49 lab=cascode}
 C {lab_pin.sym} -20 780 0 0 {name=l50 lab=vdda}
 C {lab_pin.sym} 20 810 0 1 {name=l51 lab=stack}
 C {lab_pin.sym} 20 780 0 1 {name=l52 lab=vss}
-T {second cascode, takes the rest of vin + vdd at turn-off} -60 830 0 0 0.2 0.2 {}
+T {second cascode; 8u keeps its drain-source within 1.08 v at ff, 85 c} -60 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 750 0 1 {name=l53 lab=stack}
 C {lab_pin.sym} 300 780 0 0 {name=l54 lab=track_n}
