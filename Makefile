@@ -49,7 +49,9 @@ crossed: $(CROSSED_RUNS)
 	done; exit $$failed
 
 # a failed run leaves its log and a "run failed" line, so that every crossing is recorded
-build/crossed/%.log: $(NETLISTS)
+crossed_netlists = $(if $(filter cdac_side,$1),$(NETLISTS),build/xschem/$(if $(filter switch_stress,$1),bootstrap_switch,$1).spice)
+.SECONDEXPANSION:
+build/crossed/%.log: $$(call crossed_netlists,$$(*F))
 	@mkdir -p $(@D)
 	@tclsh tools/corner_header.tcl $(subst _, ,$(notdir $(*D))) > $(@D)/header.spice
 	@osdi=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi; \

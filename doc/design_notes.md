@@ -45,8 +45,9 @@ gated from `gate`, now ties `pass_gate` to the bottom plate over the whole range
 `gate` (2.08 V at typ) on its drain and 0.2 to 0.3 V on its source: 1.74 V drain to source at typ.
 Holding its source at `vdda` while tracking does not help, because the source must fall before it
 conducts. XM12 now has its gate on `boost_top`, so it works as a follower of `gate`, and a second
-cascode XM15 on `vdda` takes the rest, with XM16 holding `stack` at `vdda` while tracking. Neither
-sees more than 1.12 V at typ.
+cascode XM15 on `vdda` takes the rest, with XM16 holding `stack` at `vdda` while tracking. With a
+4 µm XM15 the crossing at ff, 85 C and 1.08 V still put 1.145 V across it, because its overdrive
+at the start of the discharge adds to the input. At 8 µm it stays within the supply there.
 
 **Edge bumps above the supply (bootstrap_switch).** At the 100 ps track edge the gate-drain
 capacitance of the inverters lifts their outputs above `vdda` or below ground before the other

@@ -145,3 +145,80 @@ coarse quantizer's thresholds are compared with 64 LSB steps of the design LSB (
 | `strongarm` | input noise, .noise estimate | 224 µV rms |
 | `strongarm` | differential kickback peak on 1.25 pF | 279 µV |
 
+## Bootstrap switch after the turn-on change
+
+The block bench of the switch (run by hand as `make blocks` runs it) and
+`signoff sim signoff/adc.toml switch_stress --corner typ` (and slow, fast) on commit cb39aaa gave
+the figures below. The stress figure is the largest voltage across any terminal pair of any device
+of the switch (gate, drain and source pairs, and the bulk pairs of devices in a well), over three
+track and hold frames with full-scale steps. The bulk pairs of the NMOS devices in the substrate
+are printed apart as `substrate_max_v` and not judged: they reach `vin` + `vdda` on the junctions of
+XM12 and under the gates of XM7, XM8, XM12 and XM14, whose channels are inverted at the time.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| largest on-resistance over the input range | 45.8 Ω | 73.5 Ω | 38.1 Ω |
+| HD3 at 4.9 MHz, full scale, ideal sampler | −103.3 dBc | −93.2 dBc | −111.3 dBc |
+| turn-off, track edge to gate less input at 0.4 V | 217 ps | 309 ps | 175 ps |
+| pedestal at the high input | −22.3 mV | −19.0 mV | −25.8 mV |
+| lowest bottom plate | −10 mV | −7 mV | −15 mV |
+| `stress_max_v` | 1.2285 V | 1.1221 V | 1.3401 V |
+| `stress_margin_mv` | −28.5 | −42.1 | −20.1 |
+| `substrate_max_v` | 2.088 V | 1.987 V | 2.182 V |
+
+The largest pair at every corner is the drain-source voltage of XM2, the NMOS of the input
+inverter, for about 30 ps after the 100 ps track edge, when the gate-drain capacitance of XM1 and
+XM2 lifts `track_n` above `vdda`. The structural stresses seen before (1.38 V on XM8, XM10 and XM11
+at typ, 1.51 V on XM5 and 1.74 V across the discharge cascode) are gone, but the `switch_stress`
+rows are not met.
+
+## Crossed corners of the blocks
+
+`make crossed` runs the bench of each block once at six crossings of the specification's ranges
+(1.08 to 1.32 V, −40 to 85 C), outside CI. Each crossing is named process, supply, temperature and
+passives, and `tools/corner_header.tcl` writes its header. Passives follow the process (wcs with
+ss, bcs with ff) except in the two passives crossings, which take the slow corner's supply and
+temperature with bcs passives and the fast corner's with wcs passives. The first crossing is the
+locked slow corner and stands as the reference. `cdac_side` runs the `dac_dnl` deck once on the
+kit's corner models, which hold no mismatch, so its DNL is the systematic part alone.
+`switch_stress` is the deck of the stress rows, judged against the supply of the crossing.
+`make crossed-converter` names the whole converter at ss, 1.08 V and 85 C (about an hour of CPU)
+and has not been run.
+
+The figures of `coarse_quantizer`, `reservoir` and `strongarm` come from `make crossed` on commit
+377ec85 (their cells are the same on cb39aaa, where the first two crossings were run again with the
+same figures). Those of `bootstrap_switch`, `switch_stress` and `cdac_side` come from the same
+target on commit cb39aaa. Two runs were made at a time.
+
+| block | figure | ss, 1.08 V, −40 C | ss, 1.32 V, −40 C | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ss, bcs, 1.08 V, −40 C | ff, wcs, 1.32 V, 85 C |
+|---|---|---|---|---|---|---|---|
+| `bootstrap_switch` | largest on-resistance, Ω | 73.5 | 36.4 | 58.4 | 72.4 | 83.2 | 36.6 |
+| `bootstrap_switch` | HD3 at 4.9 MHz, dBc | −93.2 | −107.1 | −100.0 | −95.8 | −90.6 | −113.2 |
+| `bootstrap_switch` | turn-off, ps | 309 | 218 | 212 | 320 | 288 | 186 |
+| `bootstrap_switch` | pedestal at the high input, mV | −19.0 | −23.4 | −21.1 | −19.0 | −18.5 | −26.3 |
+| `switch_stress` | largest terminal pair, V | 1.122 | 1.355 | 1.102 | 1.113 | 1.127 | 1.339 |
+| `switch_stress` | margin to the supply, mV | −42.1 | −34.8 | −22.0 | −33.5 | −46.6 | −19.0 |
+| `coarse_quantizer` | worst threshold error, LSB | −1.18 | −1.23 | −0.36 | −1.26 | 0.36 | 1.14 |
+| `coarse_quantizer` | worst decision time, ns | 1.64 | 0.56 | 0.45 | 0.96 | 1.64 | 0.48 |
+| `coarse_quantizer` | wrong decisions | 0 | 0 | 0 | 0 | 0 | 2 |
+| `reservoir` | recharge time constant, ns | 4.79 | 5.20 | 3.06 | 4.94 | 3.91 | 3.95 |
+| `reservoir` | residual after 30 ns, mV | 0.066 | 0.107 | 0.003 | 0.080 | 0.020 | 0.018 |
+| `reservoir` | charge injection, mV | 0.80 | 0.90 | 1.21 | 0.82 | 0.98 | 1.08 |
+| `strongarm` | decision time for 0.15 mV, ns | 1.30 | 0.57 | 0.58 | 1.00 | 1.29 | 0.40 |
+| `strongarm` | input noise, µV rms | 195 | 178 | 435 | 299 | 196 | 267 |
+| `strongarm` | wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
+| `cdac_side` | major-transition DNL, no mismatch, LSB | 0.145 | 0.591 | 0.004 | 0.110 | 0.030 | 0.005 |
+
+Every run ended. These figures miss their targets:
+
+- `switch_stress` at every crossing, by 19 to 47 mV, from the edge bump on `track_n` described
+  above. Before the lower cascode was widened to 8 µm, XM15 reached 1.145 V at ff, 1.08 V, 85 C;
+  that case is now the `switch_stress_hot_low_supply` row (1.08 V and 85 C at every corner).
+- `strongarm` input noise at ff, 1.08 V, 85 C: 435 µV rms against the 300 µV target, and 299 µV at
+  ss, 1.08 V, 85 C.
+- `coarse_quantizer` at ff, wcs, 1.32 V, 85 C: two wrong decisions, at the outermost thresholds
+  (k0 and k14) with 3.7 mV on the top plates, both on the last coarse decision. The threshold
+  errors are within 1.2 LSB.
+- `cdac_side` has 0.59 LSB of systematic major-transition DNL at ss, 1.32 V, −40 C (0.15 LSB at the
+  slow corner), against the 0.7 LSB row that the mismatch must also fit in. The `dac_dnl` row runs
+  at the typical corner only.
