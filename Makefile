@@ -82,6 +82,7 @@ build/crossed/%.log: $$(call crossed_netlists,$$(*F))
 
 # the whole converter at ss, 1.08 V, 85 C with wcs passives: about an hour of CPU, never part of crossed
 crossed-converter: all
+	@mkdir -p build/crossed
 	signoff sim $(CONFIG) convert --corner slow --at temp=85 --out build/crossed/converter | tee build/crossed/converter.txt
 
 unit:
