@@ -3,6 +3,8 @@ namespace eval stress {
     variable mos {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
     variable capacitors {cap_cmim}
     variable wire_loads {cparasitic}
+    # a pair counts as held above a level when it stays there this long
+    variable hold 100e-12
 
     # terminal order d g s b of the kit's transistors
     variable mos_pairs {
@@ -143,7 +145,7 @@ proc stress::worst {columns cell_text deck_text cell substrate} {
     if {$substrate ni $ports} { error "substrate $substrate is no port of $cell" }
     set time [dict get $columns time]
     dict set columns zero [lrepeat [llength $time] 0.0]
-    set worst [dict create judged {-1.0 {} {} {} {}} substrate {-1.0 {} {} {} {}}]
+    set worst [dict create judged {-1.0 {} {} {} {}} substrate {-1.0 {} {} {} {}} held {-1.0 {} {} {} {}}]
     foreach instance [instances $deck_text $cell] {
         lassign $instance name nets
         if {[llength $nets] != [llength $ports]} { error "instance $name has [llength $nets] nets for [llength $ports] ports" }
@@ -166,17 +168,59 @@ proc stress::worst {columns cell_text deck_text cell substrate} {
             foreach {pair ends group} $pairs {
                 lassign $ends a b
                 set largest [lindex [dict get $worst $group] 0]
+                set peak 0.0
+                set acrosses {}
                 foreach va [lindex $waves $a] vb [lindex $waves $b] t $time {
                     set across [expr {abs($va - $vb)}]
+                    lappend acrosses $across
+                    set peak [expr {max($peak, $across)}]
                     if {$across > $largest} {
                         set largest $across
                         dict set worst $group [list $across $name $device_name $pair $t]
+                    }
+                }
+                if {$group eq "judged" && $peak > [lindex [dict get $worst held] 0]} {
+                    lassign [held $time $acrosses] volts start
+                    if {$volts > [lindex [dict get $worst held] 0]} {
+                        dict set worst held [list $volts $name $device_name $pair $start]
                     }
                 }
             }
         }
     }
     return $worst
+}
+
+# largest level that a waveform holds for the whole hold time, and the start of that window:
+# the sliding minimum over every window [t, t + hold] that ends inside the waveform
+proc stress::held {time values} {
+    variable hold
+    set count [llength $time]
+    set best -1.0
+    set best_start ""
+    set window {}
+    set head 0
+    set last -1
+    for {set first 0} {$first < $count} {incr first} {
+        set end [expr {[lindex $time $first] + $hold}]
+        if {$end > [lindex $time end]} break
+        while {$last + 1 < $count && [lindex $time [expr {$last + 1}]] <= $end} {
+            incr last
+            set value [lindex $values $last]
+            while {[llength $window] > $head && [lindex $values [lindex $window end]] >= $value} {
+                set window [lreplace $window end end]
+            }
+            lappend window $last
+        }
+        while {[lindex $window $head] < $first} { incr head }
+        set low [lindex $values [lindex $window $head]]
+        if {$low > $best} {
+            set best $low
+            set best_start [lindex $time $first]
+        }
+    }
+    if {$best_start eq ""} { error "waveform is shorter than the hold time of $hold s" }
+    return [list $best $best_start]
 }
 
 proc stress::read_text {path} {
@@ -205,4 +249,8 @@ if {[info exists argv0] && [file tail $argv0] eq "stress.tcl"} {
     }
     lassign [dict get $worst judged] volts
     puts [format "stress_margin_mv = %.1f" [expr {1000 * ($vdd - $volts)}]]
+    lassign [dict get $worst held] volts instance device pair time
+    puts [format "largest held for %.0f ps: %s.%s %s from %.3f ns" [expr {$stress::hold * 1e12}] $instance $device $pair [expr {$time * 1e9}]]
+    puts [format "stress_held_v = %.4f" $volts]
+    puts [format "held_margin_mv = %.1f" [expr {1000 * ($vdd - $volts)}]]
 }

@@ -64,17 +64,53 @@ test larger_second {the larger pair wins when it comes second} -body {
 } -result {1.300 XM2 bulk-source 1e-9}
 
 test well_bulk {the bulk pairs of a device in a well are judged} -body {
-    set worst [worst_of {{0 0.0 0.0 0.0 0.0 1.4}}]
+    set worst [worst_of {{0 0.0 0.0 0.0 0.0 1.4} {1e-9 0.0 0.0 0.0 0.0 1.4}}]
     lassign [dict get $worst judged] volts instance device pair
     list [format %.3f $volts] $device $pair
 } -result {1.400 XM2 bulk-source}
 
 test substrate_bulk {the bulk pairs of a device in the substrate are kept apart} -body {
-    set worst [worst_of {{0 2.0 2.0 2.0 2.0 2.0}}]
+    set worst [worst_of {{0 2.0 2.0 2.0 2.0 2.0} {1e-9 2.0 2.0 2.0 2.0 2.0}}]
     set judged [lindex [dict get $worst judged] 0]
     lassign [dict get $worst substrate] volts instance device pair
     list [format %.3f $judged] [format %.3f $volts] $device
 } -result {0.000 2.000 XM1}
+
+test held_spike {a 30 ps spike is left out of the held level, a 200 ps plateau is not} -body {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set t [expr {$k * 10e-12}]
+        lappend time $t
+        set ps [expr {$k * 10}]
+        lappend values [expr {$ps >= 200 && $ps < 230 ? 1.25 : ($ps >= 600 && $ps < 800 ? 1.1 : 0.5)}]
+    }
+    lassign [stress::held $time $values] level start
+    list [format %.3f $level] [format %.0f [expr {$start * 1e12}]]
+} -result {1.100 600}
+
+test held_order {the held level is found with the plateau before the spike too} -body {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set t [expr {$k * 10e-12}]
+        lappend time $t
+        set ps [expr {$k * 10}]
+        lappend values [expr {$ps >= 700 && $ps < 730 ? 1.25 : ($ps >= 100 && $ps < 300 ? 1.1 : 0.5)}]
+    }
+    lassign [stress::held $time $values] level start
+    list [format %.3f $level] [format %.0f [expr {$start * 1e12}]]
+} -result {1.100 100}
+
+test held_worst {the held level of a case goes to its own group, below its peak} -body {
+    set worst [worst_of {{0 0.2 1.25 0.1 0.0 1.1} {0.05e-9 0.2 0.3 0.2 0.2 1.1} {1e-9 0.2 0.3 0.2 0.2 1.1}}]
+    lassign [dict get $worst held] volts instance device pair
+    list [format %.3f [lindex [dict get $worst judged] 0]] [expr {$volts < 1.0}]
+} -result {1.250 1}
+
+test held_short {a waveform shorter than the hold time fails} -body {
+    stress::held {0 50e-12} {1.0 1.0}
+} -returnCodes error -match glob -result {*shorter than the hold time*}
 
 test missing_file {a missing raw file fails} -body {
     stress::read_raw $dir/absent.raw
@@ -92,7 +128,7 @@ test short_file {a raw file with values missing fails} -body {
 } -returnCodes error -match glob -result {*values for 1 points}
 
 test missing_node {a device whose terminal has no waveform fails} -body {
-    set columns [stress::read_raw [write_raw $dir/node.raw {time v(a) v(b) v(c) v(xdut.mid)} {{0 0 0 0 0}}]]
+    set columns [stress::read_raw [write_raw $dir/node.raw {time v(a) v(b) v(c) v(xdut.mid)} {{0 0 0 0 0} {1e-9 0 0 0 0}}]]
     stress::worst $columns $cell $deck pair vss
 } -returnCodes error -result {no waveform of xdut.well}
 
