@@ -54,6 +54,29 @@ aux code left the middle codes 0.7 mV away from the others. A code's own aux ste
 the known pass, fits the overhead of a set bit from its check pass and solves the entries again
 before the final pass (see the attempts on the reservoir spread).
 
+**Comparator threshold following the coarse code (cdac_side).** In the typical converter with the
+tables cleared, the top-plate difference before the final comparison was +4.45 mV at coarse code 0
+and −6.22 mV at code 15, and the comparator decided against it both times. Within 0.2 ns of the
+`clk_cmp` edge the comparator's kickback pulls both top plates down by about 21 mV. The bottom
+plates follow through their drivers: at code 0 a plate on its 1 µm PMOS to `vres` (0.87 V of gate
+drive, body on `vdda`) fell by 19 mV and a plate on its NMOS to ground by 9 mV, so the top plates fell
+by 26 and 17 mV and their difference moved by 8.9 mV while the latch decided (0.8 mV at code 7).
+`vres` moved by 0.4 mV over the decision and the last fine step had settled 1.5 ns before it, so
+neither contributed. The `vres` drivers (MPo, MPro) are now 2.5 µm, which brings their on resistance
+close to that of the ground drivers.
+
+The strongarm block bench has a loaded case for this: the comparator on two `cdac_side` cells set to
+codes 0 and 15, with the reservoir isolated. Its `threshold_code0_mv` went from 9.49 to 0.45 mV at
+typ, 7.34 to 0.07 mV at slow and 8.74 to −1.05 mV at fast (`make blocks`, commit 6deadcf, with the
+1 µm and the 2.5 µm drivers). In the converter with the tables cleared, the residue before the final
+comparison is now at most 1.02 LSB at typ (the trim's cleared pass of `signoff sim signoff/adc.toml
+convert --corner typ`, commit 932c46d) and 1.24 LSB at slow, but 2.5 LSB at code 0 at fast, where one
+decision at −0.5 mV went the wrong way. No single driver ratio holds over the corners, so a
+comparator with less common-mode kickback is still needed. The wider drivers take more gate charge
+from the reservoir (3.2 aux steps for each set aux bit at typ, up from 1.4 to 1.9), which the trim
+absorbs: the same typical run gave a spread of 0.344 mV, a code error of 1.195 LSB and a span of
+1.868 Vpp.
+
 ## Logic and co-simulation
 
 **Wide ports in co-simulation.** ngspice's Verilator shim handles ports of up to 32 bits, so a single
