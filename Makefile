@@ -16,7 +16,14 @@ CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 all: netlists cosim
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/sim/cdac_side.spice
+
+# the side's schematic with its estimated wire loads, which the converter benches simulate;
+# its layout is checked against the plain netlist
+build/sim/cdac_side.spice: build/xschem/cdac_side.spice spice/cdac_side_wires.spice
+	@mkdir -p $(@D)
+	awk -v wires=spice/cdac_side_wires.spice '/^\.ends/ { while ((getline line < wires) > 0) print line } { print }' $< > $@
+	@test "$$(grep -c cparasitic $@)" -gt 30 || { echo "no wire loads in $@"; rm -f $@; exit 1; }
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and parallel runs need the in-memory undo
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

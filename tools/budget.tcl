@@ -36,13 +36,12 @@ proc budget::corner_figures {name} {
     lassign [dict get $corners $name] process temp area_cap para
 
     # main dac side
-    set dac [netlist::read [file join $root build xschem cdac_side.spice]]
+    set dac [netlist::read [file join $root build sim cdac_side.spice]]
     set unit [budget::mim $area_cap 1.155 1.155]
     set top_units [netlist::units_on $dac top]
     set range_units [netlist::range_units $dac]
     set aux_units [netlist::aux_units $dac]
-    set extracted [file join $root build extracted cdac_side.spice]
-    set top_wire [expr {[file exists $extracted] ? [netlist::extracted_wiring $extracted top] : 0.0}]
+    set top_wire [expr {$para * [netlist::parasitic_on $dac top]}]
     set ct [expr {$top_units * $unit + $top_wire + $top_devices}]
     set cs [expr {$ct - $range_units * $unit}]
 
@@ -273,9 +272,4 @@ if {[info exists argv0] && [file tail $argv0] eq "budget.tcl"} {
     }
     puts "comparator noise is the block's .noise estimate of [expr {$budget::comparator_noise * 1e3}] mV rms at the top plate"
     puts "top-plate device load is an estimate of [expr {$budget::top_devices * 1e15}] fF"
-    if {[file exists [file join $budget::root build extracted cdac_side.spice]]} {
-        puts "top-plate wiring is the drawn side's, from build/extracted/cdac_side.spice at the typical extraction"
-    } else {
-        puts "top-plate wiring is left out: the drawn side is not extracted (make extract)"
-    }
 }

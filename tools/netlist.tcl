@@ -83,16 +83,6 @@ proc netlist::aux_units {elements} {
     return $count
 }
 
-# wiring capacitance between net and every other net in an extracted netlist
-proc netlist::extracted_wiring {path net} {
-    set sum 0.0
-    foreach element [read $path] {
-        if {![string match {[cC]*} $element] || [llength $element] < 4} continue
-        if {$net in [lrange $element 1 2]} { set sum [expr {$sum + [value [lindex $element 3]]}] }
-    }
-    return $sum
-}
-
 # sum of cparasitic wire loads on net
 proc netlist::parasitic_on {elements net} {
     set sum 0.0

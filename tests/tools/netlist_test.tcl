@@ -22,24 +22,24 @@ test aux_either_plate {aux units count whichever plate is on vss, and main units
     netlist::aux_units [netlist::read $path]
 } -result 3
 
-test extracted_top {wiring on a net sums its capacitors in either position} -body {
-    set path [write_netlist extracted.spice [join {
-        ".subckt cdac_side top vss"
-        "Cw1 top vss 2.0e-15"
-        "Cw2 bs[0] top 0.5f"
-        "Cw3 bs[0] vss 9e-15"
+test wire_loads {wire loads on a net sum in either position} -body {
+    set path [write_netlist wires.spice [join {
+        ".subckt side top vss"
+        "XCw1 top vss cparasitic C=20f"
+        "XCw2 vss top cparasitic C=2.5f"
+        "XCw3 bs[0] vss cparasitic C=3.7f"
         ".ends"} \n]]
-    format %.2f [expr {[netlist::extracted_wiring $path top] * 1e15}]
-} -result 2.50
+    format %.2f [expr {[netlist::parasitic_on [netlist::read $path] top] * 1e15}]
+} -result 22.50
 
-test extracted_missing {a missing netlist fails} -body {
-    netlist::extracted_wiring $dir/absent.spice top
-} -returnCodes error -match glob -result {*}
-
-test extracted_garbled {a garbled value fails} -body {
-    set path [write_netlist garbled.spice ".subckt cdac_side top vss\nCw1 top vss 2.0x\n.ends"]
-    netlist::extracted_wiring $path top
+test garbled_load {a garbled wire load fails} -body {
+    set path [write_netlist garbled.spice ".subckt side top vss\nXCw1 top vss cparasitic C=2.0x\n.ends"]
+    netlist::parasitic_on [netlist::read $path] top
 } -returnCodes error -match glob -result {unreadable value*}
+
+test missing_netlist {a missing netlist fails} -body {
+    netlist::read $dir/absent.spice
+} -returnCodes error -match glob -result {*}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
