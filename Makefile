@@ -1,4 +1,5 @@
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -11,7 +12,7 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc reltol blocks crossed crossed-converter test clean core extract
+.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 all: netlists cosim
@@ -105,15 +106,29 @@ typ corners: all
 	  cat build/signoff/adc.sim.convert/spec/convert/$$corner/command.log | sed -n '/^level /,/^vres_spread_mv/p'; \
 	done
 
-# mismatch at typ: the dac bench and the main comparator on 20 seeds, the converter on two,
-# each trimmed on its own seed
-MC_RUNS := build/signoff/adc.sim
-mc: all
-	signoff sim $(CONFIG) dac_dnl --corner typ --samples 20 | tee build/mc_dac_dnl.txt
-	signoff sim $(CONFIG) comparator_offset --corner typ --samples 20 > build/mc_comparator.txt
-	tclsh tools/mc_summary.tcl $(MC_RUNS).comparator_offset/spec/comparator_offset offset_mv mV | tee -a build/mc_comparator.txt
-	signoff sim $(CONFIG) convert --corner typ --samples 2 | tee build/mc_convert.txt
-	tclsh tools/mc_summary.tcl $(MC_RUNS).convert/spec/convert vres_spread_mv mV | tee -a build/mc_convert.txt
+# mismatch at typ: the dac bench, the main comparator and the coarse quantizer on 20 seeds,
+# the converter on two, each trimmed on its own seed; run with make -j4 mc
+MC_COARSE := $(foreach seed,$(shell seq 1 20),build/mc/coarse/sample_$(seed)/run.log)
+
+build/mc/coarse/sample_%/run.log: $(NETLISTS)
+	@mkdir -p $(@D)
+	@tclsh tools/corner_header.tcl typ mismatch $* > $(@D)/header.spice
+	@osdi=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi; \
+	  printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' $$osdi/psp103.osdi $$osdi/psp103_nqs.osdi $$osdi/r3_cmc.osdi $$osdi/mosvar.osdi > $(@D)/.spiceinit
+	@sed -e 's#\.\./\.\./build/header\.spice#header.spice#' -e 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' \
+	  benches/blocks/coarse_quantizer.sp > $(@D)/coarse_quantizer.sp
+	@cd $(@D) && ngspice -b coarse_quantizer.sp > run.log.part 2>&1 && mv run.log.part run.log
+
+mc-coarse: $(MC_COARSE)
+	tclsh tools/mc_summary.tcl build/mc/coarse threshold_error_lsb_worst LSB | tee build/mc_coarse.txt
+	@echo "the 32r step leaves the fine search 32 LSB either side for the coarse-to-main error" | tee -a build/mc_coarse.txt
+
+mc: all mc-coarse
+	signoff sim $(CONFIG) dac_dnl --corner typ --samples 20 --out build/mc/dac_dnl | tee build/mc_dac_dnl.txt
+	signoff sim $(CONFIG) comparator_offset --corner typ --samples 20 --out build/mc/comparator > build/mc_comparator.txt
+	tclsh tools/mc_summary.tcl build/mc/comparator/spec/comparator_offset offset_mv mV | tee -a build/mc_comparator.txt
+	signoff sim $(CONFIG) convert --corner typ --samples 2 --out build/mc/convert | tee build/mc_convert.txt
+	tclsh tools/mc_summary.tcl build/mc/convert/spec/convert vres_spread_mv mV | tee -a build/mc_convert.txt
 
 # the final pass of a typical converter run again at half its reltol, with the same tables
 reltol: all

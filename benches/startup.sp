@@ -13,13 +13,13 @@ vidle idle 0 0
 a_cfg [idle idle idle idle idle idle idle idle idle idle idle idle idle idle]
 + [cfg_we cfg_addr4 cfg_addr3 cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0] to_logic
 
-.tran 0.1n 0.645u 0 1n uic
+.tran 0.1n 0.545u 0 1n uic
 .control
 * the converter passes run at this reltol, and halving it moves vres by far less than 0.5 mV
 option reltol=1e-3
 save v(track) v(xadc.vres) v(code)
 run
-let conversions = 6
+let conversions = 5
 let ends = vector(conversions)
 let codes = vector(conversions)
 let k = 0

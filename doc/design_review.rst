@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. Each finding below had a failing case with numbers. The fix went into the plan, and
 the last column names the bench, target or run that shows it. A second set of cases (R16, R17) was
-found later by reading the plan against the specification, and is kept in the same table. Status
-"open" means that the covering run does not exist yet and the item stands in ``signoff/pending``.
+found later by reading the plan against the specification, and a third (R18 to R24) by reading the
+first converter's netlists, benches and per-conversion records. All are kept in the same table.
+Status "open" means that the covering run does not exist yet or misses, and the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +24,9 @@ found later by reading the plan against the specification, and is kept in the sa
        near an end bin's centre saturate and lose codes.
      - blocks code_error, sndr
      - A second redundant step (4r) after the 8 step, eight fine decisions, track of 30 ns.
-     - ``convert``: outer levels 18 to 20 LSB off their bin centres, ``code_error_lsb`` 0.68 to
-       1.01 LSB at the three corners (``doc/runs.md``). The model's SNDR and the logic bench case
-       are open.
+     - ``convert``: levels 6 to 18 LSB off their bin centres and the outer ones 13 LSB beyond
+       theirs at full scale, ``code_error_lsb`` 0.51 to 1.05 LSB at the three corners
+       (``doc/runs.md``). The model's SNDR and the logic bench case are open.
    * - R2
      - The decision-dependent fine charge expands the fine weights by
        g = D_c²/(2·C_T·C_R), up to about 2.75 % at the end codes, a sawtooth of 0.8 LSB per bin.
@@ -65,9 +67,8 @@ found later by reading the plan against the specification, and is kept in the sa
      - A table solved on the bare core over-corrects the end codes by about 10 aux units, because
        the comparator, switches and coarse quantizer also load ``top`` and ``vres``.
      - blocks vres_spread
-     - The trim simulates every block on ``top`` and ``vres``, checks with one more pass and moves
-       entries by one.
-     - ``convert`` (whole converter, trimmed): 0.33 to 0.44 mV at the three corners.
+     - The trim simulates every block on ``top`` and ``vres`` (see R20 for its model).
+     - ``convert`` (whole converter, trimmed): 0.09 to 0.12 mV at the three corners.
    * - R8
      - The default reltol of 1e-3 allows 0.87 mV on ``vres``, more than the 0.5 mV row.
      - blocks vres_spread
@@ -91,15 +92,16 @@ found later by reading the plan against the specification, and is kept in the sa
    * - R11
      - Levels at bin centres move by at most 0.05 LSB when the table or the model is wholly wrong.
      - erodes coverage
-     - Outer levels about 20 LSB off their bin centres, none on a threshold.
-     - ``convert`` levels (offsets ±6 to ±20 LSB plus 0.3 LSB).
+     - Levels off their bin centres, none on a threshold.
+     - ``convert`` levels (inner offsets ±6 to ±18 LSB plus 0.3 LSB, outer levels at
+       ±(900 mV + 2 LSB), R22).
    * - R12
      - Integer codes with seeded model noise flip with p ≈ 0.16, which can fail the agreement row by
        chance.
      - blocks model_agreement
-     - The agreement run has model noise off and compares fractional codes (code plus the final
-       residue over one LSB).
-     - ``convert`` prints each level's fractional code. The model side is open.
+     - The agreement run has model noise off. It compares the output codes' DC errors after gain
+       and offset removal, not the fractional codes (R18).
+     - Open with the model.
    * - R13
      - The reservoir residual goes as D_c², so its spur lands on HD3 with the switch's, and in phase
        the two reach −67.4 dBc.
@@ -111,7 +113,8 @@ found later by reading the plan against the specification, and is kept in the sa
        comparator 1 LSB is about 1.52 mV.
      - minor
      - The unit is the 1.155 µm square; the comparator is specified at the top plate.
-     - ``cdac_side`` units; ``make budget``. DRC of the drawn core is open.
+     - ``cdac_side`` units; ``make budget``; zero DRC errors on the drawn side
+       (``signoff run signoff/cdac_side.toml``).
    * - R15
      - A charge-equation model gave 56.4 dB where the root sum of squares gave 57.7 to 58.7 dB.
      - erodes margin
@@ -135,3 +138,64 @@ found later by reading the plan against the specification, and is kept in the sa
        comparator delay on their returning inputs and maximum delays on the DAC outputs; the routed
        port delays go into the converter bench.
      - Open with the flow.
+   * - R18
+     - The main comparator decided against its top plates by up to +4.45 mV (code 0) and −6.22 mV
+       (code 15) just before the final comparison, about 3 to 4 top-plate LSB and following the
+       coarse code. Its kickback pulls both top plates down by about 21 mV, and the bottom plates
+       behind them follow through PMOS drivers to ``vres`` that were about twice as resistive as
+       the NMOS drivers to ground.
+     - blocks sndr, sfdr; misleads the model
+     - The ``vres`` and ground drivers were brought to one on resistance (2.5 µm, then 5 µm PMOS
+       against 1 µm NMOS). ``convert`` prints ``final_residue_lsb``, held at 1.25 LSB by the
+       project's row ``final_residue``. The model is compared on output codes.
+     - Open: ``final_residue`` gives 2.18, 1.43 and 1.31 LSB at typ, slow and fast
+       (``doc/attempts/final_residue.md``). The strongarm block bench has the loaded case
+       (``threshold_code0_mv``, ``threshold_code15_mv``).
+   * - R19
+     - The bootstrap switch put 1.38 V across a device at typ and 1.51 V on XM5 at fast, from the
+       turn-on order of XM6, XM8 and XM9, and 1.74 V across the discharge cascode that no check
+       counted.
+     - reliability
+     - The kick runs on ``track`` while the bottom plate is held, the bottom-plate reset follows
+       ``stack``, the pass gate follows the bottom plate and the gate discharge has two cascodes.
+       ``switch_stress`` judges every terminal pair of every device against the corner's supply.
+     - Open: 20 to 42 mV over the supply for about 30 ps on the input inverter's output, and 13 mV
+       held for over 100 ps across XM6 during the kick (``doc/attempts/switch_stress.md``).
+   * - R20
+     - The trim charged every set aux bit one common overhead while the bit loads run from 0.6 to
+       6.9 fF, and predicted 0.215 mV where the typical spread was 0.439 mV.
+     - erodes margin
+     - A probe pass, run beside the cleared pass, offsets the entries within each mirror pair so
+       that every bit toggles. The trim fits a cost per bit and the raised segments' load on the
+       reservoir from it and solves the table from the charge equation, so one final pass follows
+       and each corner runs three passes.
+     - ``convert`` at three corners: spread 0.12, 0.12 and 0.09 mV, predicted within 0.019 to
+       0.025 mV (schematic). The extracted core is open (``core_in_converter``).
+   * - R21
+     - CI took 46 minutes 27 seconds on 8 cores and 200 CPU-minutes, which a 2-core machine
+       could not fit in 120 minutes once the core and the model are added.
+     - blocks landing
+     - Three converter passes per corner; ``startup`` and ``dac_dnl`` at the converter's reltol of
+       1e-3; the reservoir fault on a 2 s recharge bench in place of the start-up bench.
+     - The clean-clone ``.ci/run`` recorded in ``doc/runs.md``.
+   * - R22
+     - The outer levels sat at ±843 mV, so the 1.8 Vpp full scale was never converted on
+       transistors.
+     - blocks sndr
+     - The outer levels are at ±(900 mV + 2 LSB), so a span below full scale fails
+       ``code_error`` or ``levels_converted``.
+     - ``convert``: all 16 levels at every corner, spans 1.822 to 1.833 Vpp
+       (``tests/tools/deck_test.tcl`` checks the levels).
+   * - R23
+     - ``ready_conversions`` looked at ``vres`` alone, so a switch that never boosts or a logic
+       that never converts would pass.
+     - erodes coverage
+     - A conversion is ready when ``vres`` is within 0.5 mV and the code within 2 LSB of their
+       last values, and that last code lies within 8 LSB of the level's own.
+     - ``startup``.
+   * - R24
+     - The level sources printed their times with four digits, so from the tenth conversion each
+       input step had no edge (16 "non-increasing PWL time points" warnings a pass).
+     - minor
+     - Times are printed with seven digits.
+     - ``tests/tools/deck_test.tcl`` (rising time points past 1 µs, 100 ps edge).

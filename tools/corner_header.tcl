@@ -1,5 +1,6 @@
 # model libraries, temperature and parameters of one corner, for hand-run block decks
-# usage: corner_header.tcl NAME, or corner_header.tcl PROCESS VDD TEMP PASSIVES for a crossing
+# usage: corner_header.tcl NAME, corner_header.tcl PROCESS VDD TEMP PASSIVES for a crossing, or
+# corner_header.tcl NAME mismatch SEED for one fixed-seed mismatch sample of a corner
 set corners {
     typ  {tt 1.2 27 typ}
     slow {ss 1.08 -40 wcs}
@@ -30,7 +31,28 @@ proc header {name process vdd temp passive} {
     return [join $lines \n]
 }
 
+# the same with the kit's mismatch libraries and a fixed seed
+proc mismatch_header {name process vdd temp passive seed} {
+    if {![string is integer -strict $seed] || $seed < 1} { error "seed must be a positive integer, got '$seed'" }
+    set lines {}
+    foreach line [split [header $name $process $vdd $temp $passive] \n] {
+        if {[regexp {^\.lib (\S+) ((mos|res|cap|hbt)_\S+)$} $line -> path section]} {
+            set line ".lib $path ${section}_mismatch"
+        }
+        lappend lines $line
+    }
+    lappend lines ".option seed=$seed"
+    return [join $lines \n]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "corner_header.tcl"} {
+    if {[llength $argv] == 3 && [lindex $argv 1] eq "mismatch"} {
+        lassign $argv name word seed
+        if {![dict exists $corners $name]} { puts stderr "unknown corner '$name'"; exit 2 }
+        if {[catch {mismatch_header $name {*}[dict get $corners $name] $seed} text]} { puts stderr $text; exit 2 }
+        puts $text
+        exit 0
+    }
     if {[llength $argv] == 1} {
         set name [lindex $argv 0]
         if {![dict exists $corners $name]} { puts stderr "unknown corner '$name'"; exit 2 }
@@ -39,7 +61,7 @@ if {[info exists argv0] && [file tail $argv0] eq "corner_header.tcl"} {
         if {[catch {crossing {*}$argv} setting]} { puts stderr $setting; exit 2 }
         set name [join $argv _]
     } else {
-        puts stderr "usage: corner_header.tcl typ|slow|fast, or PROCESS VDD TEMP PASSIVES"
+        puts stderr "usage: corner_header.tcl typ|slow|fast, PROCESS VDD TEMP PASSIVES, or typ|slow|fast mismatch SEED"
         exit 2
     }
     puts [header $name {*}$setting]

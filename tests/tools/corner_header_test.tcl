@@ -20,6 +20,15 @@ test crossing_passives {a crossing takes its passives apart from the process} -b
     list [lindex $lines 1] [lindex $lines 3] [lindex $lines end-1] [lindex $lines end]
 } -result {{.lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff} {.lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs} {.temp 85} {.param vdd=1.32 vref=0.9 vcm=0.6}}
 
+test mismatch_libraries {a mismatch sample takes the mismatch sections and its seed, diodes unchanged} -body {
+    set lines [split [mismatch_header typ {*}[dict get $corners typ] 7] \n]
+    list [lindex [lindex $lines 1] end] [lindex [lindex $lines 4] end] [lindex [lindex $lines 6] end] [lindex $lines end]
+} -result {mos_tt_mismatch cap_typ_mismatch dio_tt {.option seed=7}}
+
+test mismatch_seed {a seed that is no positive integer fails} -body {
+    mismatch_header typ {*}[dict get $corners typ] 0
+} -returnCodes error -match glob -result {seed must be*}
+
 test supply_range {a supply outside the specification fails} -body {
     crossing ss 1.4 -40 wcs
 } -returnCodes error -result {supply 1.4 V outside 1.08 to 1.32 V}

@@ -136,6 +136,21 @@ reach 0.6 µm further over their plates, which gives 0.14 LSB at the typical cor
 signoff/cdac_side.toml side_dnl --corner typ`, commit bff6f74). A spread of
 0.3 fF remains between segments that fill one column and those that share two.
 
+**Drawn side in the converter (cdac_side).** With the output drivers at 5 µm PMOS and 1 µm NMOS the
+drawn side passes its own configuration, but the converter on the extracted side failed at typ
+(`signoff sim signoff/adc.toml convert --corner typ`, commit 1938b69 with the side's layout in
+`adc.toml`): spread 7.48 mV after trim, code error 5.0 LSB, 14 of 16 levels, span 1.792 Vpp. Three
+causes showed in that run. The bottom-plate wiring (2 to 43 fF to ground on each net) is charged
+from the reservoir at apply, so the reservoir ends 21 mV lower (cleared drop 63.9 mV at mid-scale,
+43.1 mV on the schematic) and the span shrinks until the outer levels at full scale clip. The aux
+bus lines run side by side at 1 µm pitch and couple 18 to 26 fF to their neighbours, so an aux bit
+draws more charge when its neighbour stays low than when both rise, and the trim's cost per bit no
+longer adds up (1.06 mV rms misfit over the probe pass, against 1.5 µV on the schematic). The
+residue before the final comparison reached −5.9 and +6.5 LSB at codes 0 and 15 with the tables
+cleared. The converter benches therefore still simulate the schematic with its estimated wire loads
+(`spice/cdac_side_wires.spice`), and the drawn side needs shorter, shielded bottom-plate buses before
+it replaces them.
+
 ## Logic and co-simulation
 
 **Wide ports in co-simulation.** ngspice's Verilator shim handles ports of up to 32 bits, so a single

@@ -1,0 +1,65 @@
+# final_residue
+
+The row holds the largest top-plate difference just before the final comparison, over the 16
+levels of `convert`, at 1.25 units of the last fine step. It guards the main comparator's
+threshold in the converter, which followed the coarse code: before any change the typical pass
+with the tables cleared left 3.3 to 3.8 LSB at the end codes, and ten of the sixteen final
+decisions went against the sign of the residue.
+
+## Attempt 1
+
+The kickback of the comparator pulls both top plates down by about 21 mV within 0.2 ns of the
+`clk_cmp` edge, and the bottom plates follow through their drivers. The 1 µm PMOS drivers to `vres`
+moved about twice as far as the NMOS drivers to ground, so the top-plate difference moved by
+8.9 mV at code 0 while the latch decided. The `vres` drivers (MPo, MPro) were widened to 2.5 µm
+to match the ground drivers' on resistance.
+
+| corner | largest residue, LSB | decisions against the residue |
+|---|---|---|
+| typ | 1.02 | 3 of 16 |
+| slow | 1.24 | 1 of 16 |
+| fast | 2.52 | 0 of 16 |
+
+Runs: the cleared pass of `signoff sim signoff/adc.toml convert --corner typ` on commit 932c46d,
+and short passes of the same deck at slow and fast, with the tables cleared, schematic with
+estimated wire loads. The ratio that balances the drivers moves with the corner: the loaded case
+of the comparator's block bench gave +1.38, +0.82 and −0.02 mV at code 0 (typ, slow, fast) with
+2.2 µm drivers, +0.45, +0.07 and −1.05 mV with 2.5 µm and −0.35, −0.54 and −1.90 mV with 2.8 µm.
+
+## Attempt 2
+
+Both output devices of every driver twice as wide again (5 µm PMOS, 1 µm NMOS, the same ratio),
+which halves the bottom-plate movement that the kickback causes and settles the drawn side's
+bottom-plate wiring.
+
+| corner | largest residue, LSB | at code |
+|---|---|---|
+| typ | 2.18 | 15 |
+| slow | 1.43 | 15 |
+| fast | 1.31 | 14 |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on commit 2c71386, trimmed final pass,
+schematic with estimated wire loads. The residues at the end codes again carry the sign of the
+coarse imbalance. The reservoir now sags 9.0 to 10.2 mV between the end of apply and the end of
+the fine search at typ (6.6 mV with the 1 µm drivers), and that sag moves the top-plate difference
+in proportion to the imbalance between the last decisions.
+
+## Attempt 3
+
+A capacitor from each comparator input to the comparator's internal clock, which rises as the
+input pair's drains fall, was tried in the loaded case of the block bench (5 µm drivers, no wire
+loads). The threshold at code 0 went from 0.73 mV (no capacitor) to 0.21, 0.07 and −0.49 mV at
+typ, slow and fast with 8 fF, and to −0.26, −0.35 and −0.87 mV with 16 fF, with the slow decision
+time at 1.35 and 1.40 ns. The spread over the corners stayed, so the capacitors were not kept and
+the converter was not run with them.
+
+Runs: `benches/blocks/strongarm.sp` by hand at each corner with the capacitors added to a copy of
+the strongarm netlist, commit 1938b69.
+
+## Analysis
+
+Two effects remain, both proportional to the coarse imbalance: the common-mode kickback through
+drivers of unequal impedance, whose ratio moves with the corner, and the reservoir's sag during
+the fine search. A comparator front end that keeps the kickback off the top plates (a
+preamplifier, or an input pair isolated from the regenerating nodes) and drivers that load the
+reservoir less are the next steps. The row stays open in `signoff/pending`.
