@@ -57,7 +57,7 @@ crossed: $(CROSSED_RUNS)
 	done; exit $$failed
 
 # a failed run leaves its log and a "run failed" line, so that every crossing is recorded
-crossed_netlists = $(if $(filter cdac_side,$1),$(NETLISTS),build/xschem/$(if $(filter switch_stress,$1),bootstrap_switch,$1).spice)
+crossed_netlists = $(if $(filter cdac_side,$1),$(NETLISTS) build/sim/cdac_side.spice,build/xschem/$(if $(filter switch_stress,$1),bootstrap_switch,$1).spice)
 .SECONDEXPANSION:
 build/crossed/%.log: $$(call crossed_netlists,$$(*F))
 	@mkdir -p $(@D)
@@ -71,7 +71,7 @@ build/crossed/%.log: $$(call crossed_netlists,$$(*F))
 	elif [ $(*F) = cdac_side ]; then \
 	  rm -f $(@D)/dac_weights.txt; \
 	  { echo 'dac_dnl at a crossing, one run without mismatch'; echo '.include header.spice'; \
-	    for cell in bootstrap_switch reservoir cdac_side strongarm; do echo ".include $(CURDIR)/build/xschem/$$cell.spice"; done; \
+	    for cell in xschem/bootstrap_switch xschem/reservoir sim/cdac_side xschem/strongarm; do echo ".include $(CURDIR)/build/$$cell.spice"; done; \
 	    echo '.option method=gear reltol=1e-4'; tail -n +2 benches/dac_dnl.sp; } > $(@D)/cdac_side.sp; \
 	else \
 	  sed -e 's#\.\./\.\./build/header\.spice#header.spice#' -e 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' \

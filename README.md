@@ -27,34 +27,47 @@ signed per-code fine-gain entry corrects the expansion of the fine weights befor
 
 ## Results
 
-Figures come from the transistor-level converter (schematic netlists with estimated wire loads;
-the core is not drawn yet). Each names the run that made it.
+The converter's figures come from the transistor-level converter on the cells' schematic netlists,
+with estimated wire loads; the side of the main DAC is also drawn and judged on its own extracted
+layout. Each figure names the run that made it and its source.
 
-| figure | limit | typ | slow | fast | run |
-|---|---|---|---|---|---|
-| reservoir spread after apply, trimmed | at most 0.5 mV | 0.439 mV | 0.344 mV | 0.328 mV | `convert` |
-| reservoir spread after apply, tables cleared | printed beside it | 22.68 mV | 22.59 mV | 22.83 mV | `convert` |
-| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.01 LSB | 0.68 LSB | 0.99 LSB | `convert` |
-| levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | `convert` |
-| span of the 10-bit code | 1.85 to 1.9 Vpp (design) | 1.856 Vpp | 1.857 Vpp | 1.864 Vpp | `convert` |
-| analog and reference power | at most 300 µW at typ | 27.9 µW | 24.0 µW | 33.7 µW | `convert` |
-| conversions from a cold start until ready | at most 4 | 1 | 2 | 1 | `startup` |
-| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.286 LSB | | | `dac_dnl` |
-| SNDR, SFDR, model agreement, logic rows | | not built yet | | | listed in `signoff/pending` |
+| figure | limit | typ | slow | fast | source | run |
+|---|---|---|---|---|---|---|
+| reservoir spread after apply, trimmed | at most 0.5 mV | 0.123 mV | 0.120 mV | 0.087 mV | schematic | `convert` |
+| reservoir spread after apply, tables cleared | printed beside it | 22.17 mV | 22.11 mV | 22.23 mV | schematic | `convert` |
+| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.05 LSB | 0.84 LSB | 0.51 LSB | schematic | `convert` |
+| levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | schematic | `convert` |
+| span of the 10-bit code | 1.8 Vpp converted (levels at ±903.5 mV) | 1.832 Vpp | 1.833 Vpp | 1.822 Vpp | schematic | `convert` |
+| analog and reference power | at most 300 µW at typ | 36.2 µW | 31.7 µW | 43.2 µW | schematic | `convert` |
+| residue before the final comparison | at most 1.25 LSB (own row) | 2.18 LSB | 1.43 LSB | 1.31 LSB | schematic | `convert`, open |
+| largest terminal pair in the bootstrap switch | at most the supply (own row) | 1.2285 V | 1.1221 V | 1.3401 V | schematic | `switch_stress`, open |
+| reservoir recharge time constant | at most 6 ns (own row) | RECHARGE | | | schematic | `reservoir_recharge` |
+| conversions from a cold start until ready | at most 4 | STARTUP | | | schematic | `startup` |
+| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | DNLMAJOR | | | schematic | `dac_dnl` |
+| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | SIDEDNL | | | extracted | `side_dnl` |
+| DRC errors and LVS of the drawn side | zero, match | DRCLVS | | | layout | `cdac_side.toml` |
+| SNDR, SFDR, model agreement, logic rows | | not built yet | | | | listed in `signoff/pending` |
 
-All of these come from one `signoff run signoff/adc.toml` on commit 0700c94 (the run that
-`.ci/run` makes), with the schematic netlists of the cells; `doc/runs.md` gives the per-level
-table, the run times and the other recorded runs. That run ended SIGNOFF OPEN: every item that failed
-stands in `signoff/pending`.
+The `convert` figures come from `signoff sim signoff/adc.toml convert --corner CORNER` on commit
+2c71386, whose converter netlists the later commits leave unchanged, and were repeated by the
+whole run below. CIRUN Open rows stand in `signoff/pending` with their reasons, and each missed limit
+has its attempts in `doc/attempts/`. `doc/runs.md` gives the per-level tables, the run times, the
+crossed corners, the mismatch runs and the drawn side's first run in the converter, which failed.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make typ` | trims the tables and converts the 16 DC levels on transistors at the typical corner, then prints each level's code and `vres` after apply and at the end of the conversion |
-| `make test` | builds the netlists and the co-simulation library from source, runs the unit tests of the measurement code and then `signoff run signoff/adc.toml` |
-| `make budget` | prints the error budget at each corner from the unit counts in the netlists |
-| `make corners`, `make mc` | the converter at the slow and fast corners; the DAC bench on its 20 mismatch seeds and the converter on two |
+| `make test` | builds the netlists, the co-simulation library and the drawn side from source, runs the unit tests of the measurement code and then `signoff run` on `signoff/adc.toml` and `signoff/cdac_side.toml` at once |
+| `make budget` | prints the error budget at each corner from the unit counts and wire loads in the netlists |
+| `make corners` | the converter at the slow and fast corners |
+| `make -j4 mc` | at typ with fixed-seed mismatch: the DAC bench, the main comparator's offset and the coarse quantizer's thresholds on 20 seeds, and the converter on two seeds, each trimmed on its own seed |
+| `make core` | draws one side of the main DAC with its aux array and drivers in Magic (`build/layout/cdac_side.gds`) |
+| `make extract` | extracts the drawn side and simulates its weights from the extracted netlist (`side_dnl`) |
+| `make blocks CORNER=...` | the block benches of the switch, the coarse quantizer, the reservoir and the comparator at one corner |
+| `make -j2 crossed` | each block's shortest bench at six crossings of the supply, temperature and passives ranges |
+| `make crossed-converter` | the whole converter at ss, 1.08 V and 85 C |
 | `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
 
 ## Netlists
@@ -63,8 +76,15 @@ The cells are xschem schematics, netlisted by the build. Transistors are the kit
 subcircuits, which derive drain and source junction areas and perimeters from w and ng when the
 netlist leaves them at zero, so every device carries the kit's pre-layout junction estimate. The
 nets that matter (top plates, bottom plates, `vres`, the boosted gates and the comparator nodes)
-carry estimated wire loads as the kit's `cparasitic`. Matched capacitors are separate 1.155 µm
-cap_cmim instances.
+carry estimated wire loads as the kit's `cparasitic`. Those of `cdac_side` are kept apart in
+`spice/cdac_side_wires.spice`, because its schematic is also the reference for the drawn side's
+LVS. The build inserts them into `build/sim/cdac_side.spice`, which the converter benches simulate.
+Matched capacitors are separate 1.155 µm cap_cmim instances.
+
+The drawn side (`layout/cdac_side.tcl`) places its 548 main and 127 aux units in one
+common-centroid array of 33 columns with a ring of dummy units, the top plate on TopMetal1 over
+the bottom plates, the drivers in a row below the array and `vres` on its own strap.
+`doc/cdac_side.png` shows it.
 
 ## Tools
 
@@ -72,8 +92,8 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 against the locked limits in `signoff/adc.limits.toml`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of limits not met yet and parts not built yet. The flow also needs
-ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator, xschem, the IHP SG13G2 PDK
-under `$PDK_ROOT`, Tcl with tcllib, and GNU make. `.ci/run` installs the distribution packages and
+ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator, xschem, Magic, Netgen,
+KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. `.ci/run` installs the distribution packages and
 checks that the rest is present.
 
 ## Layout of the project
@@ -81,10 +101,11 @@ checks that the rest is present.
 | folder | holds |
 |---|---|
 | `xschem/` | the five leaf cells and their symbols |
-| `spice/` | `adc_top.spice`, the converter above the leaves |
+| `spice/` | `adc_top.spice`, the converter above the leaves, and the side's estimated wire loads |
+| `layout/` | the Magic script of the drawn side and its picture script |
 | `rtl/` | `sar_ctrl.sv` and its co-simulation wrapper |
 | `benches/` | the converter, DAC and start-up benches, and block benches under `blocks/` |
 | `tools/` | the trim, the measurement code, the DNL calculation and the budget |
-| `signoff/` | `adc.toml`, the copied limits and `pending` |
+| `signoff/` | `adc.toml`, `cdac_side.toml`, the copied limits and `pending` |
 | `doc/` | the design review, design notes and recorded runs |
 | `tests/` | unit tests of the tools, their cases, and planted faults |

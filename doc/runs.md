@@ -1,93 +1,114 @@
 # Recorded runs
 
-Every figure below comes from the transistor-level converter on the schematic netlists, with the
-estimated wire loads of the cells. None comes from an extracted layout or from the model, neither
-of which exists yet.
+The converter's figures come from the transistor-level converter on the schematic netlists, with
+the estimated wire loads of the cells (those of `cdac_side` from `spice/cdac_side_wires.spice`).
+The drawn side's figures come from its extracted layout. None comes from the model, which does not
+exist yet.
 
 ## Converter at three corners
 
-One `signoff run signoff/adc.toml` on commit 0700c94, from a clean clone by `.ci/run`, gave the
-`convert` figures below. Each corner ran the trim (tables cleared and aux code 64 on every code, in
-parallel), a check pass, and the final pass with the solved tables, which the figures describe.
+`signoff sim signoff/adc.toml convert --corner CORNER` on commit 2c71386, the three corners at once
+beside the converter at ss, 1.08 V and 85 C (9 to 11 ngspice processes on 8 cores). Each corner ran
+the pass with the tables cleared and the probe pass in parallel, solved the table from them, and
+ran the final pass, which the figures describe.
 
-| figure | typ | slow | fast |
-|---|---|---|---|
-| `vres_spread_mv` | 0.4393 | 0.3439 | 0.3275 |
-| `vres_spread_untrimmed_mv` | 22.685 | 22.588 | 22.827 |
-| spread predicted by the trim, mV | 0.215 | 0.196 | 0.167 |
-| `code_error_lsb` | 1.008 | 0.678 | 0.985 |
-| `levels_converted` | 16 | 16 | 16 |
-| `span_vpp` | 1.8564 | 1.8571 | 1.8635 |
-| `p_analog_uw` | 27.92 | 24.01 | 33.74 |
-| aux overhead fitted by the trim, steps a set bit | 1.65 | 1.42 | 1.89 |
-| aux entries, codes 0 to 7 (8 to 15 mirror them) | 90 69 49 34 20 9 4 1 | 92 72 47 31 19 10 3 1 | 90 70 49 34 20 10 3 1 |
+| figure | typ | slow | fast | ss, 1.08 V, 85 C |
+|---|---|---|---|---|
+| `vres_spread_mv` | 0.1231 | 0.1204 | 0.0872 | 0.1205 |
+| `vres_spread_untrimmed_mv` | 22.174 | 22.107 | 22.231 | 22.121 |
+| spread predicted by the trim, mV | 0.127 | 0.094 | 0.069 | 0.115 |
+| worst per-code prediction error, mV | 0.019 | 0.025 | 0.024 | 0.012 |
+| rms misfit of the aux model over the probe pass, mV | 0.0025 | 0.0024 | 0.0031 | 0.0016 |
+| `code_error_lsb` | 1.051 | 0.835 | 0.505 | 0.985 |
+| `levels_converted` | 16 | 16 | 16 | 16 |
+| `span_vpp` | 1.8318 | 1.8326 | 1.8223 | 1.8390 |
+| `p_analog_uw` | 36.15 | 31.74 | 43.15 | 31.98 |
+| `final_residue_lsb` | 2.179 | 1.426 | 1.312 | 1.762 |
+| aux entries, codes 0 to 7 (8 to 15 mirror them) | 95 96 69 46 38 28 21 24 | 111 93 77 55 46 41 29 36 | 106 83 69 45 38 28 21 32 | 107 89 73 51 42 27 25 22 |
+| fine-gain entries, codes 0 to 7 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 |
 
-The levels of the typical corner, as `make typ` prints them. The outer levels sit 20 LSB inside
-their bin centres and every level is 0.3 LSB off the integer grid. The fractional code is the code
-with the final residue added; at the end codes it differs from the code by up to 5 LSB, because
-the reservoir keeps sagging during the fine search and moves the top plates after the last
-decisions, in proportion to the coarse imbalance.
+The last column is `make crossed-converter` (`signoff sim signoff/adc.toml convert --corner slow
+--at temp=85`), the one converter run at a crossing. Every locked row of `convert` is met at the
+three corners and at that crossing. The residue before the final comparison is not
+(`doc/attempts/final_residue.md`). The aux entries of the end codes reach 111 of 127 at slow,
+because every set aux bit also charges its 5 µm driver from the reservoir.
+
+The levels at the typical corner, as `make typ` prints them. The outer levels lie at
+±(900 mV + 2 LSB of the 1.8 Vpp full scale), 13 LSB beyond their bin centres, and the others 6 to
+18 LSB off theirs and 0.3 LSB off the integer grid.
 
 | level | input, mV | code | fractional code | coarse code | vres after apply, mV | vres at the end, mV |
 |---|---|---|---|---|---|---|
-| 0 | -842.18 | 47 | 51.714 | 0 | 857.620 | 850.173 |
-| 1 | -794.55 | 74 | 77.362 | 1 | 857.489 | 851.534 |
-| 2 | -615.01 | 172 | 175.595 | 2 | 857.231 | 850.059 |
-| 3 | -552.72 | 206 | 209.078 | 3 | 857.234 | 850.963 |
-| 4 | -387.84 | 297 | 299.371 | 4 | 857.181 | 850.287 |
-| 5 | -310.90 | 340 | 341.409 | 5 | 857.401 | 850.871 |
-| 6 | -160.67 | 423 | 423.438 | 6 | 857.302 | 850.571 |
-| 7 | -69.07 | 473 | 473.662 | 7 | 857.231 | 850.598 |
-| 8 | 70.17 | 550 | 549.829 | 8 | 857.233 | 850.601 |
-| 9 | 161.77 | 601 | 600.026 | 9 | 857.304 | 850.580 |
-| 10 | 311.99 | 683 | 682.104 | 10 | 857.400 | 850.876 |
-| 11 | 388.94 | 727 | 724.138 | 11 | 857.181 | 850.298 |
-| 12 | 553.82 | 817 | 814.381 | 12 | 857.234 | 850.967 |
-| 13 | 616.11 | 851 | 847.969 | 13 | 857.230 | 850.071 |
-| 14 | 795.65 | 950 | 944.992 | 14 | 857.489 | 851.618 |
-| 15 | 843.28 | 977 | 972.077 | 15 | 857.620 | 850.172 |
+| 0 | −903.52 | 7 | 5.932 | 0 | 842.561 | 833.544 |
+| 1 | −794.55 | 67 | 67.113 | 1 | 842.622 | 833.664 |
+| 2 | −615.01 | 168 | 167.227 | 2 | 842.545 | 832.315 |
+| 3 | −552.72 | 202 | 202.466 | 3 | 842.596 | 833.201 |
+| 4 | −387.84 | 294 | 294.554 | 4 | 842.596 | 832.544 |
+| 5 | −310.90 | 338 | 337.708 | 5 | 842.559 | 832.850 |
+| 6 | −160.67 | 422 | 421.649 | 6 | 842.557 | 832.623 |
+| 7 | −69.07 | 473 | 472.858 | 7 | 842.499 | 832.664 |
+| 8 | 70.17 | 551 | 550.715 | 8 | 842.500 | 832.666 |
+| 9 | 161.77 | 602 | 601.925 | 9 | 842.558 | 832.647 |
+| 10 | 311.99 | 686 | 685.856 | 10 | 842.558 | 832.884 |
+| 11 | 388.94 | 729 | 728.914 | 11 | 842.596 | 832.554 |
+| 12 | 553.82 | 821 | 820.979 | 12 | 842.596 | 833.202 |
+| 13 | 616.11 | 857 | 856.035 | 13 | 842.557 | 832.399 |
+| 14 | 795.65 | 956 | 956.750 | 14 | 842.620 | 833.668 |
+| 15 | 903.52 | 1016 | 1017.368 | 15 | 842.561 | 833.545 |
 
-## Start-up and DAC matching
+## The trim's model
 
-In the same run `startup` gave 1, 2 and 1 conversions to ready at typ, slow and fast, and
-`dac_dnl` gave a major-transition DNL between 0.111 and 0.286 LSB over its 20 mismatch seeds
-(worst on seed 7).
+The probe pass sets the entries 93 66 51 30 23 7 6 0 3 2 12 17 37 46 72 86 (codes 0 to 15), so that
+within each mirror pair the entries differ and every aux bit toggles across the codes. From the
+charge on the reservoir at the end of apply,
 
-## Run times
+(1 + κ·d²)·(drop − drop₀) = (1 − drop/v₀)·Σ cost_b over the set bits,
 
-The same run took 2,779 s for the specification check on 8 cores, with the three corners of
-`convert`, `startup` and the 20 seeds of `dac_dnl` in parallel (up to 11 ngspice processes at once,
-each on one thread). The whole `.ci/run`, including the planted fault at three corners (482 s),
-took 54 minutes 49 seconds and ended SIGNOFF OPEN. The same `.ci/run` on a clean clone of commit
-ff7679b (a clean-up of the budget and the trim's return values) gave the same figures to the last
-printed digit, ended SIGNOFF OPEN, and took 47 minutes 44 seconds.
-
-| bench | typ | slow | fast |
-|---|---|---|---|
-| `convert`, pass with the tables cleared | 18 min 41 s | 19 min 32 s | 18 min 32 s |
-| `convert`, pass with aux code 64 | 18 min 49 s | 19 min 27 s | 18 min 54 s |
-| `convert`, check pass | 12 min 28 s | 12 min 48 s | 12 min 30 s |
-| `convert`, final pass | 13 min 39 s | 13 min 59 s | 13 min 37 s |
-| `startup` | 855 s | 862 s | 850 s |
-| `dac_dnl`, one seed | 75 to 117 s | | |
-
-These are wall times of single-threaded runs on a loaded machine: the first two passes shared the
-cores with `startup` and `dac_dnl`, and the later passes ran three at a time. A converter pass alone
-(18 conversions, 1.85 µs, reltol 1e-3) took about 15 minutes on an idle core. About 500 PSP
-transistors are evaluated at every time point, which dominates the run time.
+with drop₀ the same code's drop with the tables cleared, d the coarse imbalance over 480 units and
+v₀ the reservoir at the sample, the trim fits the seven bit costs and κ by least squares over the
+16 codes of the probe pass and solves each entry for one common drop. At typ on commit 2c71386 the
+bit costs were 1.69 to 16.7 mV (bit 0 to bit 6, 1.46 mV of it the charge of the 5 µm drivers on
+both sides) and κ −0.026, the raised segments' load on the reservoir. On the circuit of commit
+7a2cf84 with 1 µm drivers, the same trim (commit 951fc8c, `convert` at typ) gave a spread of
+0.083 mV against 0.089 mV predicted, where the trim it replaced had given 0.439 mV against
+0.215 mV.
 
 ## Accuracy of the spread
 
-`tools/reltol_check.tcl` (the second half of `make reltol`) ran the final typical pass of the run
-above again at half its reltol, with the same tables:
+`tools/reltol_check.tcl` (the second half of `make reltol`) ran the final typical pass of commit
+0700c94 again at half its reltol, with the same tables: 0.4393 mV at 1e-3 and 0.4479 mV at 5e-4,
+0.0086 mV apart against the 0.05 mV that trim and spread runs allow. It has not been run again on
+the present circuit. `startup` and `dac_dnl` now run at the same reltol of 1e-3: two mismatch seeds
+of `dac_dnl` gave 0.1421 and 0.1708 LSB at 1e-4 and 0.1421 and 0.1711 LSB at 1e-3 (commit
+7a2cf84, `signoff sim signoff/adc.toml dac_dnl --corner typ --samples 2`), in 27 % less time.
 
-| reltol | spread after apply |
-|---|---|
-| 1e-3 (the bench's) | 0.4393 mV |
-| 5e-4 | 0.4479 mV |
+## Drawn side
 
-Halving the reltol moved the spread by 0.0086 mV, against the 0.05 mV that the trim and spread
-runs allow. The half-reltol pass took 14 minutes 25 seconds alone.
+`signoff run signoff/cdac_side.toml` on commit 1938b69 (5 µm and 1 µm output drivers) ended
+SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match of 861 devices and 36 ports, the
+`side_dnl` row met at the three corners, and the planted layout fault (segment 4 typed with 30 units and
+segment 5 with 34 in the placement table) caught by LVS. It took 1 min 4 s wall and 2 min
+4 s of CPU (user plus system). The side is 16,133 µm². The side's extraction against the estimated
+wire loads of the schematic, at typ:
+
+| net | estimate | extracted |
+|---|---|---|
+| `top` to ground | 20 fF | 23.7 fF, and 158 fF to the units' own bottom plates |
+| `vres` | 30 fF | 25.0 fF |
+| bottom plates to ground | 0.6 to 6.9 fF | 2.2 to 43 fF |
+| bottom plates, all wiring | | 11 to 86 fF, mostly to the neighbouring bus lines |
+
+## Drawn side in the converter
+
+With `adc.toml` giving `cdac_side` its layout (commit 1938b69), `signoff sim signoff/adc.toml
+convert --corner typ` failed: spread 7.48 mV after trim (0.157 mV predicted, 5.19 mV worst
+prediction error), untrimmed 27.23 mV, code error 5.0 LSB, 14 of 16 levels, span 1.792 Vpp,
+final residue 3.9 LSB, power 36.75 µW. The bottom-plate wiring raised the cleared drop at
+mid-scale from 43.1 to 63.9 mV and shrank the span below full scale, and the coupling between the
+aux bus lines (18 to 26 fF between neighbours) left the aux model 1.06 mV rms from the probe pass.
+`dac_dnl` on the extracted sides gave 0.18 to 0.36 LSB over its 20 seeds (same commit), which
+meets its row. The converter benches went back to the schematic with estimated wire loads, and the
+drawn side's place in them stands in `signoff/pending` (`core_in_converter`).
 
 ## Budget
 
