@@ -206,6 +206,22 @@ proc trim::choose {cleared kappa v0 costs} {
     return $best
 }
 
+# drops and sampled reservoir for all 16 codes: a code that no level reached (a coarse decision
+# that mismatch moved into the next code) takes the fitted charge curve and the mean sample
+proc trim::complete {drops starts} {
+    if {[dict size $drops] < 12} { error "the charge curve needs 12 or more coarse codes, got [dict size $drops]" }
+    lassign [fit_drop $drops] alpha gamma beta
+    set mean [measure::mean [dict values $starts]]
+    set bases [dict create]
+    set samples [dict create]
+    for {set c 0} {$c < 16} {incr c} {
+        set d [imbalance $c]
+        dict set bases $c [expr {[dict exists $drops $c] ? [dict get $drops $c] : $alpha + $gamma * $d - $beta * $d * $d}]
+        dict set samples $c [expr {[dict exists $starts $c] ? [dict get $starts $c] : $mean}]
+    }
+    return [list $bases $samples]
+}
+
 # reservoir at the sample of each coarse code, in volts
 proc trim::sampled {records} {
     set result [dict create]
@@ -239,7 +255,8 @@ proc trim::run {dir header netlist options} {
     set probe_records [read_pass [deck::checked $probe_dir]]
     set cleared [drops $cleared_records]
     lassign [fit_aux $cleared [drops $probe_records] [sampled $probe_records] $probe] costs kappa misfit
-    lassign [choose $cleared $kappa [sampled $cleared_records] $costs] entries predicted spread
+    lassign [complete $cleared [sampled $cleared_records]] bases starts
+    lassign [choose $bases $kappa $starts $costs] entries predicted spread
 
     set vres [expr {$deck::vref + [measure::mean [lmap r $cleared_records { dict get $r vres_apply }]]}]
     set gains [gains $cleared $vres]

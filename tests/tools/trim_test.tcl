@@ -104,6 +104,19 @@ test few_codes {a probe pass with fewer than 12 codes fails} -body {
     trim::fit_aux $cleared $partial [trim::sampled $cleared_records] $trim::probe
 } -returnCodes error -match glob -result {*12 or more*}
 
+test missing_code {a code that no level reached takes the fitted curve, within 0.05 mV} -body {
+    set partial [dict remove $cleared 2]
+    set starts [dict remove [trim::sampled $cleared_records] 2]
+    lassign [trim::complete $partial $starts] bases samples
+    list [dict size $bases] [expr {abs([dict get $bases 2] - [dict get $cleared 2]) < 5e-5}] [format %.4f [dict get $samples 2]]
+} -result {16 1 0.8998}
+
+test too_few_codes {a pass with fewer than 12 codes cannot be completed} -body {
+    set partial [dict create]
+    foreach c {0 1 2 3 4 5 6 7 8 9 10} { dict set partial $c [dict get $cleared $c] }
+    trim::complete $partial $partial
+} -returnCodes error -match glob -result {*12 or more*}
+
 test known_gain {the end codes expand by 24.7 mV over 0.87 V, mid-scale not at all} -body {
     set gains [trim::gains $cleared 0.87]
     list [lindex $gains 0] [lindex $gains 15] [lindex $gains 8]
