@@ -5,7 +5,6 @@ array set size {
     MPn  {0.15 0.5}   MNn  {0.5 0.13}
     MPp  {0.5 0.13}   MNp  {0.15 0.5}
     MPo  {5.0 0.13}   MNo  {1.0 0.13}
-    MPs  {1.0 0.13}   MNs  {0.5 0.13}
     MPr1 {0.3 0.5}    MPr2 {0.3 0.5}
     MNr1 {0.5 0.13}   MNr2 {0.5 0.13}
     MNsw {1.0 0.13}   MNsw16 {0.5 0.13}
@@ -134,8 +133,8 @@ set d_contact 0.47
 
 set p_top $p_bottom
 set n_bottom $n_top
-foreach device {MPn MPp MPo MPs MPr1 MPr2} { set p_top [expr {max($p_top, $p_bottom + max([lindex $size($device) 0], 0.3))}] }
-foreach device {MNn MNp MNo MNs MNr1 MNr2} { set n_bottom [expr {min($n_bottom, $n_top - max([lindex $size($device) 0], 0.3))}] }
+foreach device {MPn MPp MPo MPr1 MPr2} { set p_top [expr {max($p_top, $p_bottom + max([lindex $size($device) 0], 0.3))}] }
+foreach device {MNn MNp MNo MNr1 MNr2} { set n_bottom [expr {min($n_bottom, $n_top - max([lindex $size($device) 0], 0.3))}] }
 foreach device {MNsw MNsw16} {
     set w [lindex $size($device) 0]
     set n_bottom [expr {min($n_bottom, min(0.25, 0.75 - $w / 2) - $w / 2)}]
@@ -229,14 +228,14 @@ proc output_stage {x pw pl nw nl} {
 }
 
 # regular slice: inverter n, output stage, inverter p; input on metal3 down to its pin
-proc slice {x0 input net {output {MPo MNo}}} {
+proc slice {x0 input net} {
     global size y_in y_dn y_dp p_bottom n_top
     set xa [expr {$x0 + 0.7}]
     set xc [expr {$xa + 1.45}]
     set xb [expr {$xc + 1.45}]
     lassign $size(MPn) pnw pnl; lassign $size(MNn) nnw nnl
     lassign $size(MPp) ppw ppl; lassign $size(MNp) npw npl
-    lassign $size([lindex $output 0]) pow pol; lassign $size([lindex $output 1]) now nol
+    lassign $size(MPo) pow pol; lassign $size(MNo) now nol
     set dn [inverter $xa $pnw $pnl $nnw $nnl 0]
     set dp [inverter $xb $ppw $ppl $npw $npl 1]
     set out [output_stage $xc $pow $pol $now $nol]
@@ -356,11 +355,8 @@ for {set k 0} {$k < 12} {incr k} { lappend slice_inputs seg\[$k\] bs$k }
 lappend slice_inputs fine\[6\] bf6
 for {set k 0} {$k < 5} {incr k} { lappend slice_inputs fine\[$k\] bf$k }
 for {set k 0} {$k < 7} {incr k} { lappend slice_inputs aux\[$k\] ba$k }
-
-# the small fine plates and the aux plates have the small output pair
 foreach {input net} $slice_inputs {
-    set output [expr {[regexp {^(bf[0-4]|ba[0-6])$} $net] ? {MPs MNs} : {MPo MNo}}]
-    set x [expr {[slice $x $input $net $output] + 0.3}]
+    set x [expr {[slice $x $input $net] + 0.3}]
 }
 set range_x0 $x
 foreach {input net} {seg[12] bs12 seg[13] bs13 seg[14] bs14 fine[5] bf5} {

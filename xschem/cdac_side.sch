@@ -123,29 +123,17 @@ C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0
 C {lab_pin.sym} 220 280 0 1 {name=l_np_s lab=vss}
 C {lab_pin.sym} 220 250 0 1 {name=l_np_b lab=vss}
 T {weak: the output pmos turns on late} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[24:12] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[24:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l_po_s lab=vres}
-C {lab_pin.sym} 380 150 0 0 {name=l_po_g lab=dp[24:12]}
-C {lab_pin.sym} 420 180 0 1 {name=l_po_d lab=bs[11:0],bf[6]}
+C {lab_pin.sym} 380 150 0 0 {name=l_po_g lab=dp[24:0]}
+C {lab_pin.sym} 420 180 0 1 {name=l_po_d lab=bs[11:0],bf[6],bf[4:0],ba[6:0]}
 C {lab_pin.sym} 420 150 0 1 {name=l_po_b lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 150 0 0 {name=MPs[11:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 120 0 1 {name=l_ps_s lab=vres}
-C {lab_pin.sym} 1380 150 0 0 {name=l_ps_g lab=dp[11:0]}
-C {lab_pin.sym} 1420 180 0 1 {name=l_ps_d lab=bf[4:0],ba[6:0]}
-C {lab_pin.sym} 1420 150 0 1 {name=l_ps_b lab=vdda}
-T {small fine and aux plates: each switching takes its gate charge from vres, which moves the top plates with the imbalance} 1340 200 0 0 0.2 0.2 {}
 T {on resistance from vres equal to the ground driver, so the comparator kickback moves both top plates alike} 340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[24:12] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 220 0 1 {name=l_no_d lab=bs[11:0],bf[6]}
-C {lab_pin.sym} 380 250 0 0 {name=l_no_g lab=dn[24:12]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[24:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l_no_d lab=bs[11:0],bf[6],bf[4:0],ba[6:0]}
+C {lab_pin.sym} 380 250 0 0 {name=l_no_g lab=dn[24:0]}
 C {lab_pin.sym} 420 280 0 1 {name=l_no_s lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l_no_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MNs[11:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 220 0 1 {name=l_ns_d lab=bf[4:0],ba[6:0]}
-C {lab_pin.sym} 1380 250 0 0 {name=l_ns_g lab=dn[11:0]}
-C {lab_pin.sym} 1420 280 0 1 {name=l_ns_s lab=vss}
-C {lab_pin.sym} 1420 250 0 1 {name=l_ns_b lab=vss}
-T {the skewed input inverters were sized for this pair} 1340 300 0 0 0.2 0.2 {}
 T {pulls the bottom plate to ground during track} 340 300 0 0 0.2 0.2 {}
 T {range capacitors (segments 12 to 14 and the 16-unit fine capacitor): drivers high impedance while range_hiz, input switch on the boosted gate} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPr1[3:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

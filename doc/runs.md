@@ -228,8 +228,7 @@ target on commit cb39aaa. Two runs were made at a time.
 | `strongarm` | decision time for 0.15 mV, ns | 1.30 | 0.57 | 0.58 | 1.00 | 1.29 | 0.40 |
 | `strongarm` | input noise, µV rms | 195 | 178 | 435 | 299 | 196 | 267 |
 | `strongarm` | wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
-| `cdac_side` | major-transition DNL, no mismatch, LSB, 1 µm and 0.5 µm drivers | 0.145 | 0.591 | 0.004 | 0.110 | 0.030 | 0.005 |
-| `cdac_side` | the same, 5 µm and 1 µm drivers | 0.0025 | 0.0019 | 0.0010 | 0.0007 | 0.0022 | 0.0026 |
+| `cdac_side` | major-transition DNL, no mismatch, LSB | 0.145 | 0.591 | 0.004 | 0.110 | 0.030 | 0.005 |
 
 Every run ended. These figures miss their targets:
 
@@ -241,7 +240,6 @@ Every run ended. These figures miss their targets:
 - `coarse_quantizer` at ff, wcs, 1.32 V, 85 C: two wrong decisions, at the outermost thresholds
   (k0 and k14) with 3.7 mV on the top plates, both on the last coarse decision. The threshold
   errors are within 1.2 LSB.
-- `cdac_side` had 0.59 LSB of systematic major-transition DNL at ss, 1.32 V, −40 C (0.15 LSB at the
-  slow corner) with its first drivers, because the bottom plates had not settled when the bench
-  read them. With the output drivers at 5 µm and 1 µm it has at most 0.0026 LSB at every crossing
-  (the same target on commit e555165, schematic with estimated wire loads).
+- `cdac_side` has 0.59 LSB of systematic major-transition DNL at ss, 1.32 V, −40 C (0.15 LSB at the
+  slow corner), against the 0.7 LSB row that the mismatch must also fit in. The `dac_dnl` row runs
+  at the typical corner only.
