@@ -56,10 +56,31 @@ the converter was not run with them.
 Runs: `benches/blocks/strongarm.sp` by hand at each corner with the capacitors added to a copy of
 the strongarm netlist, commit 1938b69.
 
+## Attempt 4
+
+The output pair of the small fine plates (`bf[4:0]`) and of the aux plates went back to 1 µm PMOS
+and 0.5 µm NMOS, so that the last fine steps take less gate charge from the reservoir, while the
+segments, 32r and 16 kept 5 µm and 1 µm against the kickback.
+
+| corner | largest residue, LSB | spread after trim, mV |
+|---|---|---|
+| typ | 1.189 | 0.092 |
+| slow | not measured | not measured |
+| fast | 1.032 | 0.189 |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on commit b2a1d4e, schematic with
+estimated wire loads. At slow the probe pass stopped at 988 ns with "timestep too small", so the
+bench failed there. The change was reverted (commit 70a0e27) rather than land a converter that does
+not simulate at one corner. It is the most promising of the four and needs the slow corner's
+convergence found first.
+
 ## Analysis
 
 Two effects remain, both proportional to the coarse imbalance: the common-mode kickback through
 drivers of unequal impedance, whose ratio moves with the corner, and the reservoir's sag during
-the fine search. A comparator front end that keeps the kickback off the top plates (a
+the fine search. Each fine step takes the gate charge of its 5 µm driver from the reservoir, and
+the sag it causes moves the top-plate difference by up to 0.66 mV at the end codes at typ,
+against the last step's own 1.38 mV (the measured last step ranges from 0.84 to 1.88 mV over the
+codes), which attempt 4 confirms. A comparator front end that keeps the kickback off the top plates (a
 preamplifier, or an input pair isolated from the regenerating nodes) and drivers that load the
 reservoir less are the next steps. The row stays open in `signoff/pending`.
