@@ -185,6 +185,12 @@ of the logic is a digital oscillator, so no analog edge is simulated for it.
 `.meas` lines inside `.control`, and `>` inside `let` is taken as output redirection. The block
 benches measure with control-block `meas` and compare with `gt` and `lt`.
 
+**A coarse code that no level reached (trim).** On the first mismatch seed the level placed 16 LSB
+below the threshold between codes 2 and 3 was decided into code 3, so the pass with the tables
+cleared held no code 2 and the trim stopped (`signoff sim signoff/adc.toml convert --corner typ
+--samples 2`, commit 2c71386). The 32r step converts such a level correctly. A code that no level
+reached now takes the charge curve fitted to the other codes.
+
 **One cell in the converter's netlist.** The command bench named only `cdac_side` as its cell, and
 the netlist that signoff hands to a command bench holds just the cells it names, so the first
 converter run had no comparator, switches or reservoir. The bench now names all five cells.

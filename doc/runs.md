@@ -110,6 +110,23 @@ aux bus lines (18 to 26 fF between neighbours) left the aux model 1.06 mV rms fr
 meets its row. The converter benches went back to the schematic with estimated wire loads, and the
 drawn side's place in them stands in `signoff/pending` (`core_in_converter`).
 
+## Mismatch at typ
+
+`make -j4 mc` runs the mismatch benches at the typical corner with the kit's mismatch libraries and
+fixed seeds 1 to 20.
+
+The main comparator's input-referred offset (`comparator_offset`, a 40 mV differential ramp at
+0.89 V common mode on 1.25 pF top-plate capacitors, 0.31 mV steps; `signoff sim signoff/adc.toml
+comparator_offset --corner typ --samples 20` on commit 2c71386) has a mean of 0.34 mV and a sigma
+of 5.11 mV over the 20 seeds, at most −10.32 mV (seed 17), that is 6.9 LSB at the top plate. The
+converter treats it as an offset. Against the coarse quantizer's decisions it uses part of the
+32 LSB either side that the 32r step leaves for the coarse-to-main error.
+
+MCCOARSE
+
+The converter on two seeds, each trimmed on its own seed (`signoff sim signoff/adc.toml convert
+--corner typ --samples 2`): MCCONVERT
+
 ## Budget
 
 `make budget` on commit 0700c94. The comparator noise is the block's .noise estimate, and the
