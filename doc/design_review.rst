@@ -159,8 +159,8 @@ Status "open" means that the covering run does not exist yet or misses, and the 
      - The kick runs on ``track`` while the bottom plate is held, the bottom-plate reset follows
        ``stack``, the pass gate follows the bottom plate and the gate discharge has two cascodes.
        ``switch_stress`` judges every terminal pair of every device against the corner's supply.
-     - Open: 20 to 42 mV over the supply for about 30 ps on the input inverter's output, and 13 mV
-       held for over 100 ps across XM6 during the kick (``doc/attempts/switch_stress.md``).
+     - Open: 20 to 42 mV over the supply for about 30 ps on the input inverter's output, and 12 to
+       15 mV held for over 100 ps across XM6 during the kick (``doc/attempts/switch_stress.md``).
    * - R20
      - The trim charged every set aux bit one common overhead while the bit loads run from 0.6 to
        6.9 fF, and predicted 0.215 mV where the typical spread was 0.439 mV.
@@ -177,7 +177,8 @@ Status "open" means that the covering run does not exist yet or misses, and the 
      - blocks landing
      - Three converter passes per corner; ``startup`` and ``dac_dnl`` at the converter's reltol of
        1e-3; the reservoir fault on a 2 s recharge bench in place of the start-up bench.
-     - The clean-clone ``.ci/run`` recorded in ``doc/runs.md``.
+     - Clean-clone ``.ci/run`` of commit 021512a: 149.4 CPU-minutes (at most 150) and 30 min
+       58 s on 8 cores, 58 s over the 30 minutes (``doc/runs.md``).
    * - R22
      - The outer levels sat at ±843 mV, so the 1.8 Vpp full scale was never converted on
        transistors.

@@ -41,17 +41,21 @@ layout. Each figure names the run that made it and its source.
 | analog and reference power | at most 300 µW at typ | 36.2 µW | 31.7 µW | 43.2 µW | schematic | `convert` |
 | residue before the final comparison | at most 1.25 LSB (own row) | 2.18 LSB | 1.43 LSB | 1.31 LSB | schematic | `convert`, open |
 | largest terminal pair in the bootstrap switch | at most the supply (own row) | 1.2285 V | 1.1221 V | 1.3401 V | schematic | `switch_stress`, open |
-| reservoir recharge time constant | at most 6 ns (own row) | RECHARGE | | | schematic | `reservoir_recharge` |
-| conversions from a cold start until ready | at most 4 | STARTUP | | | schematic | `startup` |
-| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | DNLMAJOR | | | schematic | `dac_dnl` |
-| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | SIDEDNL | | | extracted | `side_dnl` |
-| DRC errors and LVS of the drawn side | zero, match | DRCLVS | | | layout | `cdac_side.toml` |
+| reservoir recharge time constant | at most 6 ns (own row) | 3.99 ns | 4.79 ns | 3.23 ns | schematic | `reservoir_recharge` |
+| conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | schematic | `startup` |
+| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.298 LSB | | | schematic | `dac_dnl` |
+| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.137 LSB | 0.127 LSB | 0.149 LSB | extracted | `side_dnl` |
+| DRC errors and LVS of the drawn side | zero, match | 0, match | | | layout | `cdac_side.toml` |
 | SNDR, SFDR, model agreement, logic rows | | not built yet | | | | listed in `signoff/pending` |
 
 The `convert` figures come from `signoff sim signoff/adc.toml convert --corner CORNER` on commit
-2c71386, whose converter netlists the later commits leave unchanged, and were repeated by the
-whole run below. CIRUN Open rows stand in `signoff/pending` with their reasons, and each missed limit
-has its attempts in `doc/attempts/`. `doc/runs.md` gives the per-level tables, the run times, the
+2c71386, whose converter netlists the later commits leave unchanged, and the whole `.ci/run` on a
+clean clone of commit 021512a repeated them to the last digit and gave the other figures. That run
+ended SIGNOFF OPEN for `signoff/adc.toml` and SIGNOFF PASS for `signoff/cdac_side.toml`, in
+30 min 58 s and 149.4 CPU-minutes on 8 cores. The specification asks for the reservoir spread on
+the extracted core; it stands on the schematic here, because the first drawn side failed in the
+converter, and that item is open. Open rows stand in `signoff/pending` with their reasons, and
+each missed limit has its attempts in `doc/attempts/`. `doc/runs.md` gives the per-level tables, the run times, the
 crossed corners, the mismatch runs and the drawn side's first run in the converter, which failed.
 
 ## Commands

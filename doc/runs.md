@@ -56,6 +56,35 @@ The levels at the typical corner, as `make typ` prints them. The outer levels li
 | 14 | 795.65 | 956 | 956.750 | 14 | 842.620 | 833.668 |
 | 15 | 903.52 | 1016 | 1017.368 | 15 | 842.561 | 833.545 |
 
+## Run times
+
+`.ci/run` on a clean clone of commit 021512a, with an empty HOME and nothing beside the clone, on
+8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (every failed item in `signoff/pending`) and
+`signoff/cdac_side.toml` SIGNOFF PASS. `time` gave 30 min 58 s of wall time and 148 min 57 s user
+plus 29 s system, 149.4 CPU-minutes. The CPU time is within the 150 CPU-minutes set for this work;
+the wall time is 58 s over the 30 minutes. The converter's slow corner is the longest path: its
+cleared and probe passes (17 min, beside the other corners, `startup` and `dac_dnl`) and then its
+final pass (13 min).
+
+The share of each bench, from its own `time signoff sim` run (user plus system; the convert runs
+had 8 to 11 ngspice processes on the 8 cores, as in CI):
+
+| bench | CPU-minutes | run |
+|---|---|---|
+| `convert`, typ, three passes | 35.7 | commit 2c71386 |
+| `convert`, slow | 36.9 | commit 2c71386 |
+| `convert`, fast | 35.6 | commit 2c71386 |
+| `startup`, one corner (five conversions) | 3.1 | fast, commit 75f4873 |
+| `dac_dnl`, 20 seeds at typ | 17.3 | commit 1938b69 (the same deck on the extracted sides) |
+| `switch_stress`, one corner and its 1.08 V, 85 C case | 0.4 | typ, commit 8121b42 |
+| `reservoir_recharge`, one corner, and each fault run | 0.03 | typ, commit 75f4873 |
+| `signoff run signoff/cdac_side.toml`, whole with its fault | 2.1 | commit 1938b69 |
+
+In CI the three passes of each corner took 963 to 1031 s (cleared and probe, at once) and 783 to
+805 s (final) of wall time, `startup` 311 to 332 s a corner, and the 20 `dac_dnl` seeds 1,456 s
+in all. The specification check of `signoff/adc.toml` took 1,832 s. On a 2-core machine the same
+149 CPU-minutes need at least 75 minutes.
+
 ## The trim's model
 
 The probe pass sets the entries 93 66 51 30 23 7 6 0 3 2 12 17 37 46 72 86 (codes 0 to 15), so that
