@@ -142,7 +142,8 @@ drawn side's place in them stands in `signoff/pending` (`core_in_converter`).
 ## Mismatch at typ
 
 `make -j4 mc` runs the mismatch benches at the typical corner with the kit's mismatch libraries and
-fixed seeds 1 to 20.
+fixed seeds 1 to 20. The DAC bench's 20 seeds are part of every `signoff run` (0.112 to 0.298 LSB
+in the clean-clone run).
 
 The main comparator's input-referred offset (`comparator_offset`, a 40 mV differential ramp at
 0.89 V common mode on 1.25 pF top-plate capacitors, 0.31 mV steps; `signoff sim signoff/adc.toml
@@ -151,10 +152,31 @@ of 5.11 mV over the 20 seeds, at most −10.32 mV (seed 17), that is 6.9 LSB at 
 converter treats it as an offset. Against the coarse quantizer's decisions it uses part of the
 32 LSB either side that the 32r step leaves for the coarse-to-main error.
 
-MCCOARSE
+The coarse quantizer's block bench with mismatch (`make -j4 mc-coarse`, commit b5bb735, seeds 1
+to 20; each seed runs the 15 thresholds twice, 10 mV either side at the input) gives the threshold
+error of the coarse DAC, read where the coarse top-plate difference crosses zero: mean 0.08 LSB,
+sigma 1.36 LSB, at most 2.43 LSB (seed 8). That figure leaves out the coarse comparator's offset.
+The comparator decided against the 10 mV input at one of the two runs of every threshold (14 or
+15 wrong decisions of 30) in 8 of the 20 seeds, so its offset exceeds 10 mV (5.5 LSB) there; in
+the converter's first mismatch seed a level 16 LSB inside its bin was decided into the next coarse
+code. The combined coarse-to-main error is therefore not yet measured against the 32 LSB that the
+32r step leaves either side; it stands in `signoff/pending` (`mc_coarse_offset`).
 
 The converter on two seeds, each trimmed on its own seed (`signoff sim signoff/adc.toml convert
---corner typ --samples 2`): MCCONVERT
+--corner typ --samples 2`, commit b5bb735, schematic with estimated wire loads):
+
+| figure | seed 1 | seed 2 | no mismatch |
+|---|---|---|---|
+| `vres_spread_mv` | 0.1377 | 0.1109 | 0.1231 |
+| `vres_spread_untrimmed_mv` | 22.189 | 22.161 | 22.174 |
+| worst per-code prediction error, mV | 0.014 | 0.015 | 0.019 |
+| `code_error_lsb` | 0.644 | 0.851 | 1.051 |
+| `levels_converted` | 16 | 16 | 16 |
+| `final_residue_lsb` | 5.42 | 5.54 | 2.18 |
+
+In seed 1 the level of code 2 was decided into code 3, and the trim took code 2's drop from the
+fitted charge curve. The final residue grows with the main comparator's offset, because the search
+converges to the comparator's threshold; its row is judged without mismatch.
 
 ## Budget
 

@@ -48,5 +48,7 @@ also prints the largest level that a pair holds for 100 ps (`stress_held_v`): at
 gate-drain, 1.2132 V, while XM6 sinks the kick current and the bottom plate sits 13 mV below
 ground with XM6's gate at `vdda`. An NMOS that holds a node at ground while the node draws current
 from ground always leaves that node below its source, so this pair too needs a gate below `vdda` during
-the kick or a kick with no current through the bottom plate. Neither was built. The row stays
-open in `signoff/pending`.
+the kick or a kick with no current through the bottom plate. Neither was built. In the clean-clone
+`.ci/run` of commit 021512a the held level was 12.0 to 14.9 mV over the supply in all six cases of
+the two rows, every one of them on XM6 but one on XM5, and the peak margins were −20.1 to
+−42.1 mV. The row stays open in `signoff/pending`.
