@@ -227,6 +227,28 @@ proc output_stage {x pw pl nw nl} {
     return $d
 }
 
+# gate of an input inverter from the n to the p diffusion, with its contact on the input line
+proc gate_input {x pl nl} {
+    global y_in p_bottom n_top
+    poly_run $x $nl $n_top $y_in
+    poly_run $x $pl $y_in $p_bottom
+    poly_contact $x $y_in
+    sq via1 $x $y_in 0.1
+}
+
+# the inverters' outputs to the output stage's gates, the input pin and the riser; returns the
+# slice's right edge
+proc slice_outputs {dn dp out xb xc input net} {
+    global y_dn y_dp
+    hline m1 $y_dn $dn $xc
+    sq via1 $dp $y_dp 0.1
+    sq via1 $xc $y_dp 0.1
+    hline m2 $y_dp [expr {$xc - 0.15}] [expr {$dp + 0.15}] 0.15
+    input_pin $xc $input
+    riser $out $net
+    return [expr {$xb + 0.47 + 0.15}]
+}
+
 # regular slice: inverter n, output stage, inverter p; input on metal3 down to its pin
 proc slice {x0 input net} {
     global size y_in y_dn y_dp p_bottom n_top
@@ -239,20 +261,10 @@ proc slice {x0 input net} {
     set dn [inverter $xa $pnw $pnl $nnw $nnl 0]
     set dp [inverter $xb $ppw $ppl $npw $npl 1]
     set out [output_stage $xc $pow $pol $now $nol]
-    foreach x [list $xa $xb] pl [list $pnl $ppl] nl [list $nnl $npl] {
-        poly_run $x $nl $n_top $y_in
-        poly_run $x $pl $y_in $p_bottom
-        poly_contact $x $y_in
-        sq via1 $x $y_in 0.1
-    }
+    gate_input $xa $pnl $nnl
+    gate_input $xb $ppl $npl
     hline m2 $y_in [expr {$xa - 0.15}] [expr {$xb + 0.15}] 0.15
-    hline m1 $y_dn $dn $xc
-    sq via1 $dp $y_dp 0.1
-    sq via1 $xc $y_dp 0.1
-    hline m2 $y_dp [expr {$xc - 0.15}] [expr {$dp + 0.15}] 0.15
-    input_pin $xc $input
-    riser $out $net
-    return [expr {$xb + 0.47 + 0.15}]
+    return [slice_outputs $dn $dp $out $xb $xc $input $net]
 }
 
 # range slice: nor of the input and range_hiz in place of inverter n
@@ -287,18 +299,9 @@ proc range_slice {x0 input net} {
     sq via1 $x2 $y_in 0.1
     set dp [inverter $xb $ppw $ppl $npw $npl 1]
     set out [output_stage $xc $pow $pol $now $nol]
-    poly_run $xb $npl $n_top $y_in
-    poly_run $xb $ppl $y_in $p_bottom
-    poly_contact $xb $y_in
-    sq via1 $xb $y_in 0.1
+    gate_input $xb $ppl $npl
     hline m2 $y_in [expr {$x2 - 0.15}] [expr {$xb + 0.15}] 0.15
-    hline m1 $y_dn $middle $xc
-    sq via1 $dp $y_dp 0.1
-    sq via1 $xc $y_dp 0.1
-    hline m2 $y_dp [expr {$xc - 0.15}] [expr {$dp + 0.15}] 0.15
-    input_pin $xc $input
-    riser $out $net
-    return [expr {$xb + 0.47 + 0.15}]
+    return [slice_outputs $middle $dp $out $xb $xc $input $net]
 }
 
 # input: via2 on the input track, metal3 down to a pin below the vss rail

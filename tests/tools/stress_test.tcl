@@ -76,30 +76,25 @@ test substrate_bulk {the bulk pairs of a device in the substrate are kept apart}
     list [format %.3f $judged] [format %.3f $volts] $device
 } -result {0.000 2.000 XM1}
 
-test held_spike {a 30 ps spike is left out of the held level, a 200 ps plateau is not} -body {
+# 1 ns at 10 ps a point: 0.5 V with a 30 ps spike to 1.25 V and a 200 ps plateau at 1.1 V
+proc spike_and_plateau {spike plateau} {
     set time {}
     set values {}
     for {set k 0} {$k <= 100} {incr k} {
-        set t [expr {$k * 10e-12}]
-        lappend time $t
         set ps [expr {$k * 10}]
-        lappend values [expr {$ps >= 200 && $ps < 230 ? 1.25 : ($ps >= 600 && $ps < 800 ? 1.1 : 0.5)}]
+        lappend time [expr {$ps * 1e-12}]
+        lappend values [expr {$ps >= $spike && $ps < $spike + 30 ? 1.25 : ($ps >= $plateau && $ps < $plateau + 200 ? 1.1 : 0.5)}]
     }
     lassign [stress::held $time $values] level start
     list [format %.3f $level] [format %.0f [expr {$start * 1e12}]]
+}
+
+test held_spike {a 30 ps spike is left out of the held level, a 200 ps plateau is not} -body {
+    spike_and_plateau 200 600
 } -result {1.100 600}
 
 test held_order {the held level is found with the plateau before the spike too} -body {
-    set time {}
-    set values {}
-    for {set k 0} {$k <= 100} {incr k} {
-        set t [expr {$k * 10e-12}]
-        lappend time $t
-        set ps [expr {$k * 10}]
-        lappend values [expr {$ps >= 700 && $ps < 730 ? 1.25 : ($ps >= 100 && $ps < 300 ? 1.1 : 0.5)}]
-    }
-    lassign [stress::held $time $values] level start
-    list [format %.3f $level] [format %.0f [expr {$start * 1e12}]]
+    spike_and_plateau 700 100
 } -result {1.100 100}
 
 test held_worst {the held level of a case goes to its own group, below its peak} -body {

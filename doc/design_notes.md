@@ -125,7 +125,8 @@ DAC bench, which reads 2.8 ns after each edge, still gives 2.82 to 2.85 LSB on t
 0.7 LSB allowed. With the output pair of the segment and fine drivers at twice its width in that
 run's netlist (2 µm PMOS, 1 µm NMOS), the first sample gives 0.20 LSB, so the drivers must be
 resized for the drawn loads. The driver rows of the layout grow from fixed edges, so such a size
-changes only the table at the top of the layout script.
+changes only the table at the top of the layout script. The output pair is now 5 µm and 1 µm, and
+`dac_dnl` on the extracted sides gives 0.18 to 0.36 LSB over its 20 seeds (commit 1938b69).
 
 **Top-plate coupling that depends on where a segment sits (cdac_side).** The first placement gave
 0.42 LSB of major-transition DNL on the extracted side with no mismatch. Tracks beside the plates
