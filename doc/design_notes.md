@@ -112,6 +112,12 @@ from the reservoir (3.2 aux steps for each set aux bit at typ, up from 1.4 to 1.
 absorbs: the same typical run gave a spread of 0.344 mV, a code error of 1.195 LSB and a span of
 1.868 Vpp.
 
+**Converter that stopped at the slow corner (cdac_side).** With the small fine and aux plates on a
+1 µm and 0.5 µm output pair and the other plates on 5 µm and 1 µm, the probe pass at slow stopped
+at 988 ns with "timestep too small" (`signoff sim signoff/adc.toml convert --corner slow`, commit
+b2a1d4e), while typ and fast converted. The change was reverted, and one output pair serves every
+plate until the cause is found.
+
 ## Layout
 
 **Bottom-plate loads of the first drawn array (cdac_side).** With the bus lines under the array at
