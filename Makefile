@@ -15,6 +15,15 @@ include rtl/Makefile.cosim
 .PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
+
+# ngspice set-up of a hand-run folder: the kit's compiled models, one thread
+OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+spiceinit = printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' \
+  $(OSDI)/psp103.osdi $(OSDI)/psp103_nqs.osdi $(OSDI)/r3_cmc.osdi $(OSDI)/mosvar.osdi > $(1)/.spiceinit
+
+# a block bench copied into a run folder that holds its own header.spice
+block_deck = sed -e 's\#\.\./\.\./build/header\.spice\#header.spice\#' -e 's\#\.\./\.\./build/xschem/\#$(CURDIR)/build/xschem/\#' \
+  benches/blocks/$(1).sp > $(2)/$(1).sp
 all: netlists cosim
 
 netlists: $(NETLISTS) build/sim/cdac_side.spice
@@ -37,8 +46,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 blocks: netlists
 	@mkdir -p build/blocks
 	tclsh tools/corner_header.tcl $(CORNER) > build/header.spice
-	@osdi=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi; \
-	  printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' $$osdi/psp103.osdi $$osdi/psp103_nqs.osdi $$osdi/r3_cmc.osdi $$osdi/mosvar.osdi > build/blocks/.spiceinit
+	@$(call spiceinit,build/blocks)
 	@for block in $(BLOCKS); do \
 	  (cd build/blocks && ngspice -b ../../benches/blocks/$$block.sp > $$block.$(CORNER).log 2>&1) || exit 1; \
 	  echo "$$block at $(CORNER):"; grep -E '^[a-z_0-9]+ *= *[-0-9.e+]+' build/blocks/$$block.$(CORNER).log; \
@@ -62,8 +70,7 @@ crossed_netlists = $(if $(filter cdac_side,$1),$(NETLISTS) build/sim/cdac_side.s
 build/crossed/%.log: $$(call crossed_netlists,$$(*F))
 	@mkdir -p $(@D)
 	@tclsh tools/corner_header.tcl $(subst _, ,$(notdir $(*D))) > $(@D)/header.spice
-	@osdi=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi; \
-	  printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' $$osdi/psp103.osdi $$osdi/psp103_nqs.osdi $$osdi/r3_cmc.osdi $$osdi/mosvar.osdi > $(@D)/.spiceinit
+	@$(call spiceinit,$(@D))
 	@if [ $(*F) = switch_stress ]; then \
 	  { echo 'switch_stress at a crossing'; echo '.include header.spice'; \
 	    echo ".include $(CURDIR)/build/xschem/bootstrap_switch.spice"; echo '.option method=gear reltol=1e-4'; \
@@ -74,8 +81,7 @@ build/crossed/%.log: $$(call crossed_netlists,$$(*F))
 	    for cell in xschem/bootstrap_switch xschem/reservoir sim/cdac_side xschem/strongarm; do echo ".include $(CURDIR)/build/$$cell.spice"; done; \
 	    echo '.option method=gear reltol=1e-4'; tail -n +2 benches/dac_dnl.sp; } > $(@D)/cdac_side.sp; \
 	else \
-	  sed -e 's#\.\./\.\./build/header\.spice#header.spice#' -e 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' \
-	    benches/blocks/$(*F).sp > $(@D)/$(*F).sp; \
+	  $(call block_deck,$(*F),$(@D)); \
 	fi
 	@cd $(@D) && { ngspice -b $(if $(filter switch_stress,$(*F)),run,$(*F)).sp > $(*F).run 2>&1 || echo "run failed: ngspice exit $$?" >> $(*F).run; }
 	@if [ $(*F) = cdac_side ]; then \
@@ -113,10 +119,8 @@ MC_COARSE := $(foreach seed,$(shell seq 1 20),build/mc/coarse/sample_$(seed)/run
 build/mc/coarse/sample_%/run.log: $(NETLISTS)
 	@mkdir -p $(@D)
 	@tclsh tools/corner_header.tcl typ mismatch $* > $(@D)/header.spice
-	@osdi=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi; \
-	  printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' $$osdi/psp103.osdi $$osdi/psp103_nqs.osdi $$osdi/r3_cmc.osdi $$osdi/mosvar.osdi > $(@D)/.spiceinit
-	@sed -e 's#\.\./\.\./build/header\.spice#header.spice#' -e 's#\.\./\.\./build/xschem/#$(CURDIR)/build/xschem/#' \
-	  benches/blocks/coarse_quantizer.sp > $(@D)/coarse_quantizer.sp
+	@$(call spiceinit,$(@D))
+	@$(call block_deck,coarse_quantizer,$(@D))
 	@cd $(@D) && ngspice -b coarse_quantizer.sp > run.log.part 2>&1 && mv run.log.part run.log
 
 mc-coarse: $(MC_COARSE)

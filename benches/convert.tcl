@@ -32,9 +32,9 @@ foreach r $records {
     set decisions [lmap b {6 5 4 3 2 1 0} { expr {($fine_n >> $b) & 1} }]
     set unit [expr {([dict get $r residue_before] - [dict get $r residue_after]) * ([lindex $decisions end] ? 1 : -1)}]
     if {$unit <= 0} { puts stderr "last fine step moved the top plates the wrong way: $r"; exit 1 }
-    set entry [lindex $gains $c]
-    lappend fractional [measure::fractional_code $c $decisions [expr {[dict get $r residue_after] / $unit}] $entry]
-    lappend residues [expr {[dict get $r residue_after] / $unit}]
+    set residue [expr {[dict get $r residue_after] / $unit}]
+    lappend fractional [measure::fractional_code $c $decisions $residue [lindex $gains $c]]
+    lappend residues $residue
 }
 
 # trim's prediction against the final pass, level by level

@@ -1,4 +1,6 @@
 # per-sample values of one printed figure from a signoff sim folder, and their summary
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval mc {}
 
 # "name = value" lines of every sample's log (a deck's run.log or a command's command.log)
@@ -22,13 +24,11 @@ proc mc::collect {folder name} {
 # mean, sigma and the value of largest magnitude with its sample
 proc mc::summary {values} {
     set n [dict size $values]
-    set sum 0.0
     set worst ""
     dict for {sample value} $values {
-        set sum [expr {$sum + $value}]
         if {$worst eq "" || abs($value) > abs([lindex $worst 1])} { set worst [list $sample $value] }
     }
-    set mean [expr {$sum / $n}]
+    set mean [measure::mean [dict values $values]]
     set squares 0.0
     dict for {sample value} $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
     set sigma [expr {$n > 1 ? sqrt($squares / ($n - 1)) : 0.0}]
