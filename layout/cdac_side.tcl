@@ -36,89 +36,108 @@ proc pin {name layer x0 y0 x1 y1} {
 # unit array geometry
 set pitch_x 3.8
 set pitch_y 2.64
-set rows 22
+set rows 16
 set ring_gap 6.36
 set strip_end 0.82
 set aux_gap 1.6
 # metal3 track places in a column, under the plate
-set slot_places {0.15 0.57 0.99 1.41 1.83 2.25 2.67}
+set slot_places {0.3 0.72 1.14 1.56 1.98 2.4}
 set edge_extension 0.6
 set bus_pitch 1.0
 
-# columns: ring, three aux, 25 main, three aux, ring
-set columns 33
-set centre 16
+# columns: ring, 14 aux, 38 main, ring; main column j mirrors to mirror_sum - j
+set aux_columns 14
+set main_columns 38
+set columns [expr {$aux_columns + $main_columns + 2}]
+set last [expr {$columns - 1}]
+set mirror_sum [expr {2 * ($aux_columns + 1) + $main_columns - 1}]
+set centre [expr {$mirror_sum / 2}]
 proc column_x {j} {
-    global pitch_x aux_gap array_x0
+    global pitch_x aux_gap array_x0 aux_columns last
     set x [expr {$array_x0 + $pitch_x * $j}]
-    if {$j >= 4} { set x [expr {$x + $aux_gap}] }
-    if {$j >= 29} { set x [expr {$x + $aux_gap}] }
+    if {$j > $aux_columns} { set x [expr {$x + $aux_gap}] }
+    if {$j == $last} { set x [expr {$x + $aux_gap}] }
     return $x
 }
 proc column_kind {j} {
-    if {$j == 0 || $j == 32} { return ring }
-    if {$j <= 3 || $j >= 29} { return aux }
+    global last aux_columns
+    if {$j == 0 || $j == $last} { return ring }
+    if {$j <= $aux_columns} { return aux }
     return main
 }
 
-# unit groups: name, bottom-plate net, count; main pairs fill the half plane from the centre column out
-set main_groups {
-    C2 bf1 2  C4 bf2 4  C4r bf3 4  C8 bf4 8  C16 bf5 16  C32r bf6 32
-    Cseg0 bs0 32  Cseg1 bs1 32  Cseg2 bs2 32  Cseg3 bs3 32  Cseg4 bs4 32
-    Cseg5 bs5 32  Cseg6 bs6 32  Cseg7 bs7 32  Cseg8 bs8 32  Cseg9 bs9 32
-    Cseg10 bs10 32  Cseg11 bs11 32  Cseg12 bs12 32  Cseg13 bs13 32  Cseg14 bs14 32
-}
-set aux_groups {Caux64 ba6 64  Caux32 ba5 32  Caux16 ba4 16  Caux8 ba3 8  Caux4 ba2 4  Caux2 ba1 2}
-
-# half-plane positions {column row}; the mirror of (j, i) is (32 - j, 21 - i)
-set main_half {}
-for {set i 0} {$i < $rows / 2} {incr i} { lappend main_half [list $centre $i] }
-for {set j [expr {$centre - 1}]} {$j >= 4} {incr j -1} {
-    for {set i 0} {$i < $rows} {incr i} { lappend main_half [list $j $i] }
-}
-set aux_half {}
-foreach j {3 2 1} {
-    for {set i 0} {$i < $rows} {incr i} { lappend aux_half [list $j $i] }
+# left half of the main block from the centre out: bottom-plate nets and their units per column
+# every group of 16 or more units has columns to itself and small groups share a column with a
+# vss track between them, so no two bottom-plate tracks run side by side. A fine column never
+# borders another one: plates of neighbouring columns couple about 0.5 fF a unit, which would make
+# the charge that one fine bit draws depend on another within a conversion
+set main_plan {
+    {bf0 1 bf1 1} {bs0 16} {bf2 2 bf3 2} {bs1 16} {bf4 4 bf5 8} {bs2 16} {bf6 16} {bs3 16}
+    {bs4 16} {bs5 16} {bs6 16} {bs7 16} {bs8 16} {bs9 16} {bs10 16} {bs11 16}
+    {bs12 16} {bs13 16} {bs14 16}
 }
 
-# placement table: unit(j,i) = bottom-plate net, or "spare" for a plate with no capacitor
-proc place_pairs {positions groups first_pair} {
-    global unit
-    set k 0
-    foreach {first second} $first_pair {
-        lassign [lindex $positions $k] j i
-        set unit($j,$i) $first
-        set unit([expr {32 - $j}],[expr {21 - $i}]) $second
-        incr k
+# aux block from the main block out, on the side of its drivers only: its plates carry no signal
+# charge, so it needs no centroid, and its bus lines stay short. Empty columns keep the bits'
+# plates apart for the same reason as in the fine block
+set aux_plan {
+    {} {ba6 16} {ba6 16} {ba6 16} {ba6 16} {} {ba5 16} {ba5 16} {} {ba4 16} {}
+    {ba3 8 ba2 4} {} {ba1 2 ba0 1}
+}
+
+# placement table: unit(j,i) = bottom-plate net, or "spare" for a plate with no capacitor. In the
+# main block the right half is the point mirror (mirror_sum - j, rows - 1 - i), where bf0 faces a
+# grounded unit; its first net starts at the bottom row, the last ends at the top row and a middle
+# one is centred. Aux columns stack their nets from the bottom, a spare row apart
+proc place_column {j plan mirrored} {
+    global unit rows mirror_sum
+    set mirror [expr {$mirror_sum - $j}]
+    for {set i 0} {$i < $rows} {incr i} {
+        set unit($j,$i) spare
+        if {$mirrored} { set unit($mirror,$i) spare }
     }
-    foreach {name net count} $groups {
-        for {set n 0} {$n < $count / 2} {incr n} {
-            lassign [lindex $positions $k] j i
-            set unit($j,$i) $net
-            set unit([expr {32 - $j}],[expr {21 - $i}]) $net
-            incr k
+    set nets [expr {[llength $plan] / 2}]
+    set m 0
+    set next 0
+    foreach {net count} $plan {
+        if {!$mirrored} {
+            set first $next
+        } elseif {$m == 0} {
+            set first 0
+        } elseif {$m == $nets - 1} {
+            set first [expr {$rows - $count}]
+        } else {
+            set first [expr {($rows - $count) / 2}]
         }
+        set next [expr {$first + $count + 1}]
+        for {set i $first} {$i < $first + $count} {incr i} {
+            if {$i >= $rows || $unit($j,$i) ne "spare"} { error "column $j: no room for $net" }
+            set unit($j,$i) $net
+            if {$mirrored} { set unit($mirror,[expr {$rows - 1 - $i}]) [expr {$net eq "bf0" ? "vss" : $net}] }
+        }
+        incr m
     }
-    return $k
 }
-set used [place_pairs $main_half $main_groups {bf0 vss}]
-foreach position [lrange $main_half $used end] {
-    lassign $position j i
-    set unit($j,$i) spare
-    set unit([expr {32 - $j}],[expr {21 - $i}]) spare
-}
-set used [place_pairs $aux_half $aux_groups {ba0 vss}]
-foreach position [lrange $aux_half $used end] {
-    lassign $position j i
-    set unit($j,$i) vss
-    set unit([expr {32 - $j}],[expr {21 - $i}]) vss
-}
+set j $centre
+foreach plan $main_plan { place_column $j $plan 1; incr j -1 }
+if {$j != $aux_columns} { error "main plan fills [expr {$centre - $j}] columns" }
+foreach plan $aux_plan { place_column $j $plan 0; incr j -1 }
+if {$j != 0} { error "aux plan leaves $j columns" }
 
-# bus block nets, bottom to top
-set bus_nets {vss}
-foreach prefix {bs bf ba} count {15 7 7} {
-    for {set k 0} {$k < $count} {incr k} { lappend bus_nets $prefix$k }
+# bus block lines, bottom to top: aux and fine lines with a vss shield beside each, then the
+# segments and vss next to the array, where most tracks come down
+set bus_nets {}
+set shields {}
+foreach prefix {ba bf} {
+    for {set k 0} {$k < 7} {incr k} {
+        lappend shields shield[llength $shields]
+        lappend bus_nets [lindex $shields end] $prefix$k
+    }
 }
+lappend shields shield[llength $shields]
+lappend bus_nets [lindex $shields end]
+for {set k 0} {$k < 15} {incr k} { lappend bus_nets bs$k }
+lappend bus_nets vss
 
 # drivers
 # p devices grow up from p_bottom and n devices down from n_top, so a new size moves only the
@@ -353,12 +372,14 @@ proc switch {x w l net} {
 
 # driver row
 set x 0.6
-set slice_inputs {}
-for {set k 0} {$k < 12} {incr k} { lappend slice_inputs seg\[$k\] bs$k }
-lappend slice_inputs fine\[6\] bf6
-for {set k 0} {$k < 5} {incr k} { lappend slice_inputs fine\[$k\] bf$k }
-for {set k 0} {$k < 7} {incr k} { lappend slice_inputs aux\[$k\] ba$k }
-foreach {input net} $slice_inputs {
+# aux drivers at the end below the aux block, then each main driver within the span of its own
+# columns, inner nets nearest the centre
+set slice_nets {
+    ba6 ba5 ba4 ba3 ba2 ba1 ba0
+    bs11 bs10 bs9 bs8 bs7 bs6 bs5 bs3 bs2 bs1 bf2 bf1 bf0 bs0 bf3 bf4 bf6 bs4
+}
+foreach net $slice_nets {
+    set input [string map {bs seg bf fine ba aux} [string range $net 0 1]]\[[string range $net 2 end]\]
     set x [expr {[slice $x $input $net] + 0.3}]
 }
 set range_x0 $x
@@ -414,13 +435,13 @@ vline m1 -0.6 $ptap_y [expr {[bus_y vss] + 0.15}]
 sq via1 -0.6 [bus_y vss] 0.1
 
 # array
-set array_x0 [expr {(-0.6 + $row_x1) / 2.0}]
-set array_x0 [expr {$array_x0 - 16.5 * $pitch_x - $aux_gap}]
+set middle [lindex $risers [expr {[lsearch -exact $risers bf0] - 1}]]
+set array_x0 [expr {$middle - ($centre + 1) * $pitch_x - $aux_gap + 0.325}]
 set y_a0 [expr {[bus_y [lindex $bus_nets end]] + 1.0}]
 proc row_y {i} {
-    global y_a0 ring_gap pitch_y
+    global y_a0 ring_gap pitch_y rows
     if {$i < 0} { return $y_a0 }
-    if {$i >= 22} { return [expr {$y_a0 + 2 * $ring_gap + 21 * $pitch_y}] }
+    if {$i >= $rows} { return [expr {$y_a0 + 2 * $ring_gap + ($rows - 1) * $pitch_y}] }
     return [expr {$y_a0 + $ring_gap + $pitch_y * $i}]
 }
 
@@ -429,7 +450,7 @@ proc mim {xl yc} {
     r mimcc [expr {$xl + 0.875}] [expr {$yc - 0.575}] [expr {$xl + 2.03}] [expr {$yc + 0.58}]
 }
 proc plate {xl yc} {
-    r m5 $xl [expr {$yc - 1.175}] [expr {$xl + 3.15}] [expr {$yc + 1.18}]
+    r m5 [expr {$xl + 0.275}] [expr {$yc - 1.175}] [expr {$xl + 2.63}] [expr {$yc + 1.18}]
 }
 
 # columns: top-plate strip, plates, capacitors and tracks
@@ -440,42 +461,54 @@ for {set j 0} {$j < $columns} {incr j} {
     if {$kind eq "main"} {
         # the outer main strips reach further over their plates, for the fringe that a top-plate
         # neighbour would give
-        set left [expr {$j == 4 ? $edge_extension : 0}]
-        set right [expr {$j == 28 ? $edge_extension : 0}]
-        r m6 [expr {$xm - 0.82 - $left}] [expr {[row_y 0] - $strip_end}] [expr {$xm + 0.82 + $right}] [expr {[row_y 21] + $strip_end}]
+        set left [expr {$j == $aux_columns + 1 ? $edge_extension : 0}]
+        set right [expr {$j == $last - 1 ? $edge_extension : 0}]
+        r m6 [expr {$xm - 0.82 - $left}] [expr {[row_y 0] - $strip_end}] [expr {$xm + 0.82 + $right}] [expr {[row_y [expr {$rows - 1}]] + $strip_end}]
     } else {
-        r m6 [expr {$xm - 0.82}] [expr {[row_y -1] - 0.82}] [expr {$xm + 0.82}] [expr {[row_y 22] + 0.82}]
+        r m6 [expr {$xm - 0.82}] [expr {[row_y -1] - 0.82}] [expr {$xm + 0.82}] [expr {[row_y $rows] + 0.82}]
     }
     # ring units: plates joined into the vss frame
     if {$kind eq "ring"} {
-        r m5 [expr {$xl + 0.275}] [expr {[row_y -1] - 1.175}] [expr {$xl + 3.1}] [expr {[row_y 22] + 1.18}]
+        r m5 [expr {$xl + 0.275}] [expr {[row_y -1] - 1.175}] [expr {$xl + 3.1}] [expr {[row_y $rows] + 1.18}]
         for {set i 0} {$i < $rows} {incr i} { mim $xl [row_y $i] }
         continue
     }
-    # nets in name order, spread over the places
+    # tracks in bus order with vss between two nets and beside spares, spread over the places
     array unset here
     for {set i 0} {$i < $rows} {incr i} {
         set net [string map {spare vss} $unit($j,$i)]
         set here($net) [expr {[info exists here($net)] ? $here($net) + 1 : 1}]
     }
-    set nets [lsort [array names here]]
-    set count [llength $nets]
+    set tracks {}
+    foreach net $bus_nets {
+        if {$net eq "vss" || ![info exists here($net)]} continue
+        if {[llength $tracks] > 0} { lappend tracks vss }
+        lappend tracks $net
+    }
+    if {[info exists here(vss)] && "vss" ni $tracks} { lappend tracks vss }
+    set count [llength $tracks]
     if {$count > [llength $slot_places]} { error "column $j needs $count tracks" }
+    array unset slot_of
+    array unset left_side
     set k 0
-    foreach net $nets {
-        set place [lindex $slot_places [expr {$count == 1 ? 3 : round($k * 6.0 / ($count - 1))}]]
+    foreach net $tracks {
+        set index [expr {$count == 1 ? 3 : round($k * 5.0 / ($count - 1))}]
         incr k
-        set sx [expr {$xl + $place}]
-        set slot_of($net) $sx
-        set top_row -1
-        for {set i 0} {$i < $rows} {incr i} {
-            if {[string map {spare vss} $unit($j,$i)] eq $net} { set top_row $i }
+        set sx [expr {$xl + [lindex $slot_places $index]}]
+        set top_row [expr {$rows - 1}]
+        if {$net ne "vss"} {
+            for {set i 0} {$i < $rows} {incr i} { if {$unit($j,$i) eq $net} { set top_row $i } }
         }
         set yb [bus_y $net]
         r m3 $sx [expr {$yb - 0.15}] [expr {$sx + 0.21}] [expr {[row_y $top_row] + 0.15}]
         sq via2 [expr {$sx + 0.105}] $yb 0.1
         lappend bus_span($net) $sx [expr {$sx + 0.21}]
+        if {[info exists slot_of($net)]} continue
+        set slot_of($net) $sx
+        set left_side($net) [expr {$index < 3}]
     }
+
+    # plates reach their track on metal4 from the near edge, so a stub crosses no other net
     for {set i 0} {$i < $rows} {incr i} {
         set yc [row_y $i]
         set net $unit($j,$i)
@@ -483,16 +516,21 @@ for {set j 0} {$j < $columns} {incr j} {
         if {$net ne "spare"} { mim $xl $yc }
         set net [string map {spare vss} $net]
         set sx $slot_of($net)
-        r m4 [expr {min($sx - 0.05, $xl + 2.85)}] [expr {$yc - 0.15}] [expr {max($sx + 0.26, $xl + 3.15)}] [expr {$yc + 0.15}]
+        if {$left_side($net)} {
+            r m4 [expr {$xl + 0.275}] [expr {$yc - 0.15}] [expr {max($sx + 0.26, $xl + 0.775)}] [expr {$yc + 0.15}]
+            sq via4 [expr {$xl + 0.425}] $yc 0.1
+        } else {
+            r m4 [expr {min($sx - 0.05, $xl + 2.13)}] [expr {$yc - 0.15}] [expr {max($sx + 0.26, $xl + 2.63)}] [expr {$yc + 0.15}]
+            sq via4 [expr {$xl + 2.48}] $yc 0.1
+        }
         sq via3 [expr {$sx + 0.105}] $yc 0.1
-        sq via4 [expr {$xl + 3.0}] $yc 0.1
     }
 }
 
 # ring rows: vss frame on metal5 and TopMetal1; its tie to metal5 at the lower left corner
 set ring_x0 [column_x 0]
-set ring_x1 [column_x 32]
-foreach i {-1 22} {
+set ring_x1 [column_x $last]
+foreach i [list -1 $rows] {
     set yc [row_y $i]
     r m5 [expr {$ring_x0 + 0.275}] [expr {$yc - 1.175}] [expr {$ring_x1 + 3.1}] [expr {$yc + 1.18}]
     r m6 [expr {$ring_x0 + 0.635}] [expr {$yc - 0.82}] [expr {$ring_x1 + 2.275}] [expr {$yc + 0.82}]
@@ -507,18 +545,24 @@ sq via5 $tie_x $tie_y 0.31
 sq via4 [expr {$ring_x0 + 2.94}] $tie_y 0.1
 r m4 [expr {$ring_x0 + 0.15 - 0.05}] [expr {$tie_y - 0.25}] [expr {$ring_x0 + 3.09}] [expr {$tie_y + 0.25}]
 sq via3 [expr {$ring_x0 + 0.15 + 0.105}] $tie_y 0.1
-r m3 [expr {$ring_x0 + 0.15}] [expr {[bus_y vss] - 0.15}] [expr {$ring_x0 + 0.15 + 0.21}] [expr {$tie_y + 0.15}]
+r m3 [expr {$ring_x0 + 0.15}] [expr {[bus_y [lindex $bus_nets 0]] - 0.15}] [expr {$ring_x0 + 0.15 + 0.21}] [expr {$tie_y + 0.15}]
 sq via2 [expr {$ring_x0 + 0.15 + 0.105}] [bus_y vss] 0.1
 lappend bus_span(vss) [expr {$ring_x0 + 0.15}] [expr {$ring_x0 + 0.15 + 0.21}]
 
 # top plate: main strips joined above the last row
-set top_y [expr {[row_y 21] + $strip_end}]
-r m6 [expr {[column_x 4] + 0.635}] $top_y [expr {[column_x 28] + 2.275}] [expr {$top_y + 1.64}]
+set top_y [expr {[row_y [expr {$rows - 1}]] + $strip_end}]
+r m6 [expr {[column_x [expr {$aux_columns + 1}]] + 0.635}] $top_y [expr {[column_x [expr {$last - 1}]] + 2.275}] [expr {$top_y + 1.64}]
 pin top metal6 [expr {[column_x $centre] + 0.635}] $top_y [expr {[column_x $centre] + 2.275}] [expr {$top_y + 1.64}]
 
 # bus lines from the first to the last connection
 foreach {rx net} $risers { lappend bus_span($net) [expr {$rx - 0.11}] [expr {$rx + 0.11}] }
 lappend bus_span(vss) -0.71 -0.49
+set bus_x1 0
+foreach {net xs} [array get bus_span] { set bus_x1 [expr {max($bus_x1, [tcl::mathfunc::max {*}$xs])}] }
+foreach shield $shields {
+    set bus_span($shield) [list [expr {$ring_x0 + 0.15}] $bus_x1]
+    sq via2 [expr {$ring_x0 + 0.15 + 0.105}] [bus_y $shield] 0.1
+}
 foreach net $bus_nets {
     set xs [lsort -real $bus_span($net)]
     hline m2 [bus_y $net] [expr {[lindex $xs 0] - 0.05}] [expr {[lindex $xs end] + 0.05}] 0.15

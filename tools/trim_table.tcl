@@ -7,6 +7,9 @@ namespace eval trim {
     # probe entries of the second pass, by coarse code: near the expected table, offset
     # the other way in each mirror pair so that every aux bit toggles across the codes
     variable probe {93 66 51 30 23 7 6 0 3 2 12 17 37 46 72 86}
+    # a deeper common drop shrinks the span, so the shallowest target within this much of the
+    # best predicted spread is taken, in volts
+    variable spread_slack 0.05e-3
 }
 
 # per-conversion records of one converter pass; the first two conversions are warm-up
@@ -174,6 +177,7 @@ proc trim::fit_aux {cleared probed v0 entries} {
 # Returns the entries, the predicted drop of each code and the predicted spread.
 proc trim::choose {cleared kappa v0 costs} {
     variable aux_max
+    variable spread_slack
     if {[dict size $cleared] != 16 || [dict size $v0] != 16} { error "the table needs all 16 coarse codes" }
     set tables {}
     for {set c 0} {$c < 16} {incr c} {
@@ -183,7 +187,7 @@ proc trim::choose {cleared kappa v0 costs} {
     }
     set top [tcl::mathfunc::max {*}[dict values $cleared]]
     set step [lindex $costs 0]
-    set best ""
+    set candidates {}
     for {set k 0} {$k <= 200} {incr k} {
         set target [expr {$top + $k * $step / 20.0}]
         set entries {}
@@ -199,8 +203,11 @@ proc trim::choose {cleared kappa v0 costs} {
             lappend entries $choice
             lappend predicted [lindex $table $choice]
         }
-        set spread [measure::spread $predicted]
-        if {$best eq "" || $spread < [lindex $best 2]} { set best [list $entries $predicted $spread] }
+        lappend candidates [list $entries $predicted [measure::spread $predicted]]
+    }
+    set least [tcl::mathfunc::min {*}[lmap candidate $candidates { lindex $candidate 2 }]]
+    foreach candidate $candidates {
+        if {[lindex $candidate 2] <= $least + $spread_slack} { set best $candidate; break }
     }
     if {[tcl::mathfunc::max {*}[lindex $best 0]] >= $aux_max} { error "aux range exhausted: [lindex $best 0]" }
     return $best

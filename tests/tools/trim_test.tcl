@@ -87,6 +87,19 @@ test chosen_drops {the chosen entries equalise the true drops, as predicted} -bo
     list [expr {$worst < 2e-5}] [expr {[measure::spread $truths] < $step}] [expr {[lindex $entries 0] > 90}] [expr {[lindex $entries 7] < 5}]
 } -result {1 1 1 1}
 
+test shallow_target {with costly small bits the shallowest level within the slack is taken, never a deeper one} -body {
+    global cleared cleared_records step
+    set costs [lmap b {0 1 2 3 4 5 6} { expr {(7 + (1 << $b)) * $step} }]
+    set samples [trim::sampled $cleared_records]
+    set saved $trim::spread_slack
+    set trim::spread_slack 0.0
+    lassign [trim::choose $cleared 0.0 $samples $costs] - deepest best
+    set trim::spread_slack $saved
+    lassign [trim::choose $cleared 0.0 $samples $costs] - chosen spread
+    set level [tcl::mathfunc::max {*}$chosen]
+    list [expr {$level < [tcl::mathfunc::max {*}$deepest]}] [expr {$spread <= $best + $saved + 1e-12}] [expr {$spread >= $best}]
+} -result {1 1 1}
+
 test without_load {the same entries chosen without the raised-segment load miss by more than two steps} -body {
     global step
     lassign [fitted $trim::probe] costs
