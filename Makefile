@@ -116,16 +116,20 @@ typ corners: all
 # the converter on two, each trimmed on its own seed; run with make -j4 mc
 MC_COARSE := $(foreach seed,$(shell seq 1 20),build/mc/coarse/sample_$(seed)/run.log)
 
-build/mc/coarse/sample_%/run.log: $(NETLISTS)
+# the coarse thresholds with the comparator in the loop, one seed a run
+build/mc/coarse/sample_%/run.log: $(NETLISTS) benches/blocks/coarse_thresholds.sp
 	@mkdir -p $(@D)
 	@tclsh tools/corner_header.tcl typ mismatch $* > $(@D)/header.spice
 	@$(call spiceinit,$(@D))
-	@$(call block_deck,coarse_quantizer,$(@D))
-	@cd $(@D) && ngspice -b coarse_quantizer.sp > run.log.part 2>&1 && mv run.log.part run.log
+	@$(call block_deck,coarse_thresholds,$(@D))
+	@cd $(@D) && ngspice -b coarse_thresholds.sp > run.log.part 2>&1 && mv run.log.part run.log
 
+# the 32r step leaves the fine search 32 LSB either side for the coarse-to-main error
 mc-coarse: $(MC_COARSE)
-	tclsh tools/mc_summary.tcl build/mc/coarse threshold_error_lsb_worst LSB | tee build/mc_coarse.txt
-	@echo "the 32r step leaves the fine search 32 LSB either side for the coarse-to-main error" | tee -a build/mc_coarse.txt
+	@{ tclsh tools/mc_summary.tcl build/mc/coarse coarse_dac_error_lsb_worst LSB; \
+	   tclsh tools/mc_summary.tcl build/mc/coarse coarse_thresholds_failed thresholds 0; failed=$$?; \
+	   tclsh tools/mc_summary.tcl build/mc/coarse coarse_threshold_error_lsb_worst LSB 32; error=$$?; \
+	   [ $$failed = 0 ] && [ $$error = 0 ]; } 2>&1 | tee build/mc_coarse.txt
 
 mc: all mc-coarse
 	signoff sim $(CONFIG) dac_dnl --corner typ --samples 20 --out build/mc/dac_dnl | tee build/mc_dac_dnl.txt

@@ -35,11 +35,31 @@ proc mc::summary {values} {
     return [list $mean $sigma {*}$worst]
 }
 
+# samples whose value lies beyond limit either side, in sample order
+proc mc::beyond {values limit} {
+    if {![string is double -strict $limit] || $limit < 0} { error "limit must be a number of 0 or more, got '$limit'" }
+    set result {}
+    dict for {sample value} $values {
+        if {abs($value) > $limit} { lappend result $sample }
+    }
+    return $result
+}
+
+# with a limit, a sample beyond it either side fails the run
 if {[info exists argv0] && [file tail $argv0] eq "mc_summary.tcl"} {
-    lassign $argv folder name unit
+    if {[llength $argv] ni {3 4}} { puts stderr "usage: mc_summary.tcl FOLDER NAME UNIT ?LIMIT?"; exit 2 }
+    lassign $argv folder name unit limit
     if {[catch {mc::collect $folder $name} values]} { puts stderr $values; exit 1 }
     dict for {sample value} $values { puts [format "%-20s %s = %.4f %s" $sample $name $value $unit] }
     lassign [mc::summary $values] mean sigma sample worst
     puts [format "%s over %d samples: mean %.4f, sigma %.4f, largest magnitude %.4f %s (%s)" \
         $name [dict size $values] $mean $sigma $worst $unit $sample]
+    if {$limit eq ""} { exit 0 }
+    if {[catch {mc::beyond $values $limit} outside]} { puts stderr $outside; exit 1 }
+    if {[llength $outside] == 0} {
+        puts "$name within $limit $unit either side in all [dict size $values] samples"
+        exit 0
+    }
+    puts "$name beyond $limit $unit in [llength $outside] of [dict size $values] samples: [join $outside {, }]"
+    exit 1
 }

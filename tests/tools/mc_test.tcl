@@ -51,6 +51,34 @@ test collect_empty {a folder with no sample logs fails} -body {
     mc::collect [makeDirectory mc_empty] offset_mv
 } -returnCodes error -match glob -result {no sample logs*}
 
+test beyond_known {samples beyond the limit on either side, none at half or twice the distance} -body {
+    mc::beyond [dict create a 31.9 b -32.5 c 16.5 d 33.0 e -31.0] 32
+} -result {b d}
+
+test beyond_order {the samples beyond come out in sample order whatever their sign} -body {
+    list [mc::beyond [dict create a -40.0 b 2.0 c 35.0] 32] [mc::beyond [dict create a 35.0 b 2.0 c -40.0] 32]
+} -result {{a c} {a c}}
+
+test beyond_count {a count of failures is beyond a limit of zero} -body {
+    mc::beyond [dict create sample_1 0 sample_2 2 sample_3 0] 0
+} -result {sample_2}
+
+test beyond_garbled {a garbled or negative limit fails} -body {
+    list [catch {mc::beyond [dict create a 1.0] 32x} first] [catch {mc::beyond [dict create a 1.0] -1} second] $first
+} -result {1 1 {limit must be a number of 0 or more, got '32x'}}
+
+test beyond_failed_sample {a sample whose bench printed no worst value fails before the limit} -body {
+    set folder [makeDirectory mc_coarse]
+    foreach {sample text} {sample_1 "coarse_threshold_error_lsb_worst = -12.5\ncoarse_thresholds_failed = 0"
+                           sample_2 "threshold k3 failed: no flip within 40 lsb\ncoarse_thresholds_failed = 1"} {
+        file mkdir $folder/$sample
+        set file [open $folder/$sample/run.log w]
+        puts $file $text
+        close $file
+    }
+    list [mc::beyond [mc::collect $folder coarse_thresholds_failed] 0] [catch {mc::collect $folder coarse_threshold_error_lsb_worst} message] $message
+} -match glob -result {sample_2 1 {no coarse_threshold_error_lsb_worst in */sample_2/run.log}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
