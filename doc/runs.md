@@ -152,15 +152,67 @@ of 5.11 mV over the 20 seeds, at most −10.32 mV (seed 17), that is 6.9 LSB at 
 converter treats it as an offset. Against the coarse quantizer's decisions it uses part of the
 32 LSB either side that the 32r step leaves for the coarse-to-main error.
 
-The coarse quantizer's block bench with mismatch (`make -j4 mc-coarse`, commit b5bb735, seeds 1
-to 20; each seed runs the 15 thresholds twice, 10 mV either side at the input) gives the threshold
-error of the coarse DAC, read where the coarse top-plate difference crosses zero: mean 0.08 LSB,
-sigma 1.36 LSB, at most 2.43 LSB (seed 8). That figure leaves out the coarse comparator's offset.
-The comparator decided against the 10 mV input at one of the two runs of every threshold (14 or
-15 wrong decisions of 30) in 8 of the 20 seeds, so its offset exceeds 10 mV (5.5 LSB) there; in
-the converter's first mismatch seed a level 16 LSB inside its bin was decided into the next coarse
-code. The combined coarse-to-main error is therefore not yet measured against the 32 LSB that the
-32r step leaves either side; it stands in `signoff/pending` (`mc_coarse_offset`).
+The coarse quantizer's block bench with mismatch (commit b5bb735, seeds 1 to 20; each seed runs
+the 15 thresholds twice, 10 mV either side at the input) gave the threshold error of the coarse DAC,
+read where the coarse top-plate difference crosses zero: mean 0.08 LSB, sigma 1.36 LSB, at most
+2.43 LSB (seed 8). That figure leaves out the coarse comparator's offset. The comparator decided
+against the 10 mV input at one of the two runs of every threshold in 8 of the 20 seeds, and in the
+converter's first mismatch seed a level 16 LSB inside its bin was decided into the next coarse code.
+
+`make -j3 mc-coarse` on commit cda2f4d measures the coarse thresholds with the comparator in the
+loop (`benches/blocks/coarse_thresholds.sp`, one ngspice run a seed, fixed seeds 1 to 20 through
+`tools/corner_header.tcl typ mismatch SEED`). Each probe is a transient from the sample through the
+threshold's own decision, with the earlier decisions of its path applied as if right. The comparator
+must take those earlier decisions right and its latch must have decided by 1.2 ns after the clock
+edge, or the threshold fails. The probes bracket the input at which the coarse decision flips until
+the bracket is below 0.25 LSB, within ±40 LSB of the main DAC's threshold, and the error is the
+middle of the bracket less that threshold. The first two probes lie 10 mV either side of the main
+DAC's threshold for k7, which the first decision takes, and for the other thresholds either side of
+it plus the error last found among them. Their top-plate difference gives the coarse DAC's part
+alone as in the block bench. Later probes are placed where the latch's split times at the two
+bracket ends put the flip, so a threshold takes 3 to 6 runs. The bench takes 30 ps steps, which
+placed five thresholds of seed 8 higher by 0.15 to 0.27 LSB than 5 ps steps did, and a 1 ns track,
+which gives the same top plates as the block bench's 20 ns because the run starts from its operating
+point while tracking. The target fails when a threshold of any seed was not bracketed or when a
+seed's largest error lies beyond 32 LSB.
+
+All 300 thresholds were bracketed. The combined error stays within the 32 LSB either side that the
+32r step leaves at every seed. The largest is −20.06 LSB (seed 13, threshold k3), and the 300
+thresholds have a mean of 1.14 LSB and a sigma of 8.32 LSB. The coarse DAC's part alone is at most
+2.40 LSB (seed 8), against 2.43 LSB from the block bench. The 1,316 runs took 26 min 26 s user plus
+14 s system, 26.7 CPU-minutes, in 9 min 36 s with three runs at a time.
+
+| seed | largest combined error, LSB | threshold | coarse DAC alone, largest, LSB |
+|---|---|---|---|
+| 1 | 8.18 | k11 | 0.88 |
+| 2 | 14.20 | k11 | −0.89 |
+| 3 | 15.88 | k11 | −0.61 |
+| 4 | −7.65 | k1 | −1.22 |
+| 5 | 5.43 | k14 | 1.38 |
+| 6 | 6.71 | k11 | 0.96 |
+| 7 | −11.59 | k0 | −2.21 |
+| 8 | 16.50 | k11 | 2.40 |
+| 9 | 9.94 | k11 | 1.05 |
+| 10 | −9.04 | k0 | 1.18 |
+| 11 | 15.67 | k11 | 1.30 |
+| 12 | 6.25 | k11 | −1.22 |
+| 13 | −20.06 | k3 | 0.89 |
+| 14 | 8.02 | k7 | −1.03 |
+| 15 | −17.51 | k3 | −0.79 |
+| 16 | 17.06 | k13 | 1.38 |
+| 17 | −7.61 | k3 | −1.12 |
+| 18 | −7.30 | k1 | −1.74 |
+| 19 | 4.08 | k14 | −0.61 |
+| 20 | 7.71 | k11 | 1.62 |
+
+The comparator's offset sets the figure. Less the coarse DAC's part, the thresholds after the first
+decision average −15.7 to 12.9 LSB per seed, a sigma of 8.1 LSB over the 20 seeds, and spread by 5
+to 8 LSB within a seed. The kit's threshold mismatch of the 2 µm by 0.13 µm input pair (MK2, MK3)
+alone gives a sigma of 6.1 mV at the top plates, 7.1 LSB at the input, because the top-plate
+difference before decisions 2 to 4 moves by 0.47 mV per mV of input. Run by hand at typ without
+mismatch (the same deck under `tools/corner_header.tcl typ`), the bench gives −3.12 LSB (k1) to 3.04
+LSB (k14), with the coarse DAC's part within 0.57 LSB, so the comparator's threshold already moves
+with the coarse code, by about 3 LSB at the outer thresholds.
 
 The converter on two seeds, each trimmed on its own seed (`signoff sim signoff/adc.toml convert
 --corner typ --samples 2`, commit b5bb735, schematic with estimated wire loads):
