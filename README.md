@@ -44,7 +44,7 @@ layout. Each figure names the run that made it and its source.
 | reservoir recharge time constant | at most 6 ns (own row) | 3.99 ns | 4.79 ns | 3.23 ns | schematic | `reservoir_recharge` |
 | conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | schematic | `startup` |
 | major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.298 LSB | | | schematic | `dac_dnl` |
-| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.137 LSB | 0.127 LSB | 0.149 LSB | extracted | `side_dnl` |
+| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.184 LSB | 0.171 LSB | 0.201 LSB | extracted | `side_dnl` |
 | DRC errors and LVS of the drawn side | zero, match | 0, match | | | layout | `cdac_side.toml` |
 | SNDR, SFDR, model agreement, logic rows | | not built yet | | | | listed in `signoff/pending` |
 
@@ -85,10 +85,11 @@ carry estimated wire loads as the kit's `cparasitic`. Those of `cdac_side` are k
 LVS. The build inserts them into `build/sim/cdac_side.spice`, which the converter benches simulate.
 Matched capacitors are separate 1.155 µm cap_cmim instances.
 
-The drawn side (`layout/cdac_side.tcl`) places its 548 main and 127 aux units in one
-common-centroid array of 33 columns with a ring of dummy units, the top plate on TopMetal1 over
-the bottom plates, the drivers in a row below the array and `vres` on its own strap.
-`doc/cdac_side.png` shows it.
+The drawn side (`layout/cdac_side.tcl`) places its 548 main units in a point-mirrored
+common-centroid block of 38 columns by 16 rows, where each half of a segment fills one column, and
+its 127 aux units in 14 columns on the drivers' side, all inside a ring of dummy units. The top
+plate runs on TopMetal1 over the bottom plates, the drivers sit in a row below the bus lines, each
+under its own columns, and `vres` has its own strap. `doc/cdac_side.png` shows it.
 
 ## Tools
 

@@ -144,19 +144,36 @@ signoff/cdac_side.toml side_dnl --corner typ`, commit bff6f74). A spread of
 0.3 fF remains between segments that fill one column and those that share two.
 
 **Drawn side in the converter (cdac_side).** With the output drivers at 5 µm PMOS and 1 µm NMOS the
-drawn side passes its own configuration, but the converter on the extracted side failed at typ
-(`signoff sim signoff/adc.toml convert --corner typ`, commit 1938b69 with the side's layout in
-`adc.toml`): spread 7.48 mV after trim, code error 5.0 LSB, 14 of 16 levels, span 1.792 Vpp. Three
-causes showed in that run. The bottom-plate wiring (2 to 43 fF to ground on each net) is charged
-from the reservoir at apply, so the reservoir ends 21 mV lower (cleared drop 63.9 mV at mid-scale,
-43.1 mV on the schematic) and the span shrinks until the outer levels at full scale clip. The aux
-bus lines run side by side at 1 µm pitch and couple 18 to 26 fF to their neighbours, so an aux bit
-draws more charge when its neighbour stays low than when both rise, and the trim's cost per bit no
-longer adds up (1.06 mV rms misfit over the probe pass, against 1.5 µV on the schematic). The
-residue before the final comparison reached −5.9 and +6.5 LSB at codes 0 and 15 with the tables
-cleared. The converter benches therefore still simulate the schematic with its estimated wire loads
-(`spice/cdac_side_wires.spice`), and the drawn side needs shorter, shielded bottom-plate buses before
-it replaces them.
+first drawn side passed its own configuration, but the converter on the extracted side failed at
+typ (`signoff sim signoff/adc.toml convert --corner typ`, commit 1938b69 with the side's layout in
+`adc.toml`): spread 7.48 mV after trim, code error 5.0 LSB, 14 of 16 levels, span 1.792 Vpp. The
+bottom-plate wiring is charged from the reservoir at apply, so the reservoir ended lower and the
+span shrank until the outer levels at full scale clipped, and the aux bits coupled 18 to 26 fF to
+each other, so an aux bit drew more charge when its neighbour stayed low than when both rose and
+the trim's cost per bit no longer added up (1.06 mV rms misfit over the probe pass, against
+1.5 µV on the schematic).
+
+**Bottom-plate tracks side by side in a column (cdac_side).** The coupling between bottom-plate
+nets of the first array came from the metal3 tracks of two to seven nets running up each column,
+not from the bus lines: re-extracted with the bus pitch at 2 and 3 µm it moved by less than 3 fF,
+while the tracks packed at minimum pitch doubled it. The array now has 16 rows, so a segment's 16
+units of a half fill one column alone, small groups share a column with a vss track between their
+tracks, and a fine column never borders another fine column, because neighbouring plates couple
+about 0.5 fF a unit. Coupling between aux nets fell below 0.75 fF and between fine nets below
+1.1 fF (`signoff extract signoff/cdac_side.toml cdac_side`, commit 211197e), and the trim's aux
+misfit to 0.026 to 0.045 mV rms.
+
+**Aux bits that cost more than their capacitor (cdac_side).** With the aux block at both edges of
+the array every aux bus line crossed its whole width, so each aux bit carried 29 to 67 fF of
+wiring beside 2.2 to 140 fF of capacitor. The smallest aux step then cost about 1.7 mV of
+reservoir, and the trim reached its best spread only 22 mV below the deepest cleared drop, which
+took the span to 1.750 Vpp. The aux block now sits on its drivers' side alone (its plates carry no
+signal charge, so it needs no centroid) and the trim takes the shallowest drop within 0.05 mV of
+its best spread, but the smallest aux bit still costs 3.1 mV for both sides, half of it the charge
+of its 5 µm output stage, and the span on the extracted side is 1.761 Vpp (commit 211197e). The
+aux DAC needs small bits with their own small output stages, and the span needs more range
+capacitance, before the converter benches can take the drawn side (doc/attempts/core_in_converter.md
+has the three attempts).
 
 ## Logic and co-simulation
 

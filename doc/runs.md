@@ -113,31 +113,40 @@ of `dac_dnl` gave 0.1421 and 0.1708 LSB at 1e-4 and 0.1421 and 0.1711 LSB at 1e-
 
 ## Drawn side
 
-`signoff run signoff/cdac_side.toml` on commit 1938b69 (5 µm and 1 µm output drivers) ended
-SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match of 861 devices and 36 ports, the
-`side_dnl` row met at the three corners, and the planted layout fault (segment 4 typed with 30 units and
-segment 5 with 34 in the placement table) caught by LVS. It took 1 min 4 s wall and 2 min
-4 s of CPU (user plus system). The side is 16,133 µm². The side's extraction against the estimated
-wire loads of the schematic, at typ:
+The side is drawn on 16 rows: 38 main columns in a point-mirrored common-centroid block with a
+segment's half to each column, 14 aux columns on the drivers' side, a ring of dummy units, and the
+driver row below the bus block (`doc/cdac_side.png`). `signoff run signoff/cdac_side.toml` on
+commit 211197e ended SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match, the
+`side_dnl` row met at 0.184, 0.171 and 0.201 LSB (typ, slow, fast, against 0.7), and the planted
+layout fault (the fine group C16 typed with six units a half instead of eight) caught by LVS. It
+took 48 s wall and 2 min 12 s of CPU (user plus system). The side is 23,044 µm² and carries
+904 fF of extracted wiring capacitance. Its extraction against the estimated wire loads of the
+schematic, at typ (`signoff extract signoff/cdac_side.toml cdac_side`, same commit):
 
 | net | estimate | extracted |
 |---|---|---|
-| `top` to ground | 20 fF | 23.7 fF, and 158 fF to the units' own bottom plates |
-| `vres` | 30 fF | 25.0 fF |
-| bottom plates to ground | 0.6 to 6.9 fF | 2.2 to 43 fF |
-| bottom plates, all wiring | | 11 to 86 fF, mostly to the neighbouring bus lines |
+| `top` to the rails | 20 fF | 49.4 fF, and 115 fF to the bottom plates besides the units |
+| `vres` to the rails | 30 fF | 10.3 fF |
+| bottom plates to the rails | 0.6 to 6.9 fF | 4.7 to 39 fF (aux bits 14 to 49 fF) |
+| bottom plates, all wiring | | 6.9 to 46 fF |
+| between two aux nets, between two fine nets | | at most 1.0 fF, at most 1.1 fF |
+
+The first drawn side (commit 1938b69, 33 columns of 22 rows with several nets' tracks in each
+column) had 0.137, 0.127 and 0.149 LSB of `side_dnl` and up to 26 fF between aux nets.
 
 ## Drawn side in the converter
 
-With `adc.toml` giving `cdac_side` its layout (commit 1938b69), `signoff sim signoff/adc.toml
-convert --corner typ` failed: spread 7.48 mV after trim (0.157 mV predicted, 5.19 mV worst
-prediction error), untrimmed 27.23 mV, code error 5.0 LSB, 14 of 16 levels, span 1.792 Vpp,
-final residue 3.9 LSB, power 36.75 µW. The bottom-plate wiring raised the cleared drop at
-mid-scale from 43.1 to 63.9 mV and shrank the span below full scale, and the coupling between the
-aux bus lines (18 to 26 fF between neighbours) left the aux model 1.06 mV rms from the probe pass.
-`dac_dnl` on the extracted sides gave 0.18 to 0.36 LSB over its 20 seeds (same commit), which
-meets its row. The converter benches went back to the schematic with estimated wire loads, and the
-drawn side's place in them stands in `signoff/pending` (`core_in_converter`).
+The converter benches still simulate the side's schematic with its estimated wire loads. Three
+attempts with `adc.toml` giving `cdac_side` its layout (`signoff sim signoff/adc.toml convert
+--corner typ`) are recorded in `doc/attempts/core_in_converter.md`. On the present side (commit
+211197e) the trim holds the spread at 0.379 mV (0.230 mV predicted, aux model misfit 0.045 mV),
+but the span is 1.761 Vpp, so the outer levels clip and the code error is 14.0 LSB with 8 of 16
+levels converted. The reservoir sits at 820 mV after apply against 842.5 mV on the schematic: the
+cleared drop at mid-scale is 62.4 mV (49.4 mV on the schematic), and the aux bits cost 3.1 to
+20.1 mV each, so the trim's common drop lies 17.6 mV below the deepest cleared drop. The three
+passes took 45 min 42 s of CPU (user plus system) with other runs on the machine, against about
+36 CPU-minutes on the schematic. `dac_dnl` on the first drawn side gave 0.18 to 0.36 LSB over its
+20 seeds (commit 1938b69), which meets its row; it was not run on the present side.
 
 ## Mismatch at typ
 
