@@ -88,3 +88,14 @@ proc measure::worst_difference {first second} {
     }
     return [largest_magnitude [lmap a $first b $second { expr {$a - $b} }]]
 }
+
+# rms difference between two converters' code errors on the same levels, each after its own
+# gain and offset removal
+proc measure::model_rms {levels codes model_codes} {
+    if {[llength $model_codes] != [llength $codes]} {
+        error "model gave [llength $model_codes] codes for [llength $codes] levels"
+    }
+    set sum 0.0
+    foreach r [residuals $levels $codes] m [residuals $levels $model_codes] { set sum [expr {$sum + ($r - $m) ** 2}] }
+    return [expr {sqrt($sum / [llength $codes])}]
+}

@@ -81,6 +81,23 @@ test worst_difference_lengths {lists of unequal length fail} -body {
     measure::worst_difference {1.0 2.0} {1.0}
 } -returnCodes error -match glob -result {differences need*}
 
+test model_rms {an exact model against one code 1.5 off gives 0.6, whatever the model's own gain} -body {
+    format %.3f [measure::model_rms $levels $codes {100.0 400.0 700.0 1000.0 1300.0}]
+} -result 0.600
+
+test model_rms_sign {a model with the same error agrees, one with the opposite error is 1.2 away} -body {
+    list [format %.3f [measure::model_rms $levels $codes {63.5 287.5 513.0 735.5 959.5}]] \
+        [format %.3f [measure::model_rms $levels $codes {63.5 287.5 510.0 735.5 959.5}]]
+} -result {0.000 1.200}
+
+test model_rms_missing {a model code missing fails} -body {
+    measure::model_rms $levels $codes {63.5 287.5 513.0 735.5}
+} -returnCodes error -match glob -result {model gave 4 codes*}
+
+test model_rms_garbled {a code that is no number fails} -body {
+    measure::model_rms $levels $codes {63.5 287.5 x 735.5 959.5}
+} -returnCodes error -match glob -result {*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
