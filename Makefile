@@ -12,7 +12,7 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract
+.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract datasheet
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 
@@ -156,6 +156,13 @@ build/layout/cdac_side.gds: layout/cdac_side.tcl
 extract: core netlists
 	signoff extract signoff/cdac_side.toml cdac_side
 	signoff sim signoff/cdac_side.toml side_dnl --corner $(CORNER)
+
+# the datasheet from the last signoff run of both configurations, with the reservoir plot of its
+# typical convert passes
+datasheet:
+	klayout -zz -rd folder=build/signoff/adc/spec/convert/typ -rd output=doc/reservoir.png -r tools/reservoir_plot.py
+	@test -s doc/reservoir.png
+	tclsh tools/datasheet.tcl doc/datasheet.md
 
 # both configurations at once, so that the drawn side's checks hide under the converter's
 test: all unit core

@@ -1,0 +1,47 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. .. tools datasheet.tcl]
+
+set dir [makeDirectory datasheet_cases]
+proc table {name text} {
+    global dir
+    set path [file join $dir $name]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
+
+set good [table good.csv "row,where,value,unit,netlist\ncode_error,typ,1.05,LSB,schematic\ncode_error,fast,0.51,LSB,schematic\nsndr,typ,57.2,dB,model\n"]
+set specs [list [dict create name code_error max 1.5 unit LSB about "Code error"] \
+    [dict create name sndr min 56 unit dB about "SNDR"] [dict create name sfdr min 68 unit dB about "SFDR"]]
+
+test values {each corner's figure and source is read} -body {
+    set values [sheet::read_values $good]
+    list [dict get $values code_error fast] [dict exists $values code_error slow]
+} -result {{0.51 LSB schematic} 0}
+
+test rows {figures sit under their corners, an open row is marked, a row with no figure is not measured} -body {
+    sheet::row_lines adc $specs [sheet::read_values $good] [dict create adc:spec:sndr reason]
+} -result {{| Code error | at most 1.5 LSB | 1.05 |  | 0.51 | schematic | met |} {| SNDR | at least 56 dB | 57.2 |  |  | model | open |} {| SFDR | at least 68 dB |  |  |  |  | not measured |}}
+
+test missing {a run that wrote no table fails} -body {
+    sheet::read_values [file join $dir none.csv]
+} -returnCodes error -match glob -result {no table of values*}
+
+test garbled {a figure that is no number fails} -body {
+    sheet::read_values [table bad.csv "row,where,value,unit,netlist\ncode_error,typ,n/a,LSB,schematic\n"]
+} -returnCodes error -match glob -result {*garbled line*}
+
+test header {a table with another header fails} -body {
+    sheet::read_values [table header.csv "row,value\ncode_error,1.0\n"]
+} -returnCodes error -match glob -result {*unexpected header*}
+
+test specs {rows of a configuration are read in order with their limits} -body {
+    set path [table specs.toml "include = \"x\"\n\n\[\[spec\]\]\nname = \"a\"\nmax = 1.25\nunit = \"LSB\"\n\n\[\[bench\]\]\nname = \"b\"\n\n\[\[spec\]\]\nname = \"c\"\nmin = 16\n"]
+    lmap spec [sheet::read_specs $path] { list [dict get $spec name] [sheet::limit $spec] }
+} -result {{a {at most 1.25 LSB}} {c {at least 16}}}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,181 @@
+# doc/datasheet.md from the tables of the last signoff run of both configurations
+# tclsh tools/datasheet.tcl OUTPUT
+
+namespace eval sheet {
+    variable corners {typ slow fast}
+}
+
+# rows of a values.csv that signoff wrote: row, where, value, unit, netlist
+proc sheet::read_values {path} {
+    if {![file exists $path]} { error "no table of values at $path: run signoff first" }
+    set file [open $path]
+    set lines [split [string trim [read $file]] "\n"]
+    close $file
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "$path: unexpected header '[lindex $lines 0]'" }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} { error "$path: garbled line '$line'" }
+        lassign $fields row where value unit netlist
+        dict set values $row $where [list $value $unit $netlist]
+    }
+    return $values
+}
+
+# [[spec]] blocks of a TOML file, in their order, as dicts of their keys
+proc sheet::read_specs {path} {
+    set file [open $path]
+    set lines [split [read $file] "\n"]
+    close $file
+    set specs {}
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside} { lappend specs $current }
+            set inside [expr {$line eq {[[spec]]}}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+        dict set current $key [string trim $value {"}]
+    }
+    if {$inside} { lappend specs $current }
+    return $specs
+}
+
+# the limit of a row as text
+proc sheet::limit {spec} {
+    set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+    if {[dict exists $spec max]} { return "at most [dict get $spec max]$unit" }
+    if {[dict exists $spec min]} { return "at least [dict get $spec min]$unit" }
+    return "printed"
+}
+
+# open rows of signoff/pending by key
+proc sheet::read_pending {path} {
+    set open [dict create]
+    set file [open $path]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^(\S+)\s+(.*)$} $line -> key reason]} { dict set open $key $reason }
+    }
+    close $file
+    return $open
+}
+
+# one table line a row: figure at each corner and where it comes from
+proc sheet::row_lines {config specs values open} {
+    variable corners
+    set lines {}
+    foreach spec $specs {
+        set name [dict get $spec name]
+        set cells {}
+        set sources {}
+        foreach corner $corners {
+            if {[dict exists $values $name $corner]} {
+                lassign [dict get $values $name $corner] value unit netlist
+                lappend cells $value
+                if {$netlist ni $sources} { lappend sources $netlist }
+            } else {
+                lappend cells ""
+            }
+        }
+        set status met
+        if {[dict exists $spec stretch]} { set status "stretch, printed" }
+        if {[dict exists $open $config:spec:$name]} { set status "open" }
+        if {[join $cells ""] eq ""} { set status "not measured" }
+        lappend lines "| [dict get $spec about] | [limit $spec] | [join $cells { | }] | [join $sources {, }] | $status |"
+    }
+    return $lines
+}
+
+proc sheet::write {output} {
+    set adc_specs [concat [read_specs signoff/adc.limits.toml] [read_specs signoff/adc.toml]]
+    set side_specs [read_specs signoff/cdac_side.limits.toml]
+    set adc_values [read_values build/signoff/adc/spec/values.csv]
+    set side_values [read_values build/signoff/cdac_side/spec/values.csv]
+    set open [read_pending signoff/pending]
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    set budget [exec tclsh tools/budget.tcl]
+
+    set text [string map [list @COMMIT@ $commit] {# Bedquell
+
+Bedquell is a 10-bit, 10 MS/s fully differential SAR ADC macro on IHP SG13G2 (sg13_lv devices,
+1.2 V). Its DAC reference is a 16 pF cap_cmim reservoir that is charged from the 0.9 V reference
+pin while the input is tracked and isolated during the conversion. An auxiliary capacitor DAC, set
+per coarse code from a table that the host writes, makes the charge that the coarse step takes from
+the reservoir the same for every code, so the reference needs neither a fast buffer nor a large
+decoupling capacitor. Full scale is 1.8 Vpp differential at 0.6 V common mode.
+
+This sheet was written by `make datasheet` from the last `signoff run` of `signoff/adc.toml` and
+`signoff/cdac_side.toml` in `build/signoff`, on commit @COMMIT@. Each figure names its source: the
+transistor-level converter on the cells' schematic netlists with estimated wire loads
+(schematic), the extracted layout of the drawn DAC side (layout), or the real-number model
+(model).
+
+## Pins
+
+| pin | direction | width | function |
+|---|---|---|---|
+| `vinp`, `vinn` | in | 1 | differential input, 1.8 Vpp full scale about 0.6 V |
+| `vref` | in | 1 | 0.9 V reference, sampled onto the reservoir while tracking |
+| `vdda`, `vss` | supply | 1 | 1.2 V analog and logic supply, ground |
+| `clk` | in | 1 | 200 MHz clock, 20 cycles a conversion |
+| `rst_n` | in | 1 | asynchronous reset, clears both tables |
+| `cfg_we`, `cfg_addr`, `cfg_data` | in | 1, 5, 8 | host table writes |
+| `dout` | out | 10 | offset-binary code |
+| `valid` | out | 1 | high for one cycle with each new code |
+
+## Table port
+
+A write takes effect from the next conversion, never inside one. Reset clears both tables, so an
+untrimmed converter still converts.
+
+| address | contents | data bits |
+|---|---|---|
+| 0 to 15 | aux entry of coarse code 0 to 15 | 7, unsigned |
+| 16 to 31 | fine-gain entry of coarse code 0 to 15 | 6, signed |
+
+## Conversion frame
+
+| cycles | phase |
+|---|---|
+| 18 to 3 | track the input, recharge the reservoir, aux DAC shorted to ground |
+| edge of 4 | sample: recharge and bootstrap switches open, then the range capacitors go to ground |
+| 4 to 7 | coarse search on the coarse quantizer's own DAC |
+| 8 to 9 | apply: segments take the coarse code and the aux DAC its table entry |
+| 10 to 17 | fine search: 32r, 16, 8, 4r, 4, 2, 1 and the final decision |
+| 18 | output with redundancy and fine-gain correction, `valid` |
+
+## Performance
+
+Rows of the specification and of the project's own configuration. A row marked open is in
+`signoff/pending` with its reason.
+
+| row | limit | typ | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+}]
+    append text [join [row_lines adc $adc_specs $adc_values $open] "\n"] "\n"
+    append text [join [row_lines cdac_side $side_specs $side_values $open] "\n"] "\n"
+    append text "\nThe corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, passives wcs) and fast\n"
+    append text "(ff, 1.32 V, 85 C, passives bcs).\n\n## Budget\n\nFrom the unit counts of the netlists (`make budget`):\n\n```\n$budget\n```\n"
+    set plots {
+        cdac_side.png "The drawn side of the main DAC with its aux block"
+        reservoir.png "Reservoir after apply per coarse code, tables cleared and trimmed, typ"
+        spectrum.png "Spectrum of the model with a near-Nyquist full-scale sine, typ"
+        linearity.png "Static linearity of the model, typ"
+    }
+    set shown {}
+    foreach {file caption} $plots {
+        if {[file exists [file join doc $file]]} { lappend shown "![$caption]($file)" }
+    }
+    if {[llength $shown] > 0} { append text "\n## Plots\n\n" [join $shown "\n\n"] "\n" }
+    set handle [open $output w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "datasheet.tcl"} {
+    if {[llength $argv] != 1} { puts stderr "usage: tclsh tools/datasheet.tcl OUTPUT"; exit 2 }
+    sheet::write [lindex $argv 0]
+}
