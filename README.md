@@ -66,12 +66,13 @@ crossed corners, the mismatch runs and the drawn side's first run in the convert
 | `make test` | builds the netlists, the co-simulation library and the drawn side from source, runs the unit tests of the measurement code and then `signoff run` on `signoff/adc.toml` and `signoff/cdac_side.toml` at once |
 | `make budget` | prints the error budget at each corner from the unit counts and wire loads in the netlists |
 | `make corners` | the converter at the slow and fast corners |
-| `make -j4 mc` | at typ with fixed-seed mismatch: the DAC bench, the main comparator's offset and the coarse quantizer's thresholds on 20 seeds, and the converter on two seeds, each trimmed on its own seed |
+| `make -j4 mc` | at typ with fixed-seed mismatch: the DAC bench, the main comparator's offset and the coarse thresholds with the coarse comparator in the loop on 20 seeds, and the converter on two seeds, each trimmed on its own seed |
 | `make core` | draws one side of the main DAC with its aux array and drivers in Magic (`build/layout/cdac_side.gds`) |
 | `make extract` | extracts the drawn side and simulates its weights from the extracted netlist (`side_dnl`) |
 | `make blocks CORNER=...` | the block benches of the switch, the coarse quantizer, the reservoir and the comparator at one corner |
 | `make -j2 crossed` | each block's shortest bench at six crossings of the supply, temperature and passives ranges |
 | `make crossed-converter` | the whole converter at ss, 1.08 V and 85 C |
+| `make datasheet` | writes `doc/datasheet.md` and `doc/reservoir.png` from the last `signoff run` of both configurations in `build/signoff` |
 | `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
 
 ## Netlists
