@@ -1,0 +1,87 @@
+# model bench: the model's own tables, then a 1.8 Vpp sine at 2007/4096 of fs
+# usage: tclsh benches/model.tcl [PARAMS]; PARAMS defaults to $MODEL_PARAMS, then to
+# build/model/$SIGNOFF_CORNER/params.txt, which model/characterise.tcl writes
+source [file join [file dirname [info script]] .. model model.tcl]
+source [file join [file dirname [info script]] .. tools spectrum.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VCM} {
+    if {![info exists env($name)]} { puts stderr "$name is not set"; exit 2 }
+}
+if {[llength $argv] > 0} {
+    set params_path [lindex $argv 0]
+} elseif {[info exists env(MODEL_PARAMS)]} {
+    set params_path $env(MODEL_PARAMS)
+} else {
+    set params_path [file join $model::root build model $env(SIGNOFF_CORNER) params.txt]
+}
+set params_path [file normalize $params_path]
+if {![file readable $params_path]} {
+    puts stderr "no model parameters at $params_path: run make characterise CORNER=$env(SIGNOFF_CORNER) first"
+    exit 1
+}
+
+set dir [file join $env(SIGNOFF_DIR) model]
+set vcm $env(SIGNOFF_VCM)
+set cycles 2007
+set count 4096
+set seed 11
+
+if {[catch {
+    set params [model::read_params $params_path]
+    set binary [model::build [file join $dir obj]]
+
+    # tables
+    set entries [model::trim_aux $params]
+    set gains [model::trim_gain $binary $dir $params $params_path $entries $vcm {}]
+    set cleared [lrepeat 16 0]
+    set ideal_gains [model::trim_gain $binary $dir $params $params_path $cleared $vcm +ideal_reservoir]
+
+    # sine runs, one seed for all
+    set sine [model::sine 0.9 $cycles $count]
+    set runs {
+        trimmed {entries gains {}}
+        aux_off {cleared gains {}}
+        ideal_switch {entries gains +ideal_switch}
+        ideal_reservoir {cleared ideal_gains +ideal_reservoir}
+    }
+    foreach {name run} $runs {
+        lassign $run aux gain options
+        set records($name) [model::convert $binary $dir $name $params_path $sine [set $aux] [set $gain] $vcm \
+            [list +seed=$seed {*}$options]]
+        set bins($name) [spectrum::power [lmap r $records($name) { lindex $r 0 }]]
+    }
+} message]} {
+    puts stderr "model bench failed: $message"
+    exit 1
+}
+
+# reservoir after apply over the coarse codes of the trimmed run
+set applied [dict create]
+foreach r $records(trimmed) {
+    lassign $r code coarse vres_apply
+    dict lappend applied $coarse $vres_apply
+}
+set means [lmap {coarse values} $applied { expr {[tcl::mathop::+ {*}$values] / [llength $values]} }]
+
+set sfdr [spectrum::sfdr_db $bins(trimmed) $cycles]
+puts "parameters: $params_path"
+puts "aux entries: $entries"
+puts "fine-gain entries: $gains"
+puts "largest spur bin: [spectrum::largest_spur $bins(trimmed) $cycles]"
+puts [format "sndr_db = %.2f" [spectrum::sndr_db $bins(trimmed) $cycles]]
+puts [format "sfdr_db = %.2f" $sfdr]
+puts [format "sfdr_gain_db = %.2f" [expr {$sfdr - [spectrum::sfdr_db $bins(aux_off) $cycles]}]]
+puts [format "sfdr_aux_off_db = %.2f" [spectrum::sfdr_db $bins(aux_off) $cycles]]
+puts [format "sndr_aux_off_db = %.2f" [spectrum::sndr_db $bins(aux_off) $cycles]]
+puts [format "sfdr_ideal_switch_db = %.2f" [spectrum::sfdr_db $bins(ideal_switch) $cycles]]
+puts [format "sfdr_ideal_reservoir_db = %.2f" [spectrum::sfdr_db $bins(ideal_reservoir) $cycles]]
+puts [format "model_vres_spread_mv = %.4f" [expr {1e3 * ([tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means])}]]
+
+# spectrum for the plot
+set file [open [file join $env(SIGNOFF_DIR) spectrum.txt] w]
+set k 0
+foreach p $bins(trimmed) q $bins(aux_off) {
+    puts $file [format "%.6f %.3f %.3f" [expr {double($k) / $count}] [expr {10 * log10(max($p, 1e-30))}] [expr {10 * log10(max($q, 1e-30))}]]
+    incr k
+}
+close $file

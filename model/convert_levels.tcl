@@ -1,0 +1,25 @@
+# usage: tclsh model/convert_levels.tcl PARAMS VCM WORKDIR LEVEL... (differential volts); prints one code a line
+source [file join [file dirname [info script]] model.tcl]
+
+if {[llength $argv] < 4} {
+    puts stderr "usage: tclsh model/convert_levels.tcl PARAMS VCM WORKDIR LEVEL..."
+    exit 2
+}
+lassign $argv params_path vcm dir
+set levels [lrange $argv 3 end]
+foreach level [list $vcm {*}$levels] {
+    if {![string is double -strict $level]} { puts stderr "'$level' is not a voltage"; exit 2 }
+}
+
+if {[catch {
+    set params_path [file normalize $params_path]
+    set params [model::read_params $params_path]
+    set binary [model::build [file join $dir obj]]
+    set entries [model::trim_aux $params]
+    set gains [model::trim_gain $binary $dir $params $params_path $entries $vcm {}]
+    set records [model::convert $binary $dir levels $params_path $levels $entries $gains $vcm +noise_off]
+} message]} {
+    puts stderr "model conversion failed: $message"
+    exit 1
+}
+foreach r $records { puts [lindex $r 0] }

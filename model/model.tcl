@@ -1,0 +1,207 @@
+# build, tables and runs of the real-number model around sar_ctrl
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable keys {
+        vref vdd temperature unit_f segment_f dummy_f top_parasitic_f reservoir_f
+        comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
+        switch_a0 switch_a1 switch_a2 switch_a3
+    }
+    foreach {name count} {fine_f 7 aux_f 7 drop_cleared_v 16 drop_aux_v 7 coarse_threshold_v 15} {
+        for {set i 0} {$i < $count} {incr i} { lappend keys ${name}_$i }
+    }
+    # the reservoir_recharge row's bound, since the parameter file carries no recharge time constant
+    variable recharge_tau 6e-9
+}
+
+# name = value lines with # comments; every key of the file's contract must be there
+proc model::read_params {path} {
+    variable keys
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set params [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path line $number is not name = number: $line"
+        }
+        dict set params $name $value
+    }
+    foreach key $keys {
+        if {![dict exists $params $key]} { error "$path lacks $key" }
+    }
+    return $params
+}
+
+# verilated model and controller in dir, built once per bench run
+proc model::build {dir {top model_tb}} {
+    variable root
+    file mkdir $dir
+    set sources [list [file join $root model $top.sv] [file join $root model adc_model.sv] [file join $root rtl sar_ctrl.sv]]
+    set log [file join $dir verilator.log]
+    if {[catch {exec verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+            -CFLAGS -O1 --Mdir $dir --top-module $top {*}$sources -o $top >& $log} message]} {
+        error "verilator failed, see $log: $message"
+    }
+    return [file join $dir $top]
+}
+
+proc model::write_lines {path lines} {
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+}
+
+# host writes of both tables
+proc model::table_writes {entries gains} {
+    set writes {}
+    set c 0
+    foreach entry $entries gain $gains {
+        lappend writes "$c $entry" "[expr {16 + $c}] [expr {$gain & 63}]"
+        incr c
+    }
+    return $writes
+}
+
+# conversions of levels in volts; returns records of dout, coarse code, vres after apply and at the sample
+proc model::convert {binary dir name params_path levels entries gains vcm options} {
+    variable recharge_tau
+    set inputs [file join $dir $name.levels]
+    set tables [file join $dir $name.tables]
+    set codes [file join $dir $name.codes]
+    write_lines $inputs [lmap level $levels { format %.12g $level }]
+    write_lines $tables [table_writes $entries $gains]
+    file delete $codes
+    if {[catch {exec $binary +params=$params_path +inputs=$inputs +tables=$tables +codes=$codes \
+            +vcm=$vcm +recharge_tau=$recharge_tau {*}$options > [file join $dir $name.log] 2>@1} message]} {
+        error "model run $name failed: $message"
+    }
+    set file [open $codes]
+    set records {}
+    foreach line [split [string trim [read $file]] \n] {
+        if {[llength $line] != 4 || ![string is integer -strict [lindex $line 0]]} { error "unreadable record in $codes: $line" }
+        lappend records $line
+    }
+    close $file
+    if {[llength $records] != [llength $levels]} {
+        error "model run $name gave [llength $records] codes for [llength $levels] levels"
+    }
+    return $records
+}
+
+# aux entry of each coarse code that brings its drop nearest one common drop; the common
+# drop is the shallowest whose spread lies within 1 uV of the smallest
+proc model::trim_aux {params} {
+    set cleared {}
+    for {set c 0} {$c < 16} {incr c} { lappend cleared [dict get $params drop_cleared_v_$c] }
+    set aux_drops {}
+    for {set e 0} {$e < 128} {incr e} {
+        set drop 0.0
+        for {set b 0} {$b < 7} {incr b} {
+            if {($e >> $b) & 1} { set drop [expr {$drop + [dict get $params drop_aux_v_$b]}] }
+        }
+        lappend aux_drops $drop
+    }
+    set deepest [tcl::mathfunc::max {*}$cleared]
+    set best {}
+    set best_spread Inf
+    foreach offset [lrange $aux_drops 0 31] {
+        set target [expr {$deepest + $offset}]
+        set entries {}
+        set drops {}
+        foreach drop $cleared {
+            set chosen 0
+            set error Inf
+            set e 0
+            foreach aux $aux_drops {
+                if {abs($drop + $aux - $target) < $error} {
+                    set error [expr {abs($drop + $aux - $target)}]
+                    set chosen $e
+                }
+                incr e
+            }
+            lappend entries $chosen
+            lappend drops [expr {$drop + [lindex $aux_drops $chosen]}]
+        }
+        set spread [expr {[tcl::mathfunc::max {*}$drops] - [tcl::mathfunc::min {*}$drops]}]
+        if {$spread < $best_spread - 1e-6} {
+            set best_spread $spread
+            set best $entries
+        }
+    }
+    return $best
+}
+
+# least-squares slope of y against x
+proc model::slope {xs ys} {
+    set n [llength $xs]
+    if {$n < 2} { error "a slope needs two points" }
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+    }
+    if {$sxx == 0} { error "a slope needs two distinct inputs" }
+    return [expr {$sxy / $sxx}]
+}
+
+# fine-gain entries from a noiseless ramp: each coarse code's codes per volt against the
+# slope through the bin centres, where the fine-gain entry has no effect
+proc model::trim_gain {binary dir params params_path entries vcm options} {
+    set lsb [expr {[dict get $params unit_f] * [dict get $params vref] / [sampled_capacitance $params]}]
+    set levels {}
+    for {set c 0} {$c < 16} {incr c} {
+        for {set k -20} {$k <= 20} {incr k} {
+            lappend levels [expr {(64 * $c - 480 + 1.37 * $k) * $lsb}]
+        }
+    }
+    set zeros [lrepeat 16 0]
+    set records [convert $binary $dir gain_ramp $params_path $levels $entries $zeros $vcm [list {*}$options +noise_off]]
+    set slopes {}
+    set centres {}
+    set centre_codes {}
+    for {set c 0} {$c < 16} {incr c} {
+        set xs {}
+        set ys {}
+        foreach level $levels r $records {
+            lassign $r code coarse
+            if {$coarse == $c && $code > 0 && $code < 1023} {
+                lappend xs $level
+                lappend ys $code
+            }
+        }
+        set slope [slope $xs $ys]
+        set centre [expr {(64 * $c - 480) * $lsb}]
+        set mean_x [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        set mean_y [expr {[tcl::mathop::+ {*}$ys] / double([llength $ys])}]
+        lappend slopes $slope
+        lappend centres $centre
+        lappend centre_codes [expr {$mean_y + $slope * ($centre - $mean_x)}]
+    }
+    set reference [slope $centres $centre_codes]
+    return [lmap slope $slopes {
+        expr {max(-32, min(31, int(round(256 * ($reference / $slope - 1)))))}
+    }]
+}
+
+proc model::sampled_capacitance {params} {
+    dict with params {}
+    set total [expr {15 * $segment_f + $dummy_f + $top_parasitic_f}]
+    for {set i 0} {$i < 7} {incr i} { set total [expr {$total + [set fine_f_$i]}] }
+    return [expr {$total - 3 * $segment_f - $fine_f_5}]
+}
+
+# coherent sine of amplitude volts at cycles of count samples
+proc model::sine {amplitude cycles count} {
+    set levels {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend levels [expr {$amplitude * sin(2 * acos(-1) * $cycles * $n / $count)}]
+    }
+    return $levels
+}

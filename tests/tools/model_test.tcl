@@ -1,0 +1,71 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. .. model model.tcl]
+
+set dir [makeDirectory model_test]
+
+# a complete parameter file: cleared drops of 40 mV less 1 mV a code from the middle,
+# aux bits of 0.5 mV, 1 mV, 2 mV and so on
+proc parameter_lines {} {
+    set lines {"# typical" "vref = 0.9" "vdd=1.2" "temperature = 27   # C"}
+    foreach key $model::keys {
+        if {$key in {vref vdd temperature}} continue
+        if {[regexp {^drop_cleared_v_(\d+)$} $key -> c]} {
+            lappend lines "$key = [expr {0.040 - 0.001 * abs($c - 7.5)}]"
+        } elseif {[regexp {^drop_aux_v_(\d+)$} $key -> b]} {
+            lappend lines "$key = [expr {0.0005 * (1 << $b)}]"
+        } else {
+            lappend lines "$key = 1e-15"
+        }
+    }
+    return $lines
+}
+
+proc write_params {name lines} {
+    set path [file join $::dir $name]
+    model::write_lines $path $lines
+    return $path
+}
+
+test read {values, spacing and comments are read} -body {
+    set params [model::read_params [write_params good.txt [parameter_lines]]]
+    list [dict get $params vdd] [dict get $params temperature] [dict get $params drop_cleared_v_0]
+} -result {1.2 27 0.0325}
+
+test missing {a missing key fails} -body {
+    model::read_params [write_params missing.txt [lsearch -all -inline -not [parameter_lines] "reservoir_f *"]]
+} -returnCodes error -result "[file join $dir missing.txt] lacks reservoir_f"
+
+test garbled {a value that is not a number fails} -body {
+    model::read_params [write_params garbled.txt [list {*}[parameter_lines] "unit_f = 2.18f"]]
+} -returnCodes error -match glob -result {*is not name = number*}
+
+test no_file {a missing file fails} -body {
+    model::read_params [file join $dir absent.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+# the deepest codes 7 and 8 take no aux charge; code 0 is 7 mV shallower, which is 14
+# steps of 0.5 mV
+test trim_aux {entries equalise the drop} -body {
+    set params [model::read_params [write_params good.txt [parameter_lines]]]
+    model::trim_aux $params
+} -result {14 12 10 8 6 4 2 0 0 2 4 6 8 10 12 14}
+
+test trim_aux_order {a deeper code at the other end takes the smaller entry} -body {
+    set params [model::read_params [write_params good.txt [parameter_lines]]]
+    dict set params drop_cleared_v_0 0.0345
+    dict set params drop_cleared_v_15 0.0305
+    list [lindex [model::trim_aux $params] 0] [lindex [model::trim_aux $params] 15]
+} -result {10 18}
+
+test slope {a known slope} -body {
+    format %.3f [model::slope {0 1 2 3} {1 -1 -3 -5}]
+} -result -2.000
+
+test slope_flat {one input alone fails} -body {
+    model::slope {1 1 1} {0 1 2}
+} -returnCodes error -match glob -result {*two distinct inputs*}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
