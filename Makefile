@@ -12,7 +12,7 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract
+.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract model logic
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 
@@ -111,6 +111,17 @@ typ corners: all
 	  signoff sim $(CONFIG) convert --corner $$corner | tee build/convert_$$corner.txt || exit 1; \
 	  cat build/signoff/adc.sim.convert/spec/convert/$$corner/command.log | sed -n '/^level /,/^vres_spread_mv/p'; \
 	done
+
+# the model bench by hand at typ (vcm is 0.6 V at every corner) on build/model/typ/params.txt,
+# then its spectrum plot; signoff sim runs the same command once the bench reads the netlists
+MODEL_RUN := build/model/typ/run
+model:
+	@rm -rf $(MODEL_RUN) && mkdir -p $(MODEL_RUN)
+	SIGNOFF_DIR=$(CURDIR)/$(MODEL_RUN) SIGNOFF_CORNER=typ SIGNOFF_VCM=0.6 tclsh benches/model.tcl | tee build/model/typ/figures.txt
+	gnuplot -e "data='$(MODEL_RUN)/spectrum.txt'; output='doc/spectrum.png'" tools/spectrum.gp
+
+logic:
+	signoff sim $(CONFIG) logic --corner typ
 
 # mismatch at typ: the dac bench, the main comparator and the coarse quantizer on 20 seeds,
 # the converter on two, each trimmed on its own seed; run with make -j4 mc

@@ -31,7 +31,7 @@ if {[catch {
     set binary [model::build [file join $dir obj]]
 
     # tables
-    set entries [model::trim_aux $params]
+    set entries [model::trim_aux_model $binary $dir $params $params_path $vcm {}]
     set gains [model::trim_gain $binary $dir $params $params_path $entries $vcm {}]
     set cleared [lrepeat 16 0]
     set ideal_gains [model::trim_gain $binary $dir $params $params_path $cleared $vcm +ideal_reservoir]
@@ -77,11 +77,15 @@ puts [format "sfdr_ideal_switch_db = %.2f" [spectrum::sfdr_db $bins(ideal_switch
 puts [format "sfdr_ideal_reservoir_db = %.2f" [spectrum::sfdr_db $bins(ideal_reservoir) $cycles]]
 puts [format "model_vres_spread_mv = %.4f" [expr {1e3 * ([tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means])}]]
 
-# spectrum for the plot
+# spectra of the trimmed run and of the run with the aux dac held off, in dB of full scale
+set full_scale [expr {512.0 ** 2 / 2}]
 set file [open [file join $env(SIGNOFF_DIR) spectrum.txt] w]
 set k 0
 foreach p $bins(trimmed) q $bins(aux_off) {
-    puts $file [format "%.6f %.3f %.3f" [expr {double($k) / $count}] [expr {10 * log10(max($p, 1e-30))}] [expr {10 * log10(max($q, 1e-30))}]]
+    if {$k > 0} {
+        puts $file [format "%.6f %.3f %.3f" [expr {double($k) / $count}] \
+            [expr {10 * log10(max($p / $full_scale, 1e-30))}] [expr {10 * log10(max($q / $full_scale, 1e-30))}]]
+    }
     incr k
 }
 close $file

@@ -45,6 +45,7 @@ module adc_model (
   real drop_cleared [16];
   real drop_aux [7];
   real comparator_noise;
+  real comparator_offset;
   real comparator_threshold;
   real comparator_delay;
   real coarse_threshold [15];
@@ -256,8 +257,7 @@ module adc_model (
     for (int i = 0; i < 16; i++) drop_cleared[i] = value_of(indexed("drop_cleared_v", i));
     for (int i = 0; i < 7; i++) drop_aux[i] = value_of(indexed("drop_aux_v", i));
     comparator_noise = value_of("comparator_noise_v");
-    // the in-circuit threshold already holds the comparator's own offset, so the offset is not added again
-    void'(value_of("comparator_offset_v"));
+    comparator_offset = value_of("comparator_offset_v");
     comparator_threshold = value_of("comparator_threshold_v");
     comparator_delay = value_of("comparator_delay_s");
     for (int i = 0; i < 15; i++) coarse_threshold[i] = value_of(indexed("coarse_threshold_v", i));
@@ -342,9 +342,14 @@ module adc_model (
     ccmp_n <= !decision;
   end
 
-  // main comparator with its output latch
+  // main comparator with its output latch; the in-circuit threshold is given at coarse code 0
+  // and mirrors about the comparator's own offset at code 15, so it is taken linear in between
+  function automatic real threshold(int code);
+    return comparator_offset + (comparator_threshold - comparator_offset) * (15.0 - 2.0 * code) / 15.0;
+  endfunction
+
   always @(posedge clk_cmp) begin
-    automatic bit decision = top_p - top_n + gaussian(comparator_noise) > comparator_threshold;
+    automatic bit decision = top_p - top_n + gaussian(comparator_noise) > threshold(coarse_code);
     comparisons++;
     cmp_p <= #(comparator_delay * 1s) decision;
     cmp_n <= #(comparator_delay * 1s) !decision;

@@ -15,7 +15,7 @@ if {[catch {
     set params_path [file normalize $params_path]
     set params [model::read_params $params_path]
     set binary [model::build [file join $dir obj]]
-    set entries [model::trim_aux $params]
+    set entries [model::trim_aux_model $binary $dir $params $params_path $vcm {}]
     set gains [model::trim_gain $binary $dir $params $params_path $entries $vcm {}]
     set records [model::convert $binary $dir levels $params_path $levels $entries $gains $vcm +noise_off]
 } message]} {

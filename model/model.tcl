@@ -98,13 +98,7 @@ proc model::trim_aux {params} {
     set cleared {}
     for {set c 0} {$c < 16} {incr c} { lappend cleared [dict get $params drop_cleared_v_$c] }
     set aux_drops {}
-    for {set e 0} {$e < 128} {incr e} {
-        set drop 0.0
-        for {set b 0} {$b < 7} {incr b} {
-            if {($e >> $b) & 1} { set drop [expr {$drop + [dict get $params drop_aux_v_$b]}] }
-        }
-        lappend aux_drops $drop
-    }
+    for {set e 0} {$e < 128} {incr e} { lappend aux_drops [aux_drop $params $e] }
     set deepest [tcl::mathfunc::max {*}$cleared]
     set best {}
     set best_spread Inf
@@ -133,6 +127,38 @@ proc model::trim_aux {params} {
         }
     }
     return $best
+}
+
+# aux entries on the model's own drops: the drops of the parameter file are corrected by
+# what the model gives at each bin centre with the entries so far, twice
+proc model::trim_aux_model {binary dir params params_path vcm options} {
+    set codes {}
+    for {set c 0} {$c < 16} {incr c} { lappend codes $c }
+    set lsb [expr {[dict get $params unit_f] * [dict get $params vref] / [sampled_capacitance $params]}]
+    set levels [lmap c $codes { expr {(64 * $c - 480) * $lsb} }]
+    set corrected $params
+    set entries [trim_aux $params]
+    foreach pass {1 2} {
+        set records [convert $binary $dir aux_pass_$pass $params_path $levels $entries [lrepeat 16 0] $vcm \
+            [list {*}$options +noise_off]]
+        foreach r $records c $codes entry $entries {
+            lassign $r code coarse vres_apply vres_start
+            if {$coarse != $c} { error "bin centre of code $c was decided as $coarse" }
+            set predicted [expr {[dict get $corrected drop_cleared_v_$c] + [aux_drop $params $entry]}]
+            dict set corrected drop_cleared_v_$c \
+                [expr {[dict get $corrected drop_cleared_v_$c] + ($vres_start - $vres_apply) - $predicted}]
+        }
+        set entries [trim_aux $corrected]
+    }
+    return $entries
+}
+
+proc model::aux_drop {params entry} {
+    set drop 0.0
+    for {set b 0} {$b < 7} {incr b} {
+        if {($entry >> $b) & 1} { set drop [expr {$drop + [dict get $params drop_aux_v_$b]}] }
+    }
+    return $drop
 }
 
 # least-squares slope of y against x
