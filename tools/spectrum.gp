@@ -1,5 +1,5 @@
 # gnuplot -e "data='SPECTRUM'; output='PNG'" tools/spectrum.gp
-set terminal pngcairo size 800,420 font ",10"
+set terminal pngcairo size 640,340 font ",9"
 set output output
 set xlabel "frequency / fs"
 set ylabel "dBFS"

@@ -1,0 +1,125 @@
+# Real-number model
+
+`model/adc_model.sv` is the analog part of the converter in real-number SystemVerilog. It is
+driven by the unchanged `rtl/sar_ctrl.sv` in Verilator and answers with the main and coarse
+comparator outputs. Its state is the charge on the three floating nodes of a conversion, `top_p`,
+`top_n` and `vres`, and every control edge of the logic is a charge-conservation step on them. The
+model gives the records that are too long for the transistor-level converter (the sine for SNDR
+and SFDR), and it is the reference of the logic bench.
+
+## Equations
+
+Each side has a top-plate capacitance C_T, the sum of 15 segments, the seven fine capacitors, the
+dummy and the top plate's parasitic capacitance. C_up is the capacitance whose bottom plate is on
+`vres`, and C_aux the aux capacitance of both sides on `vres` (their top plates are on `vss`). The
+node charges are
+
+    Q_top = C_T·V_top − C_up·V_res                                  (each side)
+    Q_res = (C_R + C_aux)·V_res + C_up,p·(V_res − V_top,p) + C_up,n·(V_res − V_top,n)
+
+and the voltages follow from them:
+
+    V_res = (Q_res + C_up,p·Q_top,p/C_T + C_up,n·Q_top,n/C_T) / (C_R + C_aux + Σ C_up·(1 − C_up/C_T))
+    V_top = (Q_top + C_up·V_res) / C_T
+
+| event | what the model does |
+|---|---|
+| sample edge (`track` falls) | V_top = v_cm ± p(x)/2 plus kT/C noise of σ = √(kT/C_T) on each side, where p(x) = a0 + a1·x + a2·x² + a3·x³ is the switch's tracking of the differential input x. The range capacitors (segments 12 to 14 and C16) leave the input for ground, so Q_top = C_T·V_top − C_range·v_in. |
+| `rechg` falls | V_res = V_ref + (V_res − V_ref)·exp(−t/τ) for the time t that `rechg` was high, with τ = 6 ns |
+| a bottom plate rises (apply, fine steps) | Q_top is kept. Q_res gains −ΔC_up·V_top of each side, the charge that the bottom plates held against their top plates. The voltages are solved again. |
+| apply (first segments raised) | V_res falls further by the drivers' part of the measured drop, scaled by V_res/V_ref at the sample |
+| `cclk` rises | The coarse comparator compares x with the threshold that the path in `csw` selects (binary search over the 15 thresholds). |
+| `clk_cmp` rises | The main comparator compares V_top,p − V_top,n plus Gaussian noise of σ = `comparator_noise_v` with its threshold, and its output latch changes `comparator_delay_s` later. |
+
+The drivers' part of the apply drop is what the capacitances do not give. At start-up the model
+runs its own equations at zero differential input from V_ref for each coarse code and each single
+aux bit. The differences between the measured drops (`drop_cleared_v_c`, `drop_aux_v_b`) and these
+runs are taken at every apply. The model therefore reproduces the measured drop per code and per
+aux bit, while the fine search draws only the charge of its capacitors.
+
+The in-circuit threshold of the main comparator is measured at coarse code 0, and its value at
+code 15 mirrors it about the comparator's own offset. The model takes it linear in the coarse
+imbalance, offset + (threshold − offset)·(15 − 2c)/15 at coarse code c.
+
+The recharge time constant is not in the parameter file. The model uses 6 ns, the largest that the
+specification's recharge row allows, which leaves 0.7 % of the conversion's drop to the next one.
+
+Noise comes from one xorshift64* generator with a seed (`+seed=N`), so a run repeats exactly.
+`+noise_off` removes the kT/C and comparator noise. `+ideal_switch` sets p(x) = x, and
+`+ideal_reservoir` holds `vres` at `vref`.
+
+## Parameters
+
+The model reads `build/model/CORNER/params.txt`, one `name = value` a line in SI units with `#`
+comments, which `model/characterise.tcl` writes from block simulations at the corner. A missing
+key, an unreadable line or a missing file stops the run. The keys are:
+
+| key | meaning |
+|---|---|
+| `vref`, `vdd`, `temperature` | corner values (temperature in C) |
+| `unit_f`, `segment_f`, `fine_f_0` .. `fine_f_6`, `dummy_f` | main DAC unit, one 32-unit segment, C1, C2, C4, C4r, C8, C16, C32r, dummy |
+| `top_parasitic_f` | top plate to ground besides the DAC units |
+| `aux_f_0` .. `aux_f_6` | aux bits of one side with their wiring |
+| `reservoir_f` | reservoir on `vres` |
+| `drop_cleared_v_0` .. `drop_cleared_v_15`, `drop_aux_v_0` .. `drop_aux_v_6` | drop after apply per coarse code with the aux DAC off, and the extra drop of each aux bit |
+| `comparator_noise_v`, `comparator_offset_v`, `comparator_threshold_v`, `comparator_delay_s` | main comparator: .noise estimate at the top plate, offset alone, threshold in the converter at code 0, decision time |
+| `coarse_threshold_v_0` .. `coarse_threshold_v_14` | coarse thresholds referred to the differential input |
+| `switch_a0` .. `switch_a3` | held differential top-plate voltage against the differential input |
+
+## Tables
+
+The model trims its own tables. The aux entry of each coarse code is the one that brings the
+code's drop nearest a common drop, which is the shallowest whose spread lies within 1 µV of the
+smallest. The drops are first those of the parameter file, then those of the model itself at the
+16 bin centres with the entries found so far, twice. The fine-gain entries come from a noiseless
+ramp of 41 levels a coarse code: each code's slope of output code against input is fitted and
+set against the slope through the bin centres, where the entry has no effect.
+
+## Model bench
+
+`tclsh benches/model.tcl [PARAMS]` builds the model, trims the tables and converts a coherent
+1.8 Vpp differential sine at 2007/4096 of fs (4,096 conversions after four warm-up conversions,
+seed 11). It reads PARAMS, else the file that `MODEL_PARAMS` names, else
+`build/model/$SIGNOFF_CORNER/params.txt`, and fails when there is none.
+
+| figure | run |
+|---|---|
+| `sndr_db`, `sfdr_db` | trimmed tables |
+| `sfdr_gain_db` | `sfdr_db` less the SFDR with the aux DAC held off (aux entries cleared, same fine-gain entries) |
+| `sfdr_aux_off_db`, `sndr_aux_off_db` | aux DAC held off |
+| `sfdr_ideal_switch_db` | trimmed tables, p(x) = x |
+| `sfdr_ideal_reservoir_db` | `vres` held at `vref`, fine-gain entries trimmed again for it |
+| `model_vres_spread_mv` | spread of the mean `vres` after apply per coarse code in the trimmed run |
+
+SNDR and SFDR take the signal bin against every other bin but DC, with no window (`tools/spectrum.tcl`).
+The comparator noise in them is a .noise estimate. `make model` runs the bench at typ and plots both
+spectra in dB of full scale (512 codes peak) into `doc/spectrum.png` with gnuplot.
+
+`tclsh model/convert_levels.tcl PARAMS VCM WORKDIR LEVEL...` converts DC levels (differential
+volts) with the model's noise off and its own trimmed tables, and prints one output code a line.
+It is meant for the comparison with the transistors on the 16 DC levels of `convert`.
+
+## Logic bench
+
+`benches/logic.tcl` runs `model/logic_tb.sv`, which places `sar_ctrl` around the model with
+nominal capacitances, an ideal switch, reservoir and comparator, and coarse thresholds 20 LSB off
+the main DAC's in turn, so that the redundant 32r step is used at every boundary. The bench drives
+the host port and checks:
+
+| check | how |
+|---|---|
+| output codes | every conversion against the model's ideal conversion: the redundant search on exact levels in LSB, the fine part scaled by (1 + g/256) and rounded half up, clipped to 0 to 1023 |
+| levels | each coarse threshold 0.3 LSB either side, the outer bin centres, beyond full scale, 300 random levels |
+| fine-gain arithmetic | entries over the whole signed range (−32 to +31), written while converting |
+| segments and aux entry | raised segments and aux code at the first fine comparison against the table of that conversion |
+| table writes | tables as written before each sample edge; one aux and one gain write inside a conversion of that code must reach only the next conversion |
+
+It prints `checks` and `failures`, and then `reset_unknowns` from `tests/logic/reset.tcl`, the reset
+test in Icarus. Without that script the bench fails.
+
+## Planted faults
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/sar_ctrl_table_copy.patch` | the active tables copy the shadows at cycle 6 instead of the sample edge | `logic.failures` |
+| `tests/faults/cdac_side_c32r_count.patch` | C32r placed as 28 units in the side's schematic | `model.sndr_db` and `model.sfdr_db`, once the characterisation reads the netlist |
