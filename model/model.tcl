@@ -134,8 +134,7 @@ proc model::trim_aux {params} {
 proc model::trim_aux_model {binary dir params params_path vcm options} {
     set codes {}
     for {set c 0} {$c < 16} {incr c} { lappend codes $c }
-    set lsb [expr {[dict get $params unit_f] * [dict get $params vref] / [sampled_capacitance $params]}]
-    set levels [lmap c $codes { expr {(64 * $c - 480) * $lsb} }]
+    set levels [bin_centres $params]
     set corrected $params
     set entries [trim_aux $params]
     foreach pass {1 2} {
@@ -180,17 +179,17 @@ proc model::slope {xs ys} {
 # fine-gain entries from a noiseless ramp: each coarse code's codes per volt against the
 # slope through the bin centres, where the fine-gain entry has no effect
 proc model::trim_gain {binary dir params params_path entries vcm options} {
-    set lsb [expr {[dict get $params unit_f] * [dict get $params vref] / [sampled_capacitance $params]}]
+    set centres [bin_centres $params]
+    set lsb [expr {([lindex $centres end] - [lindex $centres 0]) / 960.0}]
     set levels {}
-    for {set c 0} {$c < 16} {incr c} {
-        for {set k -20} {$k <= 20} {incr k} {
-            lappend levels [expr {(64 * $c - 480 + 1.37 * $k) * $lsb}]
+    foreach centre $centres {
+        for {set k -160} {$k <= 160} {incr k} {
+            lappend levels [expr {$centre + 0.17 * $k * $lsb}]
         }
     }
     set zeros [lrepeat 16 0]
     set records [convert $binary $dir gain_ramp $params_path $levels $entries $zeros $vcm [list {*}$options +noise_off]]
     set slopes {}
-    set centres {}
     set centre_codes {}
     for {set c 0} {$c < 16} {incr c} {
         set xs {}
@@ -203,11 +202,10 @@ proc model::trim_gain {binary dir params params_path entries vcm options} {
             }
         }
         set slope [slope $xs $ys]
-        set centre [expr {(64 * $c - 480) * $lsb}]
+        set centre [lindex $centres $c]
         set mean_x [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
         set mean_y [expr {[tcl::mathop::+ {*}$ys] / double([llength $ys])}]
         lappend slopes $slope
-        lappend centres $centre
         lappend centre_codes [expr {$mean_y + $slope * ($centre - $mean_x)}]
     }
     set reference [slope $centres $centre_codes]
@@ -216,11 +214,17 @@ proc model::trim_gain {binary dir params params_path entries vcm options} {
     }]
 }
 
-proc model::sampled_capacitance {params} {
-    dict with params {}
-    set total [expr {15 * $segment_f + $dummy_f + $top_parasitic_f}]
-    for {set i 0} {$i < 7} {incr i} { set total [expr {$total + [set fine_f_$i]}] }
-    return [expr {$total - 3 * $segment_f - $fine_f_5}]
+# middle of each coarse code between its thresholds, the end codes half a bin beyond the outer ones
+proc model::bin_centres {params} {
+    set thresholds {}
+    for {set k 0} {$k < 15} {incr k} { lappend thresholds [dict get $params coarse_threshold_v_$k] }
+    set centres [list [expr {1.5 * [lindex $thresholds 0] - 0.5 * [lindex $thresholds 1]}]]
+    foreach low [lrange $thresholds 0 end-1] high [lrange $thresholds 1 end] {
+        if {$high <= $low} { error "coarse thresholds do not rise: $low then $high" }
+        lappend centres [expr {($low + $high) / 2}]
+    }
+    lappend centres [expr {1.5 * [lindex $thresholds end] - 0.5 * [lindex $thresholds end-1]}]
+    return $centres
 }
 
 # coherent sine of amplitude volts at cycles of count samples

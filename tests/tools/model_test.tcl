@@ -66,6 +66,20 @@ test slope_flat {one input alone fails} -body {
     model::slope {1 1 1} {0 1 2}
 } -returnCodes error -match glob -result {*two distinct inputs*}
 
+test bin_centres {centres between thresholds 0.1 V apart, the ends half a bin out} -body {
+    set params [dict create]
+    for {set k 0} {$k < 15} {incr k} { dict set params coarse_threshold_v_$k [expr {0.1 * ($k - 7)}] }
+    set centres [model::bin_centres $params]
+    list [format %.3f [lindex $centres 0]] [format %.3f [lindex $centres 1]] [format %.3f [lindex $centres end]] [llength $centres]
+} -result {-0.750 -0.650 0.750 16}
+
+test bin_centres_order {falling thresholds fail} -body {
+    set params [dict create]
+    for {set k 0} {$k < 15} {incr k} { dict set params coarse_threshold_v_$k [expr {0.1 * ($k - 7)}] }
+    dict set params coarse_threshold_v_9 0.05
+    model::bin_centres $params
+} -returnCodes error -match glob -result {*do not rise*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -72,7 +72,7 @@ The model trims its own tables. The aux entry of each coarse code is the one tha
 code's drop nearest a common drop, which is the shallowest whose spread lies within 1 µV of the
 smallest. The drops are first those of the parameter file, then those of the model itself at the
 16 bin centres with the entries found so far, twice. The fine-gain entries come from a noiseless
-ramp of 41 levels a coarse code: each code's slope of output code against input is fitted and
+ramp of 321 levels a coarse code, 0.17 LSB apart,: each code's slope of output code against input is fitted and
 set against the slope through the bin centres, where the entry has no effect.
 
 ## Model bench
