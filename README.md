@@ -46,7 +46,9 @@ layout. Each figure names the run that made it and its source.
 | major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.298 LSB | | | schematic | `dac_dnl` |
 | major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.137 LSB | 0.127 LSB | 0.149 LSB | extracted | `side_dnl` |
 | DRC errors and LVS of the drawn side | zero, match | 0, match | | | layout | `cdac_side.toml` |
-| SNDR, SFDR, model agreement, logic rows | | not built yet | | | | listed in `signoff/pending` |
+| SNDR, SFDR, model agreement | | model built, not yet on characterised parameters | | | model | `model`, listed in `signoff/pending` |
+| failed checks of the logic bench around the model | 0 | 0 of 698 (the reset test in Icarus is not built yet) | | | model | `logic`, listed in `signoff/pending` |
+| setup and hold slack, routing, logic power | | not built yet | | | | listed in `signoff/pending` |
 
 The `convert` figures come from `signoff sim signoff/adc.toml convert --corner CORNER` on commit
 2c71386, whose converter netlists the later commits leave unchanged, and the whole `.ci/run` on a
@@ -72,6 +74,8 @@ crossed corners, the mismatch runs and the drawn side's first run in the convert
 | `make blocks CORNER=...` | the block benches of the switch, the coarse quantizer, the reservoir and the comparator at one corner |
 | `make -j2 crossed` | each block's shortest bench at six crossings of the supply, temperature and passives ranges |
 | `make crossed-converter` | the whole converter at ss, 1.08 V and 85 C |
+| `make model` | the model bench at typ on `build/model/typ/params.txt` (or the file that `MODEL_PARAMS` names): the model's own tables, then SNDR and SFDR of a 1.8 Vpp sine, and `doc/spectrum.png` |
+| `make logic` | the self-checking logic bench of `sar_ctrl` around the model, then the reset test |
 | `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
 
 ## Netlists
@@ -97,7 +101,8 @@ against the locked limits in `signoff/adc.limits.toml`. Only a run whose last li
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of limits not met yet and parts not built yet. The flow also needs
 ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator, xschem, Magic, Netgen,
-KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. `.ci/run` installs the distribution packages and
+KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. `make model` plots
+with gnuplot (Debian's `gnuplot-nox`), which no check needs. `.ci/run` installs the distribution packages and
 checks that the rest is present.
 
 ## Layout of the project
@@ -108,6 +113,7 @@ checks that the rest is present.
 | `spice/` | `adc_top.spice`, the converter above the leaves, and the side's estimated wire loads |
 | `layout/` | the Magic script of the drawn side and its picture script |
 | `rtl/` | `sar_ctrl.sv` and its co-simulation wrapper |
+| `model/` | the real-number model, its testbenches in Verilator, and the scripts that build, trim and run it (`doc/model.md`) |
 | `benches/` | the converter, DAC and start-up benches, and block benches under `blocks/` |
 | `tools/` | the trim, the measurement code, the DNL calculation and the budget |
 | `signoff/` | `adc.toml`, `cdac_side.toml`, the copied limits and `pending` |

@@ -2,8 +2,8 @@
 
 The converter's figures come from the transistor-level converter on the schematic netlists, with
 the estimated wire loads of the cells (those of `cdac_side` from `spice/cdac_side_wires.spice`).
-The drawn side's figures come from its extracted layout. None comes from the model, which does not
-exist yet.
+The drawn side's figures come from its extracted layout. The model's figures, in the last section,
+come from an estimate of its parameters and not yet from block simulations.
 
 ## Converter at three corners
 
@@ -363,3 +363,49 @@ Every run ended. These figures miss their targets:
 - `cdac_side` has 0.59 LSB of systematic major-transition DNL at ss, 1.32 V, −40 C (0.15 LSB at the
   slow corner), against the 0.7 LSB row that the mismatch must also fit in. The `dac_dnl` row runs
   at the typical corner only.
+
+## Model on estimated parameters
+
+The model (`doc/model.md`) has not yet run on parameters from block simulations. These figures
+come from `tests/cases/model_params_estimate.txt`, a typical-corner estimate built from
+`make budget`, the driver charge of the recorded trim and guessed comparator figures, so they show
+that the model and its benches work and are not the converter's. The run was
+`MODEL_PARAMS=tests/cases/model_params_estimate.txt make model` on commit ab3ed70, which also drew
+`doc/spectrum.png`.
+
+| figure | value |
+|---|---|
+| `sndr_db` | 57.95 |
+| `sfdr_db` (HD3, bin 1925) | 71.47 |
+| `sfdr_gain_db` | 28.43 |
+| SFDR and SNDR with the aux DAC held off, dB | 43.04, 42.70 |
+| `sfdr_ideal_switch_db` | 71.52 |
+| `sfdr_ideal_reservoir_db` | 75.68 |
+| spread of `vres` after apply over the coarse codes, mV | 0.144 |
+| aux entries, codes 0 to 7 (8 to 15 mirror them) | 123 105 83 72 51 44 40 30 |
+| fine-gain entries, codes 0 to 15 | 8 6 5 3 2 1 1 1 1 1 1 2 3 4 6 7 |
+
+The bench took 22.2 s user and 1.8 s system at one corner through `signoff sim signoff/adc.toml model
+--corner typ`, most of it for building the model in Verilator. signoff took none of its figures,
+because the bench does not read the cells' netlists until the characterisation is placed in front
+of it.
+
+`tclsh model/convert_levels.tcl tests/cases/model_params_estimate.txt 0.6 build/model/levels` on
+the 16 levels of `convert` gave the codes 16 75 173 208 298 341 423 473 550 600 683 725 815 850 948
+1007, a code error of 0.70 LSB after gain and offset removal and a span of 1.865 Vpp. Against the
+transistors' codes at typ (commit 2c71386) the DC code errors differ by 0.41 LSB rms. This is not
+the `model_agreement` row, which needs the characterised parameters and the `convert` bench.
+
+The logic bench (`SIGNOFF_DIR=build/logic tclsh benches/logic.tcl`, commit ab3ed70) made 698 checks
+with no failure and then stopped, because `tests/logic/reset.tcl` does not exist yet. With
+`tests/faults/sar_ctrl_table_copy.patch` applied it reported 2 failures, both a write made after a sample edge that
+reached the apply step of that conversion: an aux entry of the initial table load, and the write
+inside a conversion. Two unplanted slips tried by hand in a copy were also caught: the 4r
+weight assembled as 8 (167 failures) and the fine-gain product subtracted (99 failures).
+
+The circuit fault `tests/faults/cdac_side_c32r_count.patch` leaves 28 units on `bf[6]` in the
+netlisted side (checked with `make build/sim/cdac_side.spice` in a patched copy). The estimate
+with `fine_f_6` set to 28 units in place of 32 gave 44.71 dB SNDR and 55.30 dB SFDR, every fine-gain
+entry at −32. It is not yet a `[[fault]]` entry, because the model bench reads its parameters from
+a file and not from the netlist.
+
