@@ -75,9 +75,13 @@ proc model::convert {binary dir name params_path levels entries gains vcm option
     write_lines $inputs [lmap level $levels { format %.12g $level }]
     write_lines $tables [table_writes $entries $gains]
     file delete $codes
+    set log [file join $dir $name.log]
     if {[catch {exec $binary +params=$params_path +inputs=$inputs +tables=$tables +codes=$codes \
-            +vcm=$vcm +recharge_tau=$recharge_tau {*}$options > [file join $dir $name.log] 2>@1} message]} {
-        error "model run $name failed: $message"
+            +vcm=$vcm +recharge_tau=$recharge_tau {*}$options > $log 2>@1} message]} {
+        set file [open $log]
+        set fatal [lsearch -inline [split [read $file] \n] *Fatal*]
+        close $file
+        error "model run $name failed: [expr {$fatal eq "" ? $message : $fatal}]"
     }
     set file [open $codes]
     set records {}

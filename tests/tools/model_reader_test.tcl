@@ -1,0 +1,44 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. .. model model.tcl]
+
+# the verilated model reads the parameter file itself; these runs convert one level
+set dir [makeDirectory model_reader_test]
+set binary [model::build [file join $dir obj]]
+set good [file join $model::root tests cases model_params_estimate.txt]
+
+proc run_model {params} {
+    model::convert $::binary $::dir reader $params {0.1} [lrepeat 16 0] [lrepeat 16 0] 0.6 +noise_off
+}
+
+proc edited {name pattern replacement} {
+    set file [open $::good]
+    set text [read $file]
+    close $file
+    set path [file join $::dir $name]
+    set file [open $path w]
+    puts -nonewline $file [regsub -line $pattern $text $replacement]
+    close $file
+    return $path
+}
+
+test good {the estimate converts 0.1 V to a code near 565} -body {
+    lassign [lindex [run_model $good] 0] code coarse
+    list [expr {abs($code - 565) <= 4}] $coarse
+} -result {1 8}
+
+test missing {a missing key stops the model} -body {
+    run_model [edited missing.txt {^reservoir_f = .*$} ""]
+} -returnCodes error -match glob -result {*lacks reservoir_f*}
+
+test garbled {a value that is not a number stops the model} -body {
+    run_model [edited garbled.txt {^unit_f = .*$} "unit_f = 2.186f"]
+} -returnCodes error -match glob -result {*has no number*}
+
+test no_equals {a line without a value stops the model} -body {
+    run_model [edited no_equals.txt {^vdd = .*$} "vdd"]
+} -returnCodes error -match glob -result {*is not name = value*}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

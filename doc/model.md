@@ -123,3 +123,7 @@ test in Icarus. Without that script the bench fails.
 |---|---|---|
 | `tests/faults/sar_ctrl_table_copy.patch` | the active tables copy the shadows at cycle 6 instead of the sample edge | `logic.failures` |
 | `tests/faults/cdac_side_c32r_count.patch` | C32r placed as 28 units in the side's schematic | `model.sndr_db` and `model.sfdr_db`, once the characterisation reads the netlist |
+
+Neither is a `[[fault]]` entry of `signoff/adc.toml` yet. The logic fault needs the logic bench to
+pass on a clean copy, which needs the reset test, and the circuit fault needs the model bench to
+take its parameters from the netlists through the characterisation.
