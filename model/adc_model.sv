@@ -66,6 +66,8 @@ module adc_model (
   real charge_reservoir;
   real raised_p;
   real raised_n;
+  real range_bottom_p;
+  real range_bottom_n;
   real aux_on;
   real top_p;
   real top_n;
@@ -170,18 +172,21 @@ module adc_model (
     return sum;
   endfunction
 
-  // voltages from the charges: C_T top - C_up vres = Q_top, (C_R + C_aux) vres + sum C_up (vres - top) = Q_res
+  // voltages from the charges:
+  // C_T top - C_up vres - C_range v_range = Q_top, (C_R + C_aux) vres + sum C_up (vres - top) = Q_res
   function automatic void settle();
+    real held_p = charge_top_p + range_c * range_bottom_p;
+    real held_n = charge_top_n + range_c * range_bottom_n;
     real load = reservoir_c + aux_on + raised_p * (1.0 - raised_p / total_c) + raised_n * (1.0 - raised_n / total_c);
-    vres = (charge_reservoir + raised_p * charge_top_p / total_c + raised_n * charge_top_n / total_c) / load;
+    vres = (charge_reservoir + raised_p * held_p / total_c + raised_n * held_n / total_c) / load;
     if (ideal_reservoir) vres = vref;
-    top_p = (charge_top_p + raised_p * vres) / total_c;
-    top_n = (charge_top_n + raised_n * vres) / total_c;
+    top_p = (held_p + raised_p * vres) / total_c;
+    top_n = (held_n + raised_n * vres) / total_c;
   endfunction
 
   function automatic void store();
-    charge_top_p = total_c * top_p - raised_p * vres;
-    charge_top_n = total_c * top_n - raised_n * vres;
+    charge_top_p = total_c * top_p - raised_p * vres - range_c * range_bottom_p;
+    charge_top_n = total_c * top_n - raised_n * vres - range_c * range_bottom_n;
     charge_reservoir = (reservoir_c + aux_on) * vres + raised_p * (vres - top_p) + raised_n * (vres - top_n);
   endfunction
 
@@ -194,8 +199,8 @@ module adc_model (
     settle();
   endfunction
 
-  // sampled top plates: the switch's tracking, kT/C on each side, and the range
-  // capacitors' bottom plates leaving the input for ground
+  // sampled top plates: the switch's tracking and kT/C on each side, with the range
+  // capacitors' bottom plates held at the input until range_hiz falls
   function automatic void sample(real input_p, real input_n);
     real difference = input_p - input_n;
     real centre = (input_p + input_n) / 2.0;
@@ -207,8 +212,16 @@ module adc_model (
     top_n = centre - held / 2.0 + gaussian(ktc);
     charge_top_p = total_c * top_p - range_c * input_p;
     charge_top_n = total_c * top_n - range_c * input_n;
+    range_bottom_p = input_p;
+    range_bottom_n = input_n;
     raised_p = 0.0;
     raised_n = 0.0;
+    settle();
+  endfunction
+
+  function automatic void ground_range_bottoms();
+    range_bottom_p = 0.0;
+    range_bottom_n = 0.0;
     settle();
   endfunction
 
@@ -225,6 +238,7 @@ module adc_model (
     vres = vref;
     charge_reservoir = reservoir_c * vref;
     sample(common_mode, common_mode);
+    ground_range_bottoms();
     raise_bottoms(raised(up_p, '0), raised(up_n, '0), aux_capacitance(aux_code));
     drop = vref - vres;
     ideal_reservoir = ideal;
@@ -278,6 +292,8 @@ module adc_model (
     aux_on = 0.0;
     raised_p = 0.0;
     raised_n = 0.0;
+    range_bottom_p = 0.0;
+    range_bottom_n = 0.0;
     cmp_p = 0;
     cmp_n = 0;
     ccmp_p = 0;
@@ -296,6 +312,8 @@ module adc_model (
     input_sampled = vin_p - vin_n;
     sample(vin_p, vin_n);
   end
+
+  always @(negedge range_hiz) if (!track) ground_range_bottoms();
 
   // recharge through the switch between conversions; the reservoir sits alone on vres then
   always @(posedge rechg) recharge_start = $realtime;

@@ -11,20 +11,22 @@ and SFDR), and it is the reference of the logic bench.
 
 Each side has a top-plate capacitance C_T, the sum of 15 segments, the seven fine capacitors, the
 dummy and the top plate's parasitic capacitance. C_up is the capacitance whose bottom plate is on
-`vres`, and C_aux the aux capacitance of both sides on `vres` (their top plates are on `vss`). The
-node charges are
+`vres`, C_range the range capacitors (segments 12 to 14 and C16) with their bottom plates at
+v_range, and C_aux the aux capacitance of both sides on `vres` (their top plates are on `vss`).
+The node charges are
 
-    Q_top = C_T·V_top − C_up·V_res                                  (each side)
+    Q_top = C_T·V_top − C_up·V_res − C_range·v_range                (each side)
     Q_res = (C_R + C_aux)·V_res + C_up,p·(V_res − V_top,p) + C_up,n·(V_res − V_top,n)
 
-and the voltages follow from them:
+and with H = Q_top + C_range·v_range the voltages follow from them:
 
-    V_res = (Q_res + C_up,p·Q_top,p/C_T + C_up,n·Q_top,n/C_T) / (C_R + C_aux + Σ C_up·(1 − C_up/C_T))
-    V_top = (Q_top + C_up·V_res) / C_T
+    V_res = (Q_res + C_up,p·H_p/C_T + C_up,n·H_n/C_T) / (C_R + C_aux + Σ C_up·(1 − C_up/C_T))
+    V_top = (H + C_up·V_res) / C_T
 
 | event | what the model does |
 |---|---|
-| sample edge (`track` falls) | V_top = v_cm ± p(x)/2 plus kT/C noise of σ = √(kT/C_T) on each side, where p(x) = a0 + a1·x + a2·x² + a3·x³ is the switch's tracking of the differential input x. The range capacitors (segments 12 to 14 and C16) leave the input for ground, so Q_top = C_T·V_top − C_range·v_in. |
+| sample edge (`track` falls) | V_top = v_cm ± p(x)/2 plus kT/C noise of σ = √(kT/C_T) on each side, where p(x) = a0 + a1·x + a2·x² + a3·x³ is the switch's tracking of the differential input x. The range capacitors hold the side's input, v_range = v_in. |
+| `range_hiz` falls | v_range = 0 with Q_top kept, so the sampled charge C_T·V_top − C_range·v_in remains |
 | `rechg` falls | V_res = V_ref + (V_res − V_ref)·exp(−t/τ) for the time t that `rechg` was high, with τ = 6 ns |
 | a bottom plate rises (apply, fine steps) | Q_top is kept. Q_res gains −ΔC_up·V_top of each side, the charge that the bottom plates held against their top plates. The voltages are solved again. |
 | apply (first segments raised) | V_res falls further by the drivers' part of the measured drop, scaled by V_res/V_ref at the sample |
