@@ -12,7 +12,7 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract
+.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract flow
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 
@@ -164,6 +164,11 @@ test: all unit core
 	  wait $$side; drawn=$$?; \
 	  cat build/cdac_side.signoff.txt; \
 	  [ $$converter = 0 ] && [ $$drawn = 0 ]
+
+# the controller through the stock flow (build/flow): slack, routing violations and logic power
+flow:
+	@mkdir -p build
+	tclsh flow/run.tcl | tee build/flow.txt
 
 clean:
 	rm -rf build

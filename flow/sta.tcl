@@ -1,0 +1,49 @@
+# one openroad session on the routed block: extraction when STA_CORNER is unset, else one corner
+set sta $::env(STA_DIR)
+
+if {![info exists ::env(STA_CORNER)]} {
+    read_db $::env(ROUTED_DB)
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $::env(RCX_RULES)
+    write_spef [file join $sta sar_ctrl.spef]
+    write_verilog -remove_cells [get_lib_cells -quiet {sg13g2_fill_* sg13g2_decap_*}] [file join $sta sar_ctrl.v]
+    exit
+}
+
+read_liberty $::env(LIBERTY)
+read_db $::env(ROUTED_DB)
+set ::clock_tree_built 1
+read_sdc $::env(SDC)
+read_spef [file join $sta sar_ctrl.spef]
+
+if {$::env(STA_CORNER) eq "typ"} {
+    read_vcd -scope activity_tb/controller $::env(VCD)
+    sta::redirect_string_begin
+    report_power -digits 6
+    set report [sta::redirect_string_end]
+    puts $report
+    if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $report -> total]} {
+        error "no total in the power report"
+    }
+    if {![regexp -line {^Clock\s+\S+\s+\S+\s+\S+\s+(\S+)} $report -> clock_tree]} {
+        error "no clock tree in the power report"
+    }
+    puts "logic_power_w = $total"
+    puts "clock_tree_power_w = $clock_tree"
+
+    # the two table copies on their own
+    set tables [get_cells {aux_shadow* gain_shadow* aux_active* gain_active*}]
+    set table_power 0.0
+    foreach cell $tables {
+        set table_power [expr {$table_power + [lindex [sta::instance_power $cell [sta::cmd_scene]] 3]}]
+    }
+    puts "table_registers = [llength $tables]"
+    puts "table_power_w = $table_power"
+    exit
+}
+
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts [format "setup_slack_ns = %.4f" [sta::worst_slack -max]]
+puts [format "hold_slack_ns = %.4f" [sta::worst_slack -min]]
