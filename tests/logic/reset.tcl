@@ -1,4 +1,4 @@
-# tclsh tests/logic/reset.tcl [DIR] prints reset_unknowns = N and exits non-zero on any unknown output bit
+# tclsh tests/logic/reset.tcl [DIR] prints reset_unknowns = N and exits non-zero on any unknown output bit; DIR defaults to $SIGNOFF_DIR/reset, else build/logic/reset
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 
 namespace eval reset {}

@@ -46,7 +46,12 @@ layout. Each figure names the run that made it and its source.
 | major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.298 LSB | | | schematic | `dac_dnl` |
 | major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.137 LSB | 0.127 LSB | 0.149 LSB | extracted | `side_dnl` |
 | DRC errors and LVS of the drawn side | zero, match | 0, match | | | layout | `cdac_side.toml` |
-| SNDR, SFDR, model agreement, logic rows | | not built yet | | | | listed in `signoff/pending` |
+| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.903 ns (one run) | | | routed | `flow`, open |
+| worst hold slack of the routed logic, the same | at least 0 | 0.0046 ns (one run) | | | routed | `flow` |
+| routing violations of the logic | 0 | 0 | | | routed | `flow` |
+| logic power at 200 MHz, typical Liberty | printed apart | 11.2 mW | | | routed | `flow` |
+| unknown output bits after reset in Icarus | 0 | 0 | | | RTL | `tests/logic/reset.tcl` |
+| SNDR, SFDR, model agreement, logic bench | | not built yet | | | | listed in `signoff/pending` |
 
 The `convert` figures come from `signoff sim signoff/adc.toml convert --corner CORNER` on commit
 2c71386, whose converter netlists the later commits leave unchanged, and the whole `.ci/run` on a
@@ -55,7 +60,11 @@ ended SIGNOFF OPEN for `signoff/adc.toml` and SIGNOFF PASS for `signoff/cdac_sid
 30 min 58 s and 149.4 CPU-minutes on 8 cores. The specification asks for the reservoir spread on
 the extracted core; it stands on the schematic here, because the first drawn side failed in the
 converter, and that item is open. Open rows stand in `signoff/pending` with their reasons, and
-each missed limit has its attempts in `doc/attempts/`. `doc/runs.md` gives the per-level tables, the run times, the
+each missed limit has its attempts in `doc/attempts/`. The logic's figures come from `signoff sim
+signoff/adc.toml flow --corner typ` and `tclsh tests/logic/reset.tcl` on commit 87c2e9b. The
+`flow` bench times the routed controller at the flow's own slow and fast Liberty corners in one
+run, so its figures stand once for all three corners. The reset row waits for the `logic` bench,
+which is to print it. `doc/runs.md` gives the per-level tables, the run times, the
 crossed corners, the mismatch runs and the drawn side's first run in the converter, which failed.
 
 ## Commands
@@ -73,6 +82,7 @@ crossed corners, the mismatch runs and the drawn side's first run in the convert
 | `make -j2 crossed` | each block's shortest bench at six crossings of the supply, temperature and passives ranges |
 | `make crossed-converter` | the whole converter at ss, 1.08 V and 85 C |
 | `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
+| `make flow` | takes `rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing (`build/flow`), then prints the worst setup and hold slack at the slow and fast Liberty corners, the routing violations and the logic power at 200 MHz |
 
 ## Netlists
 
@@ -97,7 +107,9 @@ against the locked limits in `signoff/adc.limits.toml`. Only a run whose last li
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of limits not met yet and parts not built yet. The flow also needs
 ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator, xschem, Magic, Netgen,
-KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. `.ci/run` installs the distribution packages and
+KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. The logic also
+needs Icarus Verilog, Yosys with its built-in slang front end, and OpenROAD with its flow under
+`$FLOW_HOME`. `.ci/run` installs the distribution packages and
 checks that the rest is present.
 
 ## Layout of the project
@@ -108,8 +120,9 @@ checks that the rest is present.
 | `spice/` | `adc_top.spice`, the converter above the leaves, and the side's estimated wire loads |
 | `layout/` | the Magic script of the drawn side and its picture script |
 | `rtl/` | `sar_ctrl.sv` and its co-simulation wrapper |
+| `flow/` | the stock-flow script of `sar_ctrl`, its configuration, constraints and activity testbench |
 | `benches/` | the converter, DAC and start-up benches, and block benches under `blocks/` |
 | `tools/` | the trim, the measurement code, the DNL calculation and the budget |
 | `signoff/` | `adc.toml`, `cdac_side.toml`, the copied limits and `pending` |
 | `doc/` | the design review, design notes and recorded runs |
-| `tests/` | unit tests of the tools, their cases, and planted faults |
+| `tests/` | unit tests of the tools, their cases, the reset test of the logic, and planted faults |

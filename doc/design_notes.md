@@ -173,6 +173,32 @@ of a conversion. A flag set at the end of the first fine search now holds `dout`
 **Reset that never fired.** An asynchronous reset that starts low has no falling edge, and the logic
 kept its initial state. The benches start `rst_n` high and pull it low for 10 ns.
 
+**Logic power of the tables.** The routed controller takes 11.2 mW at 200 MHz on the typical
+Liberty (`signoff sim signoff/adc.toml flow --corner typ`, commit 87c2e9b), about 300 times the
+36 µW of the analog and reference supplies. The two table copies (416 registers) take 4.9 mW on
+their own and the clock tree 4.8 mW, because every table register is clocked every cycle although
+the shadow copy only changes on a host write and the active copy on one edge a frame. A clock gate
+of the kit (sg13g2_lgcp_1, which the platform lists as a cell not to use, so the flow must allow
+it) on each copy, enabled by `cfg_we` for the shadow copy and by cycle 3 for the active copy,
+would stop their clocks in 19 of 20 cycles or more. Scaled by register count, that would remove
+about 4.7 mW from the registers and most of the clock tree's share that feeds them, leaving about
+2 to 3 mW. This is an estimate, not a run, and the RTL is unchanged.
+
+**Strobe drivers (flow).** Timing repair leaves clock nets alone, so the gate that makes `cclk`
+from the clock stayed at sg13g2_nor2b_1 with a 210 µm wire to an sg13g2_buf_1 at the port, and
+the strobe left 1.1 ns after the falling clock edge at the slow corner (first run, placement's
+parasitic estimate after the clock tree). `flow/post_cts.tcl` sizes
+each strobe gate up to its x2 cell and its port buffer to sg13g2_buf_8 after the clock tree, and
+the pins of the comparator loop sit on one edge beside `clk` (`flow/pins.tcl`). The strobes now
+leave after 0.57 ns.
+
+**Detailed routing time (flow).** With the platform's own tracks, pin access alone found 1,037
+cell patterns and global routing had not finished after 13.7 CPU-minutes. With tracks on the cells'
+grid, pin access found 88 patterns, but detailed routing still took 17.7 CPU-minutes of a
+27 CPU-minute run, starting from 889 violations. One site of padding either side of every cell brought
+the first pass to 618 violations and detailed routing to 9.3 CPU-minutes. These were runs of
+`flow/run.tcl` on the working tree before commit 9d59404, with one or two threads.
+
 ## Benches and simulation
 
 **Bus names in XSPICE.** ngspice refuses node names with brackets in digital instance lists

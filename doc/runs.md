@@ -79,11 +79,14 @@ had 8 to 11 ngspice processes on the 8 cores, as in CI):
 | `switch_stress`, one corner and its 1.08 V, 85 C case | 0.4 | typ, commit 8121b42 |
 | `reservoir_recharge`, one corner, and each fault run | 0.03 | typ, commit 75f4873 |
 | `signoff run signoff/cdac_side.toml`, whole with its fault | 2.1 | commit 1938b69 |
+| `flow`, once (no corners) | 12.5 | commit 87c2e9b |
 
 In CI the three passes of each corner took 963 to 1031 s (cleared and probe, at once) and 783 to
 805 s (final) of wall time, `startup` 311 to 332 s a corner, and the 20 `dac_dnl` seeds 1,456 s
 in all. The specification check of `signoff/adc.toml` took 1,832 s. On a 2-core machine the same
-149 CPU-minutes need at least 75 minutes.
+149 CPU-minutes need at least 75 minutes. The `flow` bench came later and adds 12.5 CPU-minutes
+(7 min 20 s of wall time with two threads), which puts a whole run over the 150 CPU-minutes. No
+whole run has been made with it.
 
 ## The trim's model
 
@@ -363,3 +366,87 @@ Every run ended. These figures miss their targets:
 - `cdac_side` has 0.59 LSB of systematic major-transition DNL at ss, 1.32 V, −40 C (0.15 LSB at the
   slow corner), against the 0.7 LSB row that the mismatch must also fit in. The `dac_dnl` row runs
   at the typical corner only.
+
+## Controller through the stock flow
+
+`signoff sim signoff/adc.toml flow --corner typ` on commit 87c2e9b (the same as `make flow`) takes
+`rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing, with timing repair at
+the flow's slow and fast Liberty corners at once. The bench then extracts the routed block with
+the flow's RCX rules and times it in one OpenROAD session per Liberty corner, each with
+`flow/sar_ctrl.sdc` and its 5 % early and late derates on cells and nets. One session per corner
+is used because a session with both corners mixes the latencies of the generated strobes. The
+power comes from the typical Liberty with the activity of a gate-level simulation of the routed
+netlist in Icarus: ten conversions at 200 MHz, after both tables were written, with comparator
+decisions from fixed seeds. The routed netlist gave the same ten codes as the RTL.
+
+| figure | value | row |
+|---|---|---|
+| `setup_slack_ns`, worst of the two corners | −0.903 | missed |
+| setup slack, slow Liberty (1.08 V, 125 C) | −0.903 ns | |
+| setup slack, fast Liberty (1.32 V, −40 C) | 0.335 ns | |
+| `hold_slack_ns`, worst of the two corners | 0.0046 | met |
+| hold slack, slow and fast | 0.0046 ns, 0.0864 ns | |
+| `route_violations` after detailed routing | 0 | met |
+| `logic_power_uw`, typical Liberty (1.2 V, 25 C), 200 MHz | 11,225 | stretch |
+| clock tree power | 4,814 µW | |
+| the 416 table registers on their own | 4,887 µW | |
+
+The block has 509 registers on a 383 µm square die at 40 % core utilization. Detailed routing
+ended with 0 violations after four passes (618, 169, 117, 0). The run took 12.5 CPU-minutes, of
+which detailed routing took 9.3, global routing with its repair 1.4 and the clock tree 0.4.
+
+The constraints as `flow/sar_ctrl.sdc` sets them:
+
+| ports | constraint |
+|---|---|
+| `clk` | 200 MHz |
+| `clk_cmp`, `cclk` | generated clocks on the ports, the inverted clock, traced through the gate only |
+| `cmp_p`, `cmp_n`, `ccmp_p`, `ccmp_n` | at most 1.5 ns, at least 0 ns after their strobe at its port |
+| `seg_p`, `seg_n`, `fine_p`, `fine_n`, `aux`, `csw`, `track`, `rechg`, `range_hiz` | at most 1.5 ns from the clock edge at `clk` |
+| `cfg_we`, `cfg_addr`, `cfg_data`, `rst_n` | 0.2 to 1.0 ns after `clk` |
+| `dout`, `valid` | 0 to 1.0 ns before the next `clk` |
+| every input, every output | driven by sg13g2_buf_4, loaded with 20 fF |
+
+The 1.5 ns of the comparator inputs stands in for the characterised decision time, which will
+replace it. Because their output latches hold each decision until the next one, the earliest
+change is taken at the strobe itself. In the session by hand described below, the strobes leave
+their ports 0.57 ns after the falling clock edge at the slow corner, and the registers receive the
+clock 0.78 ns after its rising edge.
+
+Setup is missed at the slow corner on these paths:
+
+| path | slack at slow | what it holds |
+|---|---|---|
+| `code`, `gain_active` to `dout` | −0.903 ns | the gain multiplication, the additions, the rounding and the clamp in one cycle |
+| `fine_bits[4]` to `dout` | −0.654 ns | the same arithmetic |
+| `fine_bits[1]` to `dout` | −0.057 ns | the same arithmetic |
+| `fine_bits[0]` to `dout` | 0.466 ns (met) | the same arithmetic from the last fine decision |
+| `ccmp_p` to `aux` | −0.668 ns | the fourth coarse decision selects the aux entry in the same half cycle, as the first select level of two mux4 stages |
+| `ccmp_p` to `seg_p` | −0.429 ns | the same decision to the thermometer code |
+| `cmp_p` to `fine_p` | −0.193 ns | a fine decision to the next DAC bit in the same half cycle |
+| `hiz_rise` to `range_hiz` | −0.026 ns | the 1.5 ns maximum delay |
+
+The first and the last row are the bench's own reports. The others come from an OpenROAD session
+run by hand on the bench's routed block and extraction (`report_checks -from` and `-through` at
+the slow Liberty with `flow/sar_ctrl.sdc`). The output arithmetic meets timing from the last fine
+decision, the one source that changes in the cycle before the output cycle. `code` is stable from
+cycle 7 of the frame, `gain_active` from cycle 3 and `fine_bits[1]` to `fine_bits[7]` from cycles
+16 down to 10, so their paths to `dout` have two cycles or more. The SDC holds no multicycle
+exception for them, and none has been checked in simulation. The paths from the comparator inputs
+have half a cycle by design and fail with the 1.5 ns stand-in. The fast corner meets every setup
+check with 0.335 ns to spare.
+
+## Reset test of the controller
+
+`tclsh tests/logic/reset.tcl` on commit 87c2e9b compiles `rtl/sar_ctrl.sv` with Icarus
+(`-g2012`), holds `rst_n` low with every other input unknown and the clock unknown for the first
+10 ns, releases the reset with `cfg_we` low and `cfg_addr` and `cfg_data` still unknown, and runs
+one frame after release with its output cycle (24 cycles). The comparator inputs carry a decision
+from 0.5 ns after their strobe rises until 0.1 ns after it falls, and are unknown otherwise. All
+73 output bits are checked 1 ns and 2 ns after every clock edge, 100 checks in all.
+
+| figure | value |
+|---|---|
+| `reset_unknowns` | 0 |
+
+With the reset of `dout` removed from a copy of the RTL, the test printed 10 and failed.
