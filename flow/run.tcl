@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] report.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach name {FLOW_HOME PDK_ROOT} {
+foreach name {FLOW_HOME} {
     if {![info exists env($name)]} { puts stderr "$name is not set"; exit 2 }
 }
 if {[info exists env(SIGNOFF_DIR)]} {
