@@ -48,7 +48,11 @@ layout. Each figure names the run that made it and its source.
 | DRC errors and LVS of the drawn side | zero, match | 0, match | | | layout | `cdac_side.toml` |
 | SNDR, SFDR, model agreement | | model built, not yet on characterised parameters | | | model | `model`, listed in `signoff/pending` |
 | failed checks of the logic bench around the model | 0 | 0 of 698 (the reset test in Icarus is not built yet) | | | model | `logic`, listed in `signoff/pending` |
-| setup and hold slack, routing, logic power | | not built yet | | | | listed in `signoff/pending` |
+| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.903 ns (one run) | | | routed | `flow`, open |
+| worst hold slack of the routed logic, the same | at least 0 | 0.0046 ns (one run) | | | routed | `flow` |
+| routing violations of the logic | 0 | 0 | | | routed | `flow` |
+| logic power at 200 MHz, typical Liberty | printed apart | 11.2 mW | | | routed | `flow` |
+| unknown output bits after reset in Icarus | 0 | 0 | | | RTL | `tests/logic/reset.tcl` |
 
 The `convert` figures come from `signoff sim signoff/adc.toml convert --corner CORNER` on commit
 2c71386, whose converter netlists the later commits leave unchanged, and the whole `.ci/run` on a
@@ -57,7 +61,11 @@ ended SIGNOFF OPEN for `signoff/adc.toml` and SIGNOFF PASS for `signoff/cdac_sid
 30 min 58 s and 149.4 CPU-minutes on 8 cores. The specification asks for the reservoir spread on
 the extracted core; it stands on the schematic here, because the first drawn side failed in the
 converter, and that item is open. Open rows stand in `signoff/pending` with their reasons, and
-each missed limit has its attempts in `doc/attempts/`. `doc/runs.md` gives the per-level tables, the run times, the
+each missed limit has its attempts in `doc/attempts/`. The logic's figures come from `signoff sim
+signoff/adc.toml flow --corner typ` and `tclsh tests/logic/reset.tcl` on commit 87c2e9b. The
+`flow` bench times the routed controller at the flow's own slow and fast Liberty corners in one
+run, so its figures stand once for all three corners. The reset row waits for the `logic` bench,
+which is to print it. `doc/runs.md` gives the per-level tables, the run times, the
 crossed corners, the mismatch runs and the drawn side's first run in the converter, which failed.
 
 ## Commands
@@ -78,6 +86,7 @@ crossed corners, the mismatch runs and the drawn side's first run in the convert
 | `make model` | the model bench at typ on `build/model/typ/params.txt` (or the file that `MODEL_PARAMS` names): the model's own tables, then SNDR and SFDR of a 1.8 Vpp sine, and `doc/spectrum.png` |
 | `make logic` | the self-checking logic bench of `sar_ctrl` around the model, then the reset test |
 | `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
+| `make flow` | takes `rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing (`build/flow`), then prints the worst setup and hold slack at the slow and fast Liberty corners, the routing violations and the logic power at 200 MHz |
 
 ## Netlists
 
@@ -103,8 +112,10 @@ against the locked limits in `signoff/adc.limits.toml`. Only a run whose last li
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of limits not met yet and parts not built yet. The flow also needs
 ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator, xschem, Magic, Netgen,
-KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. `make model` plots
-with gnuplot (Debian's `gnuplot-nox`), which no check needs. `.ci/run` installs the distribution packages and
+KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. The logic also
+needs Icarus Verilog, Yosys with its built-in slang front end, and OpenROAD with its flow under
+`$FLOW_HOME`. `make model` plots with gnuplot (Debian's `gnuplot-nox`), which no check needs.
+`.ci/run` installs the distribution packages and
 checks that the rest is present.
 
 ## Layout of the project
@@ -116,8 +127,9 @@ checks that the rest is present.
 | `layout/` | the Magic script of the drawn side and its picture script |
 | `rtl/` | `sar_ctrl.sv` and its co-simulation wrapper |
 | `model/` | the real-number model, its testbenches in Verilator, and the scripts that build, trim and run it (`doc/model.md`) |
+| `flow/` | the stock-flow script of `sar_ctrl`, its configuration, constraints and activity testbench |
 | `benches/` | the converter, DAC and start-up benches, and block benches under `blocks/` |
 | `tools/` | the trim, the measurement code, the DNL calculation and the budget |
 | `signoff/` | `adc.toml`, `cdac_side.toml`, the copied limits and `pending` |
 | `doc/` | the design review, design notes and recorded runs |
-| `tests/` | unit tests of the tools, their cases, and planted faults |
+| `tests/` | unit tests of the tools, their cases, the reset test of the logic, and planted faults |
