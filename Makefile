@@ -12,7 +12,7 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract
+.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract characterise
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 
@@ -98,6 +98,17 @@ build/crossed/%.log: $$(call crossed_netlists,$$(*F))
 crossed-converter: all
 	@mkdir -p build/crossed
 	signoff sim $(CONFIG) convert --corner slow --at temp=85 --out build/crossed/converter | tee build/crossed/converter.txt
+
+# the model's parameters at one corner from its block runs, by hand as the model bench runs them
+SIM_CELLS := $(filter-out build/xschem/cdac_side.spice,$(NETLISTS)) build/sim/cdac_side.spice
+
+characterise: netlists
+	@mkdir -p build/model/$(CORNER)
+	tclsh tools/corner_header.tcl $(CORNER) > build/model/$(CORNER)/header.spice
+	cat $(SIM_CELLS) > build/model/$(CORNER)/cells.spice
+	tclsh model/characterise.tcl $(CORNER) build/model/$(CORNER) build/model/$(CORNER)/header.spice build/model/$(CORNER)/cells.spice \
+	  > build/model/$(CORNER)/characterise.txt
+	@cat build/model/$(CORNER)/params.txt
 
 unit:
 	@for test in $(UNIT_TESTS); do tclsh $$test || exit 1; done

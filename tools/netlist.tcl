@@ -128,3 +128,33 @@ proc netlist::coarse_side {elements area_cap para devices} {
     set sampled [expr {$total + $para * [parasitic_on $elements top_p] + $devices - $range}]
     return [list $smallest $sampled]
 }
+
+# element lines of one subcircuit of a file that holds several, continuations joined
+proc netlist::read_cell {path cell} {
+    set file [open $path]
+    set text [::read $file]
+    close $file
+    set lines {}
+    set inside 0
+    set found 0
+    set kept 0
+    foreach line [split $text \n] {
+        if {[string match "+*" $line]} {
+            if {$kept} { lset lines end "[lindex $lines end] [string range $line 1 end]" }
+            continue
+        }
+        set kept 0
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+            if {$inside} { set found 1 }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [string match {[xXcC]*} $line]} {
+            lappend lines $line
+            set kept 1
+        }
+    }
+    if {!$found} { error "no subcircuit $cell in $path" }
+    if {[llength $lines] == 0} { error "no elements in $cell of $path" }
+    return $lines
+}

@@ -41,6 +41,23 @@ test missing_netlist {a missing netlist fails} -body {
     netlist::read $dir/absent.spice
 } -returnCodes error -match glob -result {*}
 
+test read_cell {one subcircuit's elements with continuations joined} -body {
+    set path [write_netlist cells.spice [join {
+        ".subckt a top vss"
+        "XC1 top vss cap_cmim w=1.155e-6"
+        "+ l=1.155e-6 m=1"
+        ".ends"
+        ".subckt b top vss"
+        "XC2 top vss cparasitic C=20f"
+        "XC3 top vss cparasitic C=2f"
+        ".ends"} \n]]
+    list [netlist::read_cell $path a] [format %.1f [expr {1e15 * [netlist::parasitic_on [netlist::read_cell $path b] top]}]]
+} -result {{{XC1 top vss cap_cmim w=1.155e-6  l=1.155e-6 m=1}} 22.0}
+
+test read_cell_missing {a missing subcircuit fails} -body {
+    netlist::read_cell [write_netlist one.spice ".subckt a x\nXC1 x 0 cparasitic C=1f\n.ends"] cdac_side
+} -returnCodes error -match glob -result {no subcircuit cdac_side*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

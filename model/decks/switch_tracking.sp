@@ -1,0 +1,56 @@
+switch_tracking: held top plates against the input at the sample edge, full-scale sine at 2007/4096 of 10 MS/s
+
+.include @HEADER@
+.include @NETLIST@
+* halving the step tolerance moves no held sample by more than 30 uV
+.options method=gear reltol=1e-3
+
+.param frames=26 warmup=2 tframe=100n ttrack=30n tedge=100p
+.param fin={2007 / 4096 / tframe} amp=0.45 phase=-48
+
+vdda vdda 0 {vdd}
+vres_src vres 0 {vref}
+vlo lo 0 0
+
+* differential sine through 50 ohm per side; the phase sweeps the measured samples from
+* zero to nearly full scale in alternate signs
+vsrc_p src_p 0 sin({vcm} {amp} {fin} 0 0 {phase})
+vsrc_n src_n 0 sin({vcm} {-amp} {fin} 0 0 {phase})
+rsrc_p src_p vinp 50
+rsrc_n src_n vinn 50
+
+* track for 30 ns of every 100 ns frame; the range capacitors stay on the input
+vtrack track 0 pulse({vdd} 0 {ttrack} {tedge} {tedge} {tframe-ttrack-tedge} {tframe})
+vhiz range_hiz 0 {vdd}
+
+xboot_p vinp track gate_p top_p vdda 0 bootstrap_switch
+xboot_n vinn track gate_n top_n vdda 0 bootstrap_switch
+xdac_p top_p vinp gate_p vres lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo range_hiz vdda 0 cdac_side
+xdac_n top_n vinn gate_n vres lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo range_hiz vdda 0 cdac_side
+xcmp top_p top_n lo cmp_p cmp_n vdda 0 strongarm
+xloadp cmp_p 0 cparasitic C=2f
+xloadn cmp_n 0 cparasitic C=2f
+
+.csparam frames={frames} warmup={warmup} tframe={tframe} ttrack={ttrack} tedge={tedge} fin={fin} amp={amp} phase={phase}
+.control
+set noaskquit
+save v(top_p) v(top_n)
+let tstop = frames * tframe
+tran 0.1n $&tstop 0 5n
+let vtop = v(top_p) - v(top_n)
+
+* the source's differential input at the middle of the sample edge, the top plates 2 ns
+* later, before the range release
+let k = warmup
+while k lt frames
+  let tsample = k * tframe + ttrack + tedge / 2
+  let tread = tsample + 2n
+  let x = 2 * amp * sin(2 * pi * fin * tsample + phase * pi / 180)
+  meas tran y find vtop at=$&tread
+  echo "sample $&k $&x $&y"
+  let k = k + 1
+end
+.endc
+.end

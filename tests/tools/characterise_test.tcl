@@ -1,0 +1,217 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. .. model characterise.tcl]
+
+set dir [makeDirectory characterise_cases]
+proc write_case {name text} {
+    global dir
+    set file [open $dir/$name w]
+    puts $file $text
+    close $file
+    return $dir/$name
+}
+
+# corner header
+
+test corner_signoff {a header with one .param a line} -body {
+    set values [params::corner ".temp -40\n.param vdd=1.08\n.param vref=0.9\n.param vcm=0.6"]
+    list [dict get $values temperature] [dict get $values vdd] [dict get $values vref]
+} -result {-40.0 1.08 0.9}
+
+test corner_hand {a hand-run header with the parameters on one line} -body {
+    set values [params::corner "* typ\n.temp 27\n.param vdd=1.2 vref=0.9 vcm=0.6"]
+    list [dict get $values temperature] [dict get $values vdd] [dict get $values vcm]
+} -result {27.0 1.2 0.6}
+
+test corner_missing {a header without vref fails} -body {
+    params::corner ".temp 27\n.param vdd=1.2 vcm=0.6"
+} -returnCodes error -result {the header sets no vref}
+
+test corner_garbled {a garbled temperature fails} -body {
+    params::corner ".temp hot\n.param vdd=1.2 vref=0.9 vcm=0.6"
+} -returnCodes error -match glob -result {*not a number*}
+
+# capacitances and drops
+
+test capacitances {capacitance lines by name} -body {
+    set values [params::capacitances "noise\ncapacitance mim0 2.18e-15\ncapacitance wire 1.1e-15"]
+    list [dict get $values mim0] [dict get $values wire]
+} -result {2.18e-15 1.1e-15}
+
+test capacitance_garbled {a garbled capacitance fails} -body {
+    params::capacitances "capacitance mim0 2.18f"
+} -returnCodes error -match glob -result {*not a number*}
+
+test capacitance_negative {a negative capacitance fails} -body {
+    params::capacitances "capacitance top -1e-15"
+} -returnCodes error -result {capacitance top is -1e-15}
+
+test frames {frames in order with their drops} -body {
+    lindex [params::frames "frame 1 0.901 0.028\nframe 2 0.901 0.051" 2] 1 2
+} -result 0.051
+
+test frames_short {a drops run with a frame missing fails} -body {
+    params::frames "frame 1 0.901 0.028" 2
+} -returnCodes error -result {drops run has 1 frames, 2 expected}
+
+test frames_garbled {a garbled drop fails} -body {
+    params::frames "frame 1 0.901 nan" 1
+} -returnCodes error -match glob -result {*not a number*}
+
+# comparator
+
+set comparator_log {
+noise_density l 3.0e-09
+noise_density h 4.0e-09
+integration l 1.0e-10
+integration h 1.0e-10
+decision l 2 5.0e-10 1
+decision l 3 5.2e-10 1
+decision l 4 5.0e-10 1
+decision l 5 5.0e-10 1
+decision l 6 5.0e-10 1
+decision h 2 5.0e-10 1
+decision h 3 5.0e-10 1
+decision h 4 6.0e-10 1
+decision h 5 5.0e-10 1
+decision h 6 5.0e-10 1
+threshold 0.86 0 0.0008 -0.0008 -0.0001
+threshold 0.92 0 0.0004 -0.0004 0.0003
+}
+
+test noise_known {3 nV/rtHz over 100 ps gives 212 uV} -body {
+    format %.1f [expr {1e6 * [params::comparator_noise 3e-9 1e-10]}]
+} -result 212.1
+
+test comparator_figures {worst noise and delay, mean offset, code 0 threshold} -body {
+    set figures [params::comparator $comparator_log]
+    list [format %.1f [expr {1e6 * [dict get $figures noise]}]] [format %.2f [expr {1e12 * [dict get $figures delay]}]] \
+        [format %.1f [expr {1e6 * [dict get $figures offset]}]] [format %.1f [expr {1e6 * [dict get $figures threshold]}]] \
+        [lindex [dict get $figures searches] 1 2]
+} -result {282.8 600.00 100.0 600.0 -0.0004}
+
+test comparator_worst_other_end {the worse noise is found at either end} -body {
+    set log [string map {"noise_density l 3.0e-09" "noise_density l 5.0e-09"} $comparator_log]
+    format %.1f [expr {1e6 * [dict get [params::comparator $log] noise]}]
+} -result 353.6
+
+test comparator_wrong {a wrong decision fails} -body {
+    params::comparator [string map {"decision h 5 5.0e-10 1" "decision h 5 5.0e-10 0"} $comparator_log]
+} -returnCodes error -match glob -result {*wrong way*}
+
+test comparator_search {a search whose ends decided the same way fails} -body {
+    params::comparator [string map {"threshold 0.92 0" "threshold 0.92 1"} $comparator_log]
+} -returnCodes error -match glob -result {*same way*}
+
+test comparator_missing {a run without integration times fails} -body {
+    params::comparator [string map {"integration h 1.0e-10" ""} $comparator_log]
+} -returnCodes error -match glob -result {*noise of common mode h*}
+
+test worst_both_orders {the worst of two is the larger in either order} -body {
+    list [params::worst {1.0 2.0}] [params::worst {2.0 1.0}]
+} -result {2.0 2.0}
+
+# coarse thresholds
+
+set coarse_log {}
+for {set i 0} {$i < 15} {incr i} { append coarse_log "coarse_threshold_error_lsb_k$i = [expr {$i == 0 ? -2.0 : 0.5}]\n" }
+append coarse_log "coarse_thresholds_failed = 0\n"
+
+test coarse_known {thresholds are 64 lsb steps plus the error} -body {
+    set thresholds [params::coarse_thresholds $coarse_log 1.832e-3]
+    list [format %.6f [lindex $thresholds 0]] [format %.6f [lindex $thresholds 7]] [format %.6f [lindex $thresholds 14]]
+} -result {-0.824400 0.000916 0.821652}
+
+test coarse_missing {a threshold the bench did not bracket fails} -body {
+    params::coarse_thresholds [string map {"coarse_threshold_error_lsb_k3 = 0.5" "threshold k3 failed: no flip within 40 lsb"} $coarse_log] 1.832e-3
+} -returnCodes error -result {coarse bench gives no threshold k3}
+
+test coarse_failed {a failed count fails} -body {
+    params::coarse_thresholds [string map {"failed = 0" "failed = 1"} $coarse_log] 1.832e-3
+} -returnCodes error -match glob -result {*failed 1 thresholds*}
+
+# switch tracking
+
+test tracking_known {a known cubic is recovered} -body {
+    set samples {}
+    foreach x {-0.9 -0.7 -0.4 -0.1 0.0 0.2 0.5 0.8 0.9} {
+        lappend samples [list 0 $x [expr {-0.002 + 0.988 * $x + 0.003 * $x * $x - 0.0005 * $x ** 3}]]
+    }
+    lmap a [params::tracking $samples] { format %.5f $a }
+} -result {-0.00200 0.98800 0.00300 -0.00050}
+
+test tracking_garbled {a garbled sample fails} -body {
+    params::tracking [lrepeat 8 {3 0.5 -nan}]
+} -returnCodes error -match glob -result {*not a number*}
+
+# parameter file
+
+test file_round_trip {every key written is read back} -body {
+    set values [dict create]
+    foreach key $params::keys { dict set values $key 1.5e-15 }
+    params::write $dir/params.txt $values {"a comment"}
+    dict size [params::read $dir/params.txt]
+} -result [llength $params::keys]
+
+test file_missing_key {a value missing for the writer fails} -body {
+    params::write $dir/short.txt [dict create vref 0.9] {}
+} -returnCodes error -result {no value for vdd}
+
+test file_reader_missing {a file without one key fails the reader} -body {
+    set path [write_case cut.txt [join [lmap key [lrange $params::keys 0 end-1] { string cat "$key = 1" }] \n]]
+    params::read $path
+} -returnCodes error -match glob -result {*has no switch_a3}
+
+test file_reader_garbled {an unparsed line fails the reader} -body {
+    params::read [write_case garbled.txt "vref 0.9"]
+} -returnCodes error -match glob -result {unparsed line*}
+
+# netlists and decks
+
+test coarse_path {code 10 raises csw5, then csw1, then csw3} -body {
+    list [blocks::coarse_switches 10 3] [blocks::coarse_switches 5 3]
+} -result {{5 1 3} {2 4 0}}
+
+test segments {code 3 raises three n segments and twelve p segments} -body {
+    list [tcl::mathop::+ {*}[blocks::segments 3 n]] [tcl::mathop::+ {*}[blocks::segments 3 p]] [lindex [blocks::segments 3 n] 2] [lindex [blocks::segments 3 p] 12]
+} -result {3 12 1 0}
+
+test bin_centre {code 0 sits 7.5 steps of 64 design lsb below zero} -body {
+    list [format %.1f [expr {1e3 * [blocks::bin_centre 0]}]] [format %.1f [expr {1e3 * [blocks::bin_centre 15]}]]
+} -result {-879.4 879.4}
+
+test pwl_edges {each change starts at its time and takes one edge} -body {
+    blocks::pwl v1 n {0 0 1e-8 1 2e-8 1 3e-8 0}
+} -result {v1 n 0 pwl(0 0 1.00000e-08 0 1.01000e-08 1 3.00000e-08 1 3.01000e-08 0)}
+
+test mim_between {units between two nets in either order} -body {
+    set elements {{XC1 top bs[0] cap_cmim w=1e-6 l=1e-6} {XC2 bs[0] top cap_cmim w=2e-6 l=2e-6} {XC3 top vss cap_cmim w=1e-6 l=1e-6}}
+    lassign [characterise::mim_between $elements top {bs[0]} {{1e-6 1e-6} {2e-6 2e-6}} {mim0 1e-15 mim1 4e-15}] count cap
+    list $count [format %.2e $cap]
+} -result {2 5.00e-15}
+
+test drops_known {cleared drops by code and aux bits over their own code} -body {
+    set rows {{1 0.901 0.0281} {2 0.901 0.0502} {3 0.901 0.0518} {4 0.901 0.0657}}
+    set result [characterise::drops {{0 0} {7 0} {7 1} {7 64}} $rows]
+    list [dict get $result drop_cleared_v_0] [format %.4f [dict get $result drop_aux_v_0]] [format %.4f [dict get $result drop_aux_v_6]]
+} -result {0.0281 0.0016 0.0155}
+
+test drops_order {an aux frame before its code's cleared frame fails} -body {
+    characterise::drops {{7 2} {7 0}} {{1 0.901 0.052} {2 0.901 0.050}}
+} -returnCodes error -match glob -result {*before the code's cleared frame}
+
+test log_error {a run whose log holds an ngspice error fails} -body {
+    file mkdir $dir/failed
+    write_case failed/run.log "frame 1 0.9 0.02\nError: measure vs : no such vector"
+    characterise::log $dir/failed
+} -returnCodes error -match glob -result {ngspice in*}
+
+test log_timestep {a run stopped on its time step fails} -body {
+    file mkdir $dir/stopped
+    write_case stopped/run.log "doAnalyses: TRAN:  Timestep too small; time = 1e-8"
+    characterise::log $dir/stopped
+} -returnCodes error -match glob -result {ngspice in*}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
