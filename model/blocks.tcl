@@ -62,7 +62,8 @@ proc blocks::drops_deck {header netlist root frames} {
     variable frame
     variable track
     set lines [list "drops: reservoir after apply per coarse code and aux entry, converter without the logic"]
-    lappend lines ".include $header" ".include $netlist" ".include $root/spice/adc_top.spice" ""
+    lappend lines ".include $header" ".include $netlist" ".include $root/spice/adc_top.spice"
+    lappend lines "* the converter bench's tolerance; reltol=1e-4 moved the drops of three test frames by 13 to 63 uV" ".options method=gear reltol=1e-3" ""
     lappend lines "vdd_src vdda 0 {vdd}" "vref_src vref_pin 0 {vref}" "rref vref_pin vref 100" "vlo lo 0 0"
 
     # per-frame levels of every control and of the input

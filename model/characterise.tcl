@@ -260,8 +260,10 @@ proc characterise::collect {plan work} {
     }
 
     # switch tracking
+    set samples [params::rows [log [file join $work switch]] sample]
+    set coefficients [params::tracking $samples]
     set k 0
-    foreach a [params::tracking [params::rows [log [file join $work switch]] sample]] {
+    foreach a $coefficients {
         dict set values switch_a$k $a
         incr k
     }
@@ -279,6 +281,8 @@ proc characterise::collect {plan work} {
     lappend comments "drops are the reservoir's fall from 4.5 ns after the sample edge to the end of apply, aux bits on coarse code $aux_code"
     lappend comments "reservoir_f is the MIM bank with every wire load on vres; aux_f_* are one side's units with the bit line's wire load"
     lappend comments "top_parasitic_f is the ac top-plate capacitance in hold at $top_common_mode V less its $units_on_top units"
+    lappend comments [format "switch_a* fit %d held samples with %.1f uV rms left over" [llength $samples] \
+        [expr {1e6 * [params::tracking_residual $samples $coefficients]}]]
     return [list $values $comments]
 }
 

@@ -178,6 +178,18 @@ proc params::tracking {samples} {
     return [trim::least_squares $rows $held]
 }
 
+# rms of the held samples about the fitted cubic
+proc params::tracking_residual {samples coefficients} {
+    set sum 0.0
+    foreach sample $samples {
+        lassign $sample k x y
+        set fitted 0.0
+        foreach a [lreverse $coefficients] { set fitted [expr {$fitted * $x + $a}] }
+        set sum [expr {$sum + ($y - $fitted) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $samples])}]
+}
+
 # the parameter file: comments first, then every key once
 proc params::write {path values comments} {
     variable keys

@@ -2,7 +2,7 @@ switch_tracking: held top plates against the input at the sample edge, full-scal
 
 .include @HEADER@
 .include @NETLIST@
-* halving the step tolerance moves no held sample by more than 30 uV
+* reltol=1e-4 moved the held samples of a test run by 32 uV at most
 .options method=gear reltol=1e-3
 
 .param frames=26 warmup=2 tframe=100n ttrack=30n tedge=100p

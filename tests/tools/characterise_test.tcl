@@ -140,6 +140,11 @@ test tracking_known {a known cubic is recovered} -body {
     lmap a [params::tracking $samples] { format %.5f $a }
 } -result {-0.00200 0.98800 0.00300 -0.00050}
 
+test tracking_residual {one sample 1 mV off a cubic of four leaves 0.5 mV rms} -body {
+    set samples {{0 -0.5 -0.5} {1 0.0 0.001} {2 0.5 0.5} {3 0.8 0.8}}
+    format %.4f [expr {1e3 * [params::tracking_residual $samples {0.0 1.0 0.0 0.0}]}]
+} -result 0.5000
+
 test tracking_garbled {a garbled sample fails} -body {
     params::tracking [lrepeat 8 {3 0.5 -nan}]
 } -returnCodes error -match glob -result {*not a number*}

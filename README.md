@@ -69,6 +69,7 @@ crossed corners, the mismatch runs and the drawn side's first run in the convert
 | `make -j4 mc` | at typ with fixed-seed mismatch: the DAC bench, the main comparator's offset and the coarse quantizer's thresholds on 20 seeds, and the converter on two seeds, each trimmed on its own seed |
 | `make core` | draws one side of the main DAC with its aux array and drivers in Magic (`build/layout/cdac_side.gds`) |
 | `make extract` | extracts the drawn side and simulates its weights from the extracted netlist (`side_dnl`) |
+| `make characterise CORNER=...` | the model's block characterisation at one corner, written to `build/model/CORNER/params.txt` |
 | `make blocks CORNER=...` | the block benches of the switch, the coarse quantizer, the reservoir and the comparator at one corner |
 | `make -j2 crossed` | each block's shortest bench at six crossings of the supply, temperature and passives ranges |
 | `make crossed-converter` | the whole converter at ss, 1.08 V and 85 C |
@@ -110,6 +111,7 @@ checks that the rest is present.
 | `rtl/` | `sar_ctrl.sv` and its co-simulation wrapper |
 | `benches/` | the converter, DAC and start-up benches, and block benches under `blocks/` |
 | `tools/` | the trim, the measurement code, the DNL calculation and the budget |
+| `model/` | the block characterisation of the model and its decks |
 | `signoff/` | `adc.toml`, `cdac_side.toml`, the copied limits and `pending` |
 | `doc/` | the design review, design notes and recorded runs |
 | `tests/` | unit tests of the tools, their cases, and planted faults |
