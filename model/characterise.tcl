@@ -150,6 +150,16 @@ proc characterise::plan {header netlist} {
     return $plan
 }
 
+# the coarse bench with the options of signoff/adc.toml after the header: a hand-run header
+# carries none, and without them the thresholds came out up to 0.16 lsb from the sign-off run's
+proc characterise::coarse_deck {text header netlist} {
+    set text [blocks::with_includes $text $header $netlist]
+    if {![regsub -line "^\\.include [string map {. \\.} $header]\$" $text "&\n.options method=gear reltol=1e-4" text]} {
+        error "the coarse bench includes no header"
+    }
+    return $text
+}
+
 # one folder a run, each with its deck and ngspice set-up
 proc characterise::prepare {plan work} {
     variable top_common_mode
@@ -157,7 +167,7 @@ proc characterise::prepare {plan work} {
     dict with plan {}
     file delete -force $work
     set decks [dict create \
-        coarse [blocks::with_includes $coarse_deck $header $netlist] \
+        coarse [coarse_deck $coarse_deck $header $netlist] \
         comparator {} \
         drops_low [blocks::drops_deck $header $netlist $root $frames_low] \
         drops_high [blocks::drops_deck $header $netlist $root $frames_high] \
@@ -262,11 +272,7 @@ proc characterise::collect {plan work} {
     # switch tracking
     set samples [params::rows [log [file join $work switch]] sample]
     set coefficients [params::tracking $samples]
-    set k 0
-    foreach a $coefficients {
-        dict set values switch_a$k $a
-        incr k
-    }
+    foreach k {0 1 2 3} a [lrange $coefficients 0 3] { dict set values switch_a$k $a }
 
     set comments [list \
         "comparator_noise_v is a .noise estimate: white input density of the pair over its integration time, worse of 0.86 and 0.92 V common mode" \
@@ -281,8 +287,8 @@ proc characterise::collect {plan work} {
     lappend comments "drops are the reservoir's fall from 4.5 ns after the sample edge to the end of apply, aux bits on coarse code $aux_code"
     lappend comments "reservoir_f is the MIM bank with every wire load on vres; aux_f_* are one side's units with the bit line's wire load"
     lappend comments "top_parasitic_f is the ac top-plate capacitance in hold at $top_common_mode V less its $units_on_top units"
-    lappend comments [format "switch_a* fit %d held samples with %.1f uV rms left over" [llength $samples] \
-        [expr {1e6 * [params::tracking_residual $samples $coefficients]}]]
+    lappend comments [format "switch_a* fit %d held samples beside a delay of %.1f ps on the input's slope (negative when the sample follows the middle of the track edge), %.1f uV rms left over" \
+        [llength $samples] [expr {1e12 * [lindex $coefficients 4]}] [expr {1e6 * [params::tracking_residual $samples $coefficients]}]]
     return [list $values $comments]
 }
 

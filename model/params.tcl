@@ -163,28 +163,29 @@ proc params::coarse_thresholds {text lsb} {
     return $result
 }
 
-# cubic through the held top plates against the input, least squares
+# cubic through the held top plates against the input by least squares, with a delay on
+# the input's slope fitted beside it; returns a0 to a3 and the delay
 proc params::tracking {samples} {
     if {[llength $samples] < 8} { error "switch tracking needs 8 or more samples, got [llength $samples]" }
     set rows {}
     set held {}
     foreach sample $samples {
-        if {[llength $sample] != 3} { error "garbled switch sample: '$sample'" }
-        lassign $sample k x y
+        if {[llength $sample] != 4} { error "garbled switch sample: '$sample'" }
+        lassign $sample k x y slope
         set x [number $x "input of sample $k"]
-        lappend rows [list 1.0 $x [expr {$x * $x}] [expr {$x * $x * $x}]]
+        lappend rows [list 1.0 $x [expr {$x * $x}] [expr {$x * $x * $x}] [expr {-[number $slope "slope of sample $k"]}]]
         lappend held [number $y "held top plates of sample $k"]
     }
     return [trim::least_squares $rows $held]
 }
 
-# rms of the held samples about the fitted cubic
+# rms of the held samples about the fitted cubic and delay
 proc params::tracking_residual {samples coefficients} {
+    lassign $coefficients a0 a1 a2 a3 delay
     set sum 0.0
     foreach sample $samples {
-        lassign $sample k x y
-        set fitted 0.0
-        foreach a [lreverse $coefficients] { set fitted [expr {$fitted * $x + $a}] }
+        lassign $sample k x y slope
+        set fitted [expr {$a0 + $a1 * $x + $a2 * $x * $x + $a3 * $x * $x * $x - $delay * $slope}]
         set sum [expr {$sum + ($y - $fitted) ** 2}]
     }
     return [expr {sqrt($sum / [llength $samples])}]

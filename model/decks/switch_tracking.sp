@@ -5,15 +5,16 @@ switch_tracking: held top plates against the input at the sample edge, full-scal
 * reltol=1e-4 moved the held samples of a test run by 32 uV at most
 .options method=gear reltol=1e-3
 
-.param frames=26 warmup=2 tframe=100n ttrack=30n tedge=100p
-.param fin={2007 / 4096 / tframe} amp=0.45 phase=-48
+.param frames=56 warmup=6 tframe=100n ttrack=30n tedge=100p
+.param fin={2007 / 4096 / tframe} amp=0.45 phase=56.6
 
 vdda vdda 0 {vdd}
 vres_src vres 0 {vref}
 vlo lo 0 0
 
-* differential sine through 50 ohm per side; the phase sweeps the measured samples from
-* zero to nearly full scale in alternate signs
+* differential sine through 50 ohm per side. Consecutive samples step 3.6 degrees along the
+* alias of the sine, so 50 of them sweep it from +88 to -88 degrees: every level is then met
+* on a rising and on a falling input, which keeps the input's slope out of the polynomial
 vsrc_p src_p 0 sin({vcm} {amp} {fin} 0 0 {phase})
 vsrc_n src_n 0 sin({vcm} {-amp} {fin} 0 0 {phase})
 rsrc_p src_p vinp 50
@@ -48,8 +49,9 @@ while k lt frames
   let tsample = k * tframe + ttrack + tedge / 2
   let tread = tsample + 2n
   let x = 2 * amp * sin(2 * pi * fin * tsample + phase * pi / 180)
+  let slope = 2 * amp * 2 * pi * fin * cos(2 * pi * fin * tsample + phase * pi / 180)
   meas tran y find vtop at=$&tread
-  echo "sample $&k $&x $&y"
+  echo "sample $&k $&x $&y $&slope"
   let k = k + 1
 end
 .endc

@@ -132,22 +132,29 @@ test coarse_failed {a failed count fails} -body {
 
 # switch tracking
 
-test tracking_known {a known cubic is recovered} -body {
+test tracking_known {a known cubic and delay are recovered} -body {
     set samples {}
-    foreach x {-0.9 -0.7 -0.4 -0.1 0.0 0.2 0.5 0.8 0.9} {
-        lappend samples [list 0 $x [expr {-0.002 + 0.988 * $x + 0.003 * $x * $x - 0.0005 * $x ** 3}]]
+    set k 0
+    foreach x {-0.9 -0.7 -0.4 -0.1 0.0 0.2 0.5 0.8 0.9} slope {20e6 -25e6 27e6 -27e6 27e6 -26e6 24e6 -15e6 10e6} {
+        lappend samples [list $k $x [expr {-0.002 + 0.988 * $x + 0.003 * $x * $x - 0.0005 * $x ** 3 - 8e-12 * $slope}] $slope]
+        incr k
     }
-    lmap a [params::tracking $samples] { format %.5f $a }
-} -result {-0.00200 0.98800 0.00300 -0.00050}
+    set fit [params::tracking $samples]
+    list {*}[lmap a [lrange $fit 0 3] { format %.5f $a }] [format %.2f [expr {1e12 * [lindex $fit 4]}]]
+} -result {-0.00200 0.98800 0.00300 -0.00050 8.00}
 
-test tracking_residual {one sample 1 mV off a cubic of four leaves 0.5 mV rms} -body {
-    set samples {{0 -0.5 -0.5} {1 0.0 0.001} {2 0.5 0.5} {3 0.8 0.8}}
-    format %.4f [expr {1e3 * [params::tracking_residual $samples {0.0 1.0 0.0 0.0}]}]
+test tracking_residual {one sample 1 mV off a fit of four leaves 0.5 mV rms} -body {
+    set samples {{0 -0.5 -0.5 1e7} {1 0.0 0.001 -1e7} {2 0.5 0.5 1e7} {3 0.8 0.8 -1e7}}
+    format %.4f [expr {1e3 * [params::tracking_residual $samples {0.0 1.0 0.0 0.0 0.0}]}]
 } -result 0.5000
 
 test tracking_garbled {a garbled sample fails} -body {
-    params::tracking [lrepeat 8 {3 0.5 -nan}]
+    params::tracking [lrepeat 8 {3 0.5 -nan 1e7}]
 } -returnCodes error -match glob -result {*not a number*}
+
+test tracking_short {a sample without its slope fails} -body {
+    params::tracking [lrepeat 8 {3 0.5 0.49}]
+} -returnCodes error -match glob -result {garbled switch sample*}
 
 # parameter file
 
