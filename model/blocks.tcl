@@ -56,8 +56,9 @@ proc blocks::bin_centre {code} {
 
 # the converter's analog blocks driven without the logic: each frame tracks its code's bin
 # centre for 30 ns, samples, runs the coarse quantizer's switches down the code's path and
-# applies the code with an aux entry; frames is a list of code and aux entry pairs, the
-# first of them a warm-up frame
+# applies the code with an aux entry. A frame ends 10 ns after apply, where the reservoir is
+# read and the next frame's track begins. frames is a list of code and aux entry pairs, the
+# first of them a warm-up frame.
 proc blocks::drops_deck {header netlist root frames} {
     variable frame
     variable track

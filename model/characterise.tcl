@@ -56,7 +56,7 @@ proc characterise::log {dir} {
     if {![file exists $path]} { error "no log in $dir" }
     set text [blocks::read_text $path]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation interrupted|aborted} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|failed!|timestep too small|simulation interrupted|aborted} $line]} {
             error "ngspice in $dir: [string trim $line]"
         }
     }

@@ -218,6 +218,18 @@ test log_error {a run whose log holds an ngspice error fails} -body {
     characterise::log $dir/failed
 } -returnCodes error -match glob -result {ngspice in*}
 
+test log_measure {a run with a failed measure fails} -body {
+    file mkdir $dir/measure
+    write_case measure/run.log "meas tran tout when dout=0 td=1e-9 cross=1 failed!"
+    characterise::log $dir/measure
+} -returnCodes error -match glob -result {ngspice in*}
+
+test log_clean {a clean log passes} -body {
+    file mkdir $dir/clean
+    write_case clean/run.log "coarse_dac_error_lsb_k0 = -0.57\nframe 1 0.9 0.02"
+    characterise::log $dir/clean
+} -match glob -result {*frame 1 0.9 0.02*}
+
 test log_timestep {a run stopped on its time step fails} -body {
     file mkdir $dir/stopped
     write_case stopped/run.log "doAnalyses: TRAN:  Timestep too small; time = 1e-8"

@@ -286,6 +286,57 @@ coarse quantizer's thresholds are compared with 64 LSB steps of the design LSB (
 | `strongarm` | input noise, .noise estimate | 224 µV rms |
 | `strongarm` | differential kickback peak on 1.25 pF | 279 µV |
 
+## Model parameters at the typical corner
+
+`make characterise CORNER=typ` on commit 30c651b ran `model/characterise.tcl` on the schematic
+netlists with their estimated wire loads, the cells as `signoff/adc.toml` gives them, and wrote
+`build/model/typ/params.txt`. Six ngspice runs, two at a time, took 406 CPU-seconds in 3 min 55 s.
+The model that reads the file is not built yet, so none of these figures has been through it.
+
+| parameter | typ | measured as |
+|---|---|---|
+| `unit_f` | 2.186 fF | ac current of one 1.155 µm cap_cmim at the corner |
+| `segment_f`, `fine_f_0` to `fine_f_6` | 69.95 fF; 2.19, 4.37, 8.74, 8.74, 17.49, 34.97, 69.95 fF | unit counts of the side's netlist |
+| `dummy_f` | 2.19 fF | unit count |
+| `top_parasitic_f` | 73.4 fF | ac top-plate capacitance in hold at 0.89 V, bottom plates on ground and the comparator in reset, less its 548 units |
+| `aux_f_0` to `aux_f_6` | 2.79, 5.07, 9.64, 18.79, 37.07, 73.65, 146.79 fF | units of one side and the bit line's wire load |
+| `reservoir_f` | 16.168 pF | MIM bank and the wire loads on `vres` |
+| `drop_cleared_v_0` to `drop_cleared_v_7` | 28.127, 33.619, 38.540, 42.363, 45.615, 47.905, 49.513, 50.270 mV | the converter's blocks driven without the logic, from 4.5 ns after the sample edge to the end of apply |
+| `drop_cleared_v_8` to `drop_cleared_v_15` | codes 7 to 0 again within 3 µV | the same |
+| `drop_aux_v_0` to `drop_aux_v_6` | 1.598, 1.826, 2.280, 3.180, 4.968, 8.514, 15.512 mV | each bit alone on coarse code 7, less that code's cleared drop |
+| `comparator_noise_v` | 232 µV rms | .noise estimate at 0.92 V (217 µV at 0.86 V) |
+| `comparator_offset_v` | −62 µV | the comparator alone on 1.25 pF top-plate capacitors, bisection to a 125 µV bracket at 0.86 and 0.92 V |
+| `comparator_threshold_v` | 0.69 mV | the same bisection on the converter's top plates at coarse code 0 (−0.69 mV at code 15) |
+| `comparator_delay_s` | 571 ps | clock edge to output crossing for 0.15 mV on 1.25 pF top-plate capacitors, at 0.92 V (567 ps at 0.86 V) |
+| `coarse_threshold_v_0` to `coarse_threshold_v_14` | −3.12 (k1) to +3.19 (k14) LSB from 64-LSB steps of 1.832 mV | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, 71 runs |
+| `switch_a0` to `switch_a3` | 16 µV, 0.98767, 1.0·10⁻⁶ V⁻¹, −9.1·10⁻⁴ V⁻² | cubic fit of 50 held samples of the sine beside a delay on its slope, 112 µV rms left over |
+
+The cleared drops spread by 22.145 mV, against the 22.174 mV that `convert` gave with the tables
+cleared (commit 2c71386). The coarse thresholds lie within 0.15 LSB of the hand run without
+mismatch in the section on mismatch, whose header lacked the configuration's solver options. An
+aux bit draws far more than its capacitors, because it also charges the gate of its 5 µm driver
+from the reservoir (about 0.3 mV of the 1.60 mV of bit 0 is the charge of its capacitors and bit
+lines).
+
+The switch's samples step 3.6 degrees along the alias of the sine and sweep it from +88 to −88
+degrees, so each level is met on a rising and on a falling input. The cubic alone and the cubic
+beside a delay on the input's slope then give the same coefficients, and the fitted delay is
+−8.1 ps (the sample follows the middle of the track edge). Commit e09b01a swept one quarter of the
+alias, which tied the slope's sign to the input's, and gave −1.5·10⁻⁴ V⁻² for `switch_a3`. The
+cubic term alone would give about −75 dBc of third harmonic at full scale.
+
+These parts are estimates or left out:
+
+- The comparator noise is a .noise estimate, because ngspice has no periodic noise analysis.
+- The offset and threshold are known to ±62 µV, the half width of their last bracket.
+- The loaded threshold is measured at the end codes only. It reverses sign between codes 0 and 15,
+  so a single figure describes code 0, and the codes between were not simulated.
+- The decision time is taken on 1.25 pF capacitors, not on the loaded sides.
+- The aux bits are measured on code 7 only. The raised segments load the reservoir differently at
+  other codes, which moves an aux drop by up to about 2.6 % from the capacitor counts.
+- The coarse bench holds `vres` at 0.895 V through 100 Ω rather than on the reservoir.
+- The slow and fast corners have not been characterised.
+
 ## Bootstrap switch after the turn-on change
 
 The block bench of the switch (run by hand as `make blocks` runs it) and
