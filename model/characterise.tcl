@@ -151,11 +151,16 @@ proc characterise::plan {header netlist} {
 }
 
 # the coarse bench with the options of signoff/adc.toml after the header: a hand-run header
-# carries none, and without them the thresholds came out up to 0.16 lsb from the sign-off run's
+# carries none, and without them the thresholds came out up to 0.16 lsb from the sign-off run's.
+# The latch is read 2.3 ns after the clock edge instead of 1.2 ns, because sar_ctrl takes the
+# decision on the next rising clock edge and the slow corner's latch needs about 1.6 ns.
 proc characterise::coarse_deck {text header netlist} {
     set text [blocks::with_includes $text $header $netlist]
     if {![regsub -line "^\\.include [string map {. \\.} $header]\$" $text "&\n.options method=gear reltol=1e-4" text]} {
         error "the coarse bench includes no header"
+    }
+    if {![regsub -line {^  let tread = tclk \+ 1\.2n$} $text {  let tread = tclk + 2.3n} text]} {
+        error "the coarse bench reads its latch at no known time"
     }
     return $text
 }
