@@ -153,7 +153,11 @@ proc characterise::plan {header netlist} {
 # the coarse bench with the options of signoff/adc.toml after the header: a hand-run header
 # carries none, and without them the thresholds came out up to 0.16 lsb from the sign-off run's.
 # The latch is read 2.3 ns after the clock edge instead of 1.2 ns, because sar_ctrl takes the
-# decision on the next rising clock edge and the slow corner's latch needs about 1.6 ns.
+# decision on the next rising clock edge and the slow corner's latch needs about 1.6 ns. The
+# decision is the latch's once its nodes are a quarter of the supply apart, because at the
+# slow corner neither the output stage nor a half-supply split had come by 2.3 ns for probes
+# within about 1 lsb of a threshold. Probes keep 0.5 lsb from the expected flip and the
+# bracket closes below 1 lsb; the 32r step covers far more.
 proc characterise::coarse_deck {text header netlist} {
     set text [blocks::with_includes $text $header $netlist]
     if {![regsub -line "^\\.include [string map {. \\.} $header]\$" $text "&\n.options method=gear reltol=1e-4" text]} {
@@ -161,6 +165,17 @@ proc characterise::coarse_deck {text header netlist} {
     }
     if {![regsub -line {^  let tread = tclk \+ 1\.2n$} $text {  let tread = tclk + 2.3n} text]} {
         error "the coarse bench reads its latch at no known time"
+    }
+    if {![regsub -line {^    let high = out gt half$} $text {    let high = lat lt 0} text]} {
+        error "the coarse bench takes its decision from no known node"
+    }
+    if {![regsub -line {^let half = supply / 2$} $text {let half = supply / 4} text]} {
+        error "the coarse bench sets no decided level"
+    }
+    foreach {name value} {resolution 1 margin 0.5} {
+        if {![regsub -line "^let $name = \\S+ \\* lsb\$" $text "let $name = $value * lsb" text]} {
+            error "the coarse bench sets no $name"
+        }
     }
     return $text
 }
