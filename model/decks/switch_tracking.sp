@@ -2,8 +2,8 @@ switch_tracking: held top plates against the input at the sample edge, full-scal
 
 .include @HEADER@
 .include @NETLIST@
-* reltol=1e-4 moved the held samples of a test run by 32 uV at most
-.options method=gear reltol=1e-3
+* with reltol=1e-3 single held samples came out up to 1.5 mV off the fit at the fast corner
+.options method=gear reltol=1e-4
 
 .param frames=56 warmup=6 tframe=100n ttrack=30n tedge=100p
 .param fin={2007 / 4096 / tframe} amp=0.45 phase=56.6

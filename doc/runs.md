@@ -288,9 +288,9 @@ coarse quantizer's thresholds are compared with 64 LSB steps of the design LSB (
 
 ## Model parameters at the typical corner
 
-`make characterise CORNER=typ` on commit 30c651b ran `model/characterise.tcl` on the schematic
+`make characterise CORNER=typ` on commit 7b0d65d ran `model/characterise.tcl` on the schematic
 netlists with their estimated wire loads, the cells as `signoff/adc.toml` gives them, and wrote
-`build/model/typ/params.txt`. Six ngspice runs, two at a time, took 406 CPU-seconds in 3 min 55 s.
+`build/model/typ/params.txt`. Six ngspice runs, two at a time, took 438 CPU-seconds in 4 min 0 s.
 The model that reads the file is not built yet, so none of these figures has been through it.
 
 | parameter | typ | measured as |
@@ -308,12 +308,15 @@ The model that reads the file is not built yet, so none of these figures has bee
 | `comparator_offset_v` | −62 µV | the comparator alone on 1.25 pF top-plate capacitors, bisection to a 125 µV bracket at 0.86 and 0.92 V |
 | `comparator_threshold_v` | 0.69 mV | the same bisection on the converter's top plates at coarse code 0 (−0.69 mV at code 15) |
 | `comparator_delay_s` | 571 ps | clock edge to output crossing for 0.15 mV on 1.25 pF top-plate capacitors, at 0.92 V (567 ps at 0.86 V) |
-| `coarse_threshold_v_0` to `coarse_threshold_v_14` | −3.12 (k1) to +3.19 (k14) LSB from 64-LSB steps of 1.832 mV | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, 71 runs |
+| `coarse_threshold_v_0` to `coarse_threshold_v_14` | −2.96 (k1) to +2.97 (k14) LSB from 64-LSB steps of 1.832 mV | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, the latch read 2.3 ns after its clock edge, brackets below 1 LSB, 63 runs |
 | `switch_a0` to `switch_a3` | 16 µV, 0.98767, 1.0·10⁻⁶ V⁻¹, −9.1·10⁻⁴ V⁻² | cubic fit of 50 held samples of the sine beside a delay on its slope, 112 µV rms left over |
 
 The cleared drops spread by 22.145 mV, against the 22.174 mV that `convert` gave with the tables
-cleared (commit 2c71386). The coarse thresholds lie within 0.15 LSB of the hand run without
-mismatch in the section on mismatch, whose header lacked the configuration's solver options. An
+cleared (commit 2c71386). The coarse thresholds lie within 0.23 LSB of the hand run without
+mismatch in the section on mismatch, which read the output stage 1.2 ns after the clock edge and
+closed its brackets below 0.25 LSB. The slow corner needs the later read and the wider bracket,
+because there its latch had not split by 1.2 ns, and its output stage had not followed by 2.3 ns
+for inputs within about 1 LSB of a threshold. An
 aux bit draws far more than its capacitors, because it also charges the gate of its 5 µm driver
 from the reservoir (about 0.3 mV of the 1.60 mV of bit 0 is the charge of its capacitors and bit
 lines).
