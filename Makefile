@@ -123,12 +123,14 @@ typ corners: all
 	  cat build/signoff/adc.sim.convert/spec/convert/$$corner/command.log | sed -n '/^level /,/^vres_spread_mv/p'; \
 	done
 
-# the model bench by hand at typ (vcm is 0.6 V at every corner) on build/model/typ/params.txt,
-# then its spectrum plot; signoff sim runs the same command once the bench reads the netlists
+# the model bench by hand at typ (vcm is 0.6 V at every corner) on the parameters of make
+# characterise, or on the file that MODEL_PARAMS names, then its spectrum plot
 MODEL_RUN := build/model/typ/run
+MODEL_PARAMS ?= build/model/typ/params.txt
 model:
+	@if [ "$(MODEL_PARAMS)" = build/model/typ/params.txt ]; then $(MAKE) characterise CORNER=typ; fi
 	@rm -rf $(MODEL_RUN) && mkdir -p $(MODEL_RUN)
-	SIGNOFF_DIR=$(CURDIR)/$(MODEL_RUN) SIGNOFF_CORNER=typ SIGNOFF_VCM=0.6 tclsh benches/model.tcl | tee build/model/typ/figures.txt
+	SIGNOFF_DIR=$(CURDIR)/$(MODEL_RUN) SIGNOFF_CORNER=typ SIGNOFF_VCM=0.6 MODEL_PARAMS=$(MODEL_PARAMS) tclsh benches/model.tcl | tee build/model/typ/figures.txt
 	gnuplot -e "data='$(MODEL_RUN)/spectrum.txt'; output='doc/spectrum.png'" tools/spectrum.gp
 
 logic:

@@ -1,12 +1,18 @@
 # convert bench: trim at this corner, then the 16 levels with the trimmed tables
 source [file join [file dirname [info script]] .. tools trim_table.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_CORNER SIGNOFF_VCM} {
     if {![info exists env($name)]} { puts stderr "$name is not set"; exit 2 }
 }
 set dir $env(SIGNOFF_DIR)
 # halving this reltol moves the trimmed spread by less than 0.05 mV (make reltol)
 set options "method=gear reltol=1e-3"
+
+# the model's parameters at this corner, characterised beside the trim's passes
+set root [file normalize [file join [file dirname [info script]] ..]]
+set characterised [file join $dir characterise]
+file delete -force [file join $dir characterise.status]
+exec sh -c "tclsh '$root/model/characterise.tcl' '$env(SIGNOFF_CORNER)' '$characterised' > '$dir/characterise.log' 2>&1; echo \$? > '$dir/characterise.status'" &
 
 if {[catch {trim::run $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $options} result]} {
     puts stderr "trim failed: $result"
@@ -48,6 +54,19 @@ lassign [read $file] idd_ua iref_ua
 close $file
 set power [expr {$env(SIGNOFF_VDD) * $idd_ua + $env(SIGNOFF_VREF) * $iref_ua}]
 
+# the model on the same levels with its noise off
+while {![file exists [file join $dir characterise.status]]} { after 1000 }
+set file [open [file join $dir characterise.status]]
+set status [string trim [read $file]]
+close $file
+if {$status ne "0"} { puts stderr "characterisation failed ($status); see characterise.log"; exit 1 }
+if {[catch {exec tclsh [file join $root model convert_levels.tcl] [file join $characterised params.txt] $env(SIGNOFF_VCM) \
+        [file join $dir model_levels] {*}$levels 2>@1} output]} {
+    puts stderr "model on the levels failed: $output"
+    exit 1
+}
+set model_codes [lmap line [split [string trim $output] "\n"] { string trim $line }]
+
 puts "aux entries: $entries"
 puts "fine-gain entries: $gains"
 puts "level  input_mv  code  fractional  coarse  vres_apply_mv  vres_end_mv"
@@ -66,6 +85,8 @@ puts [format "levels_converted = %d" [measure::levels_converted $levels $codes]]
 puts [format "span_vpp = %.4f" [measure::span $levels $codes]]
 puts [format "p_analog_uw = %.2f" $power]
 puts [format "final_residue_lsb = %.3f" [measure::largest_magnitude $residues]]
+puts "model codes: $model_codes"
+puts [format "model_rms_lsb = %.3f" [measure::model_rms $levels $codes $model_codes]]
 set k 0
 foreach frac $fractional {
     puts [format "level_%02d_fractional_code = %.3f" $k $frac]

@@ -1,6 +1,6 @@
 # model bench: the model's own tables, then a 1.8 Vpp sine at 2007/4096 of fs
-# usage: tclsh benches/model.tcl [PARAMS]; PARAMS defaults to $MODEL_PARAMS, then to
-# build/model/$SIGNOFF_CORNER/params.txt, which model/characterise.tcl writes
+# usage: tclsh benches/model.tcl [PARAMS]; PARAMS defaults to $MODEL_PARAMS, and without either
+# the bench characterises the blocks at its corner first (model/characterise.tcl)
 source [file join [file dirname [info script]] .. model model.tcl]
 source [file join [file dirname [info script]] .. tools spectrum.tcl]
 
@@ -12,11 +12,17 @@ if {[llength $argv] > 0} {
 } elseif {[info exists env(MODEL_PARAMS)]} {
     set params_path $env(MODEL_PARAMS)
 } else {
-    set params_path [file join $model::root build model $env(SIGNOFF_CORNER) params.txt]
+    set characterised [file join $env(SIGNOFF_DIR) characterise]
+    if {[catch {exec tclsh [file join $model::root model characterise.tcl] $env(SIGNOFF_CORNER) $characterised \
+            > [file join $env(SIGNOFF_DIR) characterise.log] 2>@1} message]} {
+        puts stderr "characterisation failed: $message; see characterise.log"
+        exit 1
+    }
+    set params_path [file join $characterised params.txt]
 }
 set params_path [file normalize $params_path]
 if {![file readable $params_path]} {
-    puts stderr "no model parameters at $params_path: run make characterise CORNER=$env(SIGNOFF_CORNER) first"
+    puts stderr "no model parameters at $params_path"
     exit 1
 }
 
