@@ -288,10 +288,11 @@ coarse quantizer's thresholds are compared with 64 LSB steps of the design LSB (
 
 ## Model parameters at the typical corner
 
-`make characterise CORNER=typ` on commit 7b0d65d ran `model/characterise.tcl` on the schematic
+`make characterise CORNER=typ` on commit 45de84b ran `model/characterise.tcl` on the schematic
 netlists with their estimated wire loads, the cells as `signoff/adc.toml` gives them, and wrote
-`build/model/typ/params.txt`. Six ngspice runs, two at a time, took 438 CPU-seconds in 4 min 0 s.
-The model that reads the file is not built yet, so none of these figures has been through it.
+`build/model/typ/params.txt`. Six ngspice runs, two at a time, took 601 CPU-seconds in 6 min 30 s:
+221 s for the switch, 133 s for the comparator, 146 s for the two drops runs, 96 s for the coarse
+thresholds and 3 s for the ac run. The model that reads the file is not built yet, so none of these figures has been through it.
 
 | parameter | typ | measured as |
 |---|---|---|
@@ -309,7 +310,7 @@ The model that reads the file is not built yet, so none of these figures has bee
 | `comparator_threshold_v` | 0.69 mV | the same bisection on the converter's top plates at coarse code 0 (−0.69 mV at code 15) |
 | `comparator_delay_s` | 571 ps | clock edge to output crossing for 0.15 mV on 1.25 pF top-plate capacitors, at 0.92 V (567 ps at 0.86 V) |
 | `coarse_threshold_v_0` to `coarse_threshold_v_14` | −2.96 (k1) to +2.97 (k14) LSB from 64-LSB steps of 1.832 mV | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, the latch read 2.3 ns after its clock edge, brackets below 1 LSB, 63 runs |
-| `switch_a0` to `switch_a3` | 16 µV, 0.98767, 1.0·10⁻⁶ V⁻¹, −9.1·10⁻⁴ V⁻² | cubic fit of 50 held samples of the sine beside a delay on its slope, 112 µV rms left over |
+| `switch_a0` to `switch_a3` | −0.8 µV, 0.98782, 1.4·10⁻⁶ V⁻¹, −1.08·10⁻³ V⁻² | cubic fit of 50 held samples of the sine beside a delay on its slope, 30 µV rms left over |
 
 The cleared drops spread by 22.145 mV, against the 22.174 mV that `convert` gave with the tables
 cleared (commit 2c71386). The coarse thresholds lie within 0.23 LSB of the hand run without
@@ -324,9 +325,11 @@ lines).
 The switch's samples step 3.6 degrees along the alias of the sine and sweep it from +88 to −88
 degrees, so each level is met on a rising and on a falling input. The cubic alone and the cubic
 beside a delay on the input's slope then give the same coefficients, and the fitted delay is
-−8.1 ps (the sample follows the middle of the track edge). Commit e09b01a swept one quarter of the
-alias, which tied the slope's sign to the input's, and gave −1.5·10⁻⁴ V⁻² for `switch_a3`. The
-cubic term alone would give about −75 dBc of third harmonic at full scale.
+−8.9 ps (the sample follows the middle of the track edge). Commit e09b01a swept one quarter of the
+alias, which tied the slope's sign to the input's, and gave −1.5·10⁻⁴ V⁻² for `switch_a3`. At
+reltol=1e-3 (commit 7b0d65d) the fit left 112 µV rms at typ and 380 µV at fast, with single
+samples up to 1.5 mV off, so the switch runs at 1e-4. The cubic term alone would give about
+−73 dBc of third harmonic at full scale.
 
 These parts are estimates or left out:
 
@@ -338,7 +341,32 @@ These parts are estimates or left out:
 - The aux bits are measured on code 7 only. The raised segments load the reservoir differently at
   other codes, which moves an aux drop by up to about 2.6 % from the capacitor counts.
 - The coarse bench holds `vres` at 0.895 V through 100 Ω rather than on the reservoir.
-- The slow and fast corners have not been characterised.
+
+`signoff sim signoff/adc.toml characterise --corner CORNER --out build/model/signoff_CORNER` on
+commit 45de84b ran the same characterisation at the slow and fast corners, beside other work on
+the machine (slow 714 CPU-seconds in 8 min 4 s, fast 614 CPU-seconds in 6 min 56 s). A sign-off
+run at the typical corner on commit e09b01a gave the hand run's figures to the last digit, except the coarse
+thresholds, which came out up to 0.16 LSB apart before the coarse bench was given the
+configuration's solver options.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| `unit_f`, fF | 2.186 | 2.385 | 1.986 |
+| `top_parasitic_f`, fF | 73.4 | 77.8 | 69.0 |
+| `reservoir_f`, pF | 16.17 | 17.78 | 14.56 |
+| `drop_cleared_v_0` and `_7`, mV | 28.13, 50.27 | 26.36, 48.41 | 30.49, 52.68 |
+| `drop_aux_v_0` and `_6`, mV | 1.598, 15.51 | 1.418, 15.26 | 1.836, 15.83 |
+| `comparator_noise_v`, µV rms | 232 | 226 | 271 |
+| `comparator_offset_v`, µV | −62 | 62 | 62 |
+| `comparator_threshold_v`, mV | 0.69 | 0.44 | −0.19 |
+| `comparator_delay_s`, ps | 571 | 1305 | 389 |
+| coarse thresholds less 64-LSB steps, LSB | −2.96 to 2.97 | −2.10 to 2.10 | −4.48 to 4.19 |
+| `switch_a1` | 0.98782 | 0.98974 | 0.98493 |
+| `switch_a3`, V⁻² | −1.08·10⁻³ | −1.05·10⁻³ | −0.98·10⁻³ |
+| switch fit left over, µV rms | 30 | 25 | 28 |
+
+The loaded threshold changes sign at the fast corner, as the final residue's attempts found for
+the balance of the drivers.
 
 ## Bootstrap switch after the turn-on change
 
