@@ -13,8 +13,10 @@ tables) and compares the output codes (`measure::model_rms`).
 | corner | `model_rms_lsb` |
 |---|---|
 | typ | 0.605 |
+| slow | 0.459 |
+| fast | 0.437 |
 
-Run: `signoff sim signoff/adc.toml convert --corner typ` on commit e2417c5. The transistors'
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on commit e2417c5. The transistors'
 residuals about their line lie between −0.56 and +1.23 LSB, the model's between −0.72 and +0.59 LSB.
 Both are integer codes of levels that sit anywhere within their code bins, so each carries up to
 half an LSB of rounding that the other need not share: two converters that agree exactly on their
