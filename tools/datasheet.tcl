@@ -17,7 +17,10 @@ proc sheet::read_values {path} {
         set fields [split $line ,]
         if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} { error "$path: garbled line '$line'" }
         lassign $fields row where value unit netlist
-        dict set values $row $where [list $value $unit $netlist]
+        # mismatch samples and extra conditions are kept under their corner
+        set corner [lindex [split $where] 0]
+        set figures [expr {[dict exists $values $row $corner] ? [dict get $values $row $corner] : {}}]
+        dict set values $row $corner [linsert $figures end [list $value $unit $netlist]]
     }
     return $values
 }
@@ -63,6 +66,24 @@ proc sheet::read_pending {path} {
     return $open
 }
 
+# the worst of a corner's figures against the row's limit
+proc sheet::worst {spec figures} {
+    set sorted [lsort -real -index 0 $figures]
+    return [expr {[dict exists $spec max] || ![dict exists $spec min] ? [lindex $sorted end] : [lindex $sorted 0]}]
+}
+
+# where a figure comes from: the benches that run the model or the logic say so, the others take
+# the netlist that signoff simulated
+proc sheet::source_of {spec netlist} {
+    set bench [lindex [split [expr {[dict exists $spec figure] ? [dict get $spec figure] : ""}] .] 0]
+    switch -- $bench {
+        model { return "model on parameters from the $netlist" }
+        logic { return "RTL around the model" }
+        flow { return "routed logic" }
+        default { return $netlist }
+    }
+}
+
 # one table line a row: figure at each corner and where it comes from
 proc sheet::row_lines {config specs values open} {
     variable corners
@@ -73,9 +94,10 @@ proc sheet::row_lines {config specs values open} {
         set sources {}
         foreach corner $corners {
             if {[dict exists $values $name $corner]} {
-                lassign [dict get $values $name $corner] value unit netlist
+                lassign [worst $spec [dict get $values $name $corner]] value unit netlist
                 lappend cells $value
-                if {$netlist ni $sources} { lappend sources $netlist }
+                set source [source_of $spec $netlist]
+                if {$source ni $sources} { lappend sources $source }
             } else {
                 lappend cells ""
             }
@@ -167,7 +189,7 @@ Rows of the specification and of the project's own configuration. A row marked o
     }
     set shown {}
     foreach {file caption} $plots {
-        if {[file exists [file join doc $file]]} { lappend shown "![$caption]($file)" }
+        if {[file exists [file join doc $file]]} { lappend shown "!\[$caption\]($file)" }
     }
     if {[llength $shown] > 0} { append text "\n## Plots\n\n" [join $shown "\n\n"] "\n" }
     set handle [open $output w]

@@ -12,18 +12,18 @@ proc table {name text} {
     return $path
 }
 
-set good [table good.csv "row,where,value,unit,netlist\ncode_error,typ,1.05,LSB,schematic\ncode_error,fast,0.51,LSB,schematic\nsndr,typ,57.2,dB,model\n"]
+set good [table good.csv "row,where,value,unit,netlist\ncode_error,typ sample 1,1.05,LSB,schematic\ncode_error,typ sample 2,0.98,LSB,schematic\ncode_error,fast,0.51,LSB,schematic\nsndr,typ,57.2,dB,schematic\nsndr,typ vdd=1.08,58.9,dB,schematic\n"]
 set specs [list [dict create name code_error max 1.5 unit LSB about "Code error"] \
-    [dict create name sndr min 56 unit dB about "SNDR"] [dict create name sfdr min 68 unit dB about "SFDR"]]
+    [dict create name sndr figure model.sndr_db min 56 unit dB about "SNDR"] [dict create name sfdr min 68 unit dB about "SFDR"]]
 
 test values {each corner's figure and source is read} -body {
     set values [sheet::read_values $good]
-    list [dict get $values code_error fast] [dict exists $values code_error slow]
-} -result {{0.51 LSB schematic} 0}
+    list [dict get $values code_error fast] [dict exists $values code_error slow] [llength [dict get $values code_error typ]]
+} -result {{{0.51 LSB schematic}} 0 2}
 
-test rows {figures sit under their corners, an open row is marked, a row with no figure is not measured} -body {
+test rows {the worst figure of a corner sits under it in both orders, an open row is marked, a row with no figure is not measured} -body {
     sheet::row_lines adc $specs [sheet::read_values $good] [dict create adc:spec:sndr reason]
-} -result {{| Code error | at most 1.5 LSB | 1.05 |  | 0.51 | schematic | met |} {| SNDR | at least 56 dB | 57.2 |  |  | model | open |} {| SFDR | at least 68 dB |  |  |  |  | not measured |}}
+} -result {{| Code error | at most 1.5 LSB | 1.05 |  | 0.51 | schematic | met |} {| SNDR | at least 56 dB | 57.2 |  |  | model on parameters from the schematic | open |} {| SFDR | at least 68 dB |  |  |  |  | not measured |}}
 
 test missing {a run that wrote no table fails} -body {
     sheet::read_values [file join $dir none.csv]

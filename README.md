@@ -29,44 +29,44 @@ signed per-code fine-gain entry corrects the expansion of the fine weights befor
 
 The converter's figures come from the transistor-level converter on the cells' schematic netlists,
 with estimated wire loads; the side of the main DAC is also drawn and judged on its own extracted
-layout. Each figure names the run that made it and its source.
+layout. The model's figures come from the real-number model on parameters that block simulations
+at the same corner give. Each figure names the run that made it and its source.
 
 | figure | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| reservoir spread after apply, trimmed | at most 0.5 mV | 0.123 mV | 0.120 mV | 0.087 mV | schematic | `convert` |
+| reservoir spread after apply, trimmed | at most 0.5 mV | 0.171 mV | 0.133 mV | 0.097 mV | schematic | `convert` |
 | reservoir spread after apply, tables cleared | printed beside it | 22.17 mV | 22.11 mV | 22.23 mV | schematic | `convert` |
-| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.05 LSB | 0.84 LSB | 0.51 LSB | schematic | `convert` |
+| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.23 LSB | 0.90 LSB | 0.51 LSB | schematic | `convert` |
 | levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | schematic | `convert` |
-| span of the 10-bit code | 1.8 Vpp converted (levels at ±903.5 mV) | 1.832 Vpp | 1.833 Vpp | 1.822 Vpp | schematic | `convert` |
-| analog and reference power | at most 300 µW at typ | 36.2 µW | 31.7 µW | 43.2 µW | schematic | `convert` |
-| residue before the final comparison | at most 1.25 LSB (own row) | 2.18 LSB | 1.43 LSB | 1.31 LSB | schematic | `convert`, open |
-| largest terminal pair in the bootstrap switch | at most the supply (own row) | 1.2285 V | 1.1221 V | 1.3401 V | schematic | `switch_stress`, open |
+| span of the 10-bit code | 1.8 Vpp converted (levels at ±903.5 mV) | 1.844 Vpp | 1.848 Vpp | 1.822 Vpp | schematic | `convert` |
+| analog and reference power | at most 300 µW at typ | 35.2 µW | 30.4 µW | 43.1 µW | schematic | `convert` |
+| model against transistors, DC code errors | at most 0.5 LSB rms | 0.605 LSB | 0.459 LSB | 0.437 LSB | model and schematic | `convert`, open |
+| residue before the final comparison | at most 1.25 LSB (own row) | 3.16 LSB | 1.72 LSB | 1.31 LSB | schematic | `convert`, open |
+| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 58.21 dB | 58.23 dB | 58.41 dB | model | `model` |
+| SFDR, the same sine | at least 68 dB | 70.12 dB | 69.61 dB | 73.48 dB | model | `model` |
+| SFDR gain of the stabilization | at least 12 dB (stretch) | 26.98 dB | 26.43 dB | 30.32 dB | model | `model` |
+| largest terminal pair in the bootstrap switch, margin to the supply | at least 0 (own row) | −28.5 mV | −42.1 mV | −20.1 mV | schematic | `switch_stress`, open |
 | reservoir recharge time constant | at most 6 ns (own row) | 3.99 ns | 4.79 ns | 3.23 ns | schematic | `reservoir_recharge` |
 | conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | schematic | `startup` |
 | major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.298 LSB | | | schematic | `dac_dnl` |
 | major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.184 LSB | 0.171 LSB | 0.201 LSB | extracted | `side_dnl` |
 | DRC errors and LVS of the drawn side | zero, match | 0, match | | | layout | `cdac_side.toml` |
-| SNDR, SFDR, model agreement | | model built, not yet on characterised parameters | | | model | `model`, listed in `signoff/pending` |
-| failed checks of the logic bench around the model | 0 | 0 of 698 (the reset test in Icarus is not built yet) | | | model | `logic`, listed in `signoff/pending` |
-| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.903 ns (one run) | | | routed | `flow`, open |
-| worst hold slack of the routed logic, the same | at least 0 | 0.0046 ns (one run) | | | routed | `flow` |
+| failed checks of the logic bench around the model | 0 | 0 of 698 | | | RTL and model | `logic` |
+| unknown output bits after reset in Icarus | 0 | 0 | | | RTL | `logic` |
+| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.903 ns | | | routed | `flow`, open |
+| worst hold slack of the routed logic, the same | at least 0 | 0.0046 ns | | | routed | `flow` |
 | routing violations of the logic | 0 | 0 | | | routed | `flow` |
-| logic power at 200 MHz, typical Liberty | printed apart | 11.2 mW | | | routed | `flow` |
-| unknown output bits after reset in Icarus | 0 | 0 | | | RTL | `tests/logic/reset.tcl` |
+| logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.2 mW | | | routed | `flow` |
 
-The `convert` figures come from `signoff sim signoff/adc.toml convert --corner CORNER` on commit
-2c71386, whose converter netlists the later commits leave unchanged, and the whole `.ci/run` on a
-clean clone of commit 021512a repeated them to the last digit and gave the other figures. That run
-ended SIGNOFF OPEN for `signoff/adc.toml` and SIGNOFF PASS for `signoff/cdac_side.toml`, in
-30 min 58 s and 149.4 CPU-minutes on 8 cores. The specification asks for the reservoir spread on
-the extracted core; it stands on the schematic here, because the first drawn side failed in the
-converter, and that item is open. Open rows stand in `signoff/pending` with their reasons, and
-each missed limit has its attempts in `doc/attempts/`. The logic's figures come from `signoff sim
-signoff/adc.toml flow --corner typ` and `tclsh tests/logic/reset.tcl` on commit 87c2e9b. The
-`flow` bench times the routed controller at the flow's own slow and fast Liberty corners in one
-run, so its figures stand once for all three corners. The reset row waits for the `logic` bench,
-which is to print it. `doc/runs.md` gives the per-level tables, the run times, the
-crossed corners, the mismatch runs and the drawn side's first run in the converter, which failed.
+Every figure comes from the whole `.ci/run` on a clean clone of commit e7898d2 (`doc/runs.md`, run
+times), which ended SIGNOFF OPEN for `signoff/adc.toml`, with every failed item in
+`signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The specification asks for the
+reservoir spread on the extracted core; it stands on the schematic here, because on the drawn side
+the converter's span falls below full scale (`doc/attempts/core_in_converter.md`), and that item
+is open. Open rows stand in `signoff/pending` with their reasons, and each missed limit has its
+attempts in `doc/attempts/`. `doc/datasheet.md` gives the same figures with the pins, the table
+port and the frame, and `doc/runs.md` the per-level tables, the run times, the crossed corners, the
+mismatch runs and the drawn side's runs in the converter.
 
 ## Commands
 

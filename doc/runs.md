@@ -2,36 +2,42 @@
 
 The converter's figures come from the transistor-level converter on the schematic netlists, with
 the estimated wire loads of the cells (those of `cdac_side` from `spice/cdac_side_wires.spice`).
-The drawn side's figures come from its extracted layout. The model's figures, in the last section,
-come from an estimate of its parameters and not yet from block simulations.
+The drawn side's figures come from its extracted layout. The model's figures come from the
+real-number model on parameters that block simulations at the same corner give.
 
 ## Converter at three corners
 
-`signoff sim signoff/adc.toml convert --corner CORNER` on commit 2c71386, the three corners at once
-beside the converter at ss, 1.08 V and 85 C (9 to 11 ngspice processes on 8 cores). Each corner ran
-the pass with the tables cleared and the probe pass in parallel, solved the table from them, and
-ran the final pass, which the figures describe.
+`signoff sim signoff/adc.toml convert --corner CORNER` on commit e2417c5, one corner a run, with
+the model and the other benches sharing the machine (up to 14 ngspice processes on 8 cores). Each
+corner ran the pass with the tables cleared and the probe pass in parallel beside the block
+characterisation of the model, solved the table from them, ran the final pass, which the figures
+describe, and converted the same levels with the model. The trim takes the shallowest common drop
+whose predicted spread lies within 0.05 mV of its best; against commit 2c71386, whose trim took the
+best spread at any depth, the reservoir sits 5.7 mV higher after apply at typ and the span grew
+from 1.832 to 1.844 Vpp, while the spread rose from 0.123 to 0.171 mV.
 
-| figure | typ | slow | fast | ss, 1.08 V, 85 C |
+| figure | typ | slow | fast | ss, 1.08 V, 85 C (commit 2c71386) |
 |---|---|---|---|---|
-| `vres_spread_mv` | 0.1231 | 0.1204 | 0.0872 | 0.1205 |
+| `vres_spread_mv` | 0.1706 | 0.1325 | 0.0972 | 0.1205 |
 | `vres_spread_untrimmed_mv` | 22.174 | 22.107 | 22.231 | 22.121 |
-| spread predicted by the trim, mV | 0.127 | 0.094 | 0.069 | 0.115 |
-| worst per-code prediction error, mV | 0.019 | 0.025 | 0.024 | 0.012 |
+| spread predicted by the trim, mV | 0.176 | 0.142 | 0.081 | 0.115 |
+| worst per-code prediction error, mV | 0.016 | 0.009 | 0.024 | 0.012 |
 | rms misfit of the aux model over the probe pass, mV | 0.0025 | 0.0024 | 0.0031 | 0.0016 |
-| `code_error_lsb` | 1.051 | 0.835 | 0.505 | 0.985 |
+| `code_error_lsb` | 1.230 | 0.903 | 0.505 | 0.985 |
 | `levels_converted` | 16 | 16 | 16 | 16 |
-| `span_vpp` | 1.8318 | 1.8326 | 1.8223 | 1.8390 |
-| `p_analog_uw` | 36.15 | 31.74 | 43.15 | 31.98 |
-| `final_residue_lsb` | 2.179 | 1.426 | 1.312 | 1.762 |
-| aux entries, codes 0 to 7 (8 to 15 mirror them) | 95 96 69 46 38 28 21 24 | 111 93 77 55 46 41 29 36 | 106 83 69 45 38 28 21 32 | 107 89 73 51 42 27 25 22 |
+| `span_vpp` | 1.8441 | 1.8478 | 1.8223 | 1.8390 |
+| `p_analog_uw` | 35.22 | 30.44 | 43.11 | 31.98 |
+| `final_residue_lsb` | 3.159 | 1.717 | 1.312 | 1.762 |
+| `model_rms_lsb` | 0.605 | 0.459 | 0.437 | |
+| aux entries, codes 0 to 7 (8 to 15 mirror them) | 88 58 31 33 13 9 8 4 | 97 73 52 30 21 11 9 6 | 106 83 69 52 38 28 21 32 | 107 89 73 51 42 27 25 22 |
 | fine-gain entries, codes 0 to 7 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 |
 
 The last column is `make crossed-converter` (`signoff sim signoff/adc.toml convert --corner slow
---at temp=85`), the one converter run at a crossing. Every locked row of `convert` is met at the
-three corners and at that crossing. The residue before the final comparison is not
-(`doc/attempts/final_residue.md`). The aux entries of the end codes reach 111 of 127 at slow,
-because every set aux bit also charges its 5 µm driver from the reservoir.
+--at temp=85`), the one converter run at a crossing, made before the trim's change. Every locked
+row of `convert` is met at the three corners except `model_agreement` at typ
+(`doc/attempts/model_agreement.md`). The residue before the final comparison is not met
+(`doc/attempts/final_residue.md`); at typ it grew from 2.18 to 3.16 LSB with the shallower trim,
+at the lowest level.
 
 The levels at the typical corner, as `make typ` prints them. The outer levels lie at
 ±(900 mV + 2 LSB of the 1.8 Vpp full scale), 13 LSB beyond their bin centres, and the others 6 to
@@ -39,54 +45,56 @@ The levels at the typical corner, as `make typ` prints them. The outer levels li
 
 | level | input, mV | code | fractional code | coarse code | vres after apply, mV | vres at the end, mV |
 |---|---|---|---|---|---|---|
-| 0 | −903.52 | 7 | 5.932 | 0 | 842.561 | 833.544 |
-| 1 | −794.55 | 67 | 67.113 | 1 | 842.622 | 833.664 |
-| 2 | −615.01 | 168 | 167.227 | 2 | 842.545 | 832.315 |
-| 3 | −552.72 | 202 | 202.466 | 3 | 842.596 | 833.201 |
-| 4 | −387.84 | 294 | 294.554 | 4 | 842.596 | 832.544 |
-| 5 | −310.90 | 338 | 337.708 | 5 | 842.559 | 832.850 |
-| 6 | −160.67 | 422 | 421.649 | 6 | 842.557 | 832.623 |
-| 7 | −69.07 | 473 | 472.858 | 7 | 842.499 | 832.664 |
-| 8 | 70.17 | 551 | 550.715 | 8 | 842.500 | 832.666 |
-| 9 | 161.77 | 602 | 601.925 | 9 | 842.558 | 832.647 |
-| 10 | 311.99 | 686 | 685.856 | 10 | 842.558 | 832.884 |
-| 11 | 388.94 | 729 | 728.914 | 11 | 842.596 | 832.554 |
-| 12 | 553.82 | 821 | 820.979 | 12 | 842.596 | 833.202 |
-| 13 | 616.11 | 857 | 856.035 | 13 | 842.557 | 832.399 |
-| 14 | 795.65 | 956 | 956.750 | 14 | 842.620 | 833.668 |
-| 15 | 903.52 | 1016 | 1017.368 | 15 | 842.561 | 833.545 |
+| 0 | −903.52 | 11 | 8.736 | 0 | 848.231 | 838.946 |
+| 1 | −794.55 | 70 | 70.290 | 1 | 848.336 | 839.183 |
+| 2 | −615.01 | 170 | 170.106 | 2 | 848.250 | 837.824 |
+| 3 | −552.72 | 204 | 204.617 | 3 | 848.261 | 838.711 |
+| 4 | −387.84 | 296 | 295.844 | 4 | 848.177 | 837.970 |
+| 5 | −310.90 | 339 | 338.704 | 5 | 848.193 | 838.376 |
+| 6 | −160.67 | 422 | 422.199 | 6 | 848.191 | 838.152 |
+| 7 | −69.07 | 473 | 473.131 | 7 | 848.346 | 838.396 |
+| 8 | 70.17 | 550 | 550.438 | 8 | 848.347 | 838.399 |
+| 9 | 161.77 | 601 | 601.310 | 9 | 848.192 | 838.161 |
+| 10 | 311.99 | 685 | 684.777 | 10 | 848.192 | 838.380 |
+| 11 | 388.94 | 727 | 727.836 | 11 | 848.177 | 837.980 |
+| 12 | 553.82 | 819 | 819.146 | 12 | 848.260 | 838.714 |
+| 13 | 616.11 | 854 | 853.320 | 13 | 848.266 | 837.912 |
+| 14 | 795.65 | 953 | 953.097 | 14 | 848.336 | 839.189 |
+| 15 | 903.52 | 1014 | 1013.060 | 15 | 848.232 | 839.036 |
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 021512a, with an empty HOME and nothing beside the clone, on
-8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (every failed item in `signoff/pending`) and
-`signoff/cdac_side.toml` SIGNOFF PASS. `time` gave 30 min 58 s of wall time and 148 min 57 s user
-plus 29 s system, 149.4 CPU-minutes. The CPU time is within the 150 CPU-minutes set for this work;
-the wall time is 58 s over the 30 minutes. The converter's slow corner is the longest path: its
-cleared and probe passes (17 min, beside the other corners, `startup` and `dac_dnl`) and then its
-final pass (13 min).
+`.ci/run` on a clean clone of commit e7898d2, with an empty HOME and nothing beside the clone, on
+8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (14 of 19 spec items passed, every failed item in
+`signoff/pending`, faults 3 of 3 caught) and `signoff/cdac_side.toml` SIGNOFF PASS. `time` gave
+50 min 21 s of wall time and 268 min 21 s user plus 2 min 15 s system, 270.6 CPU-minutes. That is
+over the 190 CPU-minutes and the 35 minutes set for this work: the model's characterisation runs in
+front of the model bench and beside each trim, about 10 CPU-minutes a corner six times over, the
+planted model fault runs the model bench at three corners again, and the stock flow takes about
+12.5 CPU-minutes. The specification check took 2,071 s and the faults 902 s.
 
-The share of each bench, from its own `time signoff sim` run (user plus system; the convert runs
-had 8 to 11 ngspice processes on the 8 cores, as in CI):
+The share of each bench, from its own `time signoff sim` run (user plus system) where one was
+timed; the runs shared the machine with up to 14 ngspice processes, which inflates them against
+an idle machine:
 
 | bench | CPU-minutes | run |
 |---|---|---|
-| `convert`, typ, three passes | 35.7 | commit 2c71386 |
-| `convert`, slow | 36.9 | commit 2c71386 |
-| `convert`, fast | 35.6 | commit 2c71386 |
+| `convert`, typ, three passes, the characterisation and the model on the 16 levels | 47.1 | commit e2417c5 |
+| `convert`, one corner, three passes without the model (earlier) | 35.6 to 36.9 | commit 2c71386 |
+| `model`, one corner: characterisation 10.0 to 11.9, the model about 0.4 | 10.4 to 12.3 | commit e2417c5 |
+| `flow`, once | 12.5 | commit 87c2e9b |
+| `logic`, once | about 1 | commit 8e25950 |
 | `startup`, one corner (five conversions) | 3.1 | fast, commit 75f4873 |
-| `dac_dnl`, 20 seeds at typ | 17.3 | commit 1938b69 (the same deck on the extracted sides) |
+| `dac_dnl`, 20 seeds at typ | 17.3 | commit 1938b69 |
 | `switch_stress`, one corner and its 1.08 V, 85 C case | 0.4 | typ, commit 8121b42 |
 | `reservoir_recharge`, one corner, and each fault run | 0.03 | typ, commit 75f4873 |
-| `signoff run signoff/cdac_side.toml`, whole with its fault | 2.1 | commit 1938b69 |
-| `flow`, once (no corners) | 12.5 | commit 87c2e9b |
+| `signoff run signoff/cdac_side.toml`, whole with its fault | 2.2 | commit 211197e |
 
-In CI the three passes of each corner took 963 to 1031 s (cleared and probe, at once) and 783 to
-805 s (final) of wall time, `startup` 311 to 332 s a corner, and the 20 `dac_dnl` seeds 1,456 s
-in all. The specification check of `signoff/adc.toml` took 1,832 s. On a 2-core machine the same
-149 CPU-minutes need at least 75 minutes. The `flow` bench came later and adds 12.5 CPU-minutes
-(7 min 20 s of wall time with two threads), which puts a whole run over the 150 CPU-minutes. No
-whole run has been made with it.
+On a 2-core machine the same 271 CPU-minutes need at least 136 minutes, over the 120 that CI
+allows. The levers are the characterisation (its switch run at reltol 1e-4 takes 221 s of its 601 s
+at typ, and the loaded comparator search runs at two common modes that gave the same result), one
+characterisation a corner shared by `convert` and `model` in place of two, and the flow's detailed
+routing (9.3 of its 12.5 CPU-minutes).
 
 ## The trim's model
 
@@ -457,6 +465,33 @@ Every run ended. These figures miss their targets:
 - `cdac_side` has 0.59 LSB of systematic major-transition DNL at ss, 1.32 V, −40 C (0.15 LSB at the
   slow corner), against the 0.7 LSB row that the mismatch must also fit in. The `dac_dnl` row runs
   at the typical corner only.
+
+## Model at three corners
+
+`signoff sim signoff/adc.toml model --corner CORNER` characterises the blocks at the corner
+(`model/characterise.tcl`) and runs the model (`doc/model.md`) on those parameters: its own aux and
+fine-gain tables, then a 1.8 Vpp sine at 2007/4096 of 10 MS/s over 4096 conversions. Typ ran on the
+working tree that became commit e2417c5, slow and fast on that commit. The comparator noise in the
+model is the .noise estimate of the characterisation (232 µV rms at typ), because ngspice has no
+periodic noise analysis.
+
+| figure | typ | slow | fast | row |
+|---|---|---|---|---|
+| `sndr_db` | 58.21 | 58.23 | 58.41 | at least 56 |
+| `sfdr_db` | 70.12 | 69.61 | 73.48 | at least 68 |
+| `sfdr_gain_db` | 26.98 | 26.43 | 30.32 | at least 12 (stretch) |
+| SFDR and SNDR with the aux DAC held off, dB | 43.13, 42.83 | 43.18, 42.89 | 43.16, 42.84 | |
+| `sfdr_ideal_switch_db` | 71.48 | 72.72 | 74.10 | |
+| `sfdr_ideal_reservoir_db` | 71.60 | 72.27 | 71.79 | |
+| the model's `vres` spread after apply, mV | 0.147 | 0.240 | 0.262 | |
+
+The characterisation took 601 to 714 CPU-seconds a corner (six ngspice runs, two at a time), most of
+it the switch's sine at reltol 1e-4 (221 s at typ) and the comparator's searches (133 s). The model
+itself, with its build in Verilator, took about 24 CPU-seconds.
+
+`signoff sim signoff/adc.toml logic` on commit 8e25950 made the logic bench's 698 checks with no
+failure and the reset test's 100 checks with no unknown output bit (`failures = 0`,
+`reset_unknowns = 0`).
 
 ## Model on estimated parameters
 

@@ -1,0 +1,125 @@
+# Bedquell
+
+Bedquell is a 10-bit, 10 MS/s fully differential SAR ADC macro on IHP SG13G2 (sg13_lv devices,
+1.2 V). Its DAC reference is a 16 pF cap_cmim reservoir that is charged from the 0.9 V reference
+pin while the input is tracked and isolated during the conversion. An auxiliary capacitor DAC, set
+per coarse code from a table that the host writes, makes the charge that the coarse step takes from
+the reservoir the same for every code, so the reference needs neither a fast buffer nor a large
+decoupling capacitor. Full scale is 1.8 Vpp differential at 0.6 V common mode.
+
+This sheet was written by `make datasheet` from the last `signoff run` of `signoff/adc.toml` and
+`signoff/cdac_side.toml` in `build/signoff`, on commit e7898d2. Each figure names its source: the
+transistor-level converter on the cells' schematic netlists with estimated wire loads
+(schematic), the extracted layout of the drawn DAC side (layout), or the real-number model
+(model).
+
+## Pins
+
+| pin | direction | width | function |
+|---|---|---|---|
+| `vinp`, `vinn` | in | 1 | differential input, 1.8 Vpp full scale about 0.6 V |
+| `vref` | in | 1 | 0.9 V reference, sampled onto the reservoir while tracking |
+| `vdda`, `vss` | supply | 1 | 1.2 V analog and logic supply, ground |
+| `clk` | in | 1 | 200 MHz clock, 20 cycles a conversion |
+| `rst_n` | in | 1 | asynchronous reset, clears both tables |
+| `cfg_we`, `cfg_addr`, `cfg_data` | in | 1, 5, 8 | host table writes |
+| `dout` | out | 10 | offset-binary code |
+| `valid` | out | 1 | high for one cycle with each new code |
+
+## Table port
+
+A write takes effect from the next conversion, never inside one. Reset clears both tables, so an
+untrimmed converter still converts.
+
+| address | contents | data bits |
+|---|---|---|
+| 0 to 15 | aux entry of coarse code 0 to 15 | 7, unsigned |
+| 16 to 31 | fine-gain entry of coarse code 0 to 15 | 6, signed |
+
+## Conversion frame
+
+| cycles | phase |
+|---|---|
+| 18 to 3 | track the input, recharge the reservoir, aux DAC shorted to ground |
+| edge of 4 | sample: recharge and bootstrap switches open, then the range capacitors go to ground |
+| 4 to 7 | coarse search on the coarse quantizer's own DAC |
+| 8 to 9 | apply: segments take the coarse code and the aux DAC its table entry |
+| 10 to 17 | fine search: 32r, 16, 8, 4r, 4, 2, 1 and the final decision |
+| 18 | output with redundancy and fine-gain correction, `valid` |
+
+## Performance
+
+Rows of the specification and of the project's own configuration. A row marked open is in
+`signoff/pending` with its reason.
+
+| row | limit | typ | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.1706 | 0.1325 | 0.0972 | schematic | met |
+| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 22.1741 | 22.1072 | 22.231 | schematic | stretch, printed |
+| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 1.23 | 0.903 | 0.505 | schematic | met |
+| DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors, typical | at least 16 | 16.0 |  |  | schematic | met |
+| DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors | at least 16 | 16.0 | 16.0 | 16.0 | schematic | met |
+| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 35.22 |  |  | schematic | met |
+| Conversions from a cold start until the reservoir ends within 0.5 mV of its steady voltage, transistors | at most 4 | 2.0 | 2.0 | 1.0 | schematic | met |
+| Largest major-transition DNL, every one of 20 mismatch seeds, DAC bench on the schematic | at most 0.7 LSB | 0.2982 |  |  | schematic | met |
+| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 58.21 | 58.23 | 58.41 | model on parameters from the schematic | met |
+| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 70.12 | 69.61 | 73.48 | model on parameters from the schematic | met |
+| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 26.98 | 26.43 | 30.32 | model on parameters from the schematic | stretch, printed |
+| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.605 | 0.459 | 0.437 | schematic | open |
+| Failed checks of the self-checking logic bench around the model | at most 0 | 0.0 |  |  | RTL around the model | met |
+| Unknown output bits after reset in Icarus | at most 0 | 0.0 |  |  | RTL around the model | met |
+| Worst setup slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | -0.9033 |  |  | routed logic | open |
+| Worst hold slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | 0.0046 |  |  | routed logic | met |
+| Routing violations of the logic after detailed routing | at most 0 | 0.0 |  |  | routed logic | met |
+| Logic power of the routed controller at 200 MHz, reported apart from the analog power | printed | 11224.9 | 11224.9 | 11224.9 | routed logic | stretch, printed |
+| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 3.159 | 1.717 | 1.312 | schematic | open |
+| Recharge time constant of the reservoir through its switch and the reference pin's 100 ohm, so that 5 tau fit the 30 ns track window, schematic | at most 6 ns | 3.99469 | 4.78659 | 3.23268 | schematic | met |
+| Supply less the largest voltage across any terminal pair of any device in the bootstrap switch (gate, drain and source pairs, and the bulk pairs of devices in a well) over track and hold frames with full-scale steps, schematic | at least 0 mV | -28.5 | -42.1 | -20.1 | schematic | open |
+| The same margin at 1.08 V and 85 C at every corner, where the lower cascode of the gate discharge once went 65 mV over the supply, schematic | at least 0 mV | -28.4 | -33.5 | -22.0 | schematic | open |
+| Major-transition DNL that the weights of one drawn side give, from its extracted netlist without mismatch, at every corner | at most 0.7 LSB | 0.1842 | 0.1705 | 0.2006 | layout | met |
+
+The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, passives wcs) and fast
+(ff, 1.32 V, 85 C, passives bcs).
+
+## Budget
+
+From the unit counts of the netlists (`make budget`):
+
+```
+item                                                    typ       slow       fast
+top-plate capacitance C_T, fF                      1257.839   1369.496   1146.182
+sampled capacitance C_s, fF                        1013.025   1102.270    923.780
+reservoir, pF                                        16.108     17.716     14.501
+unit capacitor, fF                                    2.186      2.386      1.986
+span, Vpp differential                                1.916      1.923      1.908
+LSB at the input, mV                                  1.871      1.878      1.863
+LSB at the top plate, mV                              1.507      1.511      1.502
+quantization, LSB rms                                 0.289      0.289      0.289
+kT/C at the input, LSB rms                            0.054      0.045      0.062
+comparator noise through C_T/C_s, LSB rms             0.199      0.199      0.200
+capacitor mismatch, LSB rms                           0.095      0.095      0.095
+major-transition DNL sigma, LSB                       0.069      0.069      0.069
+reservoir residual after trim, LSB rms                0.040      0.040      0.040
+fine-gain correction and rounding, LSB rms            0.250      0.250      0.250
+total, LSB rms                                        0.446      0.445      0.447
+SNDR, root sum of squares, dB                        57.645     57.638     57.655
+SNDR, charge equations of the fine search, dB        58.296     58.200     58.285
+untrimmed reservoir spread, mV                       23.202     23.099     23.327
+aux step, mV                                          0.239      0.237      0.241
+aux steps needed                                     97.080     97.340     96.770
+aux range margin, %                                  30.820     30.471     31.239
+reservoir droop after apply, mV                      32.821     32.526     33.181
+fine-search gain at the end codes, %                  2.717      2.703      2.733
+worst coarse-to-main threshold error, LSB            -5.710     -6.709     -4.508
+outer coarse threshold error, LSB                    -5.710     -6.709     -4.508
+comparator noise is the block's .noise estimate of 0.3 mV rms at the top plate
+top-plate device load is an estimate of 40.0 fF
+```
+
+## Plots
+
+![The drawn side of the main DAC with its aux block](cdac_side.png)
+
+![Reservoir after apply per coarse code, tables cleared and trimmed, typ](reservoir.png)
+
+![Spectrum of the model with a near-Nyquist full-scale sine, typ](spectrum.png)
