@@ -312,7 +312,7 @@ coarse quantizer's thresholds are compared with 64 LSB steps of the design LSB (
 netlists with their estimated wire loads, the cells as `signoff/adc.toml` gives them, and wrote
 `build/model/typ/params.txt`. Six ngspice runs, two at a time, took 601 CPU-seconds in 6 min 30 s:
 221 s for the switch, 133 s for the comparator, 146 s for the two drops runs, 96 s for the coarse
-thresholds and 3 s for the ac run. The model that reads the file is not built yet, so none of these figures has been through it.
+thresholds and 3 s for the ac run. The section on the model at three corners gives what the model makes of them.
 
 | parameter | typ | measured as |
 |---|---|---|
