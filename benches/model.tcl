@@ -67,21 +67,22 @@ foreach r $records(trimmed) {
     lassign $r code coarse vres_apply
     dict lappend applied $coarse $vres_apply
 }
-set means [lmap {coarse values} $applied { expr {[tcl::mathop::+ {*}$values] / [llength $values]} }]
+set means [lmap {coarse values} $applied { measure::mean $values }]
 
 set sfdr [spectrum::sfdr_db $bins(trimmed) $cycles]
+set sfdr_aux_off [spectrum::sfdr_db $bins(aux_off) $cycles]
 puts "parameters: $params_path"
 puts "aux entries: $entries"
 puts "fine-gain entries: $gains"
 puts "largest spur bin: [spectrum::largest_spur $bins(trimmed) $cycles]"
 puts [format "sndr_db = %.2f" [spectrum::sndr_db $bins(trimmed) $cycles]]
 puts [format "sfdr_db = %.2f" $sfdr]
-puts [format "sfdr_gain_db = %.2f" [expr {$sfdr - [spectrum::sfdr_db $bins(aux_off) $cycles]}]]
-puts [format "sfdr_aux_off_db = %.2f" [spectrum::sfdr_db $bins(aux_off) $cycles]]
+puts [format "sfdr_gain_db = %.2f" [expr {$sfdr - $sfdr_aux_off}]]
+puts [format "sfdr_aux_off_db = %.2f" $sfdr_aux_off]
 puts [format "sndr_aux_off_db = %.2f" [spectrum::sndr_db $bins(aux_off) $cycles]]
 puts [format "sfdr_ideal_switch_db = %.2f" [spectrum::sfdr_db $bins(ideal_switch) $cycles]]
 puts [format "sfdr_ideal_reservoir_db = %.2f" [spectrum::sfdr_db $bins(ideal_reservoir) $cycles]]
-puts [format "model_vres_spread_mv = %.4f" [expr {1e3 * ([tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means])}]]
+puts [format "model_vres_spread_mv = %.4f" [expr {1e3 * [measure::spread $means]}]]
 
 # spectra of the trimmed run and of the run with the aux dac held off, in dB of full scale
 set full_scale [expr {512.0 ** 2 / 2}]

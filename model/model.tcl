@@ -1,4 +1,6 @@
 # build, tables and runs of the real-number model around sar_ctrl
+source [file join [file dirname [info script]] .. tools measure.tcl]
+
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable keys {
@@ -166,18 +168,7 @@ proc model::aux_drop {params entry} {
 
 # least-squares slope of y against x
 proc model::slope {xs ys} {
-    set n [llength $xs]
-    if {$n < 2} { error "a slope needs two points" }
-    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
-    set my [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
-        set sxx [expr {$sxx + ($x - $mx) ** 2}]
-    }
-    if {$sxx == 0} { error "a slope needs two distinct inputs" }
-    return [expr {$sxy / $sxx}]
+    return [lindex [measure::fit_line $xs $ys] 1]
 }
 
 # fine-gain entries from a noiseless ramp: each coarse code's codes per volt against the

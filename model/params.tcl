@@ -90,11 +90,6 @@ proc params::worst {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-proc params::mean {values} {
-    if {[llength $values] == 0} { error "nothing to average" }
-    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-}
-
 # comparator noise at the top plate from the white input density and the integration
 # time of the same common mode: the pair integrates for tint, so sigma^2 = S^2 / (2 tint)
 proc params::comparator_noise {density tint} {
@@ -143,8 +138,8 @@ proc params::comparator {text} {
         lappend found [list [number $cm "common mode"] $low_code $high_code $offset]
     }
     if {[llength $offsets] != 2} { error "comparator run has [llength $offsets] threshold searches, 2 expected" }
-    return [dict create noise [worst $noises] noises $noises delay [worst $delays] offset [mean $offsets] \
-        threshold [mean $thresholds] searches $found]
+    return [dict create noise [worst $noises] noises $noises delay [worst $delays] offset [measure::mean $offsets] \
+        threshold [measure::mean $thresholds] searches $found]
 }
 
 # coarse thresholds in volts at the input: the bench's error of each threshold in lsb
