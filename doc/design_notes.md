@@ -244,3 +244,32 @@ reached now takes the charge curve fitted to the other codes.
 **One cell in the converter's netlist.** The command bench named only `cdac_side` as its cell, and
 the netlist that signoff hands to a command bench holds just the cells it names, so the first
 converter run had no comparator, switches or reservoir. The bench now names all five cells.
+
+**A shallower trim and the final residue (convert).** Taking the shallowest common drop within
+0.05 mV of the trim's best spread raised the reservoir after apply by 5.7 mV at typ and the span
+from 1.832 to 1.844 Vpp, but the residue before the final comparison grew from 2.18 to 3.16 LSB at
+the lowest level (`signoff sim signoff/adc.toml convert --corner typ`, commit e2417c5 against
+2c71386). The cause of the residue itself is unchanged (`doc/attempts/final_residue.md`); the
+trim's depth moves how far the fine search's reservoir sag reaches into it. The row stays open.
+
+**Setup at the slow Liberty (flow).** The first routed controller missed setup by 0.903 ns: the
+output arithmetic was constrained to one cycle though its sources hold for two or more, and the
+last coarse decision selects the aux entry and the segments through two multiplexer levels in the
+half cycle after its strobe (`signoff sim signoff/adc.toml flow --corner typ`, commit 87c2e9b). The
+fix needs a multicycle exception checked in simulation and a selection prepared for both outcomes
+of the last coarse decision (`doc/attempts/setup_slack.md`).
+
+**Model agreement on integer codes (model).** The model and the transistors differ by 0.605 LSB
+rms at typ (0.459 and 0.437 at slow and fast) on the 16 levels of `convert`, which sit anywhere in
+their code bins, so each converter's rounding enters the comparison (commit e2417c5,
+`doc/attempts/model_agreement.md`). The row stays open at typ.
+
+**Cost of the characterisation (model).** `model/characterise.tcl` takes 601 to 714 CPU-seconds a
+corner, most of it the switch's sine at reltol 1e-4 (1e-3 left single held samples 1.5 mV off the
+fit at fast). The `convert` and `model` benches each characterise, and the planted model fault runs
+the model bench again, so the whole `.ci/run` took 270.6 CPU-minutes against 190
+(`doc/runs.md`, run times).
+
+**A converter run without the co-simulation library.** A `convert` run after `make core netlists`
+alone stopped in its cleared pass with "measure ts: out of interval", because `make all` had not
+built `build/cosim/sar_ctrl_cosim.so` and the logic never ran. `make test` builds it first.
