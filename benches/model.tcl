@@ -1,8 +1,9 @@
-# model bench: the model's own tables, then a 1.8 Vpp sine at 2007/4096 of fs
+# model bench: the model's own tables, a 1.8 Vpp sine at 2007/4096 of fs, then a code-density ramp
 # usage: tclsh benches/model.tcl [PARAMS]; PARAMS defaults to $MODEL_PARAMS, and without either
 # the bench characterises the blocks at its corner first (model/characterise.tcl)
 source [file join [file dirname [info script]] .. model model.tcl]
 source [file join [file dirname [info script]] .. tools spectrum.tcl]
+source [file join [file dirname [info script]] .. tools linearity.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VCM} {
     if {![info exists env($name)]} { puts stderr "$name is not set"; exit 2 }
@@ -31,6 +32,8 @@ set vcm $env(SIGNOFF_VCM)
 set cycles 2007
 set count 4096
 set seed 11
+set ramp_limit 1.0
+set ramp_per_lsb 128
 
 if {[catch {
     set params [model::read_params $params_path]
@@ -56,6 +59,18 @@ if {[catch {
             [list +seed=$seed {*}$options]]
         set bins($name) [spectrum::power [lmap r $records($name) { lindex $r 0 }]]
     }
+
+    # code density on a rising ramp past both ends of full scale, trimmed tables, noise on
+    set step [expr {1.8 / 1024 / $ramp_per_lsb}]
+    set ramp_count [expr {int(2 * $ramp_limit / $step) + 1}]
+    set ramp {}
+    for {set n 0} {$n < $ramp_count} {incr n} { lappend ramp [expr {-$ramp_limit + $n * $step}] }
+    set ramp_records [model::convert $binary $dir ramp $params_path $ramp $entries $gains $vcm [list +seed=$seed]]
+    set linearity [linearity::analyse [linearity::histogram [lmap r $ramp_records { lindex $r 0 }]]]
+    linearity::write_file [file join $env(SIGNOFF_DIR) linearity.txt] $linearity [list \
+        "model at $env(SIGNOFF_CORNER), parameters $params_path" \
+        "code density of $ramp_count levels from -$ramp_limit to $ramp_limit V differential, $ramp_per_lsb a 1.8 Vpp lsb, seed $seed, trimmed tables" \
+        "dnl against the mean width of codes 1 to 1022, inl of each code's lower transition about the endpoint line"]
 } message]} {
     puts stderr "model bench failed: $message"
     exit 1
@@ -83,6 +98,10 @@ puts [format "sndr_aux_off_db = %.2f" [spectrum::sndr_db $bins(aux_off) $cycles]
 puts [format "sfdr_ideal_switch_db = %.2f" [spectrum::sfdr_db $bins(ideal_switch) $cycles]]
 puts [format "sfdr_ideal_reservoir_db = %.2f" [spectrum::sfdr_db $bins(ideal_reservoir) $cycles]]
 puts [format "model_vres_spread_mv = %.4f" [expr {1e3 * [measure::spread $means]}]]
+dict for {name value} [linearity::figures $linearity] {
+    if {$name ne "missing_codes"} { set value [format %.3f $value] }
+    puts "$name = $value"
+}
 
 # spectra of the trimmed run and of the run with the aux dac held off, in dB of full scale
 set full_scale [expr {512.0 ** 2 / 2}]
