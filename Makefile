@@ -182,10 +182,14 @@ extract: core netlists
 	signoff sim signoff/cdac_side.toml side_dnl --corner $(CORNER)
 
 # the datasheet from the last signoff run of both configurations, with the reservoir plot of its
-# typical convert passes
+# typical convert passes and the model's linearity at typ
+LINEARITY := build/signoff/adc/spec/model/typ/linearity.txt
 datasheet:
+	@test -s $(LINEARITY) || { echo "no $(LINEARITY): run signoff first"; exit 1; }
 	klayout -zz -rd folder=build/signoff/adc/spec/convert/typ -rd output=doc/reservoir.png -r tools/reservoir_plot.py
 	@test -s doc/reservoir.png
+	gnuplot -e "data='$(LINEARITY)'; output='doc/linearity.png'" tools/linearity.gp
+	@test -s doc/linearity.png
 	tclsh tools/datasheet.tcl doc/datasheet.md
 
 # both configurations at once, so that the drawn side's checks hide under the converter's

@@ -1,8 +1,10 @@
 # doc/datasheet.md from the tables of the last signoff run of both configurations
 # tclsh tools/datasheet.tcl OUTPUT
+source [file join [file dirname [info script]] linearity.tcl]
 
 namespace eval sheet {
     variable corners {typ slow fast}
+    variable linearity build/signoff/adc/spec/model/typ/linearity.txt
 }
 
 # rows of a values.csv that signoff wrote: row, where, value, unit, netlist
@@ -111,7 +113,20 @@ proc sheet::row_lines {config specs values open} {
     return $lines
 }
 
+# the model's code-density figures from the per-code file of a model bench run
+proc sheet::linearity_lines {path run} {
+    set figures [linearity::figures [linearity::read_file $path]]
+    set range {{low high} { format "%+.3f to %+.3f LSB" $low $high }}
+    return [list \
+        "| figure | typ | source | run |" \
+        "|---|---|---|---|" \
+        "| DNL, smallest to largest | [apply $range [dict get $figures dnl_min_lsb] [dict get $figures dnl_max_lsb]] | model | $run |" \
+        "| INL about the endpoint line, smallest to largest | [apply $range [dict get $figures inl_min_lsb] [dict get $figures inl_max_lsb]] | model | $run |" \
+        "| missing codes | [dict get $figures missing_codes] | model | $run |"]
+}
+
 proc sheet::write {output} {
+    variable linearity
     set adc_specs [concat [read_specs signoff/adc.limits.toml] [read_specs signoff/adc.toml]]
     set side_specs [read_specs signoff/cdac_side.limits.toml]
     set adc_values [read_values build/signoff/adc/spec/values.csv]
@@ -119,6 +134,7 @@ proc sheet::write {output} {
     set open [read_pending signoff/pending]
     set commit [string trim [exec git rev-parse --short HEAD]]
     set budget [exec tclsh tools/budget.tcl]
+    set linearity_table [linearity_lines $linearity "`model` at typ, last `signoff run`"]
 
     set text [string map [list @COMMIT@ $commit] {# Bedquell
 
@@ -180,7 +196,13 @@ Rows of the specification and of the project's own configuration. A row marked o
     append text [join [row_lines adc $adc_specs $adc_values $open] "\n"] "\n"
     append text [join [row_lines cdac_side $side_specs $side_values $open] "\n"] "\n"
     append text "\nThe corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, passives wcs) and fast\n"
-    append text "(ff, 1.32 V, 85 C, passives bcs).\n\n## Budget\n\nFrom the unit counts of the netlists (`make budget`):\n\n```\n$budget\n```\n"
+    append text "(ff, 1.32 V, 85 C, passives bcs).\n\n## Static linearity\n\n"
+    append text "The model's static linearity at typ comes from a code-density test, a rising ramp beyond both\n"
+    append text "ends of full scale at 128 levels a 1.8 Vpp LSB, converted with the trimmed tables and the\n"
+    append text "model's noise on (seed 11). DNL is each inner code's width against the mean width of codes 1 to\n"
+    append text "1022, and INL is each code's lower transition about the line through the first and last\n"
+    append text "transitions. A missing code has a DNL of −1 LSB.\n\n"
+    append text [join $linearity_table "\n"] "\n\n## Budget\n\nFrom the unit counts of the netlists (`make budget`):\n\n```\n$budget\n```\n"
     set plots {
         cdac_side.png "The drawn side of the main DAC with its aux block"
         reservoir.png "Reservoir after apply per coarse code, tables cleared and trimmed, typ"

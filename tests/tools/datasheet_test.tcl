@@ -42,6 +42,15 @@ test specs {rows of a configuration are read in order with their limits} -body {
     lmap spec [sheet::read_specs $path] { list [dict get $spec name] [sheet::limit $spec] }
 } -result {{a {at most 1.25 LSB}} {c {at least 16}}}
 
+test linearity {the model's extremes and missing codes are quoted with their source and run} -body {
+    set path [table linearity.txt "# code dnl_lsb inl_lsb\n1 0.25000 0.00000\n2 -1.00000 0.25000\n3 0.75000 -0.75000\n4 0.00000 0.00000\n"]
+    lrange [sheet::linearity_lines $path run] 2 end
+} -result {{| DNL, smallest to largest | -1.000 to +0.750 LSB | model | run |} {| INL about the endpoint line, smallest to largest | -0.750 to +0.250 LSB | model | run |} {| missing codes | 1 | model | run |}}
+
+test linearity_missing {a run without the linearity file fails} -body {
+    sheet::linearity_lines [file join $dir none.txt] run
+} -returnCodes error -match glob -result {no linearity file*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -83,7 +83,7 @@ mismatch runs and the drawn side's runs in the converter.
 | `make blocks CORNER=...` | the block benches of the switch, the coarse quantizer, the reservoir and the comparator at one corner |
 | `make -j2 crossed` | each block's shortest bench at six crossings of the supply, temperature and passives ranges |
 | `make crossed-converter` | the whole converter at ss, 1.08 V and 85 C |
-| `make datasheet` | writes `doc/datasheet.md` and `doc/reservoir.png` from the last `signoff run` of both configurations in `build/signoff` |
+| `make datasheet` | writes `doc/datasheet.md`, `doc/reservoir.png` and `doc/linearity.png` (the model's DNL and INL at typ) from the last `signoff run` of both configurations in `build/signoff` |
 | `make model` | the model bench at typ on `build/model/typ/params.txt` (or the file that `MODEL_PARAMS` names): the model's own tables, then SNDR and SFDR of a 1.8 Vpp sine, and `doc/spectrum.png` |
 | `make logic` | the self-checking logic bench of `sar_ctrl` around the model, then the reset test |
 | `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
@@ -115,7 +115,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator, xschem, Magic, Netgen,
 KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. The logic also
 needs Icarus Verilog, Yosys with its built-in slang front end, and OpenROAD with its flow under
-`$FLOW_HOME`. `make model` plots with gnuplot (Debian's `gnuplot-nox`), which no check needs.
+`$FLOW_HOME`. `make model` and `make datasheet` plot with gnuplot (Debian's `gnuplot-nox`), which no check needs.
 `.ci/run` installs the distribution packages and
 checks that the rest is present.
 

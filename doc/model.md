@@ -92,10 +92,38 @@ seed 11). It reads PARAMS, else the file that `MODEL_PARAMS` names, else
 | `sfdr_ideal_switch_db` | trimmed tables, p(x) = x |
 | `sfdr_ideal_reservoir_db` | `vres` held at `vref`, fine-gain entries trimmed again for it |
 | `model_vres_spread_mv` | spread of the mean `vres` after apply per coarse code in the trimmed run |
+| `dnl_max_lsb`, `dnl_min_lsb` | largest and smallest DNL of codes 1 to 1022 in the code-density ramp |
+| `inl_max_lsb`, `inl_min_lsb` | largest and smallest INL about the endpoint line in the same ramp |
+| `missing_codes` | codes 1 to 1022 that the ramp never gave |
 
 SNDR and SFDR take the signal bin against every other bin but DC, with no window (`tools/spectrum.tcl`).
 The comparator noise in them is a .noise estimate. `make model` runs the bench at typ and plots both
 spectra in dB of full scale (512 codes peak) into `doc/spectrum.png` with gnuplot.
+
+The static linearity comes from a code-density test after the sine. A rising ramp from −1.0 to
++1.0 V differential, 128 levels a 1.8 Vpp LSB (145,636 conversions), is converted with the trimmed
+tables and the noise on, seed 11 as in the sine runs. The noise is left on because a histogram
+test of a converter in use includes it, and the fixed seed makes a run repeat exactly at every
+corner. `tools/linearity.tcl` counts the output codes. The DNL of each inner code (1 to 1022) is
+its count against their mean count, less one, and the INL of a code is the sum of the DNL below
+it, the error of its lower transition about the endpoint line through the first and last
+transitions. The endpoint line is taken because the widths alone fix it; a best-fit line would
+centre the same errors about zero. Each end code must hold more hits than an average code, which
+shows that the ramp overdrives both ends, or the bench fails. The bench prints the extremes and
+the missing codes (no row reads them) and writes `code dnl_lsb inl_lsb` lines to `linearity.txt`
+in its run folder. `make datasheet` plots that file from the last `signoff run` at typ into
+`doc/linearity.png` and quotes its figures, and fails without it.
+
+The model's DAC has no capacitor mismatch, so its linearity is that of the search, the digital
+correction and the modelled reservoir and comparator. At typ (`signoff sim signoff/adc.toml model
+--corner typ` on commit 6a0004d, recorded in `doc/runs.md` with its run time) it has 10 missing
+codes, all in coarse codes 0 to 2 and 13 to 15, whose fine-gain entries are 4 to 8. The fine search
+resolves whole LSBs, and the output stage scales its fine part by 1 + g/256 before rounding, so
+with g above zero about g/256 of the output codes in a coarse code's fine range are never given
+and the codes between them are 1 + g/256 LSB wide. The INL therefore rises in a sawtooth of about
+±0.7 LSB at the ends of the range. The same codes are missing with the noise off. The largest other
+DNL lies within 8 codes of a coarse boundary (a multiple of 64 codes), where the conversions of
+neighbouring coarse codes meet.
 
 `tclsh model/convert_levels.tcl PARAMS VCM WORKDIR LEVEL...` converts DC levels (differential
 volts) with the model's noise off and its own trimmed tables, and prints one output code a line.

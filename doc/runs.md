@@ -82,6 +82,7 @@ an idle machine:
 | `convert`, typ, three passes, the characterisation and the model on the 16 levels | 47.1 | commit e2417c5 |
 | `convert`, one corner, three passes without the model (earlier) | 35.6 to 36.9 | commit 2c71386 |
 | `model`, one corner: characterisation 10.0 to 11.9, the model about 0.4 | 10.4 to 12.3 | commit e2417c5 |
+| `model`, typ, with the code-density ramp: characterisation 7.4, the model 0.45 | 7.9 | commit 6a0004d |
 | `flow`, once | 12.5 | commit 87c2e9b |
 | `logic`, once | about 1 | commit 8e25950 |
 | `startup`, one corner (five conversions) | 3.1 | fast, commit 75f4873 |
@@ -492,6 +493,49 @@ itself, with its build in Verilator, took about 24 CPU-seconds.
 `signoff sim signoff/adc.toml logic` on commit 8e25950 made the logic bench's 698 checks with no
 failure and the reset test's 100 checks with no unknown output bit (`failures = 0`,
 `reset_unknowns = 0`).
+
+## Static linearity of the model at typ
+
+`signoff sim signoff/adc.toml model --corner typ` on commit 6a0004d, without `MODEL_PARAMS`, so
+the bench characterised the blocks first. Its parameters equal those of the clean-clone CI run of
+commit e7898d2 at typ key by key, and its aux and fine-gain entries, SNDR, SFDR and `vres` spread
+are that run's. The code-density ramp (`doc/model.md`) gave:
+
+| figure | typ |
+|---|---|
+| `dnl_max_lsb` | 0.874 (code 903) |
+| `dnl_min_lsb` | −1.000 |
+| `inl_max_lsb` | 0.646 |
+| `inl_min_lsb` | −0.702 |
+| `missing_codes` | 10 (15, 48, 74, 117, 127, 896, 906, 949, 975, 1008) |
+| DNL and INL, rms over codes 1 to 1022 | 0.145 LSB, 0.224 LSB |
+| DNL and INL over codes 320 to 703 | −0.166 to 0.183 LSB, −0.272 to 0.196 LSB |
+
+The bench took 4 min 57 s and 467.8 s user plus 3.5 s system, of which the characterisation's
+ngspice runs took 444.2 s. The ramp alone, run again by hand through the bench's built model with
+the same parameters and tables, took 7.7 s user and 0.1 s system for its 145,636 conversions, the
+histogram and the file, and gave the same file. In a whole `.ci/run` the model bench runs six
+times (three corners and the model fault's three), so the ramp adds about 0.8 CPU-minutes.
+
+The same ramp was also converted by hand with `model::convert` on those parameters and tables:
+
+| run | `dnl_max_lsb` | `dnl_min_lsb` | `inl_max_lsb` | `inl_min_lsb` | `missing_codes` |
+|---|---|---|---|---|---|
+| seed 11 (the bench) | 0.874 | −1.000 | 0.646 | −0.702 | 10 |
+| seed 12 | 0.806 | −1.000 | 0.694 | −0.656 | 10 |
+| seed 13 | 0.798 | −1.000 | 0.752 | −0.655 | 10 |
+| noise off | 0.919 | −1.000 | 0.693 | −0.693 | 10 |
+| noise off, fine-gain entries cleared | 0.280 | −1.000 | 1.500 | −1.456 | 1 (968) |
+
+The ten missing codes are the same in every run with the trimmed tables, so they come from the
+fine-gain correction and not from the noise. With the entries cleared the output stage skips no
+codes, but the fine search's own gain leaves up to ±1.5 LSB of INL in the outer coarse codes. The seeds move the extremes by up
+to 0.1 LSB. The model has no capacitor mismatch, so none of these figures holds the DAC's
+mismatch.
+
+`doc/linearity.png` and the datasheet's section on static linearity are drawn by `make datasheet`
+from a whole `signoff run`, which has not been made on this commit, so neither is in `doc/` yet.
+The plot of this run was drawn into `build/` only, to check `tools/linearity.gp`.
 
 ## Model on estimated parameters
 
