@@ -1,8 +1,10 @@
 # whole-converter pass: deck, host writes, ngspice run and its per-conversion records
 namespace eval deck {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable conversions 18
     variable warmup 2
+    # the 16 levels run as this many ngspice runs side by side, each after its own warm-up
+    variable parts 2
+    variable conversions [expr {$warmup + 16 / $parts}]
     # differential lsb of the design span of 1.876 vpp
     variable lsb [expr {1.876 / 1024}]
     # offsets from each bin centre in lsb, none on a threshold; the outer levels are set apart
@@ -15,16 +17,26 @@ namespace eval deck {
     variable first_change 15e-9
 }
 
-# input level in lsb of each conversion; warm-up conversions sit in code 7
-proc deck::levels {} {
-    variable conversions
+# input level in lsb of each conversion of a part, or of all parts after one warm-up;
+# warm-up conversions sit in code 7
+proc deck::levels {{part ""}} {
     variable warmup
+    variable parts
     variable offsets
     variable outer
     variable lsb
+    if {$part eq ""} {
+        set first 0
+        set count 16
+    } elseif {[string is integer -strict $part] && $part >= 0 && $part < $parts} {
+        set first [expr {$part * 16 / $parts}]
+        set count [expr {16 / $parts}]
+    } else {
+        error "no part $part of $parts"
+    }
     set result {}
-    for {set k 0} {$k < $conversions} {incr k} {
-        set c [expr {$k < $warmup ? 7 : $k - $warmup}]
+    for {set k 0} {$k < $warmup + $count} {incr k} {
+        set c [expr {$k < $warmup ? 7 : $first + $k - $warmup}]
         switch $c {
             0 { lappend result [expr {-$outer / $lsb}] }
             15 { lappend result [expr {$outer / $lsb}] }
@@ -34,15 +46,15 @@ proc deck::levels {} {
     return $result
 }
 
-# input sources: each level is taken during the track window of its conversion
-proc deck::level_sources {} {
+# input sources of a part: each level is taken during the track window of its conversion
+proc deck::level_sources {part} {
     variable lsb
     variable period
     variable first_change
     set points_p {}
     set points_n {}
     set k 0
-    foreach level [levels] {
+    foreach level [levels $part] {
         set half [expr {$level * $lsb / 2}]
         set start [expr {$k == 0 ? 0 : $first_change + $k * $period}]
         set end [expr {$k == 0 ? 0 : $start + 100e-12}]
@@ -84,8 +96,15 @@ proc deck::write_spiceinit {dir} {
     close $file
 }
 
-# one pass in its own folder; writes is a flat list of address and data
+# one pass in its own folder, a subfolder for each part; writes is a flat list of address and data
 proc deck::write {dir header netlist writes options} {
+    variable parts
+    for {set part 0} {$part < $parts} {incr part} {
+        write_part [file join $dir part_$part] $part $header $netlist $writes $options
+    }
+}
+
+proc deck::write_part {dir part header netlist writes options} {
     variable root
     variable conversions
     variable period
@@ -107,7 +126,7 @@ proc deck::write {dir header netlist writes options} {
     puts $file "converter pass\n.include $header\n.include $netlist\n.include $root/spice/adc_top.spice\n"
     puts $file $bench
     puts $file ".model sar d_cosim(simulation=\"$root/build/cosim/sar_ctrl_cosim.so\" delay=10p)"
-    puts $file [level_sources]
+    puts $file [level_sources $part]
     puts $file "a_cfg \[cfg_we cfg_addr4 cfg_addr3 cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0\] host"
     puts $file ".model host d_source(input_file=\"writes.vec\")"
     puts $file ".options $options"
@@ -165,20 +184,80 @@ echo "$&idd_ua $&iref_ua" > supply.txt
 .endc}]
 }
 
-# run a written pass; the records must all be there
-proc deck::run {dir} {
-    file delete -force [file join $dir conversions.txt] [file join $dir supply.txt]
-    catch {exec sh -c "cd '$dir' && ngspice -b converter.sp > ngspice.log 2>&1"}
-    return [checked $dir]
+# run written passes, every part of every pass side by side; the records must all be there
+proc deck::run {args} {
+    variable parts
+    set jobs {}
+    foreach dir $args {
+        file delete -force [file join $dir conversions.txt] [file join $dir supply.txt]
+        for {set part 0} {$part < $parts} {incr part} {
+            set part_dir [file join $dir part_$part]
+            file delete -force [file join $part_dir conversions.txt] [file join $part_dir supply.txt]
+            lappend jobs "(cd '$part_dir' && ngspice -b converter.sp > ngspice.log 2>&1) &"
+        }
+    }
+    catch {exec sh -c "[join $jobs " "] wait"}
+    return [lmap dir $args { checked $dir }]
 }
 
-# a finished pass: its records exist and its log shows no failure
-proc deck::checked {dir} {
+# a finished part: its records exist and its log shows no failure
+proc deck::checked_part {dir} {
     if {![file exists [file join $dir conversions.txt]] || ![file exists [file join $dir supply.txt]]} {
         error "converter pass in $dir wrote no records, see [file join $dir ngspice.log]"
     }
     if {[catch {exec grep -E "^Error|simulation interrupted|Transient solution failed|timestep too small" [file join $dir ngspice.log]} found] == 0} {
         error "converter pass in $dir reports: $found"
     }
+}
+
+# a finished pass: its parts' records in one file, the first part's warm-up ahead of all levels,
+# and the supply currents averaged over the parts
+proc deck::checked {dir} {
+    variable parts
+    variable warmup
+    variable conversions
+    set rows {}
+    set supplies {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set part_dir [file join $dir part_$part]
+        checked_part $part_dir
+        set file [open [file join $part_dir conversions.txt]]
+        set part_rows [split [string trim [read $file]] \n]
+        close $file
+        if {[llength $part_rows] != $conversions} {
+            error "converter pass in $part_dir has [llength $part_rows] conversions, $conversions expected"
+        }
+        lappend rows {*}[lrange $part_rows [expr {$part == 0 ? 0 : $warmup}] end]
+        set file [open [file join $part_dir supply.txt]]
+        lappend supplies [string trim [read $file]]
+        close $file
+    }
+    set file [open [file join $dir conversions.txt] w]
+    set k 0
+    foreach row $rows {
+        puts $file [lreplace $row 0 0 $k]
+        incr k
+    }
+    close $file
+    set file [open [file join $dir supply.txt] w]
+    puts $file [average_columns $supplies]
+    close $file
     return [file join $dir conversions.txt]
+}
+
+# mean of each column over rows of numbers
+proc deck::average_columns {rows} {
+    set sums {}
+    foreach row $rows {
+        if {[llength $row] == 0 || ([llength $sums] > 0 && [llength $row] != [llength $sums])} {
+            error "garbled supply row '$row'"
+        }
+        if {[llength $sums] == 0} { set sums [lrepeat [llength $row] 0.0] }
+        set sums [lmap sum $sums value $row {
+            if {![string is double -strict $value]} { error "garbled supply value '$value'" }
+            expr {$sum + $value}
+        }]
+    }
+    if {[llength $rows] == 0} { error "no supply rows" }
+    return [lmap sum $sums { expr {$sum / [llength $rows]} }]
 }

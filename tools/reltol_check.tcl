@@ -6,16 +6,20 @@ set final [file join $run trim_final]
 set half [file join $run trim_final_half]
 if {![file exists [file join $final conversions.txt]]} { puts stderr "no final pass in $run"; exit 1 }
 
-file mkdir $half
-foreach name {.spiceinit writes.vec} { file copy -force [file join $final $name] $half }
-set file [open [file join $final converter.sp]]
-set deck [read $file]
-close $file
-if {![regexp {reltol=([0-9.eE+-]+)} $deck -> reltol]} { puts stderr "no reltol in the final pass"; exit 1 }
-set halved [expr {$reltol / 2.0}]
-set file [open [file join $half converter.sp] w]
-puts -nonewline $file [regsub {reltol=[0-9.eE+-]+} $deck "reltol=$halved"]
-close $file
+for {set part 0} {$part < $deck::parts} {incr part} {
+    set from [file join $final part_$part]
+    set to [file join $half part_$part]
+    file mkdir $to
+    foreach name {.spiceinit writes.vec} { file copy -force [file join $from $name] $to }
+    set file [open [file join $from converter.sp]]
+    set deck [read $file]
+    close $file
+    if {![regexp {reltol=([0-9.eE+-]+)} $deck -> reltol]} { puts stderr "no reltol in the final pass"; exit 1 }
+    set halved [expr {$reltol / 2.0}]
+    set file [open [file join $to converter.sp] w]
+    puts -nonewline $file [regsub {reltol=[0-9.eE+-]+} $deck "reltol=$halved"]
+    close $file
+}
 
 deck::run $half
 set spreads {}

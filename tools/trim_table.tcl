@@ -245,7 +245,7 @@ proc trim::write_sequence {path entries gains} {
     close $file
 }
 
-# whole trim at one corner: a pass with the tables cleared and a probe pass in parallel,
+# whole trim at one corner: a pass with the tables cleared and a probe pass side by side,
 # the aux model fitted and the entries chosen from it, then the final pass, which the bench
 # reports. Returns the final pass's folder, the tables, the cleared pass's records, the
 # predicted drop of each code, the predicted spread and the model's rms misfit.
@@ -257,9 +257,9 @@ proc trim::run {dir header netlist options} {
     for {set c 0} {$c < 16} {incr c} { lappend writes $c [lindex $probe $c] }
     deck::write $cleared_dir $header $netlist {} $options
     deck::write $probe_dir $header $netlist $writes $options
-    catch {exec sh -c "(cd '$cleared_dir' && ngspice -b converter.sp > ngspice.log 2>&1) & (cd '$probe_dir' && ngspice -b converter.sp > ngspice.log 2>&1) & wait"}
-    set cleared_records [read_pass [deck::checked $cleared_dir]]
-    set probe_records [read_pass [deck::checked $probe_dir]]
+    lassign [deck::run $cleared_dir $probe_dir] cleared_path probe_path
+    set cleared_records [read_pass $cleared_path]
+    set probe_records [read_pass $probe_path]
     set cleared [drops $cleared_records]
     lassign [fit_aux $cleared [drops $probe_records] [sampled $probe_records] $probe] costs kappa misfit
     lassign [complete $cleared [sampled $cleared_records]] bases starts

@@ -38,20 +38,76 @@ test levels_in_their_bins {each inner level lies inside its own coarse bin and o
 
 test pwl_increasing {the level sources' time points rise strictly, past 1 us too} -body {
     set falls 0
-    foreach line [split [deck::level_sources] \n] {
-        set previous -1.0
-        foreach time [pwl_times $line] {
-            if {$time <= $previous} { incr falls }
-            set previous $time
+    foreach part {0 1} {
+        foreach line [split [deck::level_sources $part] \n] {
+            set previous -1.0
+            foreach time [pwl_times $line] {
+                if {$time <= $previous} { incr falls }
+                set previous $time
+            }
         }
     }
     set falls
 } -result 0
 
 test pwl_edge {the input edge of the last conversion is 100 ps long} -body {
-    set times [pwl_times [lindex [split [deck::level_sources] \n] 0]]
+    set times [pwl_times [lindex [split [deck::level_sources 1] \n] 0]]
     format %.1f [expr {([lindex $times end] - [lindex $times end-1]) * 1e12}]
 } -result 100.0
+
+test parts_cover_levels {the parts take the 16 levels once each, in order, after their warm-up} -body {
+    set measured {}
+    foreach part {0 1} {
+        set part_levels [deck::levels $part]
+        lappend measured {*}[lrange $part_levels $deck::warmup end]
+        lappend warm [lrange $part_levels 0 [expr {$deck::warmup - 1}]]
+    }
+    list [expr {$measured eq [lrange [deck::levels] $deck::warmup end]}] [expr {[lindex $warm 0] eq [lindex $warm 1]}] \
+        [llength [lindex $warm 0]] [catch {deck::levels 2}] [catch {deck::levels x}]
+} -result {1 1 2 1 1}
+
+# two parts' records of 10 conversions, numbered from 0, and their supplies
+proc fake_pass {dir {short_part ""}} {
+    file delete -force $dir
+    foreach part {0 1} {
+        file mkdir $dir/part_$part
+        set file [open $dir/part_$part/conversions.txt w]
+        set count [expr {$part eq $short_part ? 9 : 10}]
+        for {set k 0} {$k < $count} {incr k} { puts $file "$k [expr {100 * $part + $k}] 0 0 0 0 0 0 0 0 0" }
+        close $file
+        set file [open $dir/part_$part/supply.txt w]
+        puts $file [expr {$part == 0 ? "20.0 8.0" : "24.0 6.0"}]
+        close $file
+        close [open $dir/part_$part/ngspice.log w]
+    }
+}
+
+test merged_pass {the first warm-up, then every part's levels renumbered, and the mean supply} -body {
+    set dir [file join [tcltest::temporaryDirectory] deck_test_pass]
+    fake_pass $dir
+    deck::checked $dir
+    set file [open $dir/conversions.txt]
+    set rows [split [string trim [read $file]] \n]
+    close $file
+    set file [open $dir/supply.txt]
+    set supply [string trim [read $file]]
+    close $file
+    file delete -force $dir
+    list [llength $rows] [lrange [lindex $rows 0] 0 1] [lrange [lindex $rows 10] 0 1] [lrange [lindex $rows end] 0 1] $supply
+} -result {18 {0 0} {10 102} {17 109} {22.0 7.0}}
+
+test short_part {a part with a conversion missing fails} -body {
+    set dir [file join [tcltest::temporaryDirectory] deck_test_pass]
+    fake_pass $dir 1
+    set code [catch {deck::checked $dir} message]
+    file delete -force $dir
+    list $code [string match "*9 conversions*" $message]
+} -result {1 1}
+
+test garbled_supply {a supply row with a word or a missing column fails} -body {
+    list [catch {deck::average_columns {{1.0 2.0} {1.0 x}}}] [catch {deck::average_columns {{1.0 2.0} {1.0}}}] \
+        [catch {deck::average_columns {}}] [deck::average_columns {{1.0 4.0} {3.0 2.0}}]
+} -result {1 1 1 {2.0 3.0}}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -273,3 +273,20 @@ the model bench again, so the whole `.ci/run` took 270.6 CPU-minutes against 190
 **A converter run without the co-simulation library.** A `convert` run after `make core netlists`
 alone stopped in its cleared pass with "measure ts: out of interval", because `make all` had not
 built `build/cosim/sar_ctrl_cosim.so` and the logic never ran. `make test` builds it first.
+
+**Missing codes from the digital fine gain (logic, model).** The model's code-density ramp at typ
+gave 10 missing codes, all in coarse codes 0 to 2 and 13 to 15 (`signoff sim signoff/adc.toml
+model --corner typ`, commit 6a0004d). The fine search resolves whole LSBs and the output stage
+scales its fine part by 1 + g/256 before rounding, so with a fine-gain entry g above zero about
+g/256 of the output codes of that coarse code are never given. The same codes are missing with the
+noise off, and with the entries cleared one code is missing but the INL reaches ±1.5 LSB. A half-LSB
+step at the end of the fine search, or a fine search with more redundancy before the scaling, would
+remove them. No row of the specification reads missing codes, and the circuit is unchanged.
+
+**A corner's characterisation run twice, the flow three times (CI cost).** `convert` and `model`
+each characterised the blocks at their corner, and the stretch row on the logic's power asks the
+flow for every corner though its figures do not depend on one, so the whole `.ci/run` of commit
+e7898d2 took 270.6 CPU-minutes. `tools/once.tcl` now keeps the first caller's output under the
+signoff run's folder (`shared/NAME`), and later callers of the same name in that run wait for it
+and print it: the characterisation is named by its corner and a hash of the header and netlist, and
+the flow once a run.
