@@ -18,7 +18,9 @@ set characterised [expr {$characterised eq "" ? [file join $dir characterise] : 
 file delete -force [file join $dir characterise.status]
 exec sh -c "tclsh '$root/tools/once.tcl' '$shared' -- tclsh '$root/model/characterise.tcl' '$env(SIGNOFF_CORNER)' '$characterised' > '$dir/characterise.log' 2>&1; echo \$? > '$dir/characterise.status'" &
 
-if {[catch {trim::run $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $options} result]} {
+# the passes simulate each group of parallel unit capacitors as one instance
+set netlist [deck::merged_netlist $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER) [file join $dir cells_merged.spice]]
+if {[catch {trim::run $dir $env(SIGNOFF_HEADER) $netlist $options} result]} {
     puts stderr "trim failed: $result"
     exit 1
 }

@@ -261,3 +261,43 @@ proc deck::average_columns {rows} {
     if {[llength $rows] == 0} { error "no supply rows" }
     return [lmap sum $sums { expr {$sum / [llength $rows]} }]
 }
+
+# the cells' netlist with each subcircuit's parallel unit capacitors (same two nets, same size)
+# as one instance of their count, which gives the same circuit with a fraction of the kit's
+# internal nodes; a header with the capacitors' mismatch keeps every unit, because each draws its
+# own deviation. Returns the netlist to simulate.
+proc deck::merged_netlist {netlist header target} {
+    set file [open $header]
+    set text [read $file]
+    close $file
+    if {[regexp -line {^\.lib\s+\S*cornerCAP\.lib\s+\S*mismatch} $text]} { return $netlist }
+
+    set file [open $netlist]
+    set lines [split [read $file] \n]
+    close $file
+    set result {}
+    set groups [dict create]
+    foreach line $lines {
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(w=\S+)\s+(l=\S+)\s+m=1\s*$} $line -> name plus minus w l]} {
+            set key [list $plus $minus $w $l]
+            if {[dict exists $groups $key]} {
+                dict set groups $key count [expr {[dict get $groups $key count] + 1}]
+            } else {
+                dict set groups $key [dict create name $name count 1]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            dict for {key group} $groups {
+                lappend result "[dict get $group name] [join [lrange $key 0 1]] cap_cmim [join [lrange $key 2 3]] m=[dict get $group count]"
+            }
+            set groups [dict create]
+        }
+        lappend result $line
+    }
+    if {[dict size $groups] > 0} { error "unit capacitors outside a subcircuit in $netlist" }
+    set file [open $target w]
+    puts -nonewline $file [join $result \n]
+    close $file
+    return $target
+}

@@ -109,6 +109,65 @@ test garbled_supply {a supply row with a word or a missing column fails} -body {
         [catch {deck::average_columns {}}] [deck::average_columns {{1.0 4.0} {3.0 2.0}}]
 } -result {1 1 1 {2.0 3.0}}
 
+# a side with three units on one net, two on another and a reservoir capacitor of another size
+proc fake_cells {path} {
+    set file [open $path w]
+    puts $file {.subckt side top bs0 bs1 vres vss
+XCa[0] top bs0 cap_cmim w=1.155e-6 l=1.155e-6 m=1
+XCb[0] top bs1 cap_cmim w=1.155e-6 l=1.155e-6 m=1
+XCa[1] top bs0 cap_cmim w=1.155e-6 l=1.155e-6 m=1
+XCa[2] top bs0 cap_cmim w=1.155e-6 l=1.155e-6 m=1
+XCb[1] top bs1 cap_cmim w=1.155e-6 l=1.155e-6 m=1
+XCr vres vss cap_cmim w=51.6u l=51.6u m=1
+XM1 bs0 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends side
+.subckt other a b
+XC1 a b cap_cmim w=1.155e-6 l=1.155e-6 m=1
+.ends other}
+    close $file
+}
+
+proc write_header {path corner} {
+    set file [open $path w]
+    puts $file ".lib /kit/models/cornerCAP.lib $corner"
+    close $file
+}
+
+test merged_units {parallel units become one instance of their count, per subcircuit} -body {
+    set dir [file join [tcltest::temporaryDirectory] deck_test_merge]
+    file mkdir $dir
+    fake_cells $dir/cells.spice
+    write_header $dir/header.spice cap_typ
+    set path [deck::merged_netlist $dir/cells.spice $dir/header.spice $dir/merged.spice]
+    set file [open $path]
+    set lines [lsearch -all -inline [split [read $file] \n] X*]
+    close $file
+    file delete -force $dir
+    lsort $lines
+} -result {{XC1 a b cap_cmim w=1.155e-6 l=1.155e-6 m=1} {XCa[0] top bs0 cap_cmim w=1.155e-6 l=1.155e-6 m=3} {XCb[0] top bs1 cap_cmim w=1.155e-6 l=1.155e-6 m=2} {XCr vres vss cap_cmim w=51.6u l=51.6u m=1} {XM1 bs0 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1}}
+
+test mismatch_kept {with the capacitors' mismatch every unit stays} -body {
+    set dir [file join [tcltest::temporaryDirectory] deck_test_merge]
+    file mkdir $dir
+    fake_cells $dir/cells.spice
+    write_header $dir/header.spice cap_typ_mismatch
+    set path [deck::merged_netlist $dir/cells.spice $dir/header.spice $dir/merged.spice]
+    set kept [expr {$path eq "$dir/cells.spice" && ![file exists $dir/merged.spice]}]
+    file delete -force $dir
+    set kept
+} -result 1
+
+test merge_missing_input {a missing netlist or header fails} -body {
+    set dir [file join [tcltest::temporaryDirectory] deck_test_merge]
+    file mkdir $dir
+    fake_cells $dir/cells.spice
+    set codes [list [catch {deck::merged_netlist $dir/cells.spice $dir/none.spice $dir/merged.spice}]]
+    write_header $dir/header.spice cap_typ
+    lappend codes [catch {deck::merged_netlist $dir/none.spice $dir/header.spice $dir/merged.spice}]
+    file delete -force $dir
+    set codes
+} -result {1 1}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -113,7 +113,7 @@ against the locked limits in `signoff/adc.limits.toml`. Only a run whose last li
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of limits not met yet and parts not built yet. The flow also needs
 ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator, xschem, Magic, Netgen,
-KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, and GNU make. The logic also
+KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl with tcllib, GNU make and `flock` (util-linux). The logic also
 needs Icarus Verilog, Yosys with its built-in slang front end, and OpenROAD with its flow under
 `$FLOW_HOME`. `make model` and `make datasheet` plot with gnuplot (Debian's `gnuplot-nox`), which no check needs.
 `.ci/run` installs the distribution packages and
