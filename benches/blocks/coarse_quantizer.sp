@@ -58,6 +58,7 @@ compose on5 values 1 1 1 1 1 1 1 1 25n 25n 25n 25n 25n 25n 25n
 
 let worst_error = 0
 let worst_time = 0
+let worst_output = 0
 let wrong = 0
 let i = 0
 while i lt 15
@@ -85,7 +86,7 @@ while i lt 15
     let vtest = k * 117.248m + (2 * sweep - 1) * 10m
     alterparam vd = $&vtest
     reset
-    save v(vdda) v(top_p) v(top_n) v(ccmp_p) v(x1.top_p) v(x1.top_n) v(x1.klatp) v(x1.klatn) v(cclk)
+    save v(vdda) v(top_p) v(top_n) v(ccmp_p) v(ccmp_n) v(x1.top_p) v(x1.top_n) v(x1.klatp) v(x1.klatn) v(cclk)
     tran 5p 41n
     let vsup = v(vdda)
     let vh = vsup[0] / 2
@@ -94,6 +95,13 @@ while i lt 15
     meas tran dtop find topdiff at=$&tlook
     meas tran dout find v(ccmp_p) at=$&tdec
     meas tran tsplit when latdiff=$&vh td=$&tclk cross=1
+    * the outputs' decision: the last time before the read that their difference had not yet
+    * crossed zero toward it; an output that holds the previous decision gives none
+    let outdiff = v(ccmp_p) - v(ccmp_n)
+    meas tran dfinal find outdiff at=$&tdec
+    let pending = time * (time gt $&tclk) * (time lt $&tdec) * ((outdiff * ((dfinal gt 0) * 2 - 1)) lt 0)
+    let tout = vecmax(pending)
+    set tout_text = "$&tout"
     set dtop_text = "$&dtop"
     set dout_text = "$&dout"
     set tsplit_text = "$&tsplit"
@@ -107,6 +115,11 @@ while i lt 15
     let latency = $tsplit_text - tclk
     if latency gt worst_time
       let worst_time = latency
+    end
+    * counted from the middle of the 100 ps clock edge
+    let output_latency = $tout_text - tclk - 50p
+    if output_latency gt worst_output
+      let worst_output = output_latency
     end
     if sweep = 0
       let dlow = $dtop_text
@@ -127,5 +140,7 @@ let worst_time_ns = worst_time * 1e9
 echo "threshold_error_lsb_worst = $&worst_error"
 echo "wrong_decisions = $&wrong"
 echo "decision_time_ns_worst = $&worst_time_ns"
+let worst_output_ns = worst_output * 1e9
+echo "output_time_ns_worst = $&worst_output_ns"
 .endc
 .end
