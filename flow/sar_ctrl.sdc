@@ -22,15 +22,29 @@ set_input_delay -min 0.2 -clock clk $host_inputs
 set_output_delay -max 1.0 -clock clk [get_ports {dout[*] valid}]
 set_output_delay -min 0.0 -clock clk [get_ports {dout[*] valid}]
 
-# comparator decisions, counted from the strobe at its port. 1.5 ns until the latched decision
-# stands in for the characterised decision time. The output latches hold each decision until the
-# next one, which can come right at the strobe's edge at the earliest.
+# comparator decisions, counted from the strobe at its port, at the slow corner: the main
+# comparator's comparator_delay_s from model/characterise.tcl (1.305 ns for 0.15 mV, CI run of
+# commit e7898d2), and the coarse comparator's output_time_ns_worst from its block bench, 10 mV
+# either side of each threshold (2.02 ns, make blocks CORNER=slow BLOCKS=coarse_quantizer on
+# commit 6e0f5cb). The output latches hold each decision until the next one, which can come
+# right at the strobe's edge at the earliest.
 set main_decision [get_ports {cmp_p cmp_n}]
 set coarse_decision [get_ports {ccmp_p ccmp_n}]
-set_input_delay -max 1.5 -clock clk_cmp -reference_pin [get_ports clk_cmp] $main_decision
+set_input_delay -max 1.31 -clock clk_cmp -reference_pin [get_ports clk_cmp] $main_decision
 set_input_delay -min 0.0 -clock clk_cmp -reference_pin [get_ports clk_cmp] $main_decision
-set_input_delay -max 1.5 -clock cclk -reference_pin [get_ports cclk] $coarse_decision
+set_input_delay -max 2.03 -clock cclk -reference_pin [get_ports cclk] $coarse_decision
 set_input_delay -min 0.0 -clock cclk -reference_pin [get_ports cclk] $coarse_decision
+
+# dout loads at the end of cycle 18 from code (set in cycle 7), gain_active (cycle 3) and
+# fine_bits[7:1] (cycles 10 to 16), so those paths have two cycles; model/logic_tb.sv fails if
+# any of them changes on the edge before dout loads. The last decision, fine_bits[0], keeps one.
+set output_sources [get_cells -regexp {code\[[0-9]\].*|gain_active\[[0-9]+\].*|fine_bits\[[1-7]\].*}]
+set output_code [get_cells -regexp {dout\[[0-9]\].*}]
+if {[llength $output_sources] != 107 || [llength $output_code] != 10} {
+  error "the output arithmetic's registers are not found: [llength $output_sources] sources, [llength $output_code] outputs"
+}
+set_multicycle_path -setup 2 -from $output_sources -to $output_code
+set_multicycle_path -hold 1 -from $output_sources -to $output_code
 
 # dac and sampling controls reach their drivers within 1.5 ns of the clock edge at the macro's pin,
 # so that the search keeps at least 1 ns of each 2.5 ns half cycle for settling before the strobe

@@ -183,6 +183,29 @@ module logic_tb;
     end
   end
 
+  // flow/sar_ctrl.sdc times code, gain_active and fine_bits[7:1] to dout as two-cycle paths, so
+  // none of them may change on the edge before the one that loads dout
+  logic [3:0] held_code;
+  logic [5:0] held_gains [16];
+  logic [7:1] held_fine_bits;
+
+  always @(posedge clk) if (rst_n) begin
+    if (controller.count == 5'd18 && controller.result_ready) begin
+      automatic int changed = 0;
+      checks++;
+      if (controller.code != held_code) changed++;
+      if (controller.fine_bits[7:1] != held_fine_bits) changed++;
+      for (int c = 0; c < 16; c++)
+        if (controller.gain_active[c] != held_gains[c]) changed++;
+      if (changed > 0)
+        fail($sformatf("conversion %0d: %0d sources of the two-cycle paths to dout changed one cycle before it loads",
+                       result_count, changed));
+    end
+    held_code = controller.code;
+    held_fine_bits = controller.fine_bits[7:1];
+    for (int c = 0; c < 16; c++) held_gains[c] = controller.gain_active[c];
+  end
+
   always @(posedge clk) if (valid) begin
     automatic int k = result_count;
     automatic int c = coarse_of(sampled[k]);

@@ -45,7 +45,6 @@ module sar_ctrl (
 
   wire decision = cmp_p & ~cmp_n;
   wire coarse_decision = ccmp_p & ~ccmp_n;
-  wire [3:0] code_next = {coarse_bits, coarse_decision};
 
   // frame counter
   always_ff @(posedge clk or negedge rst_n) begin
@@ -130,45 +129,54 @@ module sar_ctrl (
   assign cclk = coarse_enable & ~clk;
   assign clk_cmp = fine_enable & ~clk;
 
+  // Every register that a comparator decision writes has its next value prepared for both
+  // outcomes during the cycle, so that the decision, which arrives late in the second half of
+  // the cycle, passes through one 2:1 selection alone.
+  logic [2:0]  coarse_bits_next [2];
+  logic [3:0]  code_next [2];
+  logic [5:0]  csw_next [2];
+  logic [14:0] seg_p_next [2];
+  logic [14:0] seg_n_next [2];
+  logic [6:0]  aux_next [2];
+  logic [7:0]  fine_bits_next [2];
+  logic [6:0]  fine_p_next [2];
+  logic [6:0]  fine_n_next [2];
+
   // coarse search and apply
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      coarse_bits <= '0;
-      code <= '0;
-      csw <= '0;
-      seg_p <= '0;
-      seg_n <= '0;
-      aux <= '0;
-    end else begin
+  always_comb begin
+    for (int outcome = 0; outcome < 2; outcome++) begin
+      coarse_bits_next[outcome] = coarse_bits;
+      code_next[outcome] = code;
+      csw_next[outcome] = csw;
+      seg_p_next[outcome] = seg_p;
+      seg_n_next[outcome] = seg_n;
+      aux_next[outcome] = aux;
       case (count)
         5'd4: begin
-          coarse_bits[2] <= coarse_decision;
-          if (coarse_decision) csw[5] <= 1'b1;
-          else csw[2] <= 1'b1;
+          coarse_bits_next[outcome][2] = 1'(outcome);
+          csw_next[outcome][outcome == 1 ? 5 : 2] = 1'b1;
         end
         5'd5: begin
-          coarse_bits[1] <= coarse_decision;
-          if (coarse_decision) csw[4] <= 1'b1;
-          else csw[1] <= 1'b1;
+          coarse_bits_next[outcome][1] = 1'(outcome);
+          csw_next[outcome][outcome == 1 ? 4 : 1] = 1'b1;
         end
         5'd6: begin
-          coarse_bits[0] <= coarse_decision;
-          if (coarse_decision) csw[3] <= 1'b1;
-          else csw[0] <= 1'b1;
+          coarse_bits_next[outcome][0] = 1'(outcome);
+          csw_next[outcome][outcome == 1 ? 3 : 0] = 1'b1;
         end
         5'd7: begin
-          code <= code_next;
+          code_next[outcome] = {coarse_bits, 1'(outcome)};
           for (int i = 0; i < 15; i++) begin
-            seg_n[i] <= (i < int'(code_next));
-            seg_p[i] <= (i + int'(code_next) < 15);
+            seg_n_next[outcome][i] = (i < 2 * int'(coarse_bits) + outcome);
+            seg_p_next[outcome][i] = (i + 2 * int'(coarse_bits) + outcome < 15);
           end
-          aux <= aux_active[code_next];
+          aux_next[outcome] = aux_active[{coarse_bits, 1'(outcome)}];
         end
         5'd17: begin
-          csw <= '0;
-          seg_p <= '0;
-          seg_n <= '0;
-          aux <= '0;
+          csw_next[outcome] = '0;
+          seg_p_next[outcome] = '0;
+          seg_n_next[outcome] = '0;
+          aux_next[outcome] = '0;
         end
         default: ;
       endcase
@@ -178,21 +186,57 @@ module sar_ctrl (
   // fine search, f1 in bit 7 and f8 in bit 0
   wire [2:0] fine_slot = 3'(5'd17 - count);
 
+  always_comb begin
+    for (int outcome = 0; outcome < 2; outcome++) begin
+      fine_bits_next[outcome] = fine_bits;
+      fine_p_next[outcome] = fine_p;
+      fine_n_next[outcome] = fine_n;
+      if (count >= 5'd10 && count <= 5'd17) begin
+        fine_bits_next[outcome][fine_slot] = 1'(outcome);
+        if (count == 5'd17) begin
+          fine_p_next[outcome] = '0;
+          fine_n_next[outcome] = '0;
+        end else if (outcome == 1) begin
+          fine_n_next[outcome][fine_slot - 3'd1] = 1'b1;
+        end else begin
+          fine_p_next[outcome][fine_slot - 3'd1] = 1'b1;
+        end
+      end
+    end
+  end
+
+  // the selections, kept apart in synthesis so that no other logic is merged behind them
+  logic [49:0] coarse_selected;
+  logic [21:0] fine_selected;
+
+  decision_select #(.WIDTH(50)) coarse_select (
+    .decision(coarse_decision),
+    .high({coarse_bits_next[1], code_next[1], csw_next[1], seg_p_next[1], seg_n_next[1], aux_next[1]}),
+    .low({coarse_bits_next[0], code_next[0], csw_next[0], seg_p_next[0], seg_n_next[0], aux_next[0]}),
+    .selected(coarse_selected)
+  );
+
+  decision_select #(.WIDTH(22)) fine_select (
+    .decision(decision),
+    .high({fine_bits_next[1], fine_p_next[1], fine_n_next[1]}),
+    .low({fine_bits_next[0], fine_p_next[0], fine_n_next[0]}),
+    .selected(fine_selected)
+  );
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      coarse_bits <= '0;
+      code <= '0;
+      csw <= '0;
+      seg_p <= '0;
+      seg_n <= '0;
+      aux <= '0;
       fine_bits <= '0;
       fine_p <= '0;
       fine_n <= '0;
-    end else if (count >= 5'd10 && count <= 5'd17) begin
-      fine_bits[fine_slot] <= decision;
-      if (count == 5'd17) begin
-        fine_p <= '0;
-        fine_n <= '0;
-      end else if (decision) begin
-        fine_n[fine_slot - 3'd1] <= 1'b1;
-      end else begin
-        fine_p[fine_slot - 3'd1] <= 1'b1;
-      end
+    end else begin
+      {coarse_bits, code, csw, seg_p, seg_n, aux} <= coarse_selected;
+      {fine_bits, fine_p, fine_n} <= fine_selected;
     end
   end
 
@@ -226,5 +270,21 @@ module sar_ctrl (
       end
     end
   end
+
+endmodule
+
+// Both prepared values agree outside a decision, so an unknown comparator output there leaves the
+// registers known in simulation.
+(* keep_hierarchy *)
+module decision_select #(
+  parameter int WIDTH = 1
+) (
+  input  logic             decision,
+  input  logic [WIDTH-1:0] high,
+  input  logic [WIDTH-1:0] low,
+  output logic [WIDTH-1:0] selected
+);
+
+  assign selected = decision ? high : low;
 
 endmodule
