@@ -12,7 +12,7 @@ UNIT_TESTS := $(wildcard tests/tools/*_test.tcl)
 
 include rtl/Makefile.cosim
 
-.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract datasheet model logic flow characterise
+.PHONY: all netlists unit budget typ corners mc mc-coarse reltol blocks crossed crossed-converter test clean core extract datasheet model logic flow port-delays characterise
 CORNER ?= typ
 BLOCKS := bootstrap_switch coarse_quantizer reservoir strongarm
 
@@ -200,6 +200,11 @@ test: all unit core
 flow:
 	@mkdir -p build
 	tclsh flow/run.tcl | tee build/flow.txt
+
+# the same run, which then writes the routed port delays that the converter deck applies
+port-delays:
+	@mkdir -p build
+	tclsh flow/run.tcl --port-delays flow/port_delays.txt | tee build/flow.txt
 
 clean:
 	rm -rf build

@@ -1,4 +1,6 @@
-# tclsh flow/run.tcl: sar_ctrl through the stock flow, then its slack, violations and power
+# tclsh flow/run.tcl ?--port-delays PATH?: sar_ctrl through the stock flow, then its slack,
+# violations, power and port delays; the option writes the port delays to PATH in place of
+# checking them against flow/port_delays.txt
 source [file join [file dirname [info script]] report.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,6 +16,13 @@ set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
 set results [file join $work results ihp-sg13g2 sar_ctrl base]
 set logs [file join $work logs ihp-sg13g2 sar_ctrl base]
 set env(PROJECT_ROOT) $root
+set port_delays_path ""
+if {[llength $argv] == 2 && [lindex $argv 0] eq "--port-delays"} {
+    set port_delays_path [file normalize [lindex $argv 1]]
+} elseif {[llength $argv] != 0} {
+    puts stderr "usage: tclsh flow/run.tcl ?--port-delays PATH?"
+    exit 2
+}
 
 proc step {log args} {
     if {[catch {exec {*}$args > $log 2>@1}]} {
@@ -41,6 +50,20 @@ set libraries [dict create \
     slow sg13g2_stdcell_slow_1p08V_125C.lib \
     fast sg13g2_stdcell_fast_1p32V_m40C.lib \
     typ sg13g2_stdcell_typ_1p20V_25C.lib]
+set delay_names {}
+foreach group [dict keys $flow::port_groups] {
+    lappend delay_names port_delay_${group}_rise_ns port_delay_${group}_fall_ns
+}
+set port_delays {}
+proc collect_port_delays {log} {
+    global port_delays delay_names env
+    set figures [flow::read_figures $log $delay_names]
+    dict for {group patterns} $flow::port_groups {
+        dict set port_delays $env(STA_CORNER) $group \
+            [list [dict get $figures port_delay_${group}_rise_ns] [dict get $figures port_delay_${group}_fall_ns]]
+    }
+}
+
 set slacks {}
 foreach corner {slow fast} {
     set env(STA_CORNER) $corner
@@ -48,6 +71,7 @@ foreach corner {slow fast} {
     set log [file join $sta $corner.log]
     step $log openroad -no_init -no_splash -exit -threads 2 [file join $root flow sta.tcl]
     lappend slacks [flow::read_figures $log {setup_slack_ns hold_slack_ns}]
+    collect_port_delays $log
 }
 
 # activity from a gate-level simulation of the routed netlist, whose codes must be the rtl's
@@ -74,6 +98,11 @@ set env(LIBERTY) [file join $platform lib [dict get $libraries typ]]
 set env(VCD) [file join $sta activity.vcd]
 step [file join $sta typ.log] openroad -no_init -no_splash -exit -threads 2 [file join $root flow sta.tcl]
 set power [flow::read_figures [file join $sta typ.log] {logic_power_w clock_tree_power_w table_registers table_power_w}]
+collect_port_delays [file join $sta typ.log]
+flow::write_port_delays [file join $work port_delays.txt] $port_delays "flow/run.tcl"
+if {$port_delays_path ne ""} {
+    flow::write_port_delays $port_delays_path $port_delays "make port-delays"
+}
 
 set violations [flow::route_violations [file join $logs 5_2_route.log]]
 
@@ -87,5 +116,26 @@ puts [format "table_register_power_uw = %.2f" [expr {1e6 * [dict get $power tabl
 foreach corner {slow fast} corner_slacks $slacks {
     dict for {name value} $corner_slacks {
         puts [format "%s_%s_ns = %.4f" [string map {_ns ""} $name] $corner $value]
+    }
+}
+foreach corner $flow::port_corners {
+    dict for {group delays} [dict get $port_delays $corner] {
+        foreach edge {rise fall} value $delays {
+            puts [format "port_delay_%s_%s_%s_ns = %.4f" $group $edge $corner $value]
+        }
+    }
+}
+
+# the converter deck delays the logic's outputs by the committed table, which must follow the routing
+if {$port_delays_path eq ""} {
+    set committed [file join $root flow port_delays.txt]
+    if {[catch {flow::read_port_delays $committed} old]} {
+        puts stderr "no usable table of port delays: $old"
+        exit 1
+    }
+    set changes [flow::port_delay_changes $old $port_delays 0.010]
+    if {[llength $changes] > 0} {
+        puts stderr "flow/port_delays.txt is more than 10 ps off the routed block at [join $changes {, }]; run make port-delays"
+        exit 1
     }
 }

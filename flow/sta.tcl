@@ -1,5 +1,32 @@
 # one openroad session on the routed block: extraction when STA_CORNER is unset, else one corner
+source [file join [file dirname [info script]] report.tcl]
 set sta $::env(STA_DIR)
+
+# latest rise and fall of each output group after its clock edge, without derate
+proc print_port_delays {} {
+    set_timing_derate -early 1.0
+    set_timing_derate -late 1.0
+    sta::redirect_string_begin
+    report_checks -path_delay max
+    sta::redirect_string_end
+    set edges {}
+    foreach clock [all_clocks] {
+        lassign [$clock waveform] rise fall
+        dict set edges "[get_name $clock] ^" [expr {$rise * 1e9}]
+        dict set edges "[get_name $clock] v" [expr {$fall * 1e9}]
+    }
+    dict for {group patterns} $flow::port_groups {
+        set text ""
+        foreach port [get_ports $patterns] {
+            sta::redirect_string_begin
+            report_arrival -digits 4 $port
+            append text [sta::redirect_string_end] \n
+        }
+        lassign [flow::arrival_delays $text $edges] rise fall
+        puts [format "port_delay_%s_rise_ns = %.4f" $group $rise]
+        puts [format "port_delay_%s_fall_ns = %.4f" $group $fall]
+    }
+}
 
 if {![info exists ::env(STA_CORNER)]} {
     read_db $::env(ROUTED_DB)
@@ -39,6 +66,7 @@ if {$::env(STA_CORNER) eq "typ"} {
     }
     puts "table_registers = [llength $tables]"
     puts "table_power_w = $table_power"
+    print_port_delays
     exit
 }
 
@@ -47,3 +75,4 @@ report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -d
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts [format "setup_slack_ns = %.4f" [sta::worst_slack -max]]
 puts [format "hold_slack_ns = %.4f" [sta::worst_slack -min]]
+print_port_delays

@@ -43,9 +43,6 @@ module sar_ctrl (
   logic [6:0] aux_active [16];
   logic [5:0] gain_active [16];
 
-  wire decision = cmp_p & ~cmp_n;
-  wire coarse_decision = ccmp_p & ~ccmp_n;
-
   // frame counter
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -205,21 +202,51 @@ module sar_ctrl (
     end
   end
 
-  // the selections, kept apart in synthesis so that no other logic is merged behind them
-  logic [49:0] coarse_selected;
-  logic [21:0] fine_selected;
+  // the selections, kept apart in synthesis so that no other logic is merged behind them, each
+  // with its own decision gate to keep the fanout of a comparator output to one buffer level
+  logic [19:0] coarse_selected;
+  logic [14:0] seg_p_selected;
+  logic [14:0] seg_n_selected;
+  logic [7:0]  fine_bits_selected;
+  logic [13:0] fine_selected;
 
-  decision_select #(.WIDTH(50)) coarse_select (
-    .decision(coarse_decision),
-    .high({coarse_bits_next[1], code_next[1], csw_next[1], seg_p_next[1], seg_n_next[1], aux_next[1]}),
-    .low({coarse_bits_next[0], code_next[0], csw_next[0], seg_p_next[0], seg_n_next[0], aux_next[0]}),
+  decision_select #(.WIDTH(20)) coarse_select (
+    .comparator_p(ccmp_p),
+    .comparator_n(ccmp_n),
+    .high({coarse_bits_next[1], code_next[1], csw_next[1], aux_next[1]}),
+    .low({coarse_bits_next[0], code_next[0], csw_next[0], aux_next[0]}),
     .selected(coarse_selected)
   );
 
-  decision_select #(.WIDTH(22)) fine_select (
-    .decision(decision),
-    .high({fine_bits_next[1], fine_p_next[1], fine_n_next[1]}),
-    .low({fine_bits_next[0], fine_p_next[0], fine_n_next[0]}),
+  decision_select #(.WIDTH(15)) seg_p_select (
+    .comparator_p(ccmp_p),
+    .comparator_n(ccmp_n),
+    .high(seg_p_next[1]),
+    .low(seg_p_next[0]),
+    .selected(seg_p_selected)
+  );
+
+  decision_select #(.WIDTH(15)) seg_n_select (
+    .comparator_p(ccmp_p),
+    .comparator_n(ccmp_n),
+    .high(seg_n_next[1]),
+    .low(seg_n_next[0]),
+    .selected(seg_n_selected)
+  );
+
+  decision_select #(.WIDTH(8)) fine_bits_select (
+    .comparator_p(cmp_p),
+    .comparator_n(cmp_n),
+    .high(fine_bits_next[1]),
+    .low(fine_bits_next[0]),
+    .selected(fine_bits_selected)
+  );
+
+  decision_select #(.WIDTH(14)) fine_select (
+    .comparator_p(cmp_p),
+    .comparator_n(cmp_n),
+    .high({fine_p_next[1], fine_n_next[1]}),
+    .low({fine_p_next[0], fine_n_next[0]}),
     .selected(fine_selected)
   );
 
@@ -235,8 +262,11 @@ module sar_ctrl (
       fine_p <= '0;
       fine_n <= '0;
     end else begin
-      {coarse_bits, code, csw, seg_p, seg_n, aux} <= coarse_selected;
-      {fine_bits, fine_p, fine_n} <= fine_selected;
+      {coarse_bits, code, csw, aux} <= coarse_selected;
+      seg_p <= seg_p_selected;
+      seg_n <= seg_n_selected;
+      fine_bits <= fine_bits_selected;
+      {fine_p, fine_n} <= fine_selected;
     end
   end
 
@@ -279,11 +309,14 @@ endmodule
 module decision_select #(
   parameter int WIDTH = 1
 ) (
-  input  logic             decision,
+  input  logic             comparator_p,
+  input  logic             comparator_n,
   input  logic [WIDTH-1:0] high,
   input  logic [WIDTH-1:0] low,
   output logic [WIDTH-1:0] selected
 );
+
+  wire decision = comparator_p & ~comparator_n;
 
   assign selected = decision ? high : low;
 

@@ -13,7 +13,23 @@ namespace eval deck {
     # reservoir readings are written as offsets from vref to keep their digits
     variable vref ""
     variable first_change 15e-9
+    # the logic's own output delay in co-simulation
+    variable cosim_delay 10e-12
+    # the bench's logic outputs by port group of the routed controller
+    variable output_groups {
+        track track_d
+        rechg rechg_d
+        range_hiz range_hiz_d
+        cclk cclk_d
+        clk_cmp clk_cmp_d
+        csw {csw5_d csw4_d csw3_d csw2_d csw1_d csw0_d}
+        seg {sp14 sp13 sp12 sp11 sp10 sp9 sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0
+             sn14 sn13 sn12 sn11 sn10 sn9 sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0}
+        fine {fp6 fp5 fp4 fp3 fp2 fp1 fp0 fn6 fn5 fn4 fn3 fn2 fn1 fn0}
+        aux {ax6 ax5 ax4 ax3 ax2 ax1 ax0}
+    }
 }
+source [file join $deck::root flow report.tcl]
 
 # input level in lsb of each conversion; warm-up conversions sit in code 7
 proc deck::levels {} {
@@ -75,6 +91,53 @@ proc deck::write_vector {path writes} {
     close $file
 }
 
+# the bench with every logic output into the blocks delayed by its group's routed delay at the
+# corner (flow/port_delays.txt), less the co-simulation's own delay, through a d_buffer
+proc deck::routed_outputs {bench table_path corner} {
+    variable output_groups
+    variable cosim_delay
+    set table [flow::read_port_delays $table_path]
+    if {![dict exists $table $corner]} { error "no routed port delays for corner '$corner' in $table_path" }
+    if {![regexp -indices {\na_out \[([^\]]*)\]} $bench -> span]} { error "the bench has no a_out instance" }
+
+    set renamed {}
+    set models {}
+    dict for {group nodes} $output_groups {
+        set delays {}
+        foreach value [dict get $table $corner $group] {
+            set delay [expr {$value * 1e-9 - $cosim_delay}]
+            if {$delay <= 0} { error "routed $group delay of $value ns is shorter than the co-simulation's own" }
+            lappend delays [format %.4e $delay]
+        }
+        lappend models ".model routed_$group d_buffer(rise_delay=[lindex $delays 0] fall_delay=[lindex $delays 1])"
+        foreach node $nodes {
+            dict set renamed $node ${node}_routed
+            lappend models "a_routed_$node $node ${node}_routed routed_$group"
+        }
+    }
+
+    set found {}
+    set lines {}
+    foreach line [split [string range $bench {*}$span] \n] {
+        set tokens {}
+        foreach token [split $line " "] {
+            if {[dict exists $renamed $token]} {
+                lappend found $token
+                set token [dict get $renamed $token]
+            } elseif {$token ne "" && $token ne "+"} {
+                error "logic output '$token' of the bench belongs to no routed group"
+            }
+            lappend tokens $token
+        }
+        lappend lines [join $tokens " "]
+    }
+    if {[llength [lsort -unique $found]] != [dict size $renamed] || [llength $found] != [dict size $renamed]} {
+        error "the bench's a_out instance does not take every routed output exactly once"
+    }
+    set bench [string replace $bench {*}$span [join $lines \n]]
+    return "$bench\n* logic outputs delayed by the routed controller at the $corner corner\n[join $models \n]"
+}
+
 # ngspice set-up with the kit's compiled models, one thread
 proc deck::write_spiceinit {dir} {
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
@@ -90,7 +153,8 @@ proc deck::write {dir header netlist writes options} {
     variable conversions
     variable period
     variable vref
-    foreach name {SIGNOFF_VREF PDK_ROOT} {
+    variable cosim_delay
+    foreach name {SIGNOFF_VREF SIGNOFF_CORNER PDK_ROOT} {
         if {![info exists ::env($name)]} { error "$name is not set" }
     }
     set vref $::env(SIGNOFF_VREF)
@@ -101,12 +165,13 @@ proc deck::write {dir header netlist writes options} {
     set file [open [file join $root benches converter.sp]]
     set bench [read $file]
     close $file
+    set bench [routed_outputs $bench [file join $root flow port_delays.txt] $::env(SIGNOFF_CORNER)]
     set stop [expr {40e-9 + $conversions * $period + 5e-9}]
 
     set file [open [file join $dir converter.sp] w]
     puts $file "converter pass\n.include $header\n.include $netlist\n.include $root/spice/adc_top.spice\n"
     puts $file $bench
-    puts $file ".model sar d_cosim(simulation=\"$root/build/cosim/sar_ctrl_cosim.so\" delay=10p)"
+    puts $file ".model sar d_cosim(simulation=\"$root/build/cosim/sar_ctrl_cosim.so\" delay=[format %.4g $cosim_delay])"
     puts $file [level_sources]
     puts $file "a_cfg \[cfg_we cfg_addr4 cfg_addr3 cfg_addr2 cfg_addr1 cfg_addr0 cfg_data7 cfg_data6 cfg_data5 cfg_data4 cfg_data3 cfg_data2 cfg_data1 cfg_data0\] host"
     puts $file ".model host d_source(input_file=\"writes.vec\")"
