@@ -28,7 +28,7 @@ proc prune_unloaded {net} {
 set block [ord::get_db_block]
 set clock_pin_net [[$block findBTerm clk] getNet]
 
-# Each strobe gate takes the clock from the pin ahead of the tree, so that the strobes leave
+# each strobe gate takes the clock from the pin ahead of the tree, so that the strobes leave
 # before the registers' clock arrives and the comparators keep more of their half cycle.
 foreach port {cclk clk_cmp} {
     set buffer [driver_of [[$block findBTerm $port] getNet]]

@@ -1,6 +1,5 @@
 # tclsh flow/run.tcl ?--port-delays PATH?: sar_ctrl through the stock flow, then its slack,
-# violations, power and port delays; the option writes the port delays to PATH in place of
-# checking them against flow/port_delays.txt
+# violations, power and port delays
 source [file join [file dirname [info script]] report.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -16,6 +15,7 @@ set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
 set results [file join $work results ihp-sg13g2 sar_ctrl base]
 set logs [file join $work logs ihp-sg13g2 sar_ctrl base]
 set env(PROJECT_ROOT) $root
+# --port-delays writes the table to PATH in place of checking it against flow/port_delays.txt
 set port_delays_path ""
 if {[llength $argv] == 2 && [lindex $argv 0] eq "--port-delays"} {
     set port_delays_path [file normalize [lindex $argv 1]]

@@ -126,7 +126,7 @@ module sar_ctrl (
   assign cclk = coarse_enable & ~clk;
   assign clk_cmp = fine_enable & ~clk;
 
-  // Every register that a comparator decision writes has its next value prepared for both
+  // every register that a comparator decision writes has its next value prepared for both
   // outcomes during the cycle, so that the decision, which arrives late in the second half of
   // the cycle, passes through one 2:1 selection alone.
   logic [2:0]  coarse_bits_next [2];
@@ -303,7 +303,7 @@ module sar_ctrl (
 
 endmodule
 
-// Both prepared values agree outside a decision, so an unknown comparator output there leaves the
+// both prepared values agree outside a decision, so an unknown comparator output there leaves the
 // registers known in simulation.
 (* keep_hierarchy *)
 module decision_select #(

@@ -51,16 +51,18 @@ at the same corner give. Each figure names the run that made it and its source.
 | major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.298 LSB | | | schematic | `dac_dnl` |
 | major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.184 LSB | 0.171 LSB | 0.201 LSB | extracted | `side_dnl` |
 | DRC errors and LVS of the drawn side | zero, match | 0, match | | | layout | `cdac_side.toml` |
-| failed checks of the logic bench around the model | 0 | 0 of 698 | | | RTL and model | `logic` |
+| failed checks of the logic bench around the model | 0 | 0 of 1,047 | | | RTL and model | `logic` |
 | unknown output bits after reset in Icarus | 0 | 0 | | | RTL | `logic` |
-| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.903 ns | | | routed | `flow`, open |
-| worst hold slack of the routed logic, the same | at least 0 | 0.0046 ns | | | routed | `flow` |
+| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.319 ns | | | routed | `flow`, open |
+| worst hold slack of the routed logic, the same | at least 0 | 0.086 ns | | | routed | `flow` |
 | routing violations of the logic | 0 | 0 | | | routed | `flow` |
 | logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.2 mW | | | routed | `flow` |
 
 Every figure comes from the whole `.ci/run` on a clean clone of commit e7898d2 (`doc/runs.md`, run
 times), which ended SIGNOFF OPEN for `signoff/adc.toml`, with every failed item in
-`signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The specification asks for the
+`signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The rows of `logic` and `flow`
+come from `signoff sim signoff/adc.toml logic --corner typ` and `signoff sim signoff/adc.toml flow
+--corner typ` on commit 46b8dfe, after the controller's change for setup. The specification asks for the
 reservoir spread on the extracted core; it stands on the schematic here, because on the drawn side
 the converter's span falls below full scale (`doc/attempts/core_in_converter.md`), and that item
 is open. Open rows stand in `signoff/pending` with their reasons, and each missed limit has its
@@ -87,7 +89,8 @@ mismatch runs and the drawn side's runs in the converter.
 | `make model` | the model bench at typ on `build/model/typ/params.txt` (or the file that `MODEL_PARAMS` names): the model's own tables, then SNDR and SFDR of a 1.8 Vpp sine, and `doc/spectrum.png` |
 | `make logic` | the self-checking logic bench of `sar_ctrl` around the model, then the reset test |
 | `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
-| `make flow` | takes `rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing (`build/flow`), then prints the worst setup and hold slack at the slow and fast Liberty corners, the routing violations and the logic power at 200 MHz |
+| `make flow` | takes `rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing (`build/flow`), then prints the worst setup and hold slack at the slow and fast Liberty corners, the routing violations, the logic power at 200 MHz and the routed port delays, which must match `flow/port_delays.txt` |
+| `make port-delays` | the same run, which writes the routed delays from the clock pin to each group of outputs into the analog blocks at the typ, slow and fast Liberty to `flow/port_delays.txt`, which the converter deck applies |
 
 ## Netlists
 
@@ -128,7 +131,7 @@ checks that the rest is present.
 | `layout/` | the Magic script of the drawn side and its picture script |
 | `rtl/` | `sar_ctrl.sv` and its co-simulation wrapper |
 | `model/` | the real-number model, its testbenches in Verilator, and the scripts that build, trim and run it (`doc/model.md`) |
-| `flow/` | the stock-flow script of `sar_ctrl`, its configuration, constraints and activity testbench |
+| `flow/` | the stock-flow script of `sar_ctrl`, its configuration, constraints and activity testbench, and the routed port delays |
 | `benches/` | the converter, DAC and start-up benches, and block benches under `blocks/` |
 | `tools/` | the trim, the measurement code, the DNL calculation and the budget |
 | `model/` | the block characterisation of the model and its decks |

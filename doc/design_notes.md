@@ -206,8 +206,8 @@ from the clock stayed at sg13g2_nor2b_1 with a 210 µm wire to an sg13g2_buf_1 a
 the strobe left 1.1 ns after the falling clock edge at the slow corner (first run, placement's
 parasitic estimate after the clock tree). `flow/post_cts.tcl` sizes
 each strobe gate up to its x2 cell and its port buffer to sg13g2_buf_8 after the clock tree, and
-the pins of the comparator loop sit on one edge beside `clk` (`flow/pins.tcl`). The strobes now
-leave after 0.57 ns.
+the pins of the comparator loop sit on one edge beside `clk` (`flow/pins.tcl`). The strobes then
+left after 0.57 ns.
 
 **Detailed routing time (flow).** With the platform's own tracks, pin access alone found 1,037
 cell patterns and global routing had not finished after 13.7 CPU-minutes. With tracks on the cells'
@@ -256,8 +256,39 @@ trim's depth moves how far the fine search's reservoir sag reaches into it. The 
 output arithmetic was constrained to one cycle though its sources hold for two or more, and the
 last coarse decision selects the aux entry and the segments through two multiplexer levels in the
 half cycle after its strobe (`signoff sim signoff/adc.toml flow --corner typ`, commit 87c2e9b). The
-fix needs a multicycle exception checked in simulation and a selection prepared for both outcomes
-of the last coarse decision (`doc/attempts/setup_slack.md`).
+output arithmetic now has a two-cycle exception, which the logic bench checks at every output, and
+every register that a decision writes has its next value prepared for both outcomes, so that one
+2:1 selection follows the decision. With the comparators' characterised decision times the row is
+still missed by 0.319 ns on the coarse decisions (`doc/attempts/setup_slack.md`, commit 46b8dfe).
+
+**Selection merged behind the decision (flow).** With both outcomes prepared in the RTL, ABC still
+placed an a21oi, a mux2 and an and2 after the coarse decision, because it takes every input of the
+logic as arriving at once and folds the selection into the rest (the flow's synthesis by hand on
+the working tree before commit d5e9950). The selection is now a module of its own with
+`keep_hierarchy` (`decision_select`), which synthesis maps apart, so one mux2 follows the decision
+gate. Each of the five selections has its own gate, which keeps the fanout of a gate to 8 to 20
+selections and one or two buffer levels (commit 1f4a4e9).
+
+**Strobes behind the clock tree (flow).** After clock-tree synthesis the strobe gates hung on the
+tree's second buffer level, so `cclk` left its port 0.727 ns after the falling clock edge at the
+slow Liberty, almost as late as the registers' clock (0.796 ns), and the comparators lost that time
+from their half cycle (commit d5e9950). `flow/post_cts.tcl` connects the gates to the clock pin's
+net and removes the buffers left without a load; `cclk` now leaves after 0.346 ns and trails the
+coarse registers' clock by 0.32 ns (commit 46b8dfe).
+
+**Sampling controls at their 1.5 ns limit (flow).** `track`, `rechg` and `range_hiz` reach their
+ports 1.526 ns after the clock edge at the slow Liberty, 0.026 ns over the limit, with x4 port
+buffers (commit 46b8dfe). The register receives the clock 0.86 ns after the edge, through six
+levels of sg13g2_buf_16 for 509 registers, and an x1 inverter follows it. It is not fixed. A
+shallower tree, for example with the table registers behind clock gates, could shorten it.
+
+**Coarse comparator's output stage (coarse_quantizer).** At the slow corner the coarse comparator's
+outputs cross 0.42 ns after its latch splits, and 2.02 ns after the middle of the strobe's edge for
+10 mV from a threshold (`make blocks CORNER=slow BLOCKS=coarse_quantizer`, commit 6e0f5cb). That
+leaves 0.79 ns of the half cycle for the logic's port, decision gate, fanout, selection and setup,
+which take 1.11 ns at the slow Liberty, so the coarse decisions miss setup by 0.319 ns. It is not
+fixed. A faster output stage, or a latch that splits sooner at the slow corner, must take about
+0.35 ns off the decision.
 
 **Model agreement on integer codes (model).** The model and the transistors differ by 0.605 LSB
 rms at typ (0.459 and 0.437 at slow and fast) on the 16 levels of `convert`, which sit anywhere in

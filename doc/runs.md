@@ -82,7 +82,7 @@ an idle machine:
 | `convert`, typ, three passes, the characterisation and the model on the 16 levels | 47.1 | commit e2417c5 |
 | `convert`, one corner, three passes without the model (earlier) | 35.6 to 36.9 | commit 2c71386 |
 | `model`, one corner: characterisation 10.0 to 11.9, the model about 0.4 | 10.4 to 12.3 | commit e2417c5 |
-| `flow`, once | 12.5 | commit 87c2e9b |
+| `flow`, once | 9.8 (12.5 on commit 87c2e9b) | commit 46b8dfe |
 | `logic`, once | about 1 | commit 8e25950 |
 | `startup`, one corner (five conversions) | 3.1 | fast, commit 75f4873 |
 | `dac_dnl`, 20 seeds at typ | 17.3 | commit 1938b69 |
@@ -94,7 +94,7 @@ On a 2-core machine the same 271 CPU-minutes need at least 136 minutes, over the
 allows. The levers are the characterisation (its switch run at reltol 1e-4 takes 221 s of its 601 s
 at typ, and the loaded comparator search runs at two common modes that gave the same result), one
 characterisation a corner shared by `convert` and `model` in place of two, and the flow's detailed
-routing (9.3 of its 12.5 CPU-minutes).
+routing (9.3 of its 12.5 CPU-minutes then, 6.9 of 9.8 on commit 46b8dfe).
 
 ## The trim's model
 
@@ -540,7 +540,7 @@ a file and not from the netlist.
 
 ## Controller through the stock flow
 
-`signoff sim signoff/adc.toml flow --corner typ` on commit 87c2e9b (the same as `make flow`) takes
+`signoff sim signoff/adc.toml flow --corner typ` on commit 46b8dfe (the same as `make flow`) takes
 `rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing, with timing repair at
 the flow's slow and fast Liberty corners at once. The bench then extracts the routed block with
 the flow's RCX rules and times it in one OpenROAD session per Liberty corner, each with
@@ -548,64 +548,128 @@ the flow's RCX rules and times it in one OpenROAD session per Liberty corner, ea
 is used because a session with both corners mixes the latencies of the generated strobes. The
 power comes from the typical Liberty with the activity of a gate-level simulation of the routed
 netlist in Icarus: ten conversions at 200 MHz, after both tables were written, with comparator
-decisions from fixed seeds. The routed netlist gave the same ten codes as the RTL.
+decisions from fixed seeds. The routed netlist gave the same ten codes as the RTL. Each session
+also reports the routed port delays, and the bench checks them against `flow/port_delays.txt`.
 
 | figure | value | row |
 |---|---|---|
-| `setup_slack_ns`, worst of the two corners | −0.903 | missed |
-| setup slack, slow Liberty (1.08 V, 125 C) | −0.903 ns | |
-| setup slack, fast Liberty (1.32 V, −40 C) | 0.335 ns | |
-| `hold_slack_ns`, worst of the two corners | 0.0046 | met |
-| hold slack, slow and fast | 0.0046 ns, 0.0864 ns | |
+| `setup_slack_ns`, worst of the two corners | −0.3189 | missed |
+| setup slack, slow Liberty (1.08 V, 125 C) | −0.3189 ns | |
+| setup slack, fast Liberty (1.32 V, −40 C) | 0.1691 ns | |
+| `hold_slack_ns`, worst of the two corners | 0.0859 | met |
+| hold slack, slow and fast | 0.0859 ns, 0.1045 ns | |
 | `route_violations` after detailed routing | 0 | met |
-| `logic_power_uw`, typical Liberty (1.2 V, 25 C), 200 MHz | 11,225 | stretch |
-| clock tree power | 4,814 µW | |
+| `logic_power_uw`, typical Liberty (1.2 V, 25 C), 200 MHz | 11,220 | stretch |
+| clock tree power | 4,863 µW | |
 | the 416 table registers on their own | 4,887 µW | |
 
-The block has 509 registers on a 383 µm square die at 40 % core utilization. Detailed routing
-ended with 0 violations after four passes (618, 169, 117, 0). The run took 12.5 CPU-minutes, of
-which detailed routing took 9.3, global routing with its repair 1.4 and the clock tree 0.4.
+The block has 509 registers in a core of 124,700 µm² at 40 % utilization. Detailed routing ended
+with 0 violations after four passes (596, 105, 72, 0). The run took 6 min 6 s, 9 min 25 s user
+and 24 s system, 9.8 CPU-minutes, of which detailed routing took 6.9 and global routing with its
+repair 1.05. `make port-delays` on commit 1f4a4e9, the same design, gave the same figures to the
+last digit and took 10.3 CPU-minutes. The flow's settings are those of commit 87c2e9b, whose run
+took 12.5 CPU-minutes with 9.3 in detailed routing, from 618 violations in its first pass.
 
 The constraints as `flow/sar_ctrl.sdc` sets them:
 
-| ports | constraint |
+| ports or registers | constraint |
 |---|---|
 | `clk` | 200 MHz |
 | `clk_cmp`, `cclk` | generated clocks on the ports, the inverted clock, traced through the gate only |
-| `cmp_p`, `cmp_n`, `ccmp_p`, `ccmp_n` | at most 1.5 ns, at least 0 ns after their strobe at its port |
+| `cmp_p`, `cmp_n` | at most 1.31 ns, at least 0 ns after `clk_cmp` at its port |
+| `ccmp_p`, `ccmp_n` | at most 2.03 ns, at least 0 ns after `cclk` at its port |
+| `code`, `gain_active`, `fine_bits[7:1]` to `dout` | two cycles for setup, hold at the launching edge |
 | `seg_p`, `seg_n`, `fine_p`, `fine_n`, `aux`, `csw`, `track`, `rechg`, `range_hiz` | at most 1.5 ns from the clock edge at `clk` |
 | `cfg_we`, `cfg_addr`, `cfg_data`, `rst_n` | 0.2 to 1.0 ns after `clk` |
 | `dout`, `valid` | 0 to 1.0 ns before the next `clk` |
 | every input, every output | driven by sg13g2_buf_4, loaded with 20 fF |
 
-The 1.5 ns of the comparator inputs stands in for the characterised decision time, which will
-replace it. Because their output latches hold each decision until the next one, the earliest
-change is taken at the strobe itself. In the session by hand described below, the strobes leave
-their ports 0.57 ns after the falling clock edge at the slow corner, and the registers receive the
-clock 0.78 ns after its rising edge.
+The comparator inputs take each comparator's decision time at the slow corner. The main
+comparator's is `comparator_delay_s` of the characterisation (1.305 ns for 0.15 mV, CI run of
+commit e7898d2). The coarse comparator's comes from its block bench (`make blocks CORNER=slow
+BLOCKS=coarse_quantizer`, commit 6e0f5cb), 10 mV either side of each of its 15 thresholds:
 
-Setup is missed at the slow corner on these paths:
+| figure at the slow corner | value |
+|---|---|
+| latch split to half the supply after the clock edge, worst (`decision_time_ns_worst`) | 1.645 ns |
+| output difference crossing zero after the middle of the clock edge, worst (`output_time_ns_worst`) | 2.022 ns |
+| threshold error, worst | −1.18 LSB |
+| wrong decisions | 0 |
 
-| path | slack at slow | what it holds |
-|---|---|---|
-| `code`, `gain_active` to `dout` | −0.903 ns | the gain multiplication, the additions, the rounding and the clamp in one cycle |
-| `fine_bits[4]` to `dout` | −0.654 ns | the same arithmetic |
-| `fine_bits[1]` to `dout` | −0.057 ns | the same arithmetic |
-| `fine_bits[0]` to `dout` | 0.466 ns (met) | the same arithmetic from the last fine decision |
-| `ccmp_p` to `aux` | −0.668 ns | the fourth coarse decision selects the aux entry in the same half cycle, as the first select level of two mux4 stages |
-| `ccmp_p` to `seg_p` | −0.429 ns | the same decision to the thermometer code |
-| `cmp_p` to `fine_p` | −0.193 ns | a fine decision to the next DAC bit in the same half cycle |
-| `hiz_rise` to `range_hiz` | −0.026 ns | the 1.5 ns maximum delay |
+The output time is counted as `comparator_delay_s` is. It exists only where the outputs change;
+where they hold the previous decision, nothing reaches the logic. Where both are known, the output
+follows the latch by 0.42 ns. The run took 5 min 22 s of CPU (user plus system).
 
-The first and the last row are the bench's own reports. The others come from an OpenROAD session
-run by hand on the bench's routed block and extraction (`report_checks -from` and `-through` at
-the slow Liberty with `flow/sar_ctrl.sdc`). The output arithmetic meets timing from the last fine
-decision, the one source that changes in the cycle before the output cycle. `code` is stable from
-cycle 7 of the frame, `gain_active` from cycle 3 and `fine_bits[1]` to `fine_bits[7]` from cycles
-16 down to 10, so their paths to `dout` have two cycles or more. The SDC holds no multicycle
-exception for them, and none has been checked in simulation. The paths from the comparator inputs
-have half a cycle by design and fail with the 1.5 ns stand-in. The fast corner meets every setup
-check with 0.335 ns to spare.
+Because the comparators' output latches hold each decision until the next one, the earliest change
+is taken at the strobe itself. The output arithmetic is loaded into `dout` at the end of cycle 18
+from `code` (set in cycle 7), `gain_active` (cycle 3) and `fine_bits[7:1]` (cycles 10 to 16), which
+have two cycles, while `fine_bits[0]` (cycle 17) keeps one. The logic bench checks this at every
+output (below).
+
+Slack of each group of paths in an OpenROAD session on the routed block and extraction of the run
+above, one session a Liberty corner with `flow/sar_ctrl.sdc`:
+
+| paths | setup, slow | setup, fast | hold, slow | hold, fast |
+|---|---|---|---|---|
+| `ccmp_p`, `ccmp_n` to the coarse registers | −0.32 ns | 0.17 ns | 2.62 ns | 2.52 ns |
+| `cmp_p`, `cmp_n` to the fine registers | 0.29 ns | 0.84 ns | 2.71 ns | 2.57 ns |
+| registers to the DAC and sampling controls | −0.03 ns | 0.84 ns | | |
+| output arithmetic to `dout` | 3.56 ns | 3.85 ns | 0.09 ns | 0.10 ns |
+| register to register | 0.35 ns | 2.27 ns | 0.42 ns | 0.17 ns |
+
+On the worst path at the slow Liberty, `cclk` leaves its port 0.346 ns after the falling clock
+edge and the coarse register receives the clock 0.667 ns after the rising edge. After the 2.03 ns
+of the comparator, the port buffer, the decision gate, one buffer and the selection take 0.93 ns,
+and the register's setup 0.18 ns. `doc/attempts/setup_slack.md` has the three attempts at the row:
+−0.903 ns on commit 87c2e9b with a 1.5 ns stand-in for both comparators and one cycle for the
+output arithmetic, −0.700 ns on commit d5e9950 with the characterised decision times, the
+multicycle exception and the prepared selections, and −0.319 ns on the present block.
+
+### Port delays into the converter
+
+`make port-delays` (commit 1f4a4e9) wrote `flow/port_delays.txt` from the routed block. For each
+group of outputs into the analog blocks it gives the latest rise and fall at any bit of the group
+after the clock edge at `clk` that launched it, without derate, in ns. `cclk` and `clk_cmp` rise
+after the falling clock edge and fall after the rising edge.
+
+| group | typ rise | typ fall | slow rise | slow fall | fast rise | fast fall |
+|---|---|---|---|---|---|---|
+| `seg_p`, `seg_n` | 0.863 | 0.828 | 1.349 | 1.300 | 0.583 | 0.564 |
+| `fine_p`, `fine_n` | 0.833 | 0.805 | 1.301 | 1.259 | 0.566 | 0.551 |
+| `aux` | 0.860 | 0.824 | 1.344 | 1.295 | 0.580 | 0.561 |
+| `csw` | 0.836 | 0.806 | 1.308 | 1.264 | 0.566 | 0.550 |
+| `track` | 0.924 | 0.924 | 1.453 | 1.442 | 0.628 | 0.624 |
+| `rechg` | 0.924 | 0.924 | 1.453 | 1.442 | 0.628 | 0.624 |
+| `range_hiz` | 0.918 | 0.932 | 1.439 | 1.453 | 0.622 | 0.629 |
+| `clk_cmp` | 0.333 | 0.254 | 0.522 | 0.398 | 0.217 | 0.168 |
+| `cclk` | 0.206 | 0.183 | 0.330 | 0.288 | 0.134 | 0.120 |
+
+`tools/converter_deck.tcl` puts a d_buffer with the group's rise and fall delays at the corner of
+the run (typ, slow or fast Liberty for the `typ`, `slow` and `fast` corners) between each output of
+the co-simulated logic and its bridge into the blocks, less the 10 ps of the co-simulation's own
+delay. The logic itself still samples the comparators on the ideal clock edge, while the routed
+registers receive the clock 0.4 to 0.9 ns later, so the deck gives the comparators less of their
+half cycle than the routed block does. `benches/startup.sp` includes the bench without the deck
+writer and has no port delays.
+
+A deck written by `deck::write` at typ with four conversions and the tables cleared (by hand on
+commit 46b8dfe, one ngspice run of 2 min 50 s) converted the two warm-up levels to 473 and the
+first two levels to 24 and 80. After the fall of `track` at the sample edge, `cclk` rose 1.782 ns
+later, `seg_p[0]` 19.939 ns later and `clk_cmp` 31.909 ns later, which are 2.5, 20 and 32.5 ns plus
+each group's typical rise less the typical fall of `track`. The whole `convert` bench has not been
+run with the delays.
+
+### Logic after the change
+
+The prepared selections leave the logic's behaviour as it was. Yosys (`read_slang`, `proc`,
+`async2sync`, `equiv_make`, `equiv_simple -seq 5`, `equiv_induct -seq 5`, `equiv_status -assert`)
+proved the module of commit 1f4a4e9 equal to that of commit 076a058 on all 589 matched signals,
+every register and output. `signoff sim signoff/adc.toml logic --corner typ` on commit 46b8dfe made
+1,047 checks with no failure (the 698 of before, and the 349 outputs at which the multicycle
+sources were checked) and the reset test's 100 checks with no unknown output bit. With
+`fine_bits[0]`, the one source that changes in the cycle before the output cycle, added to the
+checked sources in a copy of the bench (`tclsh benches/logic.tcl` on commit d5e9950), it reported
+175 failures.
 
 ## Reset test of the controller
 

@@ -27,3 +27,70 @@ commit e2417c5), which would leave `cmp_p` to `fine_p` at about 0 ns, and the co
 selects the aux entry through two multiplexer levels in the same half cycle, so those paths need a
 change in the logic (the aux and segment selection prepared for both outcomes of the last coarse
 decision) rather than in the constraints.
+
+## Attempt 2
+
+The comparators' decision times replace the 1.5 ns stand-in, the output arithmetic gets two cycles,
+and the decisions reach their registers through one selection.
+
+- The main comparator's inputs are taken 1.31 ns after its strobe, from `comparator_delay_s` at
+  the slow corner (1.305 ns for 0.15 mV, CI run of commit e7898d2).
+- The coarse comparator's inputs are taken 2.03 ns after its strobe. Its block bench at the slow
+  corner (`make blocks CORNER=slow BLOCKS=coarse_quantizer`, commit 6e0f5cb) gives the latch's
+  split at half the supply 1.64 ns after the clock edge at worst, and the outputs' difference
+  crossing zero 2.02 ns after the middle of the edge, 10 mV either side of each threshold. The
+  output stage adds about 0.42 ns to the latch. The output time is the one the logic sees, and it
+  is measured as `comparator_delay_s` is.
+- `code`, `gain_active` and `fine_bits[7:1]` to `dout` are two-cycle paths. `model/logic_tb.sv`
+  counts a failure whenever one of them changes on the edge before `dout` loads.
+- Every register that a decision writes has its next value prepared for both outcomes, and a 2:1
+  selection in its own module (`decision_select`, kept apart in synthesis) follows the decision.
+  With the selection in the same module, ABC had put an a21oi, a mux2 and an and2 behind the
+  decision, because it takes every input as arriving at once (the flow's synthesis by hand on the
+  working tree before commit d5e9950).
+
+| path | slack at the slow Liberty |
+|---|---|
+| `ccmp_p` to `seg_n[3]` | −0.700 ns |
+| worst at the fast Liberty, the same path | −0.006 ns |
+| hold, slow and fast | 0.125 ns, 0.148 ns |
+
+Run: `signoff sim signoff/adc.toml flow --corner typ` on commit d5e9950. On the worst path the
+strobe leaves its port 0.727 ns after the falling clock edge, after two clock-tree buffers, and the
+decision passes the port buffer (0.105 ns), its gate (0.198 ns), three buffer levels to its 50
+selections (0.482 ns) and the mux2 (0.261 ns), against a register clock of 0.796 ns and 0.194 ns of
+setup. The three worst endpoints are all coarse decisions.
+
+## Attempt 3
+
+The strobes leave ahead of the clock tree, and the decision fanout is split.
+
+- `flow/post_cts.tcl` connects each strobe gate to the clock pin's net in place of the tree's
+  second buffer level, and removes the buffers that are left without a load.
+- The DAC and sampling controls and the comparator inputs get x4 port buffers.
+- The selections are five `decision_select` instances (coarse registers, `seg_p`, `seg_n`,
+  `fine_bits`, and `fine_p` with `fine_n`), each with its own decision gate.
+
+| path | slack at the slow Liberty | at the fast Liberty |
+|---|---|---|
+| coarse decisions (`ccmp_p` to `coarse_bits[2]`) | −0.319 ns | 0.169 ns |
+| main decisions (`cmp_p` to `fine_p[2]`) | 0.287 ns | 0.839 ns |
+| DAC and sampling controls, 1.5 ns from the clock pin (`track`, `rechg`, `range_hiz`) | −0.026 ns | 0.84 ns |
+| output arithmetic to `dout` | 3.56 ns | 3.85 ns |
+| register to register | 0.35 ns | 2.27 ns |
+| hold, worst | 0.086 ns | 0.105 ns |
+
+Run: `signoff sim signoff/adc.toml flow --corner typ` on commit 46b8dfe, whose reports give the
+coarse row and the hold row, and an OpenROAD session on its routed block and extraction for the
+other rows (`report_checks` from or to each group with `flow/sar_ctrl.sdc`, one session a corner). On the coarse path the
+strobe now leaves 0.346 ns after the falling edge, the decision passes the port buffer (0.179 ns),
+the gate (0.282 ns), one buffer (0.214 ns) and the mux2 (0.254 ns), and the register's clock
+arrives 0.667 ns after the rising edge with 0.180 ns of setup.
+
+The row is still missed. The coarse comparator's output decides 2.02 ns after its strobe at the
+slow corner (2.03 ns in the SDC), so of the 2.5 ns half cycle, plus the 0.32 ns by which the
+register's clock trails the strobe, 0.79 ns remain for the port, the gate, the fanout, the
+selection and the setup, which take 1.11 ns at the slow Liberty. The same path meets at the fast Liberty. Closing it needs a faster coarse
+comparator output (its output stage alone takes 0.42 ns after the latch splits) or a coarse
+decision time with more of the cycle, which the frame does not give. The controls' 0.026 ns comes
+from a clock tree 0.86 ns deep at the slow Liberty, an x1 inverter and the port buffer.
