@@ -82,15 +82,17 @@ The strobes leave ahead of the clock tree, and the decision fanout is split.
 
 Run: `signoff sim signoff/adc.toml flow --corner typ` on commit 46b8dfe, whose reports give the
 coarse row and the hold row, and an OpenROAD session on its routed block and extraction for the
-other rows (`report_checks` from or to each group with `flow/sar_ctrl.sdc`, one session a corner). On the coarse path the
-strobe now leaves 0.346 ns after the falling edge, the decision passes the port buffer (0.179 ns),
-the gate (0.282 ns), one buffer (0.214 ns) and the mux2 (0.254 ns), and the register's clock
-arrives 0.667 ns after the rising edge with 0.180 ns of setup.
+other rows (`report_checks` from or to each group with `flow/sar_ctrl.sdc`, one session a
+corner). On the coarse path the strobe now leaves 0.346 ns after the falling edge, the decision
+passes the port buffer (0.179 ns), the gate (0.282 ns), one buffer (0.214 ns) and the mux2
+(0.254 ns), and the register's clock arrives 0.667 ns after the rising edge with 0.180 ns of
+setup.
 
 The row is still missed. The coarse comparator's output decides 2.02 ns after its strobe at the
 slow corner (2.03 ns in the SDC), so of the 2.5 ns half cycle, plus the 0.32 ns by which the
 register's clock trails the strobe, 0.79 ns remain for the port, the gate, the fanout, the
-selection and the setup, which take 1.11 ns at the slow Liberty. The same path meets at the fast Liberty. Closing it needs a faster coarse
-comparator output (its output stage alone takes 0.42 ns after the latch splits) or a coarse
-decision time with more of the cycle, which the frame does not give. The controls' 0.026 ns comes
+selection and the setup, which take 1.11 ns at the slow Liberty. The same path meets at the fast
+Liberty. Closing it needs a faster coarse comparator output (its output stage alone takes 0.42 ns
+after the latch splits) or a coarse decision time with more of the cycle, which the frame does not
+give. The controls' 0.026 ns comes
 from a clock tree 0.86 ns deep at the slow Liberty, an x1 inverter and the port buffer.
