@@ -3,7 +3,7 @@ namespace eval blocks {
     # design lsb at the input, 1.876 vpp over 1024 codes
     variable lsb [expr {1.876 / 1024}]
     variable edge 100e-12
-    variable frame 60e-9
+    variable frame 65e-9
     variable track 30e-9
 }
 
@@ -14,6 +14,8 @@ namespace eval blocks::timing {
     variable apply 20e-9
     variable read_start 4.5e-9
     variable read_apply 29.8e-9
+    variable fine_raise 30e-9
+    variable read_fine 34.8e-9
 }
 
 # a pwl source from a list of times and levels, each level held until the next change
@@ -56,9 +58,10 @@ proc blocks::bin_centre {code} {
 
 # the converter's analog blocks driven without the logic: each frame tracks its code's bin
 # centre for 30 ns, samples, runs the coarse quantizer's switches down the code's path and
-# applies the code with an aux entry. A frame ends 10 ns after apply, where the reservoir is
-# read and the next frame's track begins. frames is a list of code and aux entry pairs, the
-# first of them a warm-up frame.
+# applies the code with an aux entry. The reservoir is read 9.8 ns after apply; a frame that
+# names a fine bit then raises that bit on both sides, and the reservoir is read again 4.8 ns
+# later, where the next frame's track begins. frames is a list of code, aux entry and optional
+# fine bit, the first of them a warm-up frame.
 proc blocks::drops_deck {header netlist root frames} {
     variable frame
     variable track
@@ -71,12 +74,16 @@ proc blocks::drops_deck {header netlist root frames} {
     set names {track rechg range_hiz csw[5] csw[4] csw[3] csw[2] csw[1] csw[0]}
     for {set i 14} {$i >= 0} {incr i -1} { lappend names "seg_p\[$i\]" }
     for {set i 14} {$i >= 0} {incr i -1} { lappend names "seg_n\[$i\]" }
+    foreach side {p n} {
+        for {set b 6} {$b >= 0} {incr b -1} { lappend names "fine_${side}\[$b\]" }
+    }
     for {set b 6} {$b >= 0} {incr b -1} { lappend names "aux\[$b\]" }
     foreach name $names { set changes($name) {} }
     set input_p {}
     set input_n {}
     set k 0
-    foreach {code entry} [join $frames] {
+    foreach frame_spec $frames {
+        lassign $frame_spec code entry fine
         set start [expr {$k * $frame}]
         set sample [expr {$start + $track}]
         foreach name $names { lappend changes($name) $start 0 }
@@ -100,6 +107,9 @@ proc blocks::drops_deck {header netlist root frames} {
         for {set b 0} {$b < 7} {incr b} {
             if {($entry >> $b) & 1} { lappend changes(aux\[$b\]) $apply 1 }
         }
+        if {$fine ne ""} {
+            foreach side {p n} { lappend changes(fine_${side}\[$fine\]) [expr {$sample + $timing::fine_raise}] 1 }
+        }
         set half [expr {[bin_centre $code] / 2}]
         lappend input_p [expr {$start + 1e-9}] "\{vcm+$half\}"
         lappend input_n [expr {$start + 1e-9}] "\{vcm-$half\}"
@@ -121,7 +131,9 @@ proc blocks::drops_deck {header netlist root frames} {
     set ports {vinp vinn vref vdda 0 track rechg range_hiz lo csw[5] csw[4] csw[3] csw[2] csw[1] csw[0] lo}
     for {set i 14} {$i >= 0} {incr i -1} { lappend ports "seg_p\[$i\]" }
     for {set i 14} {$i >= 0} {incr i -1} { lappend ports "seg_n\[$i\]" }
-    lappend ports {*}[lrepeat 14 lo]
+    foreach side {p n} {
+        for {set b 6} {$b >= 0} {incr b -1} { lappend ports "fine_${side}\[$b\]" }
+    }
     for {set b 6} {$b >= 0} {incr b -1} { lappend ports "aux\[$b\]" }
     lappend ports cmp_p cmp_n ccmp_p ccmp_n
     lappend lines "xadc [join $ports] adc_top"
@@ -131,8 +143,9 @@ proc blocks::drops_deck {header netlist root frames} {
     lappend lines "" ".control" "save v(xadc.vres)" "tran 0.1n [format %.5e $stop] 0 1n" "let k = 1" "while k lt $count"
     lappend lines "  let t1 = k * [format %.5e $frame] + [format %.5e [expr {$track + $timing::read_start}]]"
     lappend lines "  let t2 = k * [format %.5e $frame] + [format %.5e [expr {$track + $timing::read_apply}]]"
-    lappend lines "  meas tran vs find v(xadc.vres) at=\$&t1" "  meas tran va find v(xadc.vres) at=\$&t2"
-    lappend lines "  let drop = vs - va" "  echo \"frame \$&k \$&vs \$&drop\"" "  let k = k + 1" "end" ".endc" ".end"
+    lappend lines "  let t3 = k * [format %.5e $frame] + [format %.5e [expr {$track + $timing::read_fine}]]"
+    lappend lines "  meas tran vs find v(xadc.vres) at=\$&t1" "  meas tran va find v(xadc.vres) at=\$&t2" "  meas tran vf find v(xadc.vres) at=\$&t3"
+    lappend lines "  let drop = vs - va" "  let fine = va - vf" "  echo \"frame \$&k \$&vs \$&drop \$&fine\"" "  let k = k + 1" "end" ".endc" ".end"
     return [join $lines \n]
 }
 

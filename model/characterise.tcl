@@ -101,14 +101,19 @@ proc characterise::mim_between {elements a b geometries measured} {
     return [list $count $sum]
 }
 
-# drops of one run by parameter name: the cleared drop of each code, and the extra drop
-# of each aux bit over the run's own cleared frame of the same code
+# drops of one run by parameter name: the cleared drop of each code, the extra drop of each
+# aux bit over the run's own cleared frame of the same code, and the drop of each fine bit
+# raised on both sides after apply
 proc characterise::drops {frames rows} {
     set result [dict create]
     set cleared [dict create]
     foreach row $rows frame $frames {
-        lassign $frame code entry
+        lassign $frame code entry fine
         set drop [lindex $row 2]
+        if {$fine ne ""} {
+            if {$entry != 0} { error "fine bit $fine is raised in a frame with aux entry $entry" }
+            dict set result drop_fine_v_$fine [lindex $row 3]
+        }
         if {$entry == 0} {
             dict set cleared $code $drop
             dict set result drop_cleared_v_$code $drop
@@ -139,9 +144,9 @@ proc characterise::plan {header netlist} {
     set geometries [geometries [list [dict get $plan cdac_side] [dict get $plan reservoir]]]
     if {[lsearch -exact $geometries [list $unit_size $unit_size]] < 0} { error "the side has no [expr {$unit_size * 1e6}] um cap_cmim unit" }
     dict set plan geometries $geometries
-    dict set plan frames_low [list {7 0} {0 0} {1 0} {2 0} {3 0} {4 0} {5 0} {6 0} {7 0} \
+    dict set plan frames_low [list {7 0} {0 0 0} {1 0 1} {2 0 2} {3 0 3} [list $aux_code 0] \
         [list $aux_code 1] [list $aux_code 2] [list $aux_code 4]]
-    dict set plan frames_high [list {8 0} {8 0} {9 0} {10 0} {11 0} {12 0} {13 0} {14 0} {15 0} [list $aux_code 0] \
+    dict set plan frames_high [list {7 0} {4 0 4} {5 0 5} {6 0 6} [list $aux_code 0] \
         [list $aux_code 8] [list $aux_code 16] [list $aux_code 32] [list $aux_code 64]]
     set deck [blocks::read_text [file join $root benches blocks coarse_thresholds.sp]]
     if {![regexp -line {^let lsb = (\S+)$} $deck -> lsb]} { error "coarse_thresholds.sp sets no lsb" }
@@ -156,8 +161,10 @@ proc characterise::plan {header netlist} {
 # decision on the next rising clock edge and the slow corner's latch needs about 1.6 ns. The
 # decision is the latch's once its nodes are a quarter of the supply apart, because at the
 # slow corner neither the output stage nor a half-supply split had come by 2.3 ns for probes
-# within about 1 lsb of a threshold. Probes keep 0.5 lsb from the expected flip and the
-# bracket closes below 1 lsb; the 32r step covers far more.
+# within about 1 lsb of a threshold. Probes keep 1 lsb from the expected flip and the
+# bracket closes below 2 lsb, which the 32r step covers many times over. The first pair
+# lies 5 mV either side instead of 10 mV, because neighbouring thresholds' errors differ
+# by less than 2 lsb, so the flip mostly lies inside it and the bracket closes sooner.
 proc characterise::coarse_deck {text header netlist} {
     set text [blocks::with_includes $text $header $netlist]
     if {![regsub -line "^\\.include [string map {. \\.} $header]\$" $text "&\n.options method=gear reltol=1e-4" text]} {
@@ -172,7 +179,12 @@ proc characterise::coarse_deck {text header netlist} {
     if {![regsub -line {^let half = supply / 2$} $text {let half = supply / 4} text]} {
         error "the coarse bench sets no decided level"
     }
-    foreach {name value} {resolution 1 margin 0.5} {
+    foreach {sign indent} {- {  } + {      }} {
+        if {![regsub -line "^${indent}let vtest = centre \\$sign 10m\$" $text "${indent}let vtest = centre $sign 5m" text]} {
+            error "the coarse bench places no first probe at centre $sign 10 mV"
+        }
+    }
+    foreach {name value} {resolution 2 margin 1} {
         if {![regsub -line "^let $name = \\S+ \\* lsb\$" $text "let $name = $value * lsb" text]} {
             error "the coarse bench sets no $name"
         }
@@ -268,11 +280,20 @@ proc characterise::collect {plan work} {
     set wires [expr {[netlist::parasitic_on $reservoir vres] + 2 * [netlist::parasitic_on $side vres] + [netlist::parasitic_on $coarse_quantizer vres]}]
     dict set values reservoir_f [expr {$bank + $wire_scale * $wires}]
 
-    # reservoir drops; the first frame of each run warms up
+    # reservoir drops; the first frame of each run warms up. Code 15 - c takes the drop of
+    # code c, because the sides are one cell with mirrored codes and the mirrored input; the
+    # 16 codes of commit e7898d2 gave mirror pairs within 2.6 uV at every corner.
     foreach run {drops_low drops_high} frames [list [lrange $frames_low 1 end] [lrange $frames_high 1 end]] {
         dict for {key drop} [drops $frames [params::frames [log [file join $work $run]] [llength $frames]]] {
             if {![dict exists $values $key]} { dict set values $key $drop }
         }
+    }
+    for {set c 0} {$c < 8} {incr c} {
+        if {![dict exists $values drop_cleared_v_$c]} { error "the drops runs give no code $c" }
+        dict set values drop_cleared_v_[expr {15 - $c}] [dict get $values drop_cleared_v_$c]
+    }
+    for {set b 0} {$b < 7} {incr b} {
+        if {![dict exists $values drop_fine_v_$b]} { error "the drops runs give no fine bit $b" }
     }
 
     # comparator
@@ -296,15 +317,16 @@ proc characterise::collect {plan work} {
 
     set comments [list \
         "comparator_noise_v is a .noise estimate: white input density of the pair over its integration time, worse of 0.86 and 0.92 V common mode" \
-        "comparator_offset_v is the comparator alone on 1.25 pF top-plate capacitors, mean of 0.86 and 0.92 V" \
-        "comparator_threshold_v is the threshold on the converter's top plates at coarse code 0, mean of 0.86 and 0.92 V; code 15 gives the mirror value, so the threshold follows the coarse imbalance" \
+        "comparator_offset_v is the comparator alone on 1.25 pF top-plate capacitors at 0.89 V" \
+        "comparator_threshold_v is the threshold on the converter's top plates at coarse code 0 at 0.89 V; code 15 gives the mirror value, so the threshold follows the coarse imbalance" \
         "comparator_delay_s is the worst clock-to-output time for 0.15 mV on 1.25 pF top-plate capacitors at 0.86 and 0.92 V" \
         "thresholds and offsets are top_p less top_n where the decision flips"]
     foreach search [dict get $comparator searches] {
         lassign $search cm low_code high_code offset
         lappend comments [format "comparator at %.2f V: threshold %.4g V at code 0 and %.4g V at code 15, offset %.4g V alone" $cm $low_code $high_code $offset]
     }
-    lappend comments "drops are the reservoir's fall from 4.5 ns after the sample edge to the end of apply, aux bits on coarse code $aux_code"
+    lappend comments "drops are the reservoir's fall from 4.5 ns after the sample edge to the end of apply, aux bits on coarse code $aux_code, codes 8 to 15 mirrored from 7 to 0"
+    lappend comments "drop_fine_v_b is the reservoir's fall over 4.8 ns when fine bit b rises on both sides 10 ns after apply, on coarse code b"
     lappend comments "reservoir_f is the MIM bank with every wire load on vres; aux_f_* are one side's units with the bit line's wire load"
     lappend comments "top_parasitic_f is the ac top-plate capacitance in hold at $top_common_mode V less its $units_on_top units"
     lappend comments [format "switch_a* fit %d held samples beside a delay of %.1f ps on the input's slope (negative when the sample follows the middle of the track edge), %.1f uV rms left over" \

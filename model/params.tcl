@@ -13,6 +13,7 @@ namespace eval params {
         lappend keys reservoir_f
         for {set c 0} {$c < 16} {incr c} { lappend keys drop_cleared_v_$c }
         for {set b 0} {$b < 7} {incr b} { lappend keys drop_aux_v_$b }
+        for {set b 0} {$b < 7} {incr b} { lappend keys drop_fine_v_$b }
         lappend keys comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
         for {set i 0} {$i < 15} {incr i} { lappend keys coarse_threshold_v_$i }
         lappend keys switch_a0 switch_a1 switch_a2 switch_a3
@@ -67,13 +68,15 @@ proc params::capacitances {text} {
     return $result
 }
 
-# frame lines of a drops run: frame index, reservoir at the sample and drop after apply
+# frame lines of a drops run: frame index, reservoir at the sample, drop after apply and
+# drop over the fine bits' raise
 proc params::frames {text count} {
     set result {}
     foreach row [rows $text frame] {
-        if {[llength $row] != 3} { error "garbled frame line: '$row'" }
-        lassign $row k start drop
-        lappend result [list [number $k "frame index"] [number $start "reservoir at frame $k"] [number $drop "drop of frame $k"]]
+        if {[llength $row] != 4} { error "garbled frame line: '$row'" }
+        lassign $row k start drop fine
+        lappend result [list [number $k "frame index"] [number $start "reservoir at frame $k"] [number $drop "drop of frame $k"] \
+            [number $fine "fine drop of frame $k"]]
     }
     if {[llength $result] != $count} { error "drops run has [llength $result] frames, $count expected" }
     set k 1
@@ -98,7 +101,7 @@ proc params::comparator_noise {density tint} {
 }
 
 # comparator figures: noise at the worse common mode, decision time at the worse cycle,
-# offset and the loaded threshold at coarse code 0 as means over the common modes
+# offset and the loaded threshold at coarse code 0 from the one search
 proc params::comparator {text} {
     set densities [dict create]
     foreach row [rows $text noise_density] {
@@ -137,7 +140,7 @@ proc params::comparator {text} {
         lappend offsets [number $offset "offset"]
         lappend found [list [number $cm "common mode"] $low_code $high_code $offset]
     }
-    if {[llength $offsets] != 2} { error "comparator run has [llength $offsets] threshold searches, 2 expected" }
+    if {[llength $offsets] != 1} { error "comparator run has [llength $offsets] threshold searches, 1 expected" }
     return [dict create noise [worst $noises] noises $noises delay [worst $delays] offset [measure::mean $offsets] \
         threshold [measure::mean $thresholds] searches $found]
 }

@@ -1,20 +1,20 @@
-switch_tracking: held top plates against the input at the sample edge, full-scale sine at 2007/4096 of 10 MS/s
+switch_tracking: held top plates against the input at the sample edge, full-scale sine near 10 MS/s / 2
 
 .include @HEADER@
 .include @NETLIST@
 * with reltol=1e-3 single held samples came out up to 1.5 mV off the fit at the fast corner
 .options method=gear reltol=1e-4
 
-.param frames=56 warmup=6 tframe=100n ttrack=30n tedge=100p
-.param fin={2007 / 4096 / tframe} amp=0.45 phase=56.6
+.param frames=19 warmup=4 tframe=100n ttrack=30n tedge=100p
+.param fin={7 / 15 / tframe} amp=0.45 phase=87.52
 
 vdda vdda 0 {vdd}
 vres_src vres 0 {vref}
 vlo lo 0 0
 
-* differential sine through 50 ohm per side. Consecutive samples step 3.6 degrees along the
-* alias of the sine, so 50 of them sweep it from +88 to -88 degrees: every level is then met
-* on a rising and on a falling input, which keeps the input's slope out of the polynomial
+* differential sine through 50 ohm per side. Consecutive samples lie 168 degrees apart on the
+* sine, so 15 of them fall on every 24 degrees from the crest: the levels from +0.9 to -0.9 V
+* are met on a rising and on a falling input, which keeps the input's slope out of the polynomial
 vsrc_p src_p 0 sin({vcm} {amp} {fin} 0 0 {phase})
 vsrc_n src_n 0 sin({vcm} {-amp} {fin} 0 0 {phase})
 rsrc_p src_p vinp 50

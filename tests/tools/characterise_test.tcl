@@ -47,16 +47,21 @@ test capacitance_negative {a negative capacitance fails} -body {
 } -returnCodes error -result {capacitance top is -1e-15}
 
 test frames {frames in order with their drops} -body {
-    lindex [params::frames "frame 1 0.901 0.028\nframe 2 0.901 0.051" 2] 1 2
-} -result 0.051
+    set rows [params::frames "frame 1 0.901 0.028 0.0001\nframe 2 0.901 0.051 0.0024" 2]
+    list [lindex $rows 1 2] [lindex $rows 1 3]
+} -result {0.051 0.0024}
 
 test frames_short {a drops run with a frame missing fails} -body {
-    params::frames "frame 1 0.901 0.028" 2
+    params::frames "frame 1 0.901 0.028 0.0001" 2
 } -returnCodes error -result {drops run has 1 frames, 2 expected}
 
 test frames_garbled {a garbled drop fails} -body {
-    params::frames "frame 1 0.901 nan" 1
+    params::frames "frame 1 0.901 nan 0.0001" 1
 } -returnCodes error -match glob -result {*not a number*}
+
+test frames_no_fine {a frame line without its fine drop fails} -body {
+    params::frames "frame 1 0.901 0.028" 1
+} -returnCodes error -match glob -result {garbled frame line*}
 
 # comparator
 
@@ -75,20 +80,19 @@ decision h 3 5.0e-10 1
 decision h 4 6.0e-10 1
 decision h 5 5.0e-10 1
 decision h 6 5.0e-10 1
-threshold 0.86 0 0.0008 -0.0008 -0.0001
-threshold 0.92 0 0.0004 -0.0004 0.0003
+threshold 0.89 0 0.0006 -0.0006 0.0001
 }
 
 test noise_known {3 nV/rtHz over 100 ps gives 212 uV} -body {
     format %.1f [expr {1e6 * [params::comparator_noise 3e-9 1e-10]}]
 } -result 212.1
 
-test comparator_figures {worst noise and delay, mean offset, code 0 threshold} -body {
+test comparator_figures {worst noise and delay, offset and code 0 threshold of the search} -body {
     set figures [params::comparator $comparator_log]
     list [format %.1f [expr {1e6 * [dict get $figures noise]}]] [format %.2f [expr {1e12 * [dict get $figures delay]}]] \
         [format %.1f [expr {1e6 * [dict get $figures offset]}]] [format %.1f [expr {1e6 * [dict get $figures threshold]}]] \
-        [lindex [dict get $figures searches] 1 2]
-} -result {282.8 600.00 100.0 600.0 -0.0004}
+        [lindex [dict get $figures searches] 0 2]
+} -result {282.8 600.00 100.0 600.0 -0.0006}
 
 test comparator_worst_other_end {the worse noise is found at either end} -body {
     set log [string map {"noise_density l 3.0e-09" "noise_density l 5.0e-09"} $comparator_log]
@@ -100,8 +104,12 @@ test comparator_wrong {a wrong decision fails} -body {
 } -returnCodes error -match glob -result {*wrong way*}
 
 test comparator_search {a search whose ends decided the same way fails} -body {
-    params::comparator [string map {"threshold 0.92 0" "threshold 0.92 1"} $comparator_log]
+    params::comparator [string map {"threshold 0.89 0" "threshold 0.89 1"} $comparator_log]
 } -returnCodes error -match glob -result {*same way*}
+
+test comparator_two_searches {a run with a second search fails} -body {
+    params::comparator "$comparator_log\nthreshold 0.92 0 0.0004 -0.0004 0.0003"
+} -returnCodes error -match glob -result {*2 threshold searches, 1 expected}
 
 test comparator_missing {a run without integration times fails} -body {
     params::comparator [string map {"integration h 1.0e-10" ""} $comparator_log]
@@ -202,19 +210,24 @@ test mim_between {units between two nets in either order} -body {
     list $count [format %.2e $cap]
 } -result {2 5.00e-15}
 
-test drops_known {cleared drops by code and aux bits over their own code} -body {
-    set rows {{1 0.901 0.0281} {2 0.901 0.0502} {3 0.901 0.0518} {4 0.901 0.0657}}
-    set result [characterise::drops {{0 0} {7 0} {7 1} {7 64}} $rows]
-    list [dict get $result drop_cleared_v_0] [format %.4f [dict get $result drop_aux_v_0]] [format %.4f [dict get $result drop_aux_v_6]]
-} -result {0.0281 0.0016 0.0155}
+test drops_known {cleared drops by code, aux bits over their own code and fine bits} -body {
+    set rows {{1 0.901 0.0281 0.0021} {2 0.901 0.0502 0.0} {3 0.901 0.0518 0.0} {4 0.901 0.0657 0.0}}
+    set result [characterise::drops {{0 0 3} {7 0} {7 1} {7 64}} $rows]
+    list [dict get $result drop_cleared_v_0] [format %.4f [dict get $result drop_aux_v_0]] [format %.4f [dict get $result drop_aux_v_6]] \
+        [dict get $result drop_fine_v_3] [dict exists $result drop_fine_v_0]
+} -result {0.0281 0.0016 0.0155 0.0021 0}
 
 test drops_order {an aux frame before its code's cleared frame fails} -body {
-    characterise::drops {{7 2} {7 0}} {{1 0.901 0.052} {2 0.901 0.050}}
+    characterise::drops {{7 2} {7 0}} {{1 0.901 0.052 0.0} {2 0.901 0.050 0.0}}
 } -returnCodes error -match glob -result {*before the code's cleared frame}
+
+test drops_fine_with_aux {a fine bit in a frame with an aux entry fails} -body {
+    characterise::drops {{7 0} {7 2 1}} {{1 0.901 0.050 0.0} {2 0.901 0.052 0.002}}
+} -returnCodes error -match glob -result {fine bit 1 is raised in a frame with aux entry 2}
 
 test log_error {a run whose log holds an ngspice error fails} -body {
     file mkdir $dir/failed
-    write_case failed/run.log "frame 1 0.9 0.02\nError: measure vs : no such vector"
+    write_case failed/run.log "frame 1 0.9 0.02 0.0\nError: measure vs : no such vector"
     characterise::log $dir/failed
 } -returnCodes error -match glob -result {ngspice in*}
 
