@@ -44,7 +44,6 @@ module adc_model (
   real reservoir_c;
   real drop_cleared [16];
   real drop_aux [7];
-  real drop_fine [7];
   real comparator_noise;
   real comparator_offset;
   real comparator_threshold;
@@ -57,11 +56,9 @@ module adc_model (
   real range_c;
   real sampled_c;
 
-  // charge the bottom-plate drivers take beyond the capacitances, per coarse code, aux bit
-  // and fine bit raised on one side
+  // charge the bottom-plate drivers take beyond the capacitances, per coarse code and aux bit
   real extra_drop_code [16];
   real extra_drop_aux [7];
-  real extra_drop_fine [7];
 
   // state of the floating nodes
   real charge_top_p;
@@ -72,8 +69,6 @@ module adc_model (
   real range_bottom_p;
   real range_bottom_n;
   real aux_on;
-  logic [6:0] fine_p_up;
-  logic [6:0] fine_n_up;
   real top_p;
   real top_n;
   real vres;
@@ -251,22 +246,6 @@ module adc_model (
     return drop;
   endfunction
 
-  // drop by the capacitances alone when fine bit b rises on both sides after apply of code b,
-  // at zero differential input, as the characterisation's fine frames raise it
-  function automatic real capacitive_fine_drop(int bit_index);
-    logic [14:0] up_n = 15'((1 << bit_index) - 1);
-    logic [14:0] up_p = 15'((1 << (15 - bit_index)) - 1);
-    logic [6:0] fine = 7'(1 << bit_index);
-    real applied;
-    bit ideal = ideal_reservoir;
-    void'(capacitive_drop(bit_index, '0));
-    applied = vres;
-    ideal_reservoir = 0;
-    raise_bottoms(raised(up_p, fine), raised(up_n, fine), 0.0);
-    ideal_reservoir = ideal;
-    return applied - vres;
-  endfunction
-
   function automatic void initialise();
     noise_on = 1;
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "no +params=FILE for the model");
@@ -291,7 +270,6 @@ module adc_model (
     reservoir_c = value_of("reservoir_f");
     for (int i = 0; i < 16; i++) drop_cleared[i] = value_of(indexed("drop_cleared_v", i));
     for (int i = 0; i < 7; i++) drop_aux[i] = value_of(indexed("drop_aux_v", i));
-    for (int i = 0; i < 7; i++) drop_fine[i] = value_of(indexed("drop_fine_v", i));
     comparator_noise = value_of("comparator_noise_v");
     comparator_offset = value_of("comparator_offset_v");
     comparator_threshold = value_of("comparator_threshold_v");
@@ -308,16 +286,12 @@ module adc_model (
       extra_drop_code[c] = drop_cleared[c] - capacitive_drop(c, '0);
     for (int b = 0; b < 7; b++)
       extra_drop_aux[b] = drop_aux[b] - (capacitive_drop(7, 7'(1 << b)) - capacitive_drop(7, '0));
-    for (int b = 0; b < 7; b++)
-      extra_drop_fine[b] = (drop_fine[b] - capacitive_fine_drop(b)) / 2.0;
 
     vres = vref;
     charge_reservoir = reservoir_c * vref;
     aux_on = 0.0;
     raised_p = 0.0;
     raised_n = 0.0;
-    fine_p_up = '0;
-    fine_n_up = '0;
     range_bottom_p = 0.0;
     range_bottom_n = 0.0;
     cmp_p = 0;
@@ -356,20 +330,7 @@ module adc_model (
   always @(seg_p or seg_n or fine_p or fine_n or aux) begin
     if (!track) begin
       automatic bit apply = raised_p + raised_n == 0.0 && (seg_p != '0 || seg_n != '0);
-      automatic logic [6:0] rising_p = fine_p & ~fine_p_up;
-      automatic logic [6:0] rising_n = fine_n & ~fine_n_up;
       raise_bottoms(raised(seg_p, fine_p), raised(seg_n, fine_n), aux_capacitance(aux));
-      fine_p_up = fine_p;
-      fine_n_up = fine_n;
-      if (!apply && (rising_p | rising_n) != '0 && !ideal_reservoir) begin
-        for (int b = 0; b < 7; b++) begin
-          if (rising_p[b]) vres -= extra_drop_fine[b] * vres_start / vref;
-          if (rising_n[b]) vres -= extra_drop_fine[b] * vres_start / vref;
-        end
-        top_p = (charge_top_p + raised_p * vres) / total_c;
-        top_n = (charge_top_n + raised_n * vres) / total_c;
-        store();
-      end
       if (apply) begin
         automatic real extra = extra_drop_code[$countones(seg_n)];
         for (int b = 0; b < 7; b++)
@@ -386,8 +347,6 @@ module adc_model (
       raised_p = 0.0;
       raised_n = 0.0;
       aux_on = 0.0;
-      fine_p_up = '0;
-      fine_n_up = '0;
     end
   end
 

@@ -1,5 +1,5 @@
 # build, tables and runs of the real-number model around sar_ctrl
-source [file join [file dirname [info script]] .. tools trim_table.tcl]
+source [file join [file dirname [info script]] .. tools measure.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,7 +8,7 @@ namespace eval model {
         comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
         switch_a0 switch_a1 switch_a2 switch_a3
     }
-    foreach {name count} {fine_f 7 aux_f 7 drop_cleared_v 16 drop_aux_v 7 drop_fine_v 7 coarse_threshold_v 15} {
+    foreach {name count} {fine_f 7 aux_f 7 drop_cleared_v 16 drop_aux_v 7 coarse_threshold_v 15} {
         for {set i 0} {$i < $count} {incr i} { lappend keys ${name}_$i }
     }
     # the reservoir_recharge row's bound, since the parameter file carries no recharge time constant
@@ -98,19 +98,18 @@ proc model::convert {binary dir name params_path levels entries gains vcm option
     return $records
 }
 
-# aux entry of each coarse code that brings its drop nearest one common drop. As in the
-# converter's trim, the common drop steps down from the deepest cleared drop by a twentieth
-# of aux bit 0, and the shallowest whose spread lies within trim::spread_slack of the
-# smallest is taken.
+# aux entry of each coarse code that brings its drop nearest one common drop; the common
+# drop is the shallowest whose spread lies within 1 uV of the smallest
 proc model::trim_aux {params} {
     set cleared {}
     for {set c 0} {$c < 16} {incr c} { lappend cleared [dict get $params drop_cleared_v_$c] }
     set aux_drops {}
     for {set e 0} {$e < 128} {incr e} { lappend aux_drops [aux_drop $params $e] }
     set deepest [tcl::mathfunc::max {*}$cleared]
-    set candidates {}
-    for {set k 0} {$k <= 200} {incr k} {
-        set target [expr {$deepest + $k * [lindex $aux_drops 1] / 20.0}]
+    set best {}
+    set best_spread Inf
+    foreach offset [lrange $aux_drops 0 31] {
+        set target [expr {$deepest + $offset}]
         set entries {}
         set drops {}
         foreach drop $cleared {
@@ -127,12 +126,13 @@ proc model::trim_aux {params} {
             lappend entries $chosen
             lappend drops [expr {$drop + [lindex $aux_drops $chosen]}]
         }
-        lappend candidates [list $entries [measure::spread $drops]]
+        set spread [expr {[tcl::mathfunc::max {*}$drops] - [tcl::mathfunc::min {*}$drops]}]
+        if {$spread < $best_spread - 1e-6} {
+            set best_spread $spread
+            set best $entries
+        }
     }
-    set least [tcl::mathfunc::min {*}[lmap candidate $candidates { lindex $candidate 1 }]]
-    foreach candidate $candidates {
-        if {[lindex $candidate 1] <= $least + $trim::spread_slack} { return [lindex $candidate 0] }
-    }
+    return $best
 }
 
 # aux entries on the model's own drops: the drops of the parameter file are corrected by

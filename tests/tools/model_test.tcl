@@ -58,27 +58,6 @@ test trim_aux_order {a deeper code at the other end takes the smaller entry} -bo
     list [lindex [model::trim_aux $params] 0] [lindex [model::trim_aux $params] 15]
 } -result {10 18}
 
-# codes 1 to 15 at 40 mV and code 0 at 39.48 mV, with aux bit 0 at 0.47 mV and bit 1 at
-# 1 mV: entry 1 on code 0 leaves 50 uV of spread at the shallowest drop, entries 2 and 1 one
-# bit deeper leave 10 uV, which the shallowest is within 50 uV of; at 39.41 mV it is not
-proc slack_params {} {
-    set params [dict create]
-    for {set c 0} {$c < 16} {incr c} { dict set params drop_cleared_v_$c 0.040 }
-    dict set params drop_cleared_v_0 0.03948
-    foreach b {0 1 2 3 4 5 6} cost {0.00047 0.001 0.002 0.004 0.008 0.016 0.032} { dict set params drop_aux_v_$b $cost }
-    return $params
-}
-
-test trim_aux_shallowest {the shallowest drop within the slack of the least spread is taken} -body {
-    lrange [model::trim_aux [slack_params]] 0 2
-} -result {1 0 0}
-
-test trim_aux_least {a deeper drop that beats the shallowest by more than the slack is taken} -body {
-    set params [slack_params]
-    dict set params drop_cleared_v_0 0.03941
-    lrange [model::trim_aux $params] 0 2
-} -result {2 1 1}
-
 test slope {a known slope} -body {
     format %.3f [model::slope {0 1 2 3} {1 -1 -3 -5}]
 } -result -2.000
