@@ -129,6 +129,22 @@ proc characterise::drops {frames rows} {
     return $result
 }
 
+# the drops of codes 0 to 7 with codes 15 to 8 as their mirror images, because the sides are one
+# cell with mirrored codes and the input is mirrored too; the 16 codes of commit e7898d2 gave
+# mirror pairs within 2.6 uV at every corner. Every code, aux bit and fine bit must be there.
+proc characterise::mirrored {drops} {
+    for {set c 0} {$c < 8} {incr c} {
+        if {![dict exists $drops drop_cleared_v_$c]} { error "the drops runs give no code $c" }
+        dict set drops drop_cleared_v_[expr {15 - $c}] [dict get $drops drop_cleared_v_$c]
+    }
+    foreach name {aux fine} {
+        for {set b 0} {$b < 7} {incr b} {
+            if {![dict exists $drops drop_${name}_v_$b]} { error "the drops runs give no $name bit $b" }
+        }
+    }
+    return $drops
+}
+
 # what one corner's characterisation simulates: the cells, their capacitor geometries
 # and the frames of the two drops runs
 proc characterise::plan {header netlist} {
@@ -280,21 +296,14 @@ proc characterise::collect {plan work} {
     set wires [expr {[netlist::parasitic_on $reservoir vres] + 2 * [netlist::parasitic_on $side vres] + [netlist::parasitic_on $coarse_quantizer vres]}]
     dict set values reservoir_f [expr {$bank + $wire_scale * $wires}]
 
-    # reservoir drops; the first frame of each run warms up. Code 15 - c takes the drop of
-    # code c, because the sides are one cell with mirrored codes and the mirrored input; the
-    # 16 codes of commit e7898d2 gave mirror pairs within 2.6 uV at every corner.
+    # reservoir drops; the first frame of each run warms up
+    set measured [dict create]
     foreach run {drops_low drops_high} frames [list [lrange $frames_low 1 end] [lrange $frames_high 1 end]] {
         dict for {key drop} [drops $frames [params::frames [log [file join $work $run]] [llength $frames]]] {
-            if {![dict exists $values $key]} { dict set values $key $drop }
+            if {![dict exists $measured $key]} { dict set measured $key $drop }
         }
     }
-    for {set c 0} {$c < 8} {incr c} {
-        if {![dict exists $values drop_cleared_v_$c]} { error "the drops runs give no code $c" }
-        dict set values drop_cleared_v_[expr {15 - $c}] [dict get $values drop_cleared_v_$c]
-    }
-    for {set b 0} {$b < 7} {incr b} {
-        if {![dict exists $values drop_fine_v_$b]} { error "the drops runs give no fine bit $b" }
-    }
+    set values [dict merge $values [mirrored $measured]]
 
     # comparator
     set comparator [params::comparator [log [file join $work comparator]]]

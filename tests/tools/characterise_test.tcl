@@ -225,6 +225,26 @@ test drops_fine_with_aux {a fine bit in a frame with an aux entry fails} -body {
     characterise::drops {{7 0} {7 2 1}} {{1 0.901 0.050 0.0} {2 0.901 0.052 0.002}}
 } -returnCodes error -match glob -result {fine bit 1 is raised in a frame with aux entry 2}
 
+proc full_drops {} {
+    set drops [dict create]
+    for {set c 0} {$c < 8} {incr c} { dict set drops drop_cleared_v_$c [expr {0.028 + 0.003 * $c}] }
+    for {set b 0} {$b < 7} {incr b} { dict set drops drop_aux_v_$b 0.0016; dict set drops drop_fine_v_$b 0.0016 }
+    return $drops
+}
+
+test mirrored_known {code 15 - c takes the drop of code c} -body {
+    set drops [characterise::mirrored [full_drops]]
+    list [dict get $drops drop_cleared_v_15] [dict get $drops drop_cleared_v_8] [dict get $drops drop_cleared_v_0] [dict size $drops]
+} -result {0.028 0.049 0.028 30}
+
+test mirrored_missing_code {drops without code 3 fail} -body {
+    characterise::mirrored [dict remove [full_drops] drop_cleared_v_3]
+} -returnCodes error -result {the drops runs give no code 3}
+
+test mirrored_missing_fine {drops without fine bit 6 fail} -body {
+    characterise::mirrored [dict remove [full_drops] drop_fine_v_6]
+} -returnCodes error -result {the drops runs give no fine bit 6}
+
 test log_error {a run whose log holds an ngspice error fails} -body {
     file mkdir $dir/failed
     write_case failed/run.log "frame 1 0.9 0.02 0.0\nError: measure vs : no such vector"
