@@ -260,15 +260,36 @@ fix needs a multicycle exception checked in simulation and a selection prepared 
 of the last coarse decision (`doc/attempts/setup_slack.md`).
 
 **Model agreement on integer codes (model).** The model and the transistors differ by 0.605 LSB
-rms at typ (0.459 and 0.437 at slow and fast) on the 16 levels of `convert`, which sit anywhere in
-their code bins, so each converter's rounding enters the comparison (commit e2417c5,
+rms at typ (0.459 and 0.437 at slow and fast) on the 16 levels of `convert` (commit e2417c5). The
+levels sit anywhere in their code bins, so each converter's rounding enters the comparison, and
+the transistors' fine search ends up to 2.26 LSB from its own fractional code (level 0 at typ),
+which the model does not reproduce. Taking the converter's trim slack into the model's aux table
+brought typ to 0.515 LSB but its SFDR at slow to 67.42 dB, and the fine steps' driver charge
+(below) brought typ to 0.554 LSB, so both were taken back (commit f46d6f1,
 `doc/attempts/model_agreement.md`). The row stays open at typ.
 
-**Cost of the characterisation (model).** `model/characterise.tcl` takes 601 to 714 CPU-seconds a
+**Fine steps' driver charge left out of the model (model).** The transistors' reservoir falls by
+9 to 10 mV through the fine search at typ, the model's by about 3 mV, because each fine step also
+charges the gate of its 5 µm driver from the reservoir and the model gives it only its capacitor's
+charge. The characterisation measures that charge (`drop_fine_v_b`, 1.58 mV for the pair of
+fine bit 0 at typ). The model that took it (commit b56e3e6, parameters of commit 97e72ec)
+put the reservoir at the last comparison 0.26 to 0.54 mV below the transistors' at every level, but
+gave 56.05 dB of SNDR and 67.33 dB of SFDR at typ (`benches/model.tcl` with `MODEL_PARAMS`), so
+the `model` bench's sine figures are likely optimistic while the charge is left out. A model of
+when the charge lands within the fine cycle is needed before the model can take it.
+
+**Cost of the characterisation (model).** `model/characterise.tcl` took 601 to 714 CPU-seconds a
 corner, most of it the switch's sine at reltol 1e-4 (1e-3 left single held samples 1.5 mV off the
 fit at fast). The `convert` and `model` benches each characterise, and the planted model fault runs
 the model bench again, so the whole `.ci/run` took 270.6 CPU-minutes against 190
-(`doc/runs.md`, run times).
+(`doc/runs.md`, run times). The switch now fits 15 samples spread evenly over the sine instead of
+50, the comparator's loaded search runs at one common mode, the drops of codes 8 to 15 mirror
+those of 0 to 7, and the coarse search closes at 2 LSB from a first pair 5 mV either side. At typ
+the characterisation took 223 CPU-seconds against 441 for the former one on the same machine, and
+the parameters moved by less than their stated tolerances (commit 97e72ec, `doc/runs.md`,
+characterisation in fewer runs). The model's SFDR at typ moved by 0.43 dB on them, because the
+model's aux table takes the shallowest drop within 1 µV of the least spread, and the drops'
+changes of at most 2.2 µV (the mirrored codes and the new order of the frames) changed its entries.
 
 **A converter run without the co-simulation library.** A `convert` run after `make core netlists`
 alone stopped in its cleared pass with "measure ts: out of interval", because `make all` had not

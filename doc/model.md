@@ -68,13 +68,39 @@ key, an unreadable line or a missing file stops the run. The keys are:
 | `coarse_threshold_v_0` .. `coarse_threshold_v_14` | coarse thresholds referred to the differential input |
 | `switch_a0` .. `switch_a3` | held differential top-plate voltage against the differential input |
 
+The file also holds `drop_fine_v_0` .. `drop_fine_v_6`, the reservoir's fall over 4.8 ns when fine
+bit b rises on both sides 10 ns after apply of coarse code b. They describe the drivers' charge
+that the fine search takes from the reservoir, which the model leaves out
+(`doc/attempts/model_agreement.md`, attempt 3), and the model does not read them.
+
+## Characterisation
+
+`tclsh model/characterise.tcl CORNER OUTDIR [HEADER NETLIST]` runs six ngspice decks, two at a
+time, on the cells' netlists and the corner's header, and writes `OUTDIR/params.txt` with a comment
+line for each measurement. A run that ends with an ngspice error, a missing or garbled line or a
+failed search stops it.
+
+| run | what it simulates | CPU at typ |
+|---|---|---|
+| `capacitance` | ac currents of every cap_cmim geometry, a 1 fF wire load, and one side's top plate in hold at 0.89 V | 1.4 s |
+| `switch` | 15 held samples of a full-scale sine, 168 degrees apart on the sine after four warm-up frames, fitted by a cubic beside a delay on the input's slope | 44 s |
+| `comparator` | .noise and decision times at 0.86 and 0.92 V, and the bisection of the offset and of the loaded threshold at codes 0 and 15 at 0.89 V | 51 s |
+| `drops_low`, `drops_high` | the converter's blocks without the logic: cleared drops of codes 0 to 7, the aux bits on code 7 and the fine bits on codes 0 to 6, in 65 ns frames | 68 s |
+| `coarse` | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, brackets closed below 2 LSB from a first pair 5 mV either side | 59 s |
+
+Codes 8 to 15 take the cleared drops of codes 7 to 0, because the two sides are one cell with
+mirrored codes and inputs. The loaded search runs at one common mode, because 0.86 and 0.92 V gave
+the same thresholds and offset at all three corners. The CPU times are user plus system of
+`make characterise CORNER=typ` on commit 97e72ec (223 s in all; slow 321 s, fast 297 s), with
+other work on the machine. `doc/runs.md` compares the parameters with those of the former runs.
+
 ## Tables
 
 The model trims its own tables. The aux entry of each coarse code is the one that brings the
 code's drop nearest a common drop, which is the shallowest whose spread lies within 1 µV of the
 smallest. The drops are first those of the parameter file, then those of the model itself at the
 16 bin centres with the entries found so far, twice. The fine-gain entries come from a noiseless
-ramp of 321 levels a coarse code, 0.17 LSB apart,: each code's slope of output code against input is fitted and
+ramp of 321 levels a coarse code, 0.17 LSB apart. Each code's slope of output code against input is fitted and
 set against the slope through the bin centres, where the entry has no effect.
 
 ## Model bench

@@ -388,6 +388,78 @@ configuration's solver options.
 The loaded threshold changes sign at the fast corner, as the final residue's attempts found for
 the balance of the drivers.
 
+## Characterisation in fewer runs
+
+Commit 97e72ec cut the characterisation's simulation: the switch fits 15 samples of a sine at
+7/15 of 10 MHz, which fall on every 24 degrees of it, instead of 50 at 2007/4096; the comparator's
+decision run takes 5 ps steps and its loaded search runs at 0.89 V alone (0.86 and 0.92 V gave the
+same thresholds and offset at every corner of e7898d2); the drops of codes 8 to 15 mirror those of
+7 to 0, so two runs of nine 65 ns frames replace runs of 12 and 14 frames of 60 ns, and the cleared
+frames of codes 0 to 6 raise a fine bit after the reading; the coarse search closes its brackets
+below 2 LSB instead of 1 LSB, from a first pair 5 mV either side of its centre instead of 10 mV.
+
+`make characterise CORNER=CORNER` on commit 97e72ec, and on commit 076a058 (the characterisation of
+e7898d2) at typ, one corner at a time with other work on the machine; user plus system CPU of the
+ngspice runs, in seconds:
+
+| run | typ, 076a058 | typ | slow | fast |
+|---|---|---|---|---|
+| `switch` | 178.0 | 44.1 | 82.8 | 61.0 |
+| `comparator` | 95.0 | 50.9 | 59.7 | 55.7 |
+| `drops_low` and `drops_high` | 106.5 | 67.8 | 97.9 | 81.9 |
+| `coarse` (probe runs) | 59.6 (63) | 59.2 (53) | 78.2 (58) | 95.7 (74) |
+| `capacitance` | 1.7 | 1.4 | 2.2 | 2.5 |
+| all | 440.9 | 223.4 | 320.7 | 296.7 |
+| wall time | 4 min 44 s | 2 min 12 s | 3 min 15 s | 2 min 39 s |
+
+In the clean-clone CI run of e7898d2, under heavier load, the same characterisation took 554 and
+571 CPU-seconds at typ (`convert` and `model`), 621 and 650 at slow and 583 and 622 at fast. The
+076a058 run at typ gave that CI run's parameters to the last digit. The slow and fast corners of
+commit 076a058 were not run again on this machine.
+
+The parameters of 97e72ec against those of the CI run of e7898d2 at the same corner:
+
+| parameters | typ | slow | fast | tolerance |
+|---|---|---|---|---|
+| capacitances, `comparator_offset_v`, `comparator_threshold_v` | unchanged | unchanged | unchanged | |
+| `drop_cleared_v_*`, `drop_aux_v_*` | 2.2 µV at most | 2.4 µV | 2.7 µV | 5 µV |
+| `comparator_noise_v` | −0.08 % | −0.02 % | −0.16 % | 1 % |
+| `comparator_delay_s` | −0.8 ps | 0.0 ps | −1.2 ps | 1 % |
+| `coarse_threshold_v_*` | 1.64 mV (0.90 LSB) at most | 1.91 mV (1.04 LSB) | 1.62 mV (0.88 LSB) | 1.5 LSB, the two brackets' half widths |
+| `switch_a1` | +1.2·10⁻⁵ | +0.9·10⁻⁵ | +2.7·10⁻⁵ | 5·10⁻⁵ |
+| `switch_a3` | +0.75 % | +0.59 % | +0.49 % | 2 % |
+| `switch_a0`, `switch_a2` | 3.6 µV, −6.5·10⁻⁶ V⁻¹ | 0.3 µV, −0.2·10⁻⁶ V⁻¹ | 1.5 µV, −2.3·10⁻⁶ V⁻¹ | 10 µV, 10⁻⁵ V⁻¹ |
+
+The switch fit leaves 26.7, 21.6 and 25.3 µV rms at typ, slow and fast (30, 25 and 28 µV with 50
+samples). Its residuals follow the input smoothly rather than scatter, so fewer samples placed over
+the whole sine give the same cubic. Four warm-up frames were kept: a run with one warm-up frame
+put the sample of the second frame 68 µV off the fit at fast, against at most 48 µV for the later
+ones.
+
+The `fine` drops of the pair of fine bits, which the model does not read, are 1.58, 1.70, 1.97,
+1.95, 2.48, 3.54 and 5.37 mV at typ (bits 0 to 6), 1.39 to 5.15 mV at slow and 1.83 to 5.66 mV at
+fast.
+
+The model bench of commit 076a058 (`benches/model.tcl` with `MODEL_PARAMS` naming the parameter
+file, as `make model` runs it) on the parameters of each characterisation:
+
+| figure | typ, e7898d2 | typ, 97e72ec | slow, e7898d2 | slow, 97e72ec | fast, e7898d2 | fast, 97e72ec |
+|---|---|---|---|---|---|---|
+| `sndr_db` | 58.21 | 58.22 | 58.23 | 58.25 | 58.41 | 58.38 |
+| `sfdr_db` | 70.12 | 70.55 | 69.61 | 69.83 | 73.48 | 73.44 |
+| `sfdr_gain_db` | 26.98 | 27.41 | 26.43 | 26.63 | 30.32 | 30.28 |
+
+`signoff sim signoff/adc.toml model --corner typ` on commit f6b54b1 characterised the blocks in
+225.6 CPU-seconds with the same parameters as the hand run and gave the same 58.22, 70.55 and
+27.41 dB, in 4 min 10 s of CPU (user plus system) and 2 min 33 s of wall time for the whole bench.
+
+The 0.43 dB at typ come from the model's aux table, which takes the shallowest drop within 1 µV of
+the least spread: with the drops of e7898d2 and the other parameters of 97e72ec the bench gave
+58.23, 70.01 and 26.87 dB, and its entries for codes 0 to 7 were 95 96 69 46 38 28 15 24 instead
+of 109 98 76 54 39 29 28 25. On the same model, `model/convert_levels.tcl` gives a `model_rms_lsb`
+of 0.581, 0.459 and 0.437 LSB at typ, slow and fast on the new parameters against the transistors'
+codes of that CI run (0.605, 0.459 and 0.437 on its own parameters).
+
 ## Bootstrap switch after the turn-on change
 
 The block bench of the switch (run by hand as `make blocks` runs it) and
