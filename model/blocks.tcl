@@ -58,7 +58,7 @@ proc blocks::bin_centre {code} {
 
 # the converter's analog blocks driven without the logic: each frame tracks its code's bin
 # centre for 30 ns, samples, runs the coarse quantizer's switches down the code's path and
-# applies the code with an aux entry. The reservoir is read 9.8 ns after apply; a frame that
+# applies the code with an aux entry. The reservoir is read 9.8 ns after apply. A frame that
 # names a fine bit then raises that bit on both sides, and the reservoir is read again 4.8 ns
 # later, where the next frame's track begins. frames is a list of code, aux entry and optional
 # fine bit, the first of them a warm-up frame.

@@ -130,8 +130,8 @@ proc characterise::drops {frames rows} {
 }
 
 # the drops of codes 0 to 7 with codes 15 to 8 as their mirror images, because the sides are one
-# cell with mirrored codes and the input is mirrored too; the 16 codes of commit e7898d2 gave
-# mirror pairs within 2.6 uV at every corner. Every code, aux bit and fine bit must be there.
+# cell with mirrored codes and mirrored inputs. The 16 codes of commit e7898d2 gave mirror pairs
+# within 2.6 uV at every corner. Every code, aux bit and fine bit must be there.
 proc characterise::mirrored {drops} {
     for {set c 0} {$c < 8} {incr c} {
         if {![dict exists $drops drop_cleared_v_$c]} { error "the drops runs give no code $c" }
@@ -179,8 +179,8 @@ proc characterise::plan {header netlist} {
 # slow corner neither the output stage nor a half-supply split had come by 2.3 ns for probes
 # within about 1 lsb of a threshold. Probes keep 1 lsb from the expected flip and the
 # bracket closes below 2 lsb, which the 32r step covers many times over. The first pair
-# lies 5 mV either side instead of 10 mV, because neighbouring thresholds' errors differ
-# by less than 2 lsb, so the flip mostly lies inside it and the bracket closes sooner.
+# lies 5 mV either side instead of 10 mV, because the flip then mostly lies inside it: at
+# typ the 15 thresholds took 53 probe runs against 60 with 10 mV.
 proc characterise::coarse_deck {text header netlist} {
     set text [blocks::with_includes $text $header $netlist]
     if {![regsub -line "^\\.include [string map {. \\.} $header]\$" $text "&\n.options method=gear reltol=1e-4" text]} {

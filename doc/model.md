@@ -91,8 +91,9 @@ failed search stops it.
 Codes 8 to 15 take the cleared drops of codes 7 to 0, because the two sides are one cell with
 mirrored codes and inputs. The loaded search runs at one common mode, because 0.86 and 0.92 V gave
 the same thresholds and offset at all three corners. The CPU times are user plus system of
-`make characterise CORNER=typ` on commit 97e72ec (223 s in all; slow 321 s, fast 297 s), with
-other work on the machine. `doc/runs.md` compares the parameters with those of the former runs.
+`make characterise CORNER=typ` on commit 97e72ec with other work on the machine, 223 s in all
+(321 s at slow and 297 s at fast). `doc/runs.md` compares the parameters with those of the former
+runs.
 
 ## Tables
 

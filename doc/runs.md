@@ -390,13 +390,18 @@ the balance of the drivers.
 
 ## Characterisation in fewer runs
 
-Commit 97e72ec cut the characterisation's simulation: the switch fits 15 samples of a sine at
-7/15 of 10 MHz, which fall on every 24 degrees of it, instead of 50 at 2007/4096; the comparator's
-decision run takes 5 ps steps and its loaded search runs at 0.89 V alone (0.86 and 0.92 V gave the
-same thresholds and offset at every corner of e7898d2); the drops of codes 8 to 15 mirror those of
-7 to 0, so two runs of nine 65 ns frames replace runs of 12 and 14 frames of 60 ns, and the cleared
-frames of codes 0 to 6 raise a fine bit after the reading; the coarse search closes its brackets
-below 2 LSB instead of 1 LSB, from a first pair 5 mV either side of its centre instead of 10 mV.
+Commit 97e72ec cut the characterisation's simulation:
+
+- The switch fits 15 samples of a sine at 7/15 of 10 MHz, which fall on every 24 degrees of it,
+  instead of 50 at 2007/4096 of 10 MHz.
+- The comparator's decision run takes 5 ps steps instead of 2 ps, and its loaded search runs at
+  0.89 V alone, because 0.86 and 0.92 V gave the same thresholds and offset at every corner of
+  e7898d2.
+- The drops of codes 8 to 15 are those of codes 7 to 0, so two runs of nine 65 ns frames replace
+  runs of 12 and 14 frames of 60 ns. The cleared frames of codes 0 to 6 raise a fine bit after
+  their reading.
+- The coarse search closes its brackets below 2 LSB instead of 1 LSB, from a first pair 5 mV
+  either side of its centre instead of 10 mV.
 
 `make characterise CORNER=CORNER` on commit 97e72ec, and on commit 076a058 (the characterisation of
 e7898d2) at typ, one corner at a time with other work on the machine; user plus system CPU of the
@@ -452,6 +457,10 @@ file, as `make model` runs it) on the parameters of each characterisation:
 `signoff sim signoff/adc.toml model --corner typ` on commit f6b54b1 characterised the blocks in
 225.6 CPU-seconds with the same parameters as the hand run and gave the same 58.22, 70.55 and
 27.41 dB, in 4 min 10 s of CPU (user plus system) and 2 min 33 s of wall time for the whole bench.
+
+With `tests/faults/cdac_side_c32r_count.patch` applied to a copy of commit 38b0a71, `make model`
+characterised the faulty side and gave 44.98 dB of SNDR and 55.15 dB of SFDR at typ, so the
+`sndr` row still catches the planted fault.
 
 The 0.43 dB at typ come from the model's aux table, which takes the shallowest drop within 1 µV of
 the least spread: with the drops of e7898d2 and the other parameters of 97e72ec the bench gave
