@@ -33,8 +33,8 @@ than the transistors' (841.3 mV against 848.2 mV), with aux entries 95 96 69 46 
 against 88 58 31 33 13 9 8 4 for codes 0 to 7. `model::trim_aux` was changed to step its common
 drop down from the deepest cleared drop in twentieths of aux bit 0 and to take the shallowest
 within `trim::spread_slack` of the least spread, as the converter's trim does. On the block
-parameters alone the model then chose the converter's entries exactly at typ and fast, and
-90 61 46 35 15 11 9 5 against 97 73 52 30 21 11 9 6 at slow.
+parameters of e7898d2 alone the model then chose the converter's entries exactly at typ and fast,
+and 90 61 46 35 15 11 9 5 against 97 73 52 30 21 11 9 6 at slow.
 
 | corner | `model_rms_lsb`, parameters of e7898d2 | `model_rms_lsb`, parameters of 97e72ec | model SFDR, dB |
 |---|---|---|---|
