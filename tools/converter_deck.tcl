@@ -203,12 +203,14 @@ proc deck::write_part {dir part header netlist writes options} {
 
 # per-conversion records: sample time, coarse code, fine decisions, code, reservoir
 # (as offsets from vref) at the sample, after apply and at the end, and the top-plate
-# difference before and after the last fine step
+# difference before and after the last fine step. The top plates are read 0.1 ns ahead of the
+# strobe of the comparison that follows, because the routed strobe and track edges differ by up
+# to 0.9 ns and a reading after the strobe catches its kickback.
 proc deck::measurements {} {
     variable conversions
     variable vref
     return [string map [list @N@ $conversions @VREF@ $vref] {.control
-save v(track) v(code) v(coarse) v(fine_n) v(fine_p) v(xadc.vres) v(xadc.top_p) v(xadc.top_n) i(vdd_src) i(vref_src)
+save v(track) v(clk_cmp) v(code) v(coarse) v(fine_n) v(fine_p) v(xadc.vres) v(xadc.top_p) v(xadc.top_n) i(vdd_src) i(vref_src)
 run
 let k = 0
 while k < @N@
@@ -217,8 +219,12 @@ while k < @N@
   let t1 = ts + 4.5n
   let t2 = ts + 29.8n
   let t3 = ts + 69.8n
-  let t4 = ts + 62.4n
-  let t5 = ts + 67.4n
+  let from4 = ts + 61n
+  let from5 = ts + 66n
+  meas tran strobe4 when v(clk_cmp)=0.6 rise=1 td=$&from4
+  meas tran strobe5 when v(clk_cmp)=0.6 rise=1 td=$&from5
+  let t4 = strobe4 - 0.1n
+  let t5 = strobe5 - 0.1n
   let t6 = ts + 80n
   meas tran vs find v(xadc.vres) at=$&t1
   meas tran va find v(xadc.vres) at=$&t2

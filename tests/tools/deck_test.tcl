@@ -222,6 +222,13 @@ test routed_too_short {a delay below the co-simulation's own fails} -body {
     deck::routed_outputs $bench $dir/short.txt typ
 } -returnCodes error -match glob -result {*shorter than the co-simulation's own*}
 
+test readings_before_strobes {the top plates are read 0.1 ns ahead of the strobes after 61 and 66 ns} -body {
+    set text [deck::measurements]
+    list [regexp -all {meas tran strobe[45] when v\(clk_cmp\)=0.6 rise=1 td=} $text] \
+        [regexp {let t4 = strobe4 - 0.1n} $text] [regexp {let t5 = strobe5 - 0.1n} $text] \
+        [regexp {let from4 = ts \+ 61n} $text] [regexp {let from5 = ts \+ 66n} $text]
+} -result {2 1 1 1 1}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -342,3 +342,12 @@ e7898d2 took 270.6 CPU-minutes. `tools/once.tcl` now keeps the first caller's ou
 signoff run's folder (`shared/NAME`), and later callers of the same name in that run wait for it
 and print it: the characterisation is named by its corner and a hash of the header and netlist, and
 the flow once a run.
+
+**Top-plate readings after the strobe (convert).** With the routed port delays in the deck, the
+`convert` bench stopped at fast with "last fine step moved the top plates the wrong way": its
+readings of the top plates before and after the last fine step were fixed at 62.4 and 67.4 ns after
+the fall of `track`, 0.1 ns ahead of the strobes when both edges leave the logic at once, but the
+routed `track` trails the clock by 0.61 to 1.45 ns and the strobe by only 0.22 to 0.52 ns. Both
+readings then fell after their strobes and caught the comparator's kickback (a hand run of the
+failing part at fast, commit c94d53a). The readings are now taken 0.1 ns ahead of each strobe's
+own rise.
