@@ -80,6 +80,11 @@ time, on the cells' netlists and the corner's header, and writes `OUTDIR/params.
 line for each measurement. A run that ends with an ngspice error, a missing or garbled line or a
 failed search stops it.
 
+Within one `signoff run` or `signoff sim`, the `convert` and `model` benches at the same corner
+share one characterisation. Each calls it through `tools/once.tcl` under a name made of the corner
+and a hash of the header and the netlist, so the first caller runs it into the run folder's
+`shared/NAME/params` and the other waits for it and reads the same file.
+
 | run | what it simulates | CPU at typ |
 |---|---|---|
 | `capacitance` | ac currents of every cap_cmim geometry, a 1 fF wire load, and one side's top plate in hold at 0.89 V | 1.4 s |

@@ -781,8 +781,28 @@ A deck written by `deck::write` at typ with four conversions and the tables clea
 commit 46b8dfe, one ngspice run of 2 min 50 s) converted the two warm-up levels to 473 and the
 first two levels to 24 and 80. After the fall of `track` at the sample edge, `cclk` rose 1.782 ns
 later, `seg_p[0]` 19.939 ns later and `clk_cmp` 31.909 ns later, which are 2.5, 20 and 32.5 ns plus
-each group's typical rise less the typical fall of `track`. The whole `convert` bench has not been
-run with the delays.
+each group's typical rise less the typical fall of `track`.
+
+The whole `convert` bench with the delays, at each corner (`signoff sim signoff/adc.toml convert
+--corner CORNER --out build/sim_CORNER` on commit 221dbce, the three corners at once on 8 cores),
+against the clean-clone CI run of commit e7898d2 without them:
+
+| figure | typ | slow | fast | without the delays (typ, slow, fast) |
+|---|---|---|---|---|
+| `vres_spread_mv` | 0.1474 | 0.1249 | 0.0809 | 0.171, 0.133, 0.097 |
+| `code_error_lsb` | 0.985 | 1.501 | 0.505 | 1.23, 0.90, 0.51 |
+| `levels_converted` | 16 | 16 | 16 | 16, 16, 16 |
+| `span_vpp` | 1.8390 | 1.8352 | 1.8223 | 1.844, 1.848, 1.822 |
+| `p_analog_uw` | 35.36 | 31.24 | 43.17 | 35.2, 30.4, 43.1 |
+| `model_rms_lsb` | 0.505 | 0.829 | 0.437 | 0.605, 0.459, 0.437 |
+| `final_residue_lsb` | 1.931 | 1.903 | 1.254 | 3.16, 1.72, 1.31 |
+| CPU-minutes (user plus system) | 37.7 | 39.0 | 38.1 | |
+
+The code error at slow misses its 1.5 LSB by 0.001 LSB (`doc/attempts/code_error.md`). The
+earlier runs with the delays (commit c94d53a at typ and fast, commit a19bfe0 at slow) read the top
+plates at fixed times after the fall of `track`, which put both readings after their strobes
+(design notes, "Top-plate readings after the strobe"). Their residues are not comparable with
+these, and the run at fast stopped on them.
 
 ### Logic after the change
 
