@@ -1,5 +1,6 @@
 # build, tables and runs of the real-number model around sar_ctrl
 source [file join [file dirname [info script]] .. tools measure.tcl]
+source [file join [file dirname [info script]] .. tools once.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -44,7 +45,18 @@ proc model::build {dir {top model_tb}} {
     file mkdir $dir
     set sources [list [file join $root model $top.sv] [file join $root model adc_model.sv] [file join $root rtl sar_ctrl.sv]]
     set log [file join $dir verilator.log]
-    if {[catch {exec verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+
+    # the benches of one signoff run share one build of the same sources
+    set command {}
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set name model-$top-[once::content_key $sources]
+        set shared [once::folder $::env(SIGNOFF_DIR) $name]
+        if {$shared ne ""} {
+            set dir [file join $shared obj]
+            set command [list tclsh [file join $root tools once.tcl] $name --]
+        }
+    }
+    if {[catch {exec {*}$command verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
             -CFLAGS -O1 --Mdir $dir --top-module $top {*}$sources -o $top >& $log} message]} {
         error "verilator failed, see $log: $message"
     }

@@ -185,7 +185,8 @@ proc deck::write_part {dir part header netlist writes options} {
     set bench [read $file]
     close $file
     set bench [routed_outputs $bench [file join $root flow port_delays.txt] $::env(SIGNOFF_CORNER)]
-    set stop [expr {40e-9 + $conversions * $period + 5e-9}]
+    # the last code is read 80 ns after its sample, which the routed track edge delays by up to 1.5 ns
+    set stop [expr {40e-9 + ($conversions - 1) * $period + 90e-9}]
 
     set file [open [file join $dir converter.sp] w]
     puts $file "converter pass\n.include $header\n.include $netlist\n.include $root/spice/adc_top.spice\n"
