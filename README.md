@@ -34,17 +34,18 @@ at the same corner give. Each figure names the run that made it and its source.
 
 | figure | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| reservoir spread after apply, trimmed | at most 0.5 mV | 0.171 mV | 0.133 mV | 0.097 mV | schematic | `convert` |
-| reservoir spread after apply, tables cleared | printed beside it | 22.17 mV | 22.11 mV | 22.23 mV | schematic | `convert` |
-| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.23 LSB | 0.90 LSB | 0.51 LSB | schematic | `convert` |
+| reservoir spread after apply, trimmed | at most 0.5 mV | 0.147 mV | 0.125 mV | 0.081 mV | schematic | `convert` |
+| reservoir spread after apply, tables cleared | printed beside it | 22.18 mV | 22.14 mV | 22.29 mV | schematic | `convert` |
+| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 0.985 LSB | 1.501 LSB | 0.505 LSB | schematic | `convert`, open at slow |
 | levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | schematic | `convert` |
-| span of the 10-bit code | 1.8 Vpp converted (levels at ±903.5 mV) | 1.844 Vpp | 1.848 Vpp | 1.822 Vpp | schematic | `convert` |
-| analog and reference power | at most 300 µW at typ | 35.2 µW | 30.4 µW | 43.1 µW | schematic | `convert` |
-| model against transistors, DC code errors | at most 0.5 LSB rms | 0.605 LSB | 0.459 LSB | 0.437 LSB | model and schematic | `convert`, open |
-| residue before the final comparison | at most 1.25 LSB (own row) | 3.16 LSB | 1.72 LSB | 1.31 LSB | schematic | `convert`, open |
-| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 58.21 dB | 58.23 dB | 58.41 dB | model | `model` |
-| SFDR, the same sine | at least 68 dB | 70.12 dB | 69.61 dB | 73.48 dB | model | `model` |
-| SFDR gain of the stabilization | at least 12 dB (stretch) | 26.98 dB | 26.43 dB | 30.32 dB | model | `model` |
+| span of the 10-bit code | 1.8 Vpp converted (levels at ±903.5 mV) | 1.839 Vpp | 1.835 Vpp | 1.822 Vpp | schematic | `convert` |
+| analog and reference power | at most 300 µW at typ | 35.4 µW | 31.2 µW | 43.2 µW | schematic | `convert` |
+| model against transistors, DC code errors | at most 0.5 LSB rms | 0.505 LSB | 0.829 LSB | 0.437 LSB | model and schematic | `convert`, open |
+| residue before the final comparison | at most 1.25 LSB (own row) | 1.931 LSB | 1.903 LSB | 1.254 LSB | schematic | `convert`, open |
+| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 58.22 dB | 58.25 dB | 58.38 dB | model | `model` |
+| SFDR, the same sine | at least 68 dB | 70.55 dB | 69.83 dB | 73.44 dB | model | `model` |
+| SFDR gain of the stabilization | at least 12 dB (stretch) | 27.41 dB | 26.63 dB | 30.28 dB | model | `model` |
+| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 0.893 LSB, −0.676 to 0.720 LSB, 10 | | | model | `model` |
 | largest terminal pair in the bootstrap switch, margin to the supply | at least 0 (own row) | −28.5 mV | −42.1 mV | −20.1 mV | schematic | `switch_stress`, open |
 | reservoir recharge time constant | at most 6 ns (own row) | 3.99 ns | 4.79 ns | 3.23 ns | schematic | `reservoir_recharge` |
 | conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | schematic | `startup` |
@@ -58,17 +59,17 @@ at the same corner give. Each figure names the run that made it and its source.
 | routing violations of the logic | 0 | 0 | | | routed | `flow` |
 | logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.2 mW | | | routed | `flow` |
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit e7898d2 (`doc/runs.md`, run
+Every figure comes from the whole `.ci/run` on a clean clone of commit 94d6b1c (`doc/runs.md`, run
 times), which ended SIGNOFF OPEN for `signoff/adc.toml`, with every failed item in
-`signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The rows of `logic` and `flow`
-come from `signoff sim signoff/adc.toml logic --corner typ` and `signoff sim signoff/adc.toml flow
---corner typ` on commit 46b8dfe, after the controller's change for setup. The specification asks for the
-reservoir spread on the extracted core; it stands on the schematic here, because on the drawn side
-the converter's span falls below full scale (`doc/attempts/core_in_converter.md`), and that item
-is open. Open rows stand in `signoff/pending` with their reasons, and each missed limit has its
-attempts in `doc/attempts/`. `doc/datasheet.md` gives the same figures with the pins, the table
-port and the frame, and `doc/runs.md` the per-level tables, the run times, the crossed corners, the
-mismatch runs and the drawn side's runs in the converter.
+`signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The converter benches delay the
+logic's outputs by the routed controller's port delays at the matching Liberty corner
+(`flow/port_delays.txt`). The specification asks for the reservoir spread on the extracted core;
+it stands on the schematic here, because on the drawn side the converter's span falls below full
+scale (`doc/attempts/core_in_converter.md`), and that item is open. Open rows stand in
+`signoff/pending` with their reasons, and each missed limit has its attempts in `doc/attempts/`.
+`doc/datasheet.md` gives the same figures with the pins, the table port and the frame, and
+`doc/runs.md` the per-level tables, the run times, the crossed corners, the mismatch runs and the
+drawn side's runs in the converter.
 
 ## Commands
 

@@ -8,7 +8,7 @@ the reservoir the same for every code, so the reference needs neither a fast buf
 decoupling capacitor. Full scale is 1.8 Vpp differential at 0.6 V common mode.
 
 This sheet was written by `make datasheet` from the last `signoff run` of `signoff/adc.toml` and
-`signoff/cdac_side.toml` in `build/signoff`, on commit e7898d2. Each figure names its source: the
+`signoff/cdac_side.toml` in `build/signoff`, on commit 94d6b1c. Each figure names its source: the
 transistor-level converter on the cells' schematic netlists with estimated wire loads
 (schematic), the extracted layout of the drawn DAC side (layout), or the real-number model
 (model).
@@ -54,25 +54,25 @@ Rows of the specification and of the project's own configuration. A row marked o
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.1706 | 0.1325 | 0.0972 | schematic | met |
-| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 22.1741 | 22.1072 | 22.231 | schematic | stretch, printed |
-| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 1.23 | 0.903 | 0.505 | schematic | met |
+| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.1474 | 0.1249 | 0.0809 | schematic | met |
+| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 22.1812 | 22.1397 | 22.2895 | schematic | stretch, printed |
+| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 0.985 | 1.501 | 0.505 | schematic | open |
 | DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors, typical | at least 16 | 16.0 |  |  | schematic | met |
 | DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors | at least 16 | 16.0 | 16.0 | 16.0 | schematic | met |
-| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 35.22 |  |  | schematic | met |
+| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 35.36 |  |  | schematic | met |
 | Conversions from a cold start until the reservoir ends within 0.5 mV of its steady voltage, transistors | at most 4 | 2.0 | 2.0 | 1.0 | schematic | met |
 | Largest major-transition DNL, every one of 20 mismatch seeds, DAC bench on the schematic | at most 0.7 LSB | 0.2982 |  |  | schematic | met |
-| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 58.21 | 58.23 | 58.41 | model on parameters from the schematic | met |
-| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 70.12 | 69.61 | 73.48 | model on parameters from the schematic | met |
-| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 26.98 | 26.43 | 30.32 | model on parameters from the schematic | stretch, printed |
-| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.605 | 0.459 | 0.437 | schematic | open |
+| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 58.22 | 58.25 | 58.38 | model on parameters from the schematic | met |
+| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 70.55 | 69.83 | 73.44 | model on parameters from the schematic | met |
+| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 27.41 | 26.63 | 30.28 | model on parameters from the schematic | stretch, printed |
+| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.505 | 0.829 | 0.437 | schematic | open |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0.0 |  |  | RTL around the model | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0.0 |  |  | RTL around the model | met |
-| Worst setup slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | -0.9033 |  |  | routed logic | open |
-| Worst hold slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | 0.0046 |  |  | routed logic | met |
+| Worst setup slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | -0.3189 |  |  | routed logic | open |
+| Worst hold slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | 0.0859 |  |  | routed logic | met |
 | Routing violations of the logic after detailed routing | at most 0 | 0.0 |  |  | routed logic | met |
-| Logic power of the routed controller at 200 MHz, reported apart from the analog power | printed | 11224.9 | 11224.9 | 11224.9 | routed logic | stretch, printed |
-| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 3.159 | 1.717 | 1.312 | schematic | open |
+| Logic power of the routed controller at 200 MHz, reported apart from the analog power | printed | 11220.42 | 11220.42 | 11220.42 | routed logic | stretch, printed |
+| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 1.931 | 1.903 | 1.254 | schematic | open |
 | Recharge time constant of the reservoir through its switch and the reference pin's 100 ohm, so that 5 tau fit the 30 ns track window, schematic | at most 6 ns | 3.99469 | 4.78659 | 3.23268 | schematic | met |
 | Supply less the largest voltage across any terminal pair of any device in the bootstrap switch (gate, drain and source pairs, and the bulk pairs of devices in a well) over track and hold frames with full-scale steps, schematic | at least 0 mV | -28.5 | -42.1 | -20.1 | schematic | open |
 | The same margin at 1.08 V and 85 C at every corner, where the lower cascode of the gate discharge once went 65 mV over the supply, schematic | at least 0 mV | -28.4 | -33.5 | -22.0 | schematic | open |
@@ -80,6 +80,20 @@ Rows of the specification and of the project's own configuration. A row marked o
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, passives wcs) and fast
 (ff, 1.32 V, 85 C, passives bcs).
+
+## Static linearity
+
+The model's static linearity at typ comes from a code-density test, a rising ramp beyond both
+ends of full scale at 128 levels a 1.8 Vpp LSB, converted with the trimmed tables and the
+model's noise on (seed 11). DNL is each inner code's width against the mean width of codes 1 to
+1022, and INL is each code's lower transition about the line through the first and last
+transitions. A missing code has a DNL of −1 LSB.
+
+| figure | typ | source | run |
+|---|---|---|---|
+| DNL, smallest to largest | -1.000 to +0.893 LSB | model | `model` at typ, last `signoff run` |
+| INL about the endpoint line, smallest to largest | -0.676 to +0.720 LSB | model | `model` at typ, last `signoff run` |
+| missing codes | 10 | model | `model` at typ, last `signoff run` |
 
 ## Budget
 
@@ -123,3 +137,5 @@ top-plate device load is an estimate of 40.0 fF
 ![Reservoir after apply per coarse code, tables cleared and trimmed, typ](reservoir.png)
 
 ![Spectrum of the model with a near-Nyquist full-scale sine, typ](spectrum.png)
+
+![Static linearity of the model, typ](linearity.png)

@@ -64,26 +64,36 @@ The levels at the typical corner, as `make typ` prints them. The outer levels li
 
 ## Run times
 
-`.ci/run` on a clean clone of commit e7898d2, with an empty HOME and nothing beside the clone, on
-8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (14 of 19 spec items passed, every failed item in
-`signoff/pending`, faults 3 of 3 caught) and `signoff/cdac_side.toml` SIGNOFF PASS. `time` gave
-50 min 21 s of wall time and 268 min 21 s user plus 2 min 15 s system, 270.6 CPU-minutes. That is
-over the 190 CPU-minutes and the 35 minutes set for this work: the model's characterisation runs in
-front of the model bench and beside each trim, about 10 CPU-minutes a corner six times over, the
-planted model fault runs the model bench at three corners again, and the stock flow takes about
-12.5 CPU-minutes. The specification check took 2,071 s and the faults 902 s.
+`.ci/run` on a clean clone of commit 94d6b1c, with an empty HOME and nothing beside the clone, on
+8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (13 of 19 spec items passed, the six failed items
+all in `signoff/pending`, faults 3 of 3 caught) and `signoff/cdac_side.toml` SIGNOFF PASS. `time`
+gave 32 min 53 s of wall time and 208 min 0 s user plus 1 min 12 s system, 209.2 CPU-minutes. The
+wall time is within the 35 minutes set for this work, the CPU time is over its 190 CPU-minutes. The
+specification check took 1,481 s and the faults 435 s.
 
-The share of each bench, from its own `time signoff sim` run (user plus system) where one was
-timed; the runs shared the machine with up to 14 ngspice processes, which inflates them against
-an idle machine:
+Four changes brought the whole run from the 270.6 CPU-minutes and 50 min 21 s of commit e7898d2
+to this. `tools/once.tcl` lets the benches of one signoff run share a result: `convert` and `model`
+at the same corner share one characterisation, the three corners of `flow` (which the stretch row
+on the logic's power asks for) share one routed block, and the benches share one Verilator build of
+the model. The characterisation itself went from about 600 to 220 to 320 CPU-seconds a corner
+(`doc/model.md`). Each converter pass runs its 16 levels as two ngspice runs side by side, each
+after its own two warm-up conversions, which simulates 20 conversions a pass instead of 18 and
+halves the pass's wall time, and the passes simulate each group of parallel unit capacitors as one instance, which gives
+the same figures to the printed digit in 23 % less CPU (`convert` at typ on commit 93a5315 against
+commit 2100644's split passes: 33.3 against 43.3 CPU-minutes). A clean-clone run of commit 2ab65ac,
+before the shared model build and the shorter parts, took 30 min 9 s and 192.3 CPU-minutes (user
+190 min 54 s plus system 1 min 23 s), the specification check 1,348 s and the faults 408 s.
+
+The share of each bench, from its own `time signoff sim` run (user plus system); the runs shared
+the machine with other work, which inflates them against an idle machine:
 
 | bench | CPU-minutes | run |
 |---|---|---|
-| `convert`, typ, three passes, the characterisation and the model on the 16 levels | 47.1 | commit e2417c5 |
-| `convert`, one corner, three passes without the model (earlier) | 35.6 to 36.9 | commit 2c71386 |
-| `model`, one corner: characterisation 10.0 to 11.9, the model about 0.4 | 10.4 to 12.3 | commit e2417c5 |
-| `model`, typ, with the code-density ramp: characterisation 7.4, the model 0.45 | 7.9 | commit 6a0004d |
-| `flow`, once | 9.8 (12.5 on commit 87c2e9b) | commit 46b8dfe |
+| `convert`, one corner, three passes with the routed port delays, the characterisation and the model on the 16 levels | 37.7 to 41.4 | typ, slow and fast, commit 221dbce; slow, commit 94d6b1c |
+| `model`, typ, characterisation included (shared with `convert` in a whole run) | 5.3 | commit 94d6b1c |
+| the characterisation alone, one corner | 3.7 to 5.4 | commit 97e72ec |
+| Verilator build of the model, once a run | 0.5 | commit 94d6b1c |
+| `flow`, once a run | 9.8 | commit 46b8dfe |
 | `logic`, once | about 1 | commit 8e25950 |
 | `startup`, one corner (five conversions) | 3.1 | fast, commit 75f4873 |
 | `dac_dnl`, 20 seeds at typ | 17.3 | commit 1938b69 |
@@ -91,11 +101,11 @@ an idle machine:
 | `reservoir_recharge`, one corner, and each fault run | 0.03 | typ, commit 75f4873 |
 | `signoff run signoff/cdac_side.toml`, whole with its fault | 2.2 | commit 211197e |
 
-On a 2-core machine the same 271 CPU-minutes need at least 136 minutes, over the 120 that CI
-allows. The levers are the characterisation (its switch run at reltol 1e-4 takes 221 s of its 601 s
-at typ, and the loaded comparator search runs at two common modes that gave the same result), one
-characterisation a corner shared by `convert` and `model` in place of two, and the flow's detailed
-routing (9.3 of its 12.5 CPU-minutes then, 6.9 of 9.8 on commit 46b8dfe).
+The planted C32r fault runs the model bench at the three corners on its own netlist, so it
+characterises three times more. On a 2-core machine the whole run needs at least 105 minutes of the
+120 that CI allows. The two clean-clone runs of this section differ by 17 CPU-minutes, though the
+later one has less work (a shared model build and 15 ns less a converter part). Both ran with 20 to
+23 processes on the 8 cores, and the cause of the difference was not measured.
 
 ## The trim's model
 
