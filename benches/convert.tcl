@@ -11,10 +11,8 @@ set options "method=gear reltol=1e-3"
 # the model's parameters at this corner, characterised beside the trim's passes; the model
 # bench at the same corner of the same run shares them
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools once.tcl]
-set shared characterise-$env(SIGNOFF_CORNER)-[once::content_key [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]]
-set characterised [once::folder $dir $shared]
-set characterised [expr {$characterised eq "" ? [file join $dir characterise] : [file join $characterised params]}]
+source [file join $root model model.tcl]
+lassign [model::characterisation $dir $env(SIGNOFF_CORNER) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] shared characterised
 file delete -force [file join $dir characterise.status]
 exec sh -c "tclsh '$root/tools/once.tcl' '$shared' -- tclsh '$root/model/characterise.tcl' '$env(SIGNOFF_CORNER)' '$characterised' > '$dir/characterise.log' 2>&1; echo \$? > '$dir/characterise.status'" &
 

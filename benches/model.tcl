@@ -13,14 +13,11 @@ if {[llength $argv] > 0} {
 } elseif {[info exists env(MODEL_PARAMS)]} {
     set params_path $env(MODEL_PARAMS)
 } else {
-    # shared with the convert bench at the same corner of the same run
-    source [file join $model::root tools once.tcl]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)]} { puts stderr "$name is not set"; exit 2 }
     }
-    set shared characterise-$env(SIGNOFF_CORNER)-[once::content_key [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]]
-    set characterised [once::folder $env(SIGNOFF_DIR) $shared]
-    set characterised [expr {$characterised eq "" ? [file join $env(SIGNOFF_DIR) characterise] : [file join $characterised params]}]
+    lassign [model::characterisation $env(SIGNOFF_DIR) $env(SIGNOFF_CORNER) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] \
+        shared characterised
     if {[catch {exec tclsh [file join $model::root tools once.tcl] $shared -- \
             tclsh [file join $model::root model characterise.tcl] $env(SIGNOFF_CORNER) $characterised \
             > [file join $env(SIGNOFF_DIR) characterise.log] 2>@1} message]} {
