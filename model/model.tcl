@@ -43,7 +43,7 @@ proc model::read_params {path} {
 # name and parameter folder of the characterisation at a corner; inside a signoff run, the
 # convert and model benches at the same corner share it (tools/once.tcl)
 proc model::characterisation {dir corner header netlist} {
-    set name characterise-$corner-[once::content_key [list $header $netlist]]
+    set name characterise-$corner-[once::content_key [list $header $netlist] *]
     set shared [once::folder $dir $name]
     return [list $name [expr {$shared eq "" ? [file join $dir characterise] : [file join $shared params]}]]
 }

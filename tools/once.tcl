@@ -23,15 +23,24 @@ proc once::folder {dir name} {
     return [file join $root shared $name]
 }
 
-# short hash of the files' contents, in order
-proc once::content_key {paths} {
+# short hash of the files' contents, in order; lines that begin with the comment prefix, if one
+# is given, are left out, because signoff heads each bench's copy of a netlist with its own name
+proc once::content_key {paths {comment ""}} {
     if {[llength $paths] == 0} { error "no files to key on" }
     set text ""
     foreach path $paths {
         if {![file readable $path]} { error "cannot read $path" }
         set file [open $path rb]
-        append text [string length [set data [read $file]]] : $data
+        set data [read $file]
         close $file
+        if {$comment ne ""} {
+            set kept {}
+            foreach line [split $data \n] {
+                if {![string equal -length [string length $comment] $comment $line]} { lappend kept $line }
+            }
+            set data [join $kept \n]
+        }
+        append text [string length $data] : $data
     }
     return [string range [sha1::sha1 -hex $text] 0 11]
 }

@@ -84,18 +84,20 @@ test characterisation_folder {the bench's own folder outside a run, a shared one
     set run [file join $dir run]
     file mkdir [file join $run spec model typ] [file join $dir plain]
     close [open [file join $run .signoff] w]
-    foreach {name text} {header.spice "* typ" cells.spice "* cells" other.spice "* other cells"} {
-        set file [open [file join $dir $name] w]; puts $file $text; close $file
+    foreach {name text} {header.spice "* typ" cells.spice "* cells\nR1 a b 1k" named.spice "* cells of another bench\nR1 a b 1k"
+            other.spice "* cells\nR1 a b 2k"} {
+        set file [open [file join $dir $name] w]; puts $file [subst $text]; close $file
     }
     set bench [file join $run spec model typ]
+    lassign [model::characterisation $bench typ $dir/header.spice $dir/named.spice] named_name
     lassign [model::characterisation $bench typ $dir/header.spice $dir/cells.spice] name folder
     lassign [model::characterisation $bench typ $dir/header.spice $dir/other.spice] other_name
     lassign [model::characterisation [file join $dir plain] typ $dir/header.spice $dir/cells.spice] - plain_folder
     file delete -force $run
     list [string match characterise-typ-* $name] [expr {$folder eq [file join [file normalize $run] shared $name params]}] \
-        [expr {$other_name ne $name}] [expr {$plain_folder eq [file join $dir plain characterise]}] \
+        [expr {$other_name ne $name}] [expr {$named_name eq $name}] [expr {$plain_folder eq [file join $dir plain characterise]}] \
         [catch {model::characterisation $bench typ $dir/none.spice $dir/cells.spice}]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

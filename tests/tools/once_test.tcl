@@ -86,6 +86,15 @@ test content_key {known hash, order matters, a missing file fails} -setup run_fo
         [catch {once::content_key [list $work/none.txt]}] [catch {once::content_key {}}]
 } -result {7ac1b65bee71 1 1 1}
 
+test content_key_comments {with a comment prefix, comment lines leave the key alone and other lines do not} -setup run_folder -body {
+    foreach {name text} {a.sp "* bench convert\nR1 a b 1k" b.sp "* bench model\nR1 a b 1k" c.sp "* bench model\nR1 a b 2k"} {
+        set file [open $work/$name w]; puts -nonewline $file [subst $text]; close $file
+    }
+    list [expr {[once::content_key $work/a.sp *] eq [once::content_key $work/b.sp *]}] \
+        [expr {[once::content_key $work/b.sp *] ne [once::content_key $work/c.sp *]}] \
+        [expr {[once::content_key $work/a.sp] ne [once::content_key $work/b.sp]}]
+} -result {1 1 1}
+
 test usage {a call without its separator fails} -body {
     exec tclsh $script counted sh x
 } -returnCodes error -match glob -result {usage*}
