@@ -59,7 +59,7 @@ at the same corner give. Each figure names the run that made it and its source.
 | routing violations of the logic | 0 | 0 | | | routed | `flow` |
 | logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.2 mW | | | routed | `flow` |
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit 94d6b1c (`doc/runs.md`, run
+Every figure comes from the whole `.ci/run` on a clean clone of commit 7bafa9c (`doc/runs.md`, run
 times), which ended SIGNOFF OPEN for `signoff/adc.toml`, with every failed item in
 `signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The converter benches delay the
 logic's outputs by the routed controller's port delays at the matching Liberty corner

@@ -8,7 +8,7 @@ the reservoir the same for every code, so the reference needs neither a fast buf
 decoupling capacitor. Full scale is 1.8 Vpp differential at 0.6 V common mode.
 
 This sheet was written by `make datasheet` from the last `signoff run` of `signoff/adc.toml` and
-`signoff/cdac_side.toml` in `build/signoff`, on commit 94d6b1c. Each figure names its source: the
+`signoff/cdac_side.toml` in `build/signoff`, on commit 7bafa9c. Each figure names its source: the
 transistor-level converter on the cells' schematic netlists with estimated wire loads
 (schematic), the extracted layout of the drawn DAC side (layout), or the real-number model
 (model).

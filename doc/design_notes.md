@@ -351,3 +351,10 @@ routed `track` trails the clock by 0.61 to 1.45 ns and the strobe by only 0.22 t
 readings then fell after their strobes and caught the comparator's kickback (a hand run of the
 failing part at fast, commit c94d53a). The readings are now taken 0.1 ns ahead of each strobe's
 own rise.
+
+**A shared characterisation that no bench shared (CI cost).** The first shared characterisation
+was named by a hash of the header and the netlist as each bench received them, but signoff heads
+each bench's copy of the netlist with the bench's own name, so `convert` and `model` hashed to
+different names and each corner was characterised twice in the clean-clone runs of commits 2ab65ac
+and 94d6b1c (two `characterise-typ-*` folders in the run's `shared`). The hash now leaves out the
+comment lines of both files.

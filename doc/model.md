@@ -82,7 +82,7 @@ failed search stops it.
 
 Within one `signoff run` or `signoff sim`, the `convert` and `model` benches at the same corner
 share one characterisation. Each calls it through `tools/once.tcl` under a name made of the corner
-and a hash of the header and the netlist, so the first caller runs it into the run folder's
+and a hash of the header and the netlist without their comment lines, so the first caller runs it into the run folder's
 `shared/NAME/params` and the other waits for it and reads the same file.
 
 | run | what it simulates | CPU at typ |

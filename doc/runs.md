@@ -64,25 +64,27 @@ The levels at the typical corner, as `make typ` prints them. The outer levels li
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 94d6b1c, with an empty HOME and nothing beside the clone, on
+`.ci/run` on a clean clone of commit 7bafa9c, with an empty HOME and nothing beside the clone, on
 8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (13 of 19 spec items passed, the six failed items
 all in `signoff/pending`, faults 3 of 3 caught) and `signoff/cdac_side.toml` SIGNOFF PASS. `time`
-gave 32 min 53 s of wall time and 208 min 0 s user plus 1 min 12 s system, 209.2 CPU-minutes. The
+gave 30 min 50 s of wall time and 195 min 37 s user plus 1 min 13 s system, 196.8 CPU-minutes. The
 wall time is within the 35 minutes set for this work, the CPU time is over its 190 CPU-minutes. The
-specification check took 1,481 s and the faults 435 s.
+specification check took 1,405 s and the faults 395 s.
 
 Four changes brought the whole run from the 270.6 CPU-minutes and 50 min 21 s of commit e7898d2
 to this. `tools/once.tcl` lets the benches of one signoff run share a result: `convert` and `model`
-at the same corner share one characterisation, the three corners of `flow` (which the stretch row
+at the same corner share one characterisation (since commit 7bafa9c, design notes), the three corners of `flow` (which the stretch row
 on the logic's power asks for) share one routed block, and the benches share one Verilator build of
 the model. The characterisation itself went from about 600 to 220 to 320 CPU-seconds a corner
 (`doc/model.md`). Each converter pass runs its 16 levels as two ngspice runs side by side, each
 after its own two warm-up conversions, which simulates 20 conversions a pass instead of 18 and
 halves the pass's wall time, and the passes simulate each group of parallel unit capacitors as one instance, which gives
 the same figures to the printed digit in 23 % less CPU (`convert` at typ on commit 93a5315 against
-commit 2100644's split passes: 33.3 against 43.3 CPU-minutes). A clean-clone run of commit 2ab65ac,
-before the shared model build and the shorter parts, took 30 min 9 s and 192.3 CPU-minutes (user
-190 min 54 s plus system 1 min 23 s), the specification check 1,348 s and the faults 408 s.
+commit 2100644's split passes: 33.3 against 43.3 CPU-minutes). Earlier clean-clone runs, in which
+each corner was still characterised twice: commit 2ab65ac, before the shared model build and the
+shorter parts, took 30 min 9 s and 192.3 CPU-minutes (user 190 min 54 s plus system 1 min 23 s),
+and commit 94d6b1c took 32 min 53 s and 209.2 CPU-minutes (user 208 min 0 s plus system 1 min
+12 s), with the same figures as the run above.
 
 The share of each bench, from its own `time signoff sim` run (user plus system); the runs shared
 the machine with other work, which inflates them against an idle machine:
@@ -102,8 +104,8 @@ the machine with other work, which inflates them against an idle machine:
 | `signoff run signoff/cdac_side.toml`, whole with its fault | 2.2 | commit 211197e |
 
 The planted C32r fault runs the model bench at the three corners on its own netlist, so it
-characterises three times more. On a 2-core machine the whole run needs at least 105 minutes of the
-120 that CI allows. The two clean-clone runs of this section differ by 17 CPU-minutes, though the
+characterises three times more. On a 2-core machine the whole run needs at least 99 minutes of the
+120 that CI allows. The runs of commits 2ab65ac and 94d6b1c differ by 17 CPU-minutes, though the
 later one has less work (a shared model build and 15 ns less a converter part). Both ran with 20 to
 23 processes on the 8 cores, and the cause of the difference was not measured.
 
