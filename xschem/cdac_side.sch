@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {segments: 15 x 32 units, thermometer; 12 to 14 are range capacitors} 0 -420 0 0 0.3 0.3 {}
+T {segments: 15 x 32 units, thermometer; 11 to 14 are range capacitors} 0 -420 0 0 0.3 0.3 {}
 T {fine: 32r 16 8 4r 4 2 1 and a grounded dummy; aux: 64 to 1 units, vss on the top plate} 0 -390 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cseg0[31:0] model=cap_cmim w=1.155e-6 l=1.155e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=lt0 lab=top}
@@ -99,89 +99,125 @@ C {lab_pin.sym} 960 -180 0 0 {name=lta0 lab=vss}
 C {lab_pin.sym} 960 -120 0 0 {name=lba0 lab=ba[0]}
 T {aux units match the main unit, so one step of both sides is about 4.4 fF} 600 -100 0 0 0.2 0.2 {}
 T {bottom-plate drivers, break-before-make by skewed input inverters} 0 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPn[24:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPn[23:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l_pn_s lab=vdda}
-C {lab_pin.sym} -20 150 0 0 {name=l_pn_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0]}
-C {lab_pin.sym} 20 180 0 1 {name=l_pn_d lab=dn[24:0]}
+C {lab_pin.sym} -20 150 0 0 {name=l_pn_g lab=seg[10:0],fine[6],fine[4:0],aux[6:0]}
+C {lab_pin.sym} 20 180 0 1 {name=l_pn_d lab=dn[23:0]}
 C {lab_pin.sym} 20 150 0 1 {name=l_pn_b lab=vdda}
 T {weak: the output nmos turns on late} -60 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNn[24:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l_nn_d lab=dn[24:0]}
-C {lab_pin.sym} -20 250 0 0 {name=l_nn_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNn[23:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l_nn_d lab=dn[23:0]}
+C {lab_pin.sym} -20 250 0 0 {name=l_nn_g lab=seg[10:0],fine[6],fine[4:0],aux[6:0]}
 C {lab_pin.sym} 20 280 0 1 {name=l_nn_s lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l_nn_b lab=vss}
 T {strong: the output nmos turns off first} -60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MPp[24:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MPp[23:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l_pp_s lab=vdda}
-C {lab_pin.sym} 180 150 0 0 {name=l_pp_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0]}
-C {lab_pin.sym} 220 180 0 1 {name=l_pp_d lab=dp[24:0]}
+C {lab_pin.sym} 180 150 0 0 {name=l_pp_g lab=seg[10:0],fine[6],fine[4:0],aux[6:0]}
+C {lab_pin.sym} 220 180 0 1 {name=l_pp_d lab=dp[23:0]}
 C {lab_pin.sym} 220 150 0 1 {name=l_pp_b lab=vdda}
 T {strong: the output pmos turns off first} 140 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MNp[24:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 220 0 1 {name=l_np_d lab=dp[24:0]}
-C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[11:0],fine[6],fine[4:0],aux[6:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MNp[23:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 220 0 1 {name=l_np_d lab=dp[23:0]}
+C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[10:0],fine[6],fine[4:0],aux[6:0]}
 C {lab_pin.sym} 220 280 0 1 {name=l_np_s lab=vss}
 C {lab_pin.sym} 220 250 0 1 {name=l_np_b lab=vss}
 T {weak: the output pmos turns on late} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[24:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 120 0 1 {name=l_po_s lab=vres}
-C {lab_pin.sym} 380 150 0 0 {name=l_po_g lab=dp[24:0]}
-C {lab_pin.sym} 420 180 0 1 {name=l_po_d lab=bs[11:0],bf[6],bf[4:0],ba[6:0]}
-C {lab_pin.sym} 420 150 0 1 {name=l_po_b lab=vdda}
-T {on resistance from vres equal to the ground driver, so the comparator kickback moves both top plates alike} 340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[24:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 220 0 1 {name=l_no_d lab=bs[11:0],bf[6],bf[4:0],ba[6:0]}
-C {lab_pin.sym} 380 250 0 0 {name=l_no_g lab=dn[24:0]}
-C {lab_pin.sym} 420 280 0 1 {name=l_no_s lab=vss}
-C {lab_pin.sym} 420 250 0 1 {name=l_no_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[12:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 120 0 1 {name=l_op_s lab=vres}
+C {lab_pin.sym} 380 150 0 0 {name=l_op_g lab=dp[23:11]}
+C {lab_pin.sym} 420 180 0 1 {name=l_op_d lab=bs[10:0],bf[6],bf[4]}
+C {lab_pin.sym} 420 150 0 1 {name=l_op_b lab=vdda}
+T {segments, 32r and 8: on resistance from vres equal to the ground driver, so the comparator kickback moves both top plates alike} 340 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[12:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l_on_d lab=bs[10:0],bf[6],bf[4]}
+C {lab_pin.sym} 380 250 0 0 {name=l_on_g lab=dn[23:11]}
+C {lab_pin.sym} 420 280 0 1 {name=l_on_s lab=vss}
+C {lab_pin.sym} 420 250 0 1 {name=l_on_b lab=vss}
 T {pulls the bottom plate to ground during track} 340 300 0 0 0.2 0.2 {}
-T {range capacitors (segments 12 to 14 and the 16-unit fine capacitor): drivers high impedance while range_hiz, input switch on the boosted gate} 0 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPr1[3:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 150 0 0 {name=MPf[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 120 0 1 {name=l_fp_s lab=vres}
+C {lab_pin.sym} 680 150 0 0 {name=l_fp_g lab=dp[10:7]}
+C {lab_pin.sym} 720 180 0 1 {name=l_fp_d lab=bf[3:0]}
+C {lab_pin.sym} 720 150 0 1 {name=l_fp_b lab=vdda}
+T {fine 4r to 1: 2 to 9 fF settle in 0.1 ns, and each raise takes a tenth of the 5 um stage charge from vres} 640 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MNf[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 220 0 1 {name=l_fn_d lab=bf[3:0]}
+C {lab_pin.sym} 680 250 0 0 {name=l_fn_g lab=dn[10:7]}
+C {lab_pin.sym} 720 280 0 1 {name=l_fn_s lab=vss}
+C {lab_pin.sym} 720 250 0 1 {name=l_fn_b lab=vss}
+T {same ratio as the large stage} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=MPa[6:5] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 1 {name=l_ap_s lab=vres}
+C {lab_pin.sym} 980 150 0 0 {name=l_ap_g lab=dp[6:5]}
+C {lab_pin.sym} 1020 180 0 1 {name=l_ap_d lab=ba[6:5]}
+C {lab_pin.sym} 1020 150 0 1 {name=l_ap_b lab=vdda}
+T {aux 64 and 32: 140 fF settles well within the 10 ns apply, top plates on vss so no kickback to balance} 940 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MNa[6:5] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 220 0 1 {name=l_an_d lab=ba[6:5]}
+C {lab_pin.sym} 980 250 0 0 {name=l_an_g lab=dn[6:5]}
+C {lab_pin.sym} 1020 280 0 1 {name=l_an_s lab=vss}
+C {lab_pin.sym} 1020 250 0 1 {name=l_an_b lab=vss}
+T {resets the aux plate while tracking} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 150 0 0 {name=MPa[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 120 0 1 {name=l_bp_s lab=vres}
+C {lab_pin.sym} 1280 150 0 0 {name=l_bp_g lab=dp[4:0]}
+C {lab_pin.sym} 1320 180 0 1 {name=l_bp_d lab=ba[4:0]}
+C {lab_pin.sym} 1320 150 0 1 {name=l_bp_b lab=vdda}
+T {aux 16 to 1: the smallest stage, so an aux step costs little more than its own charge} 1240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 250 0 0 {name=MNa[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 220 0 1 {name=l_bn_d lab=ba[4:0]}
+C {lab_pin.sym} 1280 250 0 0 {name=l_bn_g lab=dn[4:0]}
+C {lab_pin.sym} 1320 280 0 1 {name=l_bn_s lab=vss}
+C {lab_pin.sym} 1320 250 0 1 {name=l_bn_b lab=vss}
+T {resets the aux plate while tracking} 1240 300 0 0 0.2 0.2 {}
+T {range capacitors (segments 11 to 14 and the 16-unit fine capacitor): drivers high impedance while range_hiz, input switch on the boosted gate} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPr1[4:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l_pr1_s lab=vdda}
 C {lab_pin.sym} -20 500 0 0 {name=l_pr1_g lab=range_hiz}
-C {lab_pin.sym} 20 530 0 1 {name=l_pr1_d lab=rx[3:0]}
+C {lab_pin.sym} 20 530 0 1 {name=l_pr1_d lab=rx[4:0]}
 C {lab_pin.sym} 20 500 0 1 {name=l_pr1_b lab=vdda}
 T {series pair of the nor, weak for a late nmos turn-on} -60 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPr2[3:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l_pr2_s lab=rx[3:0]}
-C {lab_pin.sym} -20 600 0 0 {name=l_pr2_g lab=seg[14:12],fine[5]}
-C {lab_pin.sym} 20 630 0 1 {name=l_pr2_d lab=rdn[3:0]}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPr2[4:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l_pr2_s lab=rx[4:0]}
+C {lab_pin.sym} -20 600 0 0 {name=l_pr2_g lab=seg[14:11],fine[5]}
+C {lab_pin.sym} 20 630 0 1 {name=l_pr2_d lab=rdn[4:0]}
 C {lab_pin.sym} 20 600 0 1 {name=l_pr2_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MNr1[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 470 0 1 {name=l_nr1_d lab=rdn[3:0]}
-C {lab_pin.sym} 180 500 0 0 {name=l_nr1_g lab=seg[14:12],fine[5]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MNr1[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l_nr1_d lab=rdn[4:0]}
+C {lab_pin.sym} 180 500 0 0 {name=l_nr1_g lab=seg[14:11],fine[5]}
 C {lab_pin.sym} 220 530 0 1 {name=l_nr1_s lab=vss}
 C {lab_pin.sym} 220 500 0 1 {name=l_nr1_b lab=vss}
 T {strong: the output nmos turns off first} 140 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNr2[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l_nr2_d lab=rdn[3:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNr2[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l_nr2_d lab=rdn[4:0]}
 C {lab_pin.sym} 180 600 0 0 {name=l_nr2_g lab=range_hiz}
 C {lab_pin.sym} 220 630 0 1 {name=l_nr2_s lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l_nr2_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPrp[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPrp[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l_prp_s lab=vdda}
-C {lab_pin.sym} 380 500 0 0 {name=l_prp_g lab=seg[14:12],fine[5]}
-C {lab_pin.sym} 420 530 0 1 {name=l_prp_d lab=rdp[3:0]}
+C {lab_pin.sym} 380 500 0 0 {name=l_prp_g lab=seg[14:11],fine[5]}
+C {lab_pin.sym} 420 530 0 1 {name=l_prp_d lab=rdp[4:0]}
 C {lab_pin.sym} 420 500 0 1 {name=l_prp_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNrp[3:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l_nrp_d lab=rdp[3:0]}
-C {lab_pin.sym} 380 600 0 0 {name=l_nrp_g lab=seg[14:12],fine[5]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNrp[4:0] l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l_nrp_d lab=rdp[4:0]}
+C {lab_pin.sym} 380 600 0 0 {name=l_nrp_g lab=seg[14:11],fine[5]}
 C {lab_pin.sym} 420 630 0 1 {name=l_nrp_s lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l_nrp_b lab=vss}
 T {same skew as the other drivers} 340 650 0 0 0.2 0.2 {}
 T {as wide as the other vres drivers} 560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[3:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[4:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l_pro_s lab=vres}
-C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[3:0]}
-C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:12],bf[5]}
+C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[4:0]}
+C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:11],bf[5]}
 C {lab_pin.sym} 620 500 0 1 {name=l_pro_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l_nro_d lab=bs[14:12],bf[5]}
-C {lab_pin.sym} 580 600 0 0 {name=l_nro_g lab=rdn[3:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[4:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l_nro_d lab=bs[14:11],bf[5]}
+C {lab_pin.sym} 580 600 0 0 {name=l_nro_g lab=rdn[4:0]}
 C {lab_pin.sym} 620 630 0 1 {name=l_nro_s lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l_nro_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=MNsw[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 520 0 1 {name=l_nsw_d lab=bs[14:12]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=MNsw[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 520 0 1 {name=l_nsw_d lab=bs[14:11]}
 C {lab_pin.sym} 780 550 0 0 {name=l_nsw_g lab=gate}
 C {lab_pin.sym} 820 580 0 1 {name=l_nsw_s lab=vin}
 C {lab_pin.sym} 820 550 0 1 {name=l_nsw_b lab=vss}
