@@ -36,11 +36,11 @@ while k < conversions
 end
 
 * ready: vres within 0.5 mV and the code within 2 lsb of their last values, and that last
-* code near the level's own (-47 mV on the 1.876 vpp design span), so a converter that
+* code near the level's own (-47 mV on the 1.951 vpp design span), so a converter that
 * never converts is never ready
 let steady = ends[conversions - 1]
 let steady_code = codes[conversions - 1]
-let expected_code = 511.5 - 0.047 / 1.876 * 1024
+let expected_code = 511.5 - 0.047 / 1.951 * 1024
 let ready = conversions + 1
 if abs(steady_code - expected_code) le 8
   let ready = conversions

@@ -1,7 +1,7 @@
 # block decks of the characterisation
 namespace eval blocks {
-    # design lsb at the input, 1.876 vpp over 1024 codes
-    variable lsb [expr {1.876 / 1024}]
+    # design lsb at the input, 1.951 vpp over 1024 codes
+    variable lsb [expr {1.951 / 1024}]
     variable edge 100e-12
     variable frame 65e-9
     variable track 30e-9

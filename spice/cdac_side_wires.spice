@@ -1,7 +1,7 @@
 * estimated wire loads of one side, inserted into its schematic netlist for simulation;
 * the layout's own extraction replaces them once the drawn side is simulated
-* top-plate bus across the array and to the comparator
-XCwtop top vss cparasitic C=20f
+* top-plate bus across the array and to the comparator, as the drawn side extracts (49.4 fF to the rails)
+XCwtop top vss cparasitic C=50f
 * bottom plates: 0.1 fF a unit plus 0.5 fF of wire
 XCwseg[14] bs[14] vss cparasitic C=3.7f
 XCwseg[13] bs[13] vss cparasitic C=3.7f

@@ -5,8 +5,8 @@ namespace eval deck {
     # the 16 levels run as this many ngspice runs side by side, each after its own warm-up
     variable parts 2
     variable conversions [expr {$warmup + 16 / $parts}]
-    # differential lsb of the design span of 1.876 vpp
-    variable lsb [expr {1.876 / 1024}]
+    # differential lsb of the design span of 1.951 vpp
+    variable lsb [expr {1.951 / 1024}]
     # offsets from each bin centre in lsb, none on a threshold; the outer levels are set apart
     variable offsets {0 -18 16 -14 12 -10 8 -6 6 -8 10 -12 14 -16 18 0}
     # outer levels 2 lsb of the 1.8 vpp full scale beyond it, so a short span fails the bench

@@ -108,9 +108,15 @@ proc netlist::coarse_side {elements area_cap para devices} {
     foreach element [lsearch -all -inline -glob $elements "* sg13_lv_nmos *"] {
         if {[lindex $element 2] eq "gate_p" && [lindex $element 3] ne "top_p"} { lappend range_bottoms [lindex $element 3] }
     }
+    set switched {}
+    foreach element [lsearch -all -inline -glob $elements "* sg13_lv_pmos *"] {
+        if {[lindex $element 3] eq "vres"} { lappend switched [lindex $element 1] }
+    }
     set weights [dict create]
     set total 0.0
     set range 0.0
+
+    # a weight may also sample by its bottom plate, and then counts in both
     foreach element [mims $elements] {
         if {[lindex $element 1] ne "top_p"} continue
         set bottom [lindex $element 2]
@@ -118,7 +124,8 @@ proc netlist::coarse_side {elements area_cap para devices} {
         set total [expr {$total + $cap}]
         if {$bottom in $range_bottoms} {
             set range [expr {$range + $cap}]
-        } elseif {$bottom ne "vss"} {
+        }
+        if {$bottom in $switched} {
             set sum [expr {[dict exists $weights $bottom] ? [dict get $weights $bottom] : 0.0}]
             dict set weights $bottom [expr {$sum + $cap}]
         }

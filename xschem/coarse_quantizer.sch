@@ -50,14 +50,14 @@ C {lab_pin.sym} 360 450 0 0 {name=l18 lab=bot1}
 C {sg13g2_pr/cap_cmim.sym} 620 420 0 0 {name=Cp1[6:0] model=cap_cmim w=1.155u l=1.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 390 0 0 {name=l19 lab=top_p}
 C {lab_pin.sym} 620 450 0 0 {name=l20 lab=bot0}
-C {sg13g2_pr/cap_cmim.sym} 880 420 0 0 {name=Cpd[1:0] model=cap_cmim w=1.155u l=1.155u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 420 0 0 {name=Cpd[5:0] model=cap_cmim w=1.155u l=1.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 390 0 0 {name=l21 lab=top_p}
 C {lab_pin.sym} 880 450 0 0 {name=l22 lab=vss}
-T {two squares with about 5 fF of switch, gate and wire make 7.63 units sampled} 840 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 420 0 0 {name=Cpr[3:0] model=cap_cmim w=4.62u l=4.62u m=1 spiceprefix=X}
+T {six squares and about 5 fF of switch, gate and wire sample 7.2 units besides weights 4 and 2} 840 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 420 0 0 {name=Cpr[3:0] model=cap_cmim w=4.16u l=4.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 390 0 0 {name=l23 lab=top_p}
 C {lab_pin.sym} 1140 450 0 0 {name=l24 lab=rbot_p}
-T {0.53 of the top plate, keeps the pmos pair on at 0.28 to 0.48 V} 1100 470 0 0 0.2 0.2 {}
+T {with weight 1, 0.55 of the top plate: keeps the pmos pair on at 0.27 to 0.48 V} 1100 470 0 0 0.2 0.2 {}
 T {sampling and range release, n side} 0 780 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=Mn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 810 0 0 {name=l25 lab=vin_n}
@@ -92,14 +92,14 @@ C {lab_pin.sym} 360 1290 0 0 {name=l42 lab=bot4}
 C {sg13g2_pr/cap_cmim.sym} 620 1260 0 0 {name=Cn1[6:0] model=cap_cmim w=1.155u l=1.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l43 lab=top_n}
 C {lab_pin.sym} 620 1290 0 0 {name=l44 lab=bot3}
-C {sg13g2_pr/cap_cmim.sym} 880 1260 0 0 {name=Cnd[1:0] model=cap_cmim w=1.155u l=1.155u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1260 0 0 {name=Cnd[5:0] model=cap_cmim w=1.155u l=1.155u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 1230 0 0 {name=l45 lab=top_n}
 C {lab_pin.sym} 880 1290 0 0 {name=l46 lab=vss}
-T {two squares with about 5 fF of switch, gate and wire make 7.63 units sampled} 840 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 1260 0 0 {name=Cnr[3:0] model=cap_cmim w=4.62u l=4.62u m=1 spiceprefix=X}
+T {six squares and about 5 fF of switch, gate and wire sample 7.2 units besides weights 4 and 2} 840 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 1260 0 0 {name=Cnr[3:0] model=cap_cmim w=4.16u l=4.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 1230 0 0 {name=l47 lab=top_n}
 C {lab_pin.sym} 1140 1290 0 0 {name=l48 lab=rbot_n}
-T {0.53 of the top plate, keeps the pmos pair on at 0.28 to 0.48 V} 1100 1310 0 0 0.2 0.2 {}
+T {with weight 1, 0.55 of the top plate: keeps the pmos pair on at 0.27 to 0.48 V} 1100 1310 0 0 0.2 0.2 {}
 T {bottom-plate driver, csw[0]} 0 1620 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1680 0 0 {name=M00 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1650 0 0 {name=l49 lab=vdda}
@@ -114,13 +114,13 @@ C {lab_pin.sym} 380 1710 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 380 1680 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1680 0 0 {name=M02 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1650 0 0 {name=l57 lab=pgate0}
-C {lab_pin.sym} 600 1680 0 1 {name=l58 lab=vdda}
+C {lab_pin.sym} 600 1680 0 1 {name=l58 lab=range_en}
 C {lab_pin.sym} 640 1710 0 0 {name=l59 lab=ngate0}
 C {lab_pin.sym} 640 1680 0 0 {name=l60 lab=vss}
 T {delay between the halves gives break-before-make} 580 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1680 0 0 {name=M03 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1650 0 0 {name=l61 lab=pgate0}
-C {lab_pin.sym} 860 1680 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 860 1680 0 1 {name=l62 lab=range_hiz}
 C {lab_pin.sym} 900 1710 0 0 {name=l63 lab=ngate0}
 C {lab_pin.sym} 900 1680 0 0 {name=l64 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1680 0 0 {name=M04 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -134,6 +134,19 @@ C {lab_pin.sym} 1420 1650 0 0 {name=l69 lab=bot0}
 C {lab_pin.sym} 1380 1680 0 1 {name=l70 lab=ngate0}
 C {lab_pin.sym} 1420 1710 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1420 1680 0 0 {name=l72 lab=vss}
+T {weight 1 samples the input like the range plates} 1640 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1680 0 0 {name=M06 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1650 0 0 {name=lw0a lab=ngate0}
+C {lab_pin.sym} 1640 1680 0 1 {name=lw0b lab=range_hiz}
+C {lab_pin.sym} 1680 1710 0 0 {name=lw0c lab=vss}
+C {lab_pin.sym} 1680 1680 0 0 {name=lw0d lab=vss}
+T {holds the ground half off while tracking} 1600 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1680 0 0 {name=M07 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1650 0 0 {name=lw0e lab=vin_p}
+C {lab_pin.sym} 1900 1680 0 1 {name=lw0f lab=gate_p}
+C {lab_pin.sym} 1940 1710 0 0 {name=lw0g lab=bot0}
+C {lab_pin.sym} 1940 1680 0 0 {name=lw0h lab=vss}
+T {15 fF, as the top-plate switch} 1860 1730 0 0 0.2 0.2 {}
 T {bottom-plate driver, csw[1]} 0 2040 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2100 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2070 0 0 {name=l73 lab=vdda}
@@ -209,12 +222,12 @@ C {lab_pin.sym} 380 2970 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 380 2940 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 2940 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2910 0 0 {name=l129 lab=pgate3}
-C {lab_pin.sym} 600 2940 0 1 {name=l130 lab=vdda}
+C {lab_pin.sym} 600 2940 0 1 {name=l130 lab=range_en}
 C {lab_pin.sym} 640 2970 0 0 {name=l131 lab=ngate3}
 C {lab_pin.sym} 640 2940 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 2940 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2910 0 0 {name=l133 lab=pgate3}
-C {lab_pin.sym} 860 2940 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 860 2940 0 1 {name=l134 lab=range_hiz}
 C {lab_pin.sym} 900 2970 0 0 {name=l135 lab=ngate3}
 C {lab_pin.sym} 900 2940 0 0 {name=l136 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2940 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -227,6 +240,19 @@ C {lab_pin.sym} 1420 2910 0 0 {name=l141 lab=bot3}
 C {lab_pin.sym} 1380 2940 0 1 {name=l142 lab=ngate3}
 C {lab_pin.sym} 1420 2970 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1420 2940 0 0 {name=l144 lab=vss}
+T {weight 1 samples the input like the range plates} 1640 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 2940 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 2910 0 0 {name=lw3a lab=ngate3}
+C {lab_pin.sym} 1640 2940 0 1 {name=lw3b lab=range_hiz}
+C {lab_pin.sym} 1680 2970 0 0 {name=lw3c lab=vss}
+C {lab_pin.sym} 1680 2940 0 0 {name=lw3d lab=vss}
+T {holds the ground half off while tracking} 1600 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2940 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 2910 0 0 {name=lw3e lab=vin_n}
+C {lab_pin.sym} 1900 2940 0 1 {name=lw3f lab=gate_n}
+C {lab_pin.sym} 1940 2970 0 0 {name=lw3g lab=bot3}
+C {lab_pin.sym} 1940 2940 0 0 {name=lw3h lab=vss}
+T {15 fF, as the top-plate switch} 1860 2990 0 0 0.2 0.2 {}
 T {bottom-plate driver, csw[4]} 0 3300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3360 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3330 0 0 {name=l145 lab=vdda}

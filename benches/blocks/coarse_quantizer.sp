@@ -3,7 +3,8 @@ coarse_quantizer: threshold error against the main dac and decision time
 .include ../../build/header.spice
 .include ../../build/xschem/coarse_quantizer.spice
 
-.param vres_bench=0.895 lsb=1.832m step=117.248m
+* the main dac's lsb and threshold step on the design span of 1.951 vpp
+.param vres_bench=0.895 lsb=1.9056m step=121.96m
 .param vd=0 ton0=1 ton1=1 ton2=1 ton3=1 ton4=1 ton5=1
 .param tsample=20n tedge=100p rin=50 rgate=100 rres=100 cload=3f
 
@@ -83,7 +84,7 @@ while i lt 15
   * decision crosses zero, and the comparator must get both decisions right
   let sweep = 0
   while sweep lt 2
-    let vtest = k * 117.248m + (2 * sweep - 1) * 10m
+    let vtest = k * 121.96m + (2 * sweep - 1) * 10m
     alterparam vd = $&vtest
     reset
     save v(vdda) v(top_p) v(top_n) v(ccmp_p) v(ccmp_n) v(x1.top_p) v(x1.top_n) v(x1.klatp) v(x1.klatn) v(cclk)
@@ -126,7 +127,7 @@ while i lt 15
       let vlow = vtest
     else
       let vcross = vlow - dlow * (vtest - vlow) / ($dtop_text - dlow)
-      let err = (vcross - k * 117.248m) / 1.832m
+      let err = (vcross - k * 121.96m) / 1.9056m
       if abs(err) gt abs(worst_error)
         let worst_error = err
       end

@@ -52,7 +52,7 @@ option method=gear reltol=1e-4
 
 * 30 ps steps place a threshold 0.15 to 0.3 lsb higher than 5 ps steps, in a fifth of the time
 let tmax = 30p
-let lsb = 1.832m
+let lsb = 1.9056m
 let vstep = 64 * lsb
 let resolution = 0.25 * lsb
 let reach = 40 * lsb
