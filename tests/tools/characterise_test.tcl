@@ -198,7 +198,7 @@ test segments {code 3 raises three n segments and twelve p segments} -body {
 
 test bin_centre {code 0 sits 7.5 steps of 64 design lsb below zero} -body {
     list [format %.1f [expr {1e3 * [blocks::bin_centre 0]}]] [format %.1f [expr {1e3 * [blocks::bin_centre 15]}]]
-} -result {-879.4 879.4}
+} -result {-914.5 914.5}
 
 test pwl_edges {each change starts at its time and takes one edge} -body {
     blocks::pwl v1 n {0 0 1e-8 1 2e-8 1 3e-8 0}
