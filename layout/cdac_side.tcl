@@ -5,9 +5,20 @@ array set size {
     MPn  {0.15 0.5}   MNn  {0.5 0.13}
     MPp  {0.5 0.13}   MNp  {0.15 0.5}
     MPo  {5.0 0.13}   MNo  {1.0 0.13}
+    MPf  {0.5 0.13}   MNf  {0.3 0.13}
+    MPa  {1.0 0.13}   MNa  {0.5 0.13}
+    MPas {0.5 0.13}   MNas {0.3 0.13}
     MPr1 {0.3 0.5}    MPr2 {0.3 0.5}
     MNr1 {0.5 0.13}   MNr2 {0.5 0.13}
     MNsw {1.0 0.13}   MNsw16 {0.5 0.13}
+}
+# output pair of each bottom plate, as its bit needs: MPo and MNo (segments, 32r, 8 and the range
+# drivers) unless listed
+array set stage {bf3 f bf2 f bf1 f bf0 f ba6 a ba5 a ba4 as ba3 as ba2 as ba1 as ba0 as}
+proc stage_size {net} {
+    global size stage
+    set kind [expr {[info exists stage($net)] ? $stage($net) : "o"}]
+    return [concat $size(MP$kind) $size(MN$kind)]
 }
 
 foreach {device wl} [array get size] {
@@ -39,31 +50,29 @@ set pitch_y 2.64
 set rows 16
 set ring_gap 6.36
 set strip_end 0.82
-set aux_gap 1.6
+set edge_gap 1.6
 # metal3 track places in a column, under the plate
 set slot_places {0.3 0.72 1.14 1.56 1.98 2.4}
 set edge_extension 0.6
 set bus_pitch 1.0
 
-# columns: ring, 14 aux, 38 main, ring; main column j mirrors to mirror_sum - j
-set aux_columns 14
+# columns: ring, 38 main, ring, the ring columns edge_gap off the main block; main column j mirrors
+# to mirror_sum - j
 set main_columns 38
-set columns [expr {$aux_columns + $main_columns + 2}]
+set columns [expr {$main_columns + 2}]
 set last [expr {$columns - 1}]
-set mirror_sum [expr {2 * ($aux_columns + 1) + $main_columns - 1}]
+set mirror_sum [expr {$main_columns + 1}]
 set centre [expr {$mirror_sum / 2}]
 proc column_x {j} {
-    global pitch_x aux_gap array_x0 aux_columns last
+    global pitch_x edge_gap array_x0 last
     set x [expr {$array_x0 + $pitch_x * $j}]
-    if {$j > $aux_columns} { set x [expr {$x + $aux_gap}] }
-    if {$j == $last} { set x [expr {$x + $aux_gap}] }
+    if {$j > 0} { set x [expr {$x + $edge_gap}] }
+    if {$j == $last} { set x [expr {$x + $edge_gap}] }
     return $x
 }
 proc column_kind {j} {
-    global last aux_columns
-    if {$j == 0 || $j == $last} { return ring }
-    if {$j <= $aux_columns} { return aux }
-    return main
+    global last
+    return [expr {$j == 0 || $j == $last ? "ring" : "main"}]
 }
 
 # left half of the main block from the centre out: bottom-plate nets and their units per column
@@ -77,62 +86,55 @@ set main_plan {
     {bs12 16} {bs13 16} {bs14 16}
 }
 
-# aux block from the main block out, on the side of its drivers only: its plates carry no signal
-# charge, so it needs no centroid, and its bus lines stay short. Empty columns keep the bits'
-# plates apart for the same reason as in the fine block
-set aux_plan {
-    {} {ba6 16} {ba6 16} {ba6 16} {ba6 16} {} {ba5 16} {ba5 16} {} {ba4 16} {}
-    {ba3 8 ba2 4} {} {ba1 2 ba0 1}
-}
+# aux block, left of the main block's ring and beside its drivers: its plates carry no signal
+# charge, so it needs no centroid. Each bit's units sit on one metal5 sheet straight above its own
+# driver, the columns of a bit joined at their foot, so that a bit's wiring is its driver's riser.
+# Columns stand at the slice pitch; an empty column parts the long sheets, whose sides would
+# otherwise couple about 2 fF
+set aux_plan {{ba6 32} {ba6 32} {} {ba5 32} {} {ba4 16} {ba3 8} {ba2 4} {ba1 2} {ba0 1}}
+set aux_pitch_x 4.52
+set aux_space 3.0
 
-# placement table: unit(j,i) = bottom-plate net, or "spare" for a plate with no capacitor. In the
-# main block the right half is the point mirror (mirror_sum - j, rows - 1 - i), where bf0 faces a
-# grounded unit; its first net starts at the bottom row, the last ends at the top row and a middle
-# one is centred. Aux columns stack their nets from the bottom, a spare row apart
-proc place_column {j plan mirrored} {
+# placement table: unit(j,i) = bottom-plate net, or "spare" for a plate with no capacitor. The
+# right half is the point mirror (mirror_sum - j, rows - 1 - i), where bf0 faces a grounded unit;
+# a column's first net starts at the bottom row, the last ends at the top row and a middle one is
+# centred
+proc place_column {j plan} {
     global unit rows mirror_sum
     set mirror [expr {$mirror_sum - $j}]
     for {set i 0} {$i < $rows} {incr i} {
         set unit($j,$i) spare
-        if {$mirrored} { set unit($mirror,$i) spare }
+        set unit($mirror,$i) spare
     }
     set nets [expr {[llength $plan] / 2}]
     set m 0
-    set next 0
     foreach {net count} $plan {
-        if {!$mirrored} {
-            set first $next
-        } elseif {$m == 0} {
+        if {$m == 0} {
             set first 0
         } elseif {$m == $nets - 1} {
             set first [expr {$rows - $count}]
         } else {
             set first [expr {($rows - $count) / 2}]
         }
-        set next [expr {$first + $count + 1}]
         for {set i $first} {$i < $first + $count} {incr i} {
             if {$i >= $rows || $unit($j,$i) ne "spare"} { error "column $j: no room for $net" }
             set unit($j,$i) $net
-            if {$mirrored} { set unit($mirror,[expr {$rows - 1 - $i}]) [expr {$net eq "bf0" ? "vss" : $net}] }
+            set unit($mirror,[expr {$rows - 1 - $i}]) [expr {$net eq "bf0" ? "vss" : $net}]
         }
         incr m
     }
 }
 set j $centre
-foreach plan $main_plan { place_column $j $plan 1; incr j -1 }
-if {$j != $aux_columns} { error "main plan fills [expr {$centre - $j}] columns" }
-foreach plan $aux_plan { place_column $j $plan 0; incr j -1 }
-if {$j != 0} { error "aux plan leaves $j columns" }
+foreach plan $main_plan { place_column $j $plan; incr j -1 }
+if {$j != 0} { error "main plan fills [expr {$centre - $j}] columns" }
 
-# bus block lines, bottom to top: aux and fine lines with a vss shield beside each, then the
-# segments and vss next to the array, where most tracks come down
+# bus block lines, bottom to top: fine lines with a vss shield beside each, then the segments and
+# vss next to the array, where most tracks come down
 set bus_nets {}
 set shields {}
-foreach prefix {ba bf} {
-    for {set k 0} {$k < 7} {incr k} {
-        lappend shields shield[llength $shields]
-        lappend bus_nets [lindex $shields end] $prefix$k
-    }
+for {set k 0} {$k < 7} {incr k} {
+    lappend shields shield[llength $shields]
+    lappend bus_nets [lindex $shields end] bf$k
 }
 lappend shields shield[llength $shields]
 lappend bus_nets [lindex $shields end]
@@ -152,11 +154,13 @@ set d_contact 0.47
 
 set p_top $p_bottom
 set n_bottom $n_top
-foreach device {MPn MPp MPo MPr1 MPr2} { set p_top [expr {max($p_top, $p_bottom + max([lindex $size($device) 0], 0.3))}] }
-foreach device {MNn MNp MNo MNr1 MNr2} { set n_bottom [expr {min($n_bottom, $n_top - max([lindex $size($device) 0], 0.3))}] }
-foreach device {MNsw MNsw16} {
-    set w [lindex $size($device) 0]
-    set n_bottom [expr {min($n_bottom, min(0.25, 0.75 - $w / 2) - $w / 2)}]
+foreach {device wl} [array get size] {
+    set w [lindex $wl 0]
+    switch -glob $device {
+        MNsw* { set n_bottom [expr {min($n_bottom, min(0.25, 0.75 - $w / 2) - $w / 2)}] }
+        MP* { set p_top [expr {max($p_top, $p_bottom + max($w, 0.3))}] }
+        MN* { set n_bottom [expr {min($n_bottom, $n_top - max($w, 0.3))}] }
+    }
 }
 set ptap_y [expr {min(-0.9, $n_bottom - 0.65)}]
 set ntap_y [expr {max(3.8, $p_top + 0.5)}]
@@ -257,14 +261,14 @@ proc gate_input {x pl nl} {
 
 # the inverters' outputs to the output stage's gates, the input pin and the riser; returns the
 # slice's right edge
-proc slice_outputs {dn dp out xb xc input net} {
+proc slice_outputs {dn dp out xb xc input net nw} {
     global y_dn y_dp
     hline m1 $y_dn $dn $xc
     sq via1 $dp $y_dp 0.1
     sq via1 $xc $y_dp 0.1
     hline m2 $y_dp [expr {$xc - 0.15}] [expr {$dp + 0.15}] 0.15
     input_pin $xc $input
-    riser $out $net
+    riser $out $net $nw
     return [expr {$xb + 0.47 + 0.15}]
 }
 
@@ -276,14 +280,14 @@ proc slice {x0 input net} {
     set xb [expr {$xc + 1.45}]
     lassign $size(MPn) pnw pnl; lassign $size(MNn) nnw nnl
     lassign $size(MPp) ppw ppl; lassign $size(MNp) npw npl
-    lassign $size(MPo) pow pol; lassign $size(MNo) now nol
+    lassign [stage_size $net] pow pol now nol
     set dn [inverter $xa $pnw $pnl $nnw $nnl 0]
     set dp [inverter $xb $ppw $ppl $npw $npl 1]
     set out [output_stage $xc $pow $pol $now $nol]
     gate_input $xa $pnl $nnl
     gate_input $xb $ppl $npl
     hline m2 $y_in [expr {$xa - 0.15}] [expr {$xb + 0.15}] 0.15
-    return [slice_outputs $dn $dp $out $xb $xc $input $net]
+    return [slice_outputs $dn $dp $out $xb $xc $input $net $now]
 }
 
 # range slice: nor of the input and range_hiz in place of inverter n
@@ -296,7 +300,7 @@ proc range_slice {x0 input net} {
     lassign $size(MPr1) p1w p1l; lassign $size(MPr2) p2w p2l
     lassign $size(MNr1) n1w n1l; lassign $size(MNr2) n2w n2l
     lassign $size(MPp) ppw ppl; lassign $size(MNp) npw npl
-    lassign $size(MPo) pow pol; lassign $size(MNo) now nol
+    lassign [stage_size $net] pow pol now nol
     set left [expr {$x1 - 0.47}]
     set middle [expr {($x1 + $x2) / 2}]
     set right [expr {$x2 + 0.47}]
@@ -320,7 +324,7 @@ proc range_slice {x0 input net} {
     set out [output_stage $xc $pow $pol $now $nol]
     gate_input $xb $ppl $npl
     hline m2 $y_in [expr {$x2 - 0.15}] [expr {$xb + 0.15}] 0.15
-    return [slice_outputs $middle $dp $out $xb $xc $input $net]
+    return [slice_outputs $middle $dp $out $xb $xc $input $net $now]
 }
 
 # input: via2 on the input track, metal3 down to a pin below the vss rail
@@ -332,13 +336,17 @@ proc input_pin {x name} {
     pin $name metal3 [expr {$x - 0.11}] $y [expr {$x + 0.11}] [expr {$y + 0.3}]
 }
 
-# driver output: metal1 up to its bus line
+# driver output: metal1 from its n drain up to its bus line, or an aux bit's up to the foot of its
+# sheet, just above the ntap row, and a via stack onto it
 set risers {}
-proc riser {x net} {
-    global risers n_top size
-    set y [bus_y $net]
-    vline m1 $x [expr {$n_top - max([lindex $size(MNo) 0], 0.3) / 2}] [expr {$y + 0.15}]
-    sq via1 $x $y 0.1
+set aux_foot_y [expr {$ntap_y + 1.2}]
+proc riser {x net nw} {
+    global risers n_top aux_foot_y
+    set aux [string match ba* $net]
+    set y [expr {$aux ? $aux_foot_y : [bus_y $net]}]
+    vline m1 $x [expr {$n_top - max($nw, 0.3) / 2}] [expr {$y + 0.15}]
+    if {$aux} { foreach metal {m2 m3 m4} { sq $metal $x $y 0.2 } }
+    foreach via [expr {$aux ? {via1 via2 via3 via4} : {via1}}] { sq $via $x $y 0.1 }
     lappend risers $x $net
 }
 
@@ -370,20 +378,16 @@ proc switch {x w l net} {
     lappend risers $d $net
 }
 
-# driver row
+# driver row: each main driver within the span of its own columns, inner nets nearest the centre;
+# the aux drivers go under their own sheets once the array is placed
+proc input_of {net} { return [string map {bs seg bf fine ba aux} [string range $net 0 1]]\[[string range $net 2 end]\] }
 set x 0.6
-# aux drivers at the end below the aux block, then each main driver within the span of its own
-# columns, inner nets nearest the centre
-set slice_nets {
-    ba6 ba5 ba4 ba3 ba2 ba1 ba0
-    bs11 bs10 bs9 bs8 bs7 bs6 bs5 bs3 bs2 bs1 bf2 bf1 bf0 bs0 bf3 bf4 bf6 bs4
-}
+set slice_nets {bs10 bs9 bs8 bs7 bs6 bs5 bs3 bs2 bs1 bf2 bf1 bf0 bs0 bf3 bf4 bf6 bs4}
 foreach net $slice_nets {
-    set input [string map {bs seg bf fine ba aux} [string range $net 0 1]]\[[string range $net 2 end]\]
-    set x [expr {[slice $x $input $net] + 0.3}]
+    set x [expr {[slice $x [input_of $net] $net] + 0.3}]
 }
 set range_x0 $x
-foreach {input net} {seg[12] bs12 seg[13] bs13 seg[14] bs14 fine[5] bf5} {
+foreach {input net} {seg[11] bs11 seg[12] bs12 seg[13] bs13 seg[14] bs14 fine[5] bf5} {
     set x [expr {[range_slice $x $input $net] + 0.3}]
 }
 set well_x1 $x
@@ -393,7 +397,7 @@ pin range_hiz metal2 [expr {$range_x0 + 0.4}] [expr {$y_rh - 0.15}] [expr {$rang
 # switches
 set switch_x0 [expr {$x + 1.0}]
 set x [expr {$switch_x0 + 0.62}]
-foreach net {bs12 bs13 bs14} { switch $x {*}$size(MNsw) $net; set x [expr {$x + 1.8}] }
+foreach net {bs11 bs12 bs13 bs14} { switch $x {*}$size(MNsw) $net; set x [expr {$x + 1.8}] }
 switch $x {*}$size(MNsw16) bf5
 set switch_x1 [expr {$x + 0.62}]
 hline m2 $y_in $switch_x0 $switch_x1 0.15
@@ -401,24 +405,61 @@ hline m2 0.25 $switch_x0 $switch_x1 0.15
 pin gate metal2 $switch_x0 [expr {$y_in - 0.15}] [expr {$switch_x0 + 0.3}] [expr {$y_in + 0.15}]
 pin vin metal2 $switch_x0 0.1 [expr {$switch_x0 + 0.3}] 0.4
 
+# the main block centred over bf0's riser
+set middle [lindex $risers [expr {[lsearch -exact $risers bf0] - 1}]]
+set array_x0 [expr {$middle - ($centre + 1) * $pitch_x - $edge_gap + 0.325}]
+
+# unit cell relative to (column left, row centre): mim, plate, via4
+proc mim {xl yc} {
+    r mimcc [expr {$xl + 0.875}] [expr {$yc - 0.575}] [expr {$xl + 2.03}] [expr {$yc + 0.58}]
+}
+proc plate {xl yc} {
+    r m5 [expr {$xl + 0.275}] [expr {$yc - 1.175}] [expr {$xl + 2.63}] [expr {$yc + 1.18}]
+}
+
+# aux block: sheets from the foot up, each bit's driver under its first column, and a TopMetal1
+# strip (vss) over each column
+set aux_x0 [expr {[column_x 0] + 0.275 - $aux_space - 2.63 - $aux_pitch_x * ([llength $aux_plan] - 1)}]
+set aux_y0 [expr {$aux_foot_y + 1.775}]
+set aux_rows 0
+foreach plan $aux_plan { if {$plan ne ""} { set aux_rows [expr {max($aux_rows, [lindex $plan 1])}] } }
+set aux_top [expr {$aux_y0 + $pitch_y * ($aux_rows - 1) + 1.18}]
+set k 0
+foreach plan $aux_plan {
+    set xl [expr {$aux_x0 + $aux_pitch_x * $k}]
+    set xm [expr {$xl + 1.455}]
+    incr k
+    if {$plan eq ""} continue
+    lassign $plan net count
+    if {![info exists aux_first($net)]} {
+        set aux_first($net) $xl
+        slice [expr {$xm - 2.62}] [input_of $net] $net
+    }
+    r m6 [expr {$xm - 0.82}] [expr {$aux_y0 - 1.175}] [expr {$xm + 0.82}] [expr {$aux_top + 2.64}]
+    r m5 [expr {$aux_first($net) + 0.275}] [expr {$aux_foot_y - 0.25}] [expr {$xl + 2.63}] [expr {$aux_foot_y + 0.25}]
+    r m5 [expr {$xl + 0.275}] [expr {$aux_foot_y - 0.25}] [expr {$xl + 2.63}] [expr {$aux_y0 + $pitch_y * ($count - 1) + 1.18}]
+    for {set i 0} {$i < $count} {incr i} { mim $xl [expr {$aux_y0 + $pitch_y * $i}] }
+}
+set row_x0 [expr {$aux_x0 + 1.455 - 2.62 - 0.6}]
+
 # wells, taps and rails
 set row_x1 [expr {$switch_x1 + 0.3}]
-r nwell -0.3 1.8 [expr {$well_x1 + 0.3}] [expr {$ntap_y + 0.5}]
-r nsd 0 [expr {$ntap_y - 0.15}] $well_x1 [expr {$ntap_y + 0.15}]
-r psd 0 [expr {$ptap_y - 0.15}] $row_x1 [expr {$ptap_y + 0.15}]
-r m1 -1.0 [expr {$ptap_y - 0.2}] $row_x1 [expr {$ptap_y + 0.2}]
-r m2 -0.3 [expr {$ntap_y - 0.18}] $well_x1 [expr {$ntap_y + 0.18}]
-r m2 -0.3 [expr {$y_vres - 0.2}] $well_x1 [expr {$y_vres + 0.2}]
-pin vdda metal2 -0.3 [expr {$ntap_y - 0.18}] 0.0 [expr {$ntap_y + 0.18}]
-pin vres metal2 -0.3 [expr {$y_vres - 0.2}] 0.0 [expr {$y_vres + 0.2}]
-pin vss metal1 -1.0 [expr {$ptap_y - 0.2}] -0.7 [expr {$ptap_y + 0.2}]
-for {set t 0.3} {$t < $row_x1 - 0.3} {set t [expr {$t + 0.8}]} { sq psc $t $ptap_y 0.08 }
+r nwell [expr {$row_x0 - 0.3}] 1.8 [expr {$well_x1 + 0.3}] [expr {$ntap_y + 0.5}]
+r nsd $row_x0 [expr {$ntap_y - 0.15}] $well_x1 [expr {$ntap_y + 0.15}]
+r psd $row_x0 [expr {$ptap_y - 0.15}] $row_x1 [expr {$ptap_y + 0.15}]
+r m1 [expr {$row_x0 - 1.0}] [expr {$ptap_y - 0.2}] $row_x1 [expr {$ptap_y + 0.2}]
+r m2 [expr {$row_x0 - 0.3}] [expr {$ntap_y - 0.18}] $well_x1 [expr {$ntap_y + 0.18}]
+r m2 [expr {$row_x0 - 0.3}] [expr {$y_vres - 0.2}] $well_x1 [expr {$y_vres + 0.2}]
+pin vdda metal2 [expr {$row_x0 - 0.3}] [expr {$ntap_y - 0.18}] $row_x0 [expr {$ntap_y + 0.18}]
+pin vres metal2 [expr {$row_x0 - 0.3}] [expr {$y_vres - 0.2}] $row_x0 [expr {$y_vres + 0.2}]
+pin vss metal1 [expr {$row_x0 - 1.0}] [expr {$ptap_y - 0.2}] [expr {$row_x0 - 0.7}] [expr {$ptap_y + 0.2}]
+for {set t [expr {$row_x0 + 0.3}]} {$t < $row_x1 - 0.3} {set t [expr {$t + 0.8}]} { sq psc $t $ptap_y 0.08 }
 
-# ntap contacts and metal1, kept clear of the output risers
-set blocked {}
+# ntap contacts and metal1, kept clear of the output risers and the vss riser
+set vss_x -0.6
+set blocked [list [list [expr {$vss_x - 0.4}] [expr {$vss_x + 0.4}]]]
 foreach {rx net} $risers { lappend blocked [list [expr {$rx - 0.4}] [expr {$rx + 0.4}]] }
-set t 0.25
-set piece_start 0.0
+set t [expr {$row_x0 + 0.25}]
 while {$t < $well_x1 - 0.2} {
     set clear 1
     foreach span $blocked { if {$t + 0.25 > [lindex $span 0] && $t - 0.25 < [lindex $span 1]} { set clear 0 } }
@@ -431,26 +472,16 @@ while {$t < $well_x1 - 0.2} {
 }
 
 # vss from the rail to its bus line
-vline m1 -0.6 $ptap_y [expr {[bus_y vss] + 0.15}]
-sq via1 -0.6 [bus_y vss] 0.1
+vline m1 $vss_x $ptap_y [expr {[bus_y vss] + 0.15}]
+sq via1 $vss_x [bus_y vss] 0.1
 
 # array
-set middle [lindex $risers [expr {[lsearch -exact $risers bf0] - 1}]]
-set array_x0 [expr {$middle - ($centre + 1) * $pitch_x - $aux_gap + 0.325}]
 set y_a0 [expr {[bus_y [lindex $bus_nets end]] + 1.0}]
 proc row_y {i} {
     global y_a0 ring_gap pitch_y rows
     if {$i < 0} { return $y_a0 }
     if {$i >= $rows} { return [expr {$y_a0 + 2 * $ring_gap + ($rows - 1) * $pitch_y}] }
     return [expr {$y_a0 + $ring_gap + $pitch_y * $i}]
-}
-
-# unit cell relative to (column left, row centre): mim, plate, via4
-proc mim {xl yc} {
-    r mimcc [expr {$xl + 0.875}] [expr {$yc - 0.575}] [expr {$xl + 2.03}] [expr {$yc + 0.58}]
-}
-proc plate {xl yc} {
-    r m5 [expr {$xl + 0.275}] [expr {$yc - 1.175}] [expr {$xl + 2.63}] [expr {$yc + 1.18}]
 }
 
 # columns: top-plate strip, plates, capacitors and tracks
@@ -461,7 +492,7 @@ for {set j 0} {$j < $columns} {incr j} {
     if {$kind eq "main"} {
         # the outer main strips reach further over their plates, for the fringe that a top-plate
         # neighbour would give
-        set left [expr {$j == $aux_columns + 1 ? $edge_extension : 0}]
+        set left [expr {$j == 1 ? $edge_extension : 0}]
         set right [expr {$j == $last - 1 ? $edge_extension : 0}]
         r m6 [expr {$xm - 0.82 - $left}] [expr {[row_y 0] - $strip_end}] [expr {$xm + 0.82 + $right}] [expr {[row_y [expr {$rows - 1}]] + $strip_end}]
     } else {
@@ -551,12 +582,16 @@ lappend bus_span(vss) [expr {$ring_x0 + 0.15}] [expr {$ring_x0 + 0.15 + 0.21}]
 
 # top plate: main strips joined above the last row
 set top_y [expr {[row_y [expr {$rows - 1}]] + $strip_end}]
-r m6 [expr {[column_x [expr {$aux_columns + 1}]] + 0.635}] $top_y [expr {[column_x [expr {$last - 1}]] + 2.275}] [expr {$top_y + 1.64}]
+r m6 [expr {[column_x 1] + 0.635}] $top_y [expr {[column_x [expr {$last - 1}]] + 2.275}] [expr {$top_y + 1.64}]
 pin top metal6 [expr {[column_x $centre] + 0.635}] $top_y [expr {[column_x $centre] + 2.275}] [expr {$top_y + 1.64}]
 
+# aux top plates: a TopMetal1 bar above the aux block into the ring's left column
+r m6 [expr {$aux_x0 + 0.635}] [expr {$aux_top + 1.0}] [expr {$ring_x0 + 2.275}] [expr {$aux_top + 2.64}]
+r m6 [expr {$ring_x0 + 0.635}] [row_y $rows] [expr {$ring_x0 + 2.275}] [expr {$aux_top + 2.64}]
+
 # bus lines from the first to the last connection
-foreach {rx net} $risers { lappend bus_span($net) [expr {$rx - 0.11}] [expr {$rx + 0.11}] }
-lappend bus_span(vss) -0.71 -0.49
+foreach {rx net} $risers { if {![string match ba* $net]} { lappend bus_span($net) [expr {$rx - 0.11}] [expr {$rx + 0.11}] } }
+lappend bus_span(vss) [expr {$vss_x - 0.11}] [expr {$vss_x + 0.11}]
 set bus_x1 0
 foreach {net xs} [array get bus_span] { set bus_x1 [expr {max($bus_x1, [tcl::mathfunc::max {*}$xs])}] }
 foreach shield $shields {
