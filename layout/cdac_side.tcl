@@ -336,17 +336,31 @@ proc input_pin {x name} {
     pin $name metal3 [expr {$x - 0.11}] $y [expr {$x + 0.11}] [expr {$y + 0.3}]
 }
 
-# driver output: metal1 from its n drain up to its bus line, or an aux bit's up to the foot of its
-# sheet, just above the ntap row, and a via stack onto it
+# driver output: metal1 from its n drain up to its bus line. An aux bit's leaves metal1 above its
+# p device, between the dp line and the vres strap, and crosses the nwell on metal4 to the foot of
+# its sheet just above the ntap row
 set risers {}
+set aux_via_y [expr {$p_bottom + 1.3}]
 set aux_foot_y [expr {$ntap_y + 1.2}]
+foreach device {MPa MPas} {
+    if {[lindex $size($device) 0] > 1.0} { error "$device: an aux p device over 1 um reaches the riser's vias" }
+}
+if {abs($aux_via_y - $y_vres) < 0.61} { error "the vres strap runs into the aux risers' vias" }
 proc riser {x net nw} {
-    global risers n_top aux_foot_y
-    set aux [string match ba* $net]
-    set y [expr {$aux ? $aux_foot_y : [bus_y $net]}]
-    vline m1 $x [expr {$n_top - max($nw, 0.3) / 2}] [expr {$y + 0.15}]
-    if {$aux} { foreach metal {m2 m3 m4} { sq $metal $x $y 0.2 } }
-    foreach via [expr {$aux ? {via1 via2 via3 via4} : {via1}}] { sq $via $x $y 0.1 }
+    global risers n_top aux_via_y aux_foot_y
+    set y0 [expr {$n_top - max($nw, 0.3) / 2}]
+    if {[string match ba* $net]} {
+        vline m1 $x $y0 [expr {$aux_via_y + 0.2}]
+        foreach metal {m2 m3 m4} { sq $metal $x $aux_via_y 0.2 }
+        foreach via {via1 via2 via3} { sq $via $x $aux_via_y 0.1 }
+        vline m4 $x $aux_via_y $aux_foot_y
+        sq m4 $x $aux_foot_y 0.2
+        sq via4 $x $aux_foot_y 0.1
+    } else {
+        set y [bus_y $net]
+        vline m1 $x $y0 [expr {$y + 0.15}]
+        sq via1 $x $y 0.1
+    }
     lappend risers $x $net
 }
 
