@@ -105,10 +105,19 @@ LVS. The build inserts them into `build/sim/cdac_side.spice`, which the converte
 Matched capacitors are separate 1.155 µm cap_cmim instances.
 
 The drawn side (`layout/cdac_side.tcl`) places its 548 main units in a point-mirrored
-common-centroid block of 38 columns by 16 rows, where each half of a segment fills one column, and
-its 127 aux units in 14 columns on the drivers' side, all inside a ring of dummy units. The top
-plate runs on TopMetal1 over the bottom plates, the drivers sit in a row below the bus lines, each
-under its own columns, and `vres` has its own strap. `doc/cdac_side.png` shows it.
+common-centroid block of 38 columns by 16 rows, where each half of a segment fills one column,
+inside a ring of dummy units, and its 127 aux units left of the ring beside their own drivers: each
+aux bit's units sit on one metal5 sheet straight above its driver, their top plates on vss. The top
+plate runs on TopMetal1 over the main bottom plates only, the main drivers sit in a row below the
+bus lines, each under its own columns, every output stage has its bit's size, and `vres` has its own
+strap. `doc/cdac_side.png` shows it. `signoff run signoff/cdac_side.toml` on commit e4b91ce ended
+SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match, `side_dnl` at 0.184, 0.171 and
+0.201 LSB (typ, slow, fast) and the planted fault caught, on 20,113 µm². Its extraction at typ
+(`signoff extract signoff/cdac_side.toml cdac_side`, same commit) gives `top` 49.5 fF to the rails
+and 115 fF to the bottom plates, `vres` 21.9 fF, 28.8 to 50.0 fF on a segment's bottom plate, 6.3 to
+36.3 fF on a fine one and 2.0 to 22.6 fF on an aux one (1.3 to 1.5 fF of it wiring, the rest the
+unit plates), at most 0.67 fF between two aux nets and 1.16 fF between two fine nets (`doc/runs.md`,
+drawn side).
 
 ## Tools
 

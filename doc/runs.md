@@ -138,22 +138,44 @@ of `dac_dnl` gave 0.1421 and 0.1708 LSB at 1e-4 and 0.1421 and 0.1711 LSB at 1e-
 ## Drawn side
 
 The side is drawn on 16 rows: 38 main columns in a point-mirrored common-centroid block with a
-segment's half to each column, 14 aux columns on the drivers' side, a ring of dummy units, and the
-driver row below the bus block (`doc/cdac_side.png`). `signoff run signoff/cdac_side.toml` on
-commit 211197e ended SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match, the
-`side_dnl` row met at 0.184, 0.171 and 0.201 LSB (typ, slow, fast, against 0.7), and the planted
-layout fault (the fine group C16 typed with six units a half instead of eight) caught by LVS. It
-took 48 s wall and 2 min 12 s of CPU (user plus system). The side is 23,044 µm² and carries
-904 fF of extracted wiring capacitance. Its extraction against the estimated wire loads of the
-schematic, at typ (`signoff extract signoff/cdac_side.toml cdac_side`, same commit):
+segment's half to each column inside a ring of dummy units, the main drivers in a row below the bus
+block, and the 127 aux units left of the ring, beside their own drivers (`doc/cdac_side.png`). Each
+aux bit's units sit on one metal5 sheet in columns of up to 32 units straight above its driver,
+whose output leaves metal1 above its p device and climbs on metal4 to the sheet's foot; an empty
+column parts the 32-unit sheets, and the aux top plates are TopMetal1 strips tied to the ring
+(vss). Every output stage has its bit's size: 5/1 µm for the segments, 32r and 8, 0.5/0.3 µm for
+4r to 1 and aux 16 to 1, 1/0.5 µm for aux 64 and 32; segment 11 has a range driver and its input
+switch. `signoff run signoff/cdac_side.toml` on commit e4b91ce ended SIGNOFF PASS: zero errors in
+the kit's KLayout deck, an LVS match (864 devices, 36 ports), the `side_dnl` row met at 0.184,
+0.171 and 0.201 LSB (typ, slow, fast, against 0.7), and the planted layout fault (the fine group
+C16 typed with six units a half instead of eight) caught by LVS. It took 28.8 s wall and 1 min
+21 s of CPU (user plus system). The side is 203.3 by 98.9 µm, 20,113 µm², and carries 786 fF of
+extracted wiring capacitance. Its extraction against the estimated wire loads of the schematic,
+at typ (`signoff extract signoff/cdac_side.toml cdac_side`, same commit; "all wiring" is every
+extracted capacitance of the net besides its own MIM units):
 
 | net | estimate | extracted |
 |---|---|---|
-| `top` to the rails | 20 fF | 49.4 fF, and 115 fF to the bottom plates besides the units |
-| `vres` to the rails | 30 fF | 10.3 fF |
-| bottom plates to the rails | 0.6 to 6.9 fF | 4.7 to 39 fF (aux bits 14 to 49 fF) |
-| bottom plates, all wiring | | 6.9 to 46 fF |
-| between two aux nets, between two fine nets | | at most 1.0 fF, at most 1.1 fF |
+| `top` to the rails | 20 fF | 49.5 fF, and 115 fF to the bottom plates besides the units; none to `vres` or the aux plates |
+| `vres` to the rails | 30 fF | 15.1 fF, 21.9 fF with all wiring |
+| segment bottom plates (`bs`), to the rails | 3.7 fF | 10.1 to 25.8 fF |
+| segment bottom plates, all wiring | | 28.8 to 50.0 fF |
+| fine bottom plates (`bf`), to the rails | 0.6 to 3.7 fF | 3.3 to 24.0 fF |
+| fine bottom plates, all wiring | | 6.3 to 36.3 fF |
+| aux bottom plates (`ba`), to the rails | 0.6 to 6.9 fF | 1.1 to 21.2 fF |
+| aux bottom plates, all wiring, `ba[0]` to `ba[6]` | | 1.96, 2.35, 3.17, 4.80, 7.66, 13.17, 22.62 fF |
+| between two aux nets, between two fine nets | | at most 0.67 fF (`ba[5]`, `ba[6]`), at most 1.16 fF (`bf[4]`, `bf[5]`); none between a fine and an aux net |
+
+Of each aux net, 1.34 to 1.48 fF is its own wiring: driver drain, riser, vias and landing, 0.44 fF
+of it to the slice's own `dp` line. That figure comes from a copy of the script of commit e4b91ce
+with the aux sheets and capacitors left out and the landings labelled, extracted with the Magic
+commands that `signoff extract` runs. The rest is the unit plates, 0.33 to 0.39 fF a unit on the
+larger bits, about half to the TopMetal1 (vss) over each unit, which must be 1.64 µm wide over a
+1.155 µm MIM inside its 2.355 µm plate, and half to the substrate. So aux 1 and 2 (`ba[0]`, `ba[1]`)
+stay under 3 fF as whole nets, aux 4 carries 3.17 fF, and from aux 8 up the plates alone pass 3 fF.
+The side before (commit 211197e, the aux block in 14 array columns with bus lines under the array),
+re-extracted against its own schematic of commit 130b78f, carried 16.1 to 40.3 fF on the aux nets,
+13.9 to 39.1 fF of it to the rails, and was 23,044 µm².
 
 The first drawn side (commit 1938b69, 33 columns of 22 rows with several nets' tracks in each
 column) had 0.137, 0.127 and 0.149 LSB of `side_dnl` and up to 26 fF between aux nets.
