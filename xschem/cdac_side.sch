@@ -135,18 +135,30 @@ C {lab_pin.sym} 380 250 0 0 {name=l_on_g lab=dn[23:11]}
 C {lab_pin.sym} 420 280 0 1 {name=l_on_s lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l_on_b lab=vss}
 T {pulls the bottom plate to ground during track} 340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 150 0 0 {name=MPf[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 150 0 0 {name=MPf[3:2] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 120 0 1 {name=l_fp_s lab=vres}
-C {lab_pin.sym} 680 150 0 0 {name=l_fp_g lab=dp[10:7]}
-C {lab_pin.sym} 720 180 0 1 {name=l_fp_d lab=bf[3:0]}
+C {lab_pin.sym} 680 150 0 0 {name=l_fp_g lab=dp[10:9]}
+C {lab_pin.sym} 720 180 0 1 {name=l_fp_d lab=bf[3:2]}
 C {lab_pin.sym} 720 150 0 1 {name=l_fp_b lab=vdda}
-T {fine 4r to 1: 2 to 9 fF settle in 0.1 ns, and each raise takes a tenth of the 5 um stage charge from vres} 640 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MNf[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 220 0 1 {name=l_fn_d lab=bf[3:0]}
-C {lab_pin.sym} 680 250 0 0 {name=l_fn_g lab=dn[10:7]}
+T {fine 4r and 4: 9 fF settle in 0.1 ns, and each raise takes a tenth of the 5 um stage charge from vres} 640 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MNf[3:2] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 220 0 1 {name=l_fn_d lab=bf[3:2]}
+C {lab_pin.sym} 680 250 0 0 {name=l_fn_g lab=dn[10:9]}
 C {lab_pin.sym} 720 280 0 1 {name=l_fn_s lab=vss}
 C {lab_pin.sym} 720 250 0 1 {name=l_fn_b lab=vss}
 T {same ratio as the large stage} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 150 0 0 {name=MPf[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 120 0 1 {name=l_gp_s lab=vres}
+C {lab_pin.sym} 830 150 0 0 {name=l_gp_g lab=dp[8:7]}
+C {lab_pin.sym} 870 180 0 1 {name=l_gp_d lab=bf[1:0]}
+C {lab_pin.sym} 870 150 0 1 {name=l_gp_b lab=vdda}
+T {fine 2 and 1: the smallest stage, because the plate and its wiring are a few fF} 790 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 250 0 0 {name=MNf[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 220 0 1 {name=l_gn_d lab=bf[1:0]}
+C {lab_pin.sym} 830 250 0 0 {name=l_gn_g lab=dn[8:7]}
+C {lab_pin.sym} 870 280 0 1 {name=l_gn_s lab=vss}
+C {lab_pin.sym} 870 250 0 1 {name=l_gn_b lab=vss}
+T {same ratio as the larger stages} 790 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=MPa[6:5] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l_ap_s lab=vres}
 C {lab_pin.sym} 980 150 0 0 {name=l_ap_g lab=dp[6:5]}
@@ -159,18 +171,30 @@ C {lab_pin.sym} 980 250 0 0 {name=l_an_g lab=dn[6:5]}
 C {lab_pin.sym} 1020 280 0 1 {name=l_an_s lab=vss}
 C {lab_pin.sym} 1020 250 0 1 {name=l_an_b lab=vss}
 T {resets the aux plate while tracking} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 150 0 0 {name=MPa[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 150 0 0 {name=MPa[4:2] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 120 0 1 {name=l_bp_s lab=vres}
-C {lab_pin.sym} 1280 150 0 0 {name=l_bp_g lab=dp[4:0]}
-C {lab_pin.sym} 1320 180 0 1 {name=l_bp_d lab=ba[4:0]}
+C {lab_pin.sym} 1280 150 0 0 {name=l_bp_g lab=dp[4:2]}
+C {lab_pin.sym} 1320 180 0 1 {name=l_bp_d lab=ba[4:2]}
 C {lab_pin.sym} 1320 150 0 1 {name=l_bp_b lab=vdda}
-T {aux 16 to 1: the smallest stage, so an aux step costs little more than its own charge} 1240 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 250 0 0 {name=MNa[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 220 0 1 {name=l_bn_d lab=ba[4:0]}
-C {lab_pin.sym} 1280 250 0 0 {name=l_bn_g lab=dn[4:0]}
+T {aux 16 to 4: 35 fF settles in the apply with a tenth of the large stage's charge} 1240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 250 0 0 {name=MNa[4:2] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 220 0 1 {name=l_bn_d lab=ba[4:2]}
+C {lab_pin.sym} 1280 250 0 0 {name=l_bn_g lab=dn[4:2]}
 C {lab_pin.sym} 1320 280 0 1 {name=l_bn_s lab=vss}
 C {lab_pin.sym} 1320 250 0 1 {name=l_bn_b lab=vss}
 T {resets the aux plate while tracking} 1240 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 150 0 0 {name=MPa[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 120 0 1 {name=l_cp_s lab=vres}
+C {lab_pin.sym} 1430 150 0 0 {name=l_cp_g lab=dp[1:0]}
+C {lab_pin.sym} 1470 180 0 1 {name=l_cp_d lab=ba[1:0]}
+C {lab_pin.sym} 1470 150 0 1 {name=l_cp_b lab=vdda}
+T {aux 2 and 1: the smallest stage, because the plate and its wiring are a few fF} 1390 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 250 0 0 {name=MNa[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 220 0 1 {name=l_cn_d lab=ba[1:0]}
+C {lab_pin.sym} 1430 250 0 0 {name=l_cn_g lab=dn[1:0]}
+C {lab_pin.sym} 1470 280 0 1 {name=l_cn_s lab=vss}
+C {lab_pin.sym} 1470 250 0 1 {name=l_cn_b lab=vss}
+T {same ratio as the larger stages} 1390 300 0 0 0.2 0.2 {}
 T {range capacitors (segments 11 to 14 and the 16-unit fine capacitor): drivers high impedance while range_hiz, input switch on the boosted gate} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPr1[4:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l_pr1_s lab=vdda}
