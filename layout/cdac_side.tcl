@@ -8,13 +8,14 @@ array set size {
     MPf  {0.5 0.13}   MNf  {0.3 0.13}
     MPa  {1.0 0.13}   MNa  {0.5 0.13}
     MPas {0.5 0.13}   MNas {0.3 0.13}
+    MPs  {0.15 0.13}  MNs  {0.15 0.13}
     MPr1 {0.3 0.5}    MPr2 {0.3 0.5}
     MNr1 {0.5 0.13}   MNr2 {0.5 0.13}
     MNsw {1.0 0.13}   MNsw16 {0.5 0.13}
 }
 # output pair of each bottom plate, as its bit needs: MPo and MNo (segments, 32r, 8 and the range
 # drivers) unless listed
-array set stage {bf3 f bf2 f bf1 f bf0 f ba6 a ba5 a ba4 as ba3 as ba2 as ba1 as ba0 as}
+array set stage {bf3 f bf2 f bf1 s bf0 s ba6 a ba5 a ba4 as ba3 as ba2 as ba1 s ba0 s}
 proc stage_size {net} {
     global size stage
     set kind [expr {[info exists stage($net)] ? $stage($net) : "o"}]
@@ -129,17 +130,20 @@ foreach plan $main_plan { place_column $j $plan; incr j -1 }
 if {$j != 0} { error "main plan fills [expr {$centre - $j}] columns" }
 
 # bus block lines, bottom to top: fine lines with a vss shield beside each, then the segments and
-# vss next to the array, where most tracks come down
+# vss next to the array, where most tracks come down. Fine 2 and 1 have no line in the block:
+# their slices sit in the fine row above it, and each lands on a short line just under the array.
+# bf1 comes before bf0, so that its long track takes the left of their shared column, clear of the
+# spares' vss stubs
 set bus_nets {}
 set shields {}
-for {set k 0} {$k < 7} {incr k} {
+for {set k 2} {$k < 7} {incr k} {
     lappend shields shield[llength $shields]
     lappend bus_nets [lindex $shields end] bf$k
 }
 lappend shields shield[llength $shields]
 lappend bus_nets [lindex $shields end]
 for {set k 0} {$k < 15} {incr k} { lappend bus_nets bs$k }
-lappend bus_nets vss
+lappend bus_nets vss bf1 bf0
 
 # drivers
 # p devices grow up from p_bottom and n devices down from n_top, so a new size moves only the
@@ -166,13 +170,33 @@ set ptap_y [expr {min(-0.9, $n_bottom - 0.65)}]
 set ntap_y [expr {max(3.8, $p_top + 0.5)}]
 set y_vres [expr {max(2.8, $p_bottom + max([lindex $size(MPo) 0], 0.3) / 2)}]
 set bus_y0 [expr {$ntap_y + 2.2}]
+set pin_y [expr {$ptap_y - 1.1}]
 
 proc bus_y {net} {
-    global bus_nets bus_y0 bus_pitch
+    global bus_nets bus_y0 bus_pitch landing
+    if {[info exists landing($net)]} { return $landing($net) }
     set k [lsearch -exact $bus_nets $net]
     if {$k < 0} { error "no bus for $net" }
     return [expr {$bus_y0 + $bus_pitch * $k}]
 }
+
+# fine row of the two smallest fine slices, on the vss bus line; use_row switches the drawing
+# procs between the rows
+foreach device {MPn MNn MPp MNp MPs MNs} {
+    if {[lindex $size($device) 0] > 0.5} { error "$device: over 0.5 um does not fit the fine row" }
+}
+set shift [expr {[bus_y vss] + 0.9}]
+set main_row {}
+set fine_row {}
+foreach name {p_bottom n_top y_rh y_in y_dn y_dp ptap_y ntap_y y_vres} {
+    lappend main_row $name [set $name]
+}
+foreach {name y} {p_bottom 2.3 n_top 0.25 y_rh 0.5 y_in 1.05 y_dn 1.55 y_dp 2.05 ptap_y -0.9 ntap_y 4.2 y_vres 3.4} {
+    lappend fine_row $name [expr {$y + $shift}]
+}
+proc use_row {row} { foreach {name y} $row { set ::$name $y } }
+set landing(bf0) [expr {$shift + 5.0}]
+set landing(bf1) [expr {$shift + 6.0}]
 
 # one diffusion strip: contacts at the x in contacts, gates {x l} across it; returns its centre
 proc strip {kind w x0 x1 contacts gates} {
@@ -272,7 +296,9 @@ proc slice_outputs {dn dp out xb xc input net nw} {
     return [expr {$xb + 0.47 + 0.15}]
 }
 
-# regular slice: inverter n, output stage, inverter p; input on metal3 down to its pin
+# regular slice: inverter n, output stage, inverter p; input on metal3 down to its pin. Inverter p
+# has its drain on the far side, because dp falls as the plate rises and each fF between them costs
+# the reservoir more than twice a fF to a rail
 proc slice {x0 input net} {
     global size y_in y_dn y_dp p_bottom n_top
     set xa [expr {$x0 + 0.7}]
@@ -282,7 +308,7 @@ proc slice {x0 input net} {
     lassign $size(MPp) ppw ppl; lassign $size(MNp) npw npl
     lassign [stage_size $net] pow pol now nol
     set dn [inverter $xa $pnw $pnl $nnw $nnl 0]
-    set dp [inverter $xb $ppw $ppl $npw $npl 1]
+    set dp [inverter $xb $ppw $ppl $npw $npl 0]
     set out [output_stage $xc $pow $pol $now $nol]
     gate_input $xa $pnl $nnl
     gate_input $xb $ppl $npl
@@ -320,7 +346,7 @@ proc range_slice {x0 input net} {
     poly_run $x2 $p2l $y_in $p_bottom
     poly_contact $x2 $y_in
     sq via1 $x2 $y_in 0.1
-    set dp [inverter $xb $ppw $ppl $npw $npl 1]
+    set dp [inverter $xb $ppw $ppl $npw $npl 0]
     set out [output_stage $xc $pow $pol $now $nol]
     gate_input $xb $ppl $npl
     hline m2 $y_in [expr {$x2 - 0.15}] [expr {$xb + 0.15}] 0.15
@@ -329,8 +355,8 @@ proc range_slice {x0 input net} {
 
 # input: via2 on the input track, metal3 down to a pin below the vss rail
 proc input_pin {x name} {
-    global y_in ptap_y
-    set y [expr {$ptap_y - 1.1}]
+    global y_in pin_y
+    set y $pin_y
     sq via2 $x $y_in 0.1
     vline m3 $x [expr {$y_in + 0.15}] $y
     pin $name metal3 [expr {$x - 0.11}] $y [expr {$x + 0.11}] [expr {$y + 0.3}]
@@ -392,13 +418,22 @@ proc switch {x w l net} {
     lappend risers $d $net
 }
 
-# driver row: each main driver within the span of its own columns, inner nets nearest the centre;
-# the aux drivers go under their own sheets once the array is placed
+# driver row: each main driver within the span of its own columns, inner nets nearest the centre,
+# fine 2 and 1 straight above their places in the fine row; the aux drivers go under their own
+# sheets once the array is placed
 proc input_of {net} { return [string map {bs seg bf fine ba aux} [string range $net 0 1]]\[[string range $net 2 end]\] }
 set x 0.6
 set slice_nets {bs10 bs9 bs8 bs7 bs6 bs5 bs3 bs2 bs1 bf2 bf1 bf0 bs0 bf3 bf4 bf6 bs4}
 foreach net $slice_nets {
+    if {[info exists landing($net)]} {
+        use_row $fine_row
+        if {![info exists fine_x0]} { set fine_x0 $x }
+    }
     set x [expr {[slice $x [input_of $net] $net] + 0.3}]
+    if {[info exists landing($net)]} {
+        set fine_x1 [expr {$x - 0.3}]
+        use_row $main_row
+    }
 }
 set range_x0 $x
 foreach {input net} {seg[11] bs11 seg[12] bs12 seg[13] bs13 seg[14] bs14 fine[5] bf5} {
@@ -469,28 +504,61 @@ pin vres metal2 [expr {$row_x0 - 0.3}] [expr {$y_vres - 0.2}] $row_x0 [expr {$y_
 pin vss metal1 [expr {$row_x0 - 1.0}] [expr {$ptap_y - 0.2}] [expr {$row_x0 - 0.7}] [expr {$ptap_y + 0.2}]
 for {set t [expr {$row_x0 + 0.3}]} {$t < $row_x1 - 0.3} {set t [expr {$t + 0.8}]} { sq psc $t $ptap_y 0.08 }
 
-# ntap contacts and metal1, kept clear of the output risers and the vss riser
+# ntap metal1 in the gaps between the output risers and the vss riser, with contacts and vias
+# every 0.5 um; a gap starts right at a riser's keep-out, where an inverter's vdda line lands
+proc ntap_row {x0 x1 blocked} {
+    global ntap_y
+    set gaps [list $x0]
+    foreach span [lsort -real -index 0 $blocked] {
+        if {[lindex $span 1] > $x0 && [lindex $span 0] < $x1} { lappend gaps {*}$span }
+    }
+    lappend gaps $x1
+    foreach {a b} $gaps {
+        if {$b - $a < 0.5} continue
+        r m1 $a [expr {$ntap_y - 0.18}] $b [expr {$ntap_y + 0.18}]
+        for {set t [expr {$a + 0.25}]} {$t <= $b - 0.25} {set t [expr {$t + 0.5}]} {
+            sq nsc $t $ntap_y 0.08
+            sq via1 $t $ntap_y 0.1
+        }
+    }
+}
 set vss_x -0.6
 set blocked [list [list [expr {$vss_x - 0.4}] [expr {$vss_x + 0.4}]]]
 foreach {rx net} $risers { lappend blocked [list [expr {$rx - 0.4}] [expr {$rx + 0.4}]] }
-set t [expr {$row_x0 + 0.25}]
-while {$t < $well_x1 - 0.2} {
-    set clear 1
-    foreach span $blocked { if {$t + 0.25 > [lindex $span 0] && $t - 0.25 < [lindex $span 1]} { set clear 0 } }
-    if {$clear} {
-        sq nsc $t $ntap_y 0.08
-        r m1 [expr {$t - 0.25}] [expr {$ntap_y - 0.18}] [expr {$t + 0.25}] [expr {$ntap_y + 0.18}]
-        sq via1 $t $ntap_y 0.1
-    }
-    set t [expr {$t + 0.5}]
+ntap_row $row_x0 $well_x1 $blocked
+
+# fine row: well, taps and rails; its vss taps sit on the vss bus line, and vdda and vres come up
+# on metal3 from the driver row's rails. The vres line runs between two vdda lines, which keep it
+# from the fine inputs' long metal3
+set feed_x [expr {$fine_x0 + 4.0}]
+set feeds [list [expr {$feed_x - 0.6}] $ntap_y $feed_x $y_vres [expr {$feed_x + 0.6}] $ntap_y]
+use_row $fine_row
+set x0 [expr {$fine_x0 - 0.3}]
+set x1 [expr {$fine_x1 + 0.3}]
+r nwell [expr {$x0 - 0.3}] [expr {$p_bottom - 0.5}] [expr {$x1 + 0.3}] [expr {$ntap_y + 0.5}]
+r nsd $x0 [expr {$ntap_y - 0.15}] $x1 [expr {$ntap_y + 0.15}]
+r psd $x0 [expr {$ptap_y - 0.15}] $x1 [expr {$ptap_y + 0.15}]
+r m1 $x0 [expr {$ptap_y - 0.2}] $x1 [expr {$ptap_y + 0.2}]
+r m2 $x0 [expr {$ntap_y - 0.18}] $x1 [expr {$ntap_y + 0.18}]
+r m2 $x0 [expr {$y_vres - 0.2}] $x1 [expr {$y_vres + 0.2}]
+for {set t [expr {$x0 + 0.3}]} {$t < $x1 - 0.3} {set t [expr {$t + 0.8}]} {
+    sq psc $t $ptap_y 0.08
+    sq via1 $t $ptap_y 0.1
 }
+ntap_row $x0 $x1 $blocked
+foreach {fx main_y} $feeds fine_y [list $ntap_y $y_vres $ntap_y] {
+    vline m3 $fx [expr {$main_y - 0.15}] [expr {$fine_y + 0.15}]
+    sq via2 $fx $main_y 0.1
+    sq via2 $fx $fine_y 0.1
+}
+use_row $main_row
 
 # vss from the rail to its bus line
 vline m1 $vss_x $ptap_y [expr {[bus_y vss] + 0.15}]
 sq via1 $vss_x [bus_y vss] 0.1
 
 # array
-set y_a0 [expr {[bus_y [lindex $bus_nets end]] + 1.0}]
+set y_a0 [expr {$landing(bf1) + 1.0}]
 proc row_y {i} {
     global y_a0 ring_gap pitch_y rows
     if {$i < 0} { return $y_a0 }
