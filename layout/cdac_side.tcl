@@ -535,7 +535,7 @@ set feeds [list [expr {$feed_x - 0.6}] $ntap_y $feed_x $y_vres [expr {$feed_x + 
 use_row $fine_row
 set x0 [expr {$fine_x0 - 0.3}]
 set x1 [expr {$fine_x1 + 0.3}]
-r nwell [expr {$x0 - 0.3}] [expr {$p_bottom - 0.5}] [expr {$x1 + 0.3}] [expr {$ntap_y + 0.5}]
+r nwell [expr {$x0 - 0.3}] [expr {$p_bottom - 0.5}] [expr {$x1 + 0.3}] [expr {$ntap_y + 0.4}]
 r nsd $x0 [expr {$ntap_y - 0.15}] $x1 [expr {$ntap_y + 0.15}]
 r psd $x0 [expr {$ptap_y - 0.15}] $x1 [expr {$ptap_y + 0.15}]
 r m1 $x0 [expr {$ptap_y - 0.2}] $x1 [expr {$ptap_y + 0.2}]
@@ -558,7 +558,7 @@ vline m1 $vss_x $ptap_y [expr {[bus_y vss] + 0.15}]
 sq via1 $vss_x [bus_y vss] 0.1
 
 # array
-set y_a0 [expr {$landing(bf1) + 1.0}]
+set y_a0 [expr {$landing(bf1) + 0.5}]
 proc row_y {i} {
     global y_a0 ring_gap pitch_y rows
     if {$i < 0} { return $y_a0 }
