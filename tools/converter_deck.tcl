@@ -350,8 +350,11 @@ proc deck::merged_netlist {netlist header target} {
     set result {}
     set groups [dict create]
     foreach line $lines {
-        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(w=\S+)\s+(l=\S+)\s+m=1\s*$} $line -> name plus minus w l]} {
-            set key [list $plus $minus $w $l]
+        # a schematic writes w, l and m=1, an extraction l and w alone
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+cap_cmim((?:\s+[wlm]=\S+)+)\s*$} $line -> name plus minus parameters]
+                && [regexp {\mw=(\S+)} $parameters -> w] && [regexp {\ml=(\S+)} $parameters -> l]
+                && [llength $parameters] == 2 + [regexp {\mm=1\M} $parameters]} {
+            set key [list $plus $minus w=$w l=$l]
             if {[dict exists $groups $key]} {
                 dict set groups $key count [expr {[dict get $groups $key count] + 1}]
             } else {

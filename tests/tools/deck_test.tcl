@@ -123,7 +123,13 @@ XM1 bs0 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends side
 .subckt other a b
 XC1 a b cap_cmim w=1.155e-6 l=1.155e-6 m=1
-.ends other}
+.ends other
+.subckt drawn top bs0 bs1
+X4 top bs0 cap_cmim l=1.155u w=1.155u
+X5 top bs1 cap_cmim l=1.155u w=1.155u
+X6 top bs0 cap_cmim l=1.155u w=1.155u
+X7 top bs0 cap_cmim w=2.31u l=1.155u m=2
+.ends drawn}
     close $file
 }
 
@@ -144,7 +150,7 @@ test merged_units {parallel units become one instance of their count, per subcir
     close $file
     file delete -force $dir
     lsort $lines
-} -result {{XC1 a b cap_cmim w=1.155e-6 l=1.155e-6 m=1} {XCa[0] top bs0 cap_cmim w=1.155e-6 l=1.155e-6 m=3} {XCb[0] top bs1 cap_cmim w=1.155e-6 l=1.155e-6 m=2} {XCr vres vss cap_cmim w=51.6u l=51.6u m=1} {XM1 bs0 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1}}
+} -result {{X4 top bs0 cap_cmim w=1.155u l=1.155u m=2} {X5 top bs1 cap_cmim w=1.155u l=1.155u m=1} {X7 top bs0 cap_cmim w=2.31u l=1.155u m=2} {XC1 a b cap_cmim w=1.155e-6 l=1.155e-6 m=1} {XCa[0] top bs0 cap_cmim w=1.155e-6 l=1.155e-6 m=3} {XCb[0] top bs1 cap_cmim w=1.155e-6 l=1.155e-6 m=2} {XCr vres vss cap_cmim w=51.6u l=51.6u m=1} {XM1 bs0 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1}}
 
 test mismatch_kept {with the capacitors' mismatch every unit stays} -body {
     set dir [file join [tcltest::temporaryDirectory] deck_test_merge]

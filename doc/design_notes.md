@@ -118,6 +118,32 @@ at 988 ns with "timestep too small" (`signoff sim signoff/adc.toml convert --cor
 b2a1d4e), while typ and fast converted. The change was reverted, and one output pair serves every
 plate until the cause is found.
 
+**Output stages of one size for every bit (cdac_side).** Every bottom plate had a 5 µm PMOS and
+1 µm NMOS output pair, sized for the comparator's kickback on the segments. Each switch of such a
+stage takes 0.63 to 0.74 mV from the reservoir beyond its capacitor's charge (gate and junction
+charge), whatever the bit, so the smallest aux step cost 1.5 mV of it on the drawn side and the
+trim chose a common drop 17.6 mV deeper, and every fine raise at the end codes moved the top-plate
+difference by about 0.35 LSB. The segments, 32r and 8 keep the large pair, 4r and 4 and aux 16 to
+4 have 0.5/0.3 µm, aux 64 and 32 1/0.5 µm, and fine 2 and 1 and aux 2 and 1 the smallest pair.
+On the schematic `step_cost` gives 0.50 mV for aux bit 0 on both sides and 0.25 mV for fine bit 0
+on one side at typ (`signoff sim signoff/adc.toml step_cost --corner typ`, commit 397cf7e).
+
+**Fine bit 0 on the drawn side (cdac_side).** With fine 2 and 1 on the 0.5/0.3 µm pair, the
+extracted side gave 0.580, 0.534 and 0.638 mV for fine bit 0 at typ, slow and fast (row 0.5 mV),
+because `bf[0]` carried 6.25 fF of bus line, shields and riser and 0.43 fF to its own gate line,
+which falls as the plate rises. The smallest pair, the slices of fine 2 and 1 in a row of their own
+next to the array and each output drain turned away from its `dp` line bring it to 0.344, 0.323
+and 0.371 mV (`doc/runs.md`, drawn side).
+
+**Coarse thresholds with a fourth range segment (coarse_quantizer).** Segment 11 became a range
+segment, which raises the main DAC's span by about 7 %, so the coarse thresholds fell 36 LSB short
+of the main DAC's at the outer codes in `make budget`. Larger range plates in the coarse quantizer
+change nothing, because its thresholds are set by the weights against the sampled capacitance
+alone. Weight 1 of each side now samples by its bottom plate like the range plates (an input
+switch, and both halves of its driver held open by `range_hiz`), the dummy grew to six squares and
+the range plates shrank to keep the top plate's common mode, which puts the thresholds within 2.5,
+1.5 and 3.6 LSB of the main DAC's at typ, slow and fast in `make budget` (commit 5acb90c).
+
 ## Layout
 
 **Bottom-plate loads of the first drawn array (cdac_side).** With the bus lines under the array at
