@@ -129,21 +129,16 @@ set j $centre
 foreach plan $main_plan { place_column $j $plan; incr j -1 }
 if {$j != 0} { error "main plan fills [expr {$centre - $j}] columns" }
 
-# bus block lines, bottom to top: fine lines with a vss shield beside each, then the segments and
-# vss next to the array, where most tracks come down. Fine 2 and 1 have no line in the block:
-# their slices sit in the fine row above it, and each lands on a short line just under the array.
-# bf1 comes before bf0, so that its long track takes the left of their shared column, clear of the
-# spares' vss stubs
-set bus_nets {}
-set shields {}
-for {set k 2} {$k < 7} {incr k} {
-    lappend shields shield[llength $shields]
-    lappend bus_nets [lindex $shields end] bf$k
-}
-lappend shields shield[llength $shields]
-lappend bus_nets [lindex $shields end]
+# bus block lines, bottom to top: fine 16, a vss shield, fine 32r and an empty place, then the
+# segments and vss next to the array, where most tracks come down. A fine line has no shield on
+# its other side, because each fF beside it costs the reservoir at every raise. The smaller fine
+# bits have no line in the block: fine 4r to 1 sit in the fine row above it, 8 rises from the
+# driver row, and each lands on a short line at the ring row. bf1 comes before bf0, so that its
+# long track takes the left of their shared column, clear of the spares' vss stubs
+set shields {shield0}
+set bus_nets {bf5 shield0 bf6 empty}
 for {set k 0} {$k < 15} {incr k} { lappend bus_nets bs$k }
-lappend bus_nets vss bf1 bf0
+lappend bus_nets vss bf1 bf0 bf2 bf3 bf4
 
 # drivers
 # p devices grow up from p_bottom and n devices down from n_top, so a new size moves only the
@@ -180,9 +175,9 @@ proc bus_y {net} {
     return [expr {$bus_y0 + $bus_pitch * $k}]
 }
 
-# fine row of the two smallest fine slices, on the vss bus line; use_row switches the drawing
+# fine row of the slices of fine 4r to 1, on the vss bus line; use_row switches the drawing
 # procs between the rows
-foreach device {MPn MNn MPp MNp MPs MNs} {
+foreach device {MPn MNn MPp MNp MPf MNf MPs MNs} {
     if {[lindex $size($device) 0] > 0.5} { error "$device: over 0.5 um does not fit the fine row" }
 }
 set shift [expr {[bus_y vss] + 0.9}]
@@ -197,6 +192,13 @@ foreach {name y} {p_bottom 2.3 n_top 0.25 y_rh 0.5 y_in 1.05 y_dn 1.55 y_dp 2.05
 proc use_row {row} { foreach {name y} $row { set ::$name $y } }
 set landing(bf0) [expr {$shift + 5.0}]
 set landing(bf1) [expr {$shift + 6.0}]
+
+# the ring row sits just above the landings of fine 2 and 1; those of 4 and 4r lie in the gap
+# above it, which their risers reach through the ring row
+set y_a0 [expr {$landing(bf1) + 0.5}]
+set landing(bf2) [expr {$y_a0 + 2.3}]
+set landing(bf3) [expr {$y_a0 + 4.3}]
+set landing(bf4) [expr {$y_a0 + 6.3}]
 
 # one diffusion strip: contacts at the x in contacts, gates {x l} across it; returns its centre
 proc strip {kind w x0 x1 contacts gates} {
@@ -419,18 +421,20 @@ proc switch {x w l net} {
 }
 
 # driver row: each main driver within the span of its own columns, inner nets nearest the centre,
-# fine 2 and 1 straight above their places in the fine row; the aux drivers go under their own
+# fine 4r to 1 straight above their places in the fine row; the aux drivers go under their own
 # sheets once the array is placed
 proc input_of {net} { return [string map {bs seg bf fine ba aux} [string range $net 0 1]]\[[string range $net 2 end]\] }
 set x 0.6
 set slice_nets {bs10 bs9 bs8 bs7 bs6 bs5 bs3 bs2 bs1 bf2 bf1 bf0 bs0 bf3 bf4 bf6 bs4}
+set fine_nets {bf3 bf2 bf1 bf0}
 foreach net $slice_nets {
-    if {[info exists landing($net)]} {
+    set in_fine_row [expr {$net in $fine_nets}]
+    if {$in_fine_row} {
         use_row $fine_row
         if {![info exists fine_x0]} { set fine_x0 $x }
     }
     set x [expr {[slice $x [input_of $net] $net] + 0.3}]
-    if {[info exists landing($net)]} {
+    if {$in_fine_row} {
         set fine_x1 [expr {$x - 0.3}]
         use_row $main_row
     }
@@ -546,6 +550,7 @@ for {set t [expr {$x0 + 0.3}]} {$t < $x1 - 0.3} {set t [expr {$t + 0.8}]} {
     sq via1 $t $ptap_y 0.1
 }
 ntap_row $x0 $x1 $blocked
+lappend bus_span(vss) $x0 $x1
 foreach {fx main_y} $feeds fine_y [list $ntap_y $y_vres $ntap_y] {
     vline m3 $fx [expr {$main_y - 0.15}] [expr {$fine_y + 0.15}]
     sq via2 $fx $main_y 0.1
@@ -558,7 +563,6 @@ vline m1 $vss_x $ptap_y [expr {[bus_y vss] + 0.15}]
 sq via1 $vss_x [bus_y vss] 0.1
 
 # array
-set y_a0 [expr {$landing(bf1) + 0.5}]
 proc row_y {i} {
     global y_a0 ring_gap pitch_y rows
     if {$i < 0} { return $y_a0 }
@@ -612,21 +616,31 @@ for {set j 0} {$j < $columns} {incr j} {
         if {$net ne "vss"} {
             for {set i 0} {$i < $rows} {incr i} { if {$unit($j,$i) eq $net} { set top_row $i } }
         }
-        set yb [bus_y $net]
+        if {$net eq "vss"} {
+            set yb [row_y -1]
+        } else {
+            set yb [bus_y $net]
+            sq via2 [expr {$sx + 0.105}] $yb 0.1
+            lappend bus_span($net) $sx [expr {$sx + 0.21}]
+        }
         r m3 $sx [expr {$yb - 0.15}] [expr {$sx + 0.21}] [expr {[row_y $top_row] + 0.15}]
-        sq via2 [expr {$sx + 0.105}] $yb 0.1
-        lappend bus_span($net) $sx [expr {$sx + 0.21}]
         if {[info exists slot_of($net)]} continue
         set slot_of($net) $sx
         set left_side($net) [expr {$index < 3}]
     }
 
-    # plates reach their track on metal4 from the near edge, so a stub crosses no other net
-    for {set i 0} {$i < $rows} {incr i} {
+    # plates reach their track on metal4 from the near edge, so a stub crosses no other net; the
+    # spares' track ends on the ring row
+    for {set i -1} {$i < $rows} {incr i} {
         set yc [row_y $i]
-        set net $unit($j,$i)
-        plate $xl $yc
-        if {$net ne "spare"} { mim $xl $yc }
+        if {$i < 0} {
+            if {![info exists slot_of(vss)]} continue
+            set net vss
+        } else {
+            set net $unit($j,$i)
+            plate $xl $yc
+            if {$net ne "spare"} { mim $xl $yc }
+        }
         set net [string map {spare vss} $net]
         set sx $slot_of($net)
         if {$left_side($net)} {
@@ -681,6 +695,7 @@ foreach shield $shields {
     sq via2 [expr {$ring_x0 + 0.15 + 0.105}] [bus_y $shield] 0.1
 }
 foreach net $bus_nets {
+    if {$net eq "empty"} continue
     set xs [lsort -real $bus_span($net)]
     hline m2 [bus_y $net] [expr {[lindex $xs 0] - 0.05}] [expr {[lindex $xs end] + 0.05}] 0.15
 }
