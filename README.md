@@ -108,20 +108,21 @@ The drawn side (`layout/cdac_side.tcl`) places its 548 main units in a point-mir
 common-centroid block of 38 columns by 16 rows, where each half of a segment fills one column,
 inside a ring of dummy units, and its 127 aux units left of the ring beside their own drivers: each
 aux bit's units sit on one metal5 sheet straight above its driver, their top plates on vss. The top
-plate runs on TopMetal1 over the main bottom plates only, the main drivers sit in a row below the
-bus lines, each under its own columns, and the slices of fine 2 and 1 sit in a short row of their
-own between the bus lines and the ring, a few µm below their plates. Every output stage has its
-bit's size, and `vres` has its own strap. `doc/cdac_side.png` shows it. `signoff run
-signoff/cdac_side.toml` on commit beaa11b ended SIGNOFF PASS: no DRC error in the kit's KLayout
-deck, an LVS match, `side_dnl` at 0.181, 0.167 and 0.198 LSB (typ, slow, fast) and the planted
-fault caught, on 20,208 µm². Its extraction (`signoff extract signoff/cdac_side.toml cdac_side`,
-same commit) gives `top` 49.5 fF to the rails and 115 fF to the bottom plates, `vres` 32.0 fF,
-30.9 to 49.9 fF on a segment's bottom plate, 3.2 to 37.0 fF on a fine one and 1.9 to 22.6 fF on an
-aux one, at most 0.67 fF between two aux nets and 1.16 fF between two fine nets. On that extracted
-side, `signoff sim signoff/adc.toml step_cost` (same commit) gives a reservoir drop of 0.344,
-0.323 and 0.371 mV for fine bit 0 raised on one side and 0.553, 0.523 and 0.592 mV for aux bit 0
-raised on both sides (typ, slow, fast), against rows of 0.5 and 0.8 mV (Recorded runs, Drawn
-side).
+plate runs on TopMetal1 over the main bottom plates only, and the main drivers sit in a row below
+the bus lines, each under its own columns. The slices of fine 4r, 4, 2 and 1 sit in a short row of
+their own between the bus lines and the ring, and the driver of fine 8 rises straight from the
+driver row, so none of these five bits has a line in the bus block. Each lands on a short line under
+or just above the ring row, and the spares' vss tracks end on the ring row. Every output stage has
+its bit's size, and `vres` has its own strap. `doc/cdac_side.png` shows it. `signoff run
+signoff/cdac_side.toml` on commit 2cbfca6 ended SIGNOFF PASS: no DRC error in the kit's KLayout
+deck, an LVS match, `side_dnl` at 0.181, 0.167 and 0.197 LSB (typ, slow, fast) and the planted fault
+caught, on 20,113 µm². Its extraction (`signoff extract signoff/cdac_side.toml cdac_side`, same
+commit) gives `top` 49.5 fF to the rails and 115 fF to the bottom plates, `vres` 32.3 fF, 30.3 to
+48.2 fF on a segment's bottom plate, 3.2 to 32.4 fF on a fine one and 1.9 to 22.6 fF on an aux one,
+at most 0.67 fF between two aux nets and 0.63 fF between two fine nets. On that extracted side,
+`signoff sim signoff/adc.toml step_cost` (same commit) gives a reservoir drop of 0.351, 0.329 and
+0.379 mV for fine bit 0 raised on one side and 0.553, 0.523 and 0.592 mV for aux bit 0 raised on
+both sides (typ, slow, fast), against rows of 0.5 and 0.8 mV (Recorded runs, Drawn side).
 
 ## Tools
 

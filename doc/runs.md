@@ -139,69 +139,83 @@ of `dac_dnl` gave 0.1421 and 0.1708 LSB at 1e-4 and 0.1421 and 0.1711 LSB at 1e-
 
 The side is drawn on 16 rows: 38 main columns in a point-mirrored common-centroid block with a
 segment's half to each column inside a ring of dummy units, the main drivers in a row below the bus
-block, and the 127 aux units left of the ring, beside their own drivers (`doc/cdac_side.png`). Each
+block, and the 127 aux units left of the ring, beside their own drivers (`doc/cdac_side.png`,
+written by `klayout -zz -r layout/picture.py` from the GDS of `make core` on commit 2cbfca6). Each
 aux bit's units sit on one metal5 sheet in columns of up to 32 units straight above its driver,
 whose output leaves metal1 above its p device and climbs on metal4 to the sheet's foot. An empty
-column parts the 32-unit sheets, and the aux top plates are TopMetal1 strips tied to the ring
-(vss). The slices of fine 2 and 1 sit in a short fine row of their own between the bus block and
-the ring, straight above their places in the driver row. Their taps lie on the vss bus line,
-`vdda` and `vres` come up on metal3 from the driver row's rails (the `vres` line between two
-`vdda` lines), and their inputs go down on metal3 to pins beside the others. Every output stage has
-its bit's size: 5/1 µm for the segments, 32r and 8, 0.5/0.3 µm for 4r, 4 and aux 16 to 4,
-0.15/0.15 µm for fine 2 and 1 and aux 2 and 1, and 1/0.5 µm for aux 64 and 32. Segment 11 has a
-range driver and its input switch. In every slice the p inverter has its drain on the side away
-from the output drain, because `dp` falls by the supply while the plate rises, so a fF between
-them costs the reservoir about 2.3 times a fF to a rail.
+column parts the 32-unit sheets, and the aux top plates are TopMetal1 strips tied to the ring (vss).
+The slices of fine 4r, 4, 2 and 1 sit in a short fine row of their own between the bus block and the
+ring, straight above their places in the driver row. Their taps lie on the vss bus line, `vdda` and
+`vres` come up on metal3 from the driver row's rails (the `vres` line between two `vdda` lines), and
+their inputs go down on metal3 to pins beside the others. Fine 2 and 1 land on short lines just
+under the ring row. The risers of fine 4 and 4r pass through the ring row to lines 2.3 and 4.3 µm
+above its centre, and the riser of fine 8 climbs on metal1 from the driver row past the bus block to
+a line 6.3 µm above it, so none of the five has a line, a shield or a track in the bus block. Fine
+16 and 32r keep their bus lines, with one vss shield between them and none on their outer sides. The
+spares' vss tracks end on the ring row's plate instead of the vss bus line. Every output stage has
+its bit's size: 5/1 µm for the segments, 32r and 8, 0.5/0.3 µm for 4r, 4 and aux 16 to 4, 0.15/0.15
+µm for fine 2 and 1 and aux 2 and 1, and 1/0.5 µm for aux 64 and 32. Segment 11 has a range driver
+and its input switch. In every slice the p inverter has its drain on the side away from the output
+drain, because `dp` falls by the supply while the plate rises, so a fF between them costs the
+reservoir about 2.3 times a fF to a rail.
 
-`signoff run signoff/cdac_side.toml` on commit beaa11b ended SIGNOFF PASS: zero errors in the
-kit's KLayout deck, an LVS match (864 devices, 36 ports), the `side_dnl` row met at 0.181, 0.167
-and 0.198 LSB (typ, slow, fast, against 0.7), and the planted layout fault (the fine group C16
-typed with six units a half instead of eight) caught by LVS. It took 38.0 s wall and 2 min 5 s of
-CPU (user plus system) with other runs on the machine. The side is 203.3 by 99.4 µm, 20,208 µm²,
-and carries 810 fF of extracted wiring capacitance. Its extraction against the estimated wire
-loads of the schematic (`signoff extract signoff/cdac_side.toml cdac_side`, same commit; "all
-wiring" is every extracted capacitance of the net besides its own MIM units):
+`signoff run signoff/cdac_side.toml` on commit 2cbfca6 ended SIGNOFF PASS: zero errors in the kit's
+KLayout deck, an LVS match (864 devices, 36 ports), the `side_dnl` row met at 0.181, 0.167 and 0.197
+LSB (typ, slow, fast, against 0.7), and the planted layout fault (the fine group C16 typed with six
+units a half instead of eight) caught by LVS. It took 48.1 s wall and 1 min 48.4 s of CPU (user plus
+system) with other runs on the machine. The side is 203.3 by 98.9 µm, 20,113 µm², and carries 772 fF
+of extracted wiring capacitance. Its extraction against the estimated wire loads of the schematic
+(`signoff extract signoff/cdac_side.toml cdac_side`, same commit; "all wiring" is every extracted
+capacitance of the net besides its own MIM units):
 
 | net | estimate | extracted |
 |---|---|---|
 | `top` to the rails | 20 fF | 49.5 fF, and 115 fF to the bottom plates besides the units; none to `vres` or the aux plates |
-| `vres` to the rails | 30 fF | 24.1 fF, 32.0 fF with all wiring |
-| segment bottom plates (`bs`), to the rails | 3.7 fF | 10.7 to 25.9 fF |
-| segment bottom plates, all wiring | | 30.9 to 49.9 fF |
-| fine bottom plates (`bf`), to the rails | 0.6 to 3.7 fF | 2.1 to 24.9 fF |
-| fine bottom plates, all wiring, `bf[0]` to `bf[6]` | | 3.17, 8.33, 17.97, 19.69, 22.30, 37.00, 34.87 fF |
+| `vres` to the rails | 30 fF | 24.4 fF, 32.3 fF with all wiring |
+| segment bottom plates (`bs`), to the rails | 3.7 fF | 10.0 to 24.5 fF |
+| segment bottom plates, all wiring | | 30.3 to 48.2 fF |
+| fine bottom plates (`bf`), to the rails | 0.6 to 3.7 fF | 2.0 to 19.1 fF |
+| fine bottom plates, all wiring, `bf[0]` to `bf[6]` | | 3.24, 8.50, 10.80, 12.03, 19.56, 30.86, 32.35 fF |
 | aux bottom plates (`ba`), to the rails | 0.6 to 6.9 fF | 1.3 to 21.4 fF |
-| aux bottom plates, all wiring, `ba[0]` to `ba[6]` | | 1.90, 2.28, 3.10, 4.73, 7.60, 13.11, 22.56 fF |
-| each output drain to its own `dp` and `dn` | | 0.14 to 0.17 fF and 0.11 to 0.13 fF |
-| between two aux nets, between two fine nets | | at most 0.67 fF (`ba[5]`, `ba[6]`), at most 1.16 fF (`bf[4]`, `bf[5]`); none between a fine and an aux net |
+| aux bottom plates, all wiring, `ba[0]` to `ba[6]` | | 1.89, 2.28, 3.10, 4.73, 7.60, 13.11, 22.56 fF |
+| each output drain to its own `dp` and `dn` | | 0.14 to 0.17 fF and 0.10 to 0.13 fF |
+| between two aux nets, between two fine nets | | at most 0.67 fF (`ba[5]`, `ba[6]`), at most 0.63 fF (`bf[3]`, `bf[4]`); none between a fine and an aux net |
 
-`bf[0]` carries 1.00 fF on its output drain and riser (0.39 fF of it to `vdda`, where the riser
-crosses the fine row's well), 0.28 fF on its landing line, 0.98 fF on its track under the ring row
-and 1.04 fF on its plate. These figures come from a copy of the script of commit beaa11b with the
-vias of `bf[0]` cut and its pieces labelled, extracted with the Magic commands that `signoff
-extract` runs. The fine inputs' metal3 now runs down past the bus lines from the fine row, so
-`fine[1]` carries 1.84 fF to `bs[0]`'s track 0.4 µm beside it (none before), and each of the two
-inputs carries 0.15 to 0.18 fF to `vres` (0.03 fF before). Mirroring the p inverter puts its
-`vdda` line beside each riser of the driver row, so the segment and the larger fine nets carry
-about 0.5 fF more to `vdda` and 0.3 fF less to their own `dp` than before. The aux unit plates
-carry 0.33 to 0.39 fF a unit on the larger bits, about half to the TopMetal1 (vss) over each unit,
-which must be 1.64 µm wide over a 1.155 µm MIM inside its 2.355 µm plate, and half to the
-substrate (a copy of the script of commit e4b91ce with the aux sheets and capacitors left out,
-extracted the same way).
+On commit beaa11b the same extraction gave 17.97, 19.69, 22.30, 37.00 and 34.87 fF on `bf[2]` to
+`bf[6]`, 3.17 and 8.33 fF on `bf[0]` and `bf[1]`, and up to 1.16 fF between two fine nets. Fine 2
+and 1 now carry 0.07 and 0.17 fF more, where the landings of 4, 4r and 8 cross their tracks.
+Fine 4, 4r and 8 stay above the 8 and 12 fF that the sag of their steps at the end codes would
+need. In the kit's Magic extraction rules a wire costs 0.08 to 0.1 fF a µm whatever its metal,
+mostly as fringe, and a fine net whose units sit in the top rows of the mirrored column needs a
+track of about 44 µm in the array besides its plates, riser and landing line. Reaching those
+figures needs the units of these bits in the middle rows, fed from inside the array, which this
+side does not try.
+
+`bf[0]` on commit beaa11b carried 1.00 fF on its output drain and riser (0.39 fF of it to `vdda`,
+where the riser crosses the fine row's well), 0.28 fF on its landing line, 0.98 fF on its track
+under the ring row and 1.04 fF on its plate, from a copy of that commit's script with the vias of
+`bf[0]` cut and its pieces labelled, extracted with the Magic commands that `signoff extract` runs.
+The fine inputs' metal3 runs down past the bus lines from the fine row, so `fine[1]` carries 1.85 fF
+to `bs[0]`'s track 0.4 µm beside it, and the inputs of the fine row carry 0.11 to 0.18 fF each to
+`vres`. The aux unit plates carry 0.33 to 0.39 fF a unit on the larger bits, about half to the
+TopMetal1 (vss) over each unit, which must be 1.64 µm wide over a 1.155 µm MIM inside its 2.355 µm
+plate, and half to the substrate (a copy of the script of commit e4b91ce with the aux sheets and
+capacitors left out, extracted the same way).
 
 The reservoir's cost of the smallest steps on this extracted side (`signoff sim signoff/adc.toml
-step_cost --corner CORNER`, commit beaa11b):
+step_cost --corner CORNER --out build/step_cost/CORNER`, commit 2cbfca6):
 
 | figure | row | typ | slow | fast |
 |---|---|---|---|---|
-| `fine_lsb_mv`, fine bit 0 raised on one side | at most 0.5 mV | 0.344 mV | 0.323 mV | 0.371 mV |
+| `fine_lsb_mv`, fine bit 0 raised on one side | at most 0.5 mV | 0.351 mV | 0.329 mV | 0.379 mV |
 | `aux_lsb_mv`, aux bit 0 raised on both sides | at most 0.8 mV | 0.553 mV | 0.523 mV | 0.592 mV |
 
-The three runs took 1 min 34 s, 2 min 18 s and 1 min 31 s of CPU (user plus system). On commit
-7561867, whose side differs only by a ring row 0.5 µm higher and a fine well 0.1 µm taller, the
-slow run stopped at the fine step's edge with "timestep too small" on `vfine0`. ngspice on the deck
-and netlist of that run went through with the side's 0.15 fF between `fine[0]` and `vres` set to
-0.1 or 0.2 fF, so the stop is numerical.
+The three runs took 1 min 23 s, 2 min 39 s and 1 min 31 s of CPU (user plus system) with other runs
+on the machine. On commit beaa11b they gave 0.344, 0.323 and 0.371 mV for fine bit 0 and 0.553,
+0.523 and 0.592 mV for aux bit 0, and on commit 7561867, whose side differs from that one only by a
+ring row 0.5 µm higher and a fine well 0.1 µm taller, the slow run stopped at the fine step's edge
+with "timestep too small" on `vfine0`. ngspice on the deck and netlist of that run went through with
+the side's 0.15 fF between `fine[0]` and `vres` set to 0.1 or 0.2 fF, so the stop is numerical.
 
 The side before (commit e4b91ce, every fine slice in the driver row with its plate reached over
 the bus block, and 0.5/0.3 µm stages for fine 2 and 1 and aux 2 and 1) was 203.3 by 98.9 µm
