@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 worst corner. Each finding below had a failing case with numbers. The fix went into the plan, and
 the last column names the bench, target or run that shows it. A second set of cases (R16, R17) was
 found later by reading the plan against the specification, and a third (R18 to R24) by reading the
-first converter's netlists, benches and per-conversion records. All are kept in the same table.
+first converter's netlists, benches and per-conversion records. A fourth set (R25, R26, R28) came
+from a short deck of two sides on isolated reservoirs, each bit raised in turn. All are kept in the
+same table.
 Status "open" means that the covering run does not exist yet or misses, and the item stands in
 ``signoff/pending``.
 
@@ -200,3 +202,33 @@ Status "open" means that the covering run does not exist yet or misses, and the 
      - minor
      - Times are printed with seven digits.
      - ``tests/tools/deck_test.tcl`` (rising time points past 1 µs, 100 ps edge).
+   * - R25
+     - Every bottom plate had a 5 µm PMOS and 1 µm NMOS output stage. Each switch took 0.63 to
+       0.74 mV from its side's reservoir beyond its capacitor's charge, whatever the bit, so on the
+       drawn side the smallest aux step cost 3.1 mV, the trim chose a common drop 17.6 mV deeper and
+       the span fell to 1.761 Vpp.
+     - blocks drawn core
+     - Output stages sized to their bits (segments, 32r and 8 keep 5/1 µm against the kickback),
+       the aux capacitors beside their own drivers, and a fourth bottom-plate-sampled range segment,
+       with the coarse quantizer's weight 1 sampled by its bottom plate to follow the span.
+     - ``step_cost`` rows (aux bit 0 at most 0.8 mV, fine bit 0 at most 0.5 mV) and the ``span``
+       row (at least 1.85 Vpp) at every corner on the extracted side.
+   * - R26
+     - The fine steps paid the same overhead. At the end codes the two sides differ by about 480
+       units, so each sag moved the top-plate difference by about 0.35 LSB in one direction after
+       the last redundant step, which gave the final residue's sign and size, and the model left
+       that charge out.
+     - erodes margin
+     - Small stages on the last fine bits, their slices next to the array (wiring of 4r and 4 from
+       19.7 and 18.0 to 12.0 and 10.8 fF), and the characterisation measures each fine bit's driver
+       charge, which the model takes from the reservoir at every raise.
+     - ``final_residue`` and ``model_agreement`` at every corner on the extracted side; both stand
+       in ``signoff/pending`` where missed (``doc/attempts/``).
+   * - R28
+     - The datasheet marked the reservoir row met with source "schematic", where the row asks for
+       the extracted core.
+     - erodes coverage
+     - ``adc.toml`` gives ``cdac_side`` its layout, so ``convert``, ``startup``, ``dac_dnl`` and
+       ``step_cost`` simulate the extracted side, and the datasheet takes each figure's source from
+       the netlist that the run simulated.
+     - ``make datasheet`` on the clean-clone CI run (``doc/runs.md``, run times).

@@ -84,6 +84,32 @@ sit about 833 mV after apply, and the gain with the drawn top plate (2.147 Vpp p
 against 2.175 on the schematic) gives about 1.79 Vpp, still below the 1.807 Vpp that the outer
 levels need.
 
+## Attempt 4
+
+Every output stage is sized to its bit (5/1 µm on the segments, 32r and 8, 0.5/0.3 µm on 4r, 4
+and aux 16 to 4, 1/0.5 µm on aux 64 and 32, the smallest pair on fine and aux 2 and 1), segment 11
+is a fourth bottom-plate-sampled range segment, and the aux capacitors sit on metal5 sheets
+straight above their own drivers, left of the main array's ring. The coarse quantizer's weight 1
+samples by its bottom plate, so its thresholds follow the larger span. The slices of fine 4r to 1
+sit in a row of their own next to the array.
+
+| figure | typ, drawn side of e4b91ce | slow, drawn side of beaa11b | typ, drawn side of 2cbfca6 |
+|---|---|---|---|
+| spread after trim, mV | 0.228 | 0.271 | 0.227 |
+| untrimmed spread, mV | 24.84 | 24.79 | 25.19 |
+| code error, LSB | 1.474 | 0.745 | 1.177 |
+| levels converted | 16 of 16 | 16 of 16 | 16 of 16 |
+| span, Vpp | 1.908 | 1.919 | 1.910 |
+| reservoir after apply, mV | 837.7 | 839.0 | 837.1 |
+| final residue, LSB | 2.20 | 2.34 | 1.19 |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` with `adc.toml` giving `cdac_side` its
+layout, on commits c5a1601 (with that line), 48842bf and b7af739. Each run stopped after its three
+passes, when the model failed to convert the levels on the extracted side's parameters, so the
+figures above come from the passes' records through the bench's own measurement procedures. The
+smallest aux step now costs 0.55 mV on both sides and fine bit 0 0.35 mV (`step_cost` at typ), and
+the span is back above full scale.
+
 ## Where this stands
 
 The drawn side meets its own configuration (DRC, LVS, `side_dnl` at most 0.20 LSB), and on the

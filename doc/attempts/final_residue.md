@@ -74,6 +74,29 @@ bench failed there. The change was reverted (commit 70a0e27) rather than land a 
 not simulate at one corner. It is the most promising of the four and needs the slow corner's
 convergence found first.
 
+## Attempt 5
+
+The output stages are sized to their bits (R25, R26): 5/1 µm on the segments, 32r and 8, 0.5/0.3 µm
+on 4r and 4, the smallest pair on 2 and 1, so each of the last three fine raises takes a tenth or
+less of the 5 µm stage's charge from the reservoir. On the drawn side the slices of 4r to 1 sit in
+a row next to the array, which took the wiring of 4r and 4 from 19.7 and 18.0 fF to 12.0 and
+10.8 fF.
+
+| netlist | corner | largest residue, LSB | commit |
+|---|---|---|---|
+| schematic, estimated wire loads | typ | 1.199 | c5a1601 |
+| extracted side of e4b91ce (fine wiring 17 to 37 fF) | typ | 2.20, at codes 0 and 15 | c5a1601 |
+| extracted side of beaa11b | slow | 2.34, at code 11 | 48842bf |
+| extracted side of 2cbfca6 | typ | 1.19 | b7af739 |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER`, trimmed final pass, with `adc.toml`
+giving `cdac_side` its layout where the netlist is extracted. At slow the step of the last fine
+bit, read between the strobes of the last two comparisons, ranged from 0.78 to 2.23 mV over the
+levels against the 1.41 mV that its capacitor gives, so the top plates move by up to 0.7 mV between
+two comparisons besides the step itself. A small raise's sag moves the difference by about 0.3 mV at
+the end codes, so most of that disturbance comes from elsewhere, most likely the comparator's
+kickback around its decisions (not separated by a run).
+
 ## Analysis
 
 Two effects remain, both proportional to the coarse imbalance: the common-mode kickback through
