@@ -40,10 +40,12 @@ module adc_model (
   real fine_c [7];
   real dummy_c;
   real top_parasitic_c;
+  real range_c;
   real aux_c [7];
   real reservoir_c;
   real drop_cleared [16];
   real drop_aux [7];
+  real driver_charge [7];
   real comparator_noise;
   real comparator_offset;
   real comparator_threshold;
@@ -53,7 +55,6 @@ module adc_model (
 
   // derived capacitances
   real total_c;
-  real range_c;
   real sampled_c;
 
   // charge the bottom-plate drivers take beyond the capacitances, per coarse code and aux bit
@@ -69,6 +70,8 @@ module adc_model (
   real range_bottom_p;
   real range_bottom_n;
   real aux_on;
+  logic [6:0] fine_raised_p;
+  logic [6:0] fine_raised_n;
   real top_p;
   real top_n;
   real vres;
@@ -190,6 +193,14 @@ module adc_model (
     charge_reservoir = (reservoir_c + aux_on) * vres + raised_p * (vres - top_p) + raised_n * (vres - top_n);
   endfunction
 
+  // charge the output stages of newly raised fine bits take from vres besides their capacitors
+  function automatic real driver_draw(logic [6:0] rising);
+    real sum = 0.0;
+    for (int i = 0; i < 7; i++)
+      if (rising[i]) sum += driver_charge[i];
+    return sum;
+  endfunction
+
   // bottom plates leaving ground for vres bring the charge they held against their top plate
   function automatic void raise_bottoms(real up_p, real up_n, real aux_up);
     charge_reservoir -= (up_p - raised_p) * top_p + (up_n - raised_n) * top_n;
@@ -266,10 +277,12 @@ module adc_model (
     for (int i = 0; i < 7; i++) fine_c[i] = value_of(indexed("fine_f", i));
     dummy_c = value_of("dummy_f");
     top_parasitic_c = value_of("top_parasitic_f");
+    range_c = value_of("range_f");
     for (int i = 0; i < 7; i++) aux_c[i] = value_of(indexed("aux_f", i));
     reservoir_c = value_of("reservoir_f");
     for (int i = 0; i < 16; i++) drop_cleared[i] = value_of(indexed("drop_cleared_v", i));
     for (int i = 0; i < 7; i++) drop_aux[i] = value_of(indexed("drop_aux_v", i));
+    for (int i = 0; i < 7; i++) driver_charge[i] = value_of(indexed("driver_q", i));
     comparator_noise = value_of("comparator_noise_v");
     comparator_offset = value_of("comparator_offset_v");
     comparator_threshold = value_of("comparator_threshold_v");
@@ -279,7 +292,6 @@ module adc_model (
 
     total_c = 15.0 * segment_c + dummy_c + top_parasitic_c;
     for (int i = 0; i < 7; i++) total_c += fine_c[i];
-    range_c = 3.0 * segment_c + fine_c[5];
     sampled_c = total_c - range_c;
 
     for (int c = 0; c < 16; c++)
@@ -292,6 +304,8 @@ module adc_model (
     aux_on = 0.0;
     raised_p = 0.0;
     raised_n = 0.0;
+    fine_raised_p = '0;
+    fine_raised_n = '0;
     range_bottom_p = 0.0;
     range_bottom_n = 0.0;
     cmp_p = 0;
@@ -330,6 +344,7 @@ module adc_model (
   always @(seg_p or seg_n or fine_p or fine_n or aux) begin
     if (!track) begin
       automatic bit apply = raised_p + raised_n == 0.0 && (seg_p != '0 || seg_n != '0);
+      charge_reservoir -= driver_draw(fine_p & ~fine_raised_p) + driver_draw(fine_n & ~fine_raised_n);
       raise_bottoms(raised(seg_p, fine_p), raised(seg_n, fine_n), aux_capacitance(aux));
       if (apply) begin
         automatic real extra = extra_drop_code[$countones(seg_n)];
@@ -348,6 +363,8 @@ module adc_model (
       raised_n = 0.0;
       aux_on = 0.0;
     end
+    fine_raised_p = fine_p;
+    fine_raised_n = fine_n;
   end
 
   // coarse quantizer: a binary search over its thresholds, the path read from csw

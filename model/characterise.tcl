@@ -14,6 +14,8 @@ namespace eval characterise {
     variable unit_size 1.155e-6
     # top-plate common mode of the fine search, where the top plate's load is taken
     variable top_common_mode 0.89
+    # the reservoir's fall below vref in the fine search, where the drivers' charge is taken
+    variable fine_search_drop 0.055
 }
 
 # ngspice runs, at most $slots at once; each leaves its log and its cpu seconds
@@ -99,6 +101,31 @@ proc characterise::mim_between {elements a b geometries measured} {
         incr count
     }
     return [list $count $sum]
+}
+
+# bottom plates with an input switch on the boosted gate, which sample the input
+proc characterise::range_bottoms {elements} {
+    set bottoms {}
+    foreach element [lsearch -all -inline -glob $elements "* sg13_lv_nmos *"] {
+        if {[lindex $element 2] eq "gate" && [lindex $element 1] ni $bottoms} { lappend bottoms [lindex $element 1] }
+    }
+    return $bottoms
+}
+
+# charge each fine bit's driver takes from vres beyond its capacitor's, from the drivers run.
+# The quiet window must stay below a hundredth of the smallest raise, or the run did not settle.
+proc characterise::driver_charges {drivers fine_caps} {
+    set result [dict create]
+    set smallest Inf
+    for {set b 0} {$b < 7} {incr b} {
+        lassign [dict get $drivers $b] charge level
+        if {$charge <= 0} { error "vres delivered [format %.3g $charge] C over the raise of fine bit $b" }
+        set smallest [expr {min($smallest, $charge)}]
+        dict set result driver_q_$b [expr {$charge - [lindex $fine_caps $b] * $level}]
+    }
+    set quiet [lindex [dict get $drivers quiet] 0]
+    if {abs($quiet) > 0.01 * $smallest} { error "vres delivered [format %.3g $quiet] C without a raise" }
+    return $result
 }
 
 # drops of one run by parameter name: the cleared drop of each code, the extra drop of each
@@ -211,16 +238,19 @@ proc characterise::coarse_deck {text header netlist} {
 # one folder a run, each with its deck and ngspice set-up
 proc characterise::prepare {plan work} {
     variable top_common_mode
+    variable fine_search_drop
     global root
     dict with plan {}
     file delete -force $work
+    set level [expr {[dict get $setting vref] - $fine_search_drop}]
     set decks [dict create \
         coarse [coarse_deck $coarse_deck $header $netlist] \
         comparator {} \
         drops_low [blocks::drops_deck $header $netlist $root $frames_low] \
         drops_high [blocks::drops_deck $header $netlist $root $frames_high] \
         switch [blocks::with_includes [blocks::read_text [file join $root model decks switch_tracking.sp]] $header $netlist] \
-        capacitance [blocks::capacitance_deck $header $netlist $root $geometries $top_common_mode]]
+        capacitance [blocks::capacitance_deck $header $netlist $root $geometries $top_common_mode] \
+        drivers [blocks::drivers_deck $header $netlist $top_common_mode $level]]
     set dirs {}
     dict for {name text} $decks {
         set dir [file join $work $name]
@@ -286,6 +316,16 @@ proc characterise::collect {plan work} {
     if {$units_on_top != [netlist::units_on $side top]} { error "the side has [netlist::units_on $side top] units on its top plate, $units_on_top of them classified" }
     dict set values top_parasitic_f [expr {[dict get $measured top] - $top_units}]
     if {[dict get $values top_parasitic_f] <= 0} { error "the top plate measures less than its units" }
+    set range_bottoms [range_bottoms $side]
+    if {[llength $range_bottoms] == 0} { error "the side has no bottom plates on an input switch" }
+    set range_units 0
+    dict set values range_f 0.0
+    foreach bottom $range_bottoms {
+        lassign [mim_between $side top $bottom $geometries $measured] count cap
+        if {$count == 0} { error "the input switch on $bottom has no capacitor" }
+        incr range_units $count
+        dict set values range_f [expr {[dict get $values range_f] + $cap}]
+    }
     for {set b 0} {$b < 7} {incr b} {
         lassign [mim_between $side vss "ba\[$b\]" $geometries $measured] count cap
         if {$count == 0} { error "aux bit $b has no units" }
@@ -304,6 +344,10 @@ proc characterise::collect {plan work} {
         }
     }
     set values [dict merge $values [mirrored $measured]]
+
+    # fine drivers
+    set fine_caps [lmap b {0 1 2 3 4 5 6} { dict get $values fine_f_$b }]
+    set values [dict merge $values [driver_charges [params::drivers [log [file join $work drivers]]] $fine_caps]]
 
     # comparator
     set comparator [params::comparator [log [file join $work comparator]]]
@@ -336,6 +380,9 @@ proc characterise::collect {plan work} {
     }
     lappend comments "drops are the reservoir's fall from 4.5 ns after the sample edge to the end of apply, aux bits on coarse code $aux_code, codes 8 to 15 mirrored from 7 to 0"
     lappend comments "drop_fine_v_b is the reservoir's fall over 4.8 ns when fine bit b rises on both sides 10 ns after apply, on coarse code b"
+    lappend comments [format "driver_q_b is the charge vres at %.3f V gives one side's raise of fine bit b beyond fine_f_b times that voltage, top plate held at %.2f V" \
+        [expr {[dict get $setting vref] - $characterise::fine_search_drop}] $top_common_mode]
+    lappend comments "range_f is the capacitance of the $range_units units whose bottom plates sample the input ([join $range_bottoms {, }])"
     lappend comments "reservoir_f is the MIM bank with every wire load on vres; aux_f_* are one side's units with the bit line's wire load"
     lappend comments "top_parasitic_f is the ac top-plate capacitance in hold at $top_common_mode V less its $units_on_top units"
     lappend comments [format "switch_a* fit %d held samples beside a delay of %.1f ps on the input's slope (negative when the sample follows the middle of the track edge), %.1f uV rms left over" \

@@ -8,12 +8,13 @@ namespace eval params {
         variable keys
         lappend keys vref vdd temperature unit_f segment_f
         for {set b 0} {$b < 7} {incr b} { lappend keys fine_f_$b }
-        lappend keys dummy_f top_parasitic_f
+        lappend keys dummy_f top_parasitic_f range_f
         for {set b 0} {$b < 7} {incr b} { lappend keys aux_f_$b }
         lappend keys reservoir_f
         for {set c 0} {$c < 16} {incr c} { lappend keys drop_cleared_v_$c }
         for {set b 0} {$b < 7} {incr b} { lappend keys drop_aux_v_$b }
         for {set b 0} {$b < 7} {incr b} { lappend keys drop_fine_v_$b }
+        for {set b 0} {$b < 7} {incr b} { lappend keys driver_q_$b }
         lappend keys comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
         for {set i 0} {$i < 15} {incr i} { lappend keys coarse_threshold_v_$i }
         lappend keys switch_a0 switch_a1 switch_a2 switch_a3
@@ -83,6 +84,23 @@ proc params::frames {text count} {
     foreach row $result {
         if {[lindex $row 0] != $k} { error "drops run lists frame [lindex $row 0] where $k was expected" }
         incr k
+    }
+    return $result
+}
+
+# driver lines of the drivers run: the charge vres delivered over each fine bit's raise and
+# over the quiet window before them, with the level of vres
+proc params::drivers {text} {
+    set result [dict create]
+    foreach row [rows $text driver] {
+        if {[llength $row] != 3} { error "garbled driver line: '$row'" }
+        lassign $row name charge level
+        if {$name ne "quiet" && $name ni {0 1 2 3 4 5 6}} { error "driver line for unknown bit '$name'" }
+        if {[dict exists $result $name]} { error "driver $name twice in the drivers run" }
+        dict set result $name [list [number $charge "charge of driver $name"] [number $level "vres at driver $name"]]
+    }
+    foreach name {quiet 0 1 2 3 4 5 6} {
+        if {![dict exists $result $name]} { error "the drivers run gives no driver $name" }
     }
     return $result
 }

@@ -63,6 +63,63 @@ test frames_no_fine {a frame line without its fine drop fails} -body {
     params::frames "frame 1 0.901 0.028" 1
 } -returnCodes error -match glob -result {garbled frame line*}
 
+# fine drivers
+
+set drivers_log {
+driver quiet 2.0e-20 0.845
+driver 0 3.85e-15 0.845
+driver 1 5.80e-15 0.845
+driver 2 9.66e-15 0.845
+driver 3 9.66e-15 0.845
+driver 4 2.73e-14 0.845
+driver 5 4.32e-14 0.845
+driver 6 7.35e-14 0.845
+}
+set fine_caps {2.2e-15 4.4e-15 8.8e-15 8.8e-15 17.6e-15 35.2e-15 70.4e-15}
+
+test drivers_read {charge and vres of each window by name} -body {
+    set drivers [params::drivers $drivers_log]
+    list [dict get $drivers 6] [dict get $drivers quiet] [dict size $drivers]
+} -result {{7.35e-14 0.845} {2e-20 0.845} 8}
+
+test drivers_missing {a run without the raise of bit 4 fails} -body {
+    params::drivers [string map {"driver 4 2.73e-14 0.845" ""} $drivers_log]
+} -returnCodes error -result {the drivers run gives no driver 4}
+
+test drivers_garbled {a garbled charge fails} -body {
+    params::drivers [string map {"driver 2 9.66e-15" "driver 2 nan"} $drivers_log]
+} -returnCodes error -match glob -result {*not a number*}
+
+test drivers_twice {a bit measured twice fails} -body {
+    params::drivers "$drivers_log\ndriver 3 9.0e-15 0.845"
+} -returnCodes error -result {driver 3 twice in the drivers run}
+
+test driver_charges_known {the raise's charge less the capacitor's, bit by bit} -body {
+    set charges [characterise::driver_charges [params::drivers $drivers_log] $fine_caps]
+    list [format %.4e [dict get $charges driver_q_0]] [format %.4e [dict get $charges driver_q_6]] [dict size $charges]
+} -result {1.9910e-15 1.4012e-14 7}
+
+test driver_charges_quiet {charge drawn without a raise fails} -body {
+    characterise::driver_charges [params::drivers [string map {"quiet 2.0e-20" "quiet 1.0e-16"} $drivers_log]] $fine_caps
+} -returnCodes error -match glob -result {vres delivered 1e-16 C without a raise}
+
+test driver_charges_sign {a raise that returns charge to vres fails} -body {
+    characterise::driver_charges [params::drivers [string map {"driver 5 4.32e-14" "driver 5 -4.32e-14"} $drivers_log]] $fine_caps
+} -returnCodes error -match glob -result {*over the raise of fine bit 5}
+
+test drivers_deck_windows {bit 3 rises at 18 ns and is integrated from 17.5 to 22.5 ns} -body {
+    set deck [blocks::drivers_deck header.spice cells.spice 0.89 0.845]
+    list [regexp {vfine3 fine\[3\] 0 pwl\(0 0 1\.80000e-08 0 1\.81000e-08 \{vdd\}\)} $deck] \
+        [regexp {integ i\(vres_src\) from=1\.75000e-08 to=2\.25000e-08\nmeas tran v find v\(vres\) at=2\.25000e-08\nlet drawn = -q\necho "driver 3 } $deck] \
+        [regexp {vres_src vres 0 0\.845} $deck]
+} -result {1 1 1}
+
+test range_bottoms {bottom plates switched from the boosted gate, each once} -body {
+    characterise::range_bottoms {{XMNsw[1] bs[13] gate vin vss sg13_lv_nmos w=1u} {XMNsw[0] bs[14] gate vin vss sg13_lv_nmos w=1u}
+        {XMNsw16 bf[5] gate vin vss sg13_lv_nmos w=0.5u} {XMNo[0] bs[0] dn[0] vss vss sg13_lv_nmos w=1u}
+        {XMPx bs[1] gate vres vdda sg13_lv_pmos w=1u} {XMNsw[2] bs[13] gate vin vss sg13_lv_nmos w=1u}}
+} -result {{bs[13]} {bs[14]} {bf[5]}}
+
 # comparator
 
 set comparator_log {

@@ -11,8 +11,10 @@ and SFDR), and it is the reference of the logic bench.
 
 Each side has a top-plate capacitance C_T, the sum of 15 segments, the seven fine capacitors, the
 dummy and the top plate's parasitic capacitance. C_up is the capacitance whose bottom plate is on
-`vres`, C_range the range capacitors (segments 12 to 14 and C16) with their bottom plates at
-v_range, and C_aux the aux capacitance of both sides on `vres` (their top plates are on `vss`).
+`vres`, C_range the range capacitors with their bottom plates at v_range, and C_aux the aux
+capacitance of both sides on `vres` (their top plates are on `vss`). The range capacitors are the
+units whose bottom plates have an input switch on the boosted gate in the side's netlist
+(segments 11 to 14 and C16).
 The node charges are
 
     Q_top = C_T·V_top − C_up·V_res − C_range·v_range                (each side)
@@ -23,12 +25,18 @@ and with H = Q_top + C_range·v_range the voltages follow from them:
     V_res = (Q_res + C_up,p·H_p/C_T + C_up,n·H_n/C_T) / (C_R + C_aux + Σ C_up·(1 − C_up/C_T))
     V_top = (H + C_up·V_res) / C_T
 
+Each rise of fine bit b on either side also removes q_b from Q_res, the charge that the bit's
+output stage takes from `vres` besides its capacitor (the gate coupling and channel of the PMOS,
+the junctions and wire load of the bottom plate, and any shoot-through):
+
+    Q_res ← Q_res − ΔC_up,p·V_top,p − ΔC_up,n·V_top,n − Σ q_b   (bits that rise)
+
 | event | what the model does |
 |---|---|
 | sample edge (`track` falls) | V_top = v_cm ± p(x)/2 plus kT/C noise of σ = √(kT/C_T) on each side, where p(x) = a0 + a1·x + a2·x² + a3·x³ is the switch's tracking of the differential input x. The range capacitors hold the side's input, v_range = v_in. |
 | `range_hiz` falls | v_range = 0 with Q_top kept, so the sampled charge C_T·V_top − C_range·v_in remains |
 | `rechg` falls | V_res = V_ref + (V_res − V_ref)·exp(−t/τ) for the time t that `rechg` was high, with τ = 6 ns |
-| a bottom plate rises (apply, fine steps) | Q_top is kept. Q_res gains −ΔC_up·V_top of each side, the charge that the bottom plates held against their top plates. The voltages are solved again. |
+| a bottom plate rises (apply, fine steps) | Q_top is kept. Q_res gains −ΔC_up·V_top of each side, the charge that the bottom plates held against their top plates, and loses q_b for each fine bit b that rises. The voltages are solved again. |
 | apply (first segments raised) | V_res falls further by the drivers' part of the measured drop, scaled by V_res/V_ref at the sample |
 | `cclk` rises | The coarse comparator compares x with the threshold that the path in `csw` selects (binary search over the 15 thresholds). |
 | `clk_cmp` rises | The main comparator compares V_top,p − V_top,n plus Gaussian noise of σ = `comparator_noise_v` with its threshold, and its output latch changes `comparator_delay_s` later. |
@@ -37,7 +45,8 @@ The drivers' part of the apply drop is what the capacitances do not give. At sta
 runs its own equations at zero differential input from V_ref for each coarse code and each single
 aux bit. The differences between the measured drops (`drop_cleared_v_c`, `drop_aux_v_b`) and these
 runs are taken at every apply. The model therefore reproduces the measured drop per code and per
-aux bit, while the fine search draws only the charge of its capacitors.
+aux bit. The fine search draws the charge of its capacitors and q_b per raised bit, which the
+characterisation measures directly.
 
 The in-circuit threshold of the main comparator is measured at coarse code 0, and its value at
 code 15 mirrors it about the comparator's own offset. The model takes it linear in the coarse
@@ -61,17 +70,18 @@ key, an unreadable line or a missing file stops the run. The keys are:
 | `vref`, `vdd`, `temperature` | corner values (temperature in C) |
 | `unit_f`, `segment_f`, `fine_f_0` .. `fine_f_6`, `dummy_f` | main DAC unit, one 32-unit segment, C1, C2, C4, C4r, C8, C16, C32r, dummy |
 | `top_parasitic_f` | top plate to ground besides the DAC units |
+| `range_f` | units whose bottom plates sample the input (C_range) |
 | `aux_f_0` .. `aux_f_6` | aux bits of one side with their wiring |
 | `reservoir_f` | reservoir on `vres` |
 | `drop_cleared_v_0` .. `drop_cleared_v_15`, `drop_aux_v_0` .. `drop_aux_v_6` | drop after apply per coarse code with the aux DAC off, and the extra drop of each aux bit |
+| `driver_q_0` .. `driver_q_6` | charge in C that one side's raise of fine bit b takes from `vres` besides the bit's capacitor (q_b) |
 | `comparator_noise_v`, `comparator_offset_v`, `comparator_threshold_v`, `comparator_delay_s` | main comparator: .noise estimate at the top plate, offset alone, threshold in the converter at code 0, decision time |
 | `coarse_threshold_v_0` .. `coarse_threshold_v_14` | coarse thresholds referred to the differential input |
 | `switch_a0` .. `switch_a3` | held differential top-plate voltage against the differential input |
 
 The file also holds `drop_fine_v_0` .. `drop_fine_v_6`, the reservoir's fall over 4.8 ns when fine
-bit b rises on both sides 10 ns after apply of coarse code b. They describe the drivers' charge
-that the fine search takes from the reservoir, which the model leaves out
-(`doc/attempts/model_agreement.md`, attempt 3), and the model does not read them.
+bit b rises on both sides 10 ns after apply of coarse code b. The model does not read them. They
+check q_b, because each is the pair's capacitive drop plus 2·q_b over the load on `vres`.
 
 ## Characterisation
 
