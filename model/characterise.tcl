@@ -207,7 +207,10 @@ proc characterise::plan {header netlist} {
 # within about 1 lsb of a threshold. Probes keep 1 lsb from the expected flip and the
 # bracket closes below 2 lsb, which the 32r step covers many times over. The first pair
 # lies 5 mV either side instead of 10 mV, because the flip then mostly lies inside it: at
-# typ the 15 thresholds took 53 probe runs against 60 with 10 mV.
+# typ the 15 thresholds took 53 probe runs against 60 with 10 mV. A probe whose latch has not
+# reached a quarter of the supply by the read is taken by the sign of its split, with the read
+# time as its split time, so that it places the flip next to itself: at the slow corner of commit
+# c5a1601 the fifth probe of k0 had split by only 0.10 V, and the bench stopped there.
 proc characterise::coarse_deck {text header netlist} {
     set text [blocks::with_includes $text $header $netlist]
     if {![regsub -line "^\\.include [string map {. \\.} $header]\$" $text "&\n.options method=gear reltol=1e-4" text]} {
@@ -226,6 +229,18 @@ proc characterise::coarse_deck {text header netlist} {
         if {![regsub -line "^${indent}let vtest = centre \\$sign 10m\$" $text "${indent}let vtest = centre $sign 5m" text]} {
             error "the coarse bench places no first probe at centre $sign 10 mV"
         }
+    }
+    set guarded {    let latmax = 0
+    meas tran latmax max latsize from=$\&tclk to=$\&tread
+    let split = tread - tclk
+    if latmax ge half
+  &
+    end}
+    if {![regsub -line {^    meas tran split when latsize=\$&half td=\$&tclk cross=1$} $text $guarded text]} {
+        error "the coarse bench times no split of its latch"
+    }
+    if {![regsub -line {^    if \(status eq 0\) & \(\(abs\(lat\) lt half\) \| } $text {    if (status eq 0) \& ((abs(lat) lt 10m) | } text]} {
+        error "the coarse bench checks no undecided latch"
     }
     foreach {name value} {resolution 2 margin 1} {
         if {![regsub -line "^let $name = \\S+ \\* lsb\$" $text "let $name = $value * lsb" text]} {

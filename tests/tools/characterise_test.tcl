@@ -195,6 +195,21 @@ test coarse_failed {a failed count fails} -body {
     params::coarse_thresholds [string map {"failed = 0" "failed = 1"} $coarse_log] 1.832e-3
 } -returnCodes error -match glob -result {*failed 1 thresholds*}
 
+# coarse deck
+
+set coarse_bench [blocks::read_text [file join $root benches blocks coarse_thresholds.sp]]
+
+test coarse_deck_undecided {an undecided probe keeps the read time as its split and counts by its sign} -body {
+    set deck [characterise::coarse_deck $coarse_bench h.spice n.spice]
+    list [regexp {let split = tread - tclk\n    if latmax ge half\n      meas tran split when latsize=\$&half td=\$&tclk cross=1\n    end} $deck] \
+        [regexp {meas tran latmax max latsize from=\$&tclk to=\$&tread} $deck] [regexp {abs\(lat\) lt 10m} $deck] \
+        [regexp {abs\(lat\) lt half} $deck] [regexp {let tread = tclk \+ 2\.3n} $deck]
+} -result {1 1 1 0 1}
+
+test coarse_deck_no_split {a bench without the latch's split time fails} -body {
+    characterise::coarse_deck [regsub -line {^    meas tran split .*$} $coarse_bench ""] h.spice n.spice
+} -returnCodes error -result {the coarse bench times no split of its latch}
+
 # switch tracking
 
 test tracking_known {a known cubic and delay are recovered} -body {
