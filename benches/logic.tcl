@@ -13,7 +13,7 @@ set lsb [expr {$unit * 0.9 / $sampled}]
 set lines [list "vref = 0.9" "vdd = 1.2" "temperature = 27" "unit_f = $unit" "segment_f = [expr {32 * $unit}]" \
     "dummy_f = $unit" "top_parasitic_f = 60e-15" "range_f = [expr {112 * $unit}]" "reservoir_f = 16e-12" "comparator_noise_v = 0" \
     "comparator_offset_v = 0" "comparator_threshold_v = 0" "comparator_delay_s = 0.4e-9" \
-    "switch_a0 = 0" "switch_a1 = 1" "switch_a2 = 0" "switch_a3 = 0"]
+    "switch_a0 = 0" "switch_a1 = 1" "switch_a2 = 0" "switch_a3 = 0" "range_a0 = 0" "range_a1 = 1" "range_a2 = 0" "range_a3 = 0"]
 foreach units {1 2 4 4 8 16 32} i {0 1 2 3 4 5 6} {
     lappend lines "fine_f_$i = [expr {$units * $unit}]" "aux_f_$i = [expr {(1 << $i) * $unit}]" "drop_aux_v_$i = [expr {(1 << $i) * 0.25e-3}]" \
         "driver_q_$i = 0"

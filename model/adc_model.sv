@@ -52,6 +52,7 @@ module adc_model (
   real comparator_delay;
   real coarse_threshold [15];
   real switch_a [4];
+  real range_a [4];
 
   // derived capacitances
   real total_c;
@@ -210,8 +211,15 @@ module adc_model (
     settle();
   endfunction
 
+  // held range bottom plate of one side, about the input's common mode
+  function automatic real range_held(real centre, real side_input);
+    real u = side_input - centre;
+    if (ideal_switch) return side_input;
+    return centre + range_a[0] + range_a[1] * u + range_a[2] * u ** 2 + range_a[3] * u ** 3;
+  endfunction
+
   // sampled top plates: the switch's tracking and kT/C on each side, with the range
-  // capacitors' bottom plates held at the input until range_hiz falls
+  // capacitors' bottom plates held near the input until range_hiz falls
   function automatic void sample(real input_p, real input_n);
     real difference = input_p - input_n;
     real centre = (input_p + input_n) / 2.0;
@@ -221,10 +229,10 @@ module adc_model (
       held = switch_a[0] + switch_a[1] * difference + switch_a[2] * difference ** 2 + switch_a[3] * difference ** 3;
     top_p = centre + held / 2.0 + gaussian(ktc);
     top_n = centre - held / 2.0 + gaussian(ktc);
-    charge_top_p = total_c * top_p - range_c * input_p;
-    charge_top_n = total_c * top_n - range_c * input_n;
-    range_bottom_p = input_p;
-    range_bottom_n = input_n;
+    range_bottom_p = range_held(centre, input_p);
+    range_bottom_n = range_held(centre, input_n);
+    charge_top_p = total_c * top_p - range_c * range_bottom_p;
+    charge_top_n = total_c * top_n - range_c * range_bottom_n;
     raised_p = 0.0;
     raised_n = 0.0;
     settle();
@@ -289,6 +297,7 @@ module adc_model (
     comparator_delay = value_of("comparator_delay_s");
     for (int i = 0; i < 15; i++) coarse_threshold[i] = value_of(indexed("coarse_threshold_v", i));
     for (int i = 0; i < 4; i++) switch_a[i] = value_of($sformatf("switch_a%0d", i));
+    for (int i = 0; i < 4; i++) range_a[i] = value_of($sformatf("range_a%0d", i));
 
     total_c = 15.0 * segment_c + dummy_c + top_parasitic_c;
     for (int i = 0; i < 7; i++) total_c += fine_c[i];

@@ -181,6 +181,21 @@ proc blocks::drivers_deck {header netlist vtop vres} {
     return [join $lines \n]
 }
 
+# the switch deck with the held bottom plates of the range capacitors read beside the top plates
+proc blocks::with_range_reads {text bottoms} {
+    set saved {}
+    set reads {}
+    foreach bottom $bottoms {
+        foreach side {p n} {
+            lappend saved "v(xdac_$side.$bottom)"
+            lappend reads "  meas tran held find v(xdac_$side.$bottom) at=\$&tread" "  echo \"range \$&k $side $bottom \$&held\""
+        }
+    }
+    if {![regsub -line {^save v\(top_p\) v\(top_n\)$} $text "& [join $saved]" text]} { error "the switch deck saves no top plates" }
+    if {![regsub -line {^  echo "sample .*$} $text "&\n[string map {& \\&} [join $reads \n]]" text]} { error "the switch deck echoes no samples" }
+    return $text
+}
+
 # time and level pairs with equal times merged, the last level winning
 proc blocks::levels_in_order {changes} {
     set merged [dict create]

@@ -263,7 +263,8 @@ proc characterise::prepare {plan work} {
         comparator {} \
         drops_low [blocks::drops_deck $header $netlist $root $frames_low] \
         drops_high [blocks::drops_deck $header $netlist $root $frames_high] \
-        switch [blocks::with_includes [blocks::read_text [file join $root model decks switch_tracking.sp]] $header $netlist] \
+        switch [blocks::with_range_reads [blocks::with_includes [blocks::read_text [file join $root model decks switch_tracking.sp]] $header $netlist] \
+            [range_bottoms $cdac_side]] \
         capacitance [blocks::capacitance_deck $header $netlist $root $geometries $top_common_mode] \
         drivers [blocks::drivers_deck $header $netlist $top_common_mode $level]]
     set dirs {}
@@ -334,11 +335,13 @@ proc characterise::collect {plan work} {
     set range_bottoms [range_bottoms $side]
     if {[llength $range_bottoms] == 0} { error "the side has no bottom plates on an input switch" }
     set range_units 0
+    set range_weights [dict create]
     dict set values range_f 0.0
     foreach bottom $range_bottoms {
         lassign [mim_between $side top $bottom $geometries $measured] count cap
         if {$count == 0} { error "the input switch on $bottom has no capacitor" }
         incr range_units $count
+        dict set range_weights $bottom $count
         dict set values range_f [expr {[dict get $values range_f] + $cap}]
     }
     for {set b 0} {$b < 7} {incr b} {
@@ -382,6 +385,9 @@ proc characterise::collect {plan work} {
     set samples [params::rows [log [file join $work switch]] sample]
     set coefficients [params::tracking $samples]
     foreach k {0 1 2 3} a [lrange $coefficients 0 3] { dict set values switch_a$k $a }
+    set range_rows [params::range_samples [log [file join $work switch]] $samples $range_weights [dict get $setting vcm]]
+    set range_fit [params::tracking $range_rows]
+    foreach k {0 1 2 3} a [lrange $range_fit 0 3] { dict set values range_a$k $a }
 
     set comments [list \
         "comparator_noise_v is a .noise estimate: white input density of the pair over its integration time, worse of 0.86 and 0.92 V common mode" \
@@ -400,6 +406,8 @@ proc characterise::collect {plan work} {
     lappend comments "range_f is the capacitance of the $range_units units whose bottom plates sample the input ([join $range_bottoms {, }])"
     lappend comments "reservoir_f is the MIM bank with every wire load on vres; aux_f_* are one side's units with the bit line's wire load"
     lappend comments "top_parasitic_f is the ac top-plate capacitance in hold at $top_common_mode V less its $units_on_top units"
+    lappend comments [format "range_a* fit the range bottom plates' held mean less vcm against the side's input less vcm, %d samples of both sides beside a delay of %.1f ps, %.1f uV rms left over" \
+        [llength $range_rows] [expr {1e12 * [lindex $range_fit 4]}] [expr {1e6 * [params::tracking_residual $range_rows $range_fit]}]]
     lappend comments [format "switch_a* fit %d held samples beside a delay of %.1f ps on the input's slope (negative when the sample follows the middle of the track edge), %.1f uV rms left over" \
         [llength $samples] [expr {1e12 * [lindex $coefficients 4]}] [expr {1e6 * [params::tracking_residual $samples $coefficients]}]]
     return [list $values $comments]

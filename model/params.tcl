@@ -17,7 +17,7 @@ namespace eval params {
         for {set b 0} {$b < 7} {incr b} { lappend keys driver_q_$b }
         lappend keys comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
         for {set i 0} {$i < 15} {incr i} { lappend keys coarse_threshold_v_$i }
-        lappend keys switch_a0 switch_a1 switch_a2 switch_a3
+        lappend keys switch_a0 switch_a1 switch_a2 switch_a3 range_a0 range_a1 range_a2 range_a3
     } ::params}
 }
 
@@ -193,6 +193,33 @@ proc params::tracking {samples} {
         lappend held [number $y "held top plates of sample $k"]
     }
     return [trim::least_squares $rows $held]
+}
+
+# held range bottom plates as rows for the tracking fit, one a side and sample: the side's input
+# and its slope about vcm against the units' weighted mean of the bottom plates less vcm
+proc params::range_samples {text samples weights vcm} {
+    set held [dict create]
+    foreach row [rows $text range] {
+        if {[llength $row] != 4} { error "garbled range line: '$row'" }
+        lassign $row k side bottom value
+        dict set held [expr {int([number $k "range sample index"])}] $side $bottom [number $value "range bottom $bottom at sample $k"]
+    }
+    set result {}
+    foreach sample $samples {
+        lassign $sample k x y slope
+        set k [expr {int([number $k "sample index"])}]
+        foreach side {p n} sign {1 -1} {
+            set sum 0.0
+            set units 0
+            dict for {bottom count} $weights {
+                if {![dict exists $held $k $side $bottom]} { error "no held $bottom on side $side at sample $k" }
+                set sum [expr {$sum + $count * [dict get $held $k $side $bottom]}]
+                incr units $count
+            }
+            lappend result [list $k [expr {$sign * $x / 2}] [expr {$sum / $units - $vcm}] [expr {$sign * $slope / 2}]]
+        }
+    }
+    return $result
 }
 
 # rms of the held samples about the fitted cubic and delay

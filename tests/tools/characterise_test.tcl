@@ -236,6 +236,33 @@ test tracking_short {a sample without its slope fails} -body {
     params::tracking [lrepeat 8 {3 0.5 0.49}]
 } -returnCodes error -match glob -result {garbled switch sample*}
 
+# range bottom plates
+
+test range_samples_known {each side's weighted mean bottom plate less vcm against its half of the input} -body {
+    set log "range 4 p bs\[14\] 1.00\nrange 4 n bs\[14\] 0.12\nrange 4 p bf\[5\] 1.08\nrange 4 n bf\[5\] 0.20"
+    set rows [params::range_samples $log {{4 0.9 0.89 2e7}} [dict create {bs[14]} 3 {bf[5]} 1] 0.6]
+    lmap row $rows { lmap value $row { format %.4g $value } }
+} -result {{4 0.45 0.42 1e+07} {4 -0.45 -0.46 -1e+07}}
+
+test range_samples_missing {a sample without one side's bottom plate fails} -body {
+    params::range_samples "range 4 p bs\[14\] 1.00" {{4 0.9 0.89 2e7}} [dict create {bs[14]} 32] 0.6
+} -returnCodes error -result {no held bs[14] on side n at sample 4}
+
+test range_samples_garbled {a garbled bottom plate fails} -body {
+    params::range_samples "range 4 p bs\[14\] 1.0f\nrange 4 n bs\[14\] 0.1" {{4 0.9 0.89 2e7}} [dict create {bs[14]} 32] 0.6
+} -returnCodes error -match glob -result {*not a number*}
+
+test range_reads {the switch deck reads every range bottom plate of both sides after each sample} -body {
+    set deck [blocks::with_range_reads "save v(top_p) v(top_n)\n  echo \"sample \$&k \$&x \$&y \$&slope\"\n  let k = k + 1" {{bs[14]} {bf[5]}}]
+    list [regexp {save v\(top_p\) v\(top_n\) v\(xdac_p\.bs\[14\]\) v\(xdac_n\.bs\[14\]\) v\(xdac_p\.bf\[5\]\) v\(xdac_n\.bf\[5\]\)} $deck] \
+        [regexp {slope"\n  meas tran held find v\(xdac_p\.bs\[14\]\) at=\$&tread\n  echo "range \$&k p bs\[14\] \$&held"} $deck] \
+        [regexp -all {meas tran held} $deck]
+} -result {1 1 4}
+
+test range_reads_no_samples {a switch deck without its sample lines fails} -body {
+    blocks::with_range_reads "save v(top_p) v(top_n)" {{bs[14]}}
+} -returnCodes error -result {the switch deck echoes no samples}
+
 # parameter file
 
 test file_round_trip {every key written is read back} -body {
@@ -252,7 +279,7 @@ test file_missing_key {a value missing for the writer fails} -body {
 test file_reader_missing {a file without one key fails the reader} -body {
     set path [write_case cut.txt [join [lmap key [lrange $params::keys 0 end-1] { string cat "$key = 1" }] \n]]
     params::read $path
-} -returnCodes error -match glob -result {*has no switch_a3}
+} -returnCodes error -match glob -result {*has no range_a3}
 
 test file_reader_garbled {an unparsed line fails the reader} -body {
     params::read [write_case garbled.txt "vref 0.9"]

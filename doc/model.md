@@ -33,8 +33,8 @@ the junctions and wire load of the bottom plate, and any shoot-through):
 
 | event | what the model does |
 |---|---|
-| sample edge (`track` falls) | V_top = v_cm ± p(x)/2 plus kT/C noise of σ = √(kT/C_T) on each side, where p(x) = a0 + a1·x + a2·x² + a3·x³ is the switch's tracking of the differential input x. The range capacitors hold the side's input, v_range = v_in. |
-| `range_hiz` falls | v_range = 0 with Q_top kept, so the sampled charge C_T·V_top − C_range·v_in remains |
+| sample edge (`track` falls) | V_top = v_cm ± p(x)/2 plus kT/C noise of σ = √(kT/C_T) on each side, where p(x) = a0 + a1·x + a2·x² + a3·x³ is the switch's tracking of the differential input x. The range capacitors' bottom plates hold v_range = v_c + r(v_in − v_c), where v_c is the input's common mode and r(u) = r0 + r1·u + r2·u² + r3·u³ their measured tracking of the side's own input u. |
+| `range_hiz` falls | v_range = 0 with Q_top kept, so the sampled charge C_T·V_top − C_range·v_range remains |
 | `rechg` falls | V_res = V_ref + (V_res − V_ref)·exp(−t/τ) for the time t that `rechg` was high, with τ = 6 ns |
 | a bottom plate rises (apply, fine steps) | Q_top is kept. Q_res gains −ΔC_up·V_top of each side, the charge that the bottom plates held against their top plates, and loses q_b for each fine bit b that rises. The voltages are solved again. |
 | apply (first segments raised) | V_res falls further by the drivers' part of the measured drop, scaled by V_res/V_ref at the sample |
@@ -56,7 +56,7 @@ The recharge time constant is not in the parameter file. The model uses 6 ns, th
 specification's recharge row allows, which leaves 0.7 % of the conversion's drop to the next one.
 
 Noise comes from one xorshift64* generator with a seed (`+seed=N`), so a run repeats exactly.
-`+noise_off` removes the kT/C and comparator noise. `+ideal_switch` sets p(x) = x, and
+`+noise_off` removes the kT/C and comparator noise. `+ideal_switch` sets p(x) = x and v_range = v_in, and
 `+ideal_reservoir` holds `vres` at `vref`.
 
 ## Parameters
@@ -78,6 +78,7 @@ key, an unreadable line or a missing file stops the run. The keys are:
 | `comparator_noise_v`, `comparator_offset_v`, `comparator_threshold_v`, `comparator_delay_s` | main comparator: .noise estimate at the top plate, offset alone, threshold in the converter at code 0, decision time |
 | `coarse_threshold_v_0` .. `coarse_threshold_v_14` | coarse thresholds referred to the differential input |
 | `switch_a0` .. `switch_a3` | held differential top-plate voltage against the differential input |
+| `range_a0` .. `range_a3` | held range bottom plate less the input's common mode against the side's input less it (r0 to r3) |
 
 The file also holds `drop_fine_v_0` .. `drop_fine_v_6`, the reservoir's fall over 4.8 ns when fine
 bit b rises on both sides 10 ns after apply of coarse code b. The model does not read them. They
@@ -85,7 +86,7 @@ check q_b, because each is the pair's capacitive drop plus 2·q_b over the load 
 
 ## Characterisation
 
-`tclsh model/characterise.tcl CORNER OUTDIR [HEADER NETLIST]` runs six ngspice decks, two at a
+`tclsh model/characterise.tcl CORNER OUTDIR [HEADER NETLIST]` runs seven ngspice decks, two at a
 time, on the cells' netlists and the corner's header, and writes `OUTDIR/params.txt` with a comment
 line for each measurement. A run that ends with an ngspice error, a missing or garbled line or a
 failed search stops it.
@@ -98,13 +99,18 @@ and a hash of the header and the netlist without their comment lines, so the fir
 | run | what it simulates | CPU at typ |
 |---|---|---|
 | `capacitance` | ac currents of every cap_cmim geometry, a 1 fF wire load, and one side's top plate in hold at 0.89 V | 1.4 s |
-| `switch` | 15 held samples of a full-scale sine, 168 degrees apart on the sine after four warm-up frames, fitted by a cubic beside a delay on the input's slope | 44 s |
+| `switch` | 15 held samples of a full-scale sine, 168 degrees apart on the sine after four warm-up frames, fitted by a cubic beside a delay on the input's slope, for the top plates and for the range bottom plates of each side (their units' weighted mean) | 44 s |
 | `comparator` | .noise and decision times at 0.86 and 0.92 V, and the bisection of the offset and of the loaded threshold at codes 0 and 15 at 0.89 V | 51 s |
 | `drops_low`, `drops_high` | the converter's blocks without the logic: cleared drops of codes 0 to 7, the aux bits on code 7 and the fine bits on codes 0 to 6, in 65 ns frames | 68 s |
 | `coarse` | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, brackets closed below 2 LSB from a first pair 5 mV either side | 59 s |
+| `drivers` | one side with its top plate on 0.89 V and `vres` on vref less 55 mV, both ideal sources, raising fine bits 0 to 6 in turn 5 ns apart, and the charge that `vres` delivers over each 5 ns window and over a window without a raise | 8 s |
 
 Codes 8 to 15 take the cleared drops of codes 7 to 0, because the two sides are one cell with
-mirrored codes and inputs. The loaded search runs at one common mode, because 0.86 and 0.92 V gave
+mirrored codes and inputs. With the top plate and `vres` on ideal sources, the capacitor of fine
+bit b takes exactly `fine_f_b`·V_res, so q_b is the window's charge less that. The window without a
+raise must deliver less than a hundredth of the smallest raise, or the run fails. The whole charge
+arrives within 1 ns of the control edge at typ, so the model takes it as a step at the raise. The
+55 mV is the reservoir's level in the trimmed fine search. The loaded search runs at one common mode, because 0.86 and 0.92 V gave
 the same thresholds and offset at all three corners. The CPU times are user plus system of
 `make characterise CORNER=typ` on commit 97e72ec with other work on the machine, 223 s in all
 (321 s at slow and 297 s at fast). `doc/runs.md` compares the parameters with those of the former
