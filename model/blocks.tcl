@@ -228,10 +228,15 @@ proc blocks::with_includes {text header netlist} {
 }
 
 # the comparator deck and the loaded case it sources: the converter's top plates from the
-# strongarm block bench, with the comparator alone on top-plate sized capacitors beside them
-proc blocks::comparator_files {header netlist root dir} {
+# strongarm block bench, with the comparator alone on top-plate sized capacitors beside them.
+# The block bench starts its reservoirs where the converter with cleared tables decides last;
+# the trimmed converter's reservoir lies lower there, so they start at vres_last instead.
+proc blocks::comparator_files {header netlist root dir vres_last} {
     set deck [with_includes [read_text [file join $root model decks comparator.sp]] $header $netlist]
     set loaded [with_includes [read_text [file join $root benches blocks strongarm_loaded.cir]] $header $netlist]
+    if {![regsub -line {^\.param vres_last=\S+$} $loaded ".param vres_last=$vres_last" loaded]} {
+        error "strongarm_loaded.cir sets no vres_last"
+    }
     set alone {
         "* the comparator alone on top-plate sized capacitors, sources through 50 ohm"
         "vtpo tpo_src 0 0"

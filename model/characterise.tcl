@@ -14,8 +14,10 @@ namespace eval characterise {
     variable unit_size 1.155e-6
     # top-plate common mode of the fine search, where the top plate's load is taken
     variable top_common_mode 0.89
-    # the reservoir's fall below vref in the fine search, where the drivers' charge is taken
+    # the reservoir's fall below vref in the fine search, where the drivers' charge is taken,
+    # and at its last decisions, where the loaded threshold is taken
     variable fine_search_drop 0.055
+    variable last_decision_drop 0.058
 }
 
 # ngspice runs, at most $slots at once; each leaves its log and its cpu seconds
@@ -254,6 +256,7 @@ proc characterise::coarse_deck {text header netlist} {
 proc characterise::prepare {plan work} {
     variable top_common_mode
     variable fine_search_drop
+    variable last_decision_drop
     global root
     dict with plan {}
     file delete -force $work
@@ -273,7 +276,7 @@ proc characterise::prepare {plan work} {
         file mkdir $dir
         deck::write_spiceinit $dir
         if {$name eq "comparator"} {
-            blocks::comparator_files $header $netlist $root $dir
+            blocks::comparator_files $header $netlist $root $dir [expr {[dict get $setting vref] - $last_decision_drop}]
         } else {
             write_file [file join $dir run.sp] $text
         }
@@ -392,7 +395,8 @@ proc characterise::collect {plan work} {
     set comments [list \
         "comparator_noise_v is a .noise estimate: white input density of the pair over its integration time, worse of 0.86 and 0.92 V common mode" \
         "comparator_offset_v is the comparator alone on 1.25 pF top-plate capacitors at 0.89 V" \
-        "comparator_threshold_v is the threshold on the converter's top plates at coarse code 0 at 0.89 V; code 15 gives the mirror value, so the threshold follows the coarse imbalance" \
+        [format "comparator_threshold_v is the threshold on the converter's top plates at coarse code 0 at 0.89 V with vres at %.3f V; code 15 gives the mirror value, so the threshold follows the coarse imbalance" \
+            [expr {[dict get $setting vref] - $characterise::last_decision_drop}]] \
         "comparator_delay_s is the worst clock-to-output time for 0.15 mV on 1.25 pF top-plate capacitors at 0.86 and 0.92 V" \
         "thresholds and offsets are top_p less top_n where the decision flips"]
     foreach search [dict get $comparator searches] {

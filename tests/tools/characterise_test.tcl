@@ -195,6 +195,15 @@ test coarse_failed {a failed count fails} -body {
     params::coarse_thresholds [string map {"failed = 0" "failed = 1"} $coarse_log] 1.832e-3
 } -returnCodes error -match glob -result {*failed 1 thresholds*}
 
+# comparator deck
+
+test comparator_vres_last {the loaded case starts its reservoirs at the given level} -body {
+    file mkdir $dir/comparator
+    blocks::comparator_files h.spice n.spice $root $dir/comparator 0.842
+    set loaded [blocks::read_text $dir/comparator/loaded.cir]
+    list [regexp -line {^\.param vres_last=0\.842$} $loaded] [regexp {vres_last=0\.873} $loaded] [file exists $dir/comparator/run.sp]
+} -result {1 0 1}
+
 # coarse deck
 
 set coarse_bench [blocks::read_text [file join $root benches blocks coarse_thresholds.sp]]
