@@ -105,6 +105,16 @@ proc characterise::mim_between {elements a b geometries measured} {
     return [list $count $sum]
 }
 
+# plain capacitors of an extracted netlist between net a and net b; a schematic netlist has none
+proc characterise::coupling_between {elements a b} {
+    set sum 0.0
+    foreach element $elements {
+        if {![string match {[cC]*} $element] || [lsort [lrange $element 1 2]] ne [lsort [list $a $b]]} continue
+        set sum [expr {$sum + [netlist::value [lindex $element 3]]}]
+    }
+    return $sum
+}
+
 # bottom plates with an input switch on the boosted gate, which sample the input
 proc characterise::range_bottoms {elements} {
     set bottoms {}
@@ -314,9 +324,12 @@ proc characterise::collect {plan work} {
     set values [dict create vref [dict get $setting vref] vdd [dict get $setting vdd] temperature [dict get $setting temperature] unit_f $unit]
     set units_on_top 0
     set top_units 0.0
+    # an extracted side's coupling between the top plate and a bottom plate moves with that
+    # plate, so it counts in its weight
     for {set i 0} {$i < 15} {incr i} {
         lassign [mim_between $side top "bs\[$i\]" $geometries $measured] count cap
         if {$count != 32} { error "segment $i has $count units, 32 expected" }
+        set cap [expr {$cap + [coupling_between $side top "bs\[$i\]"]}]
         if {$i == 0} { dict set values segment_f $cap }
         incr units_on_top $count
         set top_units [expr {$top_units + $cap}]
@@ -324,6 +337,7 @@ proc characterise::collect {plan work} {
     for {set b 0} {$b < 7} {incr b} {
         lassign [mim_between $side top "bf\[$b\]" $geometries $measured] count cap
         if {$count == 0} { error "fine capacitor $b has no units" }
+        set cap [expr {$cap + [coupling_between $side top "bf\[$b\]"]}]
         dict set values fine_f_$b $cap
         incr units_on_top $count
         set top_units [expr {$top_units + $cap}]
@@ -343,6 +357,7 @@ proc characterise::collect {plan work} {
     foreach bottom $range_bottoms {
         lassign [mim_between $side top $bottom $geometries $measured] count cap
         if {$count == 0} { error "the input switch on $bottom has no capacitor" }
+        set cap [expr {$cap + [coupling_between $side top $bottom]}]
         incr range_units $count
         dict set range_weights $bottom $count
         dict set values range_f [expr {[dict get $values range_f] + $cap}]

@@ -114,6 +114,12 @@ test drivers_deck_windows {bit 3 rises at 18 ns and is integrated from 17.5 to 2
         [regexp {vres_src vres 0 0\.845} $deck]
 } -result {1 1 1}
 
+test coupling_between {extracted capacitors between two nets in either order, wire loads and units left out} -body {
+    set elements {{Cw1 bs[0] top 6.7e-15} {Cw2 top bs[0] 0.3f} {Cw3 bs[0] vss 2e-15} {XCw4 top bs[0] cparasitic C=1f}
+        {XC5 top bs[0] cap_cmim w=1e-6 l=1e-6}}
+    list [format %.2e [characterise::coupling_between $elements top {bs[0]}]] [characterise::coupling_between $elements top {bs[1]}]
+} -result {7.00e-15 0.0}
+
 test range_bottoms {bottom plates switched from the boosted gate, each once} -body {
     characterise::range_bottoms {{XMNsw[1] bs[13] gate vin vss sg13_lv_nmos w=1u} {XMNsw[0] bs[14] gate vin vss sg13_lv_nmos w=1u}
         {XMNsw16 bf[5] gate vin vss sg13_lv_nmos w=0.5u} {XMNo[0] bs[0] dn[0] vss vss sg13_lv_nmos w=1u}
