@@ -10,7 +10,7 @@ file mkdir $dir
 set unit 2.186e-15
 set sampled [expr {436 * $unit + 60e-15}]
 set lsb [expr {$unit * 0.9 / $sampled}]
-set lines [list "vref = 0.9" "vdd = 1.2" "temperature = 27" "unit_f = $unit" "segment_f = [expr {32 * $unit}]" \
+set lines [list "vref = 0.9" "vdd = 1.2" "temperature = 27" "unit_f = $unit" \
     "dummy_f = $unit" "top_parasitic_f = 60e-15" "range_f = [expr {112 * $unit}]" "reservoir_f = 16e-12" "comparator_noise_v = 0" \
     "comparator_offset_v = 0" "comparator_threshold_v = 0" "comparator_delay_s = 0.4e-9" \
     "switch_a0 = 0" "switch_a1 = 1" "switch_a2 = 0" "switch_a3 = 0" "range_a0 = 0" "range_a1 = 1" "range_a2 = 0" "range_a3 = 0"]
@@ -19,6 +19,7 @@ foreach units {1 2 4 4 8 16 32} i {0 1 2 3 4 5 6} {
         "driver_q_$i = 0"
 }
 for {set c 0} {$c < 16} {incr c} { lappend lines "drop_cleared_v_$c = 0.04" }
+for {set i 0} {$i < 15} {incr i} { lappend lines "segment_f_$i = [expr {32 * $unit}]" }
 for {set k 0} {$k < 15} {incr k} {
     lappend lines "coarse_threshold_v_$k = [expr {(64 * ($k + 1) - 512 + ($k % 2 ? 20 : -20)) * $lsb}]"
 }

@@ -36,7 +36,7 @@ module adc_model (
   real vref;
   real temperature;
   real unit_c;
-  real segment_c;
+  real segment_c [15];
   real fine_c [7];
   real dummy_c;
   real top_parasitic_c;
@@ -163,7 +163,9 @@ module adc_model (
   // charge conservation on top_p, top_n and vres
 
   function automatic real raised(logic [14:0] segments, logic [6:0] fine);
-    real sum = $countones(segments) * segment_c;
+    real sum = 0.0;
+    for (int i = 0; i < 15; i++)
+      if (segments[i]) sum += segment_c[i];
     for (int i = 0; i < 7; i++)
       if (fine[i]) sum += fine_c[i];
     return sum;
@@ -281,7 +283,7 @@ module adc_model (
     void'(value_of("vdd"));
     temperature = value_of("temperature");
     unit_c = value_of("unit_f");
-    segment_c = value_of("segment_f");
+    for (int i = 0; i < 15; i++) segment_c[i] = value_of(indexed("segment_f", i));
     for (int i = 0; i < 7; i++) fine_c[i] = value_of(indexed("fine_f", i));
     dummy_c = value_of("dummy_f");
     top_parasitic_c = value_of("top_parasitic_f");
@@ -299,7 +301,8 @@ module adc_model (
     for (int i = 0; i < 4; i++) switch_a[i] = value_of($sformatf("switch_a%0d", i));
     for (int i = 0; i < 4; i++) range_a[i] = value_of($sformatf("range_a%0d", i));
 
-    total_c = 15.0 * segment_c + dummy_c + top_parasitic_c;
+    total_c = dummy_c + top_parasitic_c;
+    for (int i = 0; i < 15; i++) total_c += segment_c[i];
     for (int i = 0; i < 7; i++) total_c += fine_c[i];
     sampled_c = total_c - range_c;
 

@@ -330,7 +330,7 @@ proc characterise::collect {plan work} {
         lassign [mim_between $side top "bs\[$i\]" $geometries $measured] count cap
         if {$count != 32} { error "segment $i has $count units, 32 expected" }
         set cap [expr {$cap + [coupling_between $side top "bs\[$i\]"]}]
-        if {$i == 0} { dict set values segment_f $cap }
+        dict set values segment_f_$i $cap
         incr units_on_top $count
         set top_units [expr {$top_units + $cap}]
     }

@@ -5,11 +5,11 @@ source [file join [file dirname [info script]] .. tools once.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable keys {
-        vref vdd temperature unit_f segment_f dummy_f top_parasitic_f range_f reservoir_f
+        vref vdd temperature unit_f dummy_f top_parasitic_f range_f reservoir_f
         comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
         switch_a0 switch_a1 switch_a2 switch_a3 range_a0 range_a1 range_a2 range_a3
     }
-    foreach {name count} {fine_f 7 aux_f 7 drop_cleared_v 16 drop_aux_v 7 driver_q 7 coarse_threshold_v 15} {
+    foreach {name count} {segment_f 15 fine_f 7 aux_f 7 drop_cleared_v 16 drop_aux_v 7 driver_q 7 coarse_threshold_v 15} {
         for {set i 0} {$i < $count} {incr i} { lappend keys ${name}_$i }
     }
     # the reservoir_recharge row's bound, since the parameter file carries no recharge time constant

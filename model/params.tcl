@@ -6,7 +6,8 @@ namespace eval params {
     variable keys {}
     apply {{} {
         variable keys
-        lappend keys vref vdd temperature unit_f segment_f
+        lappend keys vref vdd temperature unit_f
+        for {set i 0} {$i < 15} {incr i} { lappend keys segment_f_$i }
         for {set b 0} {$b < 7} {incr b} { lappend keys fine_f_$b }
         lappend keys dummy_f top_parasitic_f range_f
         for {set b 0} {$b < 7} {incr b} { lappend keys aux_f_$b }

@@ -14,8 +14,7 @@ dummy and the top plate's parasitic capacitance. C_up is the capacitance whose b
 `vres`, C_range the range capacitors with their bottom plates at v_range, and C_aux the aux
 capacitance of both sides on `vres` (their top plates are on `vss`). The range capacitors are the
 units whose bottom plates have an input switch on the boosted gate in the side's netlist
-(segments 11 to 14 and C16).
-The node charges are
+(segments 11 to 14 and C16). The node charges are
 
     Q_top = C_T·V_top − C_up·V_res − C_range·v_range                (each side)
     Q_res = (C_R + C_aux)·V_res + C_up,p·(V_res − V_top,p) + C_up,n·(V_res − V_top,n)
@@ -48,7 +47,8 @@ runs are taken at every apply. The model therefore reproduces the measured drop 
 aux bit. The fine search draws the charge of its capacitors and q_b per raised bit, which the
 characterisation measures directly.
 
-The in-circuit threshold of the main comparator is measured at coarse code 0, and its value at
+The in-circuit threshold of the main comparator is measured at coarse code 0 with the reservoirs
+at vref less 58 mV, where the trimmed converter makes its last fine decisions, and its value at
 code 15 mirrors it about the comparator's own offset. The model takes it linear in the coarse
 imbalance, offset + (threshold − offset)·(15 − 2c)/15 at coarse code c.
 
@@ -68,14 +68,14 @@ key, an unreadable line or a missing file stops the run. The keys are:
 | key | meaning |
 |---|---|
 | `vref`, `vdd`, `temperature` | corner values (temperature in C) |
-| `unit_f`, `segment_f`, `fine_f_0` .. `fine_f_6`, `dummy_f` | main DAC unit, one 32-unit segment, C1, C2, C4, C4r, C8, C16, C32r, dummy |
+| `unit_f`, `segment_f_0` .. `segment_f_14`, `fine_f_0` .. `fine_f_6`, `dummy_f` | main DAC unit, each 32-unit segment, C1, C2, C4, C4r, C8, C16, C32r, dummy, each with its extracted coupling to the top plate when the side is extracted |
 | `top_parasitic_f` | top plate to ground besides the DAC units |
 | `range_f` | units whose bottom plates sample the input (C_range) |
 | `aux_f_0` .. `aux_f_6` | aux bits of one side with their wiring |
 | `reservoir_f` | reservoir on `vres` |
 | `drop_cleared_v_0` .. `drop_cleared_v_15`, `drop_aux_v_0` .. `drop_aux_v_6` | drop after apply per coarse code with the aux DAC off, and the extra drop of each aux bit |
 | `driver_q_0` .. `driver_q_6` | charge in C that one side's raise of fine bit b takes from `vres` besides the bit's capacitor (q_b) |
-| `comparator_noise_v`, `comparator_offset_v`, `comparator_threshold_v`, `comparator_delay_s` | main comparator: .noise estimate at the top plate, offset alone, threshold in the converter at code 0, decision time |
+| `comparator_noise_v`, `comparator_offset_v`, `comparator_threshold_v`, `comparator_delay_s` | main comparator: .noise estimate at the top plate, offset alone, threshold in the converter at code 0 with `vres` at vref less 58 mV, decision time |
 | `coarse_threshold_v_0` .. `coarse_threshold_v_14` | coarse thresholds referred to the differential input |
 | `switch_a0` .. `switch_a3` | held differential top-plate voltage against the differential input |
 | `range_a0` .. `range_a3` | held range bottom plate less the input's common mode against the side's input less it (r0 to r3) |
