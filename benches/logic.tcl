@@ -16,7 +16,7 @@ set lines [list "vref = 0.9" "vdd = 1.2" "temperature = 27" "unit_f = $unit" \
     "switch_a0 = 0" "switch_a1 = 1" "switch_a2 = 0" "switch_a3 = 0" "range_a0 = 0" "range_a1 = 1" "range_a2 = 0" "range_a3 = 0"]
 foreach units {1 2 4 4 8 16 32} i {0 1 2 3 4 5 6} {
     lappend lines "fine_f_$i = [expr {$units * $unit}]" "aux_f_$i = [expr {(1 << $i) * $unit}]" "drop_aux_v_$i = [expr {(1 << $i) * 0.25e-3}]" \
-        "driver_q_$i = 0"
+        "driver_q_$i = 0" "driver_q_raised_$i = 0"
 }
 for {set c 0} {$c < 16} {incr c} { lappend lines "drop_cleared_v_$c = 0.04" }
 for {set i 0} {$i < 15} {incr i} { lappend lines "segment_f_$i = [expr {32 * $unit}]" }

@@ -46,6 +46,7 @@ module adc_model (
   real drop_cleared [16];
   real drop_aux [7];
   real driver_charge [7];
+  real driver_charge_raised [7];
   real comparator_noise;
   real comparator_offset;
   real comparator_threshold;
@@ -196,11 +197,13 @@ module adc_model (
     charge_reservoir = (reservoir_c + aux_on) * vres + raised_p * (vres - top_p) + raised_n * (vres - top_n);
   endfunction
 
-  // charge the output stages of newly raised fine bits take from vres besides their capacitors
-  function automatic real driver_draw(logic [6:0] rising);
+  // charge the output stages of newly raised fine bits take from vres besides their capacitors,
+  // linear in the side's raised segments between the two measured ends
+  function automatic real driver_draw(logic [6:0] rising, logic [14:0] segments);
+    real share = $countones(segments) / 15.0;
     real sum = 0.0;
     for (int i = 0; i < 7; i++)
-      if (rising[i]) sum += driver_charge[i];
+      if (rising[i]) sum += driver_charge[i] + (driver_charge_raised[i] - driver_charge[i]) * share;
     return sum;
   endfunction
 
@@ -293,6 +296,7 @@ module adc_model (
     for (int i = 0; i < 16; i++) drop_cleared[i] = value_of(indexed("drop_cleared_v", i));
     for (int i = 0; i < 7; i++) drop_aux[i] = value_of(indexed("drop_aux_v", i));
     for (int i = 0; i < 7; i++) driver_charge[i] = value_of(indexed("driver_q", i));
+    for (int i = 0; i < 7; i++) driver_charge_raised[i] = value_of(indexed("driver_q_raised", i));
     comparator_noise = value_of("comparator_noise_v");
     comparator_offset = value_of("comparator_offset_v");
     comparator_threshold = value_of("comparator_threshold_v");
@@ -356,7 +360,7 @@ module adc_model (
   always @(seg_p or seg_n or fine_p or fine_n or aux) begin
     if (!track) begin
       automatic bit apply = raised_p + raised_n == 0.0 && (seg_p != '0 || seg_n != '0);
-      charge_reservoir -= driver_draw(fine_p & ~fine_raised_p) + driver_draw(fine_n & ~fine_raised_n);
+      charge_reservoir -= driver_draw(fine_p & ~fine_raised_p, seg_p) + driver_draw(fine_n & ~fine_raised_n, seg_n);
       raise_bottoms(raised(seg_p, fine_p), raised(seg_n, fine_n), aux_capacitance(aux));
       if (apply) begin
         automatic real extra = extra_drop_code[$countones(seg_n)];

@@ -152,30 +152,37 @@ proc blocks::drops_deck {header netlist root frames} {
 # one side with its top plate and vres on ideal sources, so that all the charge a raise takes
 # from vres beyond C_b v(vres) is the driver's: gate coupling and channel of the output stage,
 # junctions and wire load of the bottom plate, and any shoot-through. Fine bits 0 to 6 rise in
-# turn, one fine cycle apart, and the charge vres delivers is integrated over each cycle.
+# turn, one fine cycle apart, with the segments low and again with them on vres, because a drawn
+# fine plate's coupling to a raised segment plate returns its charge to vres. A window as long
+# without a raise gives the leakage from vres, which reaches 54 aC in 2 ns at fast.
 proc blocks::drivers_deck {header netlist vtop vres} {
     set cycle 5e-9
-    set first 3e-9
+    set first 8e-9
+    set second [expr {$first + 10 * $cycle}]
     set lines [list "drivers: charge of each fine bit's raise from vres, one side" ".include $header" ".include $netlist"]
     lappend lines ".options method=gear reltol=1e-4" ""
     lappend lines "vdda vdda 0 {vdd}" "vres_src vres 0 $vres" "vtop top 0 $vtop" "vlo lo 0 0"
     set fine {}
+    set low [expr {$first + 7 * $cycle}]
     for {set b 6} {$b >= 0} {incr b -1} {
-        lappend lines [pwl vfine$b "fine\[$b\]" [list 0 0 [expr {$first + $b * $cycle}] "{vdd}"]]
+        lappend lines [pwl vfine$b "fine\[$b\]" [list 0 0 [expr {$first + $b * $cycle}] "{vdd}" $low 0 [expr {$second + $b * $cycle}] "{vdd}"]]
         lappend fine "fine\[$b\]"
     }
-    lappend lines "xdac top lo lo vres [join [lrepeat 15 lo]] [join $fine] [join [lrepeat 7 lo]] lo vdda 0 cdac_side"
-    lappend lines "" ".control" "tran 10p [format %.5e [expr {$first + 7 * $cycle}]] 0 20p"
+    lappend lines [pwl vseg seg [list 0 0 [expr {$low + $cycle}] "{vdd}"]]
+    lappend lines "xdac top lo lo vres [join [lrepeat 15 seg]] [join $fine] [join [lrepeat 7 lo]] lo vdda 0 cdac_side"
+    lappend lines "" ".control" "tran 10p [format %.5e [expr {$second + 7 * $cycle}]] 0 20p"
 
-    # a window without a raise first, then one window a raise
-    set windows [list quiet 0.5e-9 [expr {$first - 0.5e-9}]]
-    for {set b 0} {$b < 7} {incr b} {
-        set from [expr {$first + $b * $cycle - 0.5e-9}]
-        lappend windows $b $from [expr {$from + $cycle}]
-    }
-    foreach {name from to} $windows {
-        lappend lines "meas tran q integ i(vres_src) from=[format %.5e $from] to=[format %.5e $to]" \
-            "meas tran v find v(vres) at=[format %.5e $to]" "let drawn = -q" "echo \"driver $name \$&drawn \$&v\""
+    # a window without a raise first, for the leakage, then one window a raise
+    foreach {segments start} [list low $first raised $second] {
+        set windows [list quiet [expr {$start - $cycle - 0.5e-9}] [expr {$start - 0.5e-9}]]
+        for {set b 0} {$b < 7} {incr b} {
+            set from [expr {$start + $b * $cycle - 0.5e-9}]
+            lappend windows $b $from [expr {$from + $cycle}]
+        }
+        foreach {name from to} $windows {
+            lappend lines "meas tran q integ i(vres_src) from=[format %.5e $from] to=[format %.5e $to]" \
+                "meas tran v find v(vres) at=[format %.5e $to]" "let drawn = -q" "echo \"driver $segments $name \$&drawn \$&v\""
+        }
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]

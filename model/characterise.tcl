@@ -124,19 +124,22 @@ proc characterise::range_bottoms {elements} {
     return $bottoms
 }
 
-# charge each fine bit's driver takes from vres beyond its capacitor's, from the drivers run.
-# The quiet window must stay below a hundredth of the smallest raise, or the run did not settle.
+# charge each fine bit's driver takes from vres beyond its capacitor's, with the side's segments
+# low and raised, less the leakage of the quiet window. That window must stay below a twentieth
+# of the smallest raise, or the run did not settle.
 proc characterise::driver_charges {drivers fine_caps} {
     set result [dict create]
-    set smallest Inf
-    for {set b 0} {$b < 7} {incr b} {
-        lassign [dict get $drivers $b] charge level
-        if {$charge <= 0} { error "vres delivered [format %.3g $charge] C over the raise of fine bit $b" }
-        set smallest [expr {min($smallest, $charge)}]
-        dict set result driver_q_$b [expr {$charge - [lindex $fine_caps $b] * $level}]
+    foreach segments {low raised} suffix {"" raised_} {
+        set quiet [lindex [dict get $drivers $segments quiet] 0]
+        set smallest Inf
+        for {set b 0} {$b < 7} {incr b} {
+            lassign [dict get $drivers $segments $b] charge level
+            if {$charge <= 0} { error "vres delivered [format %.3g $charge] C over the raise of fine bit $b with the segments $segments" }
+            set smallest [expr {min($smallest, $charge)}]
+            dict set result driver_q_$suffix$b [expr {$charge - $quiet - [lindex $fine_caps $b] * $level}]
+        }
+        if {abs($quiet) > 0.05 * $smallest} { error "vres delivered [format %.3g $quiet] C without a raise with the segments $segments" }
     }
-    set quiet [lindex [dict get $drivers quiet] 0]
-    if {abs($quiet) > 0.01 * $smallest} { error "vres delivered [format %.3g $quiet] C without a raise" }
     return $result
 }
 
@@ -420,7 +423,7 @@ proc characterise::collect {plan work} {
     }
     lappend comments "drops are the reservoir's fall from 4.5 ns after the sample edge to the end of apply, aux bits on coarse code $aux_code, codes 8 to 15 mirrored from 7 to 0"
     lappend comments "drop_fine_v_b is the reservoir's fall over 4.8 ns when fine bit b rises on both sides 10 ns after apply, on coarse code b"
-    lappend comments [format "driver_q_b is the charge vres at %.3f V gives one side's raise of fine bit b beyond fine_f_b times that voltage, top plate held at %.2f V" \
+    lappend comments [format "driver_q_b and driver_q_raised_b are the charge vres at %.3f V gives one side's raise of fine bit b beyond fine_f_b times that voltage, with the side's segments low and on vres, top plate held at %.2f V" \
         [expr {[dict get $setting vref] - $characterise::fine_search_drop}] $top_common_mode]
     lappend comments "range_f is the capacitance of the $range_units units whose bottom plates sample the input ([join $range_bottoms {, }])"
     lappend comments "reservoir_f is the MIM bank with every wire load on vres; aux_f_* are one side's units with the bit line's wire load"

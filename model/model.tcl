@@ -9,7 +9,7 @@ namespace eval model {
         comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
         switch_a0 switch_a1 switch_a2 switch_a3 range_a0 range_a1 range_a2 range_a3
     }
-    foreach {name count} {segment_f 15 fine_f 7 aux_f 7 drop_cleared_v 16 drop_aux_v 7 driver_q 7 coarse_threshold_v 15} {
+    foreach {name count} {segment_f 15 fine_f 7 aux_f 7 drop_cleared_v 16 drop_aux_v 7 driver_q 7 driver_q_raised 7 coarse_threshold_v 15} {
         for {set i 0} {$i < $count} {incr i} { lappend keys ${name}_$i }
     }
     # the reservoir_recharge row's bound, since the parameter file carries no recharge time constant

@@ -16,6 +16,7 @@ namespace eval params {
         for {set b 0} {$b < 7} {incr b} { lappend keys drop_aux_v_$b }
         for {set b 0} {$b < 7} {incr b} { lappend keys drop_fine_v_$b }
         for {set b 0} {$b < 7} {incr b} { lappend keys driver_q_$b }
+        for {set b 0} {$b < 7} {incr b} { lappend keys driver_q_raised_$b }
         lappend keys comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
         for {set i 0} {$i < 15} {incr i} { lappend keys coarse_threshold_v_$i }
         lappend keys switch_a0 switch_a1 switch_a2 switch_a3 range_a0 range_a1 range_a2 range_a3
@@ -89,19 +90,22 @@ proc params::frames {text count} {
     return $result
 }
 
-# driver lines of the drivers run: the charge vres delivered over each fine bit's raise and
-# over the quiet window before them, with the level of vres
+# driver lines of the drivers run: the charge vres delivered over each fine bit's raise and over
+# the quiet window before them, with the level of vres, once with the segments low and once raised
 proc params::drivers {text} {
     set result [dict create]
     foreach row [rows $text driver] {
-        if {[llength $row] != 3} { error "garbled driver line: '$row'" }
-        lassign $row name charge level
+        if {[llength $row] != 4} { error "garbled driver line: '$row'" }
+        lassign $row segments name charge level
+        if {$segments ni {low raised}} { error "driver line with segments '$segments'" }
         if {$name ne "quiet" && $name ni {0 1 2 3 4 5 6}} { error "driver line for unknown bit '$name'" }
-        if {[dict exists $result $name]} { error "driver $name twice in the drivers run" }
-        dict set result $name [list [number $charge "charge of driver $name"] [number $level "vres at driver $name"]]
+        if {[dict exists $result $segments $name]} { error "driver $name twice with the segments $segments" }
+        dict set result $segments $name [list [number $charge "charge of driver $name"] [number $level "vres at driver $name"]]
     }
-    foreach name {quiet 0 1 2 3 4 5 6} {
-        if {![dict exists $result $name]} { error "the drivers run gives no driver $name" }
+    foreach segments {low raised} {
+        foreach name {quiet 0 1 2 3 4 5 6} {
+            if {![dict exists $result $segments $name]} { error "the drivers run gives no driver $name with the segments $segments" }
+        }
     }
     return $result
 }

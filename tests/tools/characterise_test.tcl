@@ -65,54 +65,59 @@ test frames_no_fine {a frame line without its fine drop fails} -body {
 
 # fine drivers
 
-set drivers_log {
-driver quiet 2.0e-20 0.845
-driver 0 3.85e-15 0.845
-driver 1 5.80e-15 0.845
-driver 2 9.66e-15 0.845
-driver 3 9.66e-15 0.845
-driver 4 2.73e-14 0.845
-driver 5 4.32e-14 0.845
-driver 6 7.35e-14 0.845
+set drivers_log {}
+foreach segments {low raised} scale {1.0 0.8} {
+    append drivers_log "driver $segments quiet 2.0e-20 0.845\n"
+    foreach b {0 1 2 3 4 5 6} charge {3.85e-15 5.80e-15 9.66e-15 9.66e-15 2.73e-14 4.32e-14 7.35e-14} {
+        append drivers_log "driver $segments $b [expr {$scale * $charge}] 0.845\n"
+    }
 }
 set fine_caps {2.2e-15 4.4e-15 8.8e-15 8.8e-15 17.6e-15 35.2e-15 70.4e-15}
 
-test drivers_read {charge and vres of each window by name} -body {
+test drivers_read {charge and vres of each window by segments and name} -body {
     set drivers [params::drivers $drivers_log]
-    list [dict get $drivers 6] [dict get $drivers quiet] [dict size $drivers]
-} -result {{7.35e-14 0.845} {2e-20 0.845} 8}
+    list [dict get $drivers low 6] [dict get $drivers raised 6] [dict get $drivers low quiet] [dict size [dict get $drivers raised]]
+} -result {{7.35e-14 0.845} {5.88e-14 0.845} {2e-20 0.845} 8}
 
-test drivers_missing {a run without the raise of bit 4 fails} -body {
-    params::drivers [string map {"driver 4 2.73e-14 0.845" ""} $drivers_log]
-} -returnCodes error -result {the drivers run gives no driver 4}
+test drivers_missing {a run without the raise of bit 4 with raised segments fails} -body {
+    params::drivers [regsub -line {^driver raised 4 .*$} $drivers_log ""]
+} -returnCodes error -result {the drivers run gives no driver 4 with the segments raised}
 
 test drivers_garbled {a garbled charge fails} -body {
-    params::drivers [string map {"driver 2 9.66e-15" "driver 2 nan"} $drivers_log]
+    params::drivers [regsub -line {^driver low 2 \S+} $drivers_log "driver low 2 nan"]
 } -returnCodes error -match glob -result {*not a number*}
 
 test drivers_twice {a bit measured twice fails} -body {
-    params::drivers "$drivers_log\ndriver 3 9.0e-15 0.845"
-} -returnCodes error -result {driver 3 twice in the drivers run}
+    params::drivers "${drivers_log}driver low 3 9.0e-15 0.845"
+} -returnCodes error -result {driver 3 twice with the segments low}
 
-test driver_charges_known {the raise's charge less the capacitor's, bit by bit} -body {
+test driver_charges_known {the raise's charge less the capacitor's, bit by bit, at both segment states} -body {
     set charges [characterise::driver_charges [params::drivers $drivers_log] $fine_caps]
-    list [format %.4e [dict get $charges driver_q_0]] [format %.4e [dict get $charges driver_q_6]] [dict size $charges]
-} -result {1.9910e-15 1.4012e-14 7}
+    list [format %.4e [dict get $charges driver_q_0]] [format %.4e [dict get $charges driver_q_6]] \
+        [format %.4e [dict get $charges driver_q_raised_6]] [dict size $charges]
+} -result {1.9910e-15 1.4012e-14 -6.8802e-16 14}
 
 test driver_charges_quiet {charge drawn without a raise fails} -body {
-    characterise::driver_charges [params::drivers [string map {"quiet 2.0e-20" "quiet 1.0e-16"} $drivers_log]] $fine_caps
-} -returnCodes error -match glob -result {vres delivered 1e-16 C without a raise}
+    characterise::driver_charges [params::drivers [string map {"raised quiet 2.0e-20" "raised quiet 5.0e-16"} $drivers_log]] $fine_caps
+} -returnCodes error -match glob -result {vres delivered 5e-16 C without a raise with the segments raised}
+
+test driver_charges_leakage {the quiet window's charge is taken off every raise} -body {
+    set charges [characterise::driver_charges [params::drivers [string map {"low quiet 2.0e-20" "low quiet 1.0e-16"} $drivers_log]] $fine_caps]
+    format %.4e [dict get $charges driver_q_0]
+} -result 1.8910e-15
 
 test driver_charges_sign {a raise that returns charge to vres fails} -body {
-    characterise::driver_charges [params::drivers [string map {"driver 5 4.32e-14" "driver 5 -4.32e-14"} $drivers_log]] $fine_caps
-} -returnCodes error -match glob -result {*over the raise of fine bit 5}
+    characterise::driver_charges [params::drivers [regsub -line {^driver low 5 } $drivers_log "driver low 5 -"]] $fine_caps
+} -returnCodes error -match glob -result {*over the raise of fine bit 5 with the segments low}
 
-test drivers_deck_windows {bit 3 rises at 18 ns and is integrated from 17.5 to 22.5 ns} -body {
+test drivers_deck_windows {bit 3 rises at 23 and 73 ns and is integrated over the 5 ns from 0.5 ns before} -body {
     set deck [blocks::drivers_deck header.spice cells.spice 0.89 0.845]
-    list [regexp {vfine3 fine\[3\] 0 pwl\(0 0 1\.80000e-08 0 1\.81000e-08 \{vdd\}\)} $deck] \
-        [regexp {integ i\(vres_src\) from=1\.75000e-08 to=2\.25000e-08\nmeas tran v find v\(vres\) at=2\.25000e-08\nlet drawn = -q\necho "driver 3 } $deck] \
-        [regexp {vres_src vres 0 0\.845} $deck]
-} -result {1 1 1}
+    list [regexp {vfine3 fine\[3\] 0 pwl\(0 0 2\.30000e-08 0 2\.31000e-08 \{vdd\} 4\.30000e-08 \{vdd\} 4\.31000e-08 0 7\.30000e-08 0 7\.31000e-08 \{vdd\}\)} $deck] \
+        [regexp {integ i\(vres_src\) from=2\.25000e-08 to=2\.75000e-08\nmeas tran v find v\(vres\) at=2\.75000e-08\nlet drawn = -q\necho "driver low 3 } $deck] \
+        [regexp {integ i\(vres_src\) from=7\.25000e-08 to=7\.75000e-08\n[^\n]*\n[^\n]*\necho "driver raised 3 } $deck] \
+        [regexp {integ i\(vres_src\) from=5\.25000e-08 to=5\.75000e-08\n[^\n]*\n[^\n]*\necho "driver raised quiet } $deck] \
+        [regexp {vseg seg 0 pwl\(0 0 4\.80000e-08 0 4\.81000e-08 \{vdd\}\)} $deck] [regexp {vres_src vres 0 0\.845} $deck]
+} -result {1 1 1 1 1 1}
 
 test coupling_between {extracted capacitors between two nets in either order, wire loads and units left out} -body {
     set elements {{Cw1 bs[0] top 6.7e-15} {Cw2 top bs[0] 0.3f} {Cw3 bs[0] vss 2e-15} {XCw4 top bs[0] cparasitic C=1f}

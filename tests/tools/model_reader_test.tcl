@@ -55,7 +55,7 @@ proc driver_codes {charge} {
     close $file
     set path [file join $::dir driver_$charge.txt]
     set file [open $path w]
-    puts -nonewline $file [regsub -all -line {^driver_q_(\d) = .*$} $text "driver_q_\\1 = $charge"]
+    puts -nonewline $file [regsub -all -line {^driver_q_(raised_)?(\d) = .*$} $text "driver_q_\\1\\2 = $charge"]
     close $file
     set records [model::convert $::binary $::dir driver $path {-0.8 0.8} [lrepeat 16 0] [lrepeat 16 0] 0.6 +noise_off]
     return [lmap r $records { lindex $r 0 }]

@@ -26,8 +26,12 @@ and with H = Q_top + C_range·v_range the voltages follow from them:
 
 Each rise of fine bit b on either side also removes q_b from Q_res, the charge that the bit's
 output stage takes from `vres` besides its capacitor (the gate coupling and channel of the PMOS,
-the junctions and wire load of the bottom plate, and any shoot-through):
+the junctions and wire load of the bottom plate, and any shoot-through). On a drawn side part of
+that load couples to segment plates, and a raised segment plate returns that part to `vres`, so
+q_b runs linearly from its value with the side's segments low (q_b,low) to that with all of them
+raised (q_b,raised) over the side's k raised segments:
 
+    q_b = q_b,low + (q_b,raised − q_b,low)·k/15
     Q_res ← Q_res − ΔC_up,p·V_top,p − ΔC_up,n·V_top,n − Σ q_b   (bits that rise)
 
 | event | what the model does |
@@ -74,15 +78,14 @@ key, an unreadable line or a missing file stops the run. The keys are:
 | `aux_f_0` .. `aux_f_6` | aux bits of one side with their wiring |
 | `reservoir_f` | reservoir on `vres` |
 | `drop_cleared_v_0` .. `drop_cleared_v_15`, `drop_aux_v_0` .. `drop_aux_v_6` | drop after apply per coarse code with the aux DAC off, and the extra drop of each aux bit |
-| `driver_q_0` .. `driver_q_6` | charge in C that one side's raise of fine bit b takes from `vres` besides the bit's capacitor (q_b) |
+| `driver_q_0` .. `driver_q_6`, `driver_q_raised_0` .. `driver_q_raised_6` | charge in C that one side's raise of fine bit b takes from `vres` besides the bit's capacitor, with the side's segments low and raised (q_b,low and q_b,raised) |
 | `comparator_noise_v`, `comparator_offset_v`, `comparator_threshold_v`, `comparator_delay_s` | main comparator: .noise estimate at the top plate, offset alone, threshold in the converter at code 0 with `vres` at vref less 58 mV, decision time |
 | `coarse_threshold_v_0` .. `coarse_threshold_v_14` | coarse thresholds referred to the differential input |
 | `switch_a0` .. `switch_a3` | held differential top-plate voltage against the differential input |
 | `range_a0` .. `range_a3` | held range bottom plate less the input's common mode against the side's input less it (r0 to r3) |
 
 The file also holds `drop_fine_v_0` .. `drop_fine_v_6`, the reservoir's fall over 4.8 ns when fine
-bit b rises on both sides 10 ns after apply of coarse code b. The model does not read them. They
-check q_b, because each is the pair's capacitive drop plus 2·q_b over the load on `vres`.
+bit b rises on both sides 10 ns after apply of coarse code b, which the model does not read.
 
 ## Characterisation
 
@@ -98,23 +101,35 @@ and a hash of the header and the netlist without their comment lines, so the fir
 
 | run | what it simulates | CPU at typ |
 |---|---|---|
-| `capacitance` | ac currents of every cap_cmim geometry, a 1 fF wire load, and one side's top plate in hold at 0.89 V | 1.4 s |
-| `switch` | 15 held samples of a full-scale sine, 168 degrees apart on the sine after four warm-up frames, fitted by a cubic beside a delay on the input's slope, for the top plates and for the range bottom plates of each side (their units' weighted mean) | 44 s |
-| `comparator` | .noise and decision times at 0.86 and 0.92 V, and the bisection of the offset and of the loaded threshold at codes 0 and 15 at 0.89 V | 51 s |
-| `drops_low`, `drops_high` | the converter's blocks without the logic: cleared drops of codes 0 to 7, the aux bits on code 7 and the fine bits on codes 0 to 6, in 65 ns frames | 68 s |
-| `coarse` | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, brackets closed below 2 LSB from a first pair 5 mV either side | 59 s |
-| `drivers` | one side with its top plate on 0.89 V and `vres` on vref less 55 mV, both ideal sources, raising fine bits 0 to 6 in turn 5 ns apart, and the charge that `vres` delivers over each 5 ns window and over a window without a raise | 8 s |
+| `capacitance` | ac currents of every cap_cmim geometry, a 1 fF wire load, and one side's top plate in hold at 0.89 V | 2.6 s |
+| `switch` | 15 held samples of a full-scale sine, 168 degrees apart on the sine after four warm-up frames, fitted by a cubic beside a delay on the input's slope, for the top plates and for the range bottom plates of each side (their units' weighted mean) | 75 s |
+| `comparator` | .noise and decision times at 0.86 and 0.92 V, and the bisection of the offset and of the loaded threshold at codes 0 and 15 at 0.89 V | 82 s |
+| `drops_low`, `drops_high` | the converter's blocks without the logic: cleared drops of codes 0 to 7, the aux bits on code 7 and the fine bits on codes 0 to 6, in 65 ns frames | 127 s |
+| `coarse` | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, brackets closed below 2 LSB from a first pair 5 mV either side | 84 s |
+| `drivers` | one side with its top plate on 0.89 V and `vres` on vref less 55 mV, both ideal sources, raising fine bits 0 to 6 in turn 5 ns apart with the segments low and again with them raised, and the charge that `vres` delivers over each 5 ns window and over a window without a raise before each sequence | 34 s |
 
 Codes 8 to 15 take the cleared drops of codes 7 to 0, because the two sides are one cell with
-mirrored codes and inputs. With the top plate and `vres` on ideal sources, the capacitor of fine
-bit b takes exactly `fine_f_b`·V_res, so q_b is the window's charge less that. The window without a
-raise must deliver less than a hundredth of the smallest raise, or the run fails. The whole charge
-arrives within 1 ns of the control edge at typ, so the model takes it as a step at the raise. The
-55 mV is the reservoir's level in the trimmed fine search. The loaded search runs at one common mode, because 0.86 and 0.92 V gave
-the same thresholds and offset at all three corners. The CPU times are user plus system of
-`make characterise CORNER=typ` on commit 97e72ec with other work on the machine, 223 s in all
-(321 s at slow and 297 s at fast). `doc/runs.md` compares the parameters with those of the former
-runs.
+mirrored codes and inputs. The loaded search runs at one common mode, because 0.86 and 0.92 V gave
+the same thresholds and offset at all three corners. A coarse probe whose latch has not split by a
+quarter of the supply at the read is counted by the sign of its latch nodes, with the read time as
+its split time, because at slow such a probe once stopped the search. The CPU times are user plus
+system of the characterisation in `signoff sim signoff/adc.toml convert --corner typ` on commit
+c946159 (extracted side) with other work on the machine, and of the `drivers` run alone on the same
+netlist with its second sequence, 405 s in all.
+
+With the top plate and `vres` on ideal sources, the capacitor of fine bit b takes exactly
+`fine_f_b`·V_res, so q_b is the window's charge less that and less the leakage of the window
+without a raise (54 aC at fast with the segments raised). That window must deliver less than a
+twentieth of the smallest raise, or the run fails. On the schematic side at typ the
+whole charge arrived within 1 ns of the control edge, so the model takes it as a step at the raise.
+The 55 mV is the reservoir's level in the trimmed fine search.
+
+On an extracted side each bottom plate's extracted coupling to the top plate moves with the plate,
+so it is added to that segment's or fine bit's weight and taken out of `top_parasitic_f`. The
+schematic netlist has no such capacitors. The range bottom plates are read in the `switch` run
+2 ns after the sample edge, when the top plates are read, and their units' weighted mean is fitted
+like p(x). They hold 1 to 2 % less than the input swing, because the input switches
+inject charge into them as they open.
 
 ## Tables
 
@@ -162,7 +177,7 @@ the missing codes (no row reads them) and writes `code dnl_lsb inl_lsb` lines to
 in its run folder. `make datasheet` plots that file from the last `signoff run` at typ into
 `doc/linearity.png` and quotes its figures, and fails without it.
 
-The model's DAC has no capacitor mismatch, so its linearity is that of the search, the digital
+The model's DAC has no random capacitor mismatch, so its linearity is that of the search, the digital
 correction and the modelled reservoir and comparator. At typ (`signoff sim signoff/adc.toml model
 --corner typ` on commit 6a0004d, recorded in `doc/runs.md` with its run time) it has 10 missing
 codes, all in coarse codes 0 to 2 and 13 to 15, whose fine-gain entries are 4 to 8. The fine search
