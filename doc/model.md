@@ -101,21 +101,21 @@ and a hash of the header and the netlist without their comment lines, so the fir
 
 | run | what it simulates | CPU at typ |
 |---|---|---|
-| `capacitance` | ac currents of every cap_cmim geometry, a 1 fF wire load, and one side's top plate in hold at 0.89 V | 2.6 s |
-| `switch` | 15 held samples of a full-scale sine, 168 degrees apart on the sine after four warm-up frames, fitted by a cubic beside a delay on the input's slope, for the top plates and for the range bottom plates of each side (their units' weighted mean) | 75 s |
-| `comparator` | .noise and decision times at 0.86 and 0.92 V, and the bisection of the offset and of the loaded threshold at codes 0 and 15 at 0.89 V | 82 s |
-| `drops_low`, `drops_high` | the converter's blocks without the logic: cleared drops of codes 0 to 7, the aux bits on code 7 and the fine bits on codes 0 to 6, in 65 ns frames | 127 s |
-| `coarse` | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, brackets closed below 2 LSB from a first pair 5 mV either side | 84 s |
-| `drivers` | one side with its top plate on 0.89 V and `vres` on vref less 55 mV, both ideal sources, raising fine bits 0 to 6 in turn 5 ns apart with the segments low and again with them raised, and the charge that `vres` delivers over each 5 ns window and over a window without a raise before each sequence | 34 s |
+| `capacitance` | ac currents of every cap_cmim geometry, a 1 fF wire load, and one side's top plate in hold at 0.89 V | 1.7 s |
+| `switch` | 15 held samples of a full-scale sine, 168 degrees apart on the sine after four warm-up frames, fitted by a cubic beside a delay on the input's slope, for the top plates and for the range bottom plates of each side (their units' weighted mean) | 73 s |
+| `comparator` | .noise and decision times at 0.86 and 0.92 V, and the bisection of the offset and of the loaded threshold at codes 0 and 15 at 0.89 V | 72 s |
+| `drops_low`, `drops_high` | the converter's blocks without the logic: cleared drops of codes 0 to 7, the aux bits on code 7 and the fine bits on codes 0 to 6, in 65 ns frames | 102 s |
+| `coarse` | `benches/blocks/coarse_thresholds.sp` with the comparator in the loop, brackets closed below 2 LSB from a first pair 5 mV either side | 72 s |
+| `drivers` | one side with its top plate on 0.89 V and `vres` on vref less 55 mV, both ideal sources, raising fine bits 0 to 6 in turn 5 ns apart with the segments low and again with them raised, and the charge that `vres` delivers over each 5 ns window and over a window without a raise before each sequence | 27 s |
 
 Codes 8 to 15 take the cleared drops of codes 7 to 0, because the two sides are one cell with
 mirrored codes and inputs. The loaded search runs at one common mode, because 0.86 and 0.92 V gave
 the same thresholds and offset at all three corners. A coarse probe whose latch has not split by a
 quarter of the supply at the read is counted by the sign of its latch nodes, with the read time as
 its split time, because at slow such a probe once stopped the search. The CPU times are user plus
-system of the characterisation in `signoff sim signoff/adc.toml convert --corner typ` on commit
-c946159 (extracted side) with other work on the machine, and of the `drivers` run alone on the same
-netlist with its second sequence, 405 s in all.
+system of the characterisation in `signoff sim signoff/adc.toml model --corner typ` on commit
+0063202 (extracted side) with other work on the machine, 348 s in all (403 s at slow and 409 s at
+fast).
 
 With the top plate and `vres` on ideal sources, the capacitor of fine bit b takes exactly
 `fine_f_b`·V_res, so q_b is the window's charge less that and less the leakage of the window

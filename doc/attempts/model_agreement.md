@@ -101,3 +101,92 @@ set to 0.838 V by hand gave 1.19 mV at code 0 there, against 0.69 mV.
 A model of the fine cycle's timing on the reservoir and a loaded threshold at the trimmed
 reservoir are the next steps, and attempt 3's SNDR and SFDR say that the sine figures of the
 `model` bench may be optimistic while the fine steps' charge is left out.
+
+## Attempt 4
+
+The model now takes from the reservoir, at every rise of a fine bottom plate on either side, the
+charge q_b that the bit's output stage takes beyond the bit's capacitor. The characterisation's
+`drivers` run measures it on one side with the top plate and `vres` on ideal sources
+(`doc/model.md`, characterisation). On the schematic side of commit c5a1601 at typ, q_b is 2.0 to
+2.3 fC for the 0.5/0.3 µm stages of fine bits 0 to 3 and 12.7 to 14.8 fC for the 5 µm stages of
+bits 4 to 6 (0.13 to 0.14 mV and 0.79 to 0.92 mV of the 16.2 pF reservoir). On the extracted side
+of commit c946159 at typ it is 3.4, 7.2, 9.7 and 10.3 fC for bits 0 to 3 and 24 to 33 fC for bits
+4 to 6 with the segments low, because the drawn fine plates carry 1.5 to 16 fF to ground and up to
+11 fF to segment plates. With the segments raised, which returns the latter to `vres`, it is 2.5 to
+7.8 fC and 21 to 27 fC. Three other changes came with it, each from a part of the transistors that
+the model had left out:
+
+- The range capacitance is taken from the netlist, the units whose bottom plates have an input
+  switch on the boosted gate (144 units since segment 11 joined them), in place of three segments
+  and C16.
+- The range bottom plates hold what the `switch` run reads on them at the sample, 1 to 2 % less
+  than the input swing (`range_a1` 0.981 at typ and 0.984 at slow on the schematic side), in place
+  of the input itself. This closed most of the gain difference between the model and the
+  transistors, 0.9 % at typ and 0.5 % at slow.
+- The loaded comparator threshold is taken with the reservoirs at vref less 58 mV (0.842 V), where
+  the trimmed schematic converter's last fine decisions fall (841 to 842 mV at the end of
+  conversion), in place of 0.873 V. At typ it moved from 0.56 to 0.94 mV at code 0, at slow from
+  0.31 to 0.81 mV.
+
+The characterisation's coarse search also had to change, because at slow on commit c5a1601 one
+probe of threshold k0 split by only 0.10 V at the read and stopped the characterisation. On an
+extracted side each bottom plate's coupling to the top plate now counts in its weight, and each
+segment has its own weight, because without them the model's steps came out 9 % short of its
+sampled capacitance and the model bench failed with its outer coarse codes clipped.
+
+On the schematic side, step by step, against the transistors' codes of `signoff sim
+signoff/adc.toml convert` (typ: main's run on commit c5a1601; slow: the same command on this
+branch's merge of it, whose own characterisation stopped in the coarse search and was repeated
+with the fixed search):
+
+| model | typ | slow |
+|---|---|---|
+| attempt 2's model (three range segments, no driver charge) | 0.737 | |
+| range capacitance from the netlist | 0.352 | 0.502 |
+| and the fine drivers' charge | 0.341 | 0.490 |
+| and the held range bottom plates | 0.601 | 0.345 |
+| and the threshold at 0.842 V | 0.389 | 0.490 |
+
+Each step moves single levels by one code, and 16 integer codes place a step of 0.1 to 0.25 LSB
+within their rounding, so the figures wander while the gain against the transistors' closes (at
+typ 526.3, 528.0, 531.4 and 532.0 codes a volt against 532.8). The model bench at the second and
+third steps, on the parameters of main's typ run, gave 58.37 dB of SNDR and 70.90 dB of SFDR
+without the drivers' charge and 58.33 dB and 72.36 dB with it, so on the schematic side the
+charge no longer costs SFDR as in attempt 3, where 5 µm stages drove every fine bit.
+
+On the extracted side, which `signoff/adc.toml` now simulates, with the model of commit 0063202:
+
+| corner | `convert` run | `model_rms_lsb` | codes a volt, transistors and model |
+|---|---|---|---|
+| typ | commit c946159 | 0.406 | 536.25, 536.71 |
+| slow | commit ad51b97 (drawn side of commit 2023014) | 0.540 | 536.07, 534.59 |
+| fast | commit c946159 | 0.326 | 542.64, 542.88 |
+
+Each run's own characterisation came before the final drivers run, so its model on the levels
+failed or used the former model, and the figures are `model/convert_levels.tcl` on the run's
+levels with that characterisation's runs, the `drivers` run repeated and all collected again on
+commit 0063202. The `drivers` run with the segments low alone gave 0.554 at typ and 0.578 at
+slow. The model bench (`signoff sim signoff/adc.toml model --corner CORNER`, commit 0063202, the drawn
+side) gives:
+
+| corner | SNDR, dB | SFDR, dB | DNL, LSB | INL, LSB |
+|---|---|---|---|---|
+| typ | 57.63 | 70.90 | −1.000 to 1.869 | −1.728 to 1.824 |
+| slow | 57.54 | 71.05 | −1.000 to 1.468 | −1.445 to 1.402 |
+| fast | 55.62 | 66.90 | −1.000 to 2.407 | −2.361 to 2.308 |
+
+The row stays missed at slow on the drawn side, and the bench's sine rows at fast. At typ the
+same run's levels give 0.295 LSB with q_b set to zero. At fast the model bench on the same
+parameters gives 58.20 dB of SNDR and 71.67 dB of SFDR with q_b set to zero, 57.56 dB and
+72.76 dB with half of the segments-low q_b, and 54.90 dB and 66.66 dB with all of it
+(`benches/model.tcl` with `MODEL_PARAMS`, commit 12d4e23). On the drawn side
+q_b of the 5 µm stages reaches 31 fC, 1.9 mV of the reservoir at each raise, and at coarse code 0
+about 1.6 mV of it reaches the top-plate difference. The figures suggest that a step at the raise
+still overstates what the transistors' top plates see by the next decision. The trimmed extracted
+converter's reservoir also lies at 837 mV after apply and 827 mV at the end of the conversion at
+typ, 10 to 15 mV below the levels at which q_b (845 mV) and the loaded threshold (842 mV) are
+taken. The next steps are the drivers' charge within the fine cycle against the comparator's
+clock on the drawn side, and both levels taken from the characterised drops of the same corner
+instead of fixed offsets from vref. The transistors' own decision errors remain as in the
+analysis above: at typ their codes of levels 3 and 13 lie 0.93 and 0.75 LSB from their own
+fractional codes.
