@@ -36,24 +36,27 @@ module adc_model (
   real vref;
   real temperature;
   real unit_c;
-  real segment_c;
+  real segment_c [15];
   real fine_c [7];
   real dummy_c;
   real top_parasitic_c;
+  real range_c;
   real aux_c [7];
   real reservoir_c;
   real drop_cleared [16];
   real drop_aux [7];
+  real driver_charge [7];
+  real driver_charge_raised [7];
   real comparator_noise;
   real comparator_offset;
   real comparator_threshold;
   real comparator_delay;
   real coarse_threshold [15];
   real switch_a [4];
+  real range_a [4];
 
   // derived capacitances
   real total_c;
-  real range_c;
   real sampled_c;
 
   // charge the bottom-plate drivers take beyond the capacitances, per coarse code and aux bit
@@ -69,6 +72,8 @@ module adc_model (
   real range_bottom_p;
   real range_bottom_n;
   real aux_on;
+  logic [6:0] fine_raised_p;
+  logic [6:0] fine_raised_n;
   real top_p;
   real top_n;
   real vres;
@@ -159,7 +164,9 @@ module adc_model (
   // charge conservation on top_p, top_n and vres
 
   function automatic real raised(logic [14:0] segments, logic [6:0] fine);
-    real sum = $countones(segments) * segment_c;
+    real sum = 0.0;
+    for (int i = 0; i < 15; i++)
+      if (segments[i]) sum += segment_c[i];
     for (int i = 0; i < 7; i++)
       if (fine[i]) sum += fine_c[i];
     return sum;
@@ -190,6 +197,16 @@ module adc_model (
     charge_reservoir = (reservoir_c + aux_on) * vres + raised_p * (vres - top_p) + raised_n * (vres - top_n);
   endfunction
 
+  // charge the output stages of newly raised fine bits take from vres besides their capacitors,
+  // linear in the side's raised segments between the two measured ends
+  function automatic real driver_draw(logic [6:0] rising, logic [14:0] segments);
+    real share = $countones(segments) / 15.0;
+    real sum = 0.0;
+    for (int i = 0; i < 7; i++)
+      if (rising[i]) sum += driver_charge[i] + (driver_charge_raised[i] - driver_charge[i]) * share;
+    return sum;
+  endfunction
+
   // bottom plates leaving ground for vres bring the charge they held against their top plate
   function automatic void raise_bottoms(real up_p, real up_n, real aux_up);
     charge_reservoir -= (up_p - raised_p) * top_p + (up_n - raised_n) * top_n;
@@ -199,8 +216,15 @@ module adc_model (
     settle();
   endfunction
 
+  // held range bottom plate of one side, about the input's common mode
+  function automatic real range_held(real centre, real side_input);
+    real u = side_input - centre;
+    if (ideal_switch) return side_input;
+    return centre + range_a[0] + range_a[1] * u + range_a[2] * u ** 2 + range_a[3] * u ** 3;
+  endfunction
+
   // sampled top plates: the switch's tracking and kT/C on each side, with the range
-  // capacitors' bottom plates held at the input until range_hiz falls
+  // capacitors' bottom plates held near the input until range_hiz falls
   function automatic void sample(real input_p, real input_n);
     real difference = input_p - input_n;
     real centre = (input_p + input_n) / 2.0;
@@ -210,10 +234,10 @@ module adc_model (
       held = switch_a[0] + switch_a[1] * difference + switch_a[2] * difference ** 2 + switch_a[3] * difference ** 3;
     top_p = centre + held / 2.0 + gaussian(ktc);
     top_n = centre - held / 2.0 + gaussian(ktc);
-    charge_top_p = total_c * top_p - range_c * input_p;
-    charge_top_n = total_c * top_n - range_c * input_n;
-    range_bottom_p = input_p;
-    range_bottom_n = input_n;
+    range_bottom_p = range_held(centre, input_p);
+    range_bottom_n = range_held(centre, input_n);
+    charge_top_p = total_c * top_p - range_c * range_bottom_p;
+    charge_top_n = total_c * top_n - range_c * range_bottom_n;
     raised_p = 0.0;
     raised_n = 0.0;
     settle();
@@ -262,24 +286,28 @@ module adc_model (
     void'(value_of("vdd"));
     temperature = value_of("temperature");
     unit_c = value_of("unit_f");
-    segment_c = value_of("segment_f");
+    for (int i = 0; i < 15; i++) segment_c[i] = value_of(indexed("segment_f", i));
     for (int i = 0; i < 7; i++) fine_c[i] = value_of(indexed("fine_f", i));
     dummy_c = value_of("dummy_f");
     top_parasitic_c = value_of("top_parasitic_f");
+    range_c = value_of("range_f");
     for (int i = 0; i < 7; i++) aux_c[i] = value_of(indexed("aux_f", i));
     reservoir_c = value_of("reservoir_f");
     for (int i = 0; i < 16; i++) drop_cleared[i] = value_of(indexed("drop_cleared_v", i));
     for (int i = 0; i < 7; i++) drop_aux[i] = value_of(indexed("drop_aux_v", i));
+    for (int i = 0; i < 7; i++) driver_charge[i] = value_of(indexed("driver_q", i));
+    for (int i = 0; i < 7; i++) driver_charge_raised[i] = value_of(indexed("driver_q_raised", i));
     comparator_noise = value_of("comparator_noise_v");
     comparator_offset = value_of("comparator_offset_v");
     comparator_threshold = value_of("comparator_threshold_v");
     comparator_delay = value_of("comparator_delay_s");
     for (int i = 0; i < 15; i++) coarse_threshold[i] = value_of(indexed("coarse_threshold_v", i));
     for (int i = 0; i < 4; i++) switch_a[i] = value_of($sformatf("switch_a%0d", i));
+    for (int i = 0; i < 4; i++) range_a[i] = value_of($sformatf("range_a%0d", i));
 
-    total_c = 15.0 * segment_c + dummy_c + top_parasitic_c;
+    total_c = dummy_c + top_parasitic_c;
+    for (int i = 0; i < 15; i++) total_c += segment_c[i];
     for (int i = 0; i < 7; i++) total_c += fine_c[i];
-    range_c = 3.0 * segment_c + fine_c[5];
     sampled_c = total_c - range_c;
 
     for (int c = 0; c < 16; c++)
@@ -292,6 +320,8 @@ module adc_model (
     aux_on = 0.0;
     raised_p = 0.0;
     raised_n = 0.0;
+    fine_raised_p = '0;
+    fine_raised_n = '0;
     range_bottom_p = 0.0;
     range_bottom_n = 0.0;
     cmp_p = 0;
@@ -330,6 +360,7 @@ module adc_model (
   always @(seg_p or seg_n or fine_p or fine_n or aux) begin
     if (!track) begin
       automatic bit apply = raised_p + raised_n == 0.0 && (seg_p != '0 || seg_n != '0);
+      charge_reservoir -= driver_draw(fine_p & ~fine_raised_p, seg_p) + driver_draw(fine_n & ~fine_raised_n, seg_n);
       raise_bottoms(raised(seg_p, fine_p), raised(seg_n, fine_n), aux_capacitance(aux));
       if (apply) begin
         automatic real extra = extra_drop_code[$countones(seg_n)];
@@ -348,6 +379,8 @@ module adc_model (
       raised_n = 0.0;
       aux_on = 0.0;
     end
+    fine_raised_p = fine_p;
+    fine_raised_n = fine_n;
   end
 
   // coarse quantizer: a binary search over its thresholds, the path read from csw

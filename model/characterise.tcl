@@ -14,6 +14,10 @@ namespace eval characterise {
     variable unit_size 1.155e-6
     # top-plate common mode of the fine search, where the top plate's load is taken
     variable top_common_mode 0.89
+    # the reservoir's fall below vref in the fine search, where the drivers' charge is taken,
+    # and at its last decisions, where the loaded threshold is taken
+    variable fine_search_drop 0.055
+    variable last_decision_drop 0.058
 }
 
 # ngspice runs, at most $slots at once; each leaves its log and its cpu seconds
@@ -101,6 +105,44 @@ proc characterise::mim_between {elements a b geometries measured} {
     return [list $count $sum]
 }
 
+# plain capacitors of an extracted netlist between net a and net b; a schematic netlist has none
+proc characterise::coupling_between {elements a b} {
+    set sum 0.0
+    foreach element $elements {
+        if {![string match {[cC]*} $element] || [lsort [lrange $element 1 2]] ne [lsort [list $a $b]]} continue
+        set sum [expr {$sum + [netlist::value [lindex $element 3]]}]
+    }
+    return $sum
+}
+
+# bottom plates with an input switch on the boosted gate, which sample the input
+proc characterise::range_bottoms {elements} {
+    set bottoms {}
+    foreach element [lsearch -all -inline -glob $elements "* sg13_lv_nmos *"] {
+        if {[lindex $element 2] eq "gate" && [lindex $element 1] ni $bottoms} { lappend bottoms [lindex $element 1] }
+    }
+    return $bottoms
+}
+
+# charge each fine bit's driver takes from vres beyond its capacitor's, with the side's segments
+# low and raised, less the leakage of the quiet window. That window must stay below a twentieth
+# of the smallest raise, or the run did not settle.
+proc characterise::driver_charges {drivers fine_caps} {
+    set result [dict create]
+    foreach segments {low raised} suffix {"" raised_} {
+        set quiet [lindex [dict get $drivers $segments quiet] 0]
+        set smallest Inf
+        for {set b 0} {$b < 7} {incr b} {
+            lassign [dict get $drivers $segments $b] charge level
+            if {$charge <= 0} { error "vres delivered [format %.3g $charge] C over the raise of fine bit $b with the segments $segments" }
+            set smallest [expr {min($smallest, $charge)}]
+            dict set result driver_q_$suffix$b [expr {$charge - $quiet - [lindex $fine_caps $b] * $level}]
+        }
+        if {abs($quiet) > 0.05 * $smallest} { error "vres delivered [format %.3g $quiet] C without a raise with the segments $segments" }
+    }
+    return $result
+}
+
 # drops of one run by parameter name: the cleared drop of each code, the extra drop of each
 # aux bit over the run's own cleared frame of the same code, and the drop of each fine bit
 # raised on both sides after apply
@@ -180,7 +222,10 @@ proc characterise::plan {header netlist} {
 # within about 1 lsb of a threshold. Probes keep 1 lsb from the expected flip and the
 # bracket closes below 2 lsb, which the 32r step covers many times over. The first pair
 # lies 5 mV either side instead of 10 mV, because the flip then mostly lies inside it: at
-# typ the 15 thresholds took 53 probe runs against 60 with 10 mV.
+# typ the 15 thresholds took 53 probe runs against 60 with 10 mV. A probe whose latch has not
+# reached a quarter of the supply by the read is taken by the sign of its split, with the read
+# time as its split time, so that it places the flip next to itself: at the slow corner of commit
+# c5a1601 the fifth probe of k0 had split by only 0.10 V, and the bench stopped there.
 proc characterise::coarse_deck {text header netlist} {
     set text [blocks::with_includes $text $header $netlist]
     if {![regsub -line "^\\.include [string map {. \\.} $header]\$" $text "&\n.options method=gear reltol=1e-4" text]} {
@@ -200,6 +245,18 @@ proc characterise::coarse_deck {text header netlist} {
             error "the coarse bench places no first probe at centre $sign 10 mV"
         }
     }
+    set guarded {    let latmax = 0
+    meas tran latmax max latsize from=$\&tclk to=$\&tread
+    let split = tread - tclk
+    if latmax ge half
+  &
+    end}
+    if {![regsub -line {^    meas tran split when latsize=\$&half td=\$&tclk cross=1$} $text $guarded text]} {
+        error "the coarse bench times no split of its latch"
+    }
+    if {![regsub -line {^    if \(status eq 0\) & \(\(abs\(lat\) lt half\) \| } $text {    if (status eq 0) \& ((abs(lat) lt 10m) | } text]} {
+        error "the coarse bench checks no undecided latch"
+    }
     foreach {name value} {resolution 2 margin 1} {
         if {![regsub -line "^let $name = \\S+ \\* lsb\$" $text "let $name = $value * lsb" text]} {
             error "the coarse bench sets no $name"
@@ -211,23 +268,28 @@ proc characterise::coarse_deck {text header netlist} {
 # one folder a run, each with its deck and ngspice set-up
 proc characterise::prepare {plan work} {
     variable top_common_mode
+    variable fine_search_drop
+    variable last_decision_drop
     global root
     dict with plan {}
     file delete -force $work
+    set level [expr {[dict get $setting vref] - $fine_search_drop}]
     set decks [dict create \
         coarse [coarse_deck $coarse_deck $header $netlist] \
         comparator {} \
         drops_low [blocks::drops_deck $header $netlist $root $frames_low] \
         drops_high [blocks::drops_deck $header $netlist $root $frames_high] \
-        switch [blocks::with_includes [blocks::read_text [file join $root model decks switch_tracking.sp]] $header $netlist] \
-        capacitance [blocks::capacitance_deck $header $netlist $root $geometries $top_common_mode]]
+        switch [blocks::with_range_reads [blocks::with_includes [blocks::read_text [file join $root model decks switch_tracking.sp]] $header $netlist] \
+            [range_bottoms $cdac_side]] \
+        capacitance [blocks::capacitance_deck $header $netlist $root $geometries $top_common_mode] \
+        drivers [blocks::drivers_deck $header $netlist $top_common_mode $level]]
     set dirs {}
     dict for {name text} $decks {
         set dir [file join $work $name]
         file mkdir $dir
         deck::write_spiceinit $dir
         if {$name eq "comparator"} {
-            blocks::comparator_files $header $netlist $root $dir
+            blocks::comparator_files $header $netlist $root $dir [expr {[dict get $setting vref] - $last_decision_drop}]
         } else {
             write_file [file join $dir run.sp] $text
         }
@@ -265,16 +327,20 @@ proc characterise::collect {plan work} {
     set values [dict create vref [dict get $setting vref] vdd [dict get $setting vdd] temperature [dict get $setting temperature] unit_f $unit]
     set units_on_top 0
     set top_units 0.0
+    # an extracted side's coupling between the top plate and a bottom plate moves with that
+    # plate, so it counts in its weight
     for {set i 0} {$i < 15} {incr i} {
         lassign [mim_between $side top "bs\[$i\]" $geometries $measured] count cap
         if {$count != 32} { error "segment $i has $count units, 32 expected" }
-        if {$i == 0} { dict set values segment_f $cap }
+        set cap [expr {$cap + [coupling_between $side top "bs\[$i\]"]}]
+        dict set values segment_f_$i $cap
         incr units_on_top $count
         set top_units [expr {$top_units + $cap}]
     }
     for {set b 0} {$b < 7} {incr b} {
         lassign [mim_between $side top "bf\[$b\]" $geometries $measured] count cap
         if {$count == 0} { error "fine capacitor $b has no units" }
+        set cap [expr {$cap + [coupling_between $side top "bf\[$b\]"]}]
         dict set values fine_f_$b $cap
         incr units_on_top $count
         set top_units [expr {$top_units + $cap}]
@@ -286,6 +352,19 @@ proc characterise::collect {plan work} {
     if {$units_on_top != [netlist::units_on $side top]} { error "the side has [netlist::units_on $side top] units on its top plate, $units_on_top of them classified" }
     dict set values top_parasitic_f [expr {[dict get $measured top] - $top_units}]
     if {[dict get $values top_parasitic_f] <= 0} { error "the top plate measures less than its units" }
+    set range_bottoms [range_bottoms $side]
+    if {[llength $range_bottoms] == 0} { error "the side has no bottom plates on an input switch" }
+    set range_units 0
+    set range_weights [dict create]
+    dict set values range_f 0.0
+    foreach bottom $range_bottoms {
+        lassign [mim_between $side top $bottom $geometries $measured] count cap
+        if {$count == 0} { error "the input switch on $bottom has no capacitor" }
+        set cap [expr {$cap + [coupling_between $side top $bottom]}]
+        incr range_units $count
+        dict set range_weights $bottom $count
+        dict set values range_f [expr {[dict get $values range_f] + $cap}]
+    }
     for {set b 0} {$b < 7} {incr b} {
         lassign [mim_between $side vss "ba\[$b\]" $geometries $measured] count cap
         if {$count == 0} { error "aux bit $b has no units" }
@@ -305,6 +384,10 @@ proc characterise::collect {plan work} {
     }
     set values [dict merge $values [mirrored $measured]]
 
+    # fine drivers
+    set fine_caps [lmap b {0 1 2 3 4 5 6} { dict get $values fine_f_$b }]
+    set values [dict merge $values [driver_charges [params::drivers [log [file join $work drivers]]] $fine_caps]]
+
     # comparator
     set comparator [params::comparator [log [file join $work comparator]]]
     dict set values comparator_noise_v [dict get $comparator noise]
@@ -323,11 +406,15 @@ proc characterise::collect {plan work} {
     set samples [params::rows [log [file join $work switch]] sample]
     set coefficients [params::tracking $samples]
     foreach k {0 1 2 3} a [lrange $coefficients 0 3] { dict set values switch_a$k $a }
+    set range_rows [params::range_samples [log [file join $work switch]] $samples $range_weights [dict get $setting vcm]]
+    set range_fit [params::tracking $range_rows]
+    foreach k {0 1 2 3} a [lrange $range_fit 0 3] { dict set values range_a$k $a }
 
     set comments [list \
         "comparator_noise_v is a .noise estimate: white input density of the pair over its integration time, worse of 0.86 and 0.92 V common mode" \
         "comparator_offset_v is the comparator alone on 1.25 pF top-plate capacitors at 0.89 V" \
-        "comparator_threshold_v is the threshold on the converter's top plates at coarse code 0 at 0.89 V; code 15 gives the mirror value, so the threshold follows the coarse imbalance" \
+        [format "comparator_threshold_v is the threshold on the converter's top plates at coarse code 0 at 0.89 V with vres at %.3f V; code 15 gives the mirror value, so the threshold follows the coarse imbalance" \
+            [expr {[dict get $setting vref] - $characterise::last_decision_drop}]] \
         "comparator_delay_s is the worst clock-to-output time for 0.15 mV on 1.25 pF top-plate capacitors at 0.86 and 0.92 V" \
         "thresholds and offsets are top_p less top_n where the decision flips"]
     foreach search [dict get $comparator searches] {
@@ -336,8 +423,13 @@ proc characterise::collect {plan work} {
     }
     lappend comments "drops are the reservoir's fall from 4.5 ns after the sample edge to the end of apply, aux bits on coarse code $aux_code, codes 8 to 15 mirrored from 7 to 0"
     lappend comments "drop_fine_v_b is the reservoir's fall over 4.8 ns when fine bit b rises on both sides 10 ns after apply, on coarse code b"
+    lappend comments [format "driver_q_b and driver_q_raised_b are the charge vres at %.3f V gives one side's raise of fine bit b beyond fine_f_b times that voltage, with the side's segments low and on vres, top plate held at %.2f V" \
+        [expr {[dict get $setting vref] - $characterise::fine_search_drop}] $top_common_mode]
+    lappend comments "range_f is the capacitance of the $range_units units whose bottom plates sample the input ([join $range_bottoms {, }])"
     lappend comments "reservoir_f is the MIM bank with every wire load on vres; aux_f_* are one side's units with the bit line's wire load"
     lappend comments "top_parasitic_f is the ac top-plate capacitance in hold at $top_common_mode V less its $units_on_top units"
+    lappend comments [format "range_a* fit the range bottom plates' held mean less vcm against the side's input less vcm, %d samples of both sides beside a delay of %.1f ps, %.1f uV rms left over" \
+        [llength $range_rows] [expr {1e12 * [lindex $range_fit 4]}] [expr {1e6 * [params::tracking_residual $range_rows $range_fit]}]]
     lappend comments [format "switch_a* fit %d held samples beside a delay of %.1f ps on the input's slope (negative when the sample follows the middle of the track edge), %.1f uV rms left over" \
         [llength $samples] [expr {1e12 * [lindex $coefficients 4]}] [expr {1e6 * [params::tracking_residual $samples $coefficients]}]]
     return [list $values $comments]

@@ -6,17 +6,20 @@ namespace eval params {
     variable keys {}
     apply {{} {
         variable keys
-        lappend keys vref vdd temperature unit_f segment_f
+        lappend keys vref vdd temperature unit_f
+        for {set i 0} {$i < 15} {incr i} { lappend keys segment_f_$i }
         for {set b 0} {$b < 7} {incr b} { lappend keys fine_f_$b }
-        lappend keys dummy_f top_parasitic_f
+        lappend keys dummy_f top_parasitic_f range_f
         for {set b 0} {$b < 7} {incr b} { lappend keys aux_f_$b }
         lappend keys reservoir_f
         for {set c 0} {$c < 16} {incr c} { lappend keys drop_cleared_v_$c }
         for {set b 0} {$b < 7} {incr b} { lappend keys drop_aux_v_$b }
         for {set b 0} {$b < 7} {incr b} { lappend keys drop_fine_v_$b }
+        for {set b 0} {$b < 7} {incr b} { lappend keys driver_q_$b }
+        for {set b 0} {$b < 7} {incr b} { lappend keys driver_q_raised_$b }
         lappend keys comparator_noise_v comparator_offset_v comparator_threshold_v comparator_delay_s
         for {set i 0} {$i < 15} {incr i} { lappend keys coarse_threshold_v_$i }
-        lappend keys switch_a0 switch_a1 switch_a2 switch_a3
+        lappend keys switch_a0 switch_a1 switch_a2 switch_a3 range_a0 range_a1 range_a2 range_a3
     } ::params}
 }
 
@@ -83,6 +86,26 @@ proc params::frames {text count} {
     foreach row $result {
         if {[lindex $row 0] != $k} { error "drops run lists frame [lindex $row 0] where $k was expected" }
         incr k
+    }
+    return $result
+}
+
+# driver lines of the drivers run: the charge vres delivered over each fine bit's raise and over
+# the quiet window before them, with the level of vres, once with the segments low and once raised
+proc params::drivers {text} {
+    set result [dict create]
+    foreach row [rows $text driver] {
+        if {[llength $row] != 4} { error "garbled driver line: '$row'" }
+        lassign $row segments name charge level
+        if {$segments ni {low raised}} { error "driver line with segments '$segments'" }
+        if {$name ne "quiet" && $name ni {0 1 2 3 4 5 6}} { error "driver line for unknown bit '$name'" }
+        if {[dict exists $result $segments $name]} { error "driver $name twice with the segments $segments" }
+        dict set result $segments $name [list [number $charge "charge of driver $name"] [number $level "vres at driver $name"]]
+    }
+    foreach segments {low raised} {
+        foreach name {quiet 0 1 2 3 4 5 6} {
+            if {![dict exists $result $segments $name]} { error "the drivers run gives no driver $name with the segments $segments" }
+        }
     }
     return $result
 }
@@ -175,6 +198,33 @@ proc params::tracking {samples} {
         lappend held [number $y "held top plates of sample $k"]
     }
     return [trim::least_squares $rows $held]
+}
+
+# held range bottom plates as rows for the tracking fit, one a side and sample: the side's input
+# and its slope about vcm against the units' weighted mean of the bottom plates less vcm
+proc params::range_samples {text samples weights vcm} {
+    set held [dict create]
+    foreach row [rows $text range] {
+        if {[llength $row] != 4} { error "garbled range line: '$row'" }
+        lassign $row k side bottom value
+        dict set held [expr {int([number $k "range sample index"])}] $side $bottom [number $value "range bottom $bottom at sample $k"]
+    }
+    set result {}
+    foreach sample $samples {
+        lassign $sample k x y slope
+        set k [expr {int([number $k "sample index"])}]
+        foreach side {p n} sign {1 -1} {
+            set sum 0.0
+            set units 0
+            dict for {bottom count} $weights {
+                if {![dict exists $held $k $side $bottom]} { error "no held $bottom on side $side at sample $k" }
+                set sum [expr {$sum + $count * [dict get $held $k $side $bottom]}]
+                incr units $count
+            }
+            lappend result [list $k [expr {$sign * $x / 2}] [expr {$sum / $units - $vcm}] [expr {$sign * $slope / 2}]]
+        }
+    }
+    return $result
 }
 
 # rms of the held samples about the fitted cubic and delay

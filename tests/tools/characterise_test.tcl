@@ -63,6 +63,74 @@ test frames_no_fine {a frame line without its fine drop fails} -body {
     params::frames "frame 1 0.901 0.028" 1
 } -returnCodes error -match glob -result {garbled frame line*}
 
+# fine drivers
+
+set drivers_log {}
+foreach segments {low raised} scale {1.0 0.8} {
+    append drivers_log "driver $segments quiet 2.0e-20 0.845\n"
+    foreach b {0 1 2 3 4 5 6} charge {3.85e-15 5.80e-15 9.66e-15 9.66e-15 2.73e-14 4.32e-14 7.35e-14} {
+        append drivers_log "driver $segments $b [expr {$scale * $charge}] 0.845\n"
+    }
+}
+set fine_caps {2.2e-15 4.4e-15 8.8e-15 8.8e-15 17.6e-15 35.2e-15 70.4e-15}
+
+test drivers_read {charge and vres of each window by segments and name} -body {
+    set drivers [params::drivers $drivers_log]
+    list [dict get $drivers low 6] [dict get $drivers raised 6] [dict get $drivers low quiet] [dict size [dict get $drivers raised]]
+} -result {{7.35e-14 0.845} {5.88e-14 0.845} {2e-20 0.845} 8}
+
+test drivers_missing {a run without the raise of bit 4 with raised segments fails} -body {
+    params::drivers [regsub -line {^driver raised 4 .*$} $drivers_log ""]
+} -returnCodes error -result {the drivers run gives no driver 4 with the segments raised}
+
+test drivers_garbled {a garbled charge fails} -body {
+    params::drivers [regsub -line {^driver low 2 \S+} $drivers_log "driver low 2 nan"]
+} -returnCodes error -match glob -result {*not a number*}
+
+test drivers_twice {a bit measured twice fails} -body {
+    params::drivers "${drivers_log}driver low 3 9.0e-15 0.845"
+} -returnCodes error -result {driver 3 twice with the segments low}
+
+test driver_charges_known {the raise's charge less the capacitor's, bit by bit, at both segment states} -body {
+    set charges [characterise::driver_charges [params::drivers $drivers_log] $fine_caps]
+    list [format %.4e [dict get $charges driver_q_0]] [format %.4e [dict get $charges driver_q_6]] \
+        [format %.4e [dict get $charges driver_q_raised_6]] [dict size $charges]
+} -result {1.9910e-15 1.4012e-14 -6.8802e-16 14}
+
+test driver_charges_quiet {charge drawn without a raise fails} -body {
+    characterise::driver_charges [params::drivers [string map {"raised quiet 2.0e-20" "raised quiet 5.0e-16"} $drivers_log]] $fine_caps
+} -returnCodes error -match glob -result {vres delivered 5e-16 C without a raise with the segments raised}
+
+test driver_charges_leakage {the quiet window's charge is taken off every raise} -body {
+    set charges [characterise::driver_charges [params::drivers [string map {"low quiet 2.0e-20" "low quiet 1.0e-16"} $drivers_log]] $fine_caps]
+    format %.4e [dict get $charges driver_q_0]
+} -result 1.8910e-15
+
+test driver_charges_sign {a raise that returns charge to vres fails} -body {
+    characterise::driver_charges [params::drivers [regsub -line {^driver low 5 } $drivers_log "driver low 5 -"]] $fine_caps
+} -returnCodes error -match glob -result {*over the raise of fine bit 5 with the segments low}
+
+test drivers_deck_windows {bit 3 rises at 23 and 73 ns and is integrated over the 5 ns from 0.5 ns before} -body {
+    set deck [blocks::drivers_deck header.spice cells.spice 0.89 0.845]
+    list [regexp {vfine3 fine\[3\] 0 pwl\(0 0 2\.30000e-08 0 2\.31000e-08 \{vdd\} 4\.30000e-08 \{vdd\} 4\.31000e-08 0 7\.30000e-08 0 7\.31000e-08 \{vdd\}\)} $deck] \
+        [regexp {integ i\(vres_src\) from=2\.25000e-08 to=2\.75000e-08\nmeas tran v find v\(vres\) at=2\.75000e-08\nlet drawn = -q\necho "driver low 3 } $deck] \
+        [regexp {integ i\(vres_src\) from=7\.25000e-08 to=7\.75000e-08\n[^\n]*\n[^\n]*\necho "driver raised 3 } $deck] \
+        [regexp {integ i\(vres_src\) from=5\.25000e-08 to=5\.75000e-08\n[^\n]*\n[^\n]*\necho "driver raised quiet } $deck] \
+        [regexp {vseg seg 0 pwl\(0 0 4\.80000e-08 0 4\.81000e-08 \{vdd\}\)} $deck] [regexp {vres_src vres 0 0\.845} $deck]
+} -result {1 1 1 1 1 1}
+
+test coupling_between {extracted capacitors between two nets in either order, wire loads and units left out} -body {
+    set elements {{Cw1 bs[0] top 6.7e-15} {Cw2 top bs[0] 0.3f} {Cw3 bs[0] vss 2e-15} {XCw4 top bs[0] cparasitic C=1f}
+        {XC5 top bs[0] cap_cmim w=1e-6 l=1e-6}}
+    list [format %.2e [characterise::coupling_between $elements top {bs[0]}]] [characterise::coupling_between $elements top {bs[1]}]
+} -result {7.00e-15 0.0}
+
+test range_bottoms {bottom plates switched from the boosted gate, each once} -body {
+    characterise::range_bottoms {{XMNsw[1] bs[13] gate vin vss sg13_lv_nmos w=1u} {XMNsw[0] bs[14] gate vin vss sg13_lv_nmos w=1u}
+        {XMNsw16 bf[5] gate vin vss sg13_lv_nmos w=0.5u} {XMNo[0] bs[0] dn[0] vss vss sg13_lv_nmos w=1u}
+        {XMPx bs[1] gate vres vdda sg13_lv_pmos w=1u} {XMNsw[2] bs[13] gate vin vss sg13_lv_nmos w=1u}}
+} -result {{bs[13]} {bs[14]} {bf[5]}}
+
 # comparator
 
 set comparator_log {
@@ -138,6 +206,30 @@ test coarse_failed {a failed count fails} -body {
     params::coarse_thresholds [string map {"failed = 0" "failed = 1"} $coarse_log] 1.832e-3
 } -returnCodes error -match glob -result {*failed 1 thresholds*}
 
+# comparator deck
+
+test comparator_vres_last {the loaded case starts its reservoirs at the given level} -body {
+    file mkdir $dir/comparator
+    blocks::comparator_files h.spice n.spice $root $dir/comparator 0.842
+    set loaded [blocks::read_text $dir/comparator/loaded.cir]
+    list [regexp -line {^\.param vres_last=0\.842$} $loaded] [regexp {vres_last=0\.873} $loaded] [file exists $dir/comparator/run.sp]
+} -result {1 0 1}
+
+# coarse deck
+
+set coarse_bench [blocks::read_text [file join $root benches blocks coarse_thresholds.sp]]
+
+test coarse_deck_undecided {an undecided probe keeps the read time as its split and counts by its sign} -body {
+    set deck [characterise::coarse_deck $coarse_bench h.spice n.spice]
+    list [regexp {let split = tread - tclk\n    if latmax ge half\n      meas tran split when latsize=\$&half td=\$&tclk cross=1\n    end} $deck] \
+        [regexp {meas tran latmax max latsize from=\$&tclk to=\$&tread} $deck] [regexp {abs\(lat\) lt 10m} $deck] \
+        [regexp {abs\(lat\) lt half} $deck] [regexp {let tread = tclk \+ 2\.3n} $deck]
+} -result {1 1 1 0 1}
+
+test coarse_deck_no_split {a bench without the latch's split time fails} -body {
+    characterise::coarse_deck [regsub -line {^    meas tran split .*$} $coarse_bench ""] h.spice n.spice
+} -returnCodes error -result {the coarse bench times no split of its latch}
+
 # switch tracking
 
 test tracking_known {a known cubic and delay are recovered} -body {
@@ -164,6 +256,33 @@ test tracking_short {a sample without its slope fails} -body {
     params::tracking [lrepeat 8 {3 0.5 0.49}]
 } -returnCodes error -match glob -result {garbled switch sample*}
 
+# range bottom plates
+
+test range_samples_known {each side's weighted mean bottom plate less vcm against its half of the input} -body {
+    set log "range 4 p bs\[14\] 1.00\nrange 4 n bs\[14\] 0.12\nrange 4 p bf\[5\] 1.08\nrange 4 n bf\[5\] 0.20"
+    set rows [params::range_samples $log {{4 0.9 0.89 2e7}} [dict create {bs[14]} 3 {bf[5]} 1] 0.6]
+    lmap row $rows { lmap value $row { format %.4g $value } }
+} -result {{4 0.45 0.42 1e+07} {4 -0.45 -0.46 -1e+07}}
+
+test range_samples_missing {a sample without one side's bottom plate fails} -body {
+    params::range_samples "range 4 p bs\[14\] 1.00" {{4 0.9 0.89 2e7}} [dict create {bs[14]} 32] 0.6
+} -returnCodes error -result {no held bs[14] on side n at sample 4}
+
+test range_samples_garbled {a garbled bottom plate fails} -body {
+    params::range_samples "range 4 p bs\[14\] 1.0f\nrange 4 n bs\[14\] 0.1" {{4 0.9 0.89 2e7}} [dict create {bs[14]} 32] 0.6
+} -returnCodes error -match glob -result {*not a number*}
+
+test range_reads {the switch deck reads every range bottom plate of both sides after each sample} -body {
+    set deck [blocks::with_range_reads "save v(top_p) v(top_n)\n  echo \"sample \$&k \$&x \$&y \$&slope\"\n  let k = k + 1" {{bs[14]} {bf[5]}}]
+    list [regexp {save v\(top_p\) v\(top_n\) v\(xdac_p\.bs\[14\]\) v\(xdac_n\.bs\[14\]\) v\(xdac_p\.bf\[5\]\) v\(xdac_n\.bf\[5\]\)} $deck] \
+        [regexp {slope"\n  meas tran held find v\(xdac_p\.bs\[14\]\) at=\$&tread\n  echo "range \$&k p bs\[14\] \$&held"} $deck] \
+        [regexp -all {meas tran held} $deck]
+} -result {1 1 4}
+
+test range_reads_no_samples {a switch deck without its sample lines fails} -body {
+    blocks::with_range_reads "save v(top_p) v(top_n)" {{bs[14]}}
+} -returnCodes error -result {the switch deck echoes no samples}
+
 # parameter file
 
 test file_round_trip {every key written is read back} -body {
@@ -180,7 +299,7 @@ test file_missing_key {a value missing for the writer fails} -body {
 test file_reader_missing {a file without one key fails the reader} -body {
     set path [write_case cut.txt [join [lmap key [lrange $params::keys 0 end-1] { string cat "$key = 1" }] \n]]
     params::read $path
-} -returnCodes error -match glob -result {*has no switch_a3}
+} -returnCodes error -match glob -result {*has no range_a3}
 
 test file_reader_garbled {an unparsed line fails the reader} -body {
     params::read [write_case garbled.txt "vref 0.9"]
