@@ -325,15 +325,15 @@ brought typ to 0.515 LSB but its SFDR at slow to 67.42 dB, and the fine steps' d
 (below) brought typ to 0.554 LSB, so both were taken back (commit f46d6f1,
 `doc/attempts/model_agreement.md`). The row stays open at typ.
 
-**Fine steps' driver charge left out of the model (model).** The transistors' reservoir falls by
-9 to 10 mV through the fine search at typ, the model's by about 3 mV, because each fine step also
-charges the gate of its 5 µm driver from the reservoir and the model gives it only its capacitor's
-charge. The characterisation measures that charge (`drop_fine_v_b`, 1.58 mV for the pair of
-fine bit 0 at typ). The model that took it (commit b56e3e6, parameters of commit 97e72ec)
-put the reservoir at the last comparison 0.26 to 0.54 mV below the transistors' at every level, but
-gave 56.05 dB of SNDR and 67.33 dB of SFDR at typ (`benches/model.tcl` with `MODEL_PARAMS`), so
-the `model` bench's sine figures are likely optimistic while the charge is left out. A model of
-when the charge lands within the fine cycle is needed before the model can take it.
+**Fine steps' driver charge in the model (model).** The transistors' reservoir fell by 9 to 10 mV
+through the fine search at typ and the model's by about 3 mV, because each fine step also charges
+its driver and its plate's wiring from the reservoir. The characterisation now measures that charge
+per fine bit, with the side's segments low and raised, and the model takes it from the reservoir at
+every raise (`doc/model.md`). On the drawn side it reaches about 31 fC a raise for the 5 µm stages
+of 32r and 16, whose plates carry 31 to 32 fF of wiring. With it the model bench at fast gave
+55.62 dB of SNDR and 66.90 dB of SFDR, against 58.2 and 71.7 dB without it, so the `sndr` and
+`sfdr` rows now miss at fast (`doc/attempts/model_agreement.md`, attempt 4). Less wiring on the
+plates of 32r and 16, or smaller stages where the kickback allows, is the circuit's side of it.
 
 **Cost of the characterisation (model).** `model/characterise.tcl` took 601 to 714 CPU-seconds a
 corner, most of it the switch's sine at reltol 1e-4 (1e-3 left single held samples 1.5 mV off the
