@@ -101,8 +101,13 @@ netlist leaves them at zero, so every device carries the kit's pre-layout juncti
 nets that matter (top plates, bottom plates, `vres`, the boosted gates and the comparator nodes)
 carry estimated wire loads as the kit's `cparasitic`. Those of `cdac_side` are kept apart in
 `spice/cdac_side_wires.spice`, because its schematic is also the reference for the drawn side's
-LVS. The build inserts them into `build/sim/cdac_side.spice`, which the converter benches simulate.
-Matched capacitors are separate 1.155 µm cap_cmim instances.
+LVS. The build inserts them into `build/sim/cdac_side.spice`, which `make budget`, `make
+characterise` and `make crossed` use. `signoff/adc.toml` gives `cdac_side` its layout, so every
+converter bench (`convert`, `startup`, `step_cost`, `dac_dnl` and the model's characterisation)
+simulates the drawn side's capacitance-only extraction in place of that netlist. Its 675 unit
+capacitors are extracted as the kit's cap_cmim, so `dac_dnl` draws its 20 mismatch seeds on the
+extracted side with the kit's mismatch. Matched capacitors are separate 1.155 µm cap_cmim
+instances.
 
 The drawn side (`layout/cdac_side.tcl`) places its 548 main units in a point-mirrored
 common-centroid block of 38 columns by 16 rows, where each half of a segment fills one column,

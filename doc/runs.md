@@ -231,17 +231,27 @@ column) had 0.137, 0.127 and 0.149 LSB of `side_dnl` and up to 26 fF between aux
 
 ## Drawn side in the converter
 
-The converter benches still simulate the side's schematic with its estimated wire loads. Three
-attempts with `adc.toml` giving `cdac_side` its layout (`signoff sim signoff/adc.toml convert
---corner typ`) are recorded in `doc/attempts/core_in_converter.md`. On the present side (commit
-211197e) the trim holds the spread at 0.379 mV (0.230 mV predicted, aux model misfit 0.045 mV),
-but the span is 1.761 Vpp, so the outer levels clip and the code error is 14.0 LSB with 8 of 16
-levels converted. The reservoir sits at 820 mV after apply against 842.5 mV on the schematic: the
-cleared drop at mid-scale is 62.4 mV (49.4 mV on the schematic), and the aux bits cost 3.1 to
-20.1 mV each, so the trim's common drop lies 17.6 mV below the deepest cleared drop. The three
-passes took 45 min 42 s of CPU (user plus system) with other runs on the machine, against about
-36 CPU-minutes on the schematic. `dac_dnl` on the first drawn side gave 0.18 to 0.36 LSB over its
-20 seeds (commit 1938b69), which meets its row; it was not run on the present side.
+Since commit 2023014 `signoff/adc.toml` gives `cdac_side` its layout, so the converter benches
+simulate the drawn side's extraction. Before the whole CI run, each corner ran once by hand on the
+drawn side of commit 2cbfca6 (`signoff sim signoff/adc.toml convert --corner CORNER`, commit
+b7af739). Those runs stopped after their three passes, because the model of that commit could not
+convert the levels on an extracted side's parameters, and the figures below come from the passes'
+records through the bench's own measurement procedures.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| spread after trim, mV | 0.227 | 0.165 | 0.212 |
+| untrimmed spread, mV | 25.19 | 24.94 | 25.54 |
+| code error, LSB | 1.177 | 0.614 | 0.803 |
+| levels converted | 16 | 16 | 16 |
+| span, Vpp | 1.910 | 1.924 | 1.887 |
+| reservoir after apply, mV | 837.0 to 837.2 | 839.6 to 839.8 | 831.4 to 831.6 |
+| final residue, LSB | 1.19 | 2.40 | 1.17 |
+| CPU, user plus system | 51 min 47 s | 48 min 42 s | 46 min 18 s |
+
+The slow and fast runs shared the machine with each other and with other runs (a load of 12 to 20
+on 8 cores), which inflates their CPU time. The earlier attempts on the drawn side, which missed
+full scale, are in `doc/attempts/core_in_converter.md`.
 
 ## Mismatch at typ
 
@@ -590,8 +600,10 @@ temperature with bcs passives and the fast corner's with wcs passives. The first
 locked slow corner and stands as the reference. `cdac_side` runs the `dac_dnl` deck once on the
 kit's corner models, which hold no mismatch, so its DNL is the systematic part alone.
 `switch_stress` is the deck of the stress rows, judged against the supply of the crossing.
-`make crossed-converter` names the whole converter at ss, 1.08 V and 85 C (about an hour of CPU)
-and has not been run.
+`make crossed-converter` names the whole converter at ss, 1.08 V and 85 C (about an hour of CPU).
+It ran once, on commit 2c71386, before the sized output stages and the drawn side in the
+converter, and met every row of `convert` that the locked corners met then (last column of the
+table under Converter at three corners).
 
 The figures of `coarse_quantizer`, `reservoir` and `strongarm` come from `make crossed` on commit
 377ec85 (their cells are the same on cb39aaa, where the first two crossings were run again with the
@@ -630,6 +642,17 @@ Every run ended. These figures miss their targets:
 - `cdac_side` has 0.59 LSB of systematic major-transition DNL at ss, 1.32 V, −40 C (0.15 LSB at the
   slow corner), against the 0.7 LSB row that the mismatch must also fit in. The `dac_dnl` row runs
   at the typical corner only.
+
+Two of these crossings ran again on the circuit with the fourth range segment and the sized output
+stages. `make build/crossed/ss_1.32_-40_wcs/cdac_side.log` (the side's schematic with its estimated
+wire loads, commit 4bbadbf) gives 0.003 LSB of systematic major-transition DNL, so that miss is
+gone. `make build/crossed/ff_1.32_85_wcs/coarse_quantizer.log` (the coarse quantizer of commit
+5acb90c, run on commit 9c98b1b) gives threshold errors of up to 9.6 LSB against the main DAC's
+design thresholds, within the 12 LSB target, and a decision time of 0.33 ns. Its bench probes each
+threshold 10 mV (5.2 LSB) either side of the design threshold, so 10 of those probes now fall on
+the other side of the shifted thresholds. The other crossings of both blocks and the whole converter
+at a crossing were not run again. The main comparator is unchanged, and its noise at ff, 1.08 V,
+85 C still misses its target. The open crossings stand in `signoff/pending`.
 
 ## Model at three corners
 
