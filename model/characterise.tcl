@@ -115,15 +115,6 @@ proc characterise::coupling_between {elements a b} {
     return $sum
 }
 
-# bottom plates with an input switch on the boosted gate, which sample the input
-proc characterise::range_bottoms {elements} {
-    set bottoms {}
-    foreach element [lsearch -all -inline -glob $elements "* sg13_lv_nmos *"] {
-        if {[lindex $element 2] eq "gate" && [lindex $element 1] ni $bottoms} { lappend bottoms [lindex $element 1] }
-    }
-    return $bottoms
-}
-
 # charge each fine bit's driver takes from vres beyond its capacitor's, with the side's segments
 # low and raised, less the leakage of the quiet window. That window must stay below a twentieth
 # of the smallest raise, or the run did not settle.
@@ -280,7 +271,7 @@ proc characterise::prepare {plan work} {
         drops_low [blocks::drops_deck $header $netlist $root $frames_low] \
         drops_high [blocks::drops_deck $header $netlist $root $frames_high] \
         switch [blocks::with_range_reads [blocks::with_includes [blocks::read_text [file join $root model decks switch_tracking.sp]] $header $netlist] \
-            [range_bottoms $cdac_side]] \
+            [netlist::range_bottoms $cdac_side]] \
         capacitance [blocks::capacitance_deck $header $netlist $root $geometries $top_common_mode] \
         drivers [blocks::drivers_deck $header $netlist $top_common_mode $level]]
     set dirs {}
@@ -352,7 +343,7 @@ proc characterise::collect {plan work} {
     if {$units_on_top != [netlist::units_on $side top]} { error "the side has [netlist::units_on $side top] units on its top plate, $units_on_top of them classified" }
     dict set values top_parasitic_f [expr {[dict get $measured top] - $top_units}]
     if {[dict get $values top_parasitic_f] <= 0} { error "the top plate measures less than its units" }
-    set range_bottoms [range_bottoms $side]
+    set range_bottoms [netlist::range_bottoms $side]
     if {[llength $range_bottoms] == 0} { error "the side has no bottom plates on an input switch" }
     set range_units 0
     set range_weights [dict create]

@@ -60,12 +60,18 @@ proc netlist::units_on {elements net} {
     return $count
 }
 
-# units whose bottom plate has an input switch on the boosted gate
-proc netlist::range_units {elements} {
+# bottom plates with an input switch on the boosted gate, which sample the input
+proc netlist::range_bottoms {elements} {
     set bottoms {}
     foreach element [lsearch -all -inline -glob $elements "* sg13_lv_nmos *"] {
-        if {[lindex $element 2] eq "gate"} { lappend bottoms [lindex $element 1] }
+        if {[lindex $element 2] eq "gate" && [lindex $element 1] ni $bottoms} { lappend bottoms [lindex $element 1] }
     }
+    return $bottoms
+}
+
+# units whose bottom plate has an input switch on the boosted gate
+proc netlist::range_units {elements} {
+    set bottoms [range_bottoms $elements]
     set count 0
     foreach element [mims $elements] {
         if {[lindex $element 1] eq "top" && [lindex $element 2] in $bottoms} { incr count }

@@ -126,7 +126,7 @@ test coupling_between {extracted capacitors between two nets in either order, wi
 } -result {7.00e-15 0.0}
 
 test range_bottoms {bottom plates switched from the boosted gate, each once} -body {
-    characterise::range_bottoms {{XMNsw[1] bs[13] gate vin vss sg13_lv_nmos w=1u} {XMNsw[0] bs[14] gate vin vss sg13_lv_nmos w=1u}
+    netlist::range_bottoms {{XMNsw[1] bs[13] gate vin vss sg13_lv_nmos w=1u} {XMNsw[0] bs[14] gate vin vss sg13_lv_nmos w=1u}
         {XMNsw16 bf[5] gate vin vss sg13_lv_nmos w=0.5u} {XMNo[0] bs[0] dn[0] vss vss sg13_lv_nmos w=1u}
         {XMPx bs[1] gate vres vdda sg13_lv_pmos w=1u} {XMNsw[2] bs[13] gate vin vss sg13_lv_nmos w=1u}}
 } -result {{bs[13]} {bs[14]} {bf[5]}}

@@ -112,10 +112,9 @@ the span is back above full scale.
 
 ## Where this stands
 
-The drawn side meets its own configuration (DRC, LVS, `side_dnl` at most 0.20 LSB), and on the
-extracted side the trim holds the spread near the 0.35 mV aim, but the converter's span falls
-below full scale. Two changes remain, both in the circuit: an aux DAC whose small bits cost a
-fraction of a millivolt (a small output stage of their own and shorter wiring), and more range
-capacitance in both the main DAC and the coarse quantizer so that the span returns to the 1.85 to
-1.9 Vpp the budget plans for the drawn core. Until then the converter benches simulate the
-schematic with its estimated wire loads.
+With the sized output stages, the fourth range segment and the aux capacitors beside their drivers,
+the converter on the drawn side converts all 16 levels at every corner with a trimmed spread of
+0.165 to 0.227 mV and a span of 1.887 to 1.924 Vpp (commit b7af739, `doc/runs.md`, drawn side in
+the converter). Since commit 2023014 `signoff/adc.toml` gives `cdac_side` its layout, so the
+converter benches and the reservoir row stand on the extracted side, and the item has left
+`signoff/pending`. The final residue is still missed at slow (`doc/attempts/final_residue.md`).
