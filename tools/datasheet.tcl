@@ -74,10 +74,64 @@ proc sheet::worst {spec figures} {
     return [expr {[dict exists $spec max] || ![dict exists $spec min] ? [lindex $sorted end] : [lindex $sorted 0]}]
 }
 
+# a deck's text with the project files that it includes from $ROOT
+proc sheet::deck_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    foreach {line included} [regexp -all -inline -line {^\.include\s+\$ROOT/(\S+)} $text] {
+        append text \n [deck_text $included]
+    }
+    return $text
+}
+
+# benches of a configuration that simulate a cell given its layout: a command bench names the cell,
+# a deck instantiates it
+proc sheet::drawn_benches {path} {
+    set file [open $path]
+    set lines [split [read $file] "\n"]
+    close $file
+    set blocks {}
+    set current {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$current ne ""} { lappend blocks $current }
+            set kind table
+            regexp {^\[\[(\w+)\]\]$} $line -> kind
+            set current [dict create kind $kind]
+        } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set current $key $value
+        }
+    }
+    if {$current ne ""} { lappend blocks $current }
+
+    set drawn {}
+    foreach block $blocks {
+        if {[dict get $block kind] eq "cell" && [dict exists $block layout] && [dict get $block layout] ne {""}} {
+            lappend drawn [string trim [dict get $block name] {"}]
+        }
+    }
+    set benches {}
+    foreach block $blocks {
+        if {[dict get $block kind] ne "bench"} continue
+        set cells [expr {[dict exists $block cell] ? [regexp -all -inline {\w+} [dict get $block cell]] : {}}]
+        if {[dict exists $block deck]} {
+            set cells [concat $cells [regexp -all -inline {\w+} [deck_text [string trim [dict get $block deck] {"}]]]]
+        }
+        foreach cell $drawn {
+            if {$cell in $cells} { lappend benches [string trim [dict get $block name] {"}] }
+        }
+    }
+    return [lsort -unique $benches]
+}
+
 # where a figure comes from: the benches that run the model or the logic say so, the others take
-# the netlist that signoff simulated
-proc sheet::source_of {spec netlist} {
+# the netlist that signoff simulated. Signoff calls a run "schematic" while any of its cells is,
+# so a bench that simulates a drawn cell is named from the configuration instead.
+proc sheet::source_of {spec netlist {drawn {}}} {
     set bench [lindex [split [expr {[dict exists $spec figure] ? [dict get $spec figure] : ""}] .] 0]
+    if {$bench in $drawn && $netlist eq "schematic"} { set netlist "extracted side, other cells schematic" }
     switch -- $bench {
         model { return "model on parameters from the $netlist" }
         logic { return "RTL around the model" }
@@ -87,7 +141,7 @@ proc sheet::source_of {spec netlist} {
 }
 
 # one table line a row: figure at each corner and where it comes from
-proc sheet::row_lines {config specs values open} {
+proc sheet::row_lines {config specs values open {drawn {}}} {
     variable corners
     set lines {}
     foreach spec $specs {
@@ -98,7 +152,7 @@ proc sheet::row_lines {config specs values open} {
             if {[dict exists $values $name $corner]} {
                 lassign [worst $spec [dict get $values $name $corner]] value unit netlist
                 lappend cells $value
-                set source [source_of $spec $netlist]
+                set source [source_of $spec $netlist $drawn]
                 if {$source ni $sources} { lappend sources $source }
             } else {
                 lappend cells ""
@@ -147,9 +201,10 @@ decoupling capacitor. Full scale is 1.8 Vpp differential at 0.6 V common mode.
 
 This sheet was written by `make datasheet` from the last `signoff run` of `signoff/adc.toml` and
 `signoff/cdac_side.toml` in `build/signoff`, on commit @COMMIT@. Each figure names its source: the
-transistor-level converter on the cells' schematic netlists with estimated wire loads
-(schematic), the extracted layout of the drawn DAC side (layout), or the real-number model
-(model).
+transistor-level converter with the drawn DAC side extracted and the other cells on their schematic
+netlists with estimated wire loads (extracted side, other cells schematic), the cells' schematic
+netlists alone (schematic), the extracted layout of the drawn DAC side alone (layout), or the
+real-number model (model).
 
 ## Pins
 
@@ -193,7 +248,7 @@ Rows of the specification and of the project's own configuration. A row marked o
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 }]
-    append text [join [row_lines adc $adc_specs $adc_values $open] "\n"] "\n"
+    append text [join [row_lines adc $adc_specs $adc_values $open [drawn_benches signoff/adc.toml]] "\n"] "\n"
     append text [join [row_lines cdac_side $side_specs $side_values $open] "\n"] "\n"
     append text "\nThe corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, passives wcs) and fast\n"
     append text "(ff, 1.32 V, 85 C, passives bcs).\n\n## Static linearity\n\n"

@@ -25,6 +25,27 @@ test rows {the worst figure of a corner sits under it in both orders, an open ro
     sheet::row_lines adc $specs [sheet::read_values $good] [dict create adc:spec:sndr reason]
 } -result {{| Code error | at most 1.5 LSB | 1.05 |  | 0.51 | schematic | met |} {| SNDR | at least 56 dB | 57.2 |  |  | model on parameters from the schematic | open |} {| SFDR | at least 68 dB |  |  |  |  | not measured |}}
 
+set deck [table deck.sp "step: one bench\nxdac_p top vin gate vres cdac_side\n.end\n"]
+set plain [table plain.sp "plain: no drawn cell\nxres vref vres rechg vdda vss reservoir\n.end\n"]
+set top [table top.sp "* the converter\nxdac_n top_n vinn gate_n vres cdac_side\n"]
+set wrapped [table wrapped.sp "wrapped: the drawn cell in an included file\n.include \$ROOT/[file join $dir top.sp]\n.end\n"]
+set config [table drawn.toml "\[library\]\ncells = \[\"reservoir\"\]\n\[\[cell\]\]\nname = \"cdac_side\"\nlayout = \"build/layout/cdac_side.gds\"\n\[spice\]\noptions = \"reltol=1e-4\"\n\[\[bench\]\]\nname = \"convert\"\ncommand = \"tclsh benches/convert.tcl\"\ncell = \[\"reservoir\", \"cdac_side\"\]\n\[\[bench\]\]\nname = \"step\"\ndeck = \"$deck\"\n\[\[bench\]\]\nname = \"plain\"\ndeck = \"$plain\"\n\[\[bench\]\]\nname = \"wrapped\"\ndeck = \"$wrapped\"\n\[\[bench\]\]\nname = \"logic\"\ncommand = \"tclsh benches/logic.tcl\"\n"]
+
+test drawn_benches {a command bench that names the drawn cell and a deck that instantiates it, also in a file it includes, not the others} -body {
+    sheet::drawn_benches $config
+} -result {convert step wrapped}
+
+test drawn_source {a bench on the drawn cell is named from the configuration, a plain one keeps signoff's netlist} -body {
+    set drawn {convert step}
+    list [sheet::source_of [dict create figure step.aux_lsb_mv] schematic $drawn] \
+        [sheet::source_of [dict create figure plain.tau_ns] schematic $drawn] \
+        [sheet::source_of [dict create figure model.sndr_db] schematic {model}]
+} -result {{extracted side, other cells schematic} schematic {model on parameters from the extracted side, other cells schematic}}
+
+test drawn_missing_deck {a deck that is not there fails} -body {
+    sheet::drawn_benches [table nodeck.toml "\[\[cell\]\]\nname = \"cdac_side\"\nlayout = \"x.gds\"\n\[\[bench\]\]\nname = \"step\"\ndeck = \"[file join $dir none.sp]\"\n"]
+} -returnCodes error -match glob -result {*none.sp*}
+
 test missing {a run that wrote no table fails} -body {
     sheet::read_values [file join $dir none.csv]
 } -returnCodes error -match glob -result {no table of values*}

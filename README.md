@@ -27,49 +27,52 @@ signed per-code fine-gain entry corrects the expansion of the fine weights befor
 
 ## Results
 
-The converter's figures come from the transistor-level converter on the cells' schematic netlists,
-with estimated wire loads; the side of the main DAC is also drawn and judged on its own extracted
-layout. The model's figures come from the real-number model on parameters that block simulations
-at the same corner give. Each figure names the run that made it and its source.
+The converter's figures come from the transistor-level converter with the drawn side of the main
+DAC extracted (capacitance only) and the other cells on their schematic netlists with estimated
+wire loads. The model's figures come from the real-number model on parameters that block
+simulations of the same netlists at the same corner give. Each figure names the run that made it
+and its source.
 
 | figure | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| reservoir spread after apply, trimmed | at most 0.5 mV | 0.147 mV | 0.125 mV | 0.081 mV | schematic | `convert` |
-| reservoir spread after apply, tables cleared | printed beside it | 22.18 mV | 22.14 mV | 22.29 mV | schematic | `convert` |
-| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 0.985 LSB | 1.501 LSB | 0.505 LSB | schematic | `convert`, open at slow |
-| levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | schematic | `convert` |
-| span of the 10-bit code | 1.8 Vpp converted (levels at ±903.5 mV) | 1.839 Vpp | 1.835 Vpp | 1.822 Vpp | schematic | `convert` |
-| analog and reference power | at most 300 µW at typ | 35.4 µW | 31.2 µW | 43.2 µW | schematic | `convert` |
-| model against transistors, DC code errors | at most 0.5 LSB rms | 0.505 LSB | 0.829 LSB | 0.437 LSB | model and schematic | `convert`, open |
-| residue before the final comparison | at most 1.25 LSB (own row) | 1.931 LSB | 1.903 LSB | 1.254 LSB | schematic | `convert`, open |
-| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 58.22 dB | 58.25 dB | 58.38 dB | model | `model` |
-| SFDR, the same sine | at least 68 dB | 70.55 dB | 69.83 dB | 73.44 dB | model | `model` |
-| SFDR gain of the stabilization | at least 12 dB (stretch) | 27.41 dB | 26.63 dB | 30.28 dB | model | `model` |
-| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 0.893 LSB, −0.676 to 0.720 LSB, 10 | | | model | `model` |
+| reservoir spread after apply, trimmed | at most 0.5 mV | 0.227 mV | 0.166 mV | 0.212 mV | extracted side | `convert` |
+| reservoir spread after apply, tables cleared | printed beside it | 25.19 mV | 24.94 mV | 25.54 mV | extracted side | `convert` |
+| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.177 LSB | 0.614 LSB | 0.803 LSB | extracted side | `convert` |
+| levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | extracted side | `convert` |
+| span of the 10-bit code | at least 1.85 Vpp (own row), levels at ±903.5 mV | 1.910 Vpp | 1.924 Vpp | 1.887 Vpp | extracted side | `convert` |
+| analog and reference power | at most 300 µW at typ | 36.1 µW | 31.4 µW | 43.1 µW | extracted side | `convert` |
+| model against transistors, DC code errors | at most 0.5 LSB rms | 0.406 LSB | 0.467 LSB | 0.326 LSB | model and extracted side | `convert` |
+| residue before the final comparison | at most 1.25 LSB (own row) | 1.192 LSB | 2.397 LSB | 1.170 LSB | extracted side | `convert`, open at slow |
+| reservoir drop for aux bit 0, both sides | at most 0.8 mV (own row) | 0.553 mV | 0.523 mV | 0.592 mV | extracted side | `step_cost` |
+| reservoir drop for fine bit 0, one side | at most 0.5 mV (own row) | 0.351 mV | 0.329 mV | 0.379 mV | extracted side | `step_cost` |
+| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 57.63 dB | 57.54 dB | 55.62 dB | model with the fine drivers' charge | `model`, open at fast |
+| SFDR, the same sine | at least 68 dB | 70.90 dB | 71.05 dB | 66.90 dB | model with the fine drivers' charge | `model`, open at fast |
+| SFDR gain of the stabilization | at least 12 dB (stretch) | 28.53 dB | 28.96 dB | 24.40 dB | model | `model` |
+| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 1.869 LSB, −1.728 to 1.824 LSB, 11 |  |  | model | `model` |
 | largest terminal pair in the bootstrap switch, margin to the supply | at least 0 (own row) | −28.5 mV | −42.1 mV | −20.1 mV | schematic | `switch_stress`, open |
 | reservoir recharge time constant | at most 6 ns (own row) | 3.99 ns | 4.79 ns | 3.23 ns | schematic | `reservoir_recharge` |
-| conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | schematic | `startup` |
-| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.298 LSB | | | schematic | `dac_dnl` |
-| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.184 LSB | 0.171 LSB | 0.201 LSB | extracted | `side_dnl` |
-| DRC errors and LVS of the drawn side | zero, match | 0, match | | | layout | `cdac_side.toml` |
-| failed checks of the logic bench around the model | 0 | 0 of 1,047 | | | RTL and model | `logic` |
-| unknown output bits after reset in Icarus | 0 | 0 | | | RTL | `logic` |
-| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.319 ns | | | routed | `flow`, open |
-| worst hold slack of the routed logic, the same | at least 0 | 0.086 ns | | | routed | `flow` |
-| routing violations of the logic | 0 | 0 | | | routed | `flow` |
-| logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.2 mW | | | routed | `flow` |
+| conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | extracted side | `startup` |
+| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.290 LSB |  |  | extracted side with the kit's mismatch | `dac_dnl` |
+| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.181 LSB | 0.167 LSB | 0.197 LSB | extracted side alone | `side_dnl` |
+| DRC errors and LVS of the drawn side | zero, match | 0, match |  |  | layout | `cdac_side.toml` |
+| failed checks of the logic bench around the model | 0 | 0 of 1,047 |  |  | RTL and model | `logic` |
+| unknown output bits after reset in Icarus | 0 | 0 |  |  | RTL | `logic` |
+| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.319 ns |  |  | routed | `flow`, open |
+| worst hold slack of the routed logic, the same | at least 0 | 0.086 ns |  |  | routed | `flow` |
+| routing violations of the logic | 0 | 0 |  |  | routed | `flow` |
+| logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.2 mW |  |  | routed | `flow` |
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit 7bafa9c (`doc/runs.md`, run
+Every figure comes from the whole `.ci/run` on a clean clone of commit afda301 (`doc/runs.md`, run
 times), which ended SIGNOFF OPEN for `signoff/adc.toml`, with every failed item in
 `signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The converter benches delay the
 logic's outputs by the routed controller's port delays at the matching Liberty corner
-(`flow/port_delays.txt`). The specification asks for the reservoir spread on the extracted core;
-it stands on the schematic here, because on the drawn side the converter's span falls below full
-scale (`doc/attempts/core_in_converter.md`), and that item is open. Open rows stand in
-`signoff/pending` with their reasons, and each missed limit has its attempts in `doc/attempts/`.
-`doc/datasheet.md` gives the same figures with the pins, the table port and the frame, and
-`doc/runs.md` the per-level tables, the run times, the crossed corners, the mismatch runs and the
-drawn side's runs in the converter.
+(`flow/port_delays.txt`). The reservoir row stands on the extracted side of the main DAC, as the
+specification asks. The model takes from the reservoir, at every fine raise, the charge that the
+output stage and the plate's wiring take, and with it the SNDR and SFDR rows miss at fast. Open
+rows stand in `signoff/pending` with their reasons, and each missed limit has its attempts in
+`doc/attempts/`. `doc/datasheet.md` gives the same figures with the pins, the table port and the
+frame, and `doc/runs.md` the per-level tables, the run times, the crossed corners, the mismatch
+runs and the drawn side's runs.
 
 ## Commands
 

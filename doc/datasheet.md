@@ -8,10 +8,11 @@ the reservoir the same for every code, so the reference needs neither a fast buf
 decoupling capacitor. Full scale is 1.8 Vpp differential at 0.6 V common mode.
 
 This sheet was written by `make datasheet` from the last `signoff run` of `signoff/adc.toml` and
-`signoff/cdac_side.toml` in `build/signoff`, on commit 7bafa9c. Each figure names its source: the
-transistor-level converter on the cells' schematic netlists with estimated wire loads
-(schematic), the extracted layout of the drawn DAC side (layout), or the real-number model
-(model).
+`signoff/cdac_side.toml` in `build/signoff`, on commit afda301. Each figure names its source: the
+transistor-level converter with the drawn DAC side extracted and the other cells on their schematic
+netlists with estimated wire loads (extracted side, other cells schematic), the cells' schematic
+netlists alone (schematic), the extracted layout of the drawn DAC side alone (layout), or the
+real-number model (model).
 
 ## Pins
 
@@ -54,29 +55,32 @@ Rows of the specification and of the project's own configuration. A row marked o
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.1474 | 0.1249 | 0.0809 | schematic | met |
-| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 22.1812 | 22.1397 | 22.2895 | schematic | stretch, printed |
-| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 0.985 | 1.501 | 0.505 | schematic | open |
-| DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors, typical | at least 16 | 16.0 |  |  | schematic | met |
-| DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors | at least 16 | 16.0 | 16.0 | 16.0 | schematic | met |
-| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 35.36 |  |  | schematic | met |
-| Conversions from a cold start until the reservoir ends within 0.5 mV of its steady voltage, transistors | at most 4 | 2.0 | 2.0 | 1.0 | schematic | met |
-| Largest major-transition DNL, every one of 20 mismatch seeds, DAC bench on the schematic | at most 0.7 LSB | 0.2982 |  |  | schematic | met |
-| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 58.22 | 58.25 | 58.38 | model on parameters from the schematic | met |
-| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 70.55 | 69.83 | 73.44 | model on parameters from the schematic | met |
-| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 27.41 | 26.63 | 30.28 | model on parameters from the schematic | stretch, printed |
-| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.505 | 0.829 | 0.437 | schematic | open |
+| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.2271 | 0.1655 | 0.2119 | extracted side, other cells schematic | met |
+| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 25.192 | 24.9379 | 25.5401 | extracted side, other cells schematic | stretch, printed |
+| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 1.177 | 0.614 | 0.803 | extracted side, other cells schematic | met |
+| DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors, typical | at least 16 | 16.0 |  |  | extracted side, other cells schematic | met |
+| DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors | at least 16 | 16.0 | 16.0 | 16.0 | extracted side, other cells schematic | met |
+| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 36.13 |  |  | extracted side, other cells schematic | met |
+| Conversions from a cold start until the reservoir ends within 0.5 mV of its steady voltage, transistors | at most 4 | 2.0 | 2.0 | 1.0 | extracted side, other cells schematic | met |
+| Largest major-transition DNL, every one of 20 mismatch seeds, DAC bench on the schematic | at most 0.7 LSB | 0.2895 |  |  | extracted side, other cells schematic | met |
+| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 57.63 | 57.54 | 55.62 | model on parameters from the extracted side, other cells schematic | open |
+| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 70.9 | 71.05 | 66.9 | model on parameters from the extracted side, other cells schematic | open |
+| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 28.53 | 28.96 | 24.4 | model on parameters from the extracted side, other cells schematic | stretch, printed |
+| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.406 | 0.467 | 0.326 | extracted side, other cells schematic | met |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0.0 |  |  | RTL around the model | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0.0 |  |  | RTL around the model | met |
 | Worst setup slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | -0.3189 |  |  | routed logic | open |
 | Worst hold slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | 0.0859 |  |  | routed logic | met |
 | Routing violations of the logic after detailed routing | at most 0 | 0.0 |  |  | routed logic | met |
 | Logic power of the routed controller at 200 MHz, reported apart from the analog power | printed | 11220.42 | 11220.42 | 11220.42 | routed logic | stretch, printed |
-| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 1.931 | 1.903 | 1.254 | schematic | open |
+| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 1.192 | 2.397 | 1.17 | extracted side, other cells schematic | open |
+| Differential input span of the 10-bit code from the line through the 16 levels, whole converter on transistors, so that offset fits inside the 1.8 Vpp full scale | at least 1.85 Vpp | 1.9096 | 1.9239 | 1.8871 | extracted side, other cells schematic | met |
 | Recharge time constant of the reservoir through its switch and the reference pin's 100 ohm, so that 5 tau fit the 30 ns track window, schematic | at most 6 ns | 3.99469 | 4.78659 | 3.23268 | schematic | met |
 | Supply less the largest voltage across any terminal pair of any device in the bootstrap switch (gate, drain and source pairs, and the bulk pairs of devices in a well) over track and hold frames with full-scale steps, schematic | at least 0 mV | -28.5 | -42.1 | -20.1 | schematic | open |
 | The same margin at 1.08 V and 85 C at every corner, where the lower cascode of the gate discharge once went 65 mV over the supply, schematic | at least 0 mV | -28.4 | -33.5 | -22.0 | schematic | open |
-| Major-transition DNL that the weights of one drawn side give, from its extracted netlist without mismatch, at every corner | at most 0.7 LSB | 0.1842 | 0.1705 | 0.2006 | layout | met |
+| Reservoir drop when aux bit 0 rises on both sides, reservoir isolated, top plates held by their switches and the comparator | at most 0.8 mV | 0.5534 | 0.523 | 0.592 | extracted side, other cells schematic | met |
+| Reservoir drop when fine bit 0 rises on one side, as above | at most 0.5 mV | 0.3514 | 0.3293 | 0.3794 | extracted side, other cells schematic | met |
+| Major-transition DNL that the weights of one drawn side give, from its extracted netlist without mismatch, at every corner | at most 0.7 LSB | 0.181 | 0.1667 | 0.1968 | layout | met |
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, passives wcs) and fast
 (ff, 1.32 V, 85 C, passives bcs).
@@ -91,9 +95,9 @@ transitions. A missing code has a DNL of −1 LSB.
 
 | figure | typ | source | run |
 |---|---|---|---|
-| DNL, smallest to largest | -1.000 to +0.893 LSB | model | `model` at typ, last `signoff run` |
-| INL about the endpoint line, smallest to largest | -0.676 to +0.720 LSB | model | `model` at typ, last `signoff run` |
-| missing codes | 10 | model | `model` at typ, last `signoff run` |
+| DNL, smallest to largest | -1.000 to +1.869 LSB | model | `model` at typ, last `signoff run` |
+| INL about the endpoint line, smallest to largest | -1.728 to +1.824 LSB | model | `model` at typ, last `signoff run` |
+| missing codes | 11 | model | `model` at typ, last `signoff run` |
 
 ## Budget
 
@@ -101,31 +105,31 @@ From the unit counts of the netlists (`make budget`):
 
 ```
 item                                                    typ       slow       fast
-top-plate capacitance C_T, fF                      1257.839   1369.496   1146.182
-sampled capacitance C_s, fF                        1013.025   1102.270    923.780
+top-plate capacitance C_T, fF                      1287.839   1402.496   1173.182
+sampled capacitance C_s, fF                         973.078   1058.920    887.236
 reservoir, pF                                        16.108     17.716     14.501
 unit capacitor, fF                                    2.186      2.386      1.986
-span, Vpp differential                                1.916      1.923      1.908
-LSB at the input, mV                                  1.871      1.878      1.863
-LSB at the top plate, mV                              1.507      1.511      1.502
+span, Vpp differential                                1.993      2.000      1.985
+LSB at the input, mV                                  1.947      1.953      1.939
+LSB at the top plate, mV                              1.471      1.475      1.466
 quantization, LSB rms                                 0.289      0.289      0.289
-kT/C at the input, LSB rms                            0.054      0.045      0.062
-comparator noise through C_T/C_s, LSB rms             0.199      0.199      0.200
+kT/C at the input, LSB rms                            0.055      0.046      0.063
+comparator noise through C_T/C_s, LSB rms             0.204      0.203      0.205
 capacitor mismatch, LSB rms                           0.095      0.095      0.095
 major-transition DNL sigma, LSB                       0.069      0.069      0.069
 reservoir residual after trim, LSB rms                0.040      0.040      0.040
 fine-gain correction and rounding, LSB rms            0.250      0.250      0.250
-total, LSB rms                                        0.446      0.445      0.447
-SNDR, root sum of squares, dB                        57.645     57.638     57.655
-SNDR, charge equations of the fine search, dB        58.296     58.200     58.285
-untrimmed reservoir spread, mV                       23.202     23.099     23.327
-aux step, mV                                          0.239      0.237      0.241
-aux steps needed                                     97.080     97.340     96.770
-aux range margin, %                                  30.820     30.471     31.239
-reservoir droop after apply, mV                      32.821     32.526     33.181
-fine-search gain at the end codes, %                  2.717      2.703      2.733
-worst coarse-to-main threshold error, LSB            -5.710     -6.709     -4.508
-outer coarse threshold error, LSB                    -5.710     -6.709     -4.508
+total, LSB rms                                        0.448      0.447      0.450
+SNDR, root sum of squares, dB                        57.256     57.250     57.266
+SNDR, charge equations of the fine search, dB        57.760     57.730     57.704
+untrimmed reservoir spread, mV                       22.619     22.513     22.748
+aux step, mV                                          0.238      0.237      0.240
+aux steps needed                                     94.879     95.110     94.603
+aux range margin, %                                  33.854     33.529     34.245
+reservoir droop after apply, mV                      33.352     33.060     33.708
+fine-search gain at the end codes, %                  2.653      2.639      2.670
+worst coarse-to-main threshold error, LSB             2.470      1.536      3.593
+outer coarse threshold error, LSB                     2.470      1.536      3.593
 comparator noise is the block's .noise estimate of 0.3 mV rms at the top plate
 top-plate device load is an estimate of 40.0 fF
 ```

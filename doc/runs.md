@@ -7,71 +7,76 @@ real-number model on parameters that block simulations at the same corner give.
 
 ## Converter at three corners
 
-`signoff sim signoff/adc.toml convert --corner CORNER` on commit e2417c5, one corner a run, with
-the model and the other benches sharing the machine (up to 14 ngspice processes on 8 cores). Each
+The whole `.ci/run` on a clean clone of commit afda301 ran `convert` at each corner on the drawn
+side's extraction (with the other cells on their schematic netlists and estimated wire loads). Each
 corner ran the pass with the tables cleared and the probe pass in parallel beside the block
 characterisation of the model, solved the table from them, ran the final pass, which the figures
-describe, and converted the same levels with the model. The trim takes the shallowest common drop
-whose predicted spread lies within 0.05 mV of its best; against commit 2c71386, whose trim took the
-best spread at any depth, the reservoir sits 5.7 mV higher after apply at typ and the span grew
-from 1.832 to 1.844 Vpp, while the spread rose from 0.123 to 0.171 mV.
+describe, and converted the same levels with the model. The last column is the one converter run
+at a crossing (`make crossed-converter`, `signoff sim signoff/adc.toml convert --corner slow --at
+temp=85`), made on commit 2c71386 on the schematic, before the sized output stages.
 
 | figure | typ | slow | fast | ss, 1.08 V, 85 C (commit 2c71386) |
 |---|---|---|---|---|
-| `vres_spread_mv` | 0.1706 | 0.1325 | 0.0972 | 0.1205 |
-| `vres_spread_untrimmed_mv` | 22.174 | 22.107 | 22.231 | 22.121 |
-| spread predicted by the trim, mV | 0.176 | 0.142 | 0.081 | 0.115 |
-| worst per-code prediction error, mV | 0.016 | 0.009 | 0.024 | 0.012 |
-| rms misfit of the aux model over the probe pass, mV | 0.0025 | 0.0024 | 0.0031 | 0.0016 |
-| `code_error_lsb` | 1.230 | 0.903 | 0.505 | 0.985 |
+| `vres_spread_mv` | 0.2271 | 0.1655 | 0.2119 | 0.1205 |
+| `vres_spread_untrimmed_mv` | 25.192 | 24.938 | 25.540 | 22.121 |
+| spread predicted by the trim, mV | 0.178 | 0.171 | 0.101 | 0.115 |
+| worst per-code prediction error, mV | 0.125 | 0.129 | 0.157 | 0.012 |
+| rms misfit of the aux model over the probe pass, mV | 0.027 | 0.035 | 0.034 | 0.0016 |
+| `code_error_lsb` | 1.177 | 0.614 | 0.803 | 0.985 |
 | `levels_converted` | 16 | 16 | 16 | 16 |
-| `span_vpp` | 1.8441 | 1.8478 | 1.8223 | 1.8390 |
-| `p_analog_uw` | 35.22 | 30.44 | 43.11 | 31.98 |
-| `final_residue_lsb` | 3.159 | 1.717 | 1.312 | 1.762 |
-| `model_rms_lsb` | 0.605 | 0.459 | 0.437 | |
-| aux entries, codes 0 to 7 (8 to 15 mirror them) | 88 58 31 33 13 9 8 4 | 97 73 52 30 21 11 9 6 | 106 83 69 52 38 28 21 32 | 107 89 73 51 42 27 25 22 |
-| fine-gain entries, codes 0 to 7 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 | 7 5 4 2 1 1 0 0 |
+| `span_vpp` | 1.9096 | 1.9239 | 1.8871 | 1.8390 |
+| `p_analog_uw` | 36.13 | 31.35 | 43.14 | 31.98 |
+| `final_residue_lsb` | 1.192 | 2.397 | 1.170 | 1.762 |
+| `model_rms_lsb` | 0.406 | 0.467 | 0.326 | |
+| aux entries, codes 0 to 7 (8 to 15 mirror them) | 102 77 54 38 24 16 7 5 | 104 78 56 38 23 16 7 5 | 112 86 62 48 33 24 15 13 | 107 89 73 51 42 27 25 22 |
+| fine-gain entries, codes 0 to 7 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 7 5 4 2 1 1 0 0 |
 
-The last column is `make crossed-converter` (`signoff sim signoff/adc.toml convert --corner slow
---at temp=85`), the one converter run at a crossing, made before the trim's change. Every locked
-row of `convert` is met at the three corners except `model_agreement` at typ
-(`doc/attempts/model_agreement.md`). The residue before the final comparison is not met
-(`doc/attempts/final_residue.md`); at typ it grew from 2.18 to 3.16 LSB with the shallower trim,
-at the lowest level.
+Every locked row of `convert` is met at the three corners. The residue before the final comparison
+is missed at slow (`doc/attempts/final_residue.md`). The trim's worst per-code prediction of its
+final pass is 0.125 to 0.157 mV on the drawn side, where it was within 0.025 mV on the schematic,
+and the spread stays within 0.23 mV.
 
 The levels at the typical corner, as `make typ` prints them. The outer levels lie at
-±(900 mV + 2 LSB of the 1.8 Vpp full scale), 13 LSB beyond their bin centres, and the others 6 to
-18 LSB off theirs and 0.3 LSB off the integer grid.
+±(900 mV + 2 LSB of the 1.8 Vpp full scale), and the others 6 to 18 LSB off their bin centres on
+the 1.951 Vpp design span and 0.3 LSB off the integer grid.
 
 | level | input, mV | code | fractional code | coarse code | vres after apply, mV | vres at the end, mV |
 |---|---|---|---|---|---|---|
-| 0 | −903.52 | 11 | 8.736 | 0 | 848.231 | 838.946 |
-| 1 | −794.55 | 70 | 70.290 | 1 | 848.336 | 839.183 |
-| 2 | −615.01 | 170 | 170.106 | 2 | 848.250 | 837.824 |
-| 3 | −552.72 | 204 | 204.617 | 3 | 848.261 | 838.711 |
-| 4 | −387.84 | 296 | 295.844 | 4 | 848.177 | 837.970 |
-| 5 | −310.90 | 339 | 338.704 | 5 | 848.193 | 838.376 |
-| 6 | −160.67 | 422 | 422.199 | 6 | 848.191 | 838.152 |
-| 7 | −69.07 | 473 | 473.131 | 7 | 848.346 | 838.396 |
-| 8 | 70.17 | 550 | 550.438 | 8 | 848.347 | 838.399 |
-| 9 | 161.77 | 601 | 601.310 | 9 | 848.192 | 838.161 |
-| 10 | 311.99 | 685 | 684.777 | 10 | 848.192 | 838.380 |
-| 11 | 388.94 | 727 | 727.836 | 11 | 848.177 | 837.980 |
-| 12 | 553.82 | 819 | 819.146 | 12 | 848.260 | 838.714 |
-| 13 | 616.11 | 854 | 853.320 | 13 | 848.266 | 837.912 |
-| 14 | 795.65 | 953 | 953.097 | 14 | 848.336 | 839.189 |
-| 15 | 903.52 | 1014 | 1013.060 | 15 | 848.232 | 839.036 |
+| 0 | −903.52 | 28 | 27.432 | 0 | 837.205 | 827.314 |
+| 1 | −826.32 | 68 | 68.478 | 1 | 837.170 | 828.274 |
+| 2 | −639.60 | 168 | 168.267 | 2 | 837.219 | 826.744 |
+| 3 | −574.82 | 204 | 203.072 | 3 | 837.070 | 827.898 |
+| 4 | −403.35 | 295 | 295.159 | 4 | 837.197 | 827.374 |
+| 5 | −323.32 | 338 | 338.032 | 5 | 837.010 | 827.565 |
+| 6 | −167.09 | 422 | 421.859 | 6 | 837.130 | 827.428 |
+| 7 | −71.83 | 473 | 472.877 | 7 | 837.002 | 827.395 |
+| 8 | 72.97 | 551 | 550.681 | 8 | 836.998 | 827.395 |
+| 9 | 168.24 | 602 | 601.697 | 9 | 837.131 | 827.486 |
+| 10 | 324.47 | 686 | 685.494 | 10 | 837.009 | 827.590 |
+| 11 | 404.49 | 729 | 728.369 | 11 | 837.202 | 827.389 |
+| 12 | 575.96 | 820 | 820.406 | 12 | 837.068 | 827.912 |
+| 13 | 640.74 | 856 | 855.253 | 13 | 837.225 | 826.826 |
+| 14 | 827.46 | 956 | 955.139 | 14 | 837.174 | 828.284 |
+| 15 | 903.52 | 995 | 995.767 | 15 | 837.205 | 827.314 |
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 7bafa9c, with an empty HOME and nothing beside the clone, on
-8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (13 of 19 spec items passed, the six failed items
-all in `signoff/pending`, faults 3 of 3 caught) and `signoff/cdac_side.toml` SIGNOFF PASS. `time`
-gave 30 min 50 s of wall time and 195 min 37 s user plus 1 min 13 s system, 196.8 CPU-minutes. The
-wall time is within the 35 minutes set for this work, the CPU time is over its 190 CPU-minutes. The
-specification check took 1,405 s and the faults 395 s.
+`.ci/run` on a clean clone of commit afda301, with an empty HOME and nothing beside the clone, on
+8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (16 of 22 spec items passed, the six failed items
+all in `signoff/pending`, faults 2 of 3 caught, the third listed there because the row it fails
+already misses at fast) and `signoff/cdac_side.toml` SIGNOFF PASS. `time` gave 31 min 30 s of wall
+time and 204 min 40 s user plus 1 min 11 s system, 205.9 CPU-minutes. The wall time is within the
+35 minutes set for this work, the CPU time is over its 190 CPU-minutes. The specification check
+took 1,465 s and the faults 368 s. The converter now simulates the drawn side's extraction, whose
+parallel unit capacitors the passes also merge (commit 9c98b1b), and `step_cost` is new. On the
+same machine with other runs beside it, `convert` on the drawn side took 51 min 47 s, 48 min 42 s
+and 46 min 18 s of CPU at typ, slow and fast (commit b7af739, three passes and the
+characterisation, the model on the levels failing), `startup` 3 min 50 s at typ and `step_cost`
+1 min 23 s to 2 min 39 s a corner (commit 2cbfca6), and `signoff run signoff/cdac_side.toml`
+1 min 48 s.
 
-Four changes brought the whole run from the 270.6 CPU-minutes and 50 min 21 s of commit e7898d2
+The run of commit 7bafa9c, on the schematic, took 30 min 50 s and 196.8 CPU-minutes. Four changes
+brought the whole run from the 270.6 CPU-minutes and 50 min 21 s of commit e7898d2
 to this. `tools/once.tcl` lets the benches of one signoff run share a result: `convert` and `model`
 at the same corner share one characterisation (since commit 7bafa9c, design notes), the three corners of `flow` (which the stretch row
 on the logic's power asks for) share one routed block, and the benches share one Verilator build of
