@@ -201,31 +201,6 @@ aux DAC needs small bits with their own small output stages, and the span needs 
 capacitance, before the converter benches can take the drawn side (doc/attempts/core_in_converter.md
 has the three attempts).
 
-**The model on an extracted side (model).** With `cdac_side` extracted, the model could not convert
-the bench's levels ("fit needs two or more pairs"), because its steps came out 9 % short of its
-sampled capacitance and its outer coarse codes clipped: on the drawn side each bottom plate's
-coupling to the top plate (115 fF in all) had been counted as top-plate parasitic. The
-characterisation now adds each plate's coupling to its own weight and gives every segment its own
-weight (commits ad51b97 and 12d4e23).
-
-**Characterisation that stopped at slow (model).** At slow one probe of the coarse threshold k0
-split its latch by only 0.10 V at the read, and the coarse search stopped with no decision. A probe
-that has not split by the read is now taken by the sign of its latch, with the read time as its
-split time (commit 7a8449b).
-
-**A planted fault that the extraction hid (faults).** The C32r slip was planted in the side's
-schematic. Once `adc.toml` gave `cdac_side` its layout, the converter and the model simulated the
-extraction, which the slip never reached, so the fault could not move the model. The slip is now
-typed in the drawn side's column plan (14 units a half in place of 16), which takes the model's
-SNDR to 44.6 to 45.2 dB at every corner (`signoff run signoff/adc.toml --only faults`, commit
-4bbadbf).
-
-**Figure sources in signoff's tables (datasheet).** Signoff's table of values calls a figure's
-netlist "schematic" while any cell of its run is simulated from the schematic, so the converter
-benches on the extracted side came out as schematic. `tools/datasheet.tcl` takes the benches that
-simulate a cell given its layout from `signoff/adc.toml` and names their source "extracted side,
-other cells schematic".
-
 ## Logic and co-simulation
 
 **Wide ports in co-simulation.** ngspice's Verilator shim handles ports of up to 32 bits, so a single
@@ -409,3 +384,28 @@ each bench's copy of the netlist with the bench's own name, so `convert` and `mo
 different names and each corner was characterised twice in the clean-clone runs of commits 2ab65ac
 and 94d6b1c (two `characterise-typ-*` folders in the run's `shared`). The hash now leaves out the
 comment lines of both files.
+
+**The model on an extracted side (model).** With `cdac_side` extracted, the model could not convert
+the bench's levels ("fit needs two or more pairs"), because its steps came out 9 % short of its
+sampled capacitance and its outer coarse codes clipped: on the drawn side each bottom plate's
+coupling to the top plate (115 fF in all) had been counted as top-plate parasitic. The
+characterisation now adds each plate's coupling to its own weight and gives every segment its own
+weight (commits ad51b97 and 12d4e23).
+
+**Characterisation that stopped at slow (model).** At slow one probe of the coarse threshold k0
+split its latch by only 0.10 V at the read, and the coarse search stopped with no decision. A probe
+that has not split by the read is now taken by the sign of its latch, with the read time as its
+split time (commit 7a8449b).
+
+**A planted fault that the extraction hid (faults).** The C32r slip was planted in the side's
+schematic. Once `adc.toml` gave `cdac_side` its layout, the converter and the model simulated the
+extraction, which the slip never reached, so the fault could not move the model. The slip is now
+typed in the drawn side's column plan (14 units a half in place of 16), which takes the model's
+SNDR to 44.6 to 45.2 dB at every corner (`signoff run signoff/adc.toml --only faults`, commit
+4bbadbf).
+
+**Figure sources in signoff's tables (datasheet).** Signoff's table of values calls a figure's
+netlist "schematic" while any cell of its run is simulated from the schematic, so the converter
+benches on the extracted side came out as schematic. `tools/datasheet.tcl` takes the benches that
+simulate a cell given its layout from `signoff/adc.toml` and names their source "extracted side,
+other cells schematic".
