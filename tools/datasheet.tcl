@@ -27,25 +27,36 @@ proc sheet::read_values {path} {
     return $values
 }
 
-# [[spec]] blocks of a TOML file, in their order, as dicts of their keys
-proc sheet::read_specs {path} {
+# tables of a TOML file in their order, each a pair of its name ("table" for a single-bracket one)
+# and a dict of its keys with their quotes taken off
+proc sheet::read_blocks {path} {
     set file [open $path]
     set lines [split [read $file] "\n"]
     close $file
-    set specs {}
-    set inside 0
+    set blocks {}
+    set current {}
     foreach line $lines {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            if {$inside} { lappend specs $current }
-            set inside [expr {$line eq {[[spec]]}}]
-            set current [dict create]
-            continue
+            if {$current ne ""} { lappend blocks $current }
+            set kind table
+            regexp {^\[\[(\w+)\]\]$} $line -> kind
+            set current [list $kind [dict create]]
+        } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            lset current 1 [dict replace [lindex $current 1] $key [string trim $value {"}]]
         }
-        if {!$inside || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
-        dict set current $key [string trim $value {"}]
     }
-    if {$inside} { lappend specs $current }
+    if {$current ne ""} { lappend blocks $current }
+    return $blocks
+}
+
+# [[spec]] blocks of a TOML file, in their order, as dicts of their keys
+proc sheet::read_specs {path} {
+    set specs {}
+    foreach block [read_blocks $path] {
+        lassign $block kind keys
+        if {$kind eq "spec"} { lappend specs $keys }
+    }
     return $specs
 }
 
@@ -88,39 +99,22 @@ proc sheet::deck_text {path} {
 # benches of a configuration that simulate a cell given its layout: a command bench names the cell,
 # a deck instantiates it
 proc sheet::drawn_benches {path} {
-    set file [open $path]
-    set lines [split [read $file] "\n"]
-    close $file
-    set blocks {}
-    set current {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$current ne ""} { lappend blocks $current }
-            set kind table
-            regexp {^\[\[(\w+)\]\]$} $line -> kind
-            set current [dict create kind $kind]
-        } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            dict set current $key $value
-        }
-    }
-    if {$current ne ""} { lappend blocks $current }
-
+    set blocks [read_blocks $path]
     set drawn {}
     foreach block $blocks {
-        if {[dict get $block kind] eq "cell" && [dict exists $block layout] && [dict get $block layout] ne {""}} {
-            lappend drawn [string trim [dict get $block name] {"}]
-        }
+        lassign $block kind keys
+        if {$kind eq "cell" && [dict exists $keys layout] && [dict get $keys layout] ne ""} { lappend drawn [dict get $keys name] }
     }
     set benches {}
     foreach block $blocks {
-        if {[dict get $block kind] ne "bench"} continue
-        set cells [expr {[dict exists $block cell] ? [regexp -all -inline {\w+} [dict get $block cell]] : {}}]
-        if {[dict exists $block deck]} {
-            set cells [concat $cells [regexp -all -inline {\w+} [deck_text [string trim [dict get $block deck] {"}]]]]
+        lassign $block kind keys
+        if {$kind ne "bench"} continue
+        set cells [expr {[dict exists $keys cell] ? [regexp -all -inline {\w+} [dict get $keys cell]] : {}}]
+        if {[dict exists $keys deck]} {
+            set cells [concat $cells [regexp -all -inline {\w+} [deck_text [dict get $keys deck]]]]
         }
         foreach cell $drawn {
-            if {$cell in $cells} { lappend benches [string trim [dict get $block name] {"}] }
+            if {$cell in $cells} { lappend benches [dict get $keys name] }
         }
     }
     return [lsort -unique $benches]
