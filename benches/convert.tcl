@@ -47,6 +47,14 @@ foreach r $records {
     lappend residues $residue
 }
 
+# first coarse decisions that turned over the coarse comparator's held output, each part from
+# its own records, warm-up included
+set flips 0
+for {set part 0} {$part < $deck::parts} {incr part} {
+    set part_codes [lmap r [trim::read_rows [file join $pass_dir part_$part conversions.txt]] { expr {int(round([dict get $r coarse]))} }]
+    incr flips [measure::coarse_flips $part_codes $deck::warmup]
+}
+
 # trim's prediction against the final pass, level by level
 set drops [lmap r $records { expr {[dict get $r vres_start] - [dict get $r vres_apply]} }]
 set expected [lmap r $records { lindex $predicted [expr {int(round([dict get $r coarse]))}] }]
@@ -86,6 +94,7 @@ puts [format "trim_prediction_error_mv = %.4f" [expr {1e3 * $prediction_error}]]
 puts [format "trim_misfit_mv = %.4f" [expr {1e3 * $misfit}]]
 puts [format "code_error_lsb = %.3f" [measure::code_error $levels $codes]]
 puts [format "levels_converted = %d" [measure::levels_converted $levels $codes]]
+puts [format "coarse_flips = %d" $flips]
 puts [format "span_vpp = %.4f" [measure::span $levels $codes]]
 puts [format "p_analog_uw = %.2f" $power]
 puts [format "final_residue_lsb = %.3f" [measure::largest_magnitude $residues]]

@@ -21,8 +21,12 @@ a_clock clock_control clk_d clock
 vrst rst_a 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 11n 0 11.1n {vdd})
 
 * logic inputs
-a_in [rst_a cmp_p cmp_n ccmp_p ccmp_n] [rst_d cmp_pd cmp_nd ccmp_pd ccmp_nd] to_logic
+a_in [rst_a] [rst_d] to_logic
 .model to_logic adc_bridge(in_low=0.5 in_high=0.6 rise_delay=100p fall_delay=100p)
+
+* comparator decisions, which the converter deck delays further by the routed capture path
+a_decisions [cmp_p cmp_n ccmp_p ccmp_n] [cmp_pd cmp_nd ccmp_pd ccmp_nd] to_decisions
+.model to_decisions adc_bridge(in_low=0.5 in_high=0.6 rise_delay=10p fall_delay=10p)
 
 * sar logic
 a_sar [clk_d rst_d cmp_pd cmp_nd ccmp_pd ccmp_nd cfg_we

@@ -50,15 +50,16 @@ set libraries [dict create \
     slow sg13g2_stdcell_slow_1p08V_125C.lib \
     fast sg13g2_stdcell_fast_1p32V_m40C.lib \
     typ sg13g2_stdcell_typ_1p20V_25C.lib]
+set delay_groups [list {*}[dict keys $flow::port_groups] {*}[dict keys $flow::capture_groups]]
 set delay_names {}
-foreach group [dict keys $flow::port_groups] {
+foreach group $delay_groups {
     lappend delay_names port_delay_${group}_rise_ns port_delay_${group}_fall_ns
 }
 set port_delays {}
 proc collect_port_delays {log} {
-    global port_delays delay_names env
+    global port_delays delay_names delay_groups env
     set figures [flow::read_figures $log $delay_names]
-    dict for {group patterns} $flow::port_groups {
+    foreach group $delay_groups {
         dict set port_delays $env(STA_CORNER) $group \
             [list [dict get $figures port_delay_${group}_rise_ns] [dict get $figures port_delay_${group}_fall_ns]]
     }

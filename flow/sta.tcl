@@ -28,6 +28,26 @@ proc print_port_delays {} {
     }
 }
 
+# for each comparator input, the latest arrival after the rising edge at clk, without derate, at
+# which its registers still take the decision: the period less the worst slack of a decision
+# launched on that edge, which leaves the path to the register, its setup and its clock latency.
+# The decisions' own input delays are unset first, because replacing a delay given with
+# -reference_pin stops OpenSTA.
+proc print_capture_delays {} {
+    set period [get_property [get_clocks clk] period]
+    dict for {group ports} $flow::capture_groups {
+        set inputs [get_ports $ports]
+        foreach clock {cclk clk_cmp} { unset_input_delay -clock $clock $inputs }
+        set_input_delay 0 -clock clk $inputs
+        foreach edge {rise fall} {
+            set paths [find_timing_paths -${edge}_from $inputs -path_delay max -group_path_count 1]
+            if {[llength $paths] != 1} { error "no timed path from the $group inputs" }
+            set slack [get_property [lindex $paths 0] slack]
+            puts [format "port_delay_%s_%s_ns = %.4f" $group $edge [expr {$period - $slack}]]
+        }
+    }
+}
+
 if {![info exists ::env(STA_CORNER)]} {
     read_db $::env(ROUTED_DB)
     define_process_corner -ext_model_index 0 X
@@ -67,6 +87,7 @@ if {$::env(STA_CORNER) eq "typ"} {
     puts "table_registers = [llength $tables]"
     puts "table_power_w = $table_power"
     print_port_delays
+    print_capture_delays
     exit
 }
 
@@ -76,3 +97,4 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts [format "setup_slack_ns = %.4f" [sta::worst_slack -max]]
 puts [format "hold_slack_ns = %.4f" [sta::worst_slack -min]]
 print_port_delays
+print_capture_delays

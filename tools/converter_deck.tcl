@@ -9,6 +9,10 @@ namespace eval deck {
     variable lsb [expr {1.951 / 1024}]
     # offsets from each bin centre in lsb, none on a threshold; the outer levels are set apart
     variable offsets {0 -18 16 -14 12 -10 8 -6 6 -8 10 -12 14 -16 18 0}
+    # coarse codes in the order converted, half in each part after its warm-up in code 7. The
+    # first coarse decision of each (the input's sign) goes against the last coarse decision before
+    # it (the code's lowest bit), so it must turn over the coarse comparator's held output.
+    variable order {0 8 9 1 2 10 11 3 4 12 13 5 6 14 15 7}
     # outer levels 2 lsb of the 1.8 vpp full scale beyond it, so a short span fails the bench
     variable outer [expr {0.9 + 2 * 1.8 / 1024}]
     variable period 100e-9
@@ -17,6 +21,15 @@ namespace eval deck {
     variable first_change 15e-9
     # the logic's own output delay in co-simulation
     variable cosim_delay 10e-12
+    # the bridge delay of the comparator decisions into the logic in the bench, and the shortest
+    # delay of a buffer after it
+    variable decision_bridge_delay 10e-12
+    variable decision_buffer_delay 1e-12
+    # the bench's decision inputs of the logic by capture group of the routed controller
+    variable input_groups {
+        cmp {cmp_pd cmp_nd}
+        ccmp {ccmp_pd ccmp_nd}
+    }
     # the bench's logic outputs by port group of the routed controller
     variable output_groups {
         track track_d
@@ -33,14 +46,12 @@ namespace eval deck {
 }
 source [file join $deck::root flow report.tcl]
 
-# input level in lsb of each conversion of a part, or of all parts after one warm-up;
-# warm-up conversions sit in code 7
-proc deck::levels {{part ""}} {
+# coarse code of each conversion of a part, or of all parts after one warm-up; warm-up
+# conversions sit in code 7
+proc deck::level_codes {{part ""}} {
     variable warmup
     variable parts
-    variable offsets
-    variable outer
-    variable lsb
+    variable order
     if {$part eq ""} {
         set first 0
         set count 16
@@ -50,9 +61,16 @@ proc deck::levels {{part ""}} {
     } else {
         error "no part $part of $parts"
     }
+    return [list {*}[lrepeat $warmup 7] {*}[lrange $order $first [expr {$first + $count - 1}]]]
+}
+
+# input level in lsb of each conversion of a part, or of all parts after one warm-up
+proc deck::levels {{part ""}} {
+    variable offsets
+    variable outer
+    variable lsb
     set result {}
-    for {set k 0} {$k < $warmup + $count} {incr k} {
-        set c [expr {$k < $warmup ? 7 : $first + $k - $warmup}]
+    foreach c [level_codes $part] {
         switch $c {
             0 { lappend result [expr {-$outer / $lsb}] }
             15 { lappend result [expr {$outer / $lsb}] }
@@ -150,6 +168,37 @@ proc deck::routed_outputs {bench table_path corner} {
     return "$bench\n* logic outputs delayed by the routed controller at the $corner corner\n[join $models \n]"
 }
 
+# the bench with each comparator decision reaching the logic after its group's routed capture
+# delay at the corner (flow/port_delays.txt), less the bridge's own delay: the logic samples on
+# the ideal clock edge, so a decision that the routed registers would miss is missed here too. A
+# capture delay below the bridge's own, which the fast corner can give, is taken as the bridge's,
+# so the deck then gives the comparator a few picoseconds less than the routed block does.
+proc deck::routed_inputs {bench table_path corner} {
+    variable input_groups
+    variable decision_bridge_delay
+    variable decision_buffer_delay
+    set table [flow::read_port_delays $table_path]
+    if {![dict exists $table $corner]} { error "no routed capture delays for corner '$corner' in $table_path" }
+    if {![regexp -indices {\na_sar \[([^\]]*)\]} $bench -> span]} { error "the bench has no a_sar instance" }
+
+    set inputs [string range $bench {*}$span]
+    set models {}
+    dict for {group nodes} $input_groups {
+        set delays {}
+        foreach value [dict get $table $corner $group] {
+            lappend delays [format %.4e [expr {max($value * 1e-9 - $decision_bridge_delay, $decision_buffer_delay)}]]
+        }
+        lappend models ".model captured_$group d_buffer(rise_delay=[lindex $delays 0] fall_delay=[lindex $delays 1])"
+        foreach node $nodes {
+            if {[regexp -all "\\m$node\\M" $inputs] != 1} { error "decision input '$node' is not taken exactly once by the logic" }
+            regsub "\\m$node\\M" $inputs ${node}_routed inputs
+            lappend models "a_captured_$node $node ${node}_routed captured_$group"
+        }
+    }
+    set bench [string replace $bench {*}$span $inputs]
+    return "$bench\n* comparator decisions delayed by the routed capture path at the $corner corner\n[join $models \n]"
+}
+
 # ngspice set-up with the kit's compiled models, one thread
 proc deck::write_spiceinit {dir} {
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
@@ -185,6 +234,7 @@ proc deck::write_part {dir part header netlist writes options} {
     set bench [read $file]
     close $file
     set bench [routed_outputs $bench [file join $root flow port_delays.txt] $::env(SIGNOFF_CORNER)]
+    set bench [routed_inputs $bench [file join $root flow port_delays.txt] $::env(SIGNOFF_CORNER)]
     # the last code is read 80 ns after its sample, which the routed track edge delays by up to 1.5 ns
     set stop [expr {40e-9 + ($conversions - 1) * $period + 90e-9}]
 

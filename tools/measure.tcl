@@ -34,13 +34,33 @@ proc measure::code_error {levels codes} {
     return $worst
 }
 
-# levels converted in order and within limit lsb of the fitted line
+# levels converted in order and within limit lsb of the fitted line: each code, taken in the
+# order of the levels, lies above the code of the next lower level
 proc measure::levels_converted {levels codes {limit 4.0}} {
+    set residuals [residuals $levels $codes]
     set count 0
     set previous ""
-    foreach r [residuals $levels $codes] code $codes {
-        if {abs($r) <= $limit && ($previous eq "" || $code > $previous)} { incr count }
+    foreach k [lsort -real -indices $levels] {
+        set code [lindex $codes $k]
+        if {abs([lindex $residuals $k]) <= $limit && ($previous eq "" || $code > $previous)} { incr count }
         set previous $code
+    }
+    return $count
+}
+
+# conversions from index first on whose first coarse decision (the code's top bit) went against
+# the last coarse decision of the conversion before (its lowest bit), in coarse codes converted
+# one after another
+proc measure::coarse_flips {codes first} {
+    if {$first < 1 || $first >= [llength $codes]} { error "no conversion from $first with one before it in '$codes'" }
+    set count 0
+    for {set k $first} {$k < [llength $codes]} {incr k} {
+        set code [lindex $codes $k]
+        set before [lindex $codes [expr {$k - 1}]]
+        foreach value [list $code $before] {
+            if {![string is integer -strict $value] || $value < 0 || $value > 15} { error "no coarse code: '$value'" }
+        }
+        if {(($code >> 3) & 1) != ($before & 1)} { incr count }
     }
     return $count
 }

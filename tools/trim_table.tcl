@@ -14,6 +14,13 @@ namespace eval trim {
 
 # per-conversion records of one converter pass; the first two conversions are warm-up
 proc trim::read_pass {path} {
+    set records [read_rows $path]
+    if {[llength $records] < 18} { error "$path has [llength $records] conversions, 18 expected" }
+    return [lrange $records 2 17]
+}
+
+# every record of a pass or of one part of it
+proc trim::read_rows {path} {
     set names {index t_sample coarse fine_n fine_p dout vres_start vres_apply vres_end residue_before residue_after}
     set file [open $path]
     set rows [split [string trim [read $file]] \n]
@@ -28,8 +35,7 @@ proc trim::read_pass {path} {
         foreach name $names value $row { dict set record $name $value }
         lappend records $record
     }
-    if {[llength $records] < 18} { error "$path has [llength $records] conversions, 18 expected" }
-    return [lrange $records 2 17]
+    return $records
 }
 
 # drop of vres from the sample to the end of apply, in volts, per coarse code

@@ -10,28 +10,32 @@ proc pwl_times {line} {
 }
 
 test outer_levels {the outer levels lie 2 lsb of full scale beyond 0.9 V, one each side} -body {
-    set volts [lmap x [lrange [deck::levels] $deck::warmup end] { expr {$x * $deck::lsb} }]
+    set volts [lsort -real [lmap x [lrange [deck::levels] $deck::warmup end] { expr {$x * $deck::lsb} }]]
     list [format %.5f [lindex $volts 0]] [format %.5f [lindex $volts end]] [llength $volts]
 } -result {-0.90352 0.90352 16}
 
-test levels_rise {every measured level lies above the one before} -body {
-    set previous -Inf
-    set falls 0
-    foreach x [lrange [deck::levels] $deck::warmup end] {
-        if {$x <= $previous} { incr falls }
-        set previous $x
+test levels_turn_over {every level's sign goes against the lowest bit of the coarse code before it, warm-up included} -body {
+    set misses 0
+    foreach part {0 1} {
+        set before ""
+        foreach c [deck::level_codes $part] x [deck::levels $part] {
+            if {$before ne "" && ($x > 0) == ($before & 1)} { incr misses }
+            set before $c
+        }
     }
-    set falls
+    set misses
 } -result 0
+
+test levels_every_code {the 16 levels take each coarse code once} -body {
+    lsort -integer [lrange [deck::level_codes] $deck::warmup end]
+} -result {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
 test levels_in_their_bins {each inner level lies inside its own coarse bin and off the integer grid} -body {
     set misses 0
-    set c 0
-    foreach x [lrange [deck::levels] $deck::warmup end] {
+    foreach c [deck::level_codes] x [deck::levels] {
         if {$c > 0 && $c < 15} {
             if {floor(($x + 512) / 64.0) != $c || abs($x - round($x)) < 0.1} { incr misses }
         }
-        incr c
     }
     set misses
 } -result 0
@@ -182,6 +186,9 @@ proc write_table {path} {
             dict set table $corner $group [list [expr {0.5 + 0.01 * $k}] [expr {0.7 + 0.01 * $k}]]
             incr k
         }
+        set j [lsearch {typ slow fast} $corner]
+        dict set table $corner cmp [list [expr {0.3 + 0.1 * $j}] [expr {0.25 + 0.1 * $j}]]
+        dict set table $corner ccmp [list [expr {0.45 + 0.1 * $j}] [expr {0.4 + 0.1 * $j}]]
     }
     flow::write_port_delays $path $table "make port-delays"
     return $path
@@ -227,6 +234,47 @@ test routed_too_short {a delay below the co-simulation's own fails} -body {
     close $file
     deck::routed_outputs $bench $dir/short.txt typ
 } -returnCodes error -match glob -result {*shorter than the co-simulation's own*}
+
+test captured_models {the slow corner's coarse capture delays less the bridge's 10 ps, as d_buffer delays} -body {
+    set deck [deck::routed_inputs $bench $table slow]
+    regexp -inline -line {^\.model captured_ccmp .*$} $deck
+} -result {{.model captured_ccmp d_buffer(rise_delay=5.4000e-10 fall_delay=4.9000e-10)}}
+
+test captured_corner {the fast corner's main capture delays come from its own columns} -body {
+    set deck [deck::routed_inputs $bench $table fast]
+    regexp -inline -line {^\.model captured_cmp .*$} $deck
+} -result {{.model captured_cmp d_buffer(rise_delay=4.9000e-10 fall_delay=4.4000e-10)}}
+
+test captured_every_decision {the logic takes each of the four decisions through its buffer, and no bare one} -body {
+    set deck [deck::routed_inputs $bench $table typ]
+    regexp {\na_sar \[([^\]]*)\]} $deck -> inputs
+    list [regexp -all -line {^a_captured_(c?cmp_[pn]d) \1 \1_routed captured_c?cmp$} $deck] \
+        [regexp -all {\mc?cmp_[pn]d\M} $inputs] [regexp -all {\mc?cmp_[pn]d_routed\M} $inputs]
+} -result {4 0 4}
+
+test captured_missing_decision {a decision that the logic does not take fails} -body {
+    deck::routed_inputs [string map {"ccmp_nd cfg_we" "cfg_we"} $bench] $table typ
+} -returnCodes error -match glob -result {*not taken exactly once*}
+
+test captured_too_short {a capture delay below the bridge's own, or a negative one, leaves the shortest buffer delay} -body {
+    set models {}
+    foreach value {0.005 -0.100} {
+        set text [string map [list "ccmp 0.450" "ccmp $value"] [exec cat $table]]
+        set file [open $dir/short_capture.txt w]
+        puts $file $text
+        close $file
+        lappend models [regexp -inline -line {^\.model captured_ccmp .*$} [deck::routed_inputs $bench $dir/short_capture.txt typ]]
+    }
+    set models
+} -result {{{.model captured_ccmp d_buffer(rise_delay=1.0000e-12 fall_delay=3.9000e-10)}} {{.model captured_ccmp d_buffer(rise_delay=1.0000e-12 fall_delay=3.9000e-10)}}}
+
+test captured_garbled {a capture delay that is no number fails} -body {
+    set text [string map [list "ccmp 0.450" "ccmp fast"] [exec cat $table]]
+    set file [open $dir/garbled_capture.txt w]
+    puts $file $text
+    close $file
+    deck::routed_inputs $bench $dir/garbled_capture.txt typ
+} -returnCodes error -match glob -result {*no time*}
 
 test readings_before_strobes {the top plates are read 0.1 ns ahead of the strobes after 61 and 66 ns} -body {
     set text [deck::measurements]

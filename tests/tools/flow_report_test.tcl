@@ -108,6 +108,8 @@ proc delay_table {} {
             dict set table $corner $group [list [expr {0.5 + 0.01 * $k}] [expr {0.6 + 0.01 * $k}]]
             incr k
         }
+        dict set table $corner cmp [list [expr {0.2 + 0.01 * $k}] [expr {0.1 + 0.01 * $k}]]
+        dict set table $corner ccmp [list [expr {0.3 + 0.01 * $k}] [expr {-0.1 + 0.01 * $k}]]
     }
     return $table
 }
@@ -144,6 +146,16 @@ test delays_negative {a negative delay fails} -body {
     set text [string map {"seg 0.500" "seg -0.500"} [exec cat $dir/delays.txt]]
     flow::read_port_delays [write_log $dir/negative.txt $text]
 } -returnCodes error -match glob -result {*no time*}
+
+test delays_capture {the comparator inputs read back from their own rows, a negative capture delay too} -body {
+    set table [flow::read_port_delays $dir/delays.txt]
+    list [dict get $table slow ccmp] [dict get $table typ ccmp] [dict get $table fast cmp]
+} -result {{0.480 0.080} {0.390 -0.010} {0.470 0.370}}
+
+test delays_no_capture {a table without the comparator inputs fails} -body {
+    set text [join [lsearch -all -inline -not -glob [split [exec cat $dir/delays.txt] \n] {ccmp *}] \n]
+    flow::read_port_delays [write_log $dir/nocapture.txt $text]
+} -returnCodes error -match glob -result {no ccmp delays*}
 
 test delays_absent {a missing table fails} -body {
     flow::read_port_delays $dir/absent.txt

@@ -35,6 +35,24 @@ test converted_order {a level that falls below the one before does not count} -b
     measure::levels_converted {0 1 2 3 4} {500 501 503 502 504}
 } -result 4
 
+test converted_shuffled {levels converted in another order count by their inputs, and a swapped pair loses one either way round} -body {
+    list [measure::levels_converted {0.4 -0.8 0.8 0.0 -0.4} {735.5 63.5 959.5 513.0 287.5}] \
+        [measure::levels_converted {0.4 -0.8 0.8 0.0 0.001} {735.5 63.5 959.5 513.0 511.0}] \
+        [measure::levels_converted {0.4 -0.8 0.8 0.001 0.0} {735.5 63.5 959.5 511.0 513.0}]
+} -result {5 4 4}
+
+test flips_all {each code's top bit against the lowest bit of the one before: 7, 0, 8, 9, 1 turn over four times} -body {
+    measure::coarse_flips {7 0 8 9 1} 1
+} -result 4
+
+test flips_held {a first decision that kept the held output does not count, in either direction} -body {
+    list [measure::coarse_flips {7 0 6 9 1} 1] [measure::coarse_flips {7 0 8 11 9} 1] [measure::coarse_flips {7 7 0 8} 2]
+} -result {3 3 2}
+
+test flips_garbled {a code outside 0 to 15 or no code fails} -body {
+    list [catch {measure::coarse_flips {7 0 16} 1}] [catch {measure::coarse_flips {7 x 8} 1}] [catch {measure::coarse_flips {7} 1}]
+} -result {1 1 1}
+
 test converted_far {a level 60 lsb off does not count} -body {
     lset line 9 [expr {[lindex $line 9] + 30}]
     measure::levels_converted $ramp $line
