@@ -28,9 +28,10 @@ proc prune_unloaded {net} {
 set block [ord::get_db_block]
 set clock_pin_net [[$block findBTerm clk] getNet]
 
-# each strobe gate takes the clock from the pin ahead of the tree, so that the strobes leave
-# before the registers' clock arrives and the comparators keep more of their half cycle.
-foreach port {cclk clk_cmp} {
+# each strobe gate and the range release take the clock from the pin ahead of the tree, so that
+# the strobes and the range step leave before the registers' clock arrives and the comparators
+# keep more of their half cycle.
+foreach port {cclk clk_cmp range_hiz} {
     set buffer [driver_of [[$block findBTerm $port] getNet]]
     set gate [driver_of [[$buffer findITerm A] getNet]]
     replace_cell [$buffer getName] sg13g2_buf_8
@@ -47,6 +48,55 @@ foreach port {cclk clk_cmp} {
         incr clock_inputs
     }
     if {$clock_inputs != 1} { error "the $port gate [$gate getName] has $clock_inputs clock inputs" }
+}
+
+# the register behind a port, through the buffers and inverters between them
+proc register_behind {net} {
+    while 1 {
+        set cell [driver_of $net]
+        if {[$cell findITerm CLK] ne "NULL"} { return $cell }
+        set inputs [lmap iterm [$cell getITerms] { if {[$iterm isInputSignal]} { set iterm } else continue }]
+        if {[llength $inputs] != 1} { error "[$cell getName] behind [$net getName] is neither a register nor a buffer" }
+        set net [[lindex $inputs 0] getNet]
+    }
+}
+
+# the sampling register takes the clock from the pin as well, because the sample edge has 1.5 ns
+# from the clock pin to its ports and the tree alone takes 0.86 ns at the slow corner
+foreach port {track rechg} {
+    set clock_input [[register_behind [[$block findBTerm $port] getNet]] findITerm CLK]
+    set net [$clock_input getNet]
+    if {$net ne $clock_pin_net} {
+        $clock_input disconnect
+        $clock_input connect $clock_pin_net
+        prune_unloaded $net
+    }
+}
+
+# every cell on the clock pin's own net but the tree's roots, and the cells from the sampling
+# register to its ports, moves beside the clock pin, because its wires set how early the strobes,
+# the range step and the sample edge leave
+set core [$block getCoreArea]
+set pin_box [[lindex [[$block findBTerm clk] getBPins] 0] getBBox]
+set pin_y [expr {([$pin_box yMin] + [$pin_box yMax]) / 2}]
+set moved {}
+foreach iterm [loads_of $clock_pin_net] {
+    set cell [$iterm getInst]
+    if {![string match clkbuf* [$cell getName]]} { lappend moved $cell }
+}
+foreach port {track rechg} {
+    set net [[$block findBTerm $port] getNet]
+    while 1 {
+        set cell [driver_of $net]
+        if {$cell ni $moved} { lappend moved $cell }
+        if {[$cell findITerm CLK] ne "NULL"} break
+        set net [[lindex [lmap iterm [$cell getITerms] { if {[$iterm isInputSignal]} { set iterm } else continue }] 0] getNet]
+    }
+}
+if {[llength $moved] < 6} { error "only [llength $moved] cells found on the clock pin's net and the sampling chain" }
+foreach cell $moved {
+    $cell setLocation [$core xMin] $pin_y
+    $cell setPlacementStatus PLACED
 }
 
 # x4 buffers on the dac and sampling controls and on the comparator inputs, because the

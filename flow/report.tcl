@@ -56,6 +56,8 @@ namespace eval flow {
         clk_cmp {clk_cmp}
         cclk {cclk}
     }
+    # the groups that are generated clocks on their ports
+    variable strobe_groups {clk_cmp cclk}
     # comparator inputs, each taken by the registers that its decision selects
     variable capture_groups {
         cmp {cmp_p cmp_n}

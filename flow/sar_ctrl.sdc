@@ -25,14 +25,14 @@ set_output_delay -min 0.0 -clock clk [get_ports {dout[*] valid}]
 # comparator decisions, counted from the strobe at its port, at the slow corner: the main
 # comparator's comparator_delay_s from model/characterise.tcl (1.305 ns for 0.15 mV, CI run of
 # commit e7898d2), and the coarse comparator's output_time_ns_worst from its block bench, 10 mV
-# either side of each threshold (2.02 ns, make blocks CORNER=slow BLOCKS=coarse_quantizer on
-# commit 6e0f5cb). The output latches hold each decision until the next one, which can come
-# right at the strobe's edge at the earliest.
+# either side of each of its own thresholds with the range step on the strobe's edge (1.29 ns,
+# make blocks CORNER=slow BLOCKS=coarse_quantizer, doc/runs.md). The output latches hold each
+# decision until the next one, which can come right at the strobe's edge at the earliest.
 set main_decision [get_ports {cmp_p cmp_n}]
 set coarse_decision [get_ports {ccmp_p ccmp_n}]
 set_input_delay -max 1.31 -clock clk_cmp -reference_pin [get_ports clk_cmp] $main_decision
 set_input_delay -min 0.0 -clock clk_cmp -reference_pin [get_ports clk_cmp] $main_decision
-set_input_delay -max 2.03 -clock cclk -reference_pin [get_ports cclk] $coarse_decision
+set_input_delay -max 1.29 -clock cclk -reference_pin [get_ports cclk] $coarse_decision
 set_input_delay -min 0.0 -clock cclk -reference_pin [get_ports cclk] $coarse_decision
 
 # dout loads at the end of cycle 18 from code (set in cycle 7), gain_active (cycle 3) and
@@ -46,7 +46,19 @@ if {[llength $output_sources] != 107 || [llength $output_code] != 10} {
 set_multicycle_path -setup 2 -from $output_sources -to $output_code
 set_multicycle_path -hold 1 -from $output_sources -to $output_code
 
+# range_hiz rises from hiz_rise at the end of the conversion and falls with the clock through its
+# gate on the falling edge after the sample edge. hiz_rise falls while the gate's clock term holds
+# range_hiz high, and hiz_fall changes only while the clock is low, so neither reaches the port then.
+set release_hold [get_cells -regexp {hiz_rise.*}]
+set release_pending [get_cells -regexp {hiz_fall.*}]
+if {[llength $release_hold] != 1 || [llength $release_pending] != 1} {
+  error "the range release registers are not found: [llength $release_hold] and [llength $release_pending]"
+}
+set_false_path -from $release_hold -fall_to [get_ports range_hiz]
+set_false_path -from $release_pending -to [get_ports range_hiz]
+
 # dac and sampling controls reach their drivers within 1.5 ns of the clock edge at the macro's pin,
 # so that the search keeps at least 1 ns of each 2.5 ns half cycle for settling before the strobe
+set control_delay 1.5
 set dac_controls [get_ports {seg_p[*] seg_n[*] fine_p[*] fine_n[*] aux[*] csw[*] track rechg range_hiz}]
-set_max_delay 1.5 -to $dac_controls
+set_max_delay $control_delay -to $dac_controls

@@ -2,7 +2,10 @@
 source [file join [file dirname [info script]] report.tcl]
 set sta $::env(STA_DIR)
 
-# latest rise and fall of each output group after its clock edge, without derate
+# latest rise and fall of each output group after its clock edge, without derate. A strobe is a
+# generated clock on its port and is read from its arrivals; a control has the SDC's limit from its
+# clock edge, so its delay is that limit less its worst slack, which leaves out the false paths
+# that arrivals would count.
 proc print_port_delays {} {
     set_timing_derate -early 1.0
     set_timing_derate -late 1.0
@@ -16,13 +19,21 @@ proc print_port_delays {} {
         dict set edges "[get_name $clock] v" [expr {$fall * 1e9}]
     }
     dict for {group patterns} $flow::port_groups {
-        set text ""
-        foreach port [get_ports $patterns] {
-            sta::redirect_string_begin
-            report_arrival -digits 4 $port
-            append text [sta::redirect_string_end] \n
+        if {$group in $flow::strobe_groups} {
+            set text ""
+            foreach port [get_ports $patterns] {
+                sta::redirect_string_begin
+                report_arrival -digits 4 $port
+                append text [sta::redirect_string_end] \n
+            }
+            lassign [flow::arrival_delays $text $edges] rise fall
+        } else {
+            foreach edge {rise fall} {
+                set paths [find_timing_paths -${edge}_to [get_ports $patterns] -path_delay max -group_path_count 1]
+                if {[llength $paths] != 1} { error "no timed path to the $group outputs" }
+                set $edge [expr {$::control_delay - [get_property [lindex $paths 0] slack]}]
+            }
         }
-        lassign [flow::arrival_delays $text $edges] rise fall
         puts [format "port_delay_%s_rise_ns = %.4f" $group $rise]
         puts [format "port_delay_%s_fall_ns = %.4f" $group $fall]
     }

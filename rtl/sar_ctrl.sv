@@ -112,7 +112,9 @@ module sar_ctrl (
     end
   end
 
-  // range_hiz falls half a cycle after the sample edge
+  // range_hiz falls half a cycle after the sample edge through a gate on the clock, as the strobes
+  // do: the first coarse decision waits for the range step, which a register would send out
+  // behind the clock tree
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
       hiz_fall <= 1'b1;
@@ -120,7 +122,12 @@ module sar_ctrl (
       hiz_fall <= hiz_rise;
   end
 
-  assign range_hiz = hiz_rise | hiz_fall;
+  range_release release_gate (
+    .clk(clk),
+    .hold(hiz_rise),
+    .release_pending(hiz_fall),
+    .range_hiz(range_hiz)
+  );
 
   // comparator clocks, high in the second half of each enabled cycle
   assign cclk = coarse_enable & ~clk;
@@ -270,14 +277,38 @@ module sar_ctrl (
     end
   end
 
-  // output code with fine-gain correction
-  wire [6:0] fine_weight = {1'b0, fine_bits[7:4], fine_bits[2:1]} + {4'd0, fine_bits[3], 2'd0};
-  wire signed [9:0] fine_sum = $signed({1'b0, fine_weight, 2'b00}) + $signed({8'd0, fine_bits[0], 1'b0})
-                             - 10'sd135;
-  wire signed [5:0] gain = gain_active[code];
-  wire signed [23:0] corrected = (($signed({13'd0, code, 7'd0}) + 24'sd63 + 24'(fine_sum)) <<< 8)
-                               + 24'(fine_sum) * 24'(gain);
-  wire signed [23:0] rounded = (corrected + 24'sd256) >>> 9;
+  // output code with fine-gain correction, prepared for both values of the last fine decision:
+  // that decision arrives one cycle before dout loads, the other terms two cycles or more
+  function automatic logic [9:0] output_code(input logic [3:0] coarse, input logic [7:1] fine,
+                                             input logic last, input logic signed [5:0] gain);
+    logic [6:0] fine_weight;
+    logic signed [9:0] fine_sum;
+    logic signed [23:0] corrected;
+    logic signed [23:0] rounded;
+    fine_weight = {1'b0, fine[7:4], fine[2:1]} + {4'd0, fine[3], 2'd0};
+    fine_sum = $signed({1'b0, fine_weight, 2'b00}) + $signed({8'd0, last, 1'b0}) - 10'sd135;
+    corrected = (($signed({13'd0, coarse, 7'd0}) + 24'sd63 + 24'(fine_sum)) <<< 8)
+              + 24'(fine_sum) * 24'(gain);
+    rounded = (corrected + 24'sd256) >>> 9;
+    if (rounded < 24'sd0)
+      return '0;
+    else if (rounded > 24'sd1023)
+      return 10'd1023;
+    else
+      return rounded[9:0];
+  endfunction
+
+  wire [9:0] code_low = output_code(code, fine_bits[7:1], 1'b0, gain_active[code]);
+  wire [9:0] code_high = output_code(code, fine_bits[7:1], 1'b1, gain_active[code]);
+  logic [9:0] code_selected;
+
+  prepared_select #(.WIDTH(10)) output_select (
+    .select(fine_bits[0]),
+    .high(code_high),
+    .low(code_low),
+    .selected(code_selected)
+  );
+
   wire unused_data = cfg_data[7];
 
   // the first frame after reset starts at cycle 18 with no conversion behind
@@ -290,14 +321,8 @@ module sar_ctrl (
     end else begin
       if (count == 5'd17) result_ready <= 1'b1;
       valid <= (count == 5'd18) && result_ready;
-      if (count == 5'd18 && result_ready) begin
-        if (rounded < 24'sd0)
-          dout <= '0;
-        else if (rounded > 24'sd1023)
-          dout <= 10'd1023;
-        else
-          dout <= rounded[9:0];
-      end
+      if (count == 5'd18 && result_ready)
+        dout <= code_selected;
     end
   end
 
@@ -319,5 +344,33 @@ module decision_select #(
   wire decision = comparator_p & ~comparator_n;
 
   assign selected = decision ? high : low;
+
+endmodule
+
+(* keep_hierarchy *)
+module prepared_select #(
+  parameter int WIDTH = 1
+) (
+  input  logic             select,
+  input  logic [WIDTH-1:0] high,
+  input  logic [WIDTH-1:0] low,
+  output logic [WIDTH-1:0] selected
+);
+
+  assign selected = select ? high : low;
+
+endmodule
+
+// hold keeps the range plates released; release_pending holds them for the high clock phase of the
+// sample cycle only, and changes while the clock is low
+(* keep_hierarchy *)
+module range_release (
+  input  logic clk,
+  input  logic hold,
+  input  logic release_pending,
+  output logic range_hiz
+);
+
+  assign range_hiz = hold | (release_pending & clk);
 
 endmodule

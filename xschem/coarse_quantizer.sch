@@ -29,12 +29,12 @@ C {lab_pin.sym} 340 0 0 1 {name=l6 lab=gate_p}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=rbot_p}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
 T {range plates follow the input} 320 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=Mp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=Mp3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l9 lab=rbot_p}
 C {lab_pin.sym} 600 0 0 1 {name=l10 lab=range_en}
 C {lab_pin.sym} 640 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 640 0 0 0 {name=l12 lab=vss}
-T {pulls the range plates down in about 1 ns} 580 50 0 0 0.2 0.2 {}
+T {six range plates, as 1 um was for four} 580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 0 0 0 {name=Cp1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 880 -30 0 0 {name=l13 lab=top_p}
 C {lab_pin.sym} 880 30 0 0 {name=l14 lab=vss}
@@ -54,10 +54,10 @@ C {sg13g2_pr/cap_cmim.sym} 880 420 0 0 {name=Cpd[5:0] model=cap_cmim w=1.155u l=
 C {lab_pin.sym} 880 390 0 0 {name=l21 lab=top_p}
 C {lab_pin.sym} 880 450 0 0 {name=l22 lab=vss}
 T {six squares and about 5 fF of switch, gate and wire sample 7.2 units besides weights 4 and 2} 840 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 420 0 0 {name=Cpr[3:0] model=cap_cmim w=4.16u l=4.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 420 0 0 {name=Cpr[5:0] model=cap_cmim w=4.16u l=4.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 390 0 0 {name=l23 lab=top_p}
 C {lab_pin.sym} 1140 450 0 0 {name=l24 lab=rbot_p}
-T {with weight 1, 0.55 of the top plate: keeps the pmos pair on at 0.27 to 0.48 V} 1100 470 0 0 0.2 0.2 {}
+T {with weight 1, 0.63 of the top plate: pmos pair at 0.22 to 0.39 V, last outer decision in 1.3 ns at slow} 1100 470 0 0 0.2 0.2 {}
 T {sampling and range release, n side} 0 780 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=Mn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 810 0 0 {name=l25 lab=vin_n}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 340 840 0 1 {name=l30 lab=gate_n}
 C {lab_pin.sym} 380 870 0 0 {name=l31 lab=rbot_n}
 C {lab_pin.sym} 380 840 0 0 {name=l32 lab=vss}
 T {range plates follow the input} 320 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 840 0 0 {name=Mn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 840 0 0 {name=Mn3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 810 0 0 {name=l33 lab=rbot_n}
 C {lab_pin.sym} 600 840 0 1 {name=l34 lab=range_en}
 C {lab_pin.sym} 640 870 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 640 840 0 0 {name=l36 lab=vss}
-T {pulls the range plates down in about 1 ns} 580 890 0 0 0.2 0.2 {}
+T {six range plates, as 1 um was for four} 580 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 840 0 0 {name=Cn1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 880 810 0 0 {name=l37 lab=top_n}
 C {lab_pin.sym} 880 870 0 0 {name=l38 lab=vss}
@@ -96,10 +96,10 @@ C {sg13g2_pr/cap_cmim.sym} 880 1260 0 0 {name=Cnd[5:0] model=cap_cmim w=1.155u l
 C {lab_pin.sym} 880 1230 0 0 {name=l45 lab=top_n}
 C {lab_pin.sym} 880 1290 0 0 {name=l46 lab=vss}
 T {six squares and about 5 fF of switch, gate and wire sample 7.2 units besides weights 4 and 2} 840 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 1260 0 0 {name=Cnr[3:0] model=cap_cmim w=4.16u l=4.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 1260 0 0 {name=Cnr[5:0] model=cap_cmim w=4.16u l=4.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 1230 0 0 {name=l47 lab=top_n}
 C {lab_pin.sym} 1140 1290 0 0 {name=l48 lab=rbot_n}
-T {with weight 1, 0.55 of the top plate: keeps the pmos pair on at 0.27 to 0.48 V} 1100 1310 0 0 0.2 0.2 {}
+T {with weight 1, 0.63 of the top plate: pmos pair at 0.22 to 0.39 V, last outer decision in 1.3 ns at slow} 1100 1310 0 0 0.2 0.2 {}
 T {bottom-plate driver, csw[0]} 0 1620 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1680 0 0 {name=M00 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1650 0 0 {name=l49 lab=vdda}
@@ -344,7 +344,7 @@ C {lab_pin.sym} 120 4590 0 0 {name=l209 lab=vdda}
 C {lab_pin.sym} 80 4620 0 1 {name=l210 lab=cclkb}
 C {lab_pin.sym} 120 4650 0 0 {name=l211 lab=ktail}
 C {lab_pin.sym} 120 4620 0 0 {name=l212 lab=vdda}
-T {pmos pair for the 0.3 to 0.5 V common mode} 60 4670 0 0 0.2 0.2 {}
+T {pmos pair for the 0.2 to 0.4 V common mode} 60 4670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 4620 0 0 {name=MK2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 4590 0 0 {name=l213 lab=ktail}
 C {lab_pin.sym} 340 4620 0 1 {name=l214 lab=top_p}

@@ -28,7 +28,8 @@ vres vres_src 0 {vres_bench}
 rres vres_src vres {rres}
 cres vres 0 16p
 
-* logic, range release on the falling edge of the sample cycle
+* logic: the range release and the strobe leave the controller's clock gates on the falling edge
+* of the sample cycle together
 vhiz range_hiz 0 pwl(0 {vdd} {tsample+2.5n} {vdd} {tsample+2.5n+tedge} 0)
 vcclk cclk 0 pulse(0 {vdd} {tsample+2.5n} {tedge} {tedge} {2.5n-tedge} 5n)
 vcsw0 csw0 0 pwl(0 0 {ton0} 0 {ton0+tedge} {vdd})
@@ -80,11 +81,16 @@ while i lt 15
   alterparam ton3 = $&t3
   alterparam ton4 = $&t4
   alterparam ton5 = $&t5
-  * two runs 10 mV either side, the threshold is where the top-plate difference before the
-  * decision crosses zero, and the comparator must get both decisions right
+  * two runs 10 mV either side of the main dac's threshold find this threshold, where the
+  * top-plate difference before the decision crosses zero; two more 10 mV either side of it
+  * time the decision, which the comparator must get right
   let sweep = 0
-  while sweep lt 2
-    let vtest = k * 121.96m + (2 * sweep - 1) * 10m
+  while sweep lt 4
+    if sweep lt 2
+      let vtest = k * 121.96m + (2 * sweep - 1) * 10m
+    else
+      let vtest = vcross + (2 * sweep - 5) * 10m
+    end
     alterparam vd = $&vtest
     reset
     save v(vdda) v(top_p) v(top_n) v(ccmp_p) v(ccmp_n) v(x1.top_p) v(x1.top_n) v(x1.klatp) v(x1.klatn) v(cclk)
@@ -111,27 +117,31 @@ while i lt 15
     destroy all
 
     * results are kept in the const plot, every transient plot is dropped
-    let miss = abs(($dout_text gt $vh_text) - sweep)
-    let wrong = wrong + miss
-    let latency = $tsplit_text - tclk
-    if latency gt worst_time
-      let worst_time = latency
-    end
-    * counted from the middle of the 100 ps clock edge
-    let output_latency = $tout_text - tclk - 50p
-    if output_latency gt worst_output
-      let worst_output = output_latency
-    end
     if sweep = 0
       let dlow = $dtop_text
       let vlow = vtest
-    else
+    end
+    if sweep = 1
       let vcross = vlow - dlow * (vtest - vlow) / ($dtop_text - dlow)
       let err = (vcross - k * 121.96m) / 1.9056m
       if abs(err) gt abs(worst_error)
         let worst_error = err
       end
       echo "threshold_error_lsb_k$&i = $&err"
+    end
+    if sweep gt 1
+      let miss = abs(($dout_text gt $vh_text) - (sweep - 2))
+      let wrong = wrong + miss
+      let latency = $tsplit_text - tclk
+      if latency gt worst_time
+        let worst_time = latency
+      end
+      * counted from the middle of the 100 ps clock edge
+      let output_latency = $tout_text - tclk - 50p
+      if output_latency gt worst_output
+        let worst_output = output_latency
+      end
+      echo "probe k$&i sweep $&sweep split $&latency output $&output_latency"
     end
     let sweep = sweep + 1
   end
