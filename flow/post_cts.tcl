@@ -73,16 +73,17 @@ foreach port {track rechg} {
     }
 }
 
-# every cell on the clock pin's own net but the tree's roots, and the cells from the sampling
-# register to its ports, moves beside the clock pin, because its wires set how early the strobes,
-# the range step and the sample edge leave
+# the coarse strobe's gate, the range release, and the sampling register with its inverter and
+# port buffers move beside the clock pin, because their wires set how early the first coarse
+# strobe, the range step and the sample edge leave. The main strobe's gate stays where placement
+# put it, which leaves the fine steps their settling time before that strobe.
 set core [$block getCoreArea]
 set pin_box [[lindex [[$block findBTerm clk] getBPins] 0] getBBox]
 set pin_y [expr {([$pin_box yMin] + [$pin_box yMax]) / 2}]
 set moved {}
-foreach iterm [loads_of $clock_pin_net] {
-    set cell [$iterm getInst]
-    if {![string match clkbuf* [$cell getName]]} { lappend moved $cell }
+foreach port {cclk range_hiz} {
+    set buffer [driver_of [[$block findBTerm $port] getNet]]
+    lappend moved [driver_of [[$buffer findITerm A] getNet]]
 }
 foreach port {track rechg} {
     set net [[$block findBTerm $port] getNet]
@@ -93,7 +94,7 @@ foreach port {track rechg} {
         set net [[lindex [lmap iterm [$cell getITerms] { if {[$iterm isInputSignal]} { set iterm } else continue }] 0] getNet]
     }
 }
-if {[llength $moved] < 6} { error "only [llength $moved] cells found on the clock pin's net and the sampling chain" }
+if {[llength $moved] < 5} { error "only [llength $moved] cells found behind the coarse strobe, the range release and the sampling ports" }
 foreach cell $moved {
     $cell setLocation [$core xMin] $pin_y
     $cell setPlacementStatus PLACED
