@@ -1,6 +1,7 @@
 # build, tables and runs of the real-number model around sar_ctrl
 source [file join [file dirname [info script]] .. tools measure.tcl]
 source [file join [file dirname [info script]] .. tools once.tcl]
+source [file join [file dirname [info script]] .. tools trim_table.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -118,18 +119,19 @@ proc model::convert {binary dir name params_path levels entries gains vcm option
     return $records
 }
 
-# aux entry of each coarse code that brings its drop nearest one common drop; the common
-# drop is the shallowest whose spread lies within 1 uV of the smallest
+# aux entry of each coarse code that brings its drop nearest one common drop. The common drop
+# steps down from the deepest cleared drop in twentieths of aux bit 0, and the shallowest whose
+# spread lies within trim::spread_slack of the least is taken, as the converter's trim takes it.
 proc model::trim_aux {params} {
     set cleared {}
     for {set c 0} {$c < 16} {incr c} { lappend cleared [dict get $params drop_cleared_v_$c] }
     set aux_drops {}
     for {set e 0} {$e < 128} {incr e} { lappend aux_drops [aux_drop $params $e] }
     set deepest [tcl::mathfunc::max {*}$cleared]
-    set best {}
-    set best_spread Inf
-    foreach offset [lrange $aux_drops 0 31] {
-        set target [expr {$deepest + $offset}]
+    set step [lindex $aux_drops 1]
+    set candidates {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set target [expr {$deepest + $k * $step / 20.0}]
         set entries {}
         set drops {}
         foreach drop $cleared {
@@ -146,13 +148,12 @@ proc model::trim_aux {params} {
             lappend entries $chosen
             lappend drops [expr {$drop + [lindex $aux_drops $chosen]}]
         }
-        set spread [expr {[tcl::mathfunc::max {*}$drops] - [tcl::mathfunc::min {*}$drops]}]
-        if {$spread < $best_spread - 1e-6} {
-            set best_spread $spread
-            set best $entries
-        }
+        lappend candidates [list $entries [expr {[tcl::mathfunc::max {*}$drops] - [tcl::mathfunc::min {*}$drops]}]]
     }
-    return $best
+    set least [tcl::mathfunc::min {*}[lmap candidate $candidates { lindex $candidate 1 }]]
+    foreach candidate $candidates {
+        if {[lindex $candidate 1] <= $least + $trim::spread_slack} { return [lindex $candidate 0] }
+    }
 }
 
 # aux entries on the model's own drops: the drops of the parameter file are corrected by
