@@ -232,3 +232,9 @@ Status "open" means that the covering run does not exist yet or misses, and the 
        ``step_cost`` simulate the extracted side, and the datasheet takes each figure's source from
        the netlist that the run simulated.
      - ``make datasheet`` on the clean-clone CI run (``doc/runs.md``, run times).
+   * - R30
+     - At slow the first coarse decision reached the routed registers after their edge whenever it
+       turned the held output over.
+     - blocks code_error
+     - Range step through a clock gate, two more coarse range plates a side.
+     - ``convert``, ``coarse_flips`` row.

@@ -35,20 +35,21 @@ and its source.
 
 | figure | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| reservoir spread after apply, trimmed | at most 0.5 mV | 0.227 mV | 0.166 mV | 0.212 mV | extracted side | `convert` |
-| reservoir spread after apply, tables cleared | printed beside it | 25.19 mV | 24.94 mV | 25.54 mV | extracted side | `convert` |
-| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.177 LSB | 0.614 LSB | 0.803 LSB | extracted side | `convert` |
+| reservoir spread after apply, trimmed | at most 0.5 mV | 0.315 mV | 0.280 mV | 0.308 mV | extracted side | `convert` |
+| reservoir spread after apply, tables cleared | printed beside it | 25.06 mV | 24.74 mV | 25.43 mV | extracted side | `convert` |
+| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.177 LSB | 0.774 LSB | 0.523 LSB | extracted side | `convert` |
 | levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | extracted side | `convert` |
-| span of the 10-bit code | at least 1.85 Vpp (own row), levels at ±903.5 mV | 1.910 Vpp | 1.924 Vpp | 1.887 Vpp | extracted side | `convert` |
-| analog and reference power | at most 300 µW at typ | 36.1 µW | 31.4 µW | 43.1 µW | extracted side | `convert` |
-| model against transistors, DC code errors | at most 0.5 LSB rms | 0.406 LSB | 0.467 LSB | 0.326 LSB | model and extracted side | `convert` |
-| residue before the final comparison | at most 1.25 LSB (own row) | 1.192 LSB | 2.397 LSB | 1.170 LSB | extracted side | `convert`, open at slow |
+| levels whose first coarse decision turns the held output over, each after a conversion whose last went the other way | 16 of 16 (own row) | 16 | 16 | 16 | extracted side | `convert` |
+| span of the 10-bit code | at least 1.85 Vpp (own row), levels at ±903.5 mV | 1.910 Vpp | 1.927 Vpp | 1.893 Vpp | extracted side | `convert` |
+| analog and reference power | at most 300 µW at typ | 36.2 µW | 31.2 µW | 42.8 µW | extracted side | `convert` |
+| model against transistors, DC code errors | at most 0.5 LSB rms | 0.231 LSB | 0.399 LSB | 0.334 LSB | model and extracted side | `convert` |
+| residue before the final comparison | at most 1.25 LSB (own row) | 1.161 LSB | 2.036 LSB | 1.083 LSB | extracted side | `convert`, open at slow |
 | reservoir drop for aux bit 0, both sides | at most 0.8 mV (own row) | 0.553 mV | 0.523 mV | 0.592 mV | extracted side | `step_cost` |
 | reservoir drop for fine bit 0, one side | at most 0.5 mV (own row) | 0.351 mV | 0.329 mV | 0.379 mV | extracted side | `step_cost` |
-| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 57.63 dB | 57.54 dB | 55.62 dB | model with the fine drivers' charge | `model`, open at fast |
-| SFDR, the same sine | at least 68 dB | 70.90 dB | 71.05 dB | 66.90 dB | model with the fine drivers' charge | `model`, open at fast |
-| SFDR gain of the stabilization | at least 12 dB (stretch) | 28.53 dB | 28.96 dB | 24.40 dB | model | `model` |
-| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 1.869 LSB, −1.728 to 1.824 LSB, 11 |  |  | model | `model` |
+| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 57.61 dB | 57.66 dB | 55.96 dB | model with the fine drivers' charge | `model`, open at fast |
+| SFDR, the same sine | at least 68 dB | 72.24 dB | 71.33 dB | 66.48 dB | model with the fine drivers' charge | `model`, open at fast |
+| SFDR gain of the stabilization | at least 12 dB (stretch) | 29.81 dB | 29.22 dB | 23.89 dB | model | `model` |
+| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 1.863 LSB, −1.839 to 1.847 LSB, 11 |  |  | model | `model` |
 | largest terminal pair in the bootstrap switch, margin to the supply | at least 0 (own row) | −28.5 mV | −42.1 mV | −20.1 mV | schematic | `switch_stress`, open |
 | reservoir recharge time constant | at most 6 ns (own row) | 3.99 ns | 4.79 ns | 3.23 ns | schematic | `reservoir_recharge` |
 | conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | extracted side | `startup` |
@@ -57,22 +58,24 @@ and its source.
 | DRC errors and LVS of the drawn side | zero, match | 0, match |  |  | layout | `cdac_side.toml` |
 | failed checks of the logic bench around the model | 0 | 0 of 1,047 |  |  | RTL and model | `logic` |
 | unknown output bits after reset in Icarus | 0 | 0 |  |  | RTL | `logic` |
-| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | −0.319 ns |  |  | routed | `flow`, open |
-| worst hold slack of the routed logic, the same | at least 0 | 0.086 ns |  |  | routed | `flow` |
+| worst setup slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 | 0.039 ns |  |  | routed | `flow` |
+| worst hold slack of the routed logic, the same | at least 0 | 0.097 ns |  |  | routed | `flow` |
 | routing violations of the logic | 0 | 0 |  |  | routed | `flow` |
-| logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.2 mW |  |  | routed | `flow` |
+| logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.4 mW |  |  | routed | `flow` |
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit afda301 (`doc/runs.md`, run
+Every figure comes from the whole `.ci/run` on a clean clone of commit 9481a8e (`doc/runs.md`, run
 times), which ended SIGNOFF OPEN for `signoff/adc.toml`, with every failed item in
 `signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The converter benches delay the
-logic's outputs by the routed controller's port delays at the matching Liberty corner
-(`flow/port_delays.txt`). The reservoir row stands on the extracted side of the main DAC, as the
-specification asks. The model takes from the reservoir, at every fine raise, the charge that the
-output stage and the plate's wiring take, and with it the SNDR and SFDR rows miss at fast. Open
-rows stand in `signoff/pending` with their reasons, and each missed limit has its attempts in
-`doc/attempts/`. `doc/datasheet.md` gives the same figures with the pins, the table port and the
-frame, and `doc/runs.md` the per-level tables, the run times, the crossed corners, the mismatch
-runs and the drawn side's runs.
+logic's outputs by the routed controller's port delays at the matching Liberty corner, and the
+comparators' decisions into the logic by its capture delays (`flow/port_delays.txt`). Each of the
+16 levels follows a conversion whose last coarse decision went the other way, so its first coarse
+decision must turn the coarse comparator's held output over. The reservoir row stands on the
+extracted side of the main DAC, as the specification asks. The model takes from the reservoir, at
+every fine raise, the charge that the output stage and the plate's wiring take, and with it the
+SNDR and SFDR rows miss at fast. Open rows stand in `signoff/pending` with their reasons, and each
+missed limit has its attempts in `doc/attempts/`. `doc/datasheet.md` gives the same figures with
+the pins, the table port and the frame, and `doc/runs.md` the per-level tables, the run times, the
+crossed corners, the mismatch runs and the drawn side's runs.
 
 ## Commands
 
@@ -93,8 +96,8 @@ runs and the drawn side's runs.
 | `make model` | the model bench at typ on `build/model/typ/params.txt` (or the file that `MODEL_PARAMS` names): the model's own tables, then SNDR and SFDR of a 1.8 Vpp sine, and `doc/spectrum.png` |
 | `make logic` | the self-checking logic bench of `sar_ctrl` around the model, then the reset test |
 | `make reltol` | the typical converter, then its final pass again at half the reltol with the same tables, for the accuracy of the spread |
-| `make flow` | takes `rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing (`build/flow`), then prints the worst setup and hold slack at the slow and fast Liberty corners, the routing violations, the logic power at 200 MHz and the routed port delays, which must match `flow/port_delays.txt` |
-| `make port-delays` | the same run, which writes the routed delays from the clock pin to each group of outputs into the analog blocks at the typ, slow and fast Liberty to `flow/port_delays.txt`, which the converter deck applies |
+| `make flow` | takes `rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing (`build/flow`), then prints the worst setup and hold slack at the slow and fast Liberty corners, the routing violations, the logic power at 200 MHz and the routed port and capture delays, which must match `flow/port_delays.txt` |
+| `make port-delays` | the same run, which writes to `flow/port_delays.txt` the routed delays at the typ, slow and fast Liberty from the clock pin to each group of outputs into the analog blocks, and from each comparator input to its registers' setup less their clock latency, which the converter deck applies |
 
 ## Netlists
 

@@ -284,8 +284,9 @@ last coarse decision selects the aux entry and the segments through two multiple
 half cycle after its strobe (`signoff sim signoff/adc.toml flow --corner typ`, commit 87c2e9b). The
 output arithmetic now has a two-cycle exception, which the logic bench checks at every output, and
 every register that a decision writes has its next value prepared for both outcomes, so that one
-2:1 selection follows the decision. With the comparators' characterised decision times the row is
-still missed by 0.319 ns on the coarse decisions (`doc/attempts/setup_slack.md`, commit 46b8dfe).
+2:1 selection follows the decision. With the comparators' characterised decision times the row was
+still missed by 0.319 ns on the coarse decisions (commit 46b8dfe) until the coarse comparator
+decided sooner (`doc/attempts/setup_slack.md`).
 
 **Selection merged behind the decision (flow).** With both outcomes prepared in the RTL, ABC still
 placed an a21oi, a mux2 and an and2 after the coarse decision, because it takes every input of the
@@ -302,19 +303,56 @@ from their half cycle (commit d5e9950). `flow/post_cts.tcl` connects the gates t
 net and removes the buffers left without a load; `cclk` now leaves after 0.346 ns and trails the
 coarse registers' clock by 0.32 ns (commit 46b8dfe).
 
-**Sampling controls at their 1.5 ns limit (flow).** `track`, `rechg` and `range_hiz` reach their
-ports 1.526 ns after the clock edge at the slow Liberty, 0.026 ns over the limit, with x4 port
-buffers (commit 46b8dfe). The register receives the clock 0.86 ns after the edge, through six
-levels of sg13g2_buf_16 for 509 registers, and an x1 inverter follows it. It is not fixed. A
-shallower tree, for example with the table registers behind clock gates, could shorten it.
+**Sampling controls at their 1.5 ns limit (flow).** `track`, `rechg` and `range_hiz` reached their
+ports 1.526 ns after the clock edge at the slow Liberty, 0.026 ns over the limit, because their
+register received the clock 0.86 ns after the edge through six levels of sg13g2_buf_16 (commit
+46b8dfe). `flow/post_cts.tcl` now connects that register to the clock pin's net as well, and moves
+it with its inverter and port buffers, the coarse strobe's gate and the range release beside the
+clock pin, whose group of ports now holds `track`, `rechg` and `range_hiz` too. `track` leaves
+0.78 ns after the edge at the slow Liberty (commit 46375a0).
+
+**Main strobe beside the clock pin (flow).** With every gate on the clock pin's net moved beside
+the pin, `clk_cmp` left 0.35 ns after the falling edge at the slow Liberty, 0.18 ns earlier than
+before, and the fine steps lost that settling time. In the converter at slow the step of fine 2 was
+still moving by 1.5 mV/ns at the next strobe, and the final residue read 5.65 LSB (`signoff sim
+signoff/adc.toml convert --corner slow`, commit da58793). The main strobe's gate now stays where
+placement puts it, and `clk_cmp` leaves after 0.65 ns, within the main decisions' setup slack
+(0.107 ns at the slow Liberty, commit 46375a0).
 
 **Coarse comparator's output stage (coarse_quantizer).** At the slow corner the coarse comparator's
-outputs cross 0.42 ns after its latch splits, and 2.02 ns after the middle of the strobe's edge for
-10 mV from a threshold (`make blocks CORNER=slow BLOCKS=coarse_quantizer`, commit 6e0f5cb). That
-leaves 0.79 ns of the half cycle for the logic's port, decision gate, fanout, selection and setup,
-which take 1.11 ns at the slow Liberty, so the coarse decisions miss setup by 0.319 ns. It is not
-fixed. A faster output stage, or a latch that splits sooner at the slow corner, must take about
-0.35 ns off the decision.
+outputs crossed 2.02 ns after the middle of the strobe's edge for 10 mV from a threshold (`make
+blocks CORNER=slow BLOCKS=coarse_quantizer`, commit 6e0f5cb), and 2.32 ns at the outer threshold
+with the probes placed at the quantizer's own thresholds, where the raised plates lift the PMOS
+pair's common mode to 0.48 V. Neither a pair and tail of four times the width (1.91 ns) nor wider
+NOR pull-ups (slower, from the load on the latch nodes) closed it. Two more range plates a side
+raise the share of the plates that do not sample the input from 0.55 to 0.63 of the top plate, so
+the common mode stays at 0.22 to 0.39 V by the plates' capacitances, while the thresholds stay
+where the sampled capacitance puts them. The last outer decision then takes 1.29 ns (0 wrong
+decisions, 15 thresholds, the same bench on the circuit of commit da58793), which the SDC takes as
+the coarse decisions' input delay.
+
+**First coarse decision behind the range step (coarse_quantizer, flow).** With each comparator
+decision reaching the co-simulated logic after the routed capture path, the converter at slow took a
+wrong coarse code whenever the first coarse decision had to turn the coarse comparator's held output
+over, and the fine search saturated (for example 547 for the level of code 8 at 73 mV, right after
+code 0; `signoff sim signoff/adc.toml convert --corner slow`, commit e7ab15c). `range_hiz` left its
+register behind the clock tree 1.45 ns after the falling edge, 1.1 ns after `cclk`, and the PMOS
+pair decided a moderate input only once the range step had lowered its common mode. The converter
+bench had let the logic take the decisions on the ideal clock edge, 0.36 ns earlier than the routed
+registers, and its ascending levels turned the output over only for inputs of 167 mV or more.
+`range_hiz` now falls through a gate on the clock pin's net (`range_release`), as the strobes do, so
+the range step leaves 0.49 ns after the falling edge with the first strobe (0.36 ns), which the
+coarse block bench has always assumed (commit 46375a0). The converter bench delays the decisions by
+the capture path and runs every level after a conversion whose last coarse decision went the other
+way (`coarse_flips`).
+
+**Output arithmetic behind the last fine decision (flow).** With the strobes and the sampling
+register on the clock pin's net, a routed block missed setup by 0.072 ns at the slow Liberty from
+`fine_bits[0]` to `dout` (`make flow` on the working tree before commit da58793), the one term of the output arithmetic with a single cycle. The code is
+now computed for both values of that decision from the terms that hold for two cycles, and
+`fine_bits[0]` only selects between them (`prepared_select`). Yosys (`equiv_make`,
+`equiv_simple -seq 5`, `equiv_induct -seq 5`, `equiv_status -assert`) proved the module equal to
+the one before on all 969 matched signals (both on the working tree before commit da58793).
 
 **Model agreement on integer codes (model).** The model and the transistors differ by 0.605 LSB
 rms at typ (0.459 and 0.437 at slow and fast) on the 16 levels of `convert` (commit e2417c5). The
@@ -391,6 +429,14 @@ sampled capacitance and its outer coarse codes clipped: on the drawn side each b
 coupling to the top plate (115 fF in all) had been counted as top-plate parasitic. The
 characterisation now adds each plate's coupling to its own weight and gives every segment its own
 weight (commits ad51b97 and 12d4e23).
+
+**The model's trim on another common drop (model).** The model's aux trim took the common drop of
+the least spread, and the converter's trim the shallowest within 0.05 mV of it. When the larger
+coarse range plates made the coarse DAC draw 0.2 to 0.3 mV more before apply, the model's choice
+jumped about 10 mV deeper than the converter's (aux entries 122 against 101 at code 0 at typ), and
+its SFDR at typ fell from 70.90 to 65.10 dB and its agreement at slow to 0.529 LSB (parameters of
+the clean-clone CI run of commit 46375a0). The model now takes its common drop by the converter's
+rule, and lands within one entry of the converter's tables at typ (commit 9481a8e).
 
 **Characterisation that stopped at slow (model).** At slow one probe of the coarse threshold k0
 split its latch by only 0.10 V at the read, and the coarse search stopped with no decision. A probe

@@ -134,8 +134,9 @@ inject charge into them as they open.
 ## Tables
 
 The model trims its own tables. The aux entry of each coarse code is the one that brings the
-code's drop nearest a common drop, which is the shallowest whose spread lies within 1 µV of the
-smallest. The drops are first those of the parameter file, then those of the model itself at the
+code's drop nearest a common drop. The common drop steps down from the deepest cleared drop in
+twentieths of aux bit 0, and the shallowest whose spread lies within 0.05 mV of the least is
+taken, the rule of the converter's own trim (`trim::spread_slack`). The drops are first those of the parameter file, then those of the model itself at the
 16 bin centres with the entries found so far, twice. The fine-gain entries come from a noiseless
 ramp of 321 levels a coarse code, 0.17 LSB apart. Each code's slope of output code against input is fitted and
 set against the slope through the bin centres, where the entry has no effect.

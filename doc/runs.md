@@ -7,73 +7,80 @@ real-number model on parameters that block simulations at the same corner give.
 
 ## Converter at three corners
 
-The whole `.ci/run` on a clean clone of commit afda301 ran `convert` at each corner on the drawn
+The whole `.ci/run` on a clean clone of commit 9481a8e ran `convert` at each corner on the drawn
 side's extraction (with the other cells on their schematic netlists and estimated wire loads). Each
 corner ran the pass with the tables cleared and the probe pass in parallel beside the block
 characterisation of the model, solved the table from them, ran the final pass, which the figures
-describe, and converted the same levels with the model. The last column is the one converter run
-at a crossing (`make crossed-converter`, `signoff sim signoff/adc.toml convert --corner slow --at
-temp=85`), made on commit 2c71386 on the schematic, before the sized output stages.
+describe, and converted the same levels with the model. The logic took each comparator decision
+after the routed capture delay, and every level followed a conversion whose last coarse decision
+went the other way. The last column is the one converter run at a crossing (`make
+crossed-converter`, `signoff sim signoff/adc.toml convert --corner slow --at temp=85`), made on
+commit 2c71386 on the schematic, before the sized output stages, the capture delays and the present
+order of the levels.
 
 | figure | typ | slow | fast | ss, 1.08 V, 85 C (commit 2c71386) |
 |---|---|---|---|---|
-| `vres_spread_mv` | 0.2271 | 0.1655 | 0.2119 | 0.1205 |
-| `vres_spread_untrimmed_mv` | 25.192 | 24.938 | 25.540 | 22.121 |
-| spread predicted by the trim, mV | 0.178 | 0.171 | 0.101 | 0.115 |
-| worst per-code prediction error, mV | 0.125 | 0.129 | 0.157 | 0.012 |
-| rms misfit of the aux model over the probe pass, mV | 0.027 | 0.035 | 0.034 | 0.0016 |
-| `code_error_lsb` | 1.177 | 0.614 | 0.803 | 0.985 |
+| `vres_spread_mv` | 0.3149 | 0.2803 | 0.3083 | 0.1205 |
+| `vres_spread_untrimmed_mv` | 25.057 | 24.739 | 25.425 | 22.121 |
+| spread predicted by the trim, mV | 0.195 | 0.187 | 0.181 | 0.115 |
+| worst per-code prediction error, mV | 0.125 | 0.075 | 0.143 | 0.012 |
+| rms misfit of the aux model over the probe pass, mV | 0.029 | 0.038 | 0.031 | 0.0016 |
+| `code_error_lsb` | 1.177 | 0.774 | 0.523 | 0.985 |
 | `levels_converted` | 16 | 16 | 16 | 16 |
-| `span_vpp` | 1.9096 | 1.9239 | 1.8871 | 1.8390 |
-| `p_analog_uw` | 36.13 | 31.35 | 43.14 | 31.98 |
-| `final_residue_lsb` | 1.192 | 2.397 | 1.170 | 1.762 |
-| `model_rms_lsb` | 0.406 | 0.467 | 0.326 | |
-| aux entries, codes 0 to 7 (8 to 15 mirror them) | 102 77 54 38 24 16 7 5 | 104 78 56 38 23 16 7 5 | 112 86 62 48 33 24 15 13 | 107 89 73 51 42 27 25 22 |
-| fine-gain entries, codes 0 to 7 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 7 5 4 2 1 1 0 0 |
+| `coarse_flips` | 16 | 16 | 16 | |
+| `span_vpp` | 1.9096 | 1.9274 | 1.8931 | 1.8390 |
+| `p_analog_uw` | 36.20 | 31.23 | 42.84 | 31.98 |
+| `final_residue_lsb` | 1.161 | 2.036 | 1.083 | 1.762 |
+| `model_rms_lsb` | 0.231 | 0.399 | 0.334 | |
+| aux entries, codes 0 to 7 (8 to 15 mirror them) | 101 77 54 38 24 16 7 5 | 94 72 47 30 18 7 2 0 | 99 75 52 36 21 12 6 3 | 107 89 73 51 42 27 25 22 |
+| fine-gain entries, codes 0 to 7 | 8 6 4 3 2 1 0 0 | 7 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 7 5 4 2 1 1 0 0 |
 
 Every locked row of `convert` is met at the three corners. The residue before the final comparison
-is missed at slow (`doc/attempts/final_residue.md`). The trim's worst per-code prediction of its
-final pass is 0.125 to 0.157 mV on the drawn side, where it was within 0.025 mV on the schematic,
-and the spread stays within 0.23 mV.
+is missed at slow (`doc/attempts/final_residue.md`). At slow, code 13 takes aux entry 49 where
+code 2 takes 47. The trim's worst per-code prediction of its final pass is 0.075 to 0.143 mV on
+the drawn side, and the spread stays within 0.32 mV.
 
-The levels at the typical corner, as `make typ` prints them. The outer levels lie at
-±(900 mV + 2 LSB of the 1.8 Vpp full scale), and the others 6 to 18 LSB off their bin centres on
-the 1.951 Vpp design span and 0.3 LSB off the integer grid.
+The levels at the typical corner, as `make typ` prints them, in the order converted. The outer
+levels lie at ±(900 mV + 2 LSB of the 1.8 Vpp full scale), and the others 6 to 18 LSB off their
+bin centres on the 1.951 Vpp design span and 0.3 LSB off the integer grid.
 
 | level | input, mV | code | fractional code | coarse code | vres after apply, mV | vres at the end, mV |
 |---|---|---|---|---|---|---|
-| 0 | −903.52 | 28 | 27.432 | 0 | 837.205 | 827.314 |
-| 1 | −826.32 | 68 | 68.478 | 1 | 837.170 | 828.274 |
-| 2 | −639.60 | 168 | 168.267 | 2 | 837.219 | 826.744 |
-| 3 | −574.82 | 204 | 203.072 | 3 | 837.070 | 827.898 |
-| 4 | −403.35 | 295 | 295.159 | 4 | 837.197 | 827.374 |
-| 5 | −323.32 | 338 | 338.032 | 5 | 837.010 | 827.565 |
-| 6 | −167.09 | 422 | 421.859 | 6 | 837.130 | 827.428 |
-| 7 | −71.83 | 473 | 472.877 | 7 | 837.002 | 827.395 |
-| 8 | 72.97 | 551 | 550.681 | 8 | 836.998 | 827.395 |
-| 9 | 168.24 | 602 | 601.697 | 9 | 837.131 | 827.486 |
-| 10 | 324.47 | 686 | 685.494 | 10 | 837.009 | 827.590 |
-| 11 | 404.49 | 729 | 728.369 | 11 | 837.202 | 827.389 |
-| 12 | 575.96 | 820 | 820.406 | 12 | 837.068 | 827.912 |
-| 13 | 640.74 | 856 | 855.253 | 13 | 837.225 | 826.826 |
-| 14 | 827.46 | 956 | 955.139 | 14 | 837.174 | 828.284 |
-| 15 | 903.52 | 995 | 995.767 | 15 | 837.205 | 827.314 |
+| 0 | −903.52 | 28 | 27.359 | 0 | 837.084 | 826.269 |
+| 1 | 72.97 | 551 | 550.580 | 8 | 836.788 | 826.184 |
+| 2 | 168.24 | 602 | 601.707 | 9 | 836.942 | 826.394 |
+| 3 | −826.32 | 68 | 68.563 | 1 | 836.850 | 827.046 |
+| 4 | −639.60 | 168 | 168.216 | 2 | 836.954 | 825.573 |
+| 5 | 324.47 | 686 | 685.399 | 10 | 836.769 | 826.424 |
+| 6 | 404.49 | 729 | 728.398 | 11 | 836.963 | 826.247 |
+| 7 | −574.82 | 204 | 203.203 | 3 | 836.810 | 826.736 |
+| 8 | −403.35 | 295 | 295.234 | 4 | 836.985 | 826.268 |
+| 9 | 575.96 | 820 | 820.340 | 12 | 836.818 | 826.757 |
+| 10 | 640.74 | 856 | 855.315 | 13 | 836.954 | 825.649 |
+| 11 | −323.32 | 338 | 338.189 | 5 | 836.791 | 826.417 |
+| 12 | −167.09 | 422 | 421.869 | 6 | 836.915 | 826.312 |
+| 13 | 827.46 | 956 | 955.117 | 14 | 836.852 | 827.049 |
+| 14 | 903.52 | 995 | 995.791 | 15 | 837.084 | 826.272 |
+| 15 | −71.83 | 473 | 473.049 | 7 | 836.780 | 826.177 |
 
 ## Run times
 
-`.ci/run` on a clean clone of commit afda301, with an empty HOME and nothing beside the clone, on
-8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (16 of 22 spec items passed, the six failed items
-all in `signoff/pending`, faults 2 of 3 caught, the third listed there because the row it fails
-already misses at fast) and `signoff/cdac_side.toml` SIGNOFF PASS. `time` gave 31 min 30 s of wall
-time and 204 min 40 s user plus 1 min 11 s system, 205.9 CPU-minutes. The wall time is within the
-35 minutes set for this work, the CPU time is over its 190 CPU-minutes. The specification check
-took 1,465 s and the faults 368 s. The converter now simulates the drawn side's extraction, whose
-parallel unit capacitors the passes also merge (commit 9c98b1b), and `step_cost` is new. On the
-same machine with other runs beside it, `convert` on the drawn side took 51 min 47 s, 48 min 42 s
-and 46 min 18 s of CPU at typ, slow and fast (commit b7af739, three passes and the
-characterisation, the model on the levels failing), `startup` 3 min 50 s at typ and `step_cost`
-1 min 23 s to 2 min 39 s a corner (commit 2cbfca6), and `signoff run signoff/cdac_side.toml`
-1 min 48 s.
+`.ci/run` on a clean clone of commit 9481a8e, with an empty HOME and nothing beside the clone, on
+8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (18 of 23 spec items passed, the five failed
+items all in `signoff/pending`, faults 2 of 3 caught, the third listed there because the row it
+fails already misses at fast) and `signoff/cdac_side.toml` SIGNOFF PASS. `time` gave 39 min 25 s
+of wall time and 246 min 16 s user plus 1 min 28 s system, 247.7 CPU-minutes, over both the 35
+minutes and the 190 CPU-minutes set for this work. The specification check took 1,720 s and the
+faults 581 s, against 1,465 s and 368 s in the run of commit afda301 (31 min 30 s, 205.9
+CPU-minutes), which had the ascending levels, no capture delays, the coarse quantizer's four range
+plates a side and the model's trim of the least spread. No bench's share was measured on its own
+for this run. On the same machine with other runs beside it, `convert` on the drawn side took
+51 min 47 s, 48 min 42 s and 46 min 18 s of CPU at typ, slow and fast (commit b7af739, three
+passes and the characterisation, the model on the levels failing), `startup` 3 min 50 s at typ and
+`step_cost` 1 min 23 s to 2 min 39 s a corner (commit 2cbfca6), and `signoff run
+signoff/cdac_side.toml` 1 min 48 s. An earlier run of commit 46375a0, with other runs beside it on the machine for part
+of the time, took 35 min 30 s and 223.2 CPU-minutes, and ended SIGNOFF FAIL on the model's agreement
+at slow (0.529 LSB) before the model's trim was changed.
 
 The run of commit 7bafa9c, on the schematic, took 30 min 50 s and 196.8 CPU-minutes. Four changes
 brought the whole run from the 270.6 CPU-minutes and 50 min 21 s of commit e7898d2
@@ -776,7 +783,8 @@ a file and not from the netlist.
 
 ## Controller through the stock flow
 
-`signoff sim signoff/adc.toml flow --corner typ` on commit 46b8dfe (the same as `make flow`) takes
+`make port-delays` on commit 46375a0 (the same run as `make flow` and `signoff sim
+signoff/adc.toml flow --corner typ`, which then check the table instead of writing it) takes
 `rtl/sar_ctrl.sv` through the stock sg13g2_stdcell flow to detailed routing, with timing repair at
 the flow's slow and fast Liberty corners at once. The bench then extracts the routed block with
 the flow's RCX rules and times it in one OpenROAD session per Liberty corner, each with
@@ -785,26 +793,23 @@ is used because a session with both corners mixes the latencies of the generated
 power comes from the typical Liberty with the activity of a gate-level simulation of the routed
 netlist in Icarus: ten conversions at 200 MHz, after both tables were written, with comparator
 decisions from fixed seeds. The routed netlist gave the same ten codes as the RTL. Each session
-also reports the routed port delays, and the bench checks them against `flow/port_delays.txt`.
+also reports the routed port and capture delays.
 
 | figure | value | row |
 |---|---|---|
-| `setup_slack_ns`, worst of the two corners | −0.3189 | missed |
-| setup slack, slow Liberty (1.08 V, 125 C) | −0.3189 ns | |
-| setup slack, fast Liberty (1.32 V, −40 C) | 0.1691 ns | |
-| `hold_slack_ns`, worst of the two corners | 0.0859 | met |
-| hold slack, slow and fast | 0.0859 ns, 0.1045 ns | |
+| `setup_slack_ns`, worst of the two corners | 0.0389 | met |
+| setup slack, slow Liberty (1.08 V, 125 C) | 0.0389 ns | |
+| setup slack, fast Liberty (1.32 V, −40 C) | 0.7681 ns | |
+| `hold_slack_ns`, worst of the two corners | 0.0973 | met |
+| hold slack, slow and fast | 0.0973 ns, 0.1292 ns | |
 | `route_violations` after detailed routing | 0 | met |
-| `logic_power_uw`, typical Liberty (1.2 V, 25 C), 200 MHz | 11,220 | stretch |
-| clock tree power | 4,863 µW | |
-| the 416 table registers on their own | 4,887 µW | |
+| `logic_power_uw`, typical Liberty (1.2 V, 25 C), 200 MHz | 11,362 | stretch |
+| clock tree power | 4,994 µW | |
+| the 416 table registers on their own | 4,886 µW | |
 
-The block has 509 registers in a core of 124,700 µm² at 40 % utilization. Detailed routing ended
-with 0 violations after four passes (596, 105, 72, 0). The run took 6 min 6 s, 9 min 25 s user
-and 24 s system, 9.8 CPU-minutes, of which detailed routing took 6.9 and global routing with its
-repair 1.05. `make port-delays` on commit 1f4a4e9, the same design, gave the same figures to the
-last digit and took 10.3 CPU-minutes. The flow's settings are those of commit 87c2e9b, whose run
-took 12.5 CPU-minutes with 9.3 in detailed routing, from 618 violations in its first pass.
+The block has 509 registers at 45 % utilization after timing repair. Detailed routing ended with
+0 violations after four passes (637, 127, 96, 0). The run took 7 min 12 s, 11 min 17 s user and
+24 s system, 11.7 CPU-minutes.
 
 The constraints as `flow/sar_ctrl.sdc` sets them:
 
@@ -813,9 +818,10 @@ The constraints as `flow/sar_ctrl.sdc` sets them:
 | `clk` | 200 MHz |
 | `clk_cmp`, `cclk` | generated clocks on the ports, the inverted clock, traced through the gate only |
 | `cmp_p`, `cmp_n` | at most 1.31 ns, at least 0 ns after `clk_cmp` at its port |
-| `ccmp_p`, `ccmp_n` | at most 2.03 ns, at least 0 ns after `cclk` at its port |
+| `ccmp_p`, `ccmp_n` | at most 1.29 ns, at least 0 ns after `cclk` at its port |
 | `code`, `gain_active`, `fine_bits[7:1]` to `dout` | two cycles for setup, hold at the launching edge |
 | `seg_p`, `seg_n`, `fine_p`, `fine_n`, `aux`, `csw`, `track`, `rechg`, `range_hiz` | at most 1.5 ns from the clock edge at `clk` |
+| `hiz_rise` to `range_hiz` falling, `hiz_fall` to `range_hiz` | false paths, masked in the range release's gate |
 | `cfg_we`, `cfg_addr`, `cfg_data`, `rst_n` | 0.2 to 1.0 ns after `clk` |
 | `dout`, `valid` | 0 to 1.0 ns before the next `clk` |
 | every input, every output | driven by sg13g2_buf_4, loaded with 20 fF |
@@ -823,70 +829,79 @@ The constraints as `flow/sar_ctrl.sdc` sets them:
 The comparator inputs take each comparator's decision time at the slow corner. The main
 comparator's is `comparator_delay_s` of the characterisation (1.305 ns for 0.15 mV, CI run of
 commit e7898d2). The coarse comparator's comes from its block bench (`make blocks CORNER=slow
-BLOCKS=coarse_quantizer`, commit 6e0f5cb), 10 mV either side of each of its 15 thresholds:
+BLOCKS=coarse_quantizer` on the circuit of commit da58793), which finds each of its 15 thresholds
+from two runs 10 mV either side of the main DAC's threshold on the 1.951 Vpp design span, and
+times the decision in two more runs 10 mV either side of the threshold found, with the range step
+on the strobe's edge as the routed block sends them:
 
-| figure at the slow corner | value |
-|---|---|
-| latch split to half the supply after the clock edge, worst (`decision_time_ns_worst`) | 1.645 ns |
-| output difference crossing zero after the middle of the clock edge, worst (`output_time_ns_worst`) | 2.022 ns |
-| threshold error, worst | −1.18 LSB |
-| wrong decisions | 0 |
+| figure | slow | typ | fast |
+|---|---|---|---|
+| latch split to half the supply after the clock edge, worst (`decision_time_ns_worst`) | 1.082 ns | 0.469 ns | 0.383 ns |
+| output difference crossing zero after the middle of the clock edge, worst (`output_time_ns_worst`) | 1.288 ns | 0.503 ns | 0.313 ns |
+| threshold against the 1.951 Vpp design span, worst | −9.60 LSB | 8.98 LSB | −8.18 LSB |
+| wrong decisions | 0 | 0 | 0 |
 
 The output time is counted as `comparator_delay_s` is. It exists only where the outputs change;
-where they hold the previous decision, nothing reaches the logic. Where both are known, the output
-follows the latch by 0.42 ns. The run took 5 min 22 s of CPU (user plus system).
+where they hold the previous decision, nothing reaches the logic. The worst decisions are the last
+ones at the outer thresholds, where the raised plates lift the PMOS pair's common mode to 0.39 V.
+The bench's reference thresholds come from the 1.951 Vpp design span at a `vres` of 0.895 V, not
+from the drawn side. `make budget` compares the coarse thresholds with the main DAC's at `vres`
+after apply instead (Budget, below).
 
 Because the comparators' output latches hold each decision until the next one, the earliest change
 is taken at the strobe itself. The output arithmetic is loaded into `dout` at the end of cycle 18
 from `code` (set in cycle 7), `gain_active` (cycle 3) and `fine_bits[7:1]` (cycles 10 to 16), which
-have two cycles, while `fine_bits[0]` (cycle 17) keeps one. The logic bench checks this at every
-output (below).
+have two cycles. The code is prepared for both values of `fine_bits[0]` (cycle 17), which then
+selects one in the cycle that it keeps. The logic bench checks this at every output (below).
 
 Slack of each group of paths in an OpenROAD session on the routed block and extraction of the run
 above, one session a Liberty corner with `flow/sar_ctrl.sdc`:
 
 | paths | setup, slow | setup, fast | hold, slow | hold, fast |
 |---|---|---|---|---|
-| `ccmp_p`, `ccmp_n` to the coarse registers | −0.32 ns | 0.17 ns | 2.62 ns | 2.52 ns |
-| `cmp_p`, `cmp_n` to the fine registers | 0.29 ns | 0.84 ns | 2.71 ns | 2.57 ns |
-| registers to the DAC and sampling controls | −0.03 ns | 0.84 ns | | |
-| output arithmetic to `dout` | 3.56 ns | 3.85 ns | 0.09 ns | 0.10 ns |
-| register to register | 0.35 ns | 2.27 ns | 0.42 ns | 0.17 ns |
+| `ccmp_p`, `ccmp_n` to the coarse registers | 0.441 ns | 0.926 ns | 2.466 ns | 2.459 ns |
+| `cmp_p`, `cmp_n` to the fine registers | 0.107 ns | 0.768 ns | 2.842 ns | 2.618 ns |
+| registers to the DAC and sampling controls | 0.039 ns | 0.865 ns | | |
+| registers to `dout` | 1.561 ns | 3.984 ns | 0.469 ns | 0.195 ns |
+| register to register | 1.290 ns | 2.600 ns | 0.413 ns | 0.164 ns |
 
-On the worst path at the slow Liberty, `cclk` leaves its port 0.346 ns after the falling clock
-edge and the coarse register receives the clock 0.667 ns after the rising edge. After the 2.03 ns
-of the comparator, the port buffer, the decision gate, one buffer and the selection take 0.93 ns,
-and the register's setup 0.18 ns. `doc/attempts/setup_slack.md` has the three attempts at the row:
-−0.903 ns on commit 87c2e9b with a 1.5 ns stand-in for both comparators and one cycle for the
-output arithmetic, −0.700 ns on commit d5e9950 with the characterised decision times, the
-multicycle exception and the prepared selections, and −0.319 ns on the present block.
+On the coarse path at the slow Liberty, `cclk` leaves its port 0.381 ns after the falling clock
+edge and the coarse register receives the clock 0.834 ns after the rising edge. After the 1.29 ns
+of the comparator, the port buffer, the decision gate, one buffer and the selection take 0.82 ns,
+and the register's setup 0.19 ns. `doc/attempts/setup_slack.md` has the four attempts at the row.
 
 ### Port delays into the converter
 
-`make port-delays` (commit 1f4a4e9) wrote `flow/port_delays.txt` from the routed block. For each
-group of outputs into the analog blocks it gives the latest rise and fall at any bit of the group
-after the clock edge at `clk` that launched it, without derate, in ns. `cclk` and `clk_cmp` rise
-after the falling clock edge and fall after the rising edge.
+`make port-delays` (commit 46375a0) wrote `flow/port_delays.txt` from the routed block, without
+derate, in ns. For each group of outputs into the analog blocks it gives the latest rise and fall
+at any bit of the group after the clock edge at `clk` that launched it. `cclk` and `clk_cmp` rise
+after the falling clock edge and fall after the rising edge, and `range_hiz` falls through its gate
+after the falling edge and rises from its register after the rising edge. For each comparator's
+pair of inputs it gives the capture delay: the path from the port through the decision gate and
+selection to the register's setup, less the latency of that register's clock, for a rising and a
+falling input. A decision must reach the port by that time after the rising clock edge.
 
 | group | typ rise | typ fall | slow rise | slow fall | fast rise | fast fall |
 |---|---|---|---|---|---|---|
-| `seg_p`, `seg_n` | 0.863 | 0.828 | 1.349 | 1.300 | 0.583 | 0.564 |
-| `fine_p`, `fine_n` | 0.833 | 0.805 | 1.301 | 1.259 | 0.566 | 0.551 |
-| `aux` | 0.860 | 0.824 | 1.344 | 1.295 | 0.580 | 0.561 |
-| `csw` | 0.836 | 0.806 | 1.308 | 1.264 | 0.566 | 0.550 |
-| `track` | 0.924 | 0.924 | 1.453 | 1.442 | 0.628 | 0.624 |
-| `rechg` | 0.924 | 0.924 | 1.453 | 1.442 | 0.628 | 0.624 |
-| `range_hiz` | 0.918 | 0.932 | 1.439 | 1.453 | 0.622 | 0.629 |
-| `clk_cmp` | 0.333 | 0.254 | 0.522 | 0.398 | 0.217 | 0.168 |
-| `cclk` | 0.206 | 0.183 | 0.330 | 0.288 | 0.134 | 0.120 |
+| `seg_p`, `seg_n` | 0.877 | 0.847 | 1.371 | 1.327 | 0.594 | 0.578 |
+| `fine_p`, `fine_n` | 0.870 | 0.842 | 1.359 | 1.317 | 0.590 | 0.575 |
+| `aux` | 0.875 | 0.847 | 1.368 | 1.324 | 0.593 | 0.578 |
+| `csw` | 0.892 | 0.860 | 1.391 | 1.346 | 0.605 | 0.587 |
+| `track` | 0.488 | 0.475 | 0.776 | 0.752 | 0.320 | 0.309 |
+| `rechg` | 0.484 | 0.472 | 0.771 | 0.748 | 0.317 | 0.307 |
+| `range_hiz` | 0.541 | 0.312 | 0.864 | 0.494 | 0.355 | 0.202 |
+| `clk_cmp` | 0.412 | 0.320 | 0.651 | 0.500 | 0.271 | 0.212 |
+| `cclk` | 0.227 | 0.211 | 0.363 | 0.333 | 0.146 | 0.137 |
+| `cmp_p`, `cmp_n` (capture) | 0.181 | 0.141 | 0.306 | 0.240 | 0.097 | 0.068 |
+| `ccmp_p`, `ccmp_n` (capture) | 0.177 | 0.110 | 0.296 | 0.187 | 0.091 | 0.047 |
 
 `tools/converter_deck.tcl` puts a d_buffer with the group's rise and fall delays at the corner of
 the run (typ, slow or fast Liberty for the `typ`, `slow` and `fast` corners) between each output of
 the co-simulated logic and its bridge into the blocks, less the 10 ps of the co-simulation's own
-delay. The logic itself still samples the comparators on the ideal clock edge, while the routed
-registers receive the clock 0.4 to 0.9 ns later, so the deck gives the comparators less of their
-half cycle than the routed block does. `benches/startup.sp` includes the bench without the deck
-writer and has no port delays.
+delay. The co-simulated logic takes each comparator decision on the ideal clock edge after a
+d_buffer of the capture delay less the bridge's 10 ps, so a decision that reaches its port too late
+for the routed registers is too late for the deck as well. `benches/startup.sp` includes the bench without the deck writer and has
+neither.
 
 A deck written by `deck::write` at typ with four conversions and the tables cleared (by hand on
 commit 46b8dfe, one ngspice run of 2 min 50 s) converted the two warm-up levels to 473 and the
@@ -894,26 +909,29 @@ first two levels to 24 and 80. After the fall of `track` at the sample edge, `cc
 later, `seg_p[0]` 19.939 ns later and `clk_cmp` 31.909 ns later, which are 2.5, 20 and 32.5 ns plus
 each group's typical rise less the typical fall of `track`.
 
-The whole `convert` bench with the delays, at each corner (`signoff sim signoff/adc.toml convert
---corner CORNER --out build/sim_CORNER` on commit 221dbce, the three corners at once on 8 cores),
-against the clean-clone CI run of commit e7898d2 without them:
+The bench with the capture delays and the levels in turn-over order, at slow (`signoff sim
+signoff/adc.toml convert --corner slow`), on the circuit before the range release and the larger
+coarse range plates (commit e7ab15c) and after them (commit da58793, with the port delays of that
+commit's own routed block, whose `clk_cmp` left 0.31 ns earlier than the table above gives):
 
-| figure | typ | slow | fast | without the delays (typ, slow, fast) |
-|---|---|---|---|---|
-| `vres_spread_mv` | 0.1474 | 0.1249 | 0.0809 | 0.171, 0.133, 0.097 |
-| `code_error_lsb` | 0.985 | 1.501 | 0.505 | 1.23, 0.90, 0.51 |
-| `levels_converted` | 16 | 16 | 16 | 16, 16, 16 |
-| `span_vpp` | 1.8390 | 1.8352 | 1.8223 | 1.844, 1.848, 1.822 |
-| `p_analog_uw` | 35.36 | 31.24 | 43.17 | 35.2, 30.4, 43.1 |
-| `model_rms_lsb` | 0.505 | 0.829 | 0.437 | 0.605, 0.459, 0.437 |
-| `final_residue_lsb` | 1.931 | 1.903 | 1.254 | 3.16, 1.72, 1.31 |
-| CPU-minutes (user plus system) | 37.7 | 39.0 | 38.1 | |
+| figure | commit e7ab15c | commit da58793 |
+|---|---|---|
+| coarse codes taken by the 16 levels in the trim's passes | 10 right, 6 wrong in both passes | 16 right |
+| `coarse_flips` | not measured, the trim stopped | 16 |
+| `code_error_lsb` | not measured | 0.754 |
+| `levels_converted` | not measured | 16 |
+| `vres_spread_mv` | not measured | 0.1868 |
+| `span_vpp` | not measured | 1.9236 |
+| `model_rms_lsb` | not measured | 0.450 |
+| `final_residue_lsb` | not measured | 5.652 |
 
-The code error at slow misses its 1.5 LSB by 0.001 LSB (`doc/attempts/code_error.md`). The
-earlier runs with the delays (commit c94d53a at typ and fast, commit a19bfe0 at slow) read the top
-plates at fixed times after the fall of `track`, which put both readings after their strobes
-(design notes, "Top-plate readings after the strobe"). Their residues are not comparable with
-these, and the run at fast stopped on them.
+On commit e7ab15c the levels of codes 8, 9, 1, 13 and 5 took codes 7, 8, 0, 12 and 4, each right
+after a conversion whose last coarse decision went the other way, and the level of code 2 took
+code 3; the level of code 8 (73 mV) came out as 547 with the fine search saturated. The final
+residue of commit da58793 comes from level 13 (827 mV), where the step of fine 2 was still settling
+at the strobe of the next decision (1.5 mV/ns), so the reading before the last step was 0.6 mV short
+and the last step's own size came out at 0.165 mV instead of about 0.75 mV. The main strobe now
+leaves later (commit 46375a0, design notes).
 
 ### Logic after the change
 

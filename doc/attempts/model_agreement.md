@@ -190,3 +190,26 @@ clock on the drawn side, and both levels taken from the characterised drops of t
 instead of fixed offsets from vref. The transistors' own decision errors remain as in the
 analysis above: at typ their codes of levels 3 and 13 lie 0.93 and 0.75 LSB from their own
 fractional codes.
+
+## Attempt 5
+
+The coarse quantizer's two more range plates a side (commit da58793) make its DAC draw 0.2 to
+0.3 mV more from the reservoir before apply. On the parameters of the clean-clone CI run of commit
+46375a0, the model's trim, which took the common drop of the least spread, then chose aux entries
+122 99 77 58 44 35 28 25 at typ and slow, about 10 mV deeper than the converter's trim (101 77 54
+38 24 16 7 5 at typ), and the figure came out at 0.480, 0.529 and 0.340 LSB (typ, slow, fast).
+The model's trim now steps its common drop down from the deepest cleared drop in twentieths of
+aux bit 0 and takes the shallowest within `trim::spread_slack` of the least spread, as the
+converter's trim does (attempt 2's rule).
+
+| corner | `model_rms_lsb` | model's aux entries, codes 0 to 7 | converter's |
+|---|---|---|---|
+| typ | 0.231 | 102 77 54 38 24 16 7 5 | 101 77 54 38 24 16 7 5 |
+| slow | 0.399 | 97 71 49 30 18 7 2 0 | 94 72 47 30 18 7 2 0 |
+| fast | 0.334 | 93 72 46 29 17 8 2 0 | 99 75 52 36 21 12 6 3 |
+
+Runs: the model's own trim and the 16 levels (`model::trim_aux_model`, `model::trim_gain` and
+`model::convert`, as `model/convert_levels.tcl` runs them) on commit 9481a8e with each corner's
+parameters of that CI run, against its transistors' codes. The row is met at the three corners.
+The model bench on the same parameters gives 57.61, 57.66 and 55.96 dB of SNDR and 72.24, 71.33
+and 66.48 dB of SFDR, where attempt 2's rule had cost SFDR at slow on the parameters of 97e72ec.

@@ -96,3 +96,35 @@ Liberty. Closing it needs a faster coarse comparator output (its output stage al
 after the latch splits) or a coarse decision time with more of the cycle, which the frame does not
 give. The controls' 0.026 ns comes
 from a clock tree 0.86 ns deep at the slow Liberty, an x1 inverter and the port buffer.
+
+## Attempt 4
+
+The coarse decision comes sooner, the sampling register leaves ahead of the clock tree, and the
+last fine decision only selects the output code.
+
+- `range_hiz` falls through a gate on the clock pin's net (`range_release`) with the first coarse
+  strobe, and two more range plates a side hold the coarse comparator's common mode at 0.22 to
+  0.39 V. Its block bench, with the timing probes 10 mV either side of the quantizer's own
+  thresholds, gives 1.29 ns at the slow corner, where the same probes gave 2.32 ns at the outer
+  threshold of the earlier circuit, so the SDC takes 1.29 ns for the coarse decisions.
+- The register behind `track`, `rechg` and `range_hiz` takes the clock from the pin, and
+  `flow/post_cts.tcl` moves it, its inverter and port buffers, the coarse strobe's gate and the
+  range release beside the clock pin, whose group of ports holds `track`, `rechg` and `range_hiz`
+  too.
+- The output code is prepared for both values of `fine_bits[0]`, which then selects one. A routed
+  block with the first two changes alone missed by 0.072 ns from `fine_bits[0]` to `dout`.
+
+| path | slack at the slow Liberty | at the fast Liberty |
+|---|---|---|
+| worst (`csw[0]` at its 1.5 ns) | 0.039 ns | |
+| worst, fast Liberty | | 0.768 ns |
+| coarse decisions (`ccmp_p` to `coarse_bits[0]`) | 0.441 ns | 0.926 ns |
+| main decisions (`cmp_p` to `fine_p[3]`) | 0.107 ns | 0.768 ns |
+| registers to the DAC and sampling controls | 0.039 ns | 0.865 ns |
+| hold, worst | 0.097 ns | 0.129 ns |
+
+Run: `make port-delays` on commit 46375a0, whose reports give the worst setup and hold slack at
+each corner, and one OpenROAD session a corner on its routed block and extraction with
+`flow/sar_ctrl.sdc` for the other rows. The row is met. With the main strobe's gate moved beside
+the clock pin as well (commit da58793) the worst slack was 0.093 ns, but `clk_cmp` left 0.31 ns
+earlier and took that time from the fine steps' settling.

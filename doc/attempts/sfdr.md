@@ -14,3 +14,21 @@ drivers' charge from the reservoir at every raise, as characterised on the extra
 | fast | 66.90 | 71.67 |
 
 The row is missed at fast. With half of the charge the same parameters gave 72.76 dB.
+
+## Attempt 2
+
+The coarse quantizer's larger range plates (commit da58793) moved the model's own aux trim, which
+took the common drop of the least spread, to entries about 10 mV deeper than the converter's trim,
+and the model bench on the parameters of the clean-clone CI run of commit 46375a0 gave 55.63,
+57.70 and 55.42 dB of SNDR and 65.10, 72.74 and 66.31 dB of SFDR (typ, slow, fast). The model's
+trim now takes the shallowest common drop within `trim::spread_slack` of the least spread, as the
+converter's trim does (`doc/attempts/model_agreement.md`, attempt 5).
+
+| corner | SNDR, dB | SFDR, dB |
+|---|---|---|
+| typ | 57.61 | 72.24 |
+| slow | 57.66 | 71.33 |
+| fast | 55.96 | 66.48 |
+
+Runs: `benches/model.tcl` with `MODEL_PARAMS` on those parameters, commit 9481a8e. The row is
+still missed at fast, by the fine drivers' charge of attempt 1.
