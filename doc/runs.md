@@ -900,8 +900,8 @@ the run (typ, slow or fast Liberty for the `typ`, `slow` and `fast` corners) bet
 the co-simulated logic and its bridge into the blocks, less the 10 ps of the co-simulation's own
 delay. The co-simulated logic takes each comparator decision on the ideal clock edge after a
 d_buffer of the capture delay less the bridge's 10 ps, so a decision that reaches its port too late
-for the routed registers is too late for the deck as well. `benches/startup.sp` includes the bench without the deck writer and has
-neither.
+for the routed registers is too late for the deck as well. `benches/startup.sp` includes the bench
+without the deck writer and has neither.
 
 A deck written by `deck::write` at typ with four conversions and the tables cleared (by hand on
 commit 46b8dfe, one ngspice run of 2 min 50 s) converted the two warm-up levels to 473 and the
@@ -929,8 +929,8 @@ On commit e7ab15c the levels of codes 8, 9, 1, 13 and 5 took codes 7, 8, 0, 12 a
 after a conversion whose last coarse decision went the other way, and the level of code 2 took
 code 3; the level of code 8 (73 mV) came out as 547 with the fine search saturated. The final
 residue of commit da58793 comes from level 13 (827 mV), where the step of fine 2 was still settling
-at the strobe of the next decision (1.5 mV/ns), so the reading before the last step was 0.6 mV short
-and the last step's own size came out at 0.165 mV instead of about 0.75 mV. The main strobe now
+at the strobe of the next decision (1.5 mV/ns), so the reading before the last step came out short
+and the last step's own size at 0.165 mV instead of about 0.75 mV. The main strobe now
 leaves later (commit 46375a0, design notes).
 
 ### Logic after the change
