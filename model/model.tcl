@@ -119,41 +119,19 @@ proc model::convert {binary dir name params_path levels entries gains vcm option
     return $records
 }
 
-# aux entry of each coarse code that brings its drop nearest one common drop. The common drop
-# steps down from the deepest cleared drop in twentieths of aux bit 0, and the shallowest whose
-# spread lies within trim::spread_slack of the least is taken, as the converter's trim takes it.
+# aux entry of each coarse code that brings its drop nearest one common drop, chosen as the
+# converter's trim chooses it (trim::common_target) from the cleared drops and aux bit 0
 proc model::trim_aux {params} {
-    set cleared {}
-    for {set c 0} {$c < 16} {incr c} { lappend cleared [dict get $params drop_cleared_v_$c] }
     set aux_drops {}
     for {set e 0} {$e < 128} {incr e} { lappend aux_drops [aux_drop $params $e] }
-    set deepest [tcl::mathfunc::max {*}$cleared]
-    set step [lindex $aux_drops 1]
-    set candidates {}
-    for {set k 0} {$k <= 200} {incr k} {
-        set target [expr {$deepest + $k * $step / 20.0}]
-        set entries {}
-        set drops {}
-        foreach drop $cleared {
-            set chosen 0
-            set error Inf
-            set e 0
-            foreach aux $aux_drops {
-                if {abs($drop + $aux - $target) < $error} {
-                    set error [expr {abs($drop + $aux - $target)}]
-                    set chosen $e
-                }
-                incr e
-            }
-            lappend entries $chosen
-            lappend drops [expr {$drop + [lindex $aux_drops $chosen]}]
-        }
-        lappend candidates [list $entries [expr {[tcl::mathfunc::max {*}$drops] - [tcl::mathfunc::min {*}$drops]}]]
+    set cleared {}
+    set tables {}
+    for {set c 0} {$c < 16} {incr c} {
+        set drop [dict get $params drop_cleared_v_$c]
+        lappend cleared $drop
+        lappend tables [lmap aux $aux_drops { expr {$drop + $aux} }]
     }
-    set least [tcl::mathfunc::min {*}[lmap candidate $candidates { lindex $candidate 1 }]]
-    foreach candidate $candidates {
-        if {[lindex $candidate 1] <= $least + $trim::spread_slack} { return [lindex $candidate 0] }
-    }
+    return [lindex [trim::common_target $tables [tcl::mathfunc::max {*}$cleared] [lindex $aux_drops 1]] 0]
 }
 
 # aux entries on the model's own drops: the drops of the parameter file are corrected by

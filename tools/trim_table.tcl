@@ -183,7 +183,6 @@ proc trim::fit_aux {cleared probed v0 entries} {
 # Returns the entries, the predicted drop of each code and the predicted spread.
 proc trim::choose {cleared kappa v0 costs} {
     variable aux_max
-    variable spread_slack
     if {[dict size $cleared] != 16 || [dict size $v0] != 16} { error "the table needs all 16 coarse codes" }
     set tables {}
     for {set c 0} {$c < 16} {incr c} {
@@ -191,8 +190,16 @@ proc trim::choose {cleared kappa v0 costs} {
         for {set e 0} {$e <= $aux_max} {incr e} { lappend table [predict [dict get $cleared $c] $kappa $c [dict get $v0 $c] $costs $e] }
         lappend tables $table
     }
-    set top [tcl::mathfunc::max {*}[dict values $cleared]]
-    set step [lindex $costs 0]
+    set best [common_target $tables [tcl::mathfunc::max {*}[dict values $cleared]] [lindex $costs 0]]
+    if {[tcl::mathfunc::max {*}[lindex $best 0]] >= $aux_max} { error "aux range exhausted: [lindex $best 0]" }
+    return $best
+}
+
+# each code's entry nearest one common target, from a table a code of its drop by entry. The
+# target steps down from top in twentieths of step, and the shallowest whose spread lies within
+# spread_slack of the least is taken. Returns the entries, the drop of each code and the spread.
+proc trim::common_target {tables top step} {
+    variable spread_slack
     set candidates {}
     for {set k 0} {$k <= 200} {incr k} {
         set target [expr {$top + $k * $step / 20.0}]
@@ -213,10 +220,8 @@ proc trim::choose {cleared kappa v0 costs} {
     }
     set least [tcl::mathfunc::min {*}[lmap candidate $candidates { lindex $candidate 2 }]]
     foreach candidate $candidates {
-        if {[lindex $candidate 2] <= $least + $spread_slack} { set best $candidate; break }
+        if {[lindex $candidate 2] <= $least + $spread_slack} { return $candidate }
     }
-    if {[tcl::mathfunc::max {*}[lindex $best 0]] >= $aux_max} { error "aux range exhausted: [lindex $best 0]" }
-    return $best
 }
 
 # drops and sampled reservoir for all 16 codes: a code that no level reached (a coarse decision
