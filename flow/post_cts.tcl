@@ -31,9 +31,11 @@ set clock_pin_net [[$block findBTerm clk] getNet]
 # each strobe gate and the range release take the clock from the pin ahead of the tree, so that
 # the strobes and the range step leave before the registers' clock arrives and the comparators
 # keep more of their half cycle.
+set strobe_gates {}
 foreach port {cclk clk_cmp range_hiz} {
     set buffer [driver_of [[$block findBTerm $port] getNet]]
     set gate [driver_of [[$buffer findITerm A] getNet]]
+    dict set strobe_gates $port $gate
     replace_cell [$buffer getName] sg13g2_buf_8
     replace_cell [$gate getName] [regsub {_[0-9]+$} [[$gate getMaster] getName] _2]
     set clock_inputs 0
@@ -50,11 +52,14 @@ foreach port {cclk clk_cmp range_hiz} {
     if {$clock_inputs != 1} { error "the $port gate [$gate getName] has $clock_inputs clock inputs" }
 }
 
-# the register behind a port, through the buffers and inverters between them
-proc register_behind {net} {
+# the cells from a port's driver back to the register behind it, through the buffers and
+# inverters between them
+proc chain_behind {net} {
+    set cells {}
     while 1 {
         set cell [driver_of $net]
-        if {[$cell findITerm CLK] ne "NULL"} { return $cell }
+        lappend cells $cell
+        if {[$cell findITerm CLK] ne "NULL"} { return $cells }
         set inputs [lmap iterm [$cell getITerms] { if {[$iterm isInputSignal]} { set iterm } else continue }]
         if {[llength $inputs] != 1} { error "[$cell getName] behind [$net getName] is neither a register nor a buffer" }
         set net [[lindex $inputs 0] getNet]
@@ -64,7 +69,7 @@ proc register_behind {net} {
 # the sampling register takes the clock from the pin as well, because the sample edge has 1.5 ns
 # from the clock pin to its ports and the tree alone takes 0.86 ns at the slow corner
 foreach port {track rechg} {
-    set clock_input [[register_behind [[$block findBTerm $port] getNet]] findITerm CLK]
+    set clock_input [[lindex [chain_behind [[$block findBTerm $port] getNet]] end] findITerm CLK]
     set net [$clock_input getNet]
     if {$net ne $clock_pin_net} {
         $clock_input disconnect
@@ -81,17 +86,10 @@ set core [$block getCoreArea]
 set pin_box [[lindex [[$block findBTerm clk] getBPins] 0] getBBox]
 set pin_y [expr {([$pin_box yMin] + [$pin_box yMax]) / 2}]
 set moved {}
-foreach port {cclk range_hiz} {
-    set buffer [driver_of [[$block findBTerm $port] getNet]]
-    lappend moved [driver_of [[$buffer findITerm A] getNet]]
-}
+foreach port {cclk range_hiz} { lappend moved [dict get $strobe_gates $port] }
 foreach port {track rechg} {
-    set net [[$block findBTerm $port] getNet]
-    while 1 {
-        set cell [driver_of $net]
+    foreach cell [chain_behind [[$block findBTerm $port] getNet]] {
         if {$cell ni $moved} { lappend moved $cell }
-        if {[$cell findITerm CLK] ne "NULL"} break
-        set net [[lindex [lmap iterm [$cell getITerms] { if {[$iterm isInputSignal]} { set iterm } else continue }] 0] getNet]
     }
 }
 if {[llength $moved] < 5} { error "only [llength $moved] cells found behind the coarse strobe, the range release and the sampling ports" }

@@ -50,7 +50,7 @@ set libraries [dict create \
     slow sg13g2_stdcell_slow_1p08V_125C.lib \
     fast sg13g2_stdcell_fast_1p32V_m40C.lib \
     typ sg13g2_stdcell_typ_1p20V_25C.lib]
-set delay_groups [list {*}[dict keys $flow::port_groups] {*}[dict keys $flow::capture_groups]]
+set delay_groups [flow::table_groups]
 set delay_names {}
 foreach group $delay_groups {
     lappend delay_names port_delay_${group}_rise_ns port_delay_${group}_fall_ns

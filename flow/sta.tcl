@@ -2,6 +2,13 @@
 source [file join [file dirname [info script]] report.tcl]
 set sta $::env(STA_DIR)
 
+# worst setup slack of the paths that the options select; what selects none is an error
+proc worst_path_slack {what args} {
+    set paths [find_timing_paths {*}$args -path_delay max -group_path_count 1]
+    if {[llength $paths] != 1} { error "no timed path $what" }
+    return [get_property [lindex $paths 0] slack]
+}
+
 # latest rise and fall of each output group after its clock edge, without derate. A strobe is a
 # generated clock on its port and is read from its arrivals; a control has the SDC's limit from its
 # clock edge, so its delay is that limit less its worst slack, which leaves out the false paths
@@ -29,9 +36,8 @@ proc print_port_delays {} {
             lassign [flow::arrival_delays $text $edges] rise fall
         } else {
             foreach edge {rise fall} {
-                set paths [find_timing_paths -${edge}_to [get_ports $patterns] -path_delay max -group_path_count 1]
-                if {[llength $paths] != 1} { error "no timed path to the $group outputs" }
-                set $edge [expr {$::control_delay - [get_property [lindex $paths 0] slack]}]
+                set slack [worst_path_slack "to the $group outputs" -${edge}_to [get_ports $patterns]]
+                set $edge [expr {$::control_delay - $slack}]
             }
         }
         puts [format "port_delay_%s_rise_ns = %.4f" $group $rise]
@@ -51,9 +57,7 @@ proc print_capture_delays {} {
         foreach clock {cclk clk_cmp} { unset_input_delay -clock $clock $inputs }
         set_input_delay 0 -clock clk $inputs
         foreach edge {rise fall} {
-            set paths [find_timing_paths -${edge}_from $inputs -path_delay max -group_path_count 1]
-            if {[llength $paths] != 1} { error "no timed path from the $group inputs" }
-            set slack [get_property [lindex $paths 0] slack]
+            set slack [worst_path_slack "from the $group inputs" -${edge}_from $inputs]
             puts [format "port_delay_%s_%s_ns = %.4f" $group $edge [expr {$period - $slack}]]
         }
     }
