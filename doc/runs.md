@@ -74,7 +74,10 @@ minutes and the 190 CPU-minutes set for this work. The specification check took 
 faults 581 s, against 1,465 s and 368 s in the run of commit afda301 (31 min 30 s, 205.9
 CPU-minutes), which had the ascending levels, no capture delays, the coarse quantizer's four range
 plates a side and the model's trim of the least spread. No bench's share was measured on its own
-for this run. On the same machine with other runs beside it, `convert` on the drawn side took
+for this run. The same command on a clean clone of commit e660ecc, after the trim's and the flow
+scripts' shared procedures, gave every figure of the table of values to the printed digit, exit 0
+and the same verdicts, in 41 min 11 s and 253 min 52 s user plus 1 min 31 s system, 255.4
+CPU-minutes. On the same machine with other runs beside it, `convert` on the drawn side took
 51 min 47 s, 48 min 42 s and 46 min 18 s of CPU at typ, slow and fast (commit b7af739, three
 passes and the characterisation, the model on the levels failing), `startup` 3 min 50 s at typ and
 `step_cost` 1 min 23 s to 2 min 39 s a corner (commit 2cbfca6), and `signoff run
