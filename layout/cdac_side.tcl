@@ -5,6 +5,9 @@ array set size {
     MPn  {0.15 0.5}   MNn  {0.5 0.13}
     MPp  {0.5 0.13}   MNp  {0.15 0.5}
     MPo  {5.0 0.13}   MNo  {1.0 0.13}
+    MPf32 {3.0 0.13}  MNf32 {0.6 0.13}
+    MPf16 {2.0 0.13}  MNf16 {0.4 0.13}
+    MPf8 {1.5 0.13}   MNf8 {0.3 0.13}
     MPf  {0.5 0.13}   MNf  {0.3 0.13}
     MPa  {1.0 0.13}   MNa  {0.5 0.13}
     MPas {0.5 0.13}   MNas {0.3 0.13}
@@ -13,9 +16,9 @@ array set size {
     MNr1 {0.5 0.13}   MNr2 {0.5 0.13}
     MNsw {1.0 0.13}   MNsw16 {0.5 0.13}
 }
-# output pair of each bottom plate, as its bit needs: MPo and MNo (segments, 32r, 8 and the range
-# drivers) unless listed
-array set stage {bf3 f bf2 f bf1 s bf0 s ba6 a ba5 a ba4 as ba3 as ba2 as ba1 s ba0 s}
+# output pair of each bottom plate, as its bit needs: MPo and MNo (segments and the range segments)
+# unless listed
+array set stage {bf6 f32 bf5 f16 bf4 f8 bf3 f bf2 f bf1 s bf0 s ba6 a ba5 a ba4 as ba3 as ba2 as ba1 s ba0 s}
 proc stage_size {net} {
     global size stage
     set kind [expr {[info exists stage($net)] ? $stage($net) : "o"}]

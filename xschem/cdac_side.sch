@@ -123,15 +123,15 @@ C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[10:0],fine[6],fine[4:0],aux[6:0
 C {lab_pin.sym} 220 280 0 1 {name=l_np_s lab=vss}
 C {lab_pin.sym} 220 250 0 1 {name=l_np_b lab=vss}
 T {weak: the output pmos turns on late} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[12:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[10:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l_op_s lab=vres}
-C {lab_pin.sym} 380 150 0 0 {name=l_op_g lab=dp[23:11]}
-C {lab_pin.sym} 420 180 0 1 {name=l_op_d lab=bs[10:0],bf[6],bf[4]}
+C {lab_pin.sym} 380 150 0 0 {name=l_op_g lab=dp[23:13]}
+C {lab_pin.sym} 420 180 0 1 {name=l_op_d lab=bs[10:0]}
 C {lab_pin.sym} 420 150 0 1 {name=l_op_b lab=vdda}
-T {segments, 32r and 8: on resistance from vres equal to the ground driver, so the comparator kickback moves both top plates alike} 340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[12:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 220 0 1 {name=l_on_d lab=bs[10:0],bf[6],bf[4]}
-C {lab_pin.sym} 380 250 0 0 {name=l_on_g lab=dn[23:11]}
+T {segments: on resistance from vres equal to the ground driver, so the comparator kickback moves both top plates alike} 340 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[10:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l_on_d lab=bs[10:0]}
+C {lab_pin.sym} 380 250 0 0 {name=l_on_g lab=dn[23:13]}
 C {lab_pin.sym} 420 280 0 1 {name=l_on_s lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l_on_b lab=vss}
 T {pulls the bottom plate to ground during track} 340 300 0 0 0.2 0.2 {}
@@ -230,14 +230,14 @@ C {lab_pin.sym} 420 630 0 1 {name=l_nrp_s lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l_nrp_b lab=vss}
 T {same skew as the other drivers} 340 650 0 0 0.2 0.2 {}
 T {as wide as the other vres drivers} 560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[4:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[3:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l_pro_s lab=vres}
-C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[4:0]}
-C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:11],bf[5]}
+C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[4:1]}
+C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:11]}
 C {lab_pin.sym} 620 500 0 1 {name=l_pro_b lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[4:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l_nro_d lab=bs[14:11],bf[5]}
-C {lab_pin.sym} 580 600 0 0 {name=l_nro_g lab=rdn[4:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNro[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l_nro_d lab=bs[14:11]}
+C {lab_pin.sym} 580 600 0 0 {name=l_nro_g lab=rdn[4:1]}
 C {lab_pin.sym} 620 630 0 1 {name=l_nro_s lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l_nro_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 550 0 0 {name=MNsw[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -262,3 +262,37 @@ C {ipin.sym} 1000 220 0 0 {name=p_aux lab=aux[6:0]}
 C {ipin.sym} 1000 240 0 0 {name=p_range_hiz lab=range_hiz}
 C {iopin.sym} 1000 260 0 0 {name=p_vdda lab=vdda}
 C {iopin.sym} 1000 280 0 0 {name=p_vss lab=vss}
+T {fine 32r, 16 and 8: output pairs sized to their plates, since every fC that a raise takes from vres beyond its capacitor moves the residue by the coarse code's imbalance} 0 720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=MPf32 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 820 0 1 {name=l_f32p_s lab=vres}
+C {lab_pin.sym} -20 850 0 0 {name=l_f32p_g lab=dp[12]}
+C {lab_pin.sym} 20 880 0 1 {name=l_f32p_d lab=bf[6]}
+C {lab_pin.sym} 20 850 0 1 {name=l_f32p_b lab=vdda}
+T {fine 32r: 70 fF within 0.2 mV 2 ns after its edge at slow, with 60 % of the 5 um stage charge} -60 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 850 0 0 {name=MNf32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 820 0 1 {name=l_f32n_d lab=bf[6]}
+C {lab_pin.sym} 180 850 0 0 {name=l_f32n_g lab=dn[12]}
+C {lab_pin.sym} 220 880 0 1 {name=l_f32n_s lab=vss}
+C {lab_pin.sym} 220 850 0 1 {name=l_f32n_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 850 0 0 {name=MPf16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 820 0 1 {name=l_f16p_s lab=vres}
+C {lab_pin.sym} 380 850 0 0 {name=l_f16p_g lab=rdp[0]}
+C {lab_pin.sym} 420 880 0 1 {name=l_f16p_d lab=bf[5]}
+C {lab_pin.sym} 420 850 0 1 {name=l_f16p_b lab=vdda}
+T {fine 16 (range slice): 35 fF within 0.05 mV in 2 ns at slow} 340 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 850 0 0 {name=MNf16 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 820 0 1 {name=l_f16n_d lab=bf[5]}
+C {lab_pin.sym} 580 850 0 0 {name=l_f16n_g lab=rdn[0]}
+C {lab_pin.sym} 620 880 0 1 {name=l_f16n_s lab=vss}
+C {lab_pin.sym} 620 850 0 1 {name=l_f16n_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 850 0 0 {name=MPf8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 820 0 1 {name=l_f8p_s lab=vres}
+C {lab_pin.sym} 780 850 0 0 {name=l_f8p_g lab=dp[11]}
+C {lab_pin.sym} 820 880 0 1 {name=l_f8p_d lab=bf[4]}
+C {lab_pin.sym} 820 850 0 1 {name=l_f8p_b lab=vdda}
+T {fine 8: 18 fF within 0.1 mV in 1.5 ns at slow} 740 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 850 0 0 {name=MNf8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 820 0 1 {name=l_f8n_d lab=bf[4]}
+C {lab_pin.sym} 980 850 0 0 {name=l_f8n_g lab=dn[11]}
+C {lab_pin.sym} 1020 880 0 1 {name=l_f8n_s lab=vss}
+C {lab_pin.sym} 1020 850 0 1 {name=l_f8n_b lab=vss}
