@@ -66,18 +66,22 @@ lassign [read $file] idd_ua iref_ua
 close $file
 set power [expr {$env(SIGNOFF_VDD) * $idd_ua + $env(SIGNOFF_VREF) * $iref_ua}]
 
-# the model on the same levels with its noise off
+# the model on the same levels with its noise off, on the converter's tables and on its own. The
+# two trims each take the shallowest common drop near their least spread, and where the spread
+# against the drop is ragged they can land many entries apart, so only the first run is compared
 while {![file exists [file join $dir characterise.status]]} { after 1000 }
 set file [open [file join $dir characterise.status]]
 set status [string trim [read $file]]
 close $file
 if {$status ne "0"} { puts stderr "characterisation failed ($status); see characterise.log"; exit 1 }
-if {[catch {exec tclsh [file join $root model convert_levels.tcl] [file join $characterised params.txt] $env(SIGNOFF_VCM) \
-        [file join $dir model_levels] {*}$levels 2>@1} output]} {
-    puts stderr "model on the levels failed: $output"
-    exit 1
+foreach {name tables} [list model_codes [list --tables [file join $dir host_writes.txt]] own_table_codes {}] {
+    if {[catch {exec tclsh [file join $root model convert_levels.tcl] [file join $characterised params.txt] $env(SIGNOFF_VCM) \
+            [file join $dir model_levels] {*}$tables {*}$levels 2>@1} output]} {
+        puts stderr "model on the levels failed: $output"
+        exit 1
+    }
+    set $name [lmap line [split [string trim $output] "\n"] { string trim $line }]
 }
-set model_codes [lmap line [split [string trim $output] "\n"] { string trim $line }]
 
 puts "aux entries: $entries"
 puts "fine-gain entries: $gains"
@@ -100,6 +104,8 @@ puts [format "p_analog_uw = %.2f" $power]
 puts [format "final_residue_lsb = %.3f" [measure::largest_magnitude $residues]]
 puts "model codes: $model_codes"
 puts [format "model_rms_lsb = %.3f" [measure::model_rms $levels $codes $model_codes]]
+puts "model codes on its own tables: $own_table_codes"
+puts [format "model_rms_own_tables_lsb = %.3f" [measure::model_rms $levels $codes $own_table_codes]]
 set k 0
 foreach frac $fractional {
     puts [format "level_%02d_fractional_code = %.3f" $k $frac]

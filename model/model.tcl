@@ -89,6 +89,39 @@ proc model::table_writes {entries gains} {
     return $writes
 }
 
+# aux and fine-gain entries from a host write file (address and data a line, as the trim writes
+# it); every one of the 32 addresses must be written, and a gain's data is signed 6-bit
+proc model::read_host_writes {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set data [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]] || ![string is integer -strict [lindex $line 1]]} {
+            error "$path line $number is not an address and data: $line"
+        }
+        lassign $line address value
+        if {$address < 0 || $address > 31 || $value < 0 || $value > 127 || ($address > 15 && $value > 63)} {
+            error "$path line $number writes $value to address $address"
+        }
+        dict set data $address $value
+    }
+    set entries {}
+    set gains {}
+    for {set c 0} {$c < 16} {incr c} {
+        foreach address [list $c [expr {16 + $c}]] {
+            if {![dict exists $data $address]} { error "$path never writes address $address" }
+        }
+        lappend entries [dict get $data $c]
+        set gain [dict get $data [expr {16 + $c}]]
+        lappend gains [expr {$gain > 31 ? $gain - 64 : $gain}]
+    }
+    return [list $entries $gains]
+}
+
 # conversions of levels in volts; returns records of dout, coarse code, vres after apply and at the sample
 proc model::convert {binary dir name params_path levels entries gains vcm options} {
     variable recharge_tau

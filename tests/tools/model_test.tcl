@@ -100,5 +100,36 @@ test characterisation_folder {the bench's own folder outside a run, a shared one
 } -result {1 1 1 1 1 1}
 
 set failed $tcltest::numTests(Failed)
+# host writes of entries 100 down to 85 and gains from -8 up, in the trim's order
+proc host_lines {} {
+    set lines {}
+    for {set c 0} {$c < 16} {incr c} { lappend lines "$c [expr {100 - $c}]" }
+    for {set c 0} {$c < 16} {incr c} { lappend lines "[expr {16 + $c}] [expr {($c - 8) & 63}]" }
+    return $lines
+}
+
+test host_writes {entries and signed gains are read back} -body {
+    lassign [model::read_host_writes [write_params host.txt [host_lines]]] entries gains
+    list [lrange $entries 0 1] [lindex $entries end] [lrange $gains 0 1] [lindex $gains end]
+} -result {{100 99} 85 {-8 -7} 7}
+
+test host_writes_order {lines in another order give the same tables} -body {
+    set forward [model::read_host_writes [write_params host.txt [host_lines]]]
+    set backward [model::read_host_writes [write_params host_reversed.txt [lreverse [host_lines]]]]
+    expr {$forward eq $backward}
+} -result 1
+
+test host_writes_missing {an address never written fails} -body {
+    model::read_host_writes [write_params host_missing.txt [lrange [host_lines] 0 end-1]]
+} -returnCodes error -result "[file join $dir host_missing.txt] never writes address 31"
+
+test host_writes_garbled {a line that is not two integers fails} -body {
+    model::read_host_writes [write_params host_garbled.txt [list {*}[host_lines] "3 x"]]
+} -returnCodes error -result "[file join $dir host_garbled.txt] line 33 is not an address and data: 3 x"
+
+test host_writes_range {a gain beyond six bits fails} -body {
+    model::read_host_writes [write_params host_range.txt [list {*}[host_lines] "20 64"]]
+} -returnCodes error -result "[file join $dir host_range.txt] line 33 writes 64 to address 20"
+
 cleanupTests
 exit [expr {$failed > 0}]
