@@ -102,7 +102,10 @@ set aux_space 3.0
 # placement table: unit(j,i) = bottom-plate net, or "spare" for a plate with no capacitor. The
 # right half is the point mirror (mirror_sum - j, rows - 1 - i), where bf0 faces a grounded unit;
 # a column's first net starts at the bottom row, the last ends at the top row and a middle one is
-# centred
+# centred. A column of small fine groups stacks them from the bottom row, one spare row apart,
+# and mirrors them in x alone: their tracks then end a few rows above the bus, because a track
+# that climbs the column past spare plates carries 4 to 5 fF to vss, which each raise of the bit
+# takes from the reservoir and which slows its settling at the slow corner
 proc place_column {j plan} {
     global unit rows mirror_sum
     set mirror [expr {$mirror_sum - $j}]
@@ -111,9 +114,14 @@ proc place_column {j plan} {
         set unit($mirror,$i) spare
     }
     set nets [expr {[llength $plan] / 2}]
+    set stacked [expr {$nets > 1 && [llength [lsearch -all -inline -not -glob [dict keys $plan] bf*]] == 0}]
     set m 0
+    set next 0
     foreach {net count} $plan {
-        if {$m == 0} {
+        if {$stacked} {
+            set first $next
+            set next [expr {$first + $count + 1}]
+        } elseif {$m == 0} {
             set first 0
         } elseif {$m == $nets - 1} {
             set first [expr {$rows - $count}]
@@ -123,7 +131,8 @@ proc place_column {j plan} {
         for {set i $first} {$i < $first + $count} {incr i} {
             if {$i >= $rows || $unit($j,$i) ne "spare"} { error "column $j: no room for $net" }
             set unit($j,$i) $net
-            set unit($mirror,[expr {$rows - 1 - $i}]) [expr {$net eq "bf0" ? "vss" : $net}]
+            set mirror_row [expr {$stacked ? $i : $rows - 1 - $i}]
+            set unit($mirror,$mirror_row) [expr {$net eq "bf0" ? "vss" : $net}]
         }
         incr m
     }
