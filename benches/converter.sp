@@ -63,6 +63,8 @@ bcoarse coarse 0 v=(v(seg_n_0)+v(seg_n_1)+v(seg_n_2)+v(seg_n_3)+v(seg_n_4)+v(seg
 + +v(seg_n_7)+v(seg_n_8)+v(seg_n_9)+v(seg_n_10)+v(seg_n_11)+v(seg_n_12)+v(seg_n_13)+v(seg_n_14))/{vdd}
 bfine_n fine_n 0 v=(64*v(fine_n_6)+32*v(fine_n_5)+16*v(fine_n_4)+8*v(fine_n_3)+4*v(fine_n_2)+2*v(fine_n_1)+v(fine_n_0))/{vdd}
 bfine_p fine_p 0 v=(64*v(fine_p_6)+32*v(fine_p_5)+16*v(fine_p_4)+8*v(fine_p_3)+4*v(fine_p_2)+2*v(fine_p_1)+v(fine_p_0))/{vdd}
+* rises with the last fine raise of a conversion, on either side
+bfine_last fine_last 0 v=(v(fine_n_0)+v(fine_p_0))/{vdd}
 
 * comparator outputs load a logic input and its wire
 ccmp_p cmp_p 0 2f

@@ -255,13 +255,16 @@ proc deck::write_part {dir part header netlist writes options} {
 # per-conversion records: sample time, coarse code, fine decisions, code, reservoir
 # (as offsets from vref) at the sample, after apply and at the end, and the top-plate
 # difference before and after the last fine step. The top plates are read 0.1 ns ahead of the
-# strobe of the comparison that follows, because the routed strobe and track edges differ by up
-# to 0.9 ns and a reading after the strobe catches its kickback.
+# last fine raise's input edge and 0.1 ns ahead of the final strobe, because the routed strobe
+# and track edges differ by up to 0.9 ns and a reading after a strobe catches its kickback. The
+# reading before the raise comes after the previous comparison's reset: at the slow corner the
+# step before still settles at that comparison's strobe, and the reset leaves up to 0.7 mV on
+# the top plates, neither of which belongs to the last step.
 proc deck::measurements {} {
     variable conversions
     variable vref
     return [string map [list @N@ $conversions @VREF@ $vref] {.control
-save v(track) v(clk_cmp) v(code) v(coarse) v(fine_n) v(fine_p) v(xadc.vres) v(xadc.top_p) v(xadc.top_n) i(vdd_src) i(vref_src)
+save v(track) v(clk_cmp) v(code) v(coarse) v(fine_n) v(fine_p) v(fine_last) v(xadc.vres) v(xadc.top_p) v(xadc.top_n) i(vdd_src) i(vref_src)
 run
 let k = 0
 while k < @N@
@@ -272,9 +275,9 @@ while k < @N@
   let t3 = ts + 69.8n
   let from4 = ts + 61n
   let from5 = ts + 66n
-  meas tran strobe4 when v(clk_cmp)=0.6 rise=1 td=$&from4
+  meas tran raise4 when v(fine_last)=0.5 rise=1 td=$&from4
   meas tran strobe5 when v(clk_cmp)=0.6 rise=1 td=$&from5
-  let t4 = strobe4 - 0.1n
+  let t4 = raise4 - 0.1n
   let t5 = strobe5 - 0.1n
   let t6 = ts + 80n
   meas tran vs find v(xadc.vres) at=$&t1

@@ -276,12 +276,14 @@ test captured_garbled {a capture delay that is no number fails} -body {
     deck::routed_inputs $bench $dir/garbled_capture.txt typ
 } -returnCodes error -match glob -result {*no time*}
 
-test readings_before_strobes {the top plates are read 0.1 ns ahead of the strobes after 61 and 66 ns} -body {
+test readings_before_step_and_strobe {the top plates are read 0.1 ns ahead of the last raise after 61 ns and of the strobe after 66 ns} -body {
     set text [deck::measurements]
     list [regexp -all {meas tran strobe[45] when v\(clk_cmp\)=0.6 rise=1 td=} $text] \
-        [regexp {let t4 = strobe4 - 0.1n} $text] [regexp {let t5 = strobe5 - 0.1n} $text] \
-        [regexp {let from4 = ts \+ 61n} $text] [regexp {let from5 = ts \+ 66n} $text]
-} -result {2 1 1 1 1}
+        [regexp {meas tran raise4 when v\(fine_last\)=0.5 rise=1 td=\$&from4} $text] \
+        [regexp {let t4 = raise4 - 0.1n} $text] [regexp {let t5 = strobe5 - 0.1n} $text] \
+        [regexp {let from4 = ts \+ 61n} $text] [regexp {let from5 = ts \+ 66n} $text] \
+        [regexp {save [^\n]*v\(fine_last\)} $text]
+} -result {1 1 1 1 1 1 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
