@@ -123,12 +123,12 @@ C {lab_pin.sym} 180 250 0 0 {name=l_np_g lab=seg[10:0],fine[6],fine[4:0],aux[6:0
 C {lab_pin.sym} 220 280 0 1 {name=l_np_s lab=vss}
 C {lab_pin.sym} 220 250 0 1 {name=l_np_b lab=vss}
 T {weak: the output pmos turns on late} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[10:0] l=0.13u w=5.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MPo[10:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l_op_s lab=vres}
 C {lab_pin.sym} 380 150 0 0 {name=l_op_g lab=dp[23:13]}
 C {lab_pin.sym} 420 180 0 1 {name=l_op_d lab=bs[10:0]}
 C {lab_pin.sym} 420 150 0 1 {name=l_op_b lab=vdda}
-T {segments: 5.7 um against the 1 um ground driver centres the comparator's threshold on the top plates over the corners, since its kickback moves a side on vres more than one on ground} 340 200 0 0 0.2 0.2 {}
+T {segments: on resistance from vres equal to the ground driver, so the comparator kickback moves both top plates alike} 340 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNo[10:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l_on_d lab=bs[10:0]}
 C {lab_pin.sym} 380 250 0 0 {name=l_on_g lab=dn[23:13]}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 420 630 0 1 {name=l_nrp_s lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l_nrp_b lab=vss}
 T {same skew as the other drivers} 340 650 0 0 0.2 0.2 {}
 T {as wide as the other vres drivers} 560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[3:0] l=0.13u w=5.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPro[3:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l_pro_s lab=vres}
 C {lab_pin.sym} 580 500 0 0 {name=l_pro_g lab=rdp[4:1]}
 C {lab_pin.sym} 620 530 0 1 {name=l_pro_d lab=bs[14:11]}
