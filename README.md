@@ -116,7 +116,8 @@ extracted side with the kit's mismatch. Matched capacitors are separate 1.155 µ
 instances.
 
 The drawn side (`layout/cdac_side.tcl`) places its 548 main units in a point-mirrored
-common-centroid block of 38 columns by 16 rows, where each half of a segment fills one column,
+common-centroid block of 38 columns by 16 rows, where each half of a segment fills one column and
+the small fine groups stack from the bottom row of their columns, mirrored in x alone,
 inside a ring of dummy units, and its 127 aux units left of the ring beside their own drivers: each
 aux bit's units sit on one metal5 sheet straight above its driver, their top plates on vss. The top
 plate runs on TopMetal1 over the main bottom plates only, and the main drivers sit in a row below

@@ -455,3 +455,50 @@ netlist "schematic" while any cell of its run is simulated from the schematic, s
 benches on the extracted side came out as schematic. `tools/datasheet.tcl` takes the benches that
 simulate a cell given its layout from `signoff/adc.toml` and names their source "extracted side,
 other cells schematic".
+
+**Fine stages of 32r, 16 and 8 (cdac_side).** These three fine plates kept the 5/1 µm output pair
+of the segments, and each raise took 24 to 34 fC from the reservoir beyond its capacitor at fast
+on the drawn side. The charge is not in proportion to the bits' weights (0.45 fC/fF on 32r, 1.4
+fC/fF on 8), so the per-code fine gain could not take it up, and the model's code density at fast
+showed a DNL of ±0.9 LSB every 8 codes in the outer coarse codes and SFDR 66.48 dB. The three
+pairs are now 3/0.6, 2/0.4 and 1.5/0.3 µm, with the ratio of the others, so that kickback still
+sees one on resistance to `vres` and to ground. The model bench then gives 56.89 dB and 68.67 dB
+at fast (commit dc883c2). What is left on these plates is mostly 12 to 16 fF of wiring to ground.
+
+**The model's tables against the converter's (model).** With the smaller fine stages the model's
+agreement at fast came out at 0.539 LSB, because the converter's trim took aux entries 16 deeper
+than the model's own trim. Both take the shallowest common drop within 0.05 mV of their least
+predicted spread, and that spread jumps by up to 0.3 mV between neighbouring drops, so either
+choice can move by many entries. The `convert` bench now runs the model on the converter's own
+host writes for its agreement (0.427 LSB at fast) and prints the figure on the model's own tables
+beside it. The model bench keeps its own trim, and on the converter's fast tables its SFDR would
+be 67.65 dB (`doc/attempts/sfdr.md`, attempt 3).
+
+**Fine tracks past spare plates (cdac_side).** In the point-mirrored columns that two small fine
+groups share, one group of each pair sat in the top rows of each half, so its metal3 track climbed
+the column past spare plates and vss tracks, about 44 µm with 4 to 5 fF to vss. Those columns now
+stack their groups from the bottom row, one spare row apart, and mirror them in x alone. Fine 8,
+4r, 4 and 2 carry 3.6, 1.9, 3.3 and 2.1 fF less wiring, fine 16 above fine 8 1.0 fF more, and no
+two fine nets couple by more than 0.6 fF (extraction of commit 0756f21). The common centroid of
+these groups moves up to six rows from the array's centre in y, which a few units can afford.
+
+**The comparator's threshold on the loaded top plates (cdac_side).** With the 5/1 µm segment
+stages the main comparator decides +0.88, +0.77 and +0.10 mV off zero at coarse code 0 (typ, slow,
+fast, the loaded case of `benches/blocks/strongarm_loaded.cir` on the extracted side), because its
+kickback moves the side whose segments sit on `vres` further than the side on ground, and more so
+at the lower supplies. Segment and range PMOS of 5.7 µm put it at +0.38, +0.35 and −0.41 mV (commit
+1ca9646), but the end codes' residues before the final comparison then grew (1.50 and 1.37 of the
+last step at typ and fast), because the reservoir's sag over the last fine raises pushes the
+residue the other way at the end codes, and the model at fast gave 55.87 dB of SNDR and 67.62 dB of
+SFDR. The stages went back to 5 µm (commit 521a501). The sag and the kickback each need their
+own cure: less charge on the last fine raises, and a comparator front end that keeps the kickback
+off the top plates.
+
+**The last fine step at the slow corner (convert).** The deck took the last fine step as the change
+of the top-plate difference between readings 0.1 ns ahead of the last two strobes. At slow the
+fine outputs arrive 1.35 ns after the clock edge against 0.65 ns for the strobe, so the step before
+was still settling at 0.1 mV per 0.1 ns when the seventh strobe came, and the comparator's reset
+then left another 0.65 mV on the top plates (level 0, waveform of the slow final pass of commit
+dc883c2). The measured last step ranged from 0.55 to 2.26 mV against the 1.41 mV of its capacitor.
+The reading before the last step is now taken 0.1 ns ahead of that raise's input edge, after the
+reset (commit d38039a).

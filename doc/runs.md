@@ -153,9 +153,10 @@ of `dac_dnl` gave 0.1421 and 0.1708 LSB at 1e-4 and 0.1421 and 0.1711 LSB at 1e-
 ## Drawn side
 
 The side is drawn on 16 rows: 38 main columns in a point-mirrored common-centroid block with a
-segment's half to each column inside a ring of dummy units, the main drivers in a row below the bus
+segment's half to each column inside a ring of dummy units (the columns of small fine groups are
+mirrored in x alone, their groups stacked from the bottom row), the main drivers in a row below the bus
 block, and the 127 aux units left of the ring, beside their own drivers (`doc/cdac_side.png`,
-written by `klayout -zz -r layout/picture.py` from the GDS of `make core` on commit 2cbfca6). Each
+written by `klayout -zz -r layout/picture.py` from the GDS of `make core` on commit 0756f21). Each
 aux bit's units sit on one metal5 sheet in columns of up to 32 units straight above its driver,
 whose output leaves metal1 above its p device and climbs on metal4 to the sheet's foot. An empty
 column parts the 32-unit sheets, and the aux top plates are TopMetal1 strips tied to the ring (vss).
@@ -168,8 +169,9 @@ above its centre, and the riser of fine 8 climbs on metal1 from the driver row p
 a line 6.3 µm above it, so none of the five has a line, a shield or a track in the bus block. Fine
 16 and 32r keep their bus lines, with one vss shield between them and none on their outer sides. The
 spares' vss tracks end on the ring row's plate instead of the vss bus line. Every output stage has
-its bit's size: 5/1 µm for the segments, 32r and 8, 0.5/0.3 µm for 4r, 4 and aux 16 to 4, 0.15/0.15
-µm for fine 2 and 1 and aux 2 and 1, and 1/0.5 µm for aux 64 and 32. Segment 11 has a range driver
+its bit's size: 5/1 µm for the segments, 3/0.6 µm for 32r, 2/0.4 µm for 16, 1.5/0.3 µm for 8,
+0.5/0.3 µm for 4r, 4 and aux 16 to 4, 0.15/0.15 µm for fine 2 and 1 and aux 2 and 1, and 1/0.5 µm
+for aux 64 and 32. Segment 11 has a range driver
 and its input switch. In every slice the p inverter has its drain on the side away from the output
 drain, because `dp` falls by the supply while the plate rises, so a fF between them costs the
 reservoir about 2.3 times a fF to a rail.
@@ -179,9 +181,15 @@ KLayout deck, an LVS match (864 devices, 36 ports), the `side_dnl` row met at 0.
 LSB (typ, slow, fast, against 0.7), and the planted layout fault (the fine group C16 typed with six
 units a half instead of eight) caught by LVS. It took 48.1 s wall and 1 min 48.4 s of CPU (user plus
 system) with other runs on the machine. The side is 203.3 by 98.9 µm, 20,113 µm², and carries 772 fF
-of extracted wiring capacitance. Its extraction against the estimated wire loads of the schematic
-(`signoff extract signoff/cdac_side.toml cdac_side`, same commit; "all wiring" is every extracted
-capacitance of the net besides its own MIM units):
+of extracted wiring capacitance. The same command on commit dc883c2, with the smaller output pairs of
+32r, 16 and 8, also ended SIGNOFF PASS, with `side_dnl` from 0.167 to 0.197 LSB over the corners
+and the same area and wiring. On commit 0756f21 the columns of small fine groups (fine 1 and 2,
+4 and 4r, 8 and 16) stack them from the bottom row, one spare row apart, mirrored in x alone, and
+the same command ended SIGNOFF PASS with `side_dnl` from 0.172 to 0.204 LSB and 765 fF of wiring.
+Its extraction against the estimated wire loads of the schematic (`signoff extract
+signoff/cdac_side.toml cdac_side` on commit 0756f21; "all wiring" is every extracted capacitance of
+the net besides its own MIM units, and the figures that changed give the point-mirrored columns of
+commit dc883c2 in parentheses):
 
 | net | estimate | extracted |
 |---|---|---|
@@ -190,21 +198,21 @@ capacitance of the net besides its own MIM units):
 | segment bottom plates (`bs`), to the rails | 3.7 fF | 10.0 to 24.5 fF |
 | segment bottom plates, all wiring | | 30.3 to 48.2 fF |
 | fine bottom plates (`bf`), to the rails | 0.6 to 3.7 fF | 2.0 to 19.1 fF |
-| fine bottom plates, all wiring, `bf[0]` to `bf[6]` | | 3.24, 8.50, 10.80, 12.03, 19.56, 30.86, 32.35 fF |
+| fine bottom plates, all wiring, `bf[0]` to `bf[6]` | | 3.24, 6.42, 7.55, 10.14, 15.90, 31.86, 32.33 fF (3.24, 8.50, 10.80, 12.03, 19.50, 30.82, 32.33 fF) |
 | aux bottom plates (`ba`), to the rails | 0.6 to 6.9 fF | 1.3 to 21.4 fF |
 | aux bottom plates, all wiring, `ba[0]` to `ba[6]` | | 1.89, 2.28, 3.10, 4.73, 7.60, 13.11, 22.56 fF |
 | each output drain to its own `dp` and `dn` | | 0.14 to 0.17 fF and 0.10 to 0.13 fF |
-| between two aux nets, between two fine nets | | at most 0.67 fF (`ba[5]`, `ba[6]`), at most 0.63 fF (`bf[3]`, `bf[4]`); none between a fine and an aux net |
+| between two aux nets, between two fine nets | | at most 0.67 fF (`ba[5]`, `ba[6]`), at most 0.60 fF (`bf[3]`, `bf[4]`); none between a fine and an aux net |
 
 On commit beaa11b the same extraction gave 17.97, 19.69, 22.30, 37.00 and 34.87 fF on `bf[2]` to
 `bf[6]`, 3.17 and 8.33 fF on `bf[0]` and `bf[1]`, and up to 1.16 fF between two fine nets. Fine 2
 and 1 now carry 0.07 and 0.17 fF more, where the landings of 4, 4r and 8 cross their tracks.
 Fine 4, 4r and 8 stay above the 8 and 12 fF that the sag of their steps at the end codes would
 need. In the kit's Magic extraction rules a wire costs 0.08 to 0.1 fF a µm whatever its metal,
-mostly as fringe, and a fine net whose units sit in the top rows of the mirrored column needs a
-track of about 44 µm in the array besides its plates, riser and landing line. Reaching those
-figures needs the units of these bits in the middle rows, fed from inside the array, which this
-side does not try.
+mostly as fringe, and a fine net whose units sat in the top rows of the point-mirrored column
+needed a track of about 44 µm in the array besides its plates, riser and landing line. The
+stacked columns of commit 0756f21 keep the tracks of fine 1, 2, 4, 4r and 8 within the lowest
+eight rows; fine 16, above fine 8 in its column, now climbs to row 12 in both halves.
 
 `bf[0]` on commit beaa11b carried 1.00 fF on its output drain and riser (0.39 fF of it to `vdda`,
 where the riser crosses the fine row's well), 0.28 fF on its landing line, 0.98 fF on its track
@@ -663,11 +671,24 @@ stages. `make build/crossed/ss_1.32_-40_wcs/cdac_side.log` (the side's schematic
 wire loads, commit 4bbadbf) gives 0.003 LSB of systematic major-transition DNL, so that miss is
 gone. `make build/crossed/ff_1.32_85_wcs/coarse_quantizer.log` (the coarse quantizer of commit
 5acb90c, run on commit 9c98b1b) gives threshold errors of up to 9.6 LSB against the main DAC's
-design thresholds, within the 12 LSB target, and a decision time of 0.33 ns. Its bench probes each
-threshold 10 mV (5.2 LSB) either side of the design threshold, so 10 of those probes now fall on
-the other side of the shifted thresholds. The other crossings of both blocks and the whole converter
-at a crossing were not run again. The main comparator is unchanged, and its noise at ff, 1.08 V,
-85 C still misses its target. The open crossings stand in `signoff/pending`.
+design thresholds, within the 12 LSB target, and a decision time of 0.33 ns. Its bench then probed
+each threshold 10 mV (5.2 LSB) either side of the design threshold, so 10 of those probes fell on
+the other side of the shifted thresholds.
+
+The coarse quantizer with six range plates a side, whose bench probes 10 mV either side of its own
+thresholds, ran again at all six crossings (`make build/crossed/CROSSING/coarse_quantizer.log` on
+commit 9e4fe5f, three at a time). Every probe was decided right.
+
+| figure | ss, 1.08 V, −40 C | ss, 1.32 V, −40 C | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ss, bcs, 1.08 V, −40 C | ff, wcs, 1.32 V, 85 C |
+|---|---|---|---|---|---|---|
+| worst threshold error against the main DAC's, LSB | −9.60 | −9.68 | −8.09 | −9.69 | −8.20 | −9.58 |
+| worst decision time, ns | 1.29 | 0.51 | 0.48 | 0.95 | 1.28 | 0.32 |
+| wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The thresholds lie within the 12 LSB target at every crossing, and the slowest decision (1.29 ns at
+the slow corner's own crossing) is the one that the controller's constraints take. The other
+blocks' crossings and the whole converter at a crossing were not run again. The main comparator is
+unchanged, and its noise at ff, 1.08 V, 85 C still misses its target (`signoff/pending`).
 
 ## Model at three corners
 

@@ -97,6 +97,21 @@ two comparisons besides the step itself. A small raise's sag moves the differenc
 the end codes, so most of that disturbance comes from elsewhere, most likely the comparator's
 kickback around its decisions (not separated by a run).
 
+## Attempt 6
+
+Fine 32r, 16 and 8 on output pairs sized to their plates (3/0.6, 2/0.4 and 1.5/0.3 µm in place of
+5/1 µm, commit dc883c2), which takes 4 to 7 fC less from the reservoir at each of those raises
+(`doc/attempts/sndr.md`, attempt 3), so the reservoir sags less through the fine search.
+
+| corner | largest residue, LSB | before (clean-clone CI run of e660ecc) |
+|---|---|---|
+| typ | 1.193 | 1.161 |
+| slow | 1.521 | 2.036 |
+| fast | 0.787 | 1.083 |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on commit dc883c2, extracted side. The
+row is still missed at slow.
+
 ## Analysis
 
 Two effects remain, both proportional to the coarse imbalance: the common-mode kickback through

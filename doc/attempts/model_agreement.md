@@ -213,3 +213,27 @@ Runs: the model's own trim and the 16 levels (`model::trim_aux_model`, `model::t
 parameters of that CI run, against its transistors' codes. The row is met at the three corners.
 The model bench on the same parameters gives 57.61, 57.66 and 55.96 dB of SNDR and 72.24, 71.33
 and 66.48 dB of SFDR, where attempt 2's rule had cost SFDR at slow on the parameters of 97e72ec.
+
+## Attempt 6
+
+With fine 32r, 16 and 8 on their smaller output pairs (commit dc883c2) the figure came out at
+0.363, 0.488 and 0.539 LSB (typ, slow, fast), missed at fast. At fast the converter's trim chose
+aux entries 109 86 62 45 33 24 15 13 and the model's own trim 93 72 46 29 17 8 2 0. Both take the
+shallowest common drop within 0.05 mV of the least predicted spread, but the predicted spread
+against the common drop is ragged (0.17 to 0.50 mV from one twentieth of aux bit 0 to the next,
+because each set aux bit carries its own overhead), so small changes in the drops move either
+choice by many entries. On its own tables the model's end codes lay 3 to 4 codes from the
+transistors'. The model now converts the 16 levels on the converter's own host writes
+(`model/convert_levels.tcl --tables`), which compares the two on the same tables. Its own trimmed
+tables are still converted beside it and printed as `model_rms_own_tables_lsb`.
+
+| corner | `model_rms_lsb` on the converter's tables | on the model's own tables |
+|---|---|---|
+| typ | 0.363 | 0.363 |
+| slow | 0.440 | 0.488 |
+| fast | 0.427 | 0.539 |
+
+Runs: the model's own trim and `model::convert` on the 16 levels (the procedures that
+`model/convert_levels.tcl` runs), on each table, with the characterisations and tables of
+`signoff sim signoff/adc.toml convert --corner CORNER` on commit dc883c2, against the transistors'
+codes of the same runs.

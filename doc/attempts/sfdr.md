@@ -32,3 +32,24 @@ converter's trim does (`doc/attempts/model_agreement.md`, attempt 5).
 
 Runs: `benches/model.tcl` with `MODEL_PARAMS` on those parameters, commit 9481a8e. The row is
 still missed at fast, by the fine drivers' charge of attempt 1.
+
+## Attempt 3
+
+The change and runs of attempt 3 in `doc/attempts/sndr.md` (fine 32r, 16 and 8 on output pairs
+sized to their plates, commit dc883c2).
+
+| corner | SFDR, dB |
+|---|---|
+| typ | 72.40 |
+| slow | 71.34 |
+| fast | 68.67 |
+
+The row is met at every corner, by 0.67 dB at fast. On the converter's own tables of the same runs
+the model gives 70.87, 69.98 and 67.65 dB (typ, slow, fast), so at fast the row holds only on the
+model's own trim, which lands 16 aux entries shallower than the converter's. The remaining fine
+drivers' charge is mostly plate wiring. With all of it set to zero the same fast parameters give
+72.53 dB on the converter's tables, and with that of 4r and 4 alone set to zero 69.74 dB.
+
+After the columns of small fine groups were stacked (commit 0756f21), the model bench on the
+characterisations of `signoff sim signoff/adc.toml convert --corner CORNER` gave 71.71, 70.51 and
+68.26 dB (typ, slow, fast).

@@ -41,3 +41,31 @@ converter's trim does (`doc/attempts/model_agreement.md`, attempt 5).
 
 Runs: `benches/model.tcl` with `MODEL_PARAMS` on those parameters, commit 9481a8e. The row is
 still missed at fast, by the fine drivers' charge of attempt 1.
+
+## Attempt 3
+
+The output pairs of fine 32r, 16 and 8 were sized to their plates: 3/0.6, 2/0.4 and 1.5/0.3 µm in
+place of 5/1 µm, with the same ratio as the other stages, so that each still pulls its plate to
+`vres` and to ground with about one on resistance. A bench of one stage with its predrivers
+showed the 5 µm stage itself taking 12.6 fC from `vres` at fast beyond its load, and the 3, 2 and
+1.5 µm stages 7.6, 5.1 and 3.8 fC. The 32r plate (66 fF with 12 fF of wiring) still settles within
+0.14 mV 2 ns after its edge at slow. On the extracted side the characterisation at fast gives
+`driver_q_6`, `driver_q_5` and `driver_q_4` of 27.7, 27.5 and 17.4 fC, against 31.7, 33.5 and
+24.5 fC. The rest of each is the plate's wiring, 12 to 16 fF to ground on these three bits.
+
+| corner | SNDR, dB | SFDR, dB |
+|---|---|---|
+| typ | 57.64 | 72.40 |
+| slow | 57.32 | 71.34 |
+| fast | 56.89 | 68.67 |
+
+Runs: `signoff sim signoff/adc.toml model --corner fast` and `benches/model.tcl` on the
+characterisations of `signoff sim signoff/adc.toml convert --corner CORNER` at typ and slow, commit
+dc883c2. The row is met at every corner. The model bench takes its own trimmed tables. On the
+converter's own tables of the same runs the model gives 57.48, 57.64 and 56.14 dB (typ, slow,
+fast): at fast the converter's trim took aux entries 16 deeper than the model's (109 against 93 at
+code 0), which costs 0.8 dB there.
+
+After the columns of small fine groups were stacked (commit 0756f21, `doc/design_notes.md`), the
+model bench on the characterisations of `signoff sim signoff/adc.toml convert --corner CORNER`
+gave 57.69, 57.37 and 56.99 dB (typ, slow, fast).
