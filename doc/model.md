@@ -189,9 +189,15 @@ and the codes between them are 1 + g/256 LSB wide. The INL therefore rises in a 
 DNL lies within 8 codes of a coarse boundary (a multiple of 64 codes), where the conversions of
 neighbouring coarse codes meet.
 
-`tclsh model/convert_levels.tcl PARAMS VCM WORKDIR LEVEL...` converts DC levels (differential
-volts) with the model's noise off and its own trimmed tables, and prints one output code a line.
-It is meant for the comparison with the transistors on the 16 DC levels of `convert`.
+`tclsh model/convert_levels.tcl PARAMS VCM WORKDIR [--tables HOST_WRITES] LEVEL...` converts DC
+levels (differential volts) with the model's noise off and prints one output code a line. With
+`--tables` it takes the aux and fine-gain entries from a host write file (address and data a line,
+all 32 addresses, as the trim writes it), and without it the model's own trimmed tables. `convert`
+runs it on the converter's own host writes for `model_rms_lsb`, so that the model and the
+transistors are compared on the same tables, and on the model's own tables for the diagnostic
+`model_rms_own_tables_lsb`. The two trims each take the shallowest common drop within 0.05 mV of
+their least predicted spread, and the predicted spread jumps by up to 0.3 mV from one common drop
+to the next, so their entries can lie many steps apart (16 at code 0 at fast on commit dc883c2).
 
 ## Logic bench
 

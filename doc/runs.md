@@ -686,8 +686,12 @@ commit 9e4fe5f, three at a time). Every probe was decided right.
 | wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The thresholds lie within the 12 LSB target at every crossing, and the slowest decision (1.29 ns at
-the slow corner's own crossing) is the one that the controller's constraints take. The other
-blocks' crossings and the whole converter at a crossing were not run again. The main comparator is
+the slow corner's own crossing) is the one that the controller's constraints take. With the sized
+fine stages of 32r, 16 and 8, the side's schematic at the six crossings (`make
+build/crossed/CROSSING/cdac_side.log` on commit 6291635, two at a time) gives 0.0048, 0.0054,
+0.0026, 0.0042, 0.0030 and 0.0024 LSB of systematic major-transition DNL, in the order of the
+table. The bootstrap switch, the reservoir, the main comparator and the whole converter at a
+crossing were not run again. The main comparator is
 unchanged, and its noise at ff, 1.08 V, 85 C still misses its target (`signoff/pending`).
 
 ## Model at three corners

@@ -112,6 +112,44 @@ Fine 32r, 16 and 8 on output pairs sized to their plates (3/0.6, 2/0.4 and 1.5/0
 Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on commit dc883c2, extracted side. The
 row is still missed at slow.
 
+## Attempt 7
+
+The columns of small fine groups stack them from the bottom row (commit 0756f21), which takes 2 to
+3.6 fF of wiring off fine 8, 4r, 4 and 2, and the deck now reads the top plates before the last
+step 0.1 ns ahead of that raise's input edge instead of ahead of the seventh strobe (commit
+d38039a). At slow the old reading fell while the step before still settled and before the seventh
+comparison's reset had left up to 0.65 mV on the top plates, so the measured last step ranged from
+0.55 to 2.26 mV. With the new reading it lies between 1.07 and 1.63 mV at every corner.
+
+| corner | largest residue, LSB | at coarse code | comparator's loaded threshold at code 0 |
+|---|---|---|---|
+| typ | 1.516 | 1 | +0.94 mV |
+| slow | 1.001 | 0 | +0.81 mV |
+| fast | 0.758 | 15 | +0.06 mV |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on commit 521a501 (the circuit of
+0756f21 with the reading of d38039a), extracted side. At typ the seventh decision of level 3 took
++0.58 mV as below the threshold, which lies at about +0.81 mV at coarse code 1, and the last step
+went the same way, so the residue about zero is 1.5 steps and about the threshold 0.8.
+
+## Attempt 8
+
+Segment and range PMOS of 5.7 µm against the 1 µm ground driver (commit 1ca9646) bring the loaded
+threshold at code 0 to +0.38, +0.35 and −0.41 mV (typ, slow, fast; `benches/blocks/strongarm_loaded.cir`
+on the extracted side, bisection by hand).
+
+| corner | largest residue, LSB | at coarse code |
+|---|---|---|
+| typ | 1.496 | 15 |
+| slow | 0.977 | 4 |
+| fast | 1.370 | 15 |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on commit d38039a. The end codes'
+residues grew, because at those codes the reservoir's sag over the last fine raises moves the
+residue against the imbalance, and the threshold that followed the imbalance had offset part of it.
+The model at fast gave 55.87 dB of SNDR and 67.62 dB of SFDR on those parameters, so the change was
+taken back (commit 521a501).
+
 ## Analysis
 
 Two effects remain, both proportional to the coarse imbalance: the common-mode kickback through
@@ -121,4 +159,5 @@ the sag it causes moves the top-plate difference by up to 0.66 mV at the end cod
 against the last step's own 1.38 mV (the measured last step ranges from 0.84 to 1.88 mV over the
 codes), which attempt 4 confirms. A comparator front end that keeps the kickback off the top plates (a
 preamplifier, or an input pair isolated from the regenerating nodes) and drivers that load the
-reservoir less are the next steps. The row stays open in `signoff/pending`.
+reservoir less are the next steps. Attempt 8 shows that the two must go together: centring the
+threshold alone uncovers the sag at the end codes. The row stays open in `signoff/pending`.
