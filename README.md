@@ -35,26 +35,26 @@ and its source.
 
 | figure | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| reservoir spread after apply, trimmed | at most 0.5 mV | 0.315 mV | 0.280 mV | 0.308 mV | extracted side | `convert` |
-| reservoir spread after apply, tables cleared | printed beside it | 25.06 mV | 24.74 mV | 25.43 mV | extracted side | `convert` |
-| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 1.177 LSB | 0.774 LSB | 0.523 LSB | extracted side | `convert` |
+| reservoir spread after apply, trimmed | at most 0.5 mV | 0.303 mV | 0.282 mV | 0.268 mV | extracted side | `convert` |
+| reservoir spread after apply, tables cleared | printed beside it | 25.11 mV | 24.75 mV | 25.45 mV | extracted side | `convert` |
+| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 0.823 LSB | 0.743 LSB | 0.965 LSB | extracted side | `convert` |
 | levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | extracted side | `convert` |
 | levels whose first coarse decision turns the held output over, each after a conversion whose last went the other way | 16 of 16 (own row) | 16 | 16 | 16 | extracted side | `convert` |
-| span of the 10-bit code | at least 1.85 Vpp (own row), levels at ±903.5 mV | 1.910 Vpp | 1.927 Vpp | 1.893 Vpp | extracted side | `convert` |
-| analog and reference power | at most 300 µW at typ | 36.2 µW | 31.2 µW | 42.8 µW | extracted side | `convert` |
-| model against transistors, DC code errors | at most 0.5 LSB rms | 0.231 LSB | 0.399 LSB | 0.334 LSB | model and extracted side | `convert` |
-| residue before the final comparison | at most 1.25 LSB (own row) | 1.161 LSB | 2.036 LSB | 1.083 LSB | extracted side | `convert`, open at slow |
-| reservoir drop for aux bit 0, both sides | at most 0.8 mV (own row) | 0.553 mV | 0.523 mV | 0.592 mV | extracted side | `step_cost` |
-| reservoir drop for fine bit 0, one side | at most 0.5 mV (own row) | 0.351 mV | 0.329 mV | 0.379 mV | extracted side | `step_cost` |
-| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 57.61 dB | 57.66 dB | 55.96 dB | model with the fine drivers' charge | `model`, open at fast |
-| SFDR, the same sine | at least 68 dB | 72.24 dB | 71.33 dB | 66.48 dB | model with the fine drivers' charge | `model`, open at fast |
-| SFDR gain of the stabilization | at least 12 dB (stretch) | 29.81 dB | 29.22 dB | 23.89 dB | model | `model` |
-| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 1.863 LSB, −1.839 to 1.847 LSB, 11 |  |  | model | `model` |
+| span of the 10-bit code | at least 1.85 Vpp (own row), levels at ±903.5 mV | 1.911 Vpp | 1.930 Vpp | 1.890 Vpp | extracted side | `convert` |
+| analog and reference power | at most 300 µW at typ | 35.9 µW | 30.9 µW | 42.9 µW | extracted side | `convert` |
+| model against transistors, DC code errors, both on the converter's trimmed tables | at most 0.5 LSB rms | 0.462 LSB | 0.389 LSB | 0.448 LSB | model and extracted side | `convert` |
+| residue before the final comparison | at most 1.25 LSB (own row) | 1.516 LSB | 1.001 LSB | 0.758 LSB | extracted side | `convert`, open at typ |
+| reservoir drop for aux bit 0, both sides | at most 0.8 mV (own row) | 0.554 mV | 0.523 mV | 0.593 mV | extracted side | `step_cost` |
+| reservoir drop for fine bit 0, one side | at most 0.5 mV (own row) | 0.352 mV | 0.330 mV | 0.380 mV | extracted side | `step_cost` |
+| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 57.69 dB | 57.37 dB | 56.99 dB | model with the fine drivers' charge | `model` |
+| SFDR, the same sine | at least 68 dB | 71.71 dB | 70.51 dB | 68.26 dB | model with the fine drivers' charge | `model` |
+| SFDR gain of the stabilization | at least 12 dB (stretch) | 29.45 dB | 28.38 dB | 25.97 dB | model | `model` |
+| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 1.315 LSB, −1.179 to 1.135 LSB, 12 |  |  | model | `model` |
 | largest terminal pair in the bootstrap switch, margin to the supply | at least 0 (own row) | −28.5 mV | −42.1 mV | −20.1 mV | schematic | `switch_stress`, open |
 | reservoir recharge time constant | at most 6 ns (own row) | 3.99 ns | 4.79 ns | 3.23 ns | schematic | `reservoir_recharge` |
 | conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | extracted side | `startup` |
-| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.290 LSB |  |  | extracted side with the kit's mismatch | `dac_dnl` |
-| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.181 LSB | 0.167 LSB | 0.197 LSB | extracted side alone | `side_dnl` |
+| major-transition DNL, worst of 20 mismatch seeds | at most 0.7 LSB | 0.389 LSB |  |  | extracted side with the kit's mismatch | `dac_dnl` |
+| major-transition DNL of the drawn side, no mismatch | at most 0.7 LSB | 0.188 LSB | 0.172 LSB | 0.204 LSB | extracted side alone | `side_dnl` |
 | DRC errors and LVS of the drawn side | zero, match | 0, match |  |  | layout | `cdac_side.toml` |
 | failed checks of the logic bench around the model | 0 | 0 of 1,047 |  |  | RTL and model | `logic` |
 | unknown output bits after reset in Icarus | 0 | 0 |  |  | RTL | `logic` |
@@ -63,7 +63,7 @@ and its source.
 | routing violations of the logic | 0 | 0 |  |  | routed | `flow` |
 | logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.4 mW |  |  | routed | `flow` |
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit 9481a8e (`doc/runs.md`, run
+Every figure comes from the whole `.ci/run` on a clean clone of commit e910271 (`doc/runs.md`, run
 times), which ended SIGNOFF OPEN for `signoff/adc.toml`, with every failed item in
 `signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The converter benches delay the
 logic's outputs by the routed controller's port delays at the matching Liberty corner, and the
@@ -71,11 +71,12 @@ comparators' decisions into the logic by its capture delays (`flow/port_delays.t
 16 levels follows a conversion whose last coarse decision went the other way, so its first coarse
 decision must turn the coarse comparator's held output over. The reservoir row stands on the
 extracted side of the main DAC, as the specification asks. The model takes from the reservoir, at
-every fine raise, the charge that the output stage and the plate's wiring take, and with it the
-SNDR and SFDR rows miss at fast. Open rows stand in `signoff/pending` with their reasons, and each
-missed limit has its attempts in `doc/attempts/`. `doc/datasheet.md` gives the same figures with
-the pins, the table port and the frame, and `doc/runs.md` the per-level tables, the run times, the
-crossed corners, the mismatch runs and the drawn side's runs.
+every fine raise, the charge that the output stage and the plate's wiring take, and trims its own
+tables. For its agreement with the transistors it converts the 16 levels on the converter's own
+tables. Open rows stand in `signoff/pending` with their reasons, and each missed limit has its
+attempts in `doc/attempts/`. `doc/datasheet.md` gives the same figures with the pins, the table
+port and the frame, and `doc/runs.md` the per-level tables, the run times, the crossed corners, the
+mismatch runs and the drawn side's runs.
 
 ## Commands
 

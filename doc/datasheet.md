@@ -8,7 +8,7 @@ the reservoir the same for every code, so the reference needs neither a fast buf
 decoupling capacitor. Full scale is 1.8 Vpp differential at 0.6 V common mode.
 
 This sheet was written by `make datasheet` from the last `signoff run` of `signoff/adc.toml` and
-`signoff/cdac_side.toml` in `build/signoff`, on commit 9481a8e. Each figure names its source: the
+`signoff/cdac_side.toml` in `build/signoff`, on commit e910271. Each figure names its source: the
 transistor-level converter with the drawn DAC side extracted and the other cells on their schematic
 netlists with estimated wire loads (extracted side, other cells schematic), the cells' schematic
 netlists alone (schematic), the extracted layout of the drawn DAC side alone (layout), or the
@@ -55,33 +55,33 @@ Rows of the specification and of the project's own configuration. A row marked o
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.3149 | 0.2803 | 0.3083 | extracted side, other cells schematic | met |
-| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 25.0574 | 24.7392 | 25.4254 | extracted side, other cells schematic | stretch, printed |
-| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 1.177 | 0.774 | 0.523 | extracted side, other cells schematic | met |
+| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.3028 | 0.2819 | 0.2675 | extracted side, other cells schematic | met |
+| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 25.111 | 24.7545 | 25.4458 | extracted side, other cells schematic | stretch, printed |
+| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 0.823 | 0.743 | 0.965 | extracted side, other cells schematic | met |
 | DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors, typical | at least 16 | 16.0 |  |  | extracted side, other cells schematic | met |
 | DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors | at least 16 | 16.0 | 16.0 | 16.0 | extracted side, other cells schematic | met |
-| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 36.2 |  |  | extracted side, other cells schematic | met |
+| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 35.93 |  |  | extracted side, other cells schematic | met |
 | Conversions from a cold start until the reservoir ends within 0.5 mV of its steady voltage, transistors | at most 4 | 2.0 | 2.0 | 1.0 | extracted side, other cells schematic | met |
-| Largest major-transition DNL, every one of 20 mismatch seeds, DAC bench on the schematic | at most 0.7 LSB | 0.2895 |  |  | extracted side, other cells schematic | met |
-| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 57.61 | 57.66 | 55.96 | model on parameters from the extracted side, other cells schematic | open |
-| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 72.24 | 71.33 | 66.48 | model on parameters from the extracted side, other cells schematic | open |
-| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 29.81 | 29.22 | 23.89 | model on parameters from the extracted side, other cells schematic | stretch, printed |
-| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.231 | 0.399 | 0.334 | extracted side, other cells schematic | met |
+| Largest major-transition DNL, every one of 20 mismatch seeds, DAC bench on the schematic | at most 0.7 LSB | 0.3885 |  |  | extracted side, other cells schematic | met |
+| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 57.69 | 57.37 | 56.99 | model on parameters from the extracted side, other cells schematic | met |
+| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 71.71 | 70.51 | 68.26 | model on parameters from the extracted side, other cells schematic | met |
+| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 29.45 | 28.38 | 25.97 | model on parameters from the extracted side, other cells schematic | stretch, printed |
+| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.462 | 0.389 | 0.448 | extracted side, other cells schematic | met |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0.0 |  |  | RTL around the model | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0.0 |  |  | RTL around the model | met |
 | Worst setup slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | 0.0389 |  |  | routed logic | met |
 | Worst hold slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | 0.0973 |  |  | routed logic | met |
 | Routing violations of the logic after detailed routing | at most 0 | 0.0 |  |  | routed logic | met |
 | Logic power of the routed controller at 200 MHz, reported apart from the analog power | printed | 11362.18 | 11362.18 | 11362.18 | routed logic | stretch, printed |
-| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 1.161 | 2.036 | 1.083 | extracted side, other cells schematic | open |
-| Differential input span of the 10-bit code from the line through the 16 levels, whole converter on transistors, so that offset fits inside the 1.8 Vpp full scale | at least 1.85 Vpp | 1.9096 | 1.9274 | 1.8931 | extracted side, other cells schematic | met |
+| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 1.516 | 1.001 | 0.758 | extracted side, other cells schematic | open |
+| Differential input span of the 10-bit code from the line through the 16 levels, whole converter on transistors, so that offset fits inside the 1.8 Vpp full scale | at least 1.85 Vpp | 1.9109 | 1.9295 | 1.8898 | extracted side, other cells schematic | met |
 | Levels of 16 whose first coarse decision turns over the coarse comparator's held output, each following a conversion whose last coarse decision went the other way, with the comparators' decisions reaching the logic after the routed controller's capture path, whole converter on transistors | at least 16 | 16.0 | 16.0 | 16.0 | extracted side, other cells schematic | met |
 | Recharge time constant of the reservoir through its switch and the reference pin's 100 ohm, so that 5 tau fit the 30 ns track window, schematic | at most 6 ns | 3.99469 | 4.78659 | 3.23268 | schematic | met |
 | Supply less the largest voltage across any terminal pair of any device in the bootstrap switch (gate, drain and source pairs, and the bulk pairs of devices in a well) over track and hold frames with full-scale steps, schematic | at least 0 mV | -28.5 | -42.1 | -20.1 | schematic | open |
 | The same margin at 1.08 V and 85 C at every corner, where the lower cascode of the gate discharge once went 65 mV over the supply, schematic | at least 0 mV | -28.4 | -33.5 | -22.0 | schematic | open |
-| Reservoir drop when aux bit 0 rises on both sides, reservoir isolated, top plates held by their switches and the comparator | at most 0.8 mV | 0.5534 | 0.523 | 0.592 | extracted side, other cells schematic | met |
-| Reservoir drop when fine bit 0 rises on one side, as above | at most 0.5 mV | 0.3514 | 0.3293 | 0.3794 | extracted side, other cells schematic | met |
-| Major-transition DNL that the weights of one drawn side give, from its extracted netlist without mismatch, at every corner | at most 0.7 LSB | 0.181 | 0.1667 | 0.1968 | layout | met |
+| Reservoir drop when aux bit 0 rises on both sides, reservoir isolated, top plates held by their switches and the comparator | at most 0.8 mV | 0.5538 | 0.5234 | 0.5925 | extracted side, other cells schematic | met |
+| Reservoir drop when fine bit 0 rises on one side, as above | at most 0.5 mV | 0.3519 | 0.3297 | 0.3798 | extracted side, other cells schematic | met |
+| Major-transition DNL that the weights of one drawn side give, from its extracted netlist without mismatch, at every corner | at most 0.7 LSB | 0.188 | 0.1724 | 0.2038 | layout | met |
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, passives wcs) and fast
 (ff, 1.32 V, 85 C, passives bcs).
@@ -96,9 +96,9 @@ transitions. A missing code has a DNL of −1 LSB.
 
 | figure | typ | source | run |
 |---|---|---|---|
-| DNL, smallest to largest | -1.000 to +1.863 LSB | model | `model` at typ, last `signoff run` |
-| INL about the endpoint line, smallest to largest | -1.839 to +1.847 LSB | model | `model` at typ, last `signoff run` |
-| missing codes | 11 | model | `model` at typ, last `signoff run` |
+| DNL, smallest to largest | -1.000 to +1.315 LSB | model | `model` at typ, last `signoff run` |
+| INL about the endpoint line, smallest to largest | -1.179 to +1.135 LSB | model | `model` at typ, last `signoff run` |
+| missing codes | 12 | model | `model` at typ, last `signoff run` |
 
 ## Budget
 

@@ -7,38 +7,41 @@ real-number model on parameters that block simulations at the same corner give.
 
 ## Converter at three corners
 
-The whole `.ci/run` on a clean clone of commit 9481a8e ran `convert` at each corner on the drawn
+The whole `.ci/run` on a clean clone of commit e910271 ran `convert` at each corner on the drawn
 side's extraction (with the other cells on their schematic netlists and estimated wire loads). Each
 corner ran the pass with the tables cleared and the probe pass in parallel beside the block
 characterisation of the model, solved the table from them, ran the final pass, which the figures
-describe, and converted the same levels with the model. The logic took each comparator decision
-after the routed capture delay, and every level followed a conversion whose last coarse decision
-went the other way. The last column is the one converter run at a crossing (`make
-crossed-converter`, `signoff sim signoff/adc.toml convert --corner slow --at temp=85`), made on
-commit 2c71386 on the schematic, before the sized output stages, the capture delays and the present
-order of the levels.
+describe, and converted the same levels with the model on the converter's tables and on its own.
+The logic took each comparator decision after the routed capture delay, and every level followed a
+conversion whose last coarse decision went the other way. The last column is the one converter run
+at a crossing (`make crossed-converter`, `signoff sim signoff/adc.toml convert --corner slow --at
+temp=85`), made on commit 2c71386 on the schematic, before the sized output stages, the capture
+delays and the present order of the levels.
 
 | figure | typ | slow | fast | ss, 1.08 V, 85 C (commit 2c71386) |
 |---|---|---|---|---|
-| `vres_spread_mv` | 0.3149 | 0.2803 | 0.3083 | 0.1205 |
-| `vres_spread_untrimmed_mv` | 25.057 | 24.739 | 25.425 | 22.121 |
-| spread predicted by the trim, mV | 0.195 | 0.187 | 0.181 | 0.115 |
-| worst per-code prediction error, mV | 0.125 | 0.075 | 0.143 | 0.012 |
-| rms misfit of the aux model over the probe pass, mV | 0.029 | 0.038 | 0.031 | 0.0016 |
-| `code_error_lsb` | 1.177 | 0.774 | 0.523 | 0.985 |
+| `vres_spread_mv` | 0.3028 | 0.2819 | 0.2675 | 0.1205 |
+| `vres_spread_untrimmed_mv` | 25.111 | 24.755 | 25.446 | 22.121 |
+| spread predicted by the trim, mV | 0.131 | 0.187 | 0.176 | 0.115 |
+| worst per-code prediction error, mV | 0.133 | 0.079 | 0.086 | 0.012 |
+| rms misfit of the aux model over the probe pass, mV | 0.028 | 0.040 | 0.031 | 0.0016 |
+| `code_error_lsb` | 0.823 | 0.743 | 0.965 | 0.985 |
 | `levels_converted` | 16 | 16 | 16 | 16 |
 | `coarse_flips` | 16 | 16 | 16 | |
-| `span_vpp` | 1.9096 | 1.9274 | 1.8931 | 1.8390 |
-| `p_analog_uw` | 36.20 | 31.23 | 42.84 | 31.98 |
-| `final_residue_lsb` | 1.161 | 2.036 | 1.083 | 1.762 |
-| `model_rms_lsb` | 0.231 | 0.399 | 0.334 | |
-| aux entries, codes 0 to 7 (8 to 15 mirror them) | 101 77 54 38 24 16 7 5 | 94 72 47 30 18 7 2 0 | 99 75 52 36 21 12 6 3 | 107 89 73 51 42 27 25 22 |
-| fine-gain entries, codes 0 to 7 | 8 6 4 3 2 1 0 0 | 7 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 7 5 4 2 1 1 0 0 |
+| `span_vpp` | 1.9109 | 1.9295 | 1.8898 | 1.8390 |
+| `p_analog_uw` | 35.93 | 30.94 | 42.91 | 31.98 |
+| `final_residue_lsb` | 1.516 | 1.001 | 0.758 | 1.762 |
+| `model_rms_lsb`, converter's tables | 0.462 | 0.389 | 0.448 | |
+| `model_rms_own_tables_lsb` | 0.489 | 0.355 | 0.427 | |
+| aux entries, codes 0 to 7 (8 to 15 mirror them) | 102 77 56 38 23 16 9 5 | 94 72 49 30 18 7 2 0 | 109 85 66 45 33 24 15 13 | 107 89 73 51 42 27 25 22 |
+| fine-gain entries, codes 0 to 7 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 7 5 4 2 1 1 0 0 |
 
 Every locked row of `convert` is met at the three corners. The residue before the final comparison
-is missed at slow (`doc/attempts/final_residue.md`). At slow, code 13 takes aux entry 49 where
-code 2 takes 47. The trim's worst per-code prediction of its final pass is 0.075 to 0.143 mV on
-the drawn side, and the spread stays within 0.32 mV.
+is missed at typ (`doc/attempts/final_residue.md`); the crossing's figure was taken with the old
+reading of the last step. At fast the converter's trim gave the deepest cleared codes (7 and 8) aux
+entry 13, where the model's own trim gives them 0 (`doc/model.md`). The trim's worst
+per-code prediction of its final pass is 0.079 to 0.133 mV on the drawn side, and the spread stays
+within 0.31 mV.
 
 The levels at the typical corner, as `make typ` prints them, in the order converted. The outer
 levels lie at ±(900 mV + 2 LSB of the 1.8 Vpp full scale), and the others 6 to 18 LSB off their
@@ -46,24 +49,36 @@ bin centres on the 1.951 Vpp design span and 0.3 LSB off the integer grid.
 
 | level | input, mV | code | fractional code | coarse code | vres after apply, mV | vres at the end, mV |
 |---|---|---|---|---|---|---|
-| 0 | −903.52 | 28 | 27.359 | 0 | 837.084 | 826.269 |
-| 1 | 72.97 | 551 | 550.580 | 8 | 836.788 | 826.184 |
-| 2 | 168.24 | 602 | 601.707 | 9 | 836.942 | 826.394 |
-| 3 | −826.32 | 68 | 68.563 | 1 | 836.850 | 827.046 |
-| 4 | −639.60 | 168 | 168.216 | 2 | 836.954 | 825.573 |
-| 5 | 324.47 | 686 | 685.399 | 10 | 836.769 | 826.424 |
-| 6 | 404.49 | 729 | 728.398 | 11 | 836.963 | 826.247 |
-| 7 | −574.82 | 204 | 203.203 | 3 | 836.810 | 826.736 |
-| 8 | −403.35 | 295 | 295.234 | 4 | 836.985 | 826.268 |
-| 9 | 575.96 | 820 | 820.340 | 12 | 836.818 | 826.757 |
-| 10 | 640.74 | 856 | 855.315 | 13 | 836.954 | 825.649 |
-| 11 | −323.32 | 338 | 338.189 | 5 | 836.791 | 826.417 |
-| 12 | −167.09 | 422 | 421.869 | 6 | 836.915 | 826.312 |
-| 13 | 827.46 | 956 | 955.117 | 14 | 836.852 | 827.049 |
-| 14 | 903.52 | 995 | 995.791 | 15 | 837.084 | 826.272 |
-| 15 | −71.83 | 473 | 473.049 | 7 | 836.780 | 826.177 |
+| 0 | −903.52 | 28 | 27.671 | 0 | 836.832 | 827.254 |
+| 1 | 72.97 | 550 | 550.422 | 8 | 836.766 | 827.404 |
+| 2 | 168.24 | 602 | 601.640 | 9 | 836.530 | 827.232 |
+| 3 | −826.32 | 68 | 69.419 | 1 | 836.808 | 828.244 |
+| 4 | −639.60 | 168 | 168.596 | 2 | 836.723 | 826.592 |
+| 5 | 324.47 | 685 | 685.172 | 10 | 836.725 | 827.596 |
+| 6 | 404.49 | 729 | 728.240 | 11 | 836.669 | 827.198 |
+| 7 | −574.82 | 204 | 203.658 | 3 | 836.772 | 827.950 |
+| 8 | −403.35 | 295 | 295.361 | 4 | 836.672 | 827.184 |
+| 9 | 575.96 | 820 | 819.910 | 12 | 836.770 | 827.963 |
+| 10 | 640.74 | 855 | 855.115 | 13 | 836.723 | 826.601 |
+| 11 | −323.32 | 338 | 338.456 | 5 | 836.755 | 827.626 |
+| 12 | −167.09 | 422 | 421.836 | 6 | 836.534 | 827.185 |
+| 13 | 827.46 | 955 | 954.354 | 14 | 836.808 | 828.246 |
+| 14 | 903.52 | 995 | 995.500 | 15 | 836.833 | 827.255 |
+| 15 | −71.83 | 473 | 473.251 | 7 | 836.737 | 827.376 |
 
 ## Run times
+
+`.ci/run` on a clean clone of commit e910271, with an empty HOME and nothing beside the clone, on
+8 cores with no other run on the machine: exit 0, `signoff/adc.toml` SIGNOFF OPEN (20 of 23 spec
+items passed, the three failed items all in `signoff/pending`, faults 3 of 3 caught) and
+`signoff/cdac_side.toml` SIGNOFF PASS. `/usr/bin/time` gave 24 min 30 s of wall time and 152 min
+41 s user plus 1 min 8 s system, 153.8 CPU-minutes, within the 35 minutes and the 190 CPU-minutes
+set for this work. The specification check took 1,070 s, of which `convert` ran 17.5 minutes at each
+corner side by side, and the faults 358 s. That is 101.6 CPU-minutes and 16 min 41 s less than the
+run of commit e660ecc below. Between the two the circuit changed (smaller output pairs on fine 32r,
+16 and 8, the stacked fine columns), `convert` runs the model once more on the levels, and the C32r
+fault now counts as caught. No bench's share was measured on its own for this run, so the cause of
+the drop was not analysed.
 
 `.ci/run` on a clean clone of commit 9481a8e, with an empty HOME and nothing beside the clone, on
 8 cores: exit 0, `signoff/adc.toml` SIGNOFF OPEN (18 of 23 spec items passed, the five failed
@@ -695,6 +710,27 @@ crossing were not run again. The main comparator is
 unchanged, and its noise at ff, 1.08 V, 85 C still misses its target (`signoff/pending`).
 
 ## Model at three corners
+
+The whole `.ci/run` on a clean clone of commit e910271 gave, on the drawn side's extraction with
+the fine drivers' charge in the model and its comparator noise from the .noise estimate (232, 226
+and 270 µV rms):
+
+| figure | typ | slow | fast | row |
+|---|---|---|---|---|
+| `sndr_db` | 57.69 | 57.37 | 56.99 | at least 56 |
+| `sfdr_db` | 71.71 | 70.51 | 68.26 | at least 68 |
+| `sfdr_gain_db` | 29.45 | 28.38 | 25.97 | at least 12 (stretch) |
+| SFDR and SNDR with the aux DAC held off, dB | 42.26, 41.75 | 42.13, 41.64 | 42.29, 41.81 | |
+| `sfdr_ideal_switch_db` | 71.52 | 72.44 | 70.90 | |
+| `sfdr_ideal_reservoir_db` | 70.34 | 69.77 | 69.75 | |
+| the model's `vres` spread after apply, mV | 0.100 | 0.153 | 0.127 | |
+| the model's aux entries, codes 0 to 7 | 102 77 54 38 24 16 7 5 | 97 71 49 30 18 7 2 0 | 93 72 46 29 17 8 2 0 | |
+
+At fast both the switch and the reservoir hold SFDR near 70 dB on their own, so the row's 0.26 dB
+of margin there rests on both. On the converter's own tables of the same corner (aux entries 109
+85 66 45 33 24 15 13) the model gives less (`doc/attempts/sfdr.md`, attempt 3).
+
+The first run of this section, before the drawn side:
 
 `signoff sim signoff/adc.toml model --corner CORNER` characterises the blocks at the corner
 (`model/characterise.tcl`) and runs the model (`doc/model.md`) on those parameters: its own aux and
