@@ -471,8 +471,9 @@ than the model's own trim. Both take the shallowest common drop within 0.05 mV o
 predicted spread, and that spread jumps by up to 0.3 mV between neighbouring drops, so either
 choice can move by many entries. The `convert` bench now runs the model on the converter's own
 host writes for its agreement (0.427 LSB at fast) and prints the figure on the model's own tables
-beside it. The model bench keeps its own trim, and on the converter's fast tables its SFDR would
-be 67.65 dB (`doc/attempts/sfdr.md`, attempt 3).
+beside it. The model bench keeps its own trim. On the converter's fast tables its SFDR was
+67.65 dB on commit dc883c2, and 68.41 dB once the fine columns were stacked (`doc/attempts/sfdr.md`,
+attempt 3).
 
 **Fine tracks past spare plates (cdac_side).** In the point-mirrored columns that two small fine
 groups share, one group of each pair sat in the top rows of each half, so its metal3 track climbed

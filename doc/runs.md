@@ -727,8 +727,9 @@ and 270 µV rms):
 | the model's aux entries, codes 0 to 7 | 102 77 54 38 24 16 7 5 | 97 71 49 30 18 7 2 0 | 93 72 46 29 17 8 2 0 | |
 
 At fast both the switch and the reservoir hold SFDR near 70 dB on their own, so the row's 0.26 dB
-of margin there rests on both. On the converter's own tables of the same corner (aux entries 109
-85 66 45 33 24 15 13) the model gives less (`doc/attempts/sfdr.md`, attempt 3).
+of margin there rests on both. On the converter's own tables of the same run (aux entries 109 85 66
+45 33 24 15 13 at fast) the same sine gives 57.68, 57.42 and 56.57 dB of SNDR and 69.69, 68.85 and
+68.41 dB of SFDR (typ, slow, fast; `model::convert` on those parameters and tables, seed 11).
 
 The first run of this section, before the drawn side:
 

@@ -52,4 +52,6 @@ drivers' charge is mostly plate wiring. With all of it set to zero the same fast
 
 After the columns of small fine groups were stacked (commit 0756f21), the model bench on the
 characterisations of `signoff sim signoff/adc.toml convert --corner CORNER` gave 71.71, 70.51 and
-68.26 dB (typ, slow, fast).
+68.26 dB (typ, slow, fast), the same as the clean-clone CI run of commit e910271. On the
+converter's own tables of that CI run the same sine gives 69.69, 68.85 and 68.41 dB, so the row
+then holds on either table.

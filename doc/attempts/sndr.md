@@ -68,4 +68,5 @@ code 0), which costs 0.8 dB there.
 
 After the columns of small fine groups were stacked (commit 0756f21, `doc/design_notes.md`), the
 model bench on the characterisations of `signoff sim signoff/adc.toml convert --corner CORNER`
-gave 57.69, 57.37 and 56.99 dB (typ, slow, fast).
+gave 57.69, 57.37 and 56.99 dB (typ, slow, fast), the same as the clean-clone CI run of commit
+e910271, and 57.68, 57.42 and 56.57 dB on the converter's own tables of that run.
