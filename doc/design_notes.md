@@ -470,7 +470,8 @@ agreement at fast came out at 0.539 LSB, because the converter's trim took aux e
 than the model's own trim. Both take the shallowest common drop within 0.05 mV of their least
 predicted spread, and that spread jumps by up to 0.3 mV between neighbouring drops, so either
 choice can move by many entries. The `convert` bench now runs the model on the converter's own
-host writes for its agreement (0.427 LSB at fast) and prints the figure on the model's own tables
+host writes for its agreement (0.427 LSB at fast on the parameters of commit dc883c2) and prints
+the figure on the model's own tables
 beside it. The model bench keeps its own trim. On the converter's fast tables its SFDR was
 67.65 dB on commit dc883c2, and 68.41 dB once the fine columns were stacked (`doc/attempts/sfdr.md`,
 attempt 3).

@@ -54,4 +54,7 @@ After the columns of small fine groups were stacked (commit 0756f21), the model 
 characterisations of `signoff sim signoff/adc.toml convert --corner CORNER` gave 71.71, 70.51 and
 68.26 dB (typ, slow, fast), the same as the clean-clone CI run of commit e910271. On the
 converter's own tables of that CI run the same sine gives 69.69, 68.85 and 68.41 dB, so the row
-then holds on either table.
+then holds on either table. The margin at fast is fragile in both directions: on the fast
+parameters of that run, 5 fC less on any one of fine 32r, 16 and 8 gives 71.6 dB through the model
+bench's own trim, and 3 fC less on 4r gives 70.05 dB (`benches/model.tcl` with edited parameters),
+because each change moves the trimmed fine-gain entries.
