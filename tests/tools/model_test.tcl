@@ -99,7 +99,6 @@ test characterisation_folder {the bench's own folder outside a run, a shared one
         [catch {model::characterisation $bench typ $dir/none.spice $dir/cells.spice}]
 } -result {1 1 1 1 1 1}
 
-set failed $tcltest::numTests(Failed)
 # host writes of entries 100 down to 85 and gains from -8 up, in the trim's order
 proc host_lines {} {
     set lines {}
@@ -131,5 +130,6 @@ test host_writes_range {a gain beyond six bits fails} -body {
     model::read_host_writes [write_params host_range.txt [list {*}[host_lines] "20 64"]]
 } -returnCodes error -result "[file join $dir host_range.txt] line 33 writes 64 to address 20"
 
+set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
