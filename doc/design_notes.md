@@ -504,3 +504,8 @@ then left another 0.65 mV on the top plates (level 0, waveform of the slow final
 dc883c2). The measured last step ranged from 0.55 to 2.26 mV against the 1.41 mV of its capacitor.
 The reading before the last step is now taken 0.1 ns ahead of that raise's input edge, after the
 reset (commit d38039a).
+
+**Tests after the failure count (tests).** The host-write tests of `tests/tools/model_test.tcl`
+were added below the line that counts failures, so a failure among them would have left the exit
+status at zero. The count now follows every test, and a planted wrong expectation in one of them
+made the file exit 1 (commit 918068d).
