@@ -21,9 +21,11 @@ OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 spiceinit = printf 'set num_threads=1\nosdi %s\nosdi %s\nosdi %s\nosdi %s\n' \
   $(OSDI)/psp103.osdi $(OSDI)/psp103_nqs.osdi $(OSDI)/r3_cmc.osdi $(OSDI)/mosvar.osdi > $(1)/.spiceinit
 
-# a block bench copied into a run folder that holds its own header.spice
-block_deck = sed -e 's\#\.\./\.\./build/header\.spice\#header.spice\#' -e 's\#\.\./\.\./build/xschem/\#$(CURDIR)/build/xschem/\#' \
-  benches/blocks/$(1).sp > $(2)/$(1).sp
+# a block bench copied into a run folder that holds its own header.spice, with the decks that it sources
+block_paths = sed -e 's\#\.\./\.\./build/header\.spice\#header.spice\#' -e 's\#\.\./\.\./build/xschem/\#$(CURDIR)/build/xschem/\#' \
+  -e 's\#^source \.\./\.\./benches/blocks/\#source \#'
+block_deck = $(block_paths) benches/blocks/$(1).sp > $(2)/$(1).sp; \
+  for cir in benches/blocks/*.cir; do $(block_paths) $$cir > $(2)/$${cir\#\#*/}; done
 all: netlists cosim
 
 netlists: $(NETLISTS) build/sim/cdac_side.spice

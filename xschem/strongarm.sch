@@ -53,46 +53,46 @@ C {lab_pin.sym} 640 390 0 0 {name=l25 lab=xp}
 C {lab_pin.sym} 600 420 0 1 {name=l26 lab=inn}
 C {lab_pin.sym} 640 450 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 640 420 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 420 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 420 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 390 0 0 {name=l29 lab=latn}
 C {lab_pin.sym} 860 420 0 1 {name=l30 lab=latp}
 C {lab_pin.sym} 900 450 0 0 {name=l31 lab=xn}
 C {lab_pin.sym} 900 420 0 0 {name=l32 lab=vss}
-T {regeneration gm at 1.08 V and -40 C} 840 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low vgs keeps the pair saturated at 1.08 V} 840 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 420 0 0 {name=M9 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 390 0 0 {name=l33 lab=latp}
 C {lab_pin.sym} 1120 420 0 1 {name=l34 lab=latn}
 C {lab_pin.sym} 1160 450 0 0 {name=l35 lab=xp}
 C {lab_pin.sym} 1160 420 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 420 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 420 0 0 {name=M10 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 390 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 1380 420 0 1 {name=l38 lab=latp}
 C {lab_pin.sym} 1420 450 0 0 {name=l39 lab=latn}
 C {lab_pin.sym} 1420 420 0 0 {name=l40 lab=vdda}
-T {pmos half of latch, fast from mid-rail} 1360 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos half of latch, 1.3 ns at 1.08 V and -40 C} 1360 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=M11 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 650 0 0 {name=l41 lab=vdda}
 C {lab_pin.sym} 80 680 0 1 {name=l42 lab=latn}
 C {lab_pin.sym} 120 710 0 0 {name=l43 lab=latp}
 C {lab_pin.sym} 120 680 0 0 {name=l44 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 680 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 680 0 0 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 650 0 0 {name=l45 lab=vdda}
 C {lab_pin.sym} 340 680 0 1 {name=l46 lab=clki}
 C {lab_pin.sym} 380 710 0 0 {name=l47 lab=latn}
 C {lab_pin.sym} 380 680 0 0 {name=l48 lab=vdda}
-T {reset in well under 2.5 ns} 320 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 680 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch back at the supply 0.5 ns after the strobe falls} 320 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 680 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 650 0 0 {name=l49 lab=vdda}
 C {lab_pin.sym} 600 680 0 1 {name=l50 lab=clki}
 C {lab_pin.sym} 640 710 0 0 {name=l51 lab=latp}
 C {lab_pin.sym} 640 680 0 0 {name=l52 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 680 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 680 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 650 0 0 {name=l53 lab=vdda}
 C {lab_pin.sym} 860 680 0 1 {name=l54 lab=clki}
 C {lab_pin.sym} 900 710 0 0 {name=l55 lab=xn}
 C {lab_pin.sym} 900 680 0 0 {name=l56 lab=vdda}
 T {clears x nodes so no memory is left} 840 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 680 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 680 0 0 {name=M15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 650 0 0 {name=l57 lab=vdda}
 C {lab_pin.sym} 1120 680 0 1 {name=l58 lab=clki}
 C {lab_pin.sym} 1160 710 0 0 {name=l59 lab=xp}
