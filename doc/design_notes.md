@@ -75,7 +75,8 @@ longer to reset through its 0.5 µm PMOS, and the top plates still moved by 0.1 
 after the strobe fell, where the converter bench reads them before the last fine raise, so the
 measured last step fell to 0.5 mV at fast. Reset PMOS of 1.5 µm settle the plates within 5 µV by
 then. At slow the converter with the wider latch but the narrow reset stopped at 804 ns with
-"timestep too small"; with the wider reset it ran at every corner.
+"timestep too small"; with the wider reset it ran at every corner. The three changes together give
+at most 246 µV and 1.27 ns over the six crossings of `make crossed`.
 
 **Coarse comparator common mode (coarse_quantizer).** At the slow corner an NMOS pair at 0.4 V
 carries almost no current and a PMOS pair at 0.8 V is off. The coarse comparator has a PMOS pair,
