@@ -705,9 +705,51 @@ the slow corner's own crossing) is the one that the controller's constraints tak
 fine stages of 32r, 16 and 8, the side's schematic at the six crossings (`make
 build/crossed/CROSSING/cdac_side.log` on commit 6291635, two at a time) gives 0.0048, 0.0054,
 0.0026, 0.0042, 0.0030 and 0.0024 LSB of systematic major-transition DNL, in the order of the
-table. The bootstrap switch, the reservoir, the main comparator and the whole converter at a
-crossing were not run again. The main comparator is
-unchanged, and its noise at ff, 1.08 V, 85 C still misses its target (`signoff/pending`).
+table.
+
+The main comparator with 8 µm latch NMOS, 6 µm latch PMOS and 1.5 µm reset PMOS (commit ab74836,
+`doc/design_notes.md`) ran at all six crossings (`make build/crossed/CROSSING/strongarm.log` on
+that commit, two at a time). Its noise meets the 300 µV target at every crossing. The loaded
+threshold is the bench's case on two schematic sides with the reservoir at the typical converter's
+level.
+
+| figure | ss, 1.08 V, −40 C | ss, 1.32 V, −40 C | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ss, bcs, 1.08 V, −40 C | ff, wcs, 1.32 V, 85 C |
+|---|---|---|---|---|---|---|
+| decision time for 0.15 mV, ns | 1.27 | 0.61 | 0.63 | 1.03 | 1.26 | 0.45 |
+| input noise, µV rms | 146 | 163 | 246 | 207 | 146 | 240 |
+| wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
+| loaded threshold at coarse code 0, mV | +0.49 | +2.41 | −1.05 | +0.12 | +0.54 | −0.12 |
+
+The whole converter ran at two crossings on the circuit of ab74836 (`signoff sim
+signoff/adc.toml convert --corner slow --at temp=85` and `--corner fast --at vdd=1.08`, the drawn
+side extracted), and the model at five (`signoff sim signoff/adc.toml model` with the same
+corners and `--corner slow --at vdd=1.32`; the two passives crossings by `model/characterise.tcl`
+on their headers from `tools/corner_header.tcl` and the cells of a `convert` run, then
+`benches/model.tcl` on those parameters).
+
+| figure | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C | row |
+|---|---|---|---|
+| `vres_spread_mv` | 0.191 | 0.219 | at most 0.5 |
+| `code_error_lsb` | 0.825 | 0.627 | at most 1.5 |
+| `levels_converted` | 16 | 16 | 16 |
+| `coarse_flips` | 16 | 16 | 16 |
+| `span_vpp` | 1.927 | 1.897 | at least 1.85 |
+| `model_rms_lsb` | 0.448 | 0.420 | at most 0.5 |
+| `final_residue_lsb` | 1.273 | 2.266 | at most 1.25 |
+
+| figure | ss, 1.32 V, −40 C | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ss, bcs, 1.08 V, −40 C | ff, wcs, 1.32 V, 85 C |
+|---|---|---|---|---|---|
+| `sndr_db` | 57.97 | 56.37 | 57.53 | 56.77 | 57.85 |
+| `sfdr_db` | 70.59 | 67.21 | 70.51 | 68.91 | 72.24 |
+| `sfdr_ideal_switch_db` | 71.92 | 71.53 | 71.52 | 68.92 | 74.59 |
+| `sfdr_ideal_reservoir_db` | 71.20 | 68.40 | 70.31 | 68.42 | 71.84 |
+
+The model's SFDR misses 68 dB at ff, 1.08 V, 85 C, where the third harmonic is the largest spur.
+With the fast corner's switch cubic (−0.93·10⁻³ V⁻² in place of −1.16·10⁻³) the same parameters
+give 67.92 dB, and with the loaded threshold set to 0 or to the fast corner's +0.19 mV (so that
+the model's trim chooses other entries) 66.56 and 66.94 dB (SNDR 55.63 and 55.79 dB), so at that crossing the figure rests on
+both the switch and the tables (`signoff/pending`). The converter's residue before the final
+comparison misses at both converter crossings, as at the locked corners.
 
 ## Model at three corners
 

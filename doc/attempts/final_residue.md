@@ -150,6 +150,46 @@ residue against the imbalance, and the threshold that followed the imbalance had
 The model at fast gave 55.87 dB of SNDR and 67.62 dB of SFDR on those parameters, so the change was
 taken back (commit 521a501).
 
+## Attempt 9
+
+The main comparator's latch was widened (8 µm NMOS, 6 µm PMOS) and its reset PMOS taken from 0.5
+to 1.5 µm (commit ab74836), which takes its .noise estimate down at every corner and lets the latch
+settle the top plates within 5 µV by the reading before the last raise. With the wider latch on
+the old reset the measured last step had fallen to 0.5 mV at fast and the residue had risen to
+1.88, 1.64 LSB (typ, fast), and slow had stopped at 804 ns with "timestep too small".
+
+| corner | largest residue, LSB | at coarse code | comparator's loaded threshold at code 0 |
+|---|---|---|---|
+| typ | 1.320 | 1 | +0.81 mV |
+| slow | 1.299 | 12 | +0.69 mV |
+| fast | 0.636 | 12 | +0.19 mV |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on the circuit of commit ab74836,
+extracted side; the thresholds are the model's `comparator_threshold_v` of the same runs. The
+measured last step now lies between 1.29 and 1.65 mV at every corner. Each of the two misses is one
+seventh decision taken against a residue inside the threshold's offset (+0.41 mV at code 1 at typ,
+−0.40 mV at code 12 at slow), so the row needs the loaded threshold within about a quarter of the
+last step (0.33 mV) at every coarse code.
+
+## Attempt 10
+
+Two 2.2 µm cap_cmim capacitors (about 8 fF) from the comparator's inputs to its internal clock,
+which rises as the tail turns on, on the circuit of attempt 9. They centred the loaded threshold at
+code 0 (+0.31, +0.31 and −0.19 mV at typ, slow and fast).
+
+| corner | largest residue, LSB | at coarse code | other figures |
+|---|---|---|---|
+| typ | 1.523 | 1 | model agreement 0.348 LSB |
+| slow | 1.718 | 15 (−1.71 at code 0) | code error 1.056 LSB, decision time 1.314 ns |
+| fast | 0.704 | 5 | model agreement 0.520 LSB |
+
+Runs: `signoff sim signoff/adc.toml convert --corner CORNER` on the working tree of commit ab74836
+with the two capacitors added to `xschem/strongarm.sch`, extracted side. At slow the residue
+before the last raise reached ±3.5 mV at codes 0 and 15 with opposite signs, which is the
+reservoir's sag that the threshold had offset, as in attempt 8. The model agreement at fast missed
+its row and the slow decision time passed the controller's 1.31 ns input delay, so the capacitors
+were not kept.
+
 ## Analysis
 
 Two effects remain, both proportional to the coarse imbalance: the common-mode kickback through
