@@ -748,7 +748,12 @@ The model's SFDR misses 68 dB at ff, 1.08 V, 85 C, where the third harmonic is t
 With the fast corner's switch cubic (−0.93·10⁻³ V⁻² in place of −1.16·10⁻³) the same parameters
 give 67.92 dB, and with the loaded threshold set to 0 or to the fast corner's +0.19 mV (so that
 the model's trim chooses other entries) 66.56 and 66.94 dB (SNDR 55.63 and 55.79 dB), so at that crossing the figure rests on
-both the switch and the tables (`signoff/pending`). The converter's residue before the final
+both the switch and the tables (`signoff/pending`). The switch's own deck of that characterisation,
+run again by hand with other sizes and fitted the same way, gave a cubic of −0.95·10⁻³ V⁻² with an
+18 µm sampling device, −1.01·10⁻³ with 20 µm, −1.40·10⁻³ with 32 µm and −1.56·10⁻³ with 40 µm
+(24 µm: −1.16·10⁻³), and −1.22·10⁻³ with a 30 µm square boost capacitor. A 16 µm device stopped at
+130 ns with "timestep too small". The narrower device does not bring the cubic below the fast
+corner's, with which the model still misses the row there, so no size was changed. The converter's residue before the final
 comparison misses at both converter crossings, as at the locked corners.
 
 ## Model at three corners
