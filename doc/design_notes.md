@@ -71,10 +71,11 @@ integrating nodes in about 100 ps and left the latch near threshold: 1.39 ns at 
 0.66 to 0.76 V of gate drive for the tail current, which left the input pair 75 to 85 mV of drain
 to source at 1.08 V, deep in triode. Latch NMOS of 8 µm keep the pair saturated (257 µV at that
 crossing), and latch PMOS of 6 µm keep the slow decision at 1.3 ns. The wider latch then took
-longer to reset through its 0.5 µm PMOS, and the top plates still moved by 0.1 to 0.3 mV 0.5 ns
-after the strobe fell, where the converter bench reads them before the last fine raise, so the
-measured last step fell to 0.5 mV at fast. Reset PMOS of 1.5 µm settle the plates within 5 µV by
-then. At slow the converter with the wider latch but the narrow reset stopped at 804 ns with
+longer to reset through its 0.5 µm PMOS. On floating 1.25 pF plates the difference still moved by
+0.1 to 0.3 mV 0.5 ns after the strobe fell, close to where the converter bench reads the plates
+before the last fine raise, and the measured last step fell to 0.5 mV at fast. With reset PMOS of
+1.5 µm the difference is within 40 µV 0.5 ns after the strobe falls (3 µV at typ) and within
+0.2 µV 1 ns after it. At slow the converter with the wider latch but the narrow reset stopped at 804 ns with
 "timestep too small"; with the wider reset it ran at every corner. The three changes together give
 at most 246 µV and 1.27 ns over the six crossings of `make crossed`.
 

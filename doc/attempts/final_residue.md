@@ -154,7 +154,7 @@ taken back (commit 521a501).
 
 The main comparator's latch was widened (8 µm NMOS, 6 µm PMOS) and its reset PMOS taken from 0.5
 to 1.5 µm (commit ab74836), which takes its .noise estimate down at every corner and lets the latch
-settle the top plates within 5 µV by the reading before the last raise. With the wider latch on
+settle the top plates before the reading ahead of the last raise (`doc/design_notes.md`). With the wider latch on
 the old reset the measured last step had fallen to 0.5 mV at fast and the residue had risen to
 1.88, 1.64 LSB (typ, fast), and slow had stopped at 804 ns with "timestep too small".
 
