@@ -35,21 +35,21 @@ and its source.
 
 | figure | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| reservoir spread after apply, trimmed | at most 0.5 mV | 0.303 mV | 0.282 mV | 0.268 mV | extracted side | `convert` |
-| reservoir spread after apply, tables cleared | printed beside it | 25.11 mV | 24.75 mV | 25.45 mV | extracted side | `convert` |
-| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 0.823 LSB | 0.743 LSB | 0.965 LSB | extracted side | `convert` |
+| reservoir spread after apply, trimmed | at most 0.5 mV | 0.302 mV | 0.183 mV | 0.175 mV | extracted side | `convert` |
+| reservoir spread after apply, tables cleared | printed beside it | 25.09 mV | 24.77 mV | 25.44 mV | extracted side | `convert` |
+| code error on 16 DC levels after gain and offset removal | at most 1.5 LSB | 0.823 LSB | 0.504 LSB | 0.798 LSB | extracted side | `convert` |
 | levels converted in order and within 4 LSB | 16 of 16 | 16 | 16 | 16 | extracted side | `convert` |
 | levels whose first coarse decision turns the held output over, each after a conversion whose last went the other way | 16 of 16 (own row) | 16 | 16 | 16 | extracted side | `convert` |
-| span of the 10-bit code | at least 1.85 Vpp (own row), levels at ±903.5 mV | 1.911 Vpp | 1.930 Vpp | 1.890 Vpp | extracted side | `convert` |
-| analog and reference power | at most 300 µW at typ | 35.9 µW | 30.9 µW | 42.9 µW | extracted side | `convert` |
-| model against transistors, DC code errors, both on the converter's trimmed tables | at most 0.5 LSB rms | 0.462 LSB | 0.389 LSB | 0.448 LSB | model and extracted side | `convert` |
-| residue before the final comparison | at most 1.25 LSB (own row) | 1.516 LSB | 1.001 LSB | 0.758 LSB | extracted side | `convert`, open at typ |
+| span of the 10-bit code | at least 1.85 Vpp (own row), levels at ±903.5 mV | 1.911 Vpp | 1.925 Vpp | 1.889 Vpp | extracted side | `convert` |
+| analog and reference power | at most 300 µW at typ | 39.4 µW | 33.8 µW | 47.5 µW | extracted side | `convert` |
+| model against transistors, DC code errors, both on the converter's trimmed tables | at most 0.5 LSB rms | 0.462 LSB | 0.334 LSB | 0.449 LSB | model and extracted side | `convert` |
+| residue before the final comparison | at most 1.25 LSB (own row) | 1.320 LSB | 1.299 LSB | 0.636 LSB | extracted side | `convert`, open at typ and slow |
 | reservoir drop for aux bit 0, both sides | at most 0.8 mV (own row) | 0.554 mV | 0.523 mV | 0.593 mV | extracted side | `step_cost` |
 | reservoir drop for fine bit 0, one side | at most 0.5 mV (own row) | 0.352 mV | 0.330 mV | 0.380 mV | extracted side | `step_cost` |
-| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 57.69 dB | 57.37 dB | 56.99 dB | model with the fine drivers' charge | `model` |
-| SFDR, the same sine | at least 68 dB | 71.71 dB | 70.51 dB | 68.26 dB | model with the fine drivers' charge | `model` |
-| SFDR gain of the stabilization | at least 12 dB (stretch) | 29.45 dB | 28.38 dB | 25.97 dB | model | `model` |
-| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 1.315 LSB, −1.179 to 1.135 LSB, 12 |  |  | model | `model` |
+| SNDR, 1.8 Vpp sine at 2007/4096 of fs | at least 56 dB | 57.85 dB | 57.78 dB | 57.23 dB | model with the fine drivers' charge | `model` |
+| SFDR, the same sine | at least 68 dB | 71.46 dB | 70.80 dB | 70.41 dB | model with the fine drivers' charge | `model` |
+| SFDR gain of the stabilization | at least 12 dB (stretch) | 29.28 dB | 28.66 dB | 28.05 dB | model | `model` |
+| static linearity of the model, code-density ramp: DNL, INL about the endpoint line, missing codes | printed (no row) | −1.000 to 1.293 LSB, −1.183 to 1.139 LSB, 10 |  |  | model | `model` |
 | largest terminal pair in the bootstrap switch, margin to the supply | at least 0 (own row) | −28.5 mV | −42.1 mV | −20.1 mV | schematic | `switch_stress`, open |
 | reservoir recharge time constant | at most 6 ns (own row) | 3.99 ns | 4.79 ns | 3.23 ns | schematic | `reservoir_recharge` |
 | conversions from a cold start until ready | at most 4 | 2 | 2 | 1 | extracted side | `startup` |
@@ -63,7 +63,7 @@ and its source.
 | routing violations of the logic | 0 | 0 |  |  | routed | `flow` |
 | logic power at 200 MHz, typical Liberty | printed apart (stretch) | 11.4 mW |  |  | routed | `flow` |
 
-Every figure comes from the whole `.ci/run` on a clean clone of commit e910271 (`doc/runs.md`, run
+Every figure comes from the whole `.ci/run` on a clean clone of commit 3cfb5d9 (`doc/runs.md`, run
 times), which ended SIGNOFF OPEN for `signoff/adc.toml`, with every failed item in
 `signoff/pending`, and SIGNOFF PASS for `signoff/cdac_side.toml`. The converter benches delay the
 logic's outputs by the routed controller's port delays at the matching Liberty corner, and the

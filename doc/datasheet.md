@@ -8,7 +8,7 @@ the reservoir the same for every code, so the reference needs neither a fast buf
 decoupling capacitor. Full scale is 1.8 Vpp differential at 0.6 V common mode.
 
 This sheet was written by `make datasheet` from the last `signoff run` of `signoff/adc.toml` and
-`signoff/cdac_side.toml` in `build/signoff`, on commit e910271. Each figure names its source: the
+`signoff/cdac_side.toml` in `build/signoff`, on commit 3cfb5d9. Each figure names its source: the
 transistor-level converter with the drawn DAC side extracted and the other cells on their schematic
 netlists with estimated wire loads (extracted side, other cells schematic), the cells' schematic
 netlists alone (schematic), the extracted layout of the drawn DAC side alone (layout), or the
@@ -55,26 +55,26 @@ Rows of the specification and of the project's own configuration. A row marked o
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.3028 | 0.2819 | 0.2675 | extracted side, other cells schematic | met |
-| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 25.111 | 24.7545 | 25.4458 | extracted side, other cells schematic | stretch, printed |
-| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 0.823 | 0.743 | 0.965 | extracted side, other cells schematic | met |
+| Reservoir voltage after the coarse code is applied, spread over the 16 coarse codes after table trim, whole converter, extracted core | at most 0.5 mV | 0.3018 | 0.1829 | 0.1746 | extracted side, other cells schematic | met |
+| The same spread with the table cleared, from the trim's pass on the same netlist, printed beside the trimmed spread | printed | 25.0861 | 24.7691 | 25.4396 | extracted side, other cells schematic | stretch, printed |
+| Code error on the 16 DC levels after gain and offset removal, whole converter on transistors | at most 1.5 LSB | 0.823 | 0.504 | 0.798 | extracted side, other cells schematic | met |
 | DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors, typical | at least 16 | 16.0 |  |  | extracted side, other cells schematic | met |
 | DC levels of 16 converted in order and within 4 LSB of the fitted line, whole converter on transistors | at least 16 | 16.0 | 16.0 | 16.0 | extracted side, other cells schematic | met |
-| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 35.93 |  |  | extracted side, other cells schematic | met |
+| Analog and reference supply power over the 16 conversions, transistors | at most 300 uW | 39.38 |  |  | extracted side, other cells schematic | met |
 | Conversions from a cold start until the reservoir ends within 0.5 mV of its steady voltage, transistors | at most 4 | 2.0 | 2.0 | 1.0 | extracted side, other cells schematic | met |
-| Largest major-transition DNL, every one of 20 mismatch seeds, DAC bench on the schematic | at most 0.7 LSB | 0.3885 |  |  | extracted side, other cells schematic | met |
-| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 57.69 | 57.37 | 56.99 | model on parameters from the extracted side, other cells schematic | met |
-| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 71.71 | 70.51 | 68.26 | model on parameters from the extracted side, other cells schematic | met |
-| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 29.45 | 28.38 | 25.97 | model on parameters from the extracted side, other cells schematic | stretch, printed |
-| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.462 | 0.389 | 0.448 | extracted side, other cells schematic | met |
+| Largest major-transition DNL, every one of 20 mismatch seeds, DAC bench on the schematic | at most 0.7 LSB | 0.3887 |  |  | extracted side, other cells schematic | met |
+| SNDR with a 1.8 Vpp sine near Nyquist, model; its comparator noise is a .noise estimate | at least 56 dB | 57.85 | 57.78 | 57.23 | model on parameters from the extracted side, other cells schematic | met |
+| SFDR with a 1.8 Vpp sine near Nyquist, model | at least 68 dB | 71.46 | 70.8 | 70.41 | model on parameters from the extracted side, other cells schematic | met |
+| SFDR with stabilization less SFDR with the aux DAC held off, model | at least 12 dB | 29.28 | 28.66 | 28.05 | model on parameters from the extracted side, other cells schematic | stretch, printed |
+| RMS difference between the model's and the transistors' DC code errors (output codes after each one's own gain and offset removal) on the 16 DC levels, model noise off | at most 0.5 LSB | 0.462 | 0.334 | 0.449 | extracted side, other cells schematic | met |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0.0 |  |  | RTL around the model | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0.0 |  |  | RTL around the model | met |
 | Worst setup slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | 0.0389 |  |  | routed logic | met |
 | Worst hold slack of the routed logic at its slow and fast corners, 5 % derate | at least 0 ns | 0.0973 |  |  | routed logic | met |
 | Routing violations of the logic after detailed routing | at most 0 | 0.0 |  |  | routed logic | met |
 | Logic power of the routed controller at 200 MHz, reported apart from the analog power | printed | 11362.18 | 11362.18 | 11362.18 | routed logic | stretch, printed |
-| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 1.516 | 1.001 | 0.758 | extracted side, other cells schematic | open |
-| Differential input span of the 10-bit code from the line through the 16 levels, whole converter on transistors, so that offset fits inside the 1.8 Vpp full scale | at least 1.85 Vpp | 1.9109 | 1.9295 | 1.8898 | extracted side, other cells schematic | met |
+| Largest top-plate difference just before the final comparison over the 16 levels, in units of the last fine step, whole converter on transistors | at most 1.25 LSB | 1.32 | 1.299 | 0.636 | extracted side, other cells schematic | open |
+| Differential input span of the 10-bit code from the line through the 16 levels, whole converter on transistors, so that offset fits inside the 1.8 Vpp full scale | at least 1.85 Vpp | 1.9109 | 1.9247 | 1.8892 | extracted side, other cells schematic | met |
 | Levels of 16 whose first coarse decision turns over the coarse comparator's held output, each following a conversion whose last coarse decision went the other way, with the comparators' decisions reaching the logic after the routed controller's capture path, whole converter on transistors | at least 16 | 16.0 | 16.0 | 16.0 | extracted side, other cells schematic | met |
 | Recharge time constant of the reservoir through its switch and the reference pin's 100 ohm, so that 5 tau fit the 30 ns track window, schematic | at most 6 ns | 3.99469 | 4.78659 | 3.23268 | schematic | met |
 | Supply less the largest voltage across any terminal pair of any device in the bootstrap switch (gate, drain and source pairs, and the bulk pairs of devices in a well) over track and hold frames with full-scale steps, schematic | at least 0 mV | -28.5 | -42.1 | -20.1 | schematic | open |
@@ -96,9 +96,9 @@ transitions. A missing code has a DNL of −1 LSB.
 
 | figure | typ | source | run |
 |---|---|---|---|
-| DNL, smallest to largest | -1.000 to +1.315 LSB | model | `model` at typ, last `signoff run` |
-| INL about the endpoint line, smallest to largest | -1.179 to +1.135 LSB | model | `model` at typ, last `signoff run` |
-| missing codes | 12 | model | `model` at typ, last `signoff run` |
+| DNL, smallest to largest | -1.000 to +1.293 LSB | model | `model` at typ, last `signoff run` |
+| INL about the endpoint line, smallest to largest | -1.183 to +1.139 LSB | model | `model` at typ, last `signoff run` |
+| missing codes | 10 | model | `model` at typ, last `signoff run` |
 
 ## Budget
 

@@ -7,41 +7,40 @@ real-number model on parameters that block simulations at the same corner give.
 
 ## Converter at three corners
 
-The whole `.ci/run` on a clean clone of commit e910271 ran `convert` at each corner on the drawn
+The whole `.ci/run` on a clean clone of commit 3cfb5d9 ran `convert` at each corner on the drawn
 side's extraction (with the other cells on their schematic netlists and estimated wire loads). Each
 corner ran the pass with the tables cleared and the probe pass in parallel beside the block
 characterisation of the model, solved the table from them, ran the final pass, which the figures
 describe, and converted the same levels with the model on the converter's tables and on its own.
 The logic took each comparator decision after the routed capture delay, and every level followed a
-conversion whose last coarse decision went the other way. The last column is the one converter run
-at a crossing (`make crossed-converter`, `signoff sim signoff/adc.toml convert --corner slow --at
-temp=85`), made on commit 2c71386 on the schematic, before the sized output stages, the capture
-delays and the present order of the levels.
+conversion whose last coarse decision went the other way. The last two columns are the converter
+at two crossings on the same circuit (commit ab74836, `signoff sim signoff/adc.toml convert
+--corner slow --at temp=85` and `--corner fast --at vdd=1.08`, section on crossed corners).
 
-| figure | typ | slow | fast | ss, 1.08 V, 85 C (commit 2c71386) |
-|---|---|---|---|---|
-| `vres_spread_mv` | 0.3028 | 0.2819 | 0.2675 | 0.1205 |
-| `vres_spread_untrimmed_mv` | 25.111 | 24.755 | 25.446 | 22.121 |
-| spread predicted by the trim, mV | 0.131 | 0.187 | 0.176 | 0.115 |
-| worst per-code prediction error, mV | 0.133 | 0.079 | 0.086 | 0.012 |
-| rms misfit of the aux model over the probe pass, mV | 0.028 | 0.040 | 0.031 | 0.0016 |
-| `code_error_lsb` | 0.823 | 0.743 | 0.965 | 0.985 |
-| `levels_converted` | 16 | 16 | 16 | 16 |
-| `coarse_flips` | 16 | 16 | 16 | |
-| `span_vpp` | 1.9109 | 1.9295 | 1.8898 | 1.8390 |
-| `p_analog_uw` | 35.93 | 30.94 | 42.91 | 31.98 |
-| `final_residue_lsb` | 1.516 | 1.001 | 0.758 | 1.762 |
-| `model_rms_lsb`, converter's tables | 0.462 | 0.389 | 0.448 | |
-| `model_rms_own_tables_lsb` | 0.489 | 0.355 | 0.427 | |
-| aux entries, codes 0 to 7 (8 to 15 mirror them) | 102 77 56 38 23 16 9 5 | 94 72 49 30 18 7 2 0 | 109 85 66 45 33 24 15 13 | 107 89 73 51 42 27 25 22 |
-| fine-gain entries, codes 0 to 7 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 7 5 4 2 1 1 0 0 |
+| figure | typ | slow | fast | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C |
+|---|---|---|---|---|---|
+| `vres_spread_mv` | 0.3018 | 0.1829 | 0.1746 | 0.1907 | 0.2191 |
+| `vres_spread_untrimmed_mv` | 25.086 | 24.769 | 25.440 | 24.789 | 25.387 |
+| spread predicted by the trim, mV | 0.138 | 0.157 | 0.150 | 0.171 | 0.205 |
+| worst per-code prediction error, mV | 0.118 | 0.130 | 0.126 | 0.105 | 0.168 |
+| rms misfit of the aux model over the probe pass, mV | 0.034 | 0.030 | 0.034 | 0.030 | 0.030 |
+| `code_error_lsb` | 0.823 | 0.504 | 0.798 | 0.825 | 0.627 |
+| `levels_converted` | 16 | 16 | 16 | 16 | 16 |
+| `coarse_flips` | 16 | 16 | 16 | 16 | 16 |
+| `span_vpp` | 1.9109 | 1.9247 | 1.8892 | 1.9274 | 1.8966 |
+| `p_analog_uw` | 39.38 | 33.81 | 47.54 | 34.55 | 35.07 |
+| `final_residue_lsb` | 1.320 | 1.299 | 0.636 | 1.273 | 2.266 |
+| `model_rms_lsb`, converter's tables | 0.462 | 0.334 | 0.449 | 0.448 | 0.420 |
+| `model_rms_own_tables_lsb` | 0.489 | 0.377 | 0.515 | 0.372 | 0.420 |
+| aux entries, codes 0 to 7 | 102 77 56 38 23 16 9 5 | 102 77 56 38 23 14 7 5 | 109 86 62 45 33 24 15 13 | 102 77 56 38 23 14 7 5 | 102 77 56 38 23 14 9 6 |
+| aux entries, codes 8 to 15 | 5 9 16 23 38 56 77 102 | 5 7 14 23 38 56 77 102 | 13 15 24 33 45 62 86 109 | 5 7 14 23 38 56 77 102 | 5 9 14 23 38 56 77 102 |
+| fine-gain entries, codes 0 to 7 (8 to 15 mirror them) | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 | 8 6 4 3 2 1 0 0 |
 
-Every locked row of `convert` is met at the three corners. The residue before the final comparison
-is missed at typ (`doc/attempts/final_residue.md`); the crossing's figure was taken with the old
-reading of the last step. At fast the converter's trim gave the deepest cleared codes (7 and 8) aux
-entry 13, where the model's own trim gives them 0 (`doc/model.md`). The trim's worst
-per-code prediction of its final pass is 0.079 to 0.133 mV on the drawn side, and the spread stays
-within 0.31 mV.
+Every locked row of `convert` is met at the three corners and at both crossings. The residue
+before the final comparison is missed at typ and slow and at both crossings
+(`doc/attempts/final_residue.md`). The trim's worst per-code prediction of its final pass is 0.105
+to 0.168 mV, and the spread stays within 0.31 mV. The model's agreement on its own tables is a
+diagnostic beside the row, which takes the converter's tables.
 
 The levels at the typical corner, as `make typ` prints them, in the order converted. The outer
 levels lie at ±(900 mV + 2 LSB of the 1.8 Vpp full scale), and the others 6 to 18 LSB off their
@@ -49,22 +48,22 @@ bin centres on the 1.951 Vpp design span and 0.3 LSB off the integer grid.
 
 | level | input, mV | code | fractional code | coarse code | vres after apply, mV | vres at the end, mV |
 |---|---|---|---|---|---|---|
-| 0 | −903.52 | 28 | 27.671 | 0 | 836.832 | 827.254 |
-| 1 | 72.97 | 550 | 550.422 | 8 | 836.766 | 827.404 |
-| 2 | 168.24 | 602 | 601.640 | 9 | 836.530 | 827.232 |
-| 3 | −826.32 | 68 | 69.419 | 1 | 836.808 | 828.244 |
-| 4 | −639.60 | 168 | 168.596 | 2 | 836.723 | 826.592 |
-| 5 | 324.47 | 685 | 685.172 | 10 | 836.725 | 827.596 |
-| 6 | 404.49 | 729 | 728.240 | 11 | 836.669 | 827.198 |
-| 7 | −574.82 | 204 | 203.658 | 3 | 836.772 | 827.950 |
-| 8 | −403.35 | 295 | 295.361 | 4 | 836.672 | 827.184 |
-| 9 | 575.96 | 820 | 819.910 | 12 | 836.770 | 827.963 |
-| 10 | 640.74 | 855 | 855.115 | 13 | 836.723 | 826.601 |
-| 11 | −323.32 | 338 | 338.456 | 5 | 836.755 | 827.626 |
-| 12 | −167.09 | 422 | 421.836 | 6 | 836.534 | 827.185 |
-| 13 | 827.46 | 955 | 954.354 | 14 | 836.808 | 828.246 |
-| 14 | 903.52 | 995 | 995.500 | 15 | 836.833 | 827.255 |
-| 15 | −71.83 | 473 | 473.251 | 7 | 836.737 | 827.376 |
+| 0 | −903.52 | 28 | 27.774 | 0 | 836.829 | 827.250 |
+| 1 | 72.97 | 550 | 550.428 | 8 | 836.744 | 827.380 |
+| 2 | 168.24 | 602 | 601.709 | 9 | 836.532 | 827.231 |
+| 3 | −826.32 | 68 | 69.218 | 1 | 836.808 | 828.243 |
+| 4 | −639.60 | 168 | 168.599 | 2 | 836.723 | 826.587 |
+| 5 | 324.47 | 685 | 685.147 | 10 | 836.725 | 827.593 |
+| 6 | 404.49 | 729 | 728.247 | 11 | 836.678 | 827.205 |
+| 7 | −574.82 | 204 | 203.724 | 3 | 836.772 | 827.948 |
+| 8 | −403.35 | 295 | 295.325 | 4 | 836.662 | 827.171 |
+| 9 | 575.96 | 820 | 819.936 | 12 | 836.771 | 827.960 |
+| 10 | 640.74 | 855 | 855.031 | 13 | 836.720 | 826.595 |
+| 11 | −323.32 | 338 | 338.450 | 5 | 836.730 | 827.598 |
+| 12 | −167.09 | 422 | 421.873 | 6 | 836.548 | 827.194 |
+| 13 | 827.46 | 955 | 954.457 | 14 | 836.808 | 828.243 |
+| 14 | 903.52 | 995 | 995.370 | 15 | 836.834 | 827.253 |
+| 15 | −71.83 | 473 | 473.198 | 7 | 836.736 | 827.371 |
 
 ## Run times
 
@@ -639,9 +638,8 @@ locked slow corner and stands as the reference. `cdac_side` runs the `dac_dnl` d
 kit's corner models, which hold no mismatch, so its DNL is the systematic part alone.
 `switch_stress` is the deck of the stress rows, judged against the supply of the crossing.
 `make crossed-converter` names the whole converter at ss, 1.08 V and 85 C (about an hour of CPU).
-It ran once, on commit 2c71386, before the sized output stages and the drawn side in the
-converter, and met every row of `convert` that the locked corners met then (last column of the
-table under Converter at three corners).
+Its command ran on commit ab74836, and its figures are a column of the table under Converter at
+three corners.
 
 The figures of `coarse_quantizer`, `reservoir` and `strongarm` come from `make crossed` on commit
 377ec85 (their cells are the same on cb39aaa, where the first two crossings were run again with the
@@ -727,15 +725,8 @@ corners and `--corner slow --at vdd=1.32`; the two passives crossings by `model/
 on their headers from `tools/corner_header.tcl` and the cells of a `convert` run, then
 `benches/model.tcl` on those parameters).
 
-| figure | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C | row |
-|---|---|---|---|
-| `vres_spread_mv` | 0.191 | 0.219 | at most 0.5 |
-| `code_error_lsb` | 0.825 | 0.627 | at most 1.5 |
-| `levels_converted` | 16 | 16 | 16 |
-| `coarse_flips` | 16 | 16 | 16 |
-| `span_vpp` | 1.927 | 1.897 | at least 1.85 |
-| `model_rms_lsb` | 0.448 | 0.420 | at most 0.5 |
-| `final_residue_lsb` | 1.273 | 2.266 | at most 1.25 |
+The converter's figures at the two crossings stand in the table under Converter at three corners.
+Every locked row of `convert` holds there. The model:
 
 | figure | ss, 1.32 V, −40 C | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ss, bcs, 1.08 V, −40 C | ff, wcs, 1.32 V, 85 C |
 |---|---|---|---|---|---|
@@ -753,30 +744,29 @@ run again by hand with other sizes and fitted the same way, gave a cubic of −0
 18 µm sampling device, −1.01·10⁻³ with 20 µm, −1.40·10⁻³ with 32 µm and −1.56·10⁻³ with 40 µm
 (24 µm: −1.16·10⁻³), and −1.22·10⁻³ with a 30 µm square boost capacitor. A 16 µm device stopped at
 130 ns with "timestep too small". The narrower device does not bring the cubic below the fast
-corner's, with which the model still misses the row there, so no size was changed. The converter's residue before the final
-comparison misses at both converter crossings, as at the locked corners.
+corner's, with which the model still misses the row there, so no size was changed.
 
 ## Model at three corners
 
-The whole `.ci/run` on a clean clone of commit e910271 gave, on the drawn side's extraction with
-the fine drivers' charge in the model and its comparator noise from the .noise estimate (232, 226
-and 270 µV rms):
+The whole `.ci/run` on a clean clone of commit 3cfb5d9 gave, on the drawn side's extraction with
+the fine drivers' charge in the model and its comparator noise from the .noise estimate (195, 151
+and 241 µV rms):
 
 | figure | typ | slow | fast | row |
 |---|---|---|---|---|
-| `sndr_db` | 57.69 | 57.37 | 56.99 | at least 56 |
-| `sfdr_db` | 71.71 | 70.51 | 68.26 | at least 68 |
-| `sfdr_gain_db` | 29.45 | 28.38 | 25.97 | at least 12 (stretch) |
-| SFDR and SNDR with the aux DAC held off, dB | 42.26, 41.75 | 42.13, 41.64 | 42.29, 41.81 | |
-| `sfdr_ideal_switch_db` | 71.52 | 72.44 | 70.90 | |
-| `sfdr_ideal_reservoir_db` | 70.34 | 69.77 | 69.75 | |
-| the model's `vres` spread after apply, mV | 0.100 | 0.153 | 0.127 | |
+| `sndr_db` | 57.85 | 57.78 | 57.23 | at least 56 |
+| `sfdr_db` | 71.46 | 70.80 | 70.41 | at least 68 |
+| `sfdr_gain_db` | 29.28 | 28.66 | 28.05 | at least 12 (stretch) |
+| SFDR and SNDR with the aux DAC held off, dB | 42.18, 41.67 | 42.14, 41.66 | 42.37, 41.90 | |
+| `sfdr_ideal_switch_db` | 72.13 | 72.36 | 71.42 | |
+| `sfdr_ideal_reservoir_db` | 70.35 | 70.32 | 69.82 | |
+| the model's `vres` spread after apply, mV | 0.100 | 0.154 | 0.126 | |
 | the model's aux entries, codes 0 to 7 | 102 77 54 38 24 16 7 5 | 97 71 49 30 18 7 2 0 | 93 72 46 29 17 8 2 0 | |
+| `comparator_threshold_v` at coarse code 0, mV | +0.81 | +0.69 | +0.19 | |
+| `comparator_delay_s`, ns | 0.609 | 1.268 | 0.437 | |
 
-At fast both the switch and the reservoir hold SFDR near 70 dB on their own, so the row's 0.26 dB
-of margin there rests on both. On the converter's own tables of the same run (aux entries 109 85 66
-45 33 24 15 13 at fast) the same sine gives 57.68, 57.42 and 56.57 dB of SNDR and 69.69, 68.85 and
-68.41 dB of SFDR (typ, slow, fast; `model::convert` on those parameters and tables, seed 11).
+With the narrower latch of commit e910271 the same run gave 56.99 dB of SNDR and 68.26 dB of SFDR
+at fast, where the comparator's noise was 270 µV.
 
 The first run of this section, before the drawn side:
 
