@@ -67,6 +67,34 @@ bin centres on the 1.951 Vpp design span and 0.3 LSB off the integer grid.
 
 ## Run times
 
+`.ci/run` on a clean clone of commit 3cfb5d9, with an empty HOME and nothing beside the clone, on
+8 cores with no other run on the machine: exit 0, `signoff/adc.toml` SIGNOFF OPEN (20 of 23 spec
+items passed, the three failed items all in `signoff/pending`, faults 3 of 3 caught) and
+`signoff/cdac_side.toml` SIGNOFF PASS. `/usr/bin/time` gave 30 min 17 s of wall time and 198 min
+8 s user plus 1 min 3 s system, 199.2 CPU-minutes: within the 35 minutes, but 9.2 CPU-minutes over
+the 190 CPU-minutes set for this work (`signoff/pending`). The specification check took 1,410 s,
+of which `convert` ran 22.7 to 23.5 minutes at each corner side by side, and the faults 367 s.
+
+Each bench's share was measured afterwards on a second clean clone of the same commit, with the
+benches started together as the specification check starts them (`signoff sim signoff/adc.toml
+BENCH --corner CORNER` under `/usr/bin/time`, user plus system):
+
+| bench | typ | slow | fast | all corners, CPU-minutes |
+|---|---|---|---|---|
+| `convert`, with the model's characterisation that `model` shares | 43.3 | 45.5 | 44.0 | 132.8 |
+| `startup` | 3.5 | 3.4 | 3.2 | 10.2 |
+| `step_cost` | 1.2 | 2.2 | 1.1 | 4.5 |
+| `flow`, one routed block for the three corners | | | | 9.8 |
+
+The characterisation inside `convert` took 6.2, 7.0 and 6.9 CPU-minutes (typ, slow, fast; the
+sums of its runs' own CPU times in the CI run), and the characterisation of the planted C32r fault
+15.8 CPU-minutes in all. That leaves about 26 CPU-minutes of the whole run for the model runs
+themselves, `dac_dnl`, `switch_stress`, `reservoir_recharge`, `logic`, the other two faults,
+`signoff/cdac_side.toml`, the build and the unit tests, which were not measured one by one. The
+converter took 17.5 minutes a corner in the run of commit e910271 below, against 23 minutes here,
+on the same levels and passes with the main comparator's wider latch and reset the only change to
+its netlist. Why that costs ngspice more time steps was not analysed.
+
 `.ci/run` on a clean clone of commit e910271, with an empty HOME and nothing beside the clone, on
 8 cores with no other run on the machine: exit 0, `signoff/adc.toml` SIGNOFF OPEN (20 of 23 spec
 items passed, the three failed items all in `signoff/pending`, faults 3 of 3 caught) and
