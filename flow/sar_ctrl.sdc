@@ -24,9 +24,10 @@ set_output_delay -min 0.0 -clock clk [get_ports {dout[*] valid}]
 
 # comparator decisions, counted from the strobe at its port, at the slow corner: the main
 # comparator's comparator_delay_s from model/characterise.tcl (1.305 ns for 0.15 mV with the
-# narrower latch, CI run of commit e7898d2; 1.268 ns with the present one), and the coarse comparator's output_time_ns_worst from its block bench, 10 mV
-# either side of each of its own thresholds with the range step on the strobe's edge (1.29 ns,
-# make blocks CORNER=slow BLOCKS=coarse_quantizer, doc/runs.md). The output latches hold each
+# narrower latch, CI run of commit e7898d2; 1.268 ns with the present one, CI run of 3cfb5d9),
+# and the coarse comparator's output_time_ns_worst from its block bench, 10 mV either side of each
+# of its own thresholds with the range step on the strobe's edge (1.29 ns, make blocks
+# CORNER=slow BLOCKS=coarse_quantizer, doc/runs.md). The output latches hold each
 # decision until the next one, which can come right at the strobe's edge at the earliest.
 set main_decision [get_ports {cmp_p cmp_n}]
 set coarse_decision [get_ports {ccmp_p ccmp_n}]

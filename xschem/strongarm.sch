@@ -80,7 +80,7 @@ C {lab_pin.sym} 380 650 0 0 {name=l45 lab=vdda}
 C {lab_pin.sym} 340 680 0 1 {name=l46 lab=clki}
 C {lab_pin.sym} 380 710 0 0 {name=l47 lab=latn}
 C {lab_pin.sym} 380 680 0 0 {name=l48 lab=vdda}
-T {latch back at the supply 0.5 ns after the strobe falls} 320 730 0 0 0.2 0.2 {}
+T {latch reset within 1 ns of the strobe falling} 320 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 680 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 650 0 0 {name=l49 lab=vdda}
 C {lab_pin.sym} 600 680 0 1 {name=l50 lab=clki}
