@@ -194,14 +194,12 @@ were not kept.
 
 Two effects remain, both proportional to the coarse imbalance: the common-mode kickback through
 drivers of unequal impedance, whose ratio moves with the corner, and the reservoir's sag during
-the fine search. Each fine step takes the gate charge of its 5 µm driver from the reservoir, and
-the sag it causes moves the top-plate difference by up to 0.66 mV at the end codes at typ,
-against the last step's own 1.38 mV (the measured last step ranges from 0.84 to 1.88 mV over the
-codes), which attempt 4 confirms. A comparator front end that keeps the kickback off the top plates (a
-preamplifier, or an input pair isolated from the regenerating nodes) and drivers that load the
-reservoir less are the next steps. Attempts 8 and 10 show that the two must go together: centring the
-threshold alone uncovers the sag at the end codes. Fine bit 0 alone takes 0.35 mV from the
-reservoir (`step_cost` at typ), and at code 0 the top plate of the side whose segments sit on
-`vres` follows 480/548 of it, so the last raise moves the difference by about 0.31 mV in the same
-direction whichever side it raises, against its own step of about 1.38 mV (figures combined here,
-not a separate run). The row stays open in `signoff/pending`.
+the fine search. Fine bit 0 alone takes 0.35 mV from the reservoir (`step_cost` at typ), and at
+code 0 the top plate of the side whose segments sit on `vres` follows 480/548 of it, so the last
+raise moves the difference by about 0.31 mV in the same direction whichever side it raises,
+against its own step of about 1.38 mV (figures combined here, not a separate run). The kickback's
+threshold leans the other way and offsets part of that drift, so attempts 8 and 10, which centred
+the threshold alone, uncovered the sag at the end codes. A comparator front end that keeps the
+kickback off the top plates (a preamplifier, or an input pair isolated from the regenerating
+nodes) and a fine search whose raises take less from the reservoir must go together. The row stays
+open in `signoff/pending`.
