@@ -522,3 +522,10 @@ reset (commit d38039a).
 were added below the line that counts failures, so a failure among them would have left the exit
 status at zero. The count now follows every test, and a planted wrong expectation in one of them
 made the file exit 1 (commit 918068d).
+
+**Comparator bench at the crossings (make crossed).** `make crossed` copied the comparator's block
+bench into each crossing's folder but not `benches/blocks/strongarm_loaded.cir`, which the bench
+sources for the loaded threshold and whose includes are relative. The run then stopped there with
+"run failed: ngspice exit 1" at every crossing, after the decision, kickback and noise figures.
+The crossed runs now copy the decks that a block bench sources with the same path edits (commit
+ab74836).
