@@ -66,18 +66,19 @@ integrating nodes in about 100 ps and left the latch near threshold: 1.39 ns at 
 0.9 to 1.9 mV of noise. A 1.5 µm tail with a 20 µm pair and a stronger latch gives 1.30 ns and
 0.27 mV at the worst corner.
 
-**Comparator noise at low supply (strongarm).** At ff, 1.08 V and 85 C the .noise estimate gave
-435 µV rms against the 300 µV target. With the latch nodes at the supply, the 4 µm latch NMOS needed
-0.66 to 0.76 V of gate drive for the tail current, which left the input pair 75 to 85 mV of drain
-to source at 1.08 V, deep in triode. Latch NMOS of 8 µm keep the pair saturated (257 µV at that
-crossing), and latch PMOS of 6 µm keep the slow decision at 1.3 ns. The wider latch then took
-longer to reset through its 0.5 µm PMOS. On floating 1.25 pF plates the difference still moved by
-0.1 to 0.3 mV 0.5 ns after the strobe fell, close to where the converter bench reads the plates
-before the last fine raise, and the measured last step fell to 0.5 mV at fast. With reset PMOS of
-1.5 µm the difference is within 40 µV 0.5 ns after the strobe falls (3 µV at typ) and within
-0.2 µV 1 ns after it. At slow the converter with the wider latch but the narrow reset stopped at 804 ns with
-"timestep too small"; with the wider reset it ran at every corner. The three changes together give
-at most 246 µV and 1.27 ns over the six crossings of `make crossed`.
+**Comparator noise at low supply (strongarm).** At ff, 1.08 V and 85 C the .noise estimate gave 435
+µV rms against the 300 µV target (`make crossed`, commit 377ec85). With the latch nodes at the
+supply, the 4 µm latch NMOS needed 0.66 to 0.76 V of gate drive for the tail current, which left the
+input pair 75 to 85 mV of drain to source at 1.08 V, deep in triode. Latch NMOS of 8 µm keep the
+pair saturated (257 µV at that crossing), and latch PMOS of 6 µm keep the slow decision at 1.3 ns.
+The wider latch then took longer to reset through its 0.5 µm PMOS. On floating 1.25 pF plates the
+difference still moved by 0.1 to 0.3 mV 0.5 ns after the strobe fell, close to where the converter
+bench reads the plates before the last fine raise, and the measured last step fell to 0.5 mV at
+fast. With reset PMOS of 1.5 µm the difference is within 40 µV 0.5 ns after the strobe falls (3 µV
+at typ) and within 0.2 µV 1 ns after it. At slow the converter with the wider latch but the narrow
+reset stopped at 804 ns with "timestep too small"; with the wider reset it ran at every corner. The
+three changes together give at most 246 µV and 1.27 ns over the six crossings of `make crossed`
+(commit ab74836).
 
 **Coarse comparator common mode (coarse_quantizer).** At the slow corner an NMOS pair at 0.4 V
 carries almost no current and a PMOS pair at 0.8 V is off. The coarse comparator has a PMOS pair,
